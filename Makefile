@@ -17,7 +17,7 @@ build/channel/channel.sp: koltap/channel.py | venv
 	$(PYTHON) -m koltap.channel --out build/channel
 
 tables: | venv
-	$(PYTHON) -m koltap.sizing
+	PATH="$(CURDIR)/.venv/bin:$$PATH" signoff sim tables/sizing.toml sizing
 
 test: all | venv
 	$(PYTHON) -m pytest -q tests

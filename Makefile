@@ -14,7 +14,7 @@ venv: .venv/.done
 
 channel: build/channel/channel.sp
 build/channel/channel.sp: koltap/channel.py | venv
-	$(PYTHON) -m koltap.channel --out build/channel
+	$(PYTHON) -m koltap.channel --out build/channel --plot doc/plots/channel_loss.png
 
 tables: | venv
 	PATH="$(CURDIR)/.venv/bin:$$PATH" signoff sim tables/sizing.toml sizing

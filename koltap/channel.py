@@ -253,8 +253,8 @@ def fit_dielectric(line):
 
 
 # LADDER
-LC_SECTION = 10e-12  # below the 20 ps limit to hold the ladder's own dispersion near 3 GHz
-GROUP = 6  # LC sections that share one loss lump
+LC_SECTION = 12e-12  # longer sections cut the lane's CPU time, 15 ps misses the pulse test
+GROUP = 5  # LC sections that share one loss lump, 60 ps apart
 
 
 @dataclass

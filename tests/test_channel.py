@@ -122,8 +122,8 @@ def test_ladder_pulse_matches_line_model(tmp_path):
     expected = channel.cursors(*channel.model_pulse(board, UI, EDGE, START), UI, before=1, after=4)
     simulated = channel.cursors(*channel.ladder_pulse(path, tmp_path, UI, EDGE, START), UI, before=1, after=4)
 
-    # The 10 ps sections lag the line by about 10 degrees at 3 GHz, which delays the peak a few ps and lifts
-    # the first pre-cursor by 1.3 per cent of the peak. The 2 per cent fits move the other cursors less.
+    # The 12 ps sections lag the line by about 12 degrees at 3 GHz, which delays the peak a few ps and lifts
+    # the first pre-cursor by 1.8 per cent of the peak. The 2 per cent fits move the other cursors less.
     assert simulated[0] == pytest.approx(expected[0], rel=0.02)
     assert simulated[1] == pytest.approx(expected[1], abs=10e-12)
     for offset, level in expected[2].items():

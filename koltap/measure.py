@@ -57,3 +57,60 @@ def decide(time, volts, bits_count, first, ui, centre, threshold=0.0):
     """Bits decided at one instant in each UI against a threshold."""
     instants = first + ui * numpy.arange(bits_count) + centre
     return [int(level > 0) for level in _levels(time, volts, instants) - threshold]
+
+
+def crossings(time, volts, threshold, rising=True):
+    """Times at which the waveform crosses the threshold in one direction, interpolated."""
+    time, volts = numpy.asarray(time, float), numpy.asarray(volts, float)
+    if time.ndim != 1 or time.shape != volts.shape or len(time) < 2 or not numpy.all(numpy.isfinite(volts)):
+        raise ValueError("time and voltage must be equal one-dimensional finite arrays")
+    above = volts >= threshold
+    index = numpy.where((~above[:-1] & above[1:]) if rising else (above[:-1] & ~above[1:]))[0]
+    share = (threshold - volts[index]) / (volts[index + 1] - volts[index])
+    return time[index] + share * (time[index + 1] - time[index])
+
+
+def align(decided, sent):
+    """The shift of 'sent' that best explains the decided bits, and its error count."""
+    decided, sent = list(decided), list(sent)
+    if not decided or len(decided) > len(sent):
+        raise ValueError(f"cannot align {len(decided)} decided bits in {len(sent)} sent")
+    scores = [(sum(a != b for a, b in zip(decided, sent[shift:])), shift) for shift in range(len(sent) - len(decided) + 1)]
+    errors, shift = min(scores)
+    return shift, errors
+
+
+def eye_at_instants(time, volts, instants, bits, half_window, points=11):
+    """Least opening over +-half_window around each sampling instant, each instant deciding its own bit."""
+    instants, bits = numpy.asarray(instants, float), numpy.asarray(bits)
+    if instants.shape != bits.shape or instants.size == 0:
+        raise ValueError("one bit for every instant")
+    if set(numpy.unique(bits)) - {0, 1} or not (bits == 1).any() or not (bits == 0).any():
+        raise ValueError("the bits need both ones and zeros")
+    openings = []
+    for offset in numpy.linspace(-half_window, half_window, points):
+        sampled = _levels(time, volts, instants + offset)
+        openings.append(sampled[bits == 1].min() - sampled[bits == 0].max())
+    return float(min(openings))
+
+
+def handoff_margins(time, data, clock, threshold):
+    """Setup and hold of a register clocked by 'clock' (rising) whose inputs are the waveforms in 'data'.
+
+    Setup is the least time from any input's last change to a clock edge, hold the least time from an
+    edge to any input's next change.
+    """
+    edges = crossings(time, clock, threshold)
+    changes = numpy.sort(numpy.concatenate([numpy.concatenate([crossings(time, wave, threshold, True),
+                                                               crossings(time, wave, threshold, False)]) for wave in data]))
+    if edges.size < 2 or changes.size < 2:
+        raise ValueError("need at least two clock edges and two input changes")
+    setup, hold = [], []
+    for edge in edges:
+        before, after = changes[changes < edge], changes[changes > edge]
+        if before.size and after.size:
+            setup.append(edge - before[-1])
+            hold.append(after[0] - edge)
+    if not setup:
+        raise ValueError("no clock edge has input changes on both sides")
+    return float(min(setup)), float(min(hold))

@@ -92,3 +92,49 @@ def test_pwl_edges_sit_on_the_boundaries():
     assert times[4] == pytest.approx(1e-9 + 3 * UI + 25e-12)
     with pytest.raises(ValueError):
         prbs.pwl([], UI, 50e-12, 0, 1)
+
+
+def test_crossings_find_both_directions():
+    time = numpy.linspace(0, 3.9e-9, 391)
+    volts = numpy.sin(2 * numpy.pi * 0.5e9 * time)
+    assert measure.crossings(time, volts, 0.0, rising=False) == pytest.approx([1e-9, 3e-9], abs=1e-12)
+    assert measure.crossings(time, volts, 0.0)[-1] == pytest.approx(2e-9, abs=1e-12)
+    with pytest.raises(ValueError):
+        measure.crossings(time, volts[:-1], 0.0)
+
+
+def test_align_finds_the_latency_and_counts_errors():
+    sent = prbs.prbs7(60)
+    decided = sent[7:47]
+    assert measure.align(decided, sent) == (7, 0)
+    decided[3] ^= 1
+    decided[30] ^= 1
+    assert measure.align(decided, sent) == (7, 2)
+    with pytest.raises(ValueError):
+        measure.align(sent + [1], sent)
+
+
+def test_eye_at_instants_sees_a_late_sample():
+    bits = prbs.prbs7(127)
+    time, volts = waveform(bits, 0.2, rise=100e-12)
+    centred = UI * numpy.arange(1, 126) + UI / 2
+    assert measure.eye_at_instants(time, volts, centred, bits[1:126], 0.05 * UI) == pytest.approx(0.4, rel=0.02)
+    late = measure.eye_at_instants(time, volts, centred + 0.45 * UI, bits[1:126], 0.05 * UI)
+    early = measure.eye_at_instants(time, volts, centred - 0.45 * UI, bits[1:126], 0.05 * UI)
+    assert late < 0.2 and early < 0.2
+    with pytest.raises(ValueError):
+        measure.eye_at_instants(time, volts, centred, bits[1:125], 0.05 * UI)
+
+
+def test_handoff_margins_take_the_worse_side():
+    time = numpy.linspace(0, 20e-9, 20001)
+    clock = numpy.where((time % 4e-9) < 2e-9, 0.0, 1.8)            # rises at 2, 6, 10 ns ...
+    early = numpy.where(((time - 1.7e-9) % 1e-9) < 0.5e-9, 1.8, 0.0)  # changes 300 ps before each edge
+    late = numpy.where(((time - 1.6e-9) % 1e-9) < 0.5e-9, 1.8, 0.0)   # 400 ps before, 600 ps after
+    setup, hold = measure.handoff_margins(time, [late], clock, 0.9)
+    assert setup == pytest.approx(400e-12, abs=2e-12) and hold == pytest.approx(100e-12, abs=2e-12)
+    setup, hold = measure.handoff_margins(time, [late, early], clock, 0.9)
+    assert setup == pytest.approx(300e-12, abs=2e-12) and hold == pytest.approx(100e-12, abs=2e-12)
+    assert measure.handoff_margins(time, [early, late], clock, 0.9) == (setup, hold)
+    with pytest.raises(ValueError):
+        measure.handoff_margins(time, [numpy.zeros_like(time)], clock, 0.9)

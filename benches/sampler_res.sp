@@ -1,0 +1,99 @@
+* sampler resolution at 2 mV and aperture delay
+
+* SUPPLIES
+vdd vdd 0 {vdd}
+vdut vdddut 0 {vdd}
+
+* CLOCK
+.param vcm={vdd-0.4} swing=0.15
+vsp srcp 0 PULSE({vcm-swing/2} {vcm+swing/2} 0.5n 80p 80p 420p 1n)
+vsn srcn 0 PULSE({vcm+swing/2} {vcm-swing/2} 0.5n 80p 80p 420p 1n)
+rsp srcp clkp 1k
+rsn srcn clkn 1k
+xbuf clkp clkn ck ckb vdd 0 clock_buffer
+
+* DATA
+* -2, +2 and -2 mV at the first three edges, each set in the precharge phase, then a
+* 50 mV step with 60 ps edges that the aperture search slides across the fifth edge.
+.param step_at=4.8n
+vip datap 0 PWL(0 {vcm-0.001} 1.2n {vcm-0.001} 1.21n {vcm+0.001} 2.2n {vcm+0.001} 2.21n {vcm-0.001}
++ 3.2n {vcm-0.001} 3.21n {vcm-0.0125} {step_at-30p} {vcm-0.0125} {step_at+30p} {vcm+0.0125})
+vin datan 0 PWL(0 {vcm+0.001} 1.2n {vcm+0.001} 1.21n {vcm-0.001} 2.2n {vcm-0.001} 2.21n {vcm+0.001}
++ 3.2n {vcm+0.001} 3.21n {vcm+0.0125} {step_at-30p} {vcm+0.0125} {step_at+30p} {vcm-0.0125})
+vth thref 0 {vcm}
+rip datap inp 445
+rin datan inn 445
+rth thref refcm 445
+* Combiner output node: drains of its three transconductors and the wire to three samplers
+csrcp inp 0 40f
+csrcn inn 0 40f
+
+* DEVICE UNDER TEST AND ITS LOADS
+xdut inp inn refcm refcm ck q qb vdddut 0 sampler
+xodd inp inn refcm refcm ckb oddq oddqb vdd 0 sampler
+xdeser q ckb 0 0 w0 w1 w2 w3 vdd 0 deser4
+
+.control
+* Loop variables live in the const plot so that they survive each reset.
+let half = 0
+let edge = 0
+let early = 0
+let late = 0
+let tread = 0
+let middle = 0
+let count = 0
+let ones = 0
+let zeros = 0
+
+* RESOLUTION
+* Each 2 mV decision must reach q within the half period.
+tran 5p 5.5n
+let half = 0.5*v(vdd)[0]
+meas tran tedge2 when v(ck)=$&half rise=2
+meas tran tedge3 when v(ck)=$&half rise=3
+meas tran tedge5 when v(ck)=$&half rise=5
+meas tran tqrise when v(q)=$&half rise=1 from=$&tedge2
+meas tran tqfall when v(q)=$&half fall=1 from=$&tedge3
+let resolve_ps = 1e12*max(tqrise - tedge2, tqfall - tedge3)
+let resolve_ok = 0
+if resolve_ps < 500
+  let resolve_ok = 1
+end
+print resolve_ok resolve_ps
+
+* POWER
+* Supply of the sampler alone over the three 2 mV decisions, the slowest and costliest case
+meas tran idut avg i(vdut) from=1n to=4n
+let sampler_power_mw = -1e3*idut*v(vdd)[0]
+print sampler_power_mw
+
+* APERTURE
+* Binary search for the step time that splits the decision at the fifth edge, with both
+* outcomes required so that a search pinned at one end prints nothing.
+let edge = tedge5
+let early = edge - 200e-12
+let late = edge + 200e-12
+let tread = edge + 600e-12
+while count < 9
+  let middle = (early + late)/2
+  alterparam step_at = $&middle
+  reset
+  tran 5p 5.5n
+  meas tran decision find v(q) at=$&tread
+  if decision > half
+    let early = middle
+    let ones = ones + 1
+  else
+    let late = middle
+    let zeros = zeros + 1
+  end
+  let count = count + 1
+end
+if ones > 0
+  if zeros > 0
+    let aperture_ps = 1e12*((early + late)/2 - edge)
+    print aperture_ps
+  end
+end
+.endc
+.end

@@ -1,0 +1,23 @@
+.subckt delay_section inp inn outp outn vctrl nbias vdd vss
+x1 inp inn a1 b1 vctrl nbias vdd vss delay_cell
+x2 a1 b1 a2 b2 vctrl nbias vdd vss delay_cell
+x3 a2 b2 a3 b3 vctrl nbias vdd vss delay_cell
+x4 a3 b3 a4 b4 vctrl nbias vdd vss delay_cell
+x5 a4 b4 a5 b5 vctrl nbias vdd vss delay_cell
+x6 a5 b5 a6 b6 vctrl nbias vdd vss delay_cell
+x7 a6 b6 a7 b7 vctrl nbias vdd vss delay_cell
+x8 a7 b7 outp outn vctrl nbias vdd vss delay_cell
+cw_vctrl vctrl vss 10f  $ wire
+cw_nbias nbias vss 10f  $ wire
+.ends
+
+.subckt delay_line inp inn mainp mainn postp postn vctrl nbias vdd vss
+xsec1 inp inn mainp mainn vctrl nbias vdd vss delay_section
+xsec2 mainp mainn postp postn vctrl nbias vdd vss delay_section
+
+* SECTION 2 PAD
+* Section 1 drives the main tap and section 2, section 2 only the lighter post tap. Its faster
+* input edges take back part of the difference, and a fixed pad takes the rest (22 ps at tt).
+xpadp postp vss sky130_fd_pr__cap_mim_m3_1 w=3.3 l=3.3  $ 22 fF
+xpadn postn vss sky130_fd_pr__cap_mim_m3_1 w=3.3 l=3.3
+.ends

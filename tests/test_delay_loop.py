@@ -1,0 +1,140 @@
+import numpy
+import pytest
+
+from koltap import measure_delay
+from koltap.prbs import prbs7
+
+UI = 500e-12
+
+
+def nrz(bits, delay, step=2e-12, edge=60e-12, swing=0.3, fall_delay=None):
+    """Differential NRZ with raised-cosine edges, rising edges delayed by 'delay'."""
+    fall_delay = delay if fall_delay is None else fall_delay
+    t = numpy.arange(0, (len(bits) + 4) * UI, step)
+    level = numpy.where(numpy.asarray(bits) > 0, swing / 2, -swing / 2)
+    v = numpy.full_like(t, level[0])
+    for index in range(1, len(bits)):
+        if level[index] != level[index - 1]:
+            centre = (delay if level[index] > level[index - 1] else fall_delay) + index * UI
+            ramp = numpy.clip((t - centre) / edge + 0.5, 0, 1)
+            v += (level[index] - level[index - 1]) * (0.5 - 0.5 * numpy.cos(numpy.pi * ramp))
+    return t, v
+
+
+# TAP SPACING
+
+def test_known_delay_of_prbs():
+    bits = prbs7(127)
+    t, a = nrz(bits, 0.0)
+    _, b = nrz(bits, 503e-12)
+    mean, rise, fall, edges = measure_delay.tap_spacing(t, a, b, 2e-9, 60e-9, 1e-9)
+    assert mean == pytest.approx(503e-12, abs=0.5e-12)
+    assert rise == pytest.approx(503e-12, abs=0.5e-12)
+    assert fall == pytest.approx(503e-12, abs=0.5e-12)
+    assert edges > 50
+
+
+def test_half_and_double_delay_are_told_apart():
+    bits = prbs7(127)
+    t, a = nrz(bits, 0.0)
+    for delay in (250e-12, 900e-12):
+        _, b = nrz(bits, delay)
+        mean = measure_delay.tap_spacing(t, a, b, 2e-9, 60e-9, 1.2e-9)[0]
+        assert mean == pytest.approx(delay, abs=0.5e-12)
+
+
+def test_rising_and_falling_kept_apart():
+    bits = prbs7(127)
+    t, a = nrz(bits, 0.0)
+    for late, early in ((520e-12, 480e-12), (480e-12, 520e-12)):
+        _, b = nrz(bits, late, fall_delay=early)
+        mean, rise, fall, _ = measure_delay.tap_spacing(t, a, b, 2e-9, 60e-9, 1e-9)
+        assert rise == pytest.approx(late, abs=0.5e-12)
+        assert fall == pytest.approx(early, abs=0.5e-12)
+        assert mean == pytest.approx(500e-12, abs=2e-12)
+
+
+def test_inverted_tap_raises():
+    bits = prbs7(127)
+    t, a = nrz(bits, 0.0)
+    _, b = nrz(bits, 500e-12)
+    with pytest.raises(ValueError):
+        measure_delay.tap_spacing(t, a, -b, 2e-9, 60e-9, 1.2e-9)
+
+
+def test_missing_or_garbled_waveform_raises():
+    bits = prbs7(127)
+    t, a = nrz(bits, 0.0)
+    _, b = nrz(bits, 500e-12)
+    with pytest.raises(ValueError):
+        measure_delay.tap_spacing(t, a, b[:-5], 2e-9, 60e-9, 1e-9)
+    bad = b.copy()
+    bad[100] = numpy.nan
+    with pytest.raises(ValueError):
+        measure_delay.tap_spacing(t, a, bad, 2e-9, 60e-9, 1e-9)
+    with pytest.raises(ValueError):
+        measure_delay.tap_spacing(t, a, numpy.zeros_like(b), 2e-9, 60e-9, 1e-9)
+    with pytest.raises(ValueError):
+        measure_delay.tap_spacing([], [], [], 2e-9, 60e-9, 1e-9)
+
+
+def test_closed_bit_is_left_out():
+    bits = prbs7(127)
+    t, a = nrz(bits, 0.0)
+    _, b = nrz(bits, 500e-12)
+    # Squash one isolated bit at the second tap so that its two edges vanish
+    single = next(i for i in range(10, 120) if bits[i] != bits[i - 1] and bits[i] != bits[i + 1])
+    window = (t > single * UI + 500e-12 - 100e-12) & (t < (single + 1) * UI + 500e-12 + 100e-12)
+    b[window] = b[numpy.nonzero(window)[0][0] - 1]
+    mean, _, _, edges = measure_delay.tap_spacing(t, a, b, 2e-9, 60e-9, 0.9e-9)
+    assert mean == pytest.approx(500e-12, abs=0.5e-12)
+
+
+def test_delay_beyond_limit_raises():
+    bits = prbs7(127)
+    t, a = nrz(bits, 0.0)
+    _, b = nrz(bits, 500e-12)
+    with pytest.raises(ValueError):
+        measure_delay.tap_spacing(t, a, b, 2e-9, 60e-9, 400e-12)
+
+
+# LOCK AND RIPPLE
+
+def test_settle_time_of_exponential():
+    t = numpy.linspace(0, 1e-6, 20001)
+    v = 1.2 * (1 - numpy.exp(-t / 50e-9))
+    time, final = measure_delay.settle_time(t, v, 5e-3, 100e-9)
+    # 1.2 exp(-t/tau) = 5 mV at t = tau ln(240)
+    assert time == pytest.approx(50e-9 * numpy.log(240), rel=0.01)
+    assert final == pytest.approx(1.2, abs=1e-4)
+
+
+def test_settle_time_takes_the_last_excursion_in_either_order():
+    t = numpy.linspace(0, 1e-6, 10001)
+    v = numpy.full_like(t, 1.0)
+    early, late = (t > 100e-9) & (t < 110e-9), (t > 400e-9) & (t < 410e-9)
+    first = v.copy()
+    first[early] += 0.1
+    first[late] -= 0.02
+    second = v.copy()
+    second[early] -= 0.02
+    second[late] += 0.1
+    for wave in (first, second):
+        time, _ = measure_delay.settle_time(t, wave, 5e-3, 100e-9)
+        assert time == pytest.approx(410e-9, abs=0.2e-9)
+
+
+def test_unsettled_run_raises():
+    t = numpy.linspace(0, 1e-6, 1001)
+    with pytest.raises(ValueError):
+        measure_delay.settle_time(t, t * 1e6, 5e-3, 100e-9)
+    with pytest.raises(ValueError):
+        measure_delay.settle_time(t[:50], t[:50], 5e-3, 100e-9)
+
+
+def test_ripple_of_sine_on_a_ramp():
+    t = numpy.linspace(0, 20e-9, 20001)
+    v = 1.0 + 1e6 * t + 4e-3 * numpy.sin(2 * numpy.pi * 1e9 * t)
+    assert measure_delay.ripple_pp(t, v, 0, 20e-9) == pytest.approx(8e-3, rel=0.05)
+    with pytest.raises(ValueError):
+        measure_delay.ripple_pp(t, v, 30e-9, 40e-9)

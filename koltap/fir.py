@@ -97,7 +97,7 @@ def _bench(vdd, vctrl, start=None):
         codes += _bus(name, vdd)
     codes += _bus("coff", 0)
     codes += _bus("csw", 0)
-    sections = _inner_nodes(LEVELS[0], "xrx.xsec1") + _inner_nodes(LEVELS[0], "xrx.xsec2")
+    sections = _inner_nodes(LEVELS[0], "xrx.xline.xsec1") + _inner_nodes(LEVELS[0], "xrx.xline.xsec2")
     sections += _inner_nodes(LEVELS[1], "xrx.xcsec")
     sections += ["xrx.prep", "xrx.pren", "xrx.mainp", "xrx.mainn", "xrx.postp", "xrx.postn"]
     return [
@@ -122,7 +122,7 @@ def _bench(vdd, vctrl, start=None):
         f"vctl vctrl 0 {vctrl:.5f}",
         "",
         "* READ BIT",
-        "xrx dq wckp wckn vctrl nbias cal " + " ".join(f"{name}{bit}" for name in ("cpre", "cmain", "cpost", "coff", "csw") for bit in range(6)) +
+        "xrx dq wckp wckn vref vctrl nbias cal " + " ".join(f"{name}{bit}" for name in ("cpre", "cmain", "cpost", "coff", "csw") for bit in range(6)) +
         " ck500 ck250 ev0 ev1 ev2 ev3 od0 od1 od2 od3 er0 er1 er2 er3"
         " ibias_pre ibias_crx ibias_comb ibias_sw ibias_dly vdd 0 rx_bit",
         # The varactor model's charge overflows in the first Newton steps from zero, so the

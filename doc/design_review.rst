@@ -1,0 +1,116 @@
+Design review
+=============
+
+The plan was reviewed before design work by reviewers who had no part in it, working concrete cases
+through it by hand. A second review of the plan and the specification added four cases on offset
+calibration and the odd stream (C1 to C4). The table keeps each failing case, its severity, the fix we
+took and the test or run that covers it. Figures name their run, and every figure here is from the
+schematic with junction areas and estimated wire loads, since nothing is drawn yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 9 28 28
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run, and where it stands
+   * - R1
+     - With the main tap 3 times a side tap, the FIR boost at every code 63 is 9.5 to 10.8 dB,
+       under the 12 dB row.
+     - blocking
+     - The main tap is 2.5 copies of the side unit, so a side tap's full scale is 0.4 of the main
+       tap's (0.407 to 0.418 measured). The combiner's output pole was cancelled with MIM across the
+       degeneration.
+     - Bench ``fir`` with every code at 63 prints ``boost_db`` and ``dc_gain``. R1_FIGURES
+   * - R2
+     - The write eye at the DRAM pad over 0.5 UI is marginal against 100 mV without transmit
+       equalisation.
+     - blocking
+     - Fast, balanced predriver and the least pad load within the driver's form. No receiver change
+       reaches the DRAM pad.
+     - ``lane`` write run. R2_FIGURES Three attempts are recorded in the design failures, and the
+       row waits for the write-side FFE.
+   * - R3
+     - CMOS clock stages have no counterpart in the data path, so their delay spread over corners
+       moves the sampling instant.
+     - serious
+     - The clock stays CML up to one CML-to-CMOS stage and one inverter, the clock section is shorter
+       by whole cells, and the clock receiver carries the pre tap's load.
+     - ``lane`` prints ``sampling_offset_ui``, the tracked instant against the centre of the
+       combiner eye. R3_FIGURES
+   * - R4
+     - DQ spans 0.62 to 1.89 V over supply and termination, outside a 0.72 to 1.80 V preamp.
+     - serious
+     - A kit-poly attenuator towards 0.7 VDDQ feeds a degenerated LVT pair with separate tails.
+     - Bench ``preamp_dc`` sweeps 0.62 to 1.89 V: nonlinearity 0.56, 1.41, 1.34 and 0.19 % and gain
+       0.277, 0.282, 0.290 and 0.274 at tt, ss_hot, ss_cold and ff_cold, against 3 %. The model run
+       with the termination at 54 and 66 ohm waits for the model.
+   * - R5
+     - A 5-bit code, comparator offset and a half-poly leg leave the driver and termination outside
+       their windows.
+     - serious
+     - 6-bit codes with an always-on base segment, poly at least 65 % of the leg, and the search run
+       twice with the comparator inputs exchanged.
+     - Bench ``zq_range`` sweeps a replica leg over every code at every corner. R5_FIGURES
+   * - R6
+     - Even and odd samplers change 500 ps apart, so one bench phase leaves no hand-off margin.
+     - serious
+     - The odd stream is retimed onto CK by a half-cycle latch, and the deserialisers shift on CKB,
+       half way between the CK-launched changes.
+     - ``lane`` prints ``handoff_setup_ps`` and ``handoff_hold_ps`` at the word registers. R6_FIGURES
+   * - R7
+     - A full-swing clock in the replica and a 2 % mixer offset move the tap spacing past 525 ps.
+     - serious
+     - The replica is driven through a preamp copy, at the data's swing and common mode. The mixer
+       is two Gilbert cells with native quads whose charge offsets cancel.
+     - Bench ``delay_loop``. R7_FIGURES
+   * - R8
+     - Without the 500 MHz clock the loop runs to a rail and training goes on regardless.
+     - serious
+     - A Vctrl window detector gives ``dll_lock`` and a start-up boost is released by lock.
+     - Bench ``delay_loop_stopped`` at ss_hot and ff_cold. R8_FIGURES The logic's case with
+       ``dll_lock`` held low waits for the logic.
+   * - R9
+     - A lock from a discharged filter costs 6 to 23 CPU minutes a run, which overruns the CI budget.
+     - serious
+     - One discharged lock per corner. Mismatch samples and the lane start from a fixed Vctrl near the
+       typical lock point.
+     - Every bench prints ``cpu_s``, and ``delay_loop`` prints ``lock_time_ns``. R9_FIGURES
+   * - R10
+     - Offset along the CML chain reaches about 97 mV at 3 sigma referred to the pad.
+     - serious
+     - A signed 6-bit offset DAC in the combiner (two's complement, 1.27 mV steps, about +-40 mV at
+       the output), and a calibration mode in the preamp.
+     - Present as transistors in the lane. The trimmed-offset row with mismatch waits for the logic's
+       offset search.
+   * - C1
+     - A short across the preamp output hides the preamp's own offset and leaks the idle DQ level
+       (26 mV at the pad) into the trim.
+     - serious
+     - In calibration mode DQ is disconnected and both preamp inputs are tied to VREF through kit
+       transmission gates. There is no output short.
+     - Bench ``preamp_cal``: 0.009 mV of DQ leakage at the output at tt (0.173 mV at ss_hot), and in
+       5 mismatch samples the calibration-mode output equals the normal-mode offset times the gain
+       within 0.13 mV.
+   * - C2
+     - Retimed odd bits pair with the following even bit, so a gearbox that reads even then odd
+       swaps adjacent bits.
+     - serious
+     - The hand-off order is defined: at each CKB shift the pair is (even k, odd k-1), so a word in
+       line order is odd q0, even q0, odd q1, even q1 and so on to even q3.
+     - The lane reads the deserialiser outputs in that order and compares every bit. The gearbox and
+       the model's use of the order wait for the logic and the model.
+   * - C3
+     - The trim taken on the even sampler moves its offset onto the odd sampler.
+     - serious
+     - The search is to run with the even and odd samplers in turn and load the mean code, and the
+       model is to apply half their offset difference plus the trim residual to each data sampler.
+     - Not built yet: waits for the logic and the model.
+   * - C4
+     - The offset trimmed before adaptation changes when adaptation moves the side codes.
+     - serious
+     - The sequencer is to repeat the offset search at the adapted codes before it reports done, and
+       the after-trim offset is to be measured at those codes.
+     - Not built yet: waits for the logic and the model.

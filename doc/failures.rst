@@ -1,0 +1,175 @@
+Design failures
+===============
+
+Each note gives what failed, the cause and the fix. A row of the specification that is still missed
+carries its attempt count, and three recorded attempts are what let a row stand as out of reach.
+
+Sizing tables
+-------------
+
+- The kit's ``cgg`` leaves out the overlap capacitance, about 40 % of the total at L = 0.15 um, so the
+  first intrinsic delays read low. The sweep now sums ``cgg``, ``cgso``, ``cgdo`` and ``cgbo``, which
+  agrees within 1 % with an AC run at two biases.
+- Taking the first gm/ID crossing of pfet_01v8 (L = 0.15 um, gm/ID 15) landed in weak inversion, with
+  VGS of 0.32 V and an ft of 7 MHz. The sweep now takes the crossing nearest strong inversion, with a
+  floor of 0.01 uA/um.
+- The kit reports the pfet threshold and saturation voltage as positive, and flipping their sign made
+  them wrong. They are now taken as reported.
+- The varactor capacitance read zero at the ends of the ramp, where the slope breaks. The ramp now runs
+  0.1 V past both ends.
+
+VREF
+----
+
+- The first divider of 60.5 kohm gave 0.53 % at 3 sigma in normal mode with the preamp as its load,
+  because the preamp's input attenuators draw a mismatch-dependent current from VREF. At 45 kohm it is
+  0.45 %, with 0.095 mW at ff_cold against the 0.1 mW budget. In calibration mode the spread is still
+  0.52 %, and a lower divider would break the power budget.
+
+Channel
+-------
+
+- The first ladder, with 20 ps sections and loss branches in every section, read 0.15 dB low at
+  1 GHz and 46 degrees off in phase at 3 GHz. The mutual capacitors carried no dielectric loss (about
+  6 % of the victim's capacitance) and the sections added their own phase error. The mutual capacitors
+  now have dielectric branches and the sections are 10 ps.
+- Loss lumps every 80 ps added 3.5 dB at 5 GHz through a stop band near 6.25 GHz. They are now 60 ps
+  apart.
+- ``.meas ac ... find vdb(node)`` found no data until the node was saved with ``.save``, and neither
+  ``pi`` nor ``?:`` works in ``.meas param``. The phase is unwrapped with ``floor()`` and numeric
+  constants.
+- The ladder's cost stays above the few tens of CPU seconds we aimed at for a 127-bit run of the three
+  lines alone: 277 s with SPARSE and every node saved, 120 s with KLU and ``.save``, 92 s with loss
+  shared over four sections and fitted break frequencies, and 67 to 82 s with loss shared over six.
+  Further cuts cost accuracy (20 ps sections give about 3 % cursor error), so the lane budget carries it.
+- To cut the lane's CPU time we tried longer sections. At 20 ps (loss lumps every three sections) the
+  first pre-cursor of the pulse response read 5.1 % of the peak against 2.5 % from scikit-rf, and at
+  15 ps it read 4.7 %, both outside the 2 % allowed. The ladder now uses 12 ps sections (4.3 %).
+
+Write path
+----------
+
+- The first serialiser showed 19 to 22 ps pp of jitter against the 10 ps budget. In the clocked-inverter
+  mux the stack node floats while a branch is deselected and remembers the bit from two UIs earlier,
+  which moved edges by 9.5 ps. Transmission gates driven by static inverters, with their own buffered
+  1 GHz pair, bring it to 3.5 to 4 ps.
+- The pull-down leg spread 19.8 % from 0.72 to 1.26 V at ff_cold, because short nfet segments
+  velocity-saturate with 0.5 V across them. The segments are now lvt at L = 0.3 um and the poly is
+  180 ohm, which leaves 5.35 %.
+- A 185 ohm pull-down poly ran out of range at ss_hot (code 63 gave 241 ohm). The poly is now 180 ohm
+  with a 1.25 um LSB.
+- The kit's ESD diodes stop a transient (timestep too small) as soon as the pad rings past a rail, so
+  the 200 fF pad is MIM alone. The ESD structure is not modelled.
+- A weak pull-down predriver gave 30 ps of duty-cycle distortion at the pad. It was resized to 1 ps at tt.
+- Sweeping 128 leg copies in one deck cost 160 CPU s and 6.5 GB, and under mismatch the copies broke
+  monotonicity. One replica stepped through its codes takes 6 s.
+- Comparator kickback through the 25 kohm Thevenin resistance of the first VDDQ/2 divider moved it by
+  about one code in both input orders. The divider is now 2 x 12 kohm with larger MIM, and the
+  comparator clock is 40 ns.
+- With a 1 ns maximum time step the comparator resolved from numerical noise. The ZQ benches use 20 ps.
+- Write eye height at the DRAM pad, missed after three recorded attempts (the specification holds
+  100 mV at the slow corner):
+
+  1. First serialiser and predriver: 41.6 mV at tt, 22 ps pp of serialiser jitter.
+  2. New mux and a faster, balanced predriver: 63.6 mV at tt, 59.0 mV at ss_cold, 61.5 mV at ss_hot,
+     with 0 errors in 127 bits at each corner.
+  3. Analysis with an ideal 48 ohm Thevenin driver in place of the legs: 55.0, 53.9 and 52.1 mV at
+     20, 80 and 120 ps edges. The channel's ISI sets the limit, so edge rate is not the lever.
+
+  The peak opening at the DRAM pad is about 215 mV, but ISI narrows the eye to about 0.36 UI at 100 mV.
+  The row stays unmet until the write-side FFE, which the specification lists as later work.
+
+Preamp and clock receiver
+-------------------------
+
+- A standard-threshold transmission gate at the pad barely conducted near 1 V at ss_cold and bent the
+  transfer curve to 10.7 % nonlinearity. LVT gates and a 20 kohm divider brought it to 0.8 %.
+- The full-size LVT gate put 107 fF on the pad. Halving it (nfet 4 um, pfet 8 um) gives 70 fF, at a
+  cost of 1.4 % worst nonlinearity.
+- The first sizing had 35 mV sigma of offset at DQ. Turning mismatch off one device group at a time
+  showed the load resistors (30 mV, head-resistance mismatch of 2 um strips), the divider ratio
+  (13 mV), the tails (13.5 mV) and the pair (6 mV). Strips of 5.73 um, long 0.69 um high-poly dividers
+  and tails with three times the area bring it to 9.9 mV.
+- Forty-eight unfingered tail units put enough drain capacitance on the source nodes to make a zero near
+  2 GHz with the degeneration, and 80 ps edges overshot by 16 %. Fingered tails and a re-tuned
+  compensation capacitor fixed it: 302 mVppd on a 1010 pattern against about 296 mVppd from the DC gain.
+- nfet_01v8_lvt of 4 um in two fingers at L = 0.15 um gives a negative Pclm at ff_cold when ngspice bins
+  by total width. With ``ngbehavior=hsa``, as the sign-off runs use, it bins per finger and passes.
+
+Delay line and loop
+-------------------
+
+- A beta-multiplier bias left gm R per cell 4 to 15 % apart over corners with short-channel devices. A
+  replica cell servoed to unity gain on the load resistor's own type gives 2.6 %.
+- With fixed tails, a systematic offset in the servo amplifier's output stage left the gain 4 to 5 % low.
+  The tails are now derived from nbias.
+- The solver found the servo latched at a rail. Its output current is capped near 120 uA.
+- At ss_cold the servo started at zero current. A weak start-up pull-up fixed it.
+- Source followers ahead of the mixer left its tail at 10 mV at ss_cold. Native quads with no level
+  shift fixed it.
+- Charge drawn by the quad source nodes gave about 20 degrees of mixer offset. Two cells with swapped
+  inputs cancel it, and the lower pairs are sized 2:1 because the residual depends on the ratio of the
+  input amplitudes.
+- The first loop had a time constant near 330 ns and did not lock within 900 ns. A 1 pF integrator and a
+  60 uA amplifier bring the lock to about 350 ns at tt.
+- With the clock stopped at ss_hot, Vctrl stalled at 0.375 V inside the lock window. The lower threshold
+  is now 0.35 VDDQ and the sink mirror is wider.
+- hvt varactors gave 367 ps at the fast end at ss_hot and 638 ps at the slow end at ff_cold, so lvt
+  varactors at W = 22 um followed.
+- Section 2 ran 17 ps faster than section 1 at tt and 25 ps at ss_hot (main to post 458.8 ps at
+  ss_hot), because the post tap loads it with about 16 fF against 46 to 70 fF on the main tap. A 22 fF
+  MIM pad on the post output fixes it.
+- The kit's varactor model overflows a cosh during gmin stepping, and in the lane's read deck it did so
+  in transient too: the run died at 43 ns with "Timestep too small" after 25 CPU minutes at 6.8 Newton
+  iterations a timepoint. The varactors are now accumulation-mode pfet_01v8 devices (gate on the
+  output, drain, source and well on Vctrl), W = 18 um, L = 0.5 um. The section then spans 678 to 324 ps
+  at tt, 776 to 418 ps at ss_hot, 745 to 377 ps at ss_cold and 580 to 285 ps at ff_cold over the whole
+  Vctrl range (bench ``delay_loop_range``), and every corner finds its operating point.
+
+Combiner and swing reference
+----------------------------
+
+- The swing reference's common-mode loop tracked with a 168 mV error, because the pfet_01v8 threshold of
+  about 1 V left its amplifier and PMOS source no range. pfet_01v8_lvt loads and a 20 um source give
+  2.4 mV.
+- The offset DAC was not monotonic (a 0.31 mV step), because one minimum-width steering switch for
+  every bit starved the MSB source. The switches now scale with bit weight.
+- The side to main ratio fell from 0.418 at tt to 0.374 at ss_cold, because the kit scales its corner
+  threshold shift with 1/W and the main units were 2.5 times wider. The main tap is now built from
+  side-width units (except the LSB), which gives 0.407 to 0.418 at every corner.
+- The combiner's output pole with three samplers cost 1.6 dB of boost (9.75 dB at tt). MIM across the
+  degeneration places a zero near 1.4 GHz, so each tap is flat to 1 GHz.
+- The offset DAC's worst step under mismatch was 2.16 mV with a W 0.8 L 1 unit source. W 1.2 L 2 gives
+  1.71 mV.
+- ``combiner_dc`` took 240 to 470 CPU s, because with ``ngbehavior=hsa`` B-sources driving the codes
+  and extra test devices forced gmin stepping at every DC point. Plain sources altered in loops and a
+  single device under test take 15 to 37 s.
+- A resistor-tracking tail bias improved the linearity at ff_cold but dropped the gain at ss_hot to
+  1.60, which would cost the slow-corner eye, so it was not taken.
+- FIR boost at 1 GHz over DC with every code at 63 (the specification holds 12 dB at the slow corner),
+  two recorded attempts so far: 9.75 dB at tt with the combiner's output pole, then 11.63 dB at tt,
+  12.30 dB at ss_hot and 11.69 dB at ss_cold once the pole was cancelled (kit varactors, before the
+  pfet varactors). The sections lose 8 to 9 dB each at 1 GHz where the plan assumed 3.5 to 5 dB, and
+  lowering the tap input capacitance by 20 fF a side was worth only 0.28 dB.
+
+Samplers and clock buffer
+-------------------------
+
+- A NAND latch driven straight from the StrongARM outputs loaded them by the last decision, so 2 mV
+  decisions stuck. Inverters, a NOR latch and output buffers give the latch nodes equal loads.
+- With a standard-threshold latch and a weak SR latch, 2 mV did not resolve within 500 ps at ss_cold.
+  A W 4 um low-threshold latch nfet and a stronger SR latch fixed it.
+- Slicer offset at 3 sigma about the mean over 20 mismatch samples at tt (limit 20 mV): 2 um2 inputs
+  with a W 2 lvt latch gave 28.6 mV, a standard-threshold W 2 latch 28.3 mV, 3.5 um2 inputs with a W 4
+  lvt latch 21.0 mV, the same with a larger SR latch 21.2 mV and with the new clock buffer 16.3 mV.
+  Output buffers and 40 fF on the input node for the combiner's drain and wire capacitance gave
+  15.9 mV. The kit scales nfet mismatch up for short, narrow devices, and the latch nfets refer to the
+  input at 0.4 to 0.55.
+- An AC-coupled self-biased inverter as clock buffer sat at its threshold at ss_cold and gave 438 ps of
+  delay and 78 ps of duty error. It was dropped.
+- Clock buffer duty error (budget 10 ps), two recorded attempts: the pull-up through one mirror and the
+  pull-down through two gave up to 49 ps of high-time error, and a weak cross-coupled pair with the CKB
+  inverter scaled to two thirds brought it to 24.7 ps at worst (ff_cold). The spacing between the CK
+  and CKB rising edges, which sets the odd sampling instant, stays within 8 ps.
+- The clock buffer's delay spans 156 to 307 ps over the corners, more than the +-0.1 UI that the
+  sampling instant may move. No fix yet; a larger swing from the clock section would help.

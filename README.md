@@ -1,0 +1,71 @@
+# Koltap
+
+Koltap is one data bit (DQ) of a GDDR-style memory interface on SKY130 at 1.8 V. It carries
+pseudo-open-drain NRZ at 2 Gb/s with a forwarded 1 GHz clock (WCK) sampled on both edges. The receiver
+equalises with a 3-tap analog FIR whose tap spacing a delay loop locks to one UI, and the same control
+voltage tunes a matched section in the clock path, so the sampling instant follows the main tap over
+process, supply and temperature. The driver and termination are segmented 240 ohm legs with 6-bit
+calibration codes.
+
+Every block is a hand-written ngspice subcircuit of kit devices, sized from gm/ID and delay tables
+swept from the kit. The lane is simulated whole on transistors: a 127-bit PRBS7 write through the
+serialiser, driver and channel, and a 127-bit PRBS7 read through the channel, receiver and clock path
+to the deserialiser outputs, with every bit compared with those sent.
+
+```
+ WRITE  d[7:0] 250 MHz -> ser8 -> 6 PD legs + 4 PU legs -> pad 200 fF -> channel -> DRAM pad 250 fF, 60 ohm to VDDQ
+
+ READ   DRAM 40 ohm, 80 ps -> channel -> pad 200 fF -+- 4 PU legs as 60 ohm termination
+                                                     +- preamp (DQ against VREF = 0.7 VDDQ) -> section 1 -> section 2
+                                                            pre tap --^          main tap --^      post tap --^
+                                                        combiner (3 x 6-bit tap DACs, offset DAC) -> even, odd and error samplers
+                                                        -> odd stream retimed onto CK -> 3 x deser4
+        WCK pair -> channel -> clock_rx -> clock section (Vctrl) -> clock_buffer -> CK, CKB
+        500 MHz bench clock -> preamp copy -> replica section -> phase_detector -> Vctrl to every section
+```
+
+## Results
+
+RESULTS_TABLE
+
+## Status
+
+This is the first closed lane. The logic (training sequencer, ZQ search, adaptation) and the NumPy
+model are not built yet, so the lane runs with preset codes found by our own block runs at tt, not with
+codes that the logic adapted. Those codes are listed in the datasheet. Nothing is drawn yet, so every
+figure comes from the schematic with junction areas and estimated wire loads. Every row that is not met,
+and every part of the specification not built yet, is listed with its reason in `signoff/pending`,
+which CI prints.
+
+## Sign-off
+
+The project needs the `signoff` command, which is installed on the machine and is not part of this
+repository. Only its last line, SIGNOFF PASS, is a sign-off. At this stage `signoff run` ends
+SIGNOFF OPEN, with every open item on the pending list.
+
+## Use
+
+Two commands do all the set-up on a fresh machine with the tools of the `chip` machine kind (ngspice,
+Icarus, Yosys, OpenROAD, Magic, netgen and the SKY130 PDK under `PDK_ROOT`):
+
+| command | what it does |
+|---|---|
+| `make lane` | builds the channel and runs the lane at the typical corner (`signoff sim ... lane --corner tt`) |
+| `make check` | the test command: the Python tests, then `signoff run` whole on every configuration in `signoff/`, then prints `signoff/pending` |
+
+`.ci/run` creates the Python environment (numpy, scipy, scikit-rf, matplotlib, cocotb, gdstk and pytest
+from PyPI, pinned in `requirements.txt`) and calls `make check`. `make tables` regenerates the sizing
+tables.
+
+## Layout of the repository
+
+| folder | content |
+|---|---|
+| `circuits/` | one leaf block a file, kit devices only |
+| `circuits/top/` | levels above the leaves: delay and clock sections, the replica loop, the receive and transmit bits |
+| `benches/` | ngspice decks run by `signoff` |
+| `koltap/` | Python: sizing sweep, channel model, lane and bench scripts, measurement code |
+| `tables/` | generated gm/ID and varactor tables, with the configuration that makes them |
+| `tests/` | pytest tests of the measurement code and models |
+| `doc/` | datasheet, design review, design failures, sizing notes and plots |
+| `signoff/` | the sign-off configuration, the locked limits and the pending list |

@@ -173,3 +173,13 @@ Samplers and clock buffer
   and CKB rising edges, which sets the odd sampling instant, stays within 8 ps.
 - The clock buffer's delay spans 156 to 307 ps over the corners, more than the +-0.1 UI that the
   sampling instant may move. No fix yet; a larger swing from the clock section would help.
+- Mismatch samples of the loop started from a fixed Vctrl 200 ns before the end did not all settle: two
+  of six were still moving in the final window, because mismatch moved their lock points by up to
+  0.26 V. The samples now run 350 ns from the tt lock point.
+- Tap spacing under mismatch (six samples at tt, limit 475 to 525 ps), one recorded attempt: pre to main
+  spans 443 to 602 ps and main to post 430 to 596 ps, with the lock point spread over 0.90 to 1.23 V.
+  Sections of eight cells cannot differ by that much, so the phase detector's offset under mismatch
+  dominates. Its 0.5 % at 3 sigma target was never simulated before this run. Larger, common-centroid
+  quads are the next step.
+- The lock from a discharged filter at ff_cold was still moving at the end of the 500 ns run. The
+  discharged runs now last 800 ns.

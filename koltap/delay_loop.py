@@ -10,12 +10,12 @@ LEVELS = [ROOT / "circuits/top/delay_section.sp", ROOT / "circuits/top/delay_loo
 
 UI = 500e-12
 PERIOD = 2e-9
-TYPICAL_VCTRL = 1.19  # lock point at tt, start of mismatch samples and of the lane's own lock
+TYPICAL_VCTRL = 1.165  # lock point at tt, start of mismatch samples and of the lane's own lock
 LOCK_BAND = 5e-3  # vctrl within 5 mV of its final value, about 5 ps of section delay
 FINAL_WINDOW = 40e-9
 CODES = {"cpre": 8, "cmain": 63, "cpost": 24, "coff": 0}  # tap loads as in a trained read
-DISCHARGED_STOP = 500e-9
-PRESET_STOP = 200e-9
+DISCHARGED_STOP = 800e-9
+PRESET_STOP = 350e-9
 STOPPED_STOP = 300e-9
 SETTLE = 30e-9
 BITS = 127

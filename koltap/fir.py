@@ -13,7 +13,7 @@ LEVELS = [ROOT / "circuits/top/delay_section.sp", ROOT / "circuits/top/clock_sec
           ROOT / "circuits/top/rx_bit.sp"]
 TARGET = 500e-12  # section delay at lock
 TOLERANCE = 2e-12
-MAX_RUNS = 6
+MAX_RUNS = 10
 FIRST_VCTRL = 1.10
 SECOND_STEP = 0.15
 PERIOD = 2e-9  # bench clock of the delay loop
@@ -58,6 +58,18 @@ def next_vctrl(points, target=TARGET):
     if v1 == v0 or d1 == d0:
         raise ValueError("two search points with equal control voltage or equal delay")
     return float(v1 + (target - d1) * (v1 - v0) / (d1 - d0))
+
+
+def bracketing(points, target=TARGET):
+    """Regula falsi inside the tightest bracket of the target, kept off its ends, or None."""
+    above = [point for point in points if point[1] > target]
+    below = [point for point in points if point[1] < target]
+    if not above or not below:
+        return None
+    (v0, d0), (v1, d1) = min(above, key=lambda point: point[1]), max(below, key=lambda point: point[1])
+    guess = v0 + (target - d0) * (v1 - v0) / (d1 - d0)
+    low, high = sorted((v0, v1))
+    return float(min(max(guess, low + 0.1 * (high - low)), high - 0.1 * (high - low)))
 
 
 def read_table(path, names):
@@ -202,6 +214,8 @@ def find_vctrl(vdd, folder, start):
         if len(points) == 1:
             # Delay falls as vctrl rises
             vctrl += SECOND_STEP if points[0][1] > TARGET else -SECOND_STEP
+        elif bracket := bracketing(points):
+            vctrl = bracket
         else:
             vctrl = min(max(next_vctrl(points), 0.0), vdd)
     raise RuntimeError(f"no vctrl within {TOLERANCE * 1e12:.0f} ps of 500 ps after {MAX_RUNS} runs: {points}")

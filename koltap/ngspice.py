@@ -45,10 +45,11 @@ def run(deck, folder, name):
         (folder / ".spiceinit").write_text("\n".join(INIT) + "\n")
         environment["SPICE_USERINIT_DIR"] = str(folder)
 
-    done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, env=environment,
-                          capture_output=True, text=True)
-    log = done.stdout + done.stderr
-    (folder / f"{name}.log").write_text(log)
+    # The log is written as the run goes, so a long run can be watched
+    with open(folder / f"{name}.log", "w") as output:
+        done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, env=environment, stdout=output,
+                              stderr=subprocess.STDOUT)
+    log = (folder / f"{name}.log").read_text(errors="replace")
     problems = [match.group(0).strip() for match in ERROR.finditer(log)]
     failed = [first or second for first, second in FAILED_MEASURE.findall(log)]
     if done.returncode or problems or failed:

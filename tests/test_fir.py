@@ -121,3 +121,13 @@ def test_node_voltages():
 def test_node_voltages_refuses_an_empty_log():
     with pytest.raises(RuntimeError):
         fir.node_voltages("Note: no op here\nvsup#branch = 1\n")
+
+
+def test_bracketing_stays_inside_the_bracket():
+    points = [(1.1, 668e-12), (1.25, 627e-12), (1.71, 374e-12), (1.48, 440e-12)]
+    guess = fir.bracketing(points, 500e-12)
+    assert 1.25 < guess < 1.48
+    assert guess == pytest.approx(1.25 + 127 / 187 * 0.23, abs=0.01)
+    assert fir.bracketing(points[:2], 500e-12) is None
+    flipped = [(1.48, 440e-12), (1.25, 627e-12)]
+    assert fir.bracketing(flipped, 500e-12) == pytest.approx(guess, abs=1e-9)

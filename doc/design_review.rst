@@ -23,7 +23,7 @@ schematic with junction areas and estimated wire loads, since nothing is drawn y
      - The main tap is 2.5 copies of the side unit, so a side tap's full scale is 0.4 of the main
        tap's (0.407 to 0.418 measured). The combiner's output pole was cancelled with MIM across the
        degeneration.
-     - Bench ``fir`` with every code at 63 prints ``boost_db`` and ``dc_gain``. R1_FIGURES
+     - Bench ``fir`` with every code at 63 prints ``boost_db`` and ``dc_gain``. Boost 12.93, 13.58 and 13.14 dB and DC gain 0.096, 0.079 and 0.117 at tt, ss_hot and ss_cold: met.
    * - R2
      - The write eye at the DRAM pad over 0.5 UI is marginal against 100 mV without transmit
        equalisation.
@@ -53,7 +53,7 @@ schematic with junction areas and estimated wire loads, since nothing is drawn y
      - serious
      - 6-bit codes with an always-on base segment, poly at least 65 % of the leg, and the search run
        twice with the comparator inputs exchanged.
-     - Bench ``zq_range`` sweeps a replica leg over every code at every corner. R5_FIGURES
+     - Bench ``zq_range`` sweeps a replica leg over every code at every corner. The replica codes at VDDQ/2 leave 13, 6, 17 and 4 LSB spare on the pull-down and 19, 12, 26 and 8 on the pull-up at tt, ss_hot, ss_cold and ff_cold, against 3. Bench ``impedance`` then gives the driver 37.4 to 40.2 ohm and the termination 56.8 to 61.3 ohm at every corner with a stand-in for the logic's search. The project's row with the comparator's mismatch is open, because some samples found no flip.
    * - R6
      - Even and odd samplers change 500 ps apart, so one bench phase leaves no hand-off margin.
      - serious
@@ -65,19 +65,19 @@ schematic with junction areas and estimated wire loads, since nothing is drawn y
      - serious
      - The replica is driven through a preamp copy, at the data's swing and common mode. The mixer
        is two Gilbert cells with native quads whose charge offsets cancel.
-     - Bench ``delay_loop``. R7_FIGURES
+     - Bench ``delay_loop``. Pre to main and main to post: 506.8 and 501.2 ps at tt, 502.3 and 493.5 ps at ss_hot, 521.9 and 516.1 ps at ss_cold. Under mismatch (six samples at tt) they span 443 to 602 ps, so the mismatch rows are open: the detector's offset needs work.
    * - R8
      - Without the 500 MHz clock the loop runs to a rail and training goes on regardless.
      - serious
      - A Vctrl window detector gives ``dll_lock`` and a start-up boost is released by lock.
-     - Bench ``delay_loop_stopped`` at ss_hot and ff_cold. R8_FIGURES The logic's case with
+     - Bench ``delay_loop_stopped`` at ss_hot and ff_cold. ``dll_lock`` stays at 18 uV (ss_hot) and 0.2 uV (ff_cold), and Vctrl ends at 0.33 and 0.13 V. The logic's case with
        ``dll_lock`` held low waits for the logic.
    * - R9
      - A lock from a discharged filter costs 6 to 23 CPU minutes a run, which overruns the CI budget.
      - serious
      - One discharged lock per corner. Mismatch samples and the lane start from a fixed Vctrl near the
        typical lock point.
-     - Every bench prints ``cpu_s``, and ``delay_loop`` prints ``lock_time_ns``. R9_FIGURES
+     - Every bench prints ``cpu_s``, and ``delay_loop`` prints ``lock_time_ns``. A discharged lock takes 424, 436 and 420 ns at tt, ss_hot and ss_cold for 179 to 196 CPU s a run including the tap-spacing run, and a mismatch sample 140 to 150 CPU s.
    * - R10
      - Offset along the CML chain reaches about 97 mV at 3 sigma referred to the pad.
      - serious

@@ -121,6 +121,7 @@ def _deck(vdd, vctrl_start, clock, stop, main_line=None, preset=None):
         probes += " v(prep) v(pren) v(mainp) v(mainn) v(postp) v(postn)"
     lines += [
         "",
+        f".save {probes}",
         ".control",
         "set wr_singlescale",
         "set wr_vecnames",

@@ -134,8 +134,11 @@ def read_deck(bits, codes, loop_lines, folder, stop, vdd):
              "v(xrx.qe)", "v(xrx.qo)", "v(xrx.qor)", "v(xrx.qx)",
              *[f"v(xrx.{tap}{side})" for tap in ("pre", "main", "post") for side in "pn"],
              *[f"v(xrx.{deser}.{node})" for deser in ("xdeven", "xdodd") for node in ("sh0", "sh1", "sh2", "sh3", "wordclk")]]
-    deck += [f".tran 5p {stop:.4e}", f".meas tran qrx integ i(vrx) from={DRAM_START:.4e} to={stop:.4e}",
-             ".control", "set wr_singlescale", "set wr_vecnames", "run", "rusage all",
+    # Only these vectors are kept, since every node of this deck at every timepoint would need several GB
+    deck += [".save " + " ".join(saved) + " i(vrx)"]
+    # The analysis is started from the control block alone, because a .tran card there as well runs it twice in batch mode
+    deck += [f".meas tran qrx integ i(vrx) from={DRAM_START:.4e} to={stop:.4e}",
+             ".control", "set wr_singlescale", "set wr_vecnames", f"tran 5p {stop:.4e}", "rusage all",
              f"wrdata {folder / 'read.txt'} {' '.join(saved)}", ".endc", ".end"]
     return "\n".join(deck) + "\n"
 

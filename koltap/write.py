@@ -82,7 +82,8 @@ def build_deck(bits, codes, vdd, channel_spice, stop=None):
              f"cagg_a_far agg_a_far 0 {DRAM_PAD}", f"cagg_b_far agg_b_far 0 {DRAM_PAD}",
              f"cdram dram 0 {DRAM_PAD}", f"rdram dram vddq {DRAM_TERMINATION}", ""]
 
-    deck += [".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=7",
+    # Only these vectors are kept, since every node at every timepoint would need GBs
+    deck += [".save v(dram) v(pad) v(xtx.q) i(vsup)", ".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=7",
              f"tran 5p {stop:.4e} 0 5p", "wrdata write.txt v(dram) v(pad) v(xtx.q) i(vsup)", ".endc", ".end"]
     return "\n".join(deck) + "\n"
 

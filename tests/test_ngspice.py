@@ -56,3 +56,10 @@ def test_wrdata_refuses_garbled(tmp_path):
         ngspice.read_wrdata(tmp_path / "w.txt")
     with pytest.raises(RuntimeError):
         ngspice.read_wrdata(tmp_path / "missing.txt")
+
+
+def test_values_reads_a_measure_with_its_window():
+    found = ngspice.values("qrx                 =   -2.03510e-11 from=  1.00000e-09 to=  1.50000e-09\n")
+    assert found == {"qrx": -2.0351e-11}
+    with pytest.raises(RuntimeError):
+        ngspice.values("qrx = -2e-11 something else\n")

@@ -23,12 +23,34 @@ adapts them is not built yet.
 
 LANE_TABLE
 
-The preset codes were found by our own block runs at tt. The pull-up and pull-down codes are those of
-bench ``impedance`` at tt. The main tap is at full scale, and the pre and post codes were chosen by
-``python -m koltap.taps`` on the tap waveforms of a tt lane run, which rebuilds the combiner output from
-its three inputs with the gains of bench ``combiner_dc`` and picks the codes with the widest eye.
+The preset codes come from our own block runs at tt. The pull-down and pull-up codes (13 and 19) are
+the replica codes of bench ``zq_range`` at tt, next to the 14 and 20 that bench ``impedance`` finds. The
+main tap is at full scale. The pre and post codes (12 and 20) were set by hand from an early read run at
+tt whose combiner output decided every bit correctly. ``python -m koltap.taps`` searches these two codes
+on a lane run's tap waveforms at the tracked sampling instants, with the gains of bench ``combiner_dc``;
+on the run with the seven-cell clock section it found no open eye, because those instants sat 0.45 UI
+off the eye, so it has not set the codes yet.
 
-CODES_TABLE
+
+.. list-table::
+   :header-rows: 1
+
+   * - code
+     - pre
+     - main
+     - post
+     - offset
+     - swing
+     - pull-down
+     - pull-up
+   * - value
+     - 12
+     - 63
+     - 20
+     - 0
+     - 24
+     - 13
+     - 19
 
 Hand-off order
 --------------
@@ -161,19 +183,19 @@ Block figures
      - 506.8, 501.2
      - 502.3, 493.5
      - 521.9, 516.1
-     - LOCK_FF
+     - no value, see below
      - 475 to 525
    * - lock time from a discharged filter, ns (``delay_loop``)
      - 424
      - 436
      - 420
-     - LOCKT_FF
+     - over 800
      -
    * - Vctrl ripple, mV pp (``delay_loop``)
      - 2.8
      - 3.0
      - 3.0
-     - RIPPLE_FF
+     -
      - 10
    * - dll_lock with the clock stopped, V (``delay_loop_stopped``)
      -
@@ -275,8 +297,10 @@ Block figures
 The impedance figures use a Python stand-in for the logic's ZQ search (both comparator input orders,
 mean code). Under mismatch at tt the sampler used as comparator found no flip at a 0.9 V common mode
 in some samples, so those rows are open. Under mismatch the phase detector's offset moves the lock by
-up to about 100 ps (``delay_loop`` with six samples at ss_hot gave 421 to 630 ps), so the mismatch rows of
-the tap spacing are open too.
+up to about 100 ps (``delay_loop`` with six samples at tt gave 443 to 602 ps), so the mismatch rows of
+the tap spacing are open too. At ff_cold the loop from a discharged filter has not settled within
+800 ns: the pfet varactors' flat region below 1.2 V leaves its final approach slow (Vctrl still rising
+about 2 mV in 10 ns), so ``delay_loop`` gives no tap spacing there.
 
 Energy
 ------

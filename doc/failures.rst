@@ -183,3 +183,20 @@ Samplers and clock buffer
   quads are the next step.
 - The lock from a discharged filter at ff_cold was still moving at the end of the 500 ns run. The
   discharged runs now last 800 ns.
+
+Lane
+----
+
+- The first read deck kept every node at every timepoint. With the channel ladder that is about 24,000
+  equations, so one read deck grew past 4 GB and four corners side by side ran the machine out of
+  memory. The decks now save only the probed vectors, and a read deck stays near 1.3 GB.
+- The lane costs far more than the 10 CPU minutes we aimed at for tt. The write deck alone took about
+  10 CPU minutes, and the read deck over 40 (it carries about 1,100 MOS devices, the DQ and WCK ladders
+  with 24,000 elements, and the replica loop running through the read). The ladder's sections are
+  already the longest that hold its pulse test.
+- PRBS7 errors at tt, first recorded attempt: with a seven-cell clock section the tt lane sampled 0.45 UI
+  late (CK rising about 180 ps after the combiner eye's centre, which a uniform sampling grid placed
+  200 to 275 ps into each bit) and made 11 read errors in 127 bits, with 0 write errors. The combiner
+  output itself decided every bit correctly at its best phase. The clock section now has four cells,
+  which moves CK about 190 ps earlier, and the bench's word clock moved 270 ps later to centre the
+  hand-off, whose setup was 6 ps.

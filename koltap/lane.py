@@ -26,8 +26,9 @@ OPTIONS = ".option klu"
 CODES = {"pre": 12, "main": 63, "post": 20, "offset": 0, "swing": 24, "pd": 13, "pu": 19}
 
 # DIVIDED CLOCKS
-# The bench's 500 MHz and 250 MHz clocks for the deserialisers, one phase at every corner.
-DESER_PHASE = 0.0
+# The bench's 500 MHz and 250 MHz clocks for the deserialisers, one phase at every corner, set so that
+# the word registers sit half way between the shift-register changes at tt.
+DESER_PHASE = 0.27e-9
 
 
 def code_lines(prefix, value, bits=6):

@@ -1,11 +1,10 @@
 .subckt clock_section inp inn outp outn vctrl nbias vdd vss
+* Four cells, half a main-line section, so the clock's CMOS buffer and the sampler aperture are taken
+* back at tt: with seven cells the tt lane sampled 0.45 UI late.
 x1 inp inn a1 b1 vctrl nbias vdd vss delay_cell
 x2 a1 b1 a2 b2 vctrl nbias vdd vss delay_cell
 x3 a2 b2 a3 b3 vctrl nbias vdd vss delay_cell
-x4 a3 b3 a4 b4 vctrl nbias vdd vss delay_cell
-x5 a4 b4 a5 b5 vctrl nbias vdd vss delay_cell
-x6 a5 b5 a6 b6 vctrl nbias vdd vss delay_cell
-x7 a6 b6 outp outn vctrl nbias vdd vss delay_cell
+x4 a3 b3 outp outn vctrl nbias vdd vss delay_cell
 cw_vctrl vctrl vss 10f  $ wire
 cw_nbias nbias vss 10f  $ wire
 .ends

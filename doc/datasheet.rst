@@ -7,8 +7,10 @@ equalises reads with a 3-tap analog FIR whose tap spacing a delay loop locks to 
 writes through calibrated 240 ohm legs.
 
 Every figure on this page is from the schematic, with junction areas and estimated wire loads. Nothing
-is drawn or extracted yet. Each figure names its bench, run with ``signoff sim signoff/koltap.toml
-BENCH --corner ...`` on the commit that carries this page (``signoff run`` prints the same figures).
+is drawn or extracted yet. Each figure names its bench. The lane figures at tt come from ``signoff sim
+signoff/koltap.toml lane --corner tt`` on the commit that carries this page, and the rest from the
+whole ``signoff run`` of the commit before it, whose only circuit change since is the four-cell clock
+section, which none of those benches drives.
 Corners are those of the specification: tt (1.80 V, 27 C), ss_hot (1.71 V, 125 C), ss_cold
 (1.71 V, -40 C) and ff_cold (1.89 V, -40 C), with poly and MIM at their high corner for ss and low
 corner for ff.
@@ -21,7 +23,32 @@ transistors, through the channel with its two aggressors. The read compares the 
 in the hand-off order given below, with the bits sent. It uses preset codes, because the logic that
 adapts them is not built yet.
 
-LANE_TABLE
+.. list-table::
+   :header-rows: 1
+
+   * - figure (bench ``lane``, tt)
+     - value
+   * - errors, write plus read
+     - 1 (0 write, 1 read)
+   * - bits compared
+     - 254
+   * - write eye at the DRAM pad over 0.5 UI
+     - 63.6 mV
+   * - combiner eye over 0.5 UI at the tracked instant
+     - -278.4 mVppd
+   * - tracked sampling instant less the eye centre
+     - 0.062 UI
+   * - word hand-off setup and hold
+     - 454 ps, 468 ps
+   * - Vctrl from the lane's own lock
+     - 1.167 V
+   * - CPU time of the whole bench, lock included
+     - 38.6 min
+
+Away from tt the lane uses the same tt codes. In the run with the seven-cell clock section it made no
+write error at ss_hot (60.5 mV write eye) but read errors there, the deserialiser stream did not align
+at ss_cold, and at ff_cold its own lock from the fixed start had not settled in 350 ns. Those rows are
+open.
 
 The preset codes come from our own block runs at tt. The pull-down and pull-up codes (13 and 19) are
 the replica codes of bench ``zq_range`` at tt, next to the 14 and 20 that bench ``impedance`` finds. The
@@ -305,4 +332,13 @@ about 2 mV in 10 ns), so ``delay_loop`` gives no tap spacing there.
 Energy
 ------
 
-ENERGY_TEXT
+The receiver, clock path and delay loop draw 39.2 pJ/bit at tt over the read
+(bench ``lane``, its own supply source, the DQ termination legs excluded, the replica loop and clock
+path counted whole), against the stretch goal of 10 pJ/bit. The figure includes the forwarded clock's
+61 ohm terminations, which sit inside ``clock_rx`` and carry roughly 10 mA a line against the 40 ohm
+bench driver, so they alone are near half of it. Shared by the eight bits of a byte lane, the
+replica loop (a preamp, a section, the detector and a combiner copy as load) and the clock path
+(receiver, four-cell section, buffer) cost less per bit, but they were not measured apart. The block
+budgets behind it: preamp 1.8 mW, each section 3.8 mW (three in the data path and replica, half a
+section in the clock path), bias 0.67 mW, combiner 3.3 mW, swing reference 0.6 mW, three samplers
+1.3 mW, clock buffer 1.8 mW, clock receiver 1.8 mW plus its termination.

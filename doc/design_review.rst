@@ -30,7 +30,7 @@ schematic with junction areas and estimated wire loads, since nothing is drawn y
      - blocking
      - Fast, balanced predriver and the least pad load within the driver's form. No receiver change
        reaches the DRAM pad.
-     - ``lane`` write run. R2_FIGURES Three attempts are recorded in the design failures, and the
+     - ``lane`` write run. At tt the write eye is 63.6 mV with 0 errors in 127 bits, and 60.5 mV at ss_hot in the run with the seven-cell clock section. Three attempts are recorded in the design failures, and the
        row waits for the write-side FFE.
    * - R3
      - CMOS clock stages have no counterpart in the data path, so their delay spread over corners
@@ -39,7 +39,7 @@ schematic with junction areas and estimated wire loads, since nothing is drawn y
      - The clock stays CML up to one CML-to-CMOS stage and one inverter, the clock section is shorter
        by whole cells, and the clock receiver carries the pre tap's load.
      - ``lane`` prints ``sampling_offset_ui``, the tracked instant against the centre of the
-       combiner eye. R3_FIGURES
+       combiner eye. With a seven-cell clock section the tt lane sampled 0.45 UI late and made 11 read errors. With four cells it samples 0.062 UI from the eye centre at tt. Away from tt the clock buffer's delay spread (156 to 307 ps) moves the instant further than +-0.1 UI, so the row is open.
    * - R4
      - DQ spans 0.62 to 1.89 V over supply and termination, outside a 0.72 to 1.80 V preamp.
      - serious
@@ -59,7 +59,7 @@ schematic with junction areas and estimated wire loads, since nothing is drawn y
      - serious
      - The odd stream is retimed onto CK by a half-cycle latch, and the deserialisers shift on CKB,
        half way between the CK-launched changes.
-     - ``lane`` prints ``handoff_setup_ps`` and ``handoff_hold_ps`` at the word registers. R6_FIGURES
+     - ``lane`` prints ``handoff_setup_ps`` and ``handoff_hold_ps`` at the word registers. At tt, with the bench phase set once, setup is 454 ps and hold 468 ps. Bench ``deser_handoff`` gives 321 to 520 ps of setup and 438 to 638 ps of hold over the four corners with its own clock buffer drive.
    * - R7
      - A full-swing clock in the replica and a 2 % mixer offset move the tap spacing past 525 ps.
      - serious

@@ -200,3 +200,8 @@ Lane
   output itself decided every bit correctly at its best phase. The clock section now has four cells,
   which moves CK about 190 ps earlier, and the bench's word clock moved 270 ps later to centre the
   hand-off, whose setup was 6 ps.
+- PRBS7 errors at tt, second recorded attempt: with four cells the tracked instant sits 0.0625 UI from the
+  eye centre and the hand-off has 454 ps of setup and 468 ps of hold, but one read bit in 127 was still
+  wrong (0 write errors). The combiner eye is open for only about 75 to 100 ps with the hand-set codes
+  (pre 12, post 20), so its least opening over the whole 0.5 UI window is negative (-278 mVppd). The
+  next attempt is the code search on this run's tap waveforms, then adaptation.

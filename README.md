@@ -26,25 +26,27 @@ to the deserialiser outputs, with every bit compared with those sent.
 
 ## Results
 
-Figures from `signoff run signoff/koltap.toml` on this commit, all on the schematic (nothing is drawn
-yet), at the four corners of the specification unless a corner is named. The datasheet
-(`doc/datasheet.rst`) has the block figures and names the bench of each.
+Every figure is from the schematic (nothing is drawn yet), at the four corners of the specification
+unless a corner is named. The lane figures at tt come from `signoff sim signoff/koltap.toml lane
+--corner tt` on this commit. The others come from the whole `signoff run signoff/koltap.toml` of the
+commit before the clock section was cut from seven cells to four, a change that none of those benches
+drives. The datasheet (`doc/datasheet.rst`) has the block figures and names the bench of each.
 
 | row | limit | result | run |
 |---|---|---|---|
-| PRBS7 errors at tt, write plus read | 0 | LANE_ERRORS_TT | `lane`, tt |
-| bits compared at tt | 254 | LANE_BITS_TT | `lane`, tt |
-| write and read PRBS7 errors, every corner | 0 | LANE_ERRORS_ALL | `lane`, preset tt codes |
-| combiner eye over 0.5 UI, slow corners | 120 mVppd | LANE_EYE | `lane` |
-| write eye at the DRAM pad, slow corners | 100 mV | LANE_WRITE_EYE (missed, three attempts) | `lane` |
-| tap spacing, pre to main and main to post | 475 to 525 ps | 493.5 to 521.9 ps at tt, ss_hot, ss_cold; FF_SPACING | `delay_loop` |
+| PRBS7 errors at tt, write plus read | 0 | 1 (0 write, 1 read), missed | `lane`, tt |
+| bits compared at tt | 254 | 254 | `lane`, tt |
+| write and read PRBS7 errors, every corner | 0 | 0 write errors at tt and ss_hot; read missed away from tt, no value at ff_cold (open) | `lane`, preset tt codes |
+| combiner eye over 0.5 UI, slow corners | 120 mVppd | -278.4 mVppd at tt; missed at the slow corners (open) | `lane` |
+| write eye at the DRAM pad, slow corners | 100 mV | 63.6 mV at tt, 60.5 mV at ss_hot (missed, three attempts) | `lane` |
+| tap spacing, pre to main and main to post | 475 to 525 ps | 493.5 to 521.9 ps at tt, ss_hot, ss_cold; no value at ff_cold (open) | `delay_loop` |
 | tap spacing with mismatch, six samples at tt | 475 to 525 ps | 430 to 602 ps (missed) | `delay_loop` |
 | FIR boost at 1 GHz, every code 63, slow corners | 12 dB | 13.58 dB (ss_hot), 13.14 dB (ss_cold) | `fir` |
 | driver pull-down after calibration | 36 to 44 ohm | 37.4 to 40.2 ohm | `impedance` |
 | termination after calibration | 54 to 66 ohm | 56.8 to 61.3 ohm | `impedance` |
-| raw slicer offset, 3 sigma of 20 samples | 20 mV | 15.9 mV | `slicer` |
+| raw slicer offset, 3 sigma of 20 samples | 20 mV | +15.0 and -15.9 mV about the mean | `slicer` |
 | channel loss at 1 GHz | 10 to 10.5 dB | 10.25 dB | `channel` |
-| read energy per bit, loop and clock counted whole (stretch) | 10 pJ/bit | LANE_ENERGY | `lane`, tt |
+| read energy per bit, loop and clock counted whole (stretch) | 10 pJ/bit | 39.2 pJ/bit (missed) | `lane`, tt |
 | read eye width, sampling margin, adaptation time | model rows | not built yet | model |
 
 The impedance rows use a Python stand-in for the logic's ZQ search, and the lane uses preset codes,

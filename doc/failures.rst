@@ -126,6 +126,34 @@ Delay line and loop
   at tt, 776 to 418 ps at ss_hot, 745 to 377 ps at ss_cold and 580 to 285 ps at ff_cold over the whole
   Vctrl range (bench ``delay_loop_range``), and every corner finds its operating point.
 
+Delay cell with a zero
+----------------------
+
+These notes are from the section rebuilt for the loss and group-delay rows (bench ``section`` in place at
+the section's 500 ps Vctrl, and ``delay_loop_range``).
+
+- The first degenerated cell, twelve to a section with 63 fF across the split tail, lost 4.1 dB at 1 GHz
+  with about -60 ps of group-delay departure at tt. The zero was too weak, and 85 fF fixed it at tt
+  (2.32 dB, -2.76 ps).
+- The zero follows the poly and MIM corners, and twelve cells multiply its effect. At ss the cells peak
+  and the group delay departs by +60.7 ps (ss_hot) and -47.0 ps (ss_cold), and at ff_cold the section
+  loses 4.37 dB with -49.1 ps. See the attempt count under the section rows below.
+- The slow side at ff_cold was 76 ps with the common mode at VDD - 0.27 V and 8 um varactors. A larger
+  common-mode resistor (0.83 to 1.3 kohm) and 9.2 um varactors bring it to 166 ps.
+- With 2 kohm loads the heavy main-tap load slowed section 1 by about 80 ps against section 2. An 84 fF
+  pad on the post output brings the difference to -1.6 ps at tt, and +12.7, +7.1 and -16.2 ps at
+  ss_hot, ss_cold and ff_cold.
+- The lock search at ss_hot stopped, because near VDD the pfet varactor starts to invert when hot and
+  the delay turns up by 0.5 ps. The search now needs exactly one falling crossing of 500 ps.
+- The section gain read 1.10 to 1.19, because the bias servo sets the gain from a chord at half
+  steering. Replica loads 0.8 % longer give 0.95 to 1.10.
+- The section bench took 157 CPU s at tt with an operating point before every AC point and 0.05 V
+  steps. A coarse and then fine Vctrl search without it takes 29 s at tt and about 165 s at the cold
+  corners.
+- The lock Vctrl sits at 0.80 VDD at ss_cold against the 0.55 to 0.75 we hold near the 0.65 VDD preset,
+  because the varactor's C-V curve moves with temperature (the preset gives 422 ps at ss_hot and
+  731 ps at ss_cold).
+
 Combiner and swing reference
 ----------------------------
 

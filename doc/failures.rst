@@ -154,6 +154,28 @@ the section's 500 ps Vctrl, and ``delay_loop_range``).
   because the varactor's C-V curve moves with temperature (the preset gives 422 ps at ss_hot and
   731 ps at ss_cold).
 
+Read gain and the eye estimate
+------------------------------
+
+The gain from DQ to the combiner output was raised 1.35 times at tt (preamp 0.274 to 0.317, main tap
+1.855 to 2.164 in place), and bench ``eye_estimate`` searches the codes on a linear estimate of the
+combiner eye.
+
+- A 610 ohm combiner load alone gave 1.32 times the gain, but the output common mode fell to VDD - 0.59 V
+  at ss_cold and the sampler no longer resolved 2 mV. The load is 520 ohm, with at most 0.50 V of drop
+  at ss_cold, and the rest comes from the preamp.
+- Lowering the preamp's degeneration resistor raised its DC gain but hardly its gain at 1 GHz (its
+  bandwidth fell from 2.41 to 2.10 GHz at ss_hot), so the eye gained 5 % for 11 % of gain. 40 fF of
+  MIM across the resistor lifts the 1 GHz gain with it.
+- With 1.3 kohm of degeneration the first delay cell compressed by 6.6 % at ss_cold. The preamp stays
+  at 1.45 kohm with 40 fF, where the first cell compresses by 5.7 % at ss_cold against 3.9 % with the
+  old preamp. Three preamp attempts are recorded here.
+- ngspice's KLU aborted the eye bench's AC runs with "doAnalyses: out of memory", so those runs use
+  the default solver.
+- The eye bench first scanned the whole Vctrl range (250 to 380 CPU s a corner). Stepping from the
+  0.65 VDD preset to the 500 ps crossing takes 155 to 198 s, most of it in the operating points of
+  about 8,000 equations. That is still above the minute we aimed at.
+
 Combiner and swing reference
 ----------------------------
 

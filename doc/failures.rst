@@ -176,6 +176,37 @@ combiner eye.
   0.65 VDD preset to the 500 ps crossing takes 155 to 198 s, most of it in the operating points of
   about 8,000 equations. That is still above the minute we aimed at.
 
+Chopped delay loop
+------------------
+
+The phase detector is now a chopped pair of Gilbert cells behind equal input buffers, with 4 um2 quads
+and 256 um2 mirror devices, a loop filter leaf with the Vctrl preset divider, a boost latch and a
+phase-error flag.
+
+- The buffer output and the amplifier's mirror node shared a net name, so the preset read 0.37 V. They
+  were renamed.
+- The flag comparator's output could not fall below its tail (about 0.9 V) and never tripped, even at
+  52 mV of error. A pfet output stage fixed it.
+- 4:1 output mirrors woke the amplifier in about 60 ns and swung Vctrl between 0.97 and 1.8 V. They are
+  1:1 again.
+- A boost that followed the flag stepped the current at every crossing of the threshold and kept the
+  loop ringing. A latch that the preset sets and the first small error clears replaced it.
+- Released at 5 ns, with the mixer filter still at its power-up state of -280 mV, the loop drove Vctrl
+  0.45 V the wrong way. The release is at 25 ns, and the amplifier runs during the preset behind an
+  output gate.
+- At ss_cold, W/L 16 pfet mirrors at 180 uA stalled the loop at 1.36 V with +70 mV of error. W/L 64
+  mirrors and a 60 uA tail fixed it.
+- Chopper switches ahead of the buffers loaded the replica output beyond a cell input. They now sit
+  behind the buffers.
+- Main to post tap spacing on the first twelve-cell section, first recorded attempt: 456.3, 469.0,
+  418.6 and 457.5 ps at tt, ss_hot, ss_cold and ff_cold (limit 475 to 525), with pre to main 501.5,
+  522.1, 493.2 and 492.8 ps. Section 2 ran 35 to 75 ps faster than section 1 until the post pad was
+  sized for the new cell.
+- At ss_cold the loop is underdamped on that section. Vctrl wobbles by about 5 mV each way, the
+  ripple reaches 13.4 mV pp against 10, and the phase-error flag drops ``dll_lock`` during the run.
+- One mismatch sample costs about 8 CPU minutes against 3, most of it in the lock from the preset and
+  the main-line PRBS run.
+
 Combiner and swing reference
 ----------------------------
 

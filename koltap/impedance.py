@@ -1,6 +1,7 @@
 """Replica leg sweeps, the ZQ code search and the calibrated driver and termination."""
 
 import os
+import re
 import sys
 from pathlib import Path
 
@@ -287,22 +288,30 @@ def replica_levels(folder, name, deck):
     return data["v(zq)"], float(data["v(vhalf)"][0])
 
 
-def calibrate(folder, header, netlist, vdd, offset=0.0):
-    sampler = ".subckt sampler " in Path(netlist).read_text()
+def require_sampler(netlist):
+    """The ZQ comparator is the kit sampler, so a netlist without it cannot calibrate."""
+    path = Path(netlist)
+    if not path.is_file():
+        raise RuntimeError(f"no netlist {path}")
+    if not re.search(r"^\s*\.subckt\s+sampler\s", path.read_text(), re.IGNORECASE | re.MULTILINE):
+        raise RuntimeError(f"{path} holds no sampler subcircuit to serve as the ZQ comparator")
 
+
+def calibrate(folder, header, netlist, vdd):
+    require_sampler(netlist)
+
+    # The sweeps only centre the first window of codes that the sampler judges
     levels, reference = replica_levels(folder, "pullup", replica_deck(header, netlist, vdd))
-    pullup, pullup_first, pullup_second = swapped_mean(levels, reference, offset, rising=True)
-    if sampler:
-        pullup, pullup_first, pullup_second = comparator_search(
-            folder, "pullup_sampler", lambda codes, swapped: comparator_deck(header, netlist, codes, swapped),
-            pullup, rising=True)
+    estimate = swapped_mean(levels, reference, 0.0, rising=True)[0]
+    pullup, pullup_first, pullup_second = comparator_search(
+        folder, "pullup_sampler", lambda codes, swapped: comparator_deck(header, netlist, codes, swapped),
+        estimate, rising=True)
 
     levels, reference = replica_levels(folder, "pulldown", replica_deck(header, netlist, vdd, pullup))
-    pulldown, pulldown_first, pulldown_second = swapped_mean(levels, reference, offset, rising=False)
-    if sampler:
-        pulldown, pulldown_first, pulldown_second = comparator_search(
-            folder, "pulldown_sampler",
-            lambda codes, swapped: comparator_deck(header, netlist, codes, swapped, pullup), pulldown, rising=False)
+    estimate = swapped_mean(levels, reference, 0.0, rising=False)[0]
+    pulldown, pulldown_first, pulldown_second = comparator_search(
+        folder, "pulldown_sampler",
+        lambda codes, swapped: comparator_deck(header, netlist, codes, swapped, pullup), estimate, rising=False)
 
     ngspice.run(driver_deck(header, netlist, pulldown, pullup), folder, "driver")
     data = table(Path(folder) / "driver.txt")
@@ -311,7 +320,7 @@ def calibrate(folder, header, netlist, vdd, offset=0.0):
     odt = numpy.interp(LEVELS, level, leg_ohms(level, -data["i(vodt)"], supply, "up"))
     driver_min, driver_max, driver_worst = spread(driver, TARGET / PULLDOWN_LEGS)
     odt_min, odt_max, odt_worst = spread(odt, TARGET / PULLUP_LEGS)
-    return {"zq_comparator_sampler": int(sampler), "pu_code": pullup, "pu_code_direct": pullup_first,
+    return {"pu_code": pullup, "pu_code_direct": pullup_first,
             "pu_code_swapped": pullup_second, "pd_code": pulldown, "pd_code_direct": pulldown_first,
             "pd_code_swapped": pulldown_second, "zq_vhalf": reference, "driver_ohm_min": driver_min,
             "driver_ohm_max": driver_max, "driver_error_pct": driver_worst, "odt_ohm_min": odt_min,

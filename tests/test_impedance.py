@@ -1,3 +1,5 @@
+from pathlib import Path
+
 import numpy
 import pytest
 
@@ -107,3 +109,21 @@ def test_table_joins_appended_blocks(tmp_path):
     path.write_text(" a v(vhalf) v(zq)\n 1 0.9 0.5\n a v(vhalf) v(pad)\n 1 0.9 0.6\n")
     with pytest.raises(RuntimeError):
         impedance.table(path)
+
+
+def test_calibrate_fails_without_the_sampler(tmp_path, monkeypatch):
+    def no_simulation(*arguments):
+        raise AssertionError("nothing may be simulated without the comparator")
+
+    monkeypatch.setattr(impedance.ngspice, "run", no_simulation)
+    netlist = Path(__file__).parent / "cases" / "netlist_without_sampler.spice"
+    with pytest.raises(RuntimeError, match="sampler"):
+        impedance.calibrate(tmp_path, "header.spice", netlist, 1.8)
+    with pytest.raises(RuntimeError, match="no netlist"):
+        impedance.calibrate(tmp_path, "header.spice", tmp_path / "missing.spice", 1.8)
+
+
+def test_sampler_found_in_either_case(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text("* sampler\n.SUBCKT sampler inp inn thp thn ck q qb vdd vss\n.ENDS\n")
+    impedance.require_sampler(netlist)

@@ -2,7 +2,7 @@ PYTHON ?= .venv/bin/python
 JOBS ?= $(shell nproc)
 CONFIGS = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all venv channel tables test signoff check lane clean
+.PHONY: all venv channel tables test signoff check lane results crossed clean
 
 all: channel
 
@@ -33,6 +33,10 @@ check: test signoff
 
 lane: all | venv
 	PATH="$(CURDIR)/.venv/bin:$$PATH" signoff sim signoff/koltap.toml lane --corner tt
+
+# Run after a whole signoff run of signoff/koltap.toml, from the same commit
+results: | venv
+	$(PYTHON) -m koltap.results --report build/signoff/koltap/report.json --out doc/results.rst
 
 clean:
 	rm -rf build spec

@@ -1,0 +1,192 @@
+"""Results table of one whole signoff run, written from its report."""
+
+import argparse
+import csv
+import hashlib
+import json
+import subprocess
+import sys
+import tomllib
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+COMMAND = "python -m koltap.results"
+
+
+# CONFIGURATION
+
+def load_config(path, root):
+    """Corners and [[spec]] rows of a configuration, included files first."""
+    path = Path(root) / path
+    try:
+        data = tomllib.loads(path.read_text())
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise RuntimeError(f"cannot read the configuration {path}: {error}") from error
+    corners, rows = [], []
+    for included in [data["include"]] if isinstance(data.get("include"), str) else data.get("include", []):
+        more_corners, more_rows = load_config(included, root)
+        corners += more_corners
+        rows += more_rows
+    corners += [corner["name"] for corner in data.get("corner", [])]
+    rows += data.get("spec", [])
+    return corners, rows
+
+
+def limit(row):
+    words = []
+    if "min" in row and "max" in row:
+        words.append(f"{row['min']:g} to {row['max']:g}")
+    elif "min" in row:
+        words.append(f"at least {row['min']:g}")
+    elif "max" in row:
+        words.append(f"at most {row['max']:g}")
+    if "statistic" in row:
+        words.insert(0, f"{row['statistic']},")
+    return " ".join(words)
+
+
+# REPORT
+
+def read_report(path):
+    """The report of a whole run, refused when it is garbled or a check was left out."""
+    path = Path(path)
+    try:
+        report = json.loads(path.read_text())
+    except (OSError, json.JSONDecodeError) as error:
+        raise RuntimeError(f"cannot read the report {path}: {error}") from error
+    try:
+        items, notes = report["checks"]["spec"]["items"], report["checks"]["spec"]["notes"]
+        verdict, not_run = report["verdict"], report["not_run"]
+    except (KeyError, TypeError) as error:
+        raise RuntimeError(f"{path} has no spec check with items and notes, or no verdict") from error
+    if not_run:
+        raise RuntimeError(f"{path} is from a partial run that left out {', '.join(not_run)}")
+    if not isinstance(items, list) or any(not {"name", "status"} <= set(item) for item in items):
+        raise RuntimeError(f"{path}: a spec item lacks its name or status")
+    return report
+
+
+def read_values(path):
+    """Figures per row and place from the run's values.csv."""
+    path = Path(path)
+    if not path.is_file():
+        raise RuntimeError(f"no figures file {path}")
+    values = {}
+    with path.open(newline="") as handle:
+        reader = csv.DictReader(handle)
+        if reader.fieldnames != ["row", "where", "value", "unit", "netlist"]:
+            raise RuntimeError(f"{path}: unexpected columns {reader.fieldnames}")
+        for line, record in enumerate(reader, start=2):
+            try:
+                value = float(record["value"])
+            except (TypeError, ValueError) as error:
+                raise RuntimeError(f"{path}:{line}: no number in {record['value']!r}") from error
+            if not record["row"] or not record["where"]:
+                raise RuntimeError(f"{path}:{line}: a figure needs its row and place")
+            values.setdefault(record["row"], []).append((record["where"], value, record["netlist"]))
+    return values
+
+
+def check_inputs(inputs, root):
+    """Every file that the run read must still hold what it held then."""
+    changed = []
+    for name, digest in inputs.items():
+        path = Path(root) / name
+        if not path.is_file() or hashlib.sha256(path.read_bytes()).hexdigest() != digest:
+            changed.append(name)
+    if changed:
+        raise RuntimeError(f"the run read other versions of {', '.join(sorted(changed))}")
+
+
+# TABLE
+
+def status(row, items, notes):
+    if row.get("stretch"):
+        prefix = f"stretch row {row['name']}, "
+        for note in notes:
+            if note.startswith(prefix):
+                return "stretch, " + note[len(prefix):].split(" on ")[0].split(":")[0]
+        raise RuntimeError(f"the report has no note on the stretch row {row['name']}")
+    if row["name"] not in items:
+        raise RuntimeError(f"the report has no item for the row {row['name']}")
+    item = items[row["name"]]
+    if item["status"] == "pass":
+        return "met"
+    return "pending" if item.get("pending") else "missed"
+
+
+def figures(records, corners):
+    """One cell per corner: the value, or the range over its mismatch samples."""
+    cells = []
+    for corner in corners:
+        plain = [value for where, value, _ in records if where == corner]
+        sampled = [value for where, value, _ in records if where.startswith(corner + " sample ")]
+        if plain:
+            cells.append(f"{plain[0]:.4g}")
+        elif sampled:
+            cells.append(f"{min(sampled):.4g} to {max(sampled):.4g} ({len(sampled)} samples)")
+        else:
+            cells.append("")
+    return cells
+
+
+def source(row, records):
+    if row["figure"].split(".")[0] == "model":
+        return "model"
+    return ", ".join(sorted({netlist for _, _, netlist in records if netlist}))
+
+
+def render(report, values, corners, rows, commit):
+    items = {item["name"]: item for item in report["checks"]["spec"]["items"]}
+    notes = report["checks"]["spec"]["notes"]
+    seconds = sum(check.get("seconds", 0) for check in report["checks"].values())
+    lines = ["Results", "=======", "",
+             f"This table is generated by ``{COMMAND}`` from the report of one whole ``signoff run`` of "
+             f"{report['name']} at commit {commit}, with the verdict {report['verdict']}. "
+             f"Its checks took {seconds / 60:.0f} minutes by their own clocks. It is not edited by hand.", "",
+             "Each figure is the value at that corner, or the range over the mismatch samples. "
+             "An empty cell is a corner where the row is not held or where its bench gave no value.", "",
+             ".. list-table::", "   :header-rows: 1", ""]
+    header = ["Row", "Limit", "Unit", *corners, "Status", "Netlist"]
+    table = [header]
+    for row in rows:
+        records = values.get(row["name"], [])
+        table.append([row["name"], limit(row), row.get("unit", ""), *figures(records, corners),
+                      status(row, items, notes), source(row, records)])
+    for cells in table:
+        lines.append(f"   * - {cells[0]}")
+        lines += [f"     - {cell}".rstrip() for cell in cells[1:]]
+    return "\n".join(lines) + "\n"
+
+
+def git_commit(root, inputs):
+    def git(*arguments):
+        return subprocess.run(["git", *arguments], cwd=root, capture_output=True, text=True)
+
+    head = git("rev-parse", "--short=12", "HEAD")
+    if head.returncode:
+        raise RuntimeError(f"{root} is not a git work tree: {head.stderr.strip()}")
+    tracked = [name for name in inputs if not git("ls-files", "--error-unmatch", name).returncode]
+    if tracked and git("diff", "--quiet", "HEAD", "--", *tracked).returncode:
+        raise RuntimeError("files that the run read differ from the commit")
+    return head.stdout.strip()
+
+
+def main(arguments):
+    parser = argparse.ArgumentParser(prog=COMMAND)
+    parser.add_argument("--report", default="build/signoff/koltap/report.json")
+    parser.add_argument("--config", default="signoff/koltap.toml")
+    parser.add_argument("--out", default="doc/results.rst")
+    options = parser.parse_args(arguments)
+
+    report_path = ROOT / options.report
+    report = read_report(report_path)
+    values = read_values(report_path.parent / "spec" / "values.csv")
+    check_inputs(report.get("inputs", {}), ROOT)
+    corners, rows = load_config(options.config, ROOT)
+    text = render(report, values, corners, rows, git_commit(ROOT, report.get("inputs", {})))
+    (ROOT / options.out).write_text(text)
+
+
+if __name__ == "__main__":
+    main(sys.argv[1:])

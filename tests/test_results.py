@@ -1,0 +1,103 @@
+import hashlib
+import json
+import shutil
+from pathlib import Path
+
+import pytest
+
+from koltap import results
+
+CASE = Path(__file__).parent / "cases" / "results"
+
+
+def table(case=CASE):
+    report = results.read_report(case / "report" / "report.json")
+    values = results.read_values(case / "report" / "spec" / "values.csv")
+    corners, rows = results.load_config("signoff/koltap.toml", case)
+    return results.render(report, values, corners, rows, "0123456789ab")
+
+
+@pytest.fixture
+def copy(tmp_path):
+    shutil.copytree(CASE, tmp_path / "case")
+    return tmp_path / "case"
+
+
+def test_known_report_gives_known_table():
+    assert table() == (CASE / "results.rst").read_text()
+
+
+def test_included_rows_and_corners_come_first():
+    corners, rows = results.load_config("signoff/koltap.toml", CASE)
+    assert corners == ["tt", "ss_hot"]
+    assert [row["name"] for row in rows][:2] == ["tap_spacing", "read_eye_width"]
+
+
+def test_sample_range_in_both_orders():
+    records = [("tt sample 1", 6.5, "schematic"), ("tt sample 2", -3.25, "schematic")]
+    assert results.figures(records, ["tt"]) == ["-3.25 to 6.5 (2 samples)"]
+    assert results.figures(records[::-1], ["tt"]) == ["-3.25 to 6.5 (2 samples)"]
+
+
+def test_row_missing_from_the_report_fails(copy):
+    path = copy / "report" / "report.json"
+    report = json.loads(path.read_text())
+    report["checks"]["spec"]["items"] = [item for item in report["checks"]["spec"]["items"]
+                                         if item["name"] != "vref_ratio"]
+    path.write_text(json.dumps(report))
+    with pytest.raises(RuntimeError, match="vref_ratio"):
+        table(copy)
+
+
+def test_stretch_row_without_its_note_fails(copy):
+    path = copy / "report" / "report.json"
+    report = json.loads(path.read_text())
+    report["checks"]["spec"]["notes"] = report["checks"]["spec"]["notes"][:1]
+    path.write_text(json.dumps(report))
+    with pytest.raises(RuntimeError, match="read_eye_width_stretch"):
+        table(copy)
+
+
+@pytest.mark.parametrize("text", ['{"verdict": "OPEN", "checks": {', '{"verdict": "OPEN", "not_run": []}', ""])
+def test_garbled_report_fails(copy, text):
+    (copy / "report" / "report.json").write_text(text)
+    with pytest.raises(RuntimeError):
+        table(copy)
+
+
+def test_partial_run_fails(copy):
+    path = copy / "report" / "report.json"
+    report = json.loads(path.read_text())
+    report["not_run"] = ["faults"]
+    path.write_text(json.dumps(report))
+    with pytest.raises(RuntimeError, match="partial"):
+        table(copy)
+
+
+@pytest.mark.parametrize("line", ["vref_ratio,tt,high,,schematic", ",tt,0.7,,schematic"])
+def test_garbled_figures_fail(copy, line):
+    path = copy / "report" / "spec" / "values.csv"
+    path.write_text(path.read_text() + line + "\n")
+    with pytest.raises(RuntimeError):
+        table(copy)
+
+
+def test_missing_files_fail(copy):
+    (copy / "report" / "spec" / "values.csv").unlink()
+    with pytest.raises(RuntimeError, match="no figures file"):
+        table(copy)
+    with pytest.raises(RuntimeError, match="cannot read the report"):
+        results.read_report(copy / "missing.json")
+    with pytest.raises(RuntimeError, match="configuration"):
+        results.load_config("signoff/missing.toml", copy)
+
+
+def test_changed_input_fails(copy):
+    limits = copy / "signoff" / "koltap.limits.toml"
+    digest = hashlib.sha256(limits.read_bytes()).hexdigest()
+    results.check_inputs({"signoff/koltap.limits.toml": digest}, copy)
+    limits.write_text(limits.read_text() + "\n")
+    with pytest.raises(RuntimeError, match="koltap.limits.toml"):
+        results.check_inputs({"signoff/koltap.limits.toml": digest}, copy)
+    with pytest.raises(RuntimeError, match="gone.sp"):
+        results.check_inputs({"benches/gone.sp": digest}, copy)

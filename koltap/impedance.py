@@ -143,6 +143,7 @@ def comparator_search(folder, name, make, around, rising, reach=6, tries=4):
         # q is high for a pad above the reference direct, and for a pad below it exchanged
         wanted = rising != swapped
         centre = around
+        decisions = {}
         for attempt in range(tries):
             codes = list(range(max(0, centre - reach), min(CODES, centre + reach + 1)))
             part = Path(folder) / f"{name}_{'swapped' if swapped else 'direct'}_{attempt}"
@@ -151,8 +152,12 @@ def comparator_search(folder, name, make, around, rising, reach=6, tries=4):
             supply = float(data["v(vdd)"][-1])
             read = numpy.interp((numpy.arange(len(codes)) + 0.72) * PERIOD, data["time"], data["v(q)"])
             high = {code: bool(level > supply / 2) for code, level in zip(codes, read)}
+
+            # Decisions of every window are kept. Neighbouring windows share one code, and when the flip
+            # falls on it the two runs can judge it differently, so that neither window alone shows a flip.
+            decisions |= high
             try:
-                flips.append(flip(high, wanted))
+                flips.append(flip(dict(sorted(decisions.items())), wanted))
                 break
             except ValueError:
                 if codes[0] == 0 and high[codes[-1]] == wanted or codes[-1] == CODES - 1 and high[codes[0]] != wanted:

@@ -127,3 +127,37 @@ def test_sampler_found_in_either_case(tmp_path):
     netlist = tmp_path / "cells.spice"
     netlist.write_text("* sampler\n.SUBCKT sampler inp inn thp thn ck q qb vdd vss\n.ENDS\n")
     impedance.require_sampler(netlist)
+
+
+def fake_comparator(monkeypatch, threshold, boundary_low=None):
+    """A pad above the reference from threshold up; boundary_low reads below it when it ends a window."""
+    def run(deck, folder, name):
+        codes, swapped = deck
+        folder.mkdir(parents=True, exist_ok=True)
+        rows = ["time v(vdd) v(q)"]
+        for index, code in enumerate(codes):
+            above = code >= threshold and not (code == boundary_low and index == len(codes) - 1)
+            high = above != swapped
+            for share in (0.5, 0.72, 0.9):
+                rows.append(f"{(index + share) * impedance.PERIOD:.6e} 1.8 {1.8 if high else 0.0}")
+        (folder / "compare.txt").write_text("\n".join(rows) + "\n")
+
+    monkeypatch.setattr(impedance.ngspice, "run", run)
+
+
+def test_comparator_search_inside_the_first_window(tmp_path, monkeypatch):
+    fake_comparator(monkeypatch, threshold=23)
+    assert impedance.comparator_search(tmp_path, "pullup", lambda codes, swapped: (codes, swapped), 20, rising=True) == (23, 23, 23)
+
+
+def test_comparator_search_with_the_flip_on_the_shared_code(tmp_path, monkeypatch):
+    # The first window 26 to 38 reads high throughout, the next one 14 to 26 reads low throughout.
+    fake_comparator(monkeypatch, threshold=26, boundary_low=26)
+    search = impedance.comparator_search(tmp_path, "pullup", lambda codes, swapped: (codes, swapped), 32, rising=True)
+    assert search == (27, 27, 27)
+
+
+def test_comparator_search_without_a_flip_fails(tmp_path, monkeypatch):
+    fake_comparator(monkeypatch, threshold=99)
+    with pytest.raises(ValueError):
+        impedance.comparator_search(tmp_path, "pullup", lambda codes, swapped: (codes, swapped), 32, rising=True)

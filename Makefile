@@ -38,5 +38,17 @@ lane: all | venv
 results: | venv
 	$(PYTHON) -m koltap.results --report build/signoff/koltap/report.json --out doc/results.rst
 
+# Crossed corners, outside CI. Each bench runs once a corner, and every run is kept even when one fails.
+CROSSED_BENCHES ?= vref slicer sampler_res deser_handoff serialiser zq_range impedance swing_ref_dc
+CROSSED_CORNERS ?= ss_cold_high ff_hot_low ss_hot_lowrc ff_cold_highrc
+CROSSED_FLAGS ?=
+crossed: all | venv
+	@mkdir -p build/crossed; failed=0; \
+	for bench in $(CROSSED_BENCHES); do for corner in $(CROSSED_CORNERS); do \
+	  PATH="$(CURDIR)/.venv/bin:$$PATH" signoff sim tests/crossed/koltap_crossed.toml $$bench --corner $$corner -j 1 $(CROSSED_FLAGS) \
+	    --out build/crossed/$$bench.$$corner > build/crossed/$$bench.$$corner.txt 2>&1 || failed=1; \
+	  grep -h '^row ' build/crossed/$$bench.$$corner.txt || echo "$$bench $$corner: no row judged"; \
+	done; done; exit $$failed
+
 clean:
 	rm -rf build spec

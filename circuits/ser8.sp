@@ -84,14 +84,15 @@ xs3lc s3_b1 s3_b k1b_l k1_l vdd vss ser8_latch wi=0.84 wo=1
 * Transmission gates from driven inverters, so no stack node floats between selections.
 xs3sa s3_a s3m_m k1b_m k1_m vdd vss ser8_select
 xs3sb s3_b s3m_m k1_m k1b_m vdd vss ser8_select
-xs3n s3m_m s3_n1 vdd vss ser8_inv wn=0.6 wp=1.2 $ light load on the mux node
+xs3n s3m_m s3_n1 vdd vss ser8_inv wn=1.2 wp=2.4 $ light load on the mux node, fan-out of about 4 into xb1
 
 * OUTPUT BUFFER
-* Three inverters in all after the mux node, sized to drive the data inputs of ten legs (about 120 fF).
-xb1n s3_n2 s3_n1 vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ fan-out of about 4 from xs3n
-xb1p s3_n2 s3_n1 vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.15 nf=2 ad=1.09 as=1.09 pd=4.63 ps=4.63 $ twice the nmos
-xb2n q s3_n2 vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=1.74 as=1.74 pd=6.87 ps=6.87 $ fan-out of about 3 into the legs
-xb2p q s3_n2 vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 nf=4 ad=2.9 as=2.9 pd=11.4 ps=11.4 $ twice the nmos
+* Sized for short stage delays into the data inputs of ten legs (about 120 fF). The rise and fall delays
+* of each stage drift apart with temperature, and with half these widths q's duty error reached 15 ps at ff_cold.
+xb1n s3_n2 s3_n1 vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=2 ad=1.09 as=1.09 pd=4.63 ps=4.63 $ fan-out of about 4 from xs3n
+xb1p s3_n2 s3_n1 vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 nf=4 ad=1.81 as=1.81 pd=7.9 ps=7.9 $ twice the nmos
+xb2n q s3_n2 vss vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=4 ad=2.9 as=2.9 pd=11.4 ps=11.4 $ fan-out of about 2 into the legs
+xb2p q s3_n2 vdd vdd sky130_fd_pr__pfet_01v8 w=28 l=0.15 nf=8 ad=4.57 as=4.57 pd=17.1 ps=17.1 $ 1.75 times the nmos, which delays the rising edge to balance the duty error between ff_cold and ss_hot
 
 * WIRES
 * About 0.15 fF/um of minimum metal over the estimated lengths of the block's tracks.

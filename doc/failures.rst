@@ -78,6 +78,22 @@ Write path
 
   The peak opening at the DRAM pad is about 215 mV, but ISI narrows the eye to about 0.36 UI at 100 mV.
   The row stays unmet until the write-side FFE, which the specification lists as later work.
+- The hand-written hierarchical serialiser, with wire loads on its clock and mux nets, first gave
+  27.4 ps pp of jitter at ss_cold. The slower ck500b and even net brought the even bit to the final
+  latch's output just as its transmission gate opened. Wider second-stage muxes and final latches and
+  a stronger ck500b fixed it.
+- It then gave 14.8 ps at ff_cold, all of it duty error at q (rising edges 14.7 ps behind falling
+  ones), because the pmos to nmos strength of the 190 ps output chain drifts with temperature and
+  ss_hot had the opposite sign. A doubled chain gave 1.1 ps at ff_cold but 10.6 ps at ss_hot. A 28 um
+  last-stage pmos (1.75 times the nmos) balances the two corners: 0.79, 3.78, 5.92 and 4.62 ps pp at
+  tt, ss_hot, ss_cold and ff_cold, with no bit error in 80 bits.
+- With mismatch, one impedance sample at tt ended its search without a code. The comparator flipped
+  normally, but the flip fell on the one code that two neighbouring search windows share, and the two
+  windows judged it differently, so the search moved between them and gave up. The search now keeps
+  the decisions of every window. In that run's third sample the two searches with the inputs exchanged
+  ended 18 codes apart (31 and 13) and the driver read 36.43 ohm against the 36 ohm limit, because the
+  replica's level per code is far from linear and the mean of the two codes is biased. Whether each
+  deck's own mismatch draw adds to it was not checked.
 
 Preamp and clock receiver
 -------------------------
@@ -264,6 +280,33 @@ Samplers and clock buffer
   quads are the next step.
 - The lock from a discharged filter at ff_cold was still moving at the end of the 500 ns run. The
   discharged runs now last 800 ns.
+
+CML clock path and phase trim
+-----------------------------
+
+The clock stays CML through the clock section and a 5-bit trim (tap select and interpolator), then one
+converter on the cells' bias and one inverter (bench ``clock_path``).
+
+- With one shared pair per tap the trim's gm followed the square root of the weight, which gave a
+  26 ps step at a segment end at tt. Every unit group has its own pairs now, and the steps are 7.9 to
+  14.5 ps.
+- WCK sources started at 0 and VDD left the pair about 0.14 V out of balance at the pad for over 10 ns
+  behind the channel's slow tail. Both sources start at mid level, and 13 ns pass before the first code.
+- The first edge after a code change was up to 11 ps off. Each code is held three periods and the
+  middle one is measured, and the analysis fails where a measured cycle runs into the next code.
+- The mirror stage driven straight from the section's 0.2 Vppd did not switch fully and CK reached only
+  1.0 V. A resistive gain stage on the cells' bias now drives it.
+- Code 31 reached 996 ps with the first converter, close to one WCK period, so the trim's taps moved
+  one cell earlier.
+- The converter and inverter must stay within 30 ps of their tt delay. Four designs are recorded: gain
+  and mirror stages on 8 units with 2x mirrors gave 344 to 382 ps at tt, the mirror stage on 16 units
+  289 to 316 ps, the gain stage on 16 units with 3x mirrors 228 to 245 ps at tt but 382 ps at ss_cold,
+  and a lower gain-stage common mode with wider pfet diodes 241 to 256 ps at tt, 298 to 315 ps at
+  ss_hot, 319 to 349 ps at ss_cold and 186 to 190 ps at ff_cold. The mirror stage and inverter are
+  CMOS-limited at the slow corners.
+- CK duty error, third recorded attempt (two are under Samplers and clock buffer): 5.9 ps at tt and
+  9.85 ps at ff_cold, but 34.0 ps at ss_cold and 33.7 ps at ss_hot, because the CK rise passes two
+  mirrors and the fall one.
 
 Lane
 ----

@@ -114,3 +114,142 @@ schematic with junction areas and estimated wire loads, since nothing is drawn y
      - The sequencer is to repeat the offset search at the adapted codes before it reports done, and
        the after-trim offset is to be measured at those codes.
      - Not built yet: waits for the logic and the model.
+
+Review of the first lane
+------------------------
+
+The first transistor lane closed at tt with one read error. Its netlists and runs were read and
+measured again in short runs, and the plan was revised for what was found (L1 to L13). That revision
+was reviewed once more by hand calculation (P1 to P5). The figures of each row named below are in the
+generated results table, from the whole sign-off run that it names.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 9 28 28
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - L1
+     - The equalised eye is short: a linear estimate from the measured blocks gives at best 86 mVppd
+       at tt and 114 mVppd at ss_cold over 0.5 UI, because a section loses 5.7 dB at 1 GHz in place
+       and the gain from DQ to the combiner is low.
+     - blocking
+     - Twelve cells a section with capacitive source degeneration (a zero near 1.5 GHz). The combiner
+       load went from 445 to 520 ohm and the preamp degeneration from 1.8 to 1.45 kohm with 40 fF
+       across it, 1.35 times the gain at tt. The codes come from a search on a linear estimate of the
+       combiner eye at each corner.
+     - Bench ``eye_estimate`` (row ``eye_estimate``, at least 150 mVppd at ss_hot and ss_cold),
+       ``section`` (rows ``section_loss`` and ``section_peaking``), ``fir``, and ``lane``
+       (``combiner_eye_height``).
+   * - L2
+     - The CMOS clock buffer moves the sampling instant by about 0.59 UI peak to peak over the
+       corners, and its bench drive understates ss_cold.
+     - blocking
+     - The clock stays CML on the cells' bias and Vctrl through an eight-cell clock section and a 5-bit
+       trim (tap select and interpolator), then one converter on the cells' bias and one inverter.
+       Every clock bench is driven from a real section output.
+     - Bench ``clock_path`` (rows ``trim_range``, ``trim_step``, ``trim_monotonic``,
+       ``converter_delay_low``, ``converter_delay_high``, ``clock_duty``), and ``lane``
+       (``sampling_instant`` with the trained code, ``sampling_offset_tt_code_ui`` printed with the
+       tt code).
+   * - L3
+     - The phase detector's mismatch moves the lock by about 104 ps at 3 sigma.
+     - serious
+     - A chopped mixer behind equal input buffers, with 4 um2 quads and 256 um2 mirror devices.
+     - Bench ``delay_loop`` with six mismatch samples (rows ``tap_spacing_pre_main_mismatch`` and
+       ``tap_spacing_main_post_mismatch``).
+   * - L4
+     - At ff_cold the loop creeps from a discharged filter, with only 80 ps of slow-side range.
+     - serious
+     - Vctrl is preset near 0.65 VDD by a kit divider in the loop filter leaf that a logic signal
+       releases. The boost is a latch released by the phase-error flag. The cell keeps at least 150 ps
+       of slow-side range.
+     - Bench ``delay_loop_range`` (row ``section_slow_side``), ``delay_loop`` at ff_cold.
+   * - L5
+     - The lane costs 38.6 CPU minutes at tt, with 1,664 MOSFETs evaluated at steps near 5 ps.
+     - serious
+     - Identical driver legs as one instance with m=, the read split in two decks with only the
+       channel's flight time and the chain's latency as fill, node sets, and Vctrl held on the loop
+       filter's own capacitor after the lane's own lock.
+     - ``lane`` prints the CPU time of each of its runs, and the datasheet records them with the CI
+       wall time.
+   * - L6
+     - The lane's sampler aperture is a constant, and the sampling offset has the wrong sign.
+     - serious
+     - The lane measures the aperture at its own corner, and the offset is the tracked instant less
+       the eye centre.
+     - Tests of the lane's read analysis with a known shifted eye.
+   * - L7
+     - The serialiser netlist came from a script that was not committed.
+     - serious
+     - A hand-written hierarchical netlist with its latches, muxes and stages as local subcircuits and
+       wire loads on its clock and mux nets.
+     - Bench ``serialiser`` at every corner (row ``serialiser_jitter``).
+   * - L8
+     - The write run holds both aggressors quiet.
+     - serious
+     - The write run drives both aggressors on other PRBS phases.
+     - ``lane`` write eye.
+   * - L9
+     - The impedance bench falls back to an ideal comparator when the sampler is missing.
+     - serious
+     - It fails instead.
+     - ``test_calibrate_fails_without_the_sampler``.
+   * - L10
+     - The loop bench carries 8 cells on Vctrl, the lane 28.
+     - minor
+     - The lock run carries the replica, two main-line sections and the clock path's cells on Vctrl,
+       as idle cells of one instance with m=.
+     - ``delay_loop`` lock time.
+   * - L11
+     - The ``fir`` bench drives Vctrl from a source searched to 500 ps.
+     - minor
+     - ``fir`` runs at the Vctrl of its own lock from the preset.
+     - ``fir`` at both slow corners.
+   * - L12
+     - The documents disagree on several figures and name runs loosely.
+     - minor
+     - One results table, written by ``python -m koltap.results`` from the report of one whole run and
+       naming its commit, which README and the datasheet cite.
+     - ``tests/test_results.py`` on a small report case.
+   * - L13
+     - The write eye is out of reach without transmit equalisation.
+     - serious
+     - The row stays pending with its records until the write-side FFE.
+     - ``lane`` write eye at both slow corners.
+   * - P1
+     - A zero that brings the section loss down also tilts its group delay, so data edges cross up to
+       40 ps further apart than the locked 500 MHz spacing.
+     - serious
+     - The section's group delay in place is held within 5 ps of its 500 MHz value from 250 MHz to
+       1 GHz.
+     - Bench ``section`` (row ``section_group_delay``) at every corner, ``delay_loop`` tap spacing on
+       data edges.
+   * - P2
+     - A switched capacitor on one node cannot span 0.6 UI and drifts 9 % over temperature.
+     - serious
+     - The trim is tracked delay: a select among clock-section taps and an interpolator between them.
+     - Bench ``clock_path`` at every corner.
+   * - P3
+     - A window wider than the trim range misplaces its centre, and adaptation after training moves
+       the centre.
+     - serious
+     - Training measures the window with the threshold offset both ways and runs twice.
+     - Not built yet: waits for the logic and the model. Until then the lane sets the trim code from
+       the eye estimate's centre and the clock path's per-code delays at its corner.
+   * - P4
+     - The preset lies inside the lock window, so ``dll_lock`` rises at release whatever the phase
+       error.
+     - serious
+     - ``dll_lock`` is the window AND a phase-error flag, a comparator on the filtered mixer output.
+     - Bench ``delay_loop_stopped`` at ss_hot and ff_cold (rows ``dll_lock_without_clock`` and
+       ``dll_lock_phase_error``). The logic's counted acceptance waits for the logic.
+   * - P5
+     - The lane cannot meet 20 CPU minutes a corner with the read in one deck.
+     - serious
+     - Two read decks of 64 bits with the least fill, merged write legs, and a budget of 30 CPU minutes
+       a corner with no run over 12.
+     - ``lane`` CPU time per corner and the CI wall time, in the datasheet.

@@ -169,6 +169,29 @@ the section's 500 ps Vctrl, and ``delay_loop_range``).
 - The lock Vctrl sits at 0.80 VDD at ss_cold against the 0.55 to 0.75 we hold near the 0.65 VDD preset,
   because the varactor's C-V curve moves with temperature (the preset gives 422 ps at ss_hot and
   731 ps at ss_cold).
+- Section loss and group delay over the corners (rows ``section_loss``, ``section_group_delay`` and
+  ``section_lock_vctrl``), missed after these recorded attempts, each a run of bench ``section``:
+
+  1. 63 fF across the split tail: 4.1 dB and -60 ps at tt.
+  2. 85 fF, the design kept: 2.32 dB and -2.76 ps at tt, but -0.38, 0.24 and 4.37 dB with +60.7,
+     -47.0 and -49.1 ps at ss_hot, ss_cold and ff_cold, and the lock at 0.80 VDD at ss_cold.
+  3. Weaker degeneration (0.8 kohm with grounded pfet capacitors of 6 to 9 fingers, and a larger
+     common-mode resistor): no capacitor met both rows even at tt (2.63 dB and -17.7 ps at the best
+     balance), every operating point needed gmin stepping and the bench cost six times as much.
+  4. The kept design with grounded pfet capacitors in place of the floating MIM: 2.49 dB and +12.7 ps
+     at tt, but the common mode rang with nbias near 350 MHz at ss_hot (+123.9 ps). The zero capacitor
+     must stay floating between the sources.
+  5. Part or all of the zero capacitor as a varactor that follows Vctrl (five sizes): a slower load
+     then also strengthens the zero, so the tuning gain falls. The closest, 4 varactor fingers with
+     44 fF of MIM, gave 2.02, 0.88, 0.61 and 2.12 dB with +7.6, +36.7, -38.1 and -11.2 ps at tt,
+     ss_hot, ss_cold and ff_cold, and the lock at 0.54 VDD at ff_cold, so it was not kept.
+
+  The kit's res_high_po times MIM product moves by x1.35, x1.26 and x0.73 at ss_hot, ss_cold and
+  ff_cold, while twelve cascaded zeros need it within about 3 % (one 14 % step of the capacitor moves
+  the departure at tt by 20 to 50 ps). A fixed zero cannot hold the row over the corners. It needs a
+  zero that tracks the load pole, or more cells with no zero, which costs about a third more devices
+  in every section and the clock path. The lock window of 0.20 VDD is narrower than the lock's spread
+  over the corners (0.24 VDD), whatever the zero.
 
 Read gain and the eye estimate
 ------------------------------

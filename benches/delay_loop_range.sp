@@ -10,9 +10,9 @@ vsup vdd 0 {vdd}
 xvref vref vdd 0 vref_gen
 ibias vdd ibias_bias 20u
 xbias nbias ibias_bias vdd 0 cgm_bias
-* vctrl steps from 0 to vdd inside one run, because an operating point at vctrl = vdd can
-* fail to converge on the kit varactor.
-vctrl vctrl 0 pwl(0 0 12n 0 12.5n {vdd})
+* vctrl steps from 0 to the preset and then to vdd inside one run, because an operating point
+* at vctrl = vdd can fail to converge on the varactors.
+vctrl vctrl 0 pwl(0 0 12n 0 12.5n {0.65*vdd} 24n {0.65*vdd} 24.5n {vdd})
 
 * CLOCK
 * 500 MHz at POD levels: 40 ohm driver against the 60 ohm termination, pad capacitance.
@@ -34,13 +34,16 @@ xcomb inp inn outp outn inp inn 0 0 0 vdd 0 0 vdd vdd vdd vdd vdd vdd 0 0 0 vdd 
 .nodeset v(xsec.a1)={vdd-0.4} v(xsec.b1)={vdd-0.4} v(xsec.a2)={vdd-0.4} v(xsec.b2)={vdd-0.4}
 + v(xsec.a3)={vdd-0.4} v(xsec.b3)={vdd-0.4} v(xsec.a4)={vdd-0.4} v(xsec.b4)={vdd-0.4}
 + v(xsec.a5)={vdd-0.4} v(xsec.b5)={vdd-0.4} v(xsec.a6)={vdd-0.4} v(xsec.b6)={vdd-0.4}
-+ v(xsec.a7)={vdd-0.4} v(xsec.b7)={vdd-0.4} v(outp)={vdd-0.4} v(outn)={vdd-0.4}
-+ v(nextp)={vdd-0.4} v(nextn)={vdd-0.4}
-
++ v(xsec.a7)={vdd-0.4} v(xsec.b7)={vdd-0.4} v(xsec.a8)={vdd-0.4} v(xsec.b8)={vdd-0.4}
++ v(xsec.a9)={vdd-0.4} v(xsec.b9)={vdd-0.4} v(xsec.a10)={vdd-0.4} v(xsec.b10)={vdd-0.4}
++ v(xsec.a11)={vdd-0.4} v(xsec.b11)={vdd-0.4} v(outp)={vdd-0.4} v(outn)={vdd-0.4} v(nextp)={vdd-0.4}
++ v(nextn)={vdd-0.4}
 .control
-tran 10p 24n
+tran 10p 36n
 let din = v(inp)-v(inn)
 let dout = v(outp)-v(outn)
+
+* SLOW END, PRESET AND FAST END
 meas tran rin0 when din=0 rise=1 td=6n
 meas tran rout0 when dout=0 rise=1 td=6.4n
 meas tran fin0 when din=0 fall=1 td=6n
@@ -49,8 +52,14 @@ meas tran rin1 when din=0 rise=1 td=18n
 meas tran rout1 when dout=0 rise=1 td=18.4n
 meas tran fin1 when din=0 fall=1 td=18n
 meas tran fout1 when dout=0 fall=1 td=19.4n
+meas tran rin2 when din=0 rise=1 td=30n
+meas tran rout2 when dout=0 rise=1 td=30.4n
+meas tran fin2 when din=0 fall=1 td=30n
+meas tran fout2 when dout=0 fall=1 td=31.4n
 let delay_max_ps = ((rout0-rin0)+(fout0-fin0))*0.5e12
-let delay_min_ps = ((rout1-rin1)+(fout1-fin1))*0.5e12
-print delay_max_ps delay_min_ps
+let delay_preset_ps = ((rout1-rin1)+(fout1-fin1))*0.5e12
+let delay_min_ps = ((rout2-rin2)+(fout2-fin2))*0.5e12
+let slow_side_ps = delay_max_ps-500
+print delay_max_ps delay_preset_ps delay_min_ps slow_side_ps
 .endc
 .end

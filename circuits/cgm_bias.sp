@@ -7,21 +7,23 @@ cw_ibias ibias vss 5f  $ wire
 * REFERENCE LEVELS
 * A static copy of a cell output, with the tail split 2:6 instead of 4:4, gives two levels
 * at the cells' common mode that are 4 bias units times one load apart (about 110 mV).
-xrcs vdd tops vss sky130_fd_pr__res_high_po w=2 l=5.05  $ copy of the cell's common-mode resistor
-xrla tops va vss sky130_fd_pr__res_high_po w=1 l=1.38  $ copy of a load
-xrlb tops vb vss sky130_fd_pr__res_high_po w=1 l=1.38
+xrcs vdd tops vss sky130_fd_pr__res_high_po w=2 l=4  $ copy of the cell's common-mode resistor
+xrla tops va vss sky130_fd_pr__res_high_po w=1 l=5.05  $ copy of a load
+xrlb tops vb vss sky130_fd_pr__res_high_po w=1 l=5.05
 xda va va sa vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.25 ad=0.87 as=0.87 pd=6.58 ps=6.58  $ holds the sink drain at a cell's tail voltage
 xdb vb vb sb vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.25 m=3 mult=3 ad=0.87 as=0.87 pd=6.58 ps=6.58
 xsa sa nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 m=2 mult=2 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ two bias units
 xsb sb nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 m=6 mult=6 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ six bias units
 
 * REPLICA CELL
-xrcr vdd topr vss sky130_fd_pr__res_high_po w=2 l=5.05
-xrlp topr outr vss sky130_fd_pr__res_high_po w=1 l=1.38
-xrln topr outrn vss sky130_fd_pr__res_high_po w=1 l=1.38
-xr1 outrn va tailr vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.25 ad=1.74 as=1.74 pd=12.58 ps=12.58  $ the cell's pair
-xr2 outr vb tailr vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.25 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xrt tailr nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 m=8 mult=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xrcr vdd topr vss sky130_fd_pr__res_high_po w=2 l=4
+xrlp topr outr vss sky130_fd_pr__res_high_po w=1 l=5.05
+xrln topr outrn vss sky130_fd_pr__res_high_po w=1 l=5.05
+xr1 outrn va tailp vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58  $ the cell's pair
+xr2 outr vb tailn vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xrtp tailp nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 m=4 mult=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xrtn tailn nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 m=4 mult=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xrrs tailp tailn vss sky130_fd_pr__res_high_po w=1 l=2.6  $ the cell's degeneration, so the servo holds the DC gain
 cw_outr outr vss 2f  $ wire
 cw_outrn outrn vss 2f  $ wire
 

@@ -1,25 +1,36 @@
 .subckt delay_cell inp inn outp outn vctrl nbias vdd vss
 
 * LOAD
-* A shared resistor to vdd sets the common mode near vdd - 0.4 V, so the two load
+* A shared resistor to vdd sets the common mode near vdd - 0.27 V, so the two load
 * resistors alone set the differential gain.
-xrcm vdd top vss sky130_fd_pr__res_high_po w=2 l=5.05  $ 1.0 kohm, 0.27 V at 266 uA
-xrlp top outp vss sky130_fd_pr__res_high_po w=1 l=1.38  $ 830 ohm, gm R = 1
-xrln top outn vss sky130_fd_pr__res_high_po w=1 l=1.38
+xrcm vdd top vss sky130_fd_pr__res_high_po w=2 l=4  $ 830 ohm
+xrlp top outp vss sky130_fd_pr__res_high_po w=1 l=5.05  $ 2.0 kohm, large so the swing limit sits well above the preamp's
+xrln top outn vss sky130_fd_pr__res_high_po w=1 l=5.05
 cw_top top vss 2f  $ wire
 
 * PAIR
-xm1 outn inp tail vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.25 ad=1.74 as=1.74 pd=12.58 ps=12.58  $ 23 uA/um, gm/ID near 10 (tt table), 1.5 um2 to hold the offset near 4 mV
-xm2 outp inn tail vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.25 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xmt tail nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 m=8 mult=8 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ eight bias units, 266 uA at tt
-cw_tail tail vss 2f  $ wire
+xm1 outn inp sp vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58  $ small gate, the next cell's load is mostly varactor
+xm2 outp inn sn vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+
+* SPLIT TAIL
+xtp sp nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 m=4 mult=4 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ four bias units a side
+xtn sn nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 m=4 mult=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+cw_sp sp vss 1f  $ wire
+cw_sn sn vss 1f  $ wire
+
+* DEGENERATION
+* The resistor lowers the DC gain by about a quarter and the capacitor returns it above the
+* zero near 1.5 GHz. A stronger zero shortens the section but bends its group delay, so change
+* the two only together with the section's AC bench.
+xrs sp sn vss sky130_fd_pr__res_high_po w=1 l=2.6  $ 1.2 kohm
+xcs sp sn sky130_fd_pr__cap_mim_m3_1 w=6.5 l=6.5  $ 85 fF
 
 * VARACTORS
-* Accumulation-mode pfet: gate on the output, drain, source and well on vctrl, so a higher vctrl
-* depletes the well and the cell gets faster. The kit's cap_var model overflows a cosh in the lane's
-* Newton steps and voids the run, so a plain pfet serves as the MOS varactor.
-xvp vctrl outp vctrl vctrl sky130_fd_pr__pfet_01v8 w=18 l=0.5 ad=5.22 as=5.22 pd=36.6 ps=36.6  $ section 679 to 324 ps over vctrl at tt, 742 to 361 at ss_cold
-xvn vctrl outn vctrl vctrl sky130_fd_pr__pfet_01v8 w=18 l=0.5 ad=5.22 as=5.22 pd=36.6 ps=36.6
+* Accumulation-mode pfet: gate on the output, drain, source and well on vctrl, so a lower vctrl
+* accumulates the well and the cell gets slower. The kit's cap_var model overflows a cosh in the
+* lane's Newton steps and voids the run, so a plain pfet serves as the MOS varactor.
+xvp vctrl outp vctrl vctrl sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ lock near 0.65 vdd at tt with about 190 ps of slow side
+xvn vctrl outn vctrl vctrl sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
 cw_outp outp vss 3f  $ wire
 cw_outn outn vss 3f  $ wire
 .ends

@@ -7,7 +7,7 @@ cw_ibias ibias vss 5f  $ wire
 * REFERENCE LEVELS
 * A static copy of a cell output, with the tail split 2:6 instead of 4:4, gives two levels
 * at the cells' common mode that are 4 bias units times one load apart (about 110 mV).
-xrcs vdd tops vss sky130_fd_pr__res_high_po w=2 l=4  $ copy of the cell's common-mode resistor
+xrcs vdd tops vss sky130_fd_pr__res_high_po w=2 l=7  $ copy of the cell's common-mode resistor
 xrla tops va vss sky130_fd_pr__res_high_po w=1 l=5.05  $ copy of a load
 xrlb tops vb vss sky130_fd_pr__res_high_po w=1 l=5.05
 xda va va sa vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.25 ad=0.87 as=0.87 pd=6.58 ps=6.58  $ holds the sink drain at a cell's tail voltage
@@ -16,7 +16,7 @@ xsa sa nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 m=2 mult=2 ad=0.58 as=0.5
 xsb sb nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 m=6 mult=6 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ six bias units
 
 * REPLICA CELL
-xrcr vdd topr vss sky130_fd_pr__res_high_po w=2 l=4
+xrcr vdd topr vss sky130_fd_pr__res_high_po w=2 l=7
 xrlp topr outr vss sky130_fd_pr__res_high_po w=1 l=5.05
 xrln topr outrn vss sky130_fd_pr__res_high_po w=1 l=5.05
 xr1 outrn va tailp vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58  $ the cell's pair

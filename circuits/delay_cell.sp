@@ -1,10 +1,11 @@
 .subckt delay_cell inp inn outp outn vctrl nbias vdd vss
 
 * LOAD
-* A shared resistor to vdd sets the common mode near vdd - 0.27 V, so the two load
-* resistors alone set the differential gain.
-xrcm vdd top vss sky130_fd_pr__res_high_po w=2 l=4  $ 830 ohm
-xrlp top outp vss sky130_fd_pr__res_high_po w=1 l=5.05  $ 2.0 kohm, large so the swing limit sits well above the preamp's
+* A shared resistor to vdd sets the common mode near vdd - 0.33 V, so the two load
+* resistors alone set the differential gain. The common mode also places the varactors'
+* steep region around the 0.65 vdd preset.
+xrcm vdd top vss sky130_fd_pr__res_high_po w=2 l=7  $ 1.3 kohm
+xrlp top outp vss sky130_fd_pr__res_high_po w=1 l=5.05  $ 2.0 kohm, 0.29 V of full swing at 145 uA
 xrln top outn vss sky130_fd_pr__res_high_po w=1 l=5.05
 cw_top top vss 2f  $ wire
 
@@ -29,8 +30,8 @@ xcs sp sn sky130_fd_pr__cap_mim_m3_1 w=6.5 l=6.5  $ 85 fF
 * Accumulation-mode pfet: gate on the output, drain, source and well on vctrl, so a lower vctrl
 * accumulates the well and the cell gets slower. The kit's cap_var model overflows a cosh in the
 * lane's Newton steps and voids the run, so a plain pfet serves as the MOS varactor.
-xvp vctrl outp vctrl vctrl sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ lock near 0.65 vdd at tt with about 190 ps of slow side
-xvn vctrl outn vctrl vctrl sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xvp vctrl outp vctrl vctrl sky130_fd_pr__pfet_01v8 w=9.2 l=0.5 ad=2.67 as=2.67 pd=18.98 ps=18.98  $ section 774 to 279 ps at tt, 663 ps slow end at ff_cold
+xvn vctrl outn vctrl vctrl sky130_fd_pr__pfet_01v8 w=9.2 l=0.5 ad=2.67 as=2.67 pd=18.98 ps=18.98
 cw_outp outp vss 3f  $ wire
 cw_outn outn vss 3f  $ wire
 .ends

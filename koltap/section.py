@@ -17,7 +17,8 @@ BAND = (250e6, 1e9)
 F_START = 1e6
 F_STOP = 3e9
 POINTS_PER_DECADE = 200
-SEARCH_STEP = 0.05  # V of vctrl between points of the coarse sweep
+COARSE_STEP = 0.1  # V of vctrl
+FINE_POINTS = 5  # over one coarse step around the first estimate
 CODES = {"cpre": 8, "cmain": 63, "cpost": 24, "coff": 0}  # tap loads as in a trained read
 
 
@@ -33,9 +34,10 @@ def group_delay(frequency, h):
 
 
 def lock_point(vctrl, delay, target=TARGET):
-    """Control voltage at which the delay first crosses target, by linear interpolation.
+    """Control voltage at which the delay crosses target, by linear interpolation.
 
-    The delay must fall as vctrl rises, as it does with the accumulation-mode varactors."""
+    The delay must cross target exactly once, falling as vctrl rises, as it does with the
+    accumulation-mode varactors. Away from the crossing it may flatten or turn a little."""
     vctrl = numpy.asarray(vctrl, dtype=float)
     delay = numpy.asarray(delay, dtype=float)
     if vctrl.ndim != 1 or vctrl.shape != delay.shape or len(vctrl) < 2:
@@ -44,12 +46,16 @@ def lock_point(vctrl, delay, target=TARGET):
         raise ValueError("vctrl or delay holds a value that is not finite")
     if numpy.any(numpy.diff(vctrl) <= 0):
         raise ValueError("vctrl must increase")
-    if numpy.any(numpy.diff(delay) >= 0):
-        raise ValueError("the delay does not fall at every step of vctrl")
-    if not delay[-1] <= target <= delay[0]:
-        raise ValueError(f"the delay spans {delay[-1] * 1e12:.1f} to {delay[0] * 1e12:.1f} ps, "
-                         f"which leaves out {target * 1e12:.1f} ps")
-    return float(numpy.interp(target, delay[::-1], vctrl[::-1]))
+    above = delay >= target
+    crossings = numpy.flatnonzero(above[:-1] != above[1:])
+    if len(crossings) != 1:
+        raise ValueError(f"the delay crosses {target * 1e12:.1f} ps {len(crossings)} times between "
+                         f"{vctrl[0]:.3f} and {vctrl[-1]:.3f} V, where exactly one crossing is needed")
+    first = crossings[0]
+    if not delay[first] > delay[first + 1]:
+        raise ValueError(f"the delay rises through {target * 1e12:.1f} ps near {vctrl[first]:.3f} V")
+    share = (delay[first] - target) / (delay[first] - delay[first + 1])
+    return float(vctrl[first] + share * (vctrl[first + 1] - vctrl[first]))
 
 
 def response_figures(frequency, h, band=BAND, f_centre=F_CLOCK, f_loss=F_LOSS):
@@ -165,13 +171,15 @@ def deck(vdd, vctrls, full):
         "set wr_vecnames",
     ]
     for index, vctrl in enumerate(vctrls):
-        lines += [f"alter vctrl dc = {vctrl:.4f}", "op", f"let section_power_mw_{index} = -500*v(vddline)*i(vline)",
-                  f"print section_power_mw_{index}"]
+        lines.append(f"alter vctrl dc = {vctrl:.4f}")
         if full:
-            lines.append(f"ac dec {POINTS_PER_DECADE} {F_START:.4g} {F_STOP:.4g}")
+            lines += ["op", f"let section_power_mw_{index} = -500*v(vddline)*i(vline)", f"print section_power_mw_{index}",
+                      f"ac dec {POINTS_PER_DECADE} {F_START:.4g} {F_STOP:.4g}"]
         else:
             lines.append(f"ac lin 3 {F_START:.4g} {F_CLOCK:.4g}")
         lines += ["let h = (v(mainp)-v(mainn))/(v(prep)-v(pren))", f"wrdata response_{index}.txt real(h) imag(h)"]
+        if full:
+            lines += ["let h = (v(postp)-v(postn))/(v(mainp)-v(mainn))", f"wrdata second_{index}.txt real(h) imag(h)"]
     lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"
 
@@ -182,27 +190,46 @@ def _cpu():
     return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
 
 
+def _clear(folder):
+    # A run that stops early must not leave the previous run's sweep to be read
+    for pattern in ("response_*.txt", "second_*.txt"):
+        for path in Path(folder).glob(pattern):
+            path.unlink()
+
+
+def _delays(vdd, vctrls, folder, name):
+    _clear(folder)
+    ngspice.run(deck(vdd, vctrls, full=False), folder, name)
+    delays = []
+    for index in range(len(vctrls)):
+        frequency, h = read_response(folder / f"response_{index}.txt")
+        delays.append(phase_delay(frequency, h)[-1])
+    return delays
+
+
 def main(arguments):
     if arguments:
         raise SystemExit("usage: python -m koltap.section")
     folder = Path(os.environ.get("SIGNOFF_DIR") or ".") / "section"
     vdd = float(os.environ["SIGNOFF_VDD"])
 
-    # COARSE SWEEP
+    # SEARCH
     # Three points from 1 MHz to 500 MHz keep the phase unwrapped at the clock frequency.
-    vctrls = numpy.round(numpy.arange(0.0, vdd + 1e-9, SEARCH_STEP), 4)
-    ngspice.run(deck(vdd, vctrls, full=False), folder, "sweep")
-    delays = []
-    for index in range(len(vctrls)):
-        frequency, h = read_response(folder / f"response_{index}.txt")
-        delays.append(phase_delay(frequency, h)[-1])
-    lock = lock_point(vctrls, delays)
+    vctrls = numpy.round(numpy.arange(0.0, vdd + 1e-9, COARSE_STEP), 4)
+    lock = lock_point(vctrls, _delays(vdd, vctrls, folder, "coarse"))
+    start = max(0.0, lock - COARSE_STEP / 2)
+    vctrls = numpy.round(numpy.linspace(start, min(vdd, start + COARSE_STEP), FINE_POINTS), 4)
+    lock = lock_point(vctrls, _delays(vdd, vctrls, folder, "fine"))
 
     # RESPONSE AT LOCK
+    _clear(folder)
     log = ngspice.run(deck(vdd, [lock], full=True), folder, "lock")
     frequency, h = read_response(folder / "response_0.txt")
     figures = {f"section_{name}": value for name, value in response_figures(frequency, h).items()}
     figures["section_phase_delay_ps"] = float(numpy.interp(F_CLOCK, frequency, phase_delay(frequency, h)) * 1e12)
+    frequency, h = read_response(folder / "second_0.txt")
+    second = numpy.interp(F_CLOCK, frequency, phase_delay(frequency, h)) * 1e12
+    figures["second_less_first_ps"] = second - figures["section_phase_delay_ps"]
     figures["lock_vctrl_v"] = lock
     figures["lock_vctrl_ratio"] = lock / vdd
     figures["section_power_mw"] = ngspice.values(log)["section_power_mw_0"]

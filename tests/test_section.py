@@ -73,9 +73,20 @@ def test_lock_point_between_samples():
     assert section.lock_point(vctrl, delay) == pytest.approx(0.75)
 
 
+def test_lock_point_allows_a_turn_away_from_the_crossing():
+    vctrl = numpy.array([0.0, 0.5, 1.0, 1.5])
+    delay = numpy.array([700e-12, 400e-12, 300e-12, 301e-12])
+    assert section.lock_point(vctrl, delay) == pytest.approx(1 / 3)
+
+
 def test_lock_point_refuses_a_rising_delay():
     with pytest.raises(ValueError):
-        section.lock_point([0.0, 0.5, 1.0], [400e-12, 500e-12, 600e-12])
+        section.lock_point([0.0, 0.5, 1.0], [400e-12, 450e-12, 600e-12])
+
+
+def test_lock_point_refuses_two_crossings():
+    with pytest.raises(ValueError):
+        section.lock_point([0.0, 0.5, 1.0, 1.5], [600e-12, 450e-12, 550e-12, 400e-12])
 
 
 def test_lock_point_refuses_a_range_without_the_target():

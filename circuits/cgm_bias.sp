@@ -6,7 +6,7 @@ cw_ibias ibias vss 5f  $ wire
 
 * REFERENCE LEVELS
 * A static copy of a cell output, with the tail split 2:6 instead of 4:4, gives two levels
-* at the cells' common mode that are 4 bias units times one load apart (about 110 mV).
+* at the cells' common mode that are 4 bias units times one load apart (about 145 mV at tt).
 xrcs vdd tops vss sky130_fd_pr__res_high_po w=2 l=7  $ copy of the cell's common-mode resistor
 xrla tops va vss sky130_fd_pr__res_high_po w=1 l=5.05  $ copy of a load
 xrlb tops vb vss sky130_fd_pr__res_high_po w=1 l=5.05
@@ -17,8 +17,8 @@ xsb sb nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 m=6 mult=6 ad=0.58 as=0.5
 
 * REPLICA CELL
 xrcr vdd topr vss sky130_fd_pr__res_high_po w=2 l=7
-xrlp topr outr vss sky130_fd_pr__res_high_po w=1 l=5.05
-xrln topr outrn vss sky130_fd_pr__res_high_po w=1 l=5.05
+xrlp topr outr vss sky130_fd_pr__res_high_po w=1 l=5.1  $ a load plus 0.8 %, so the section's small-signal gain centres on one
+xrln topr outrn vss sky130_fd_pr__res_high_po w=1 l=5.1
 xr1 outrn va tailp vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58  $ the cell's pair
 xr2 outr vb tailn vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 xrtp tailp nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 m=4 mult=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -52,7 +52,7 @@ xml1 pl ibias vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 m=2 mult=2 ad=0.58 as=0.58
 xml2 pl pl vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 m=2 mult=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xml3 lim pl vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 m=12 mult=12 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ 120 uA cap
 xmp nbias e2 lim vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 m=16 mult=16 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ sized so the cell gain centres on one at tt
-xm6 nbias nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ one bias unit, 33 uA at tt
+xm6 nbias nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ one bias unit, 18 uA at tt
 xcd nbias vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20  $ 0.8 pF against tail-node kick
 cw_nbias nbias vss 20f  $ wire to the sections
 

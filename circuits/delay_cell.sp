@@ -20,9 +20,10 @@ cw_sp sp vss 1f  $ wire
 cw_sn sn vss 1f  $ wire
 
 * DEGENERATION
-* The resistor lowers the DC gain by about a quarter and the capacitor returns it above the
-* zero near 1.5 GHz. A stronger zero shortens the section but bends its group delay, so change
-* the two only together with the section's AC bench.
+* The resistor lowers the DC gain by about 30 % and the capacitor returns it above the zero
+* near 1.5 GHz. Twelve cells multiply any change in Rs Cs, and both parts follow their own
+* corners, so the section at ss has too much zero and at ff_cold too little. Change the two
+* only together with the section's AC bench at every corner.
 xrs sp sn vss sky130_fd_pr__res_high_po w=1 l=2.6  $ 1.2 kohm
 xcs sp sn sky130_fd_pr__cap_mim_m3_1 w=6.5 l=6.5  $ 85 fF
 

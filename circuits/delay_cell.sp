@@ -24,6 +24,10 @@ cw_sn sn vss 1f  $ wire
 * near 1.5 GHz. Twelve cells multiply any change in Rs Cs, and both parts follow their own
 * corners, so the section at ss has too much zero and at ff_cold too little. Change the two
 * only together with the section's AC bench at every corner.
+* Keep the capacitor floating between the sources. Capacitance from the tail nodes to vss gives
+* common mode a gain above one per cell, and at ss_hot it rings with nbias near 350 MHz. A
+* varactor here that follows vctrl tracks the load pole but lowers the tuning gain, because a
+* slower load also strengthens the zero, and at ff_cold the lock falls below 0.1 vdd.
 xrs sp sn vss sky130_fd_pr__res_high_po w=1 l=2.6  $ 1.2 kohm
 xcs sp sn sky130_fd_pr__cap_mim_m3_1 w=6.5 l=6.5  $ 85 fF
 

@@ -27,7 +27,9 @@ WINDOW = 0.5  # UI
 # AC SWEEPS
 SCAN_POINTS = 5
 SCAN_TOP = 500e6
-SCAN_VCTRL = numpy.round(numpy.arange(0.4, 1.75, 0.1), 3)
+SEARCH_START = 0.65  # of vdd, near the lock at tt
+SEARCH_STEP = 0.05
+SEARCH_STEPS = 20
 AC_POINTS = 400
 AC_TOP = 12.5e9
 LOCK_DELAY = 500e-12
@@ -343,24 +345,68 @@ def _difference(node):
     return f"(v(xrx.{node}p) - v(xrx.{node}n))"
 
 
-def scan_delays(vdd, folder, start, vctrls=SCAN_VCTRL):
-    """Phase delay of each main-line section at 500 MHz over a scan of vctrl."""
-    control = [".control", "set wr_singlescale", "set wr_vecnames"]
-    for index, vctrl in enumerate(vctrls):
-        control += [f"alter vctl dc = {vctrl:.4f}",
-                    f"ac lin {SCAN_POINTS} {SCAN_TOP / SCAN_POINTS:.6g} {SCAN_TOP:.6g}",
-                    f"let first = {_difference('main')} / {_difference('pre')}",
-                    f"let second = {_difference('post')} / {_difference('main')}",
-                    "let first_re = real(first)", "let first_im = imag(first)",
-                    "let second_re = real(second)", "let second_im = imag(second)",
-                    f"wrdata scan{index}.txt first_re first_im second_re second_im"]
-    lines = ["eye estimate: vctrl scan", *bench_lines(vdd, float(vctrls[0]), start), "", *control, ".endc", ".end"]
-    ngspice.run("\n".join(lines) + "\n", folder, "scan")
-    delays = []
-    for index in range(len(vctrls)):
-        table = read_complex(Path(folder) / f"scan{index}.txt", ["first", "second"])
-        delays.append([phase_delay(table["frequency"], table[name], SCAN_TOP) for name in ("first", "second")])
-    return numpy.array(delays)
+def search_lines(vdd, steps=SEARCH_STEPS):
+    """Control lines that step vctrl from its start towards 500 ps until the mean section delay crosses it.
+
+    Each step writes its own table, and the steps after the crossing do nothing."""
+    lines = ["setplot const", f"let vc = {SEARCH_START * vdd:.4f}", "let prev = 0", "let count = 0", "let done = 0"]
+    for index in range(steps):
+        lines += [
+            "if done = 0",
+            "alter vctl dc = $&vc",
+            f"ac lin {SCAN_POINTS} {SCAN_TOP / SCAN_POINTS:.6g} {SCAN_TOP:.6g}",
+            f"let first = {_difference('main')} / {_difference('pre')}",
+            f"let second = {_difference('post')} / {_difference('main')}",
+            "let first_re = real(first)", "let first_im = imag(first)",
+            "let second_re = real(second)", "let second_im = imag(second)",
+            "let vctrl_re = real(first) * 0 + vc", "let vctrl_im = imag(first) * 0",
+            f"wrdata scan{index}.txt vctrl_re vctrl_im first_re first_im second_re second_im",
+            "let phase = cph(first) + cph(second)",
+            f"let mean = -phase[{SCAN_POINTS - 1}] / (4 * pi * {SCAN_TOP:.6g})",
+            "set pl = $curplot",
+            "setplot const",
+            "let d = {$pl}.mean",
+            "destroy $pl",
+            "if count gt 0",
+            f"if (d - {LOCK_DELAY:.4g}) * (prev - {LOCK_DELAY:.4g}) le 0",
+            "let done = 1",
+            "end",
+            "end",
+            "let prev = d",
+            # A longer delay needs a higher vctrl
+            f"if d gt {LOCK_DELAY:.4g}",
+            f"let vc = vc + {SEARCH_STEP:.4g}",
+            "else",
+            f"let vc = vc - {SEARCH_STEP:.4g}",
+            "end",
+            "if vc lt 0",
+            "let done = 1",
+            "end",
+            f"if vc gt {vdd:.4f}",
+            "let done = 1",
+            "end",
+            "let count = count + 1",
+            "end",
+        ]
+    return lines
+
+
+def search_delays(vdd, folder, start):
+    """Phase delay of each main-line section at 500 MHz at the control voltages that the search visited."""
+    lines = ["eye estimate: vctrl search", *bench_lines(vdd, SEARCH_START * vdd, start), "",
+             ".control", "set wr_singlescale", "set wr_vecnames", *search_lines(vdd), ".endc", ".end"]
+    ngspice.run("\n".join(lines) + "\n", folder, "search")
+    points = []
+    for index in range(SEARCH_STEPS):
+        path = Path(folder) / f"scan{index}.txt"
+        if not path.is_file():
+            break
+        table = read_complex(path, ["vctrl", "first", "second"])
+        points.append([table["vctrl"][0].real,
+                       *[phase_delay(table["frequency"], table[name], SCAN_TOP) for name in ("first", "second")]])
+    if len(points) < 2:
+        raise RuntimeError(f"the vctrl search in {folder} wrote {len(points)} tables")
+    return numpy.array(points)
 
 
 TAP_SETTINGS = {"pre": {"cpre": CODE_MAX, "cmain": 0, "cpost": 0},
@@ -395,9 +441,11 @@ def loss_db(frequency, response, at):
 def estimate(folder, vdd):
     """Block responses at this corner, the channel, and the code search; every figure of the bench."""
     folder = Path(folder)
-    start = starting_point(vdd, 1.1, folder)
-    scan = scan_delays(vdd, folder, start)
-    vctrl = lock_vctrl(SCAN_VCTRL, scan.mean(axis=1))
+    for stale in folder.glob("scan*.txt"):
+        stale.unlink()
+    start = starting_point(vdd, SEARCH_START * vdd, folder)
+    points = search_delays(vdd, folder, start)
+    vctrl = lock_vctrl(points[:, 0], points[:, 1:].mean(axis=1))
     measured = receiver_responses(vdd, vctrl, folder, start)
     frequency = measured["main"]["frequency"]
 

@@ -5,11 +5,11 @@ vdd vdd 0 {vdd}
 ibias vdd ibias 20u
 
 * SENSED COMMON MODE
-* The combiner output is a 610 ohm source, so the sensed pair is driven through that resistance.
-vcms cms 0 {vdd-0.55}
+* The combiner output is a 505 ohm source, so the sensed pair is driven through that resistance.
+vcms cms 0 {vdd-0.45}
 vstep stp cms dc 0 pulse(0 0 1n 100p 100p 1 2)
-rsensep stp sensep 610
-rsensen stp sensen 610
+rsensep stp sensep 505
+rsensen stp sensen 505
 
 * CODES
 vcsw0 csw0 0 dc 0
@@ -29,9 +29,9 @@ cthcm refcm 0 30f
 .control
 op
 let vddv = v(vdd)
-let cml = vddv - 0.7
-let cmn = vddv - 0.55
-let cmh = vddv - 0.4
+let cml = vddv - 0.6
+let cmn = vddv - 0.45
+let cmh = vddv - 0.3
 set vddv = $&vddv
 set cml = $&cml
 set cmn = $&cmn

@@ -53,6 +53,16 @@ let deviation = y-(my+slope*(x-mx))
 let preamp_gain = slope
 let preamp_nonlin_pct = 100*vecmax(abs(deviation))/(vecmax(y)-vecmin(y))
 
+* FIRST CELL
+* The same fit on the first cell's output shows how far the preamp's full swing drives the line
+* into compression.
+let yc = v(cellp)-v(celln)
+let myc = mean(yc)
+let slopec = (mean(x*yc)-mx*myc)/(mean(x*x)-mx*mx)
+let deviationc = yc-(myc+slopec*(x-mx))
+let cell_nonlin_pct = 100*vecmax(abs(deviationc))/(vecmax(yc)-vecmin(yc))
+let cell_in_max_mv = 1000*vecmax(abs(y-mean(y)))
+
 * OFFSET
 * Input-referred, DQ against VREF where the outputs cross.
 meas dc crossing find x when y=0
@@ -80,5 +90,6 @@ end
 
 print preamp_gain preamp_nonlin_pct preamp_out_cm preamp_cm_drop preamp_cm_drop_least
 print preamp_input_margin_mv preamp_tail_margin_mv preamp_offset_mv
+print cell_nonlin_pct cell_in_max_mv
 .endc
 .end

@@ -5,11 +5,11 @@ vdd vdd 0 {vdd}
 ibias vdd ibias 20u
 
 * SENSED COMMON MODE
-* The combiner output is a 505 ohm source, so the sensed pair is driven through that resistance.
+* The combiner output is a 520 ohm source, so the sensed pair is driven through that resistance.
 vcms cms 0 {vdd-0.45}
 vstep stp cms dc 0 pulse(0 0 1n 100p 100p 1 2)
-rsensep stp sensep 505
-rsensen stp sensen 505
+rsensep stp sensep 520
+rsensen stp sensen 520
 
 * CODES
 vcsw0 csw0 0 dc 0

@@ -4,8 +4,8 @@
 + outp outn ibias vdd vss
 
 * LOAD
-xrlp vdd outp vss sky130_fd_pr__res_high_po w=2 l=5 mult=2 m=2   $ 505 ohm, 0.46 V drop at 0.9 mA a side, kept under 0.5 V so the samplers still resolve 2 mV at ss_cold
-xrln vdd outn vss sky130_fd_pr__res_high_po w=2 l=5 mult=2 m=2
+xrlp vdd outp vss sky130_fd_pr__res_high_po w=2 l=5.3 mult=2 m=2   $ 520 ohm, 0.47 V drop at 0.9 mA a side, kept under 0.5 V so the samplers still resolve 2 mV at ss_cold
+xrln vdd outn vss sky130_fd_pr__res_high_po w=2 l=5.3 mult=2 m=2
 cw_outp outp vss 10f   $ wire to three samplers and the swing reference
 cw_outn outn vss 10f   $ wire
 
@@ -77,7 +77,7 @@ xrm0pa sm0p rm0p vss sky130_fd_pr__res_high_po w=0.35 l=12.6 mult=5 m=5   $ 2 x 
 xrm0pb rm0p tm0 vss sky130_fd_pr__res_high_po w=0.35 l=12.6 mult=5 m=5
 xrm0na sm0n rm0n vss sky130_fd_pr__res_high_po w=0.35 l=12.6 mult=5 m=5
 xrm0nb rm0n tm0 vss sky130_fd_pr__res_high_po w=0.35 l=12.6 mult=5 m=5
-xcm0 sm0p sm0n sky130_fd_pr__cap_mim_m3_1 w=2.2 l=2.2 mult=1 m=1   $ 2.5 side units
+xcm0 sm0p sm0n sky130_fd_pr__cap_mim_m3_1 w=2.25 l=2.25 mult=1 m=1   $ 2.5 side units
 xsm0 tm0 cmain0 im0 vss sky130_fd_pr__nfet_01v8 w=1.05 l=0.15 ad=0.305 as=0.305 pd=2.68 ps=2.68 mult=1 m=1   $ 30 mV on at full current
 xdm0 dm cmain0b im0 vss sky130_fd_pr__nfet_01v8 w=1.05 l=0.15 ad=0.305 as=0.305 pd=2.68 ps=2.68 mult=1 m=1
 xtm0 im0 ibias vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=1 ad=0.725 as=0.725 pd=5.58 ps=5.58 mult=3 m=3   $ 15 uA, 2.5 x the side LSB
@@ -86,7 +86,7 @@ xmain1p outn mainp sm1p vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.122 a
 xmain1n outp mainn sm1n vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 mult=5 m=5
 xrm1p sm1p tm1 vss sky130_fd_pr__res_high_po w=0.35 l=12.6 mult=5 m=5
 xrm1n sm1n tm1 vss sky130_fd_pr__res_high_po w=0.35 l=12.6 mult=5 m=5
-xcm1 sm1p sm1n sky130_fd_pr__cap_mim_m3_1 w=1.38 l=1.38 mult=5 m=5
+xcm1 sm1p sm1n sky130_fd_pr__cap_mim_m3_1 w=1.4 l=1.4 mult=5 m=5
 xsm1 tm1 cmain1 im1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 mult=5 m=5
 xdm1 dm cmain1b im1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 mult=5 m=5
 xtm1 im1 ibias vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=15 m=15
@@ -95,7 +95,7 @@ xmain2p outn mainp sm2p vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.122 a
 xmain2n outp mainn sm2n vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 mult=10 m=10
 xrm2p sm2p tm2 vss sky130_fd_pr__res_high_po w=0.35 l=12.6 mult=10 m=10
 xrm2n sm2n tm2 vss sky130_fd_pr__res_high_po w=0.35 l=12.6 mult=10 m=10
-xcm2 sm2p sm2n sky130_fd_pr__cap_mim_m3_1 w=1.38 l=1.38 mult=10 m=10
+xcm2 sm2p sm2n sky130_fd_pr__cap_mim_m3_1 w=1.4 l=1.4 mult=10 m=10
 xsm2 tm2 cmain2 im2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 mult=10 m=10
 xdm2 dm cmain2b im2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 mult=10 m=10
 xtm2 im2 ibias vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=30 m=30
@@ -104,7 +104,7 @@ xmain3p outn mainp sm3p vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.122 a
 xmain3n outp mainn sm3n vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 mult=20 m=20
 xrm3p sm3p tm3 vss sky130_fd_pr__res_high_po w=0.35 l=12.6 mult=20 m=20
 xrm3n sm3n tm3 vss sky130_fd_pr__res_high_po w=0.35 l=12.6 mult=20 m=20
-xcm3 sm3p sm3n sky130_fd_pr__cap_mim_m3_1 w=1.38 l=1.38 mult=20 m=20
+xcm3 sm3p sm3n sky130_fd_pr__cap_mim_m3_1 w=1.4 l=1.4 mult=20 m=20
 xsm3 tm3 cmain3 im3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 mult=20 m=20
 xdm3 dm cmain3b im3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 mult=20 m=20
 xtm3 im3 ibias vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=60 m=60
@@ -113,7 +113,7 @@ xmain4p outn mainp sm4p vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.122 a
 xmain4n outp mainn sm4n vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 mult=40 m=40
 xrm4p sm4p tm4 vss sky130_fd_pr__res_high_po w=0.35 l=12.6 mult=40 m=40
 xrm4n sm4n tm4 vss sky130_fd_pr__res_high_po w=0.35 l=12.6 mult=40 m=40
-xcm4 sm4p sm4n sky130_fd_pr__cap_mim_m3_1 w=1.38 l=1.38 mult=40 m=40
+xcm4 sm4p sm4n sky130_fd_pr__cap_mim_m3_1 w=1.4 l=1.4 mult=40 m=40
 xsm4 tm4 cmain4 im4 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 mult=40 m=40
 xdm4 dm cmain4b im4 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 mult=40 m=40
 xtm4 im4 ibias vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=120 m=120
@@ -122,7 +122,7 @@ xmain5p outn mainp sm5p vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.122 a
 xmain5n outp mainn sm5n vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 mult=80 m=80
 xrm5p sm5p tm5 vss sky130_fd_pr__res_high_po w=0.35 l=12.6 mult=80 m=80
 xrm5n sm5n tm5 vss sky130_fd_pr__res_high_po w=0.35 l=12.6 mult=80 m=80
-xcm5 sm5p sm5n sky130_fd_pr__cap_mim_m3_1 w=1.38 l=1.38 mult=80 m=80
+xcm5 sm5p sm5n sky130_fd_pr__cap_mim_m3_1 w=1.4 l=1.4 mult=80 m=80
 xsm5 tm5 cmain5 im5 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 mult=80 m=80
 xdm5 dm cmain5b im5 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 mult=80 m=80
 xtm5 im5 ibias vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=240 m=240
@@ -137,7 +137,7 @@ xpre0p outp prep sr0p vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.122 as=
 xpre0n outn pren sr0n vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 mult=1 m=1
 xrr0p sr0p tr0 vss sky130_fd_pr__res_high_po w=0.35 l=12.6 mult=1 m=1   $ 13.5k, about 0.4 of the unit's 2/gm + Rs
 xrr0n sr0n tr0 vss sky130_fd_pr__res_high_po w=0.35 l=12.6 mult=1 m=1
-xcr0 sr0p sr0n sky130_fd_pr__cap_mim_m3_1 w=1.38 l=1.38 mult=1 m=1   $ 4.2 fF across 27k puts the zero near 1.4 GHz
+xcr0 sr0p sr0n sky130_fd_pr__cap_mim_m3_1 w=1.4 l=1.4 mult=1 m=1   $ 4.9 fF across 27k puts the zero near 1.2 GHz, scaled with the load to stay on its pole
 xsr0 tr0 cpre0 ir0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 mult=1 m=1   $ 30 mV on
 xdr0 dr cpre0b ir0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 mult=1 m=1
 xtr0 ir0 ibias vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=3 m=3   $ 6 uA from three 2 uA units, gm/ID 13 (tt table), 0.12 V vdsat
@@ -146,7 +146,7 @@ xpre1p outp prep sr1p vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.122 as=
 xpre1n outn pren sr1n vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 mult=2 m=2
 xrr1p sr1p tr1 vss sky130_fd_pr__res_high_po w=0.35 l=12.6 mult=2 m=2
 xrr1n sr1n tr1 vss sky130_fd_pr__res_high_po w=0.35 l=12.6 mult=2 m=2
-xcr1 sr1p sr1n sky130_fd_pr__cap_mim_m3_1 w=1.38 l=1.38 mult=2 m=2
+xcr1 sr1p sr1n sky130_fd_pr__cap_mim_m3_1 w=1.4 l=1.4 mult=2 m=2
 xsr1 tr1 cpre1 ir1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 mult=2 m=2
 xdr1 dr cpre1b ir1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 mult=2 m=2
 xtr1 ir1 ibias vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=6 m=6
@@ -155,7 +155,7 @@ xpre2p outp prep sr2p vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.122 as=
 xpre2n outn pren sr2n vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 mult=4 m=4
 xrr2p sr2p tr2 vss sky130_fd_pr__res_high_po w=0.35 l=12.6 mult=4 m=4
 xrr2n sr2n tr2 vss sky130_fd_pr__res_high_po w=0.35 l=12.6 mult=4 m=4
-xcr2 sr2p sr2n sky130_fd_pr__cap_mim_m3_1 w=1.38 l=1.38 mult=4 m=4
+xcr2 sr2p sr2n sky130_fd_pr__cap_mim_m3_1 w=1.4 l=1.4 mult=4 m=4
 xsr2 tr2 cpre2 ir2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 mult=4 m=4
 xdr2 dr cpre2b ir2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 mult=4 m=4
 xtr2 ir2 ibias vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=12 m=12
@@ -164,7 +164,7 @@ xpre3p outp prep sr3p vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.122 as=
 xpre3n outn pren sr3n vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 mult=8 m=8
 xrr3p sr3p tr3 vss sky130_fd_pr__res_high_po w=0.35 l=12.6 mult=8 m=8
 xrr3n sr3n tr3 vss sky130_fd_pr__res_high_po w=0.35 l=12.6 mult=8 m=8
-xcr3 sr3p sr3n sky130_fd_pr__cap_mim_m3_1 w=1.38 l=1.38 mult=8 m=8
+xcr3 sr3p sr3n sky130_fd_pr__cap_mim_m3_1 w=1.4 l=1.4 mult=8 m=8
 xsr3 tr3 cpre3 ir3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 mult=8 m=8
 xdr3 dr cpre3b ir3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 mult=8 m=8
 xtr3 ir3 ibias vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=24 m=24
@@ -173,7 +173,7 @@ xpre4p outp prep sr4p vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.122 as=
 xpre4n outn pren sr4n vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 mult=16 m=16
 xrr4p sr4p tr4 vss sky130_fd_pr__res_high_po w=0.35 l=12.6 mult=16 m=16
 xrr4n sr4n tr4 vss sky130_fd_pr__res_high_po w=0.35 l=12.6 mult=16 m=16
-xcr4 sr4p sr4n sky130_fd_pr__cap_mim_m3_1 w=1.38 l=1.38 mult=16 m=16
+xcr4 sr4p sr4n sky130_fd_pr__cap_mim_m3_1 w=1.4 l=1.4 mult=16 m=16
 xsr4 tr4 cpre4 ir4 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 mult=16 m=16
 xdr4 dr cpre4b ir4 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 mult=16 m=16
 xtr4 ir4 ibias vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=48 m=48
@@ -182,7 +182,7 @@ xpre5p outp prep sr5p vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.122 as=
 xpre5n outn pren sr5n vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 mult=32 m=32
 xrr5p sr5p tr5 vss sky130_fd_pr__res_high_po w=0.35 l=12.6 mult=32 m=32
 xrr5n sr5n tr5 vss sky130_fd_pr__res_high_po w=0.35 l=12.6 mult=32 m=32
-xcr5 sr5p sr5n sky130_fd_pr__cap_mim_m3_1 w=1.38 l=1.38 mult=32 m=32
+xcr5 sr5p sr5n sky130_fd_pr__cap_mim_m3_1 w=1.4 l=1.4 mult=32 m=32
 xsr5 tr5 cpre5 ir5 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 mult=32 m=32
 xdr5 dr cpre5b ir5 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 mult=32 m=32
 xtr5 ir5 ibias vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=96 m=96
@@ -195,7 +195,7 @@ xpost0p outp postp so0p vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.122 a
 xpost0n outn postn so0n vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 mult=1 m=1
 xro0p so0p to0 vss sky130_fd_pr__res_high_po w=0.35 l=12.6 mult=1 m=1
 xro0n so0n to0 vss sky130_fd_pr__res_high_po w=0.35 l=12.6 mult=1 m=1
-xco0 so0p so0n sky130_fd_pr__cap_mim_m3_1 w=1.38 l=1.38 mult=1 m=1
+xco0 so0p so0n sky130_fd_pr__cap_mim_m3_1 w=1.4 l=1.4 mult=1 m=1
 xso0 to0 cpost0 io0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 mult=1 m=1
 xdo0 do cpost0b io0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 mult=1 m=1
 xto0 io0 ibias vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=3 m=3
@@ -204,7 +204,7 @@ xpost1p outp postp so1p vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.122 a
 xpost1n outn postn so1n vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 mult=2 m=2
 xro1p so1p to1 vss sky130_fd_pr__res_high_po w=0.35 l=12.6 mult=2 m=2
 xro1n so1n to1 vss sky130_fd_pr__res_high_po w=0.35 l=12.6 mult=2 m=2
-xco1 so1p so1n sky130_fd_pr__cap_mim_m3_1 w=1.38 l=1.38 mult=2 m=2
+xco1 so1p so1n sky130_fd_pr__cap_mim_m3_1 w=1.4 l=1.4 mult=2 m=2
 xso1 to1 cpost1 io1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 mult=2 m=2
 xdo1 do cpost1b io1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 mult=2 m=2
 xto1 io1 ibias vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=6 m=6
@@ -213,7 +213,7 @@ xpost2p outp postp so2p vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.122 a
 xpost2n outn postn so2n vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 mult=4 m=4
 xro2p so2p to2 vss sky130_fd_pr__res_high_po w=0.35 l=12.6 mult=4 m=4
 xro2n so2n to2 vss sky130_fd_pr__res_high_po w=0.35 l=12.6 mult=4 m=4
-xco2 so2p so2n sky130_fd_pr__cap_mim_m3_1 w=1.38 l=1.38 mult=4 m=4
+xco2 so2p so2n sky130_fd_pr__cap_mim_m3_1 w=1.4 l=1.4 mult=4 m=4
 xso2 to2 cpost2 io2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 mult=4 m=4
 xdo2 do cpost2b io2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 mult=4 m=4
 xto2 io2 ibias vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=12 m=12
@@ -222,7 +222,7 @@ xpost3p outp postp so3p vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.122 a
 xpost3n outn postn so3n vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 mult=8 m=8
 xro3p so3p to3 vss sky130_fd_pr__res_high_po w=0.35 l=12.6 mult=8 m=8
 xro3n so3n to3 vss sky130_fd_pr__res_high_po w=0.35 l=12.6 mult=8 m=8
-xco3 so3p so3n sky130_fd_pr__cap_mim_m3_1 w=1.38 l=1.38 mult=8 m=8
+xco3 so3p so3n sky130_fd_pr__cap_mim_m3_1 w=1.4 l=1.4 mult=8 m=8
 xso3 to3 cpost3 io3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 mult=8 m=8
 xdo3 do cpost3b io3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 mult=8 m=8
 xto3 io3 ibias vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=24 m=24
@@ -231,7 +231,7 @@ xpost4p outp postp so4p vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.122 a
 xpost4n outn postn so4n vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 mult=16 m=16
 xro4p so4p to4 vss sky130_fd_pr__res_high_po w=0.35 l=12.6 mult=16 m=16
 xro4n so4n to4 vss sky130_fd_pr__res_high_po w=0.35 l=12.6 mult=16 m=16
-xco4 so4p so4n sky130_fd_pr__cap_mim_m3_1 w=1.38 l=1.38 mult=16 m=16
+xco4 so4p so4n sky130_fd_pr__cap_mim_m3_1 w=1.4 l=1.4 mult=16 m=16
 xso4 to4 cpost4 io4 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 mult=16 m=16
 xdo4 do cpost4b io4 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 mult=16 m=16
 xto4 io4 ibias vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=48 m=48
@@ -240,7 +240,7 @@ xpost5p outp postp so5p vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.122 a
 xpost5n outn postn so5n vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 mult=32 m=32
 xro5p so5p to5 vss sky130_fd_pr__res_high_po w=0.35 l=12.6 mult=32 m=32
 xro5n so5n to5 vss sky130_fd_pr__res_high_po w=0.35 l=12.6 mult=32 m=32
-xco5 so5p so5n sky130_fd_pr__cap_mim_m3_1 w=1.38 l=1.38 mult=32 m=32
+xco5 so5p so5n sky130_fd_pr__cap_mim_m3_1 w=1.4 l=1.4 mult=32 m=32
 xso5 to5 cpost5 io5 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 mult=32 m=32
 xdo5 do cpost5b io5 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 mult=32 m=32
 xto5 io5 ibias vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=96 m=96

@@ -37,7 +37,7 @@ cw_xn xn vss 2f  $ wire
 * DEGENERATED PAIR
 xm1 outn xp sp vss sky130_fd_pr__nfet_01v8_lvt w=40 l=0.3 nf=8 ad=5.8 as=7.25 pd=42.3 ps=52.9  $ 12 uA/um, gm/ID 11 (tt table), leaves the tails 66 mV of saturation margin at ss_hot
 xm2 outp xn sn vss sky130_fd_pr__nfet_01v8_lvt w=40 l=0.3 nf=8 ad=5.8 as=7.25 pd=42.3 ps=52.9
-xrs sp sn vss sky130_fd_pr__res_high_po w=1.41 l=4.8  $ 1.3 kohm, gain 0.34 with the load
+xrs sp sn vss sky130_fd_pr__res_high_po w=1.41 l=5.35  $ 1.45 kohm, gain 0.32 with the load
 xcs sp sn sky130_fd_pr__cap_mim_m3_1 w=4.4 l=4.4  $ 40 fF, zero near 2.7 GHz keeps the 1 GHz gain rising with the DC gain
 xrlp vdd outp vss sky130_fd_pr__res_high_po w=5.73 l=13.37  $ 830 ohm, 0.4 V drop at 0.48 mA, wide because the head mismatch dominates a narrow strip
 xrln vdd outn vss sky130_fd_pr__res_high_po w=5.73 l=13.37

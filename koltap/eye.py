@@ -444,8 +444,8 @@ def estimate(folder, vdd):
     for stale in folder.glob("scan*.txt"):
         stale.unlink()
     start = starting_point(vdd, SEARCH_START * vdd, folder)
-    points = search_delays(vdd, folder, start)
-    vctrl = lock_vctrl(points[:, 0], points[:, 1:].mean(axis=1))
+    scan = search_delays(vdd, folder, start)
+    vctrl = lock_vctrl(scan[:, 0], scan[:, 1:].mean(axis=1))
     measured = receiver_responses(vdd, vctrl, folder, start)
     frequency = measured["main"]["frequency"]
 
@@ -482,13 +482,13 @@ def estimate(folder, vdd):
         "section2_delay_ps": 1e12 * phase_delay(frequency, second, SCAN_TOP),
         "channel_loss_1ghz_db": loss_db(fine[1:], channel_fine[1:], 1e9),
     }
-    return result, figures, reference - source_pulse_centre(start_time)
+    return result, figures
 
 
 def search_codes(folder, vdd):
     """Tap codes for the widest linear eye at this corner, and the eye centre after the DQ bit's centre at
     the DRAM source."""
-    result, figures, _ = estimate(folder, vdd)
+    result, figures = estimate(folder, vdd)
     return {"pre": result["pre"], "main": result["main"], "post": result["post"],
             "eye_mvppd": figures["eye_estimate_mvppd"], "instant_s": figures["eye_instant_ns"] * 1e-9}
 
@@ -504,7 +504,7 @@ def main(arguments):
         raise SystemExit("usage: python -m koltap.eye")
     folder = Path(os.environ.get("SIGNOFF_DIR") or ".") / "eye"
     vdd = float(os.environ["SIGNOFF_VDD"])
-    _, figures, _ = estimate(folder, vdd)
+    _, figures = estimate(folder, vdd)
     figures["cpu_s"] = _cpu()
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")

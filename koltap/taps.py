@@ -7,8 +7,8 @@ import numpy
 from koltap import lane, measure, ngspice
 
 # Combiner gains at code 63, from bench combiner_dc at tt
-MAIN_GAIN = 1.853
-SIDE_GAIN = 0.770
+MAIN_GAIN = 2.161
+SIDE_GAIN = 0.904
 
 
 def tap_waves(columns):

@@ -38,14 +38,18 @@ def simulate(fixture, block, folder):
 
 
 # DC FIXTURE
-def dc_fixture(gain=0.25, square=0.0, offset=0.0, inputs=(0.5, 0.3, 0.5, 0.5), tails=(0.3, 0.3, 0.25, 0.3), outn=True):
+def dc_fixture(gain=0.25, square=0.0, offset=0.0, inputs=(0.5, 0.3, 0.5, 0.5), tails=(0.3, 0.3, 0.25, 0.3), outn=True,
+               cell_cube=0.0):
     x = "(v(dq)-v(vref))"
+    cell = "(v(outp)-v(outn))"
     lines = [
         "vdd vdd 0 1.8",
         "vref vref 0 1.26",
         "vdq dqsrc 0 1.26",
         "rdq dqsrc dq 1",
         f"boutp outp 0 V = 1.4+{gain / 2}*({x}-{offset})+{square}*{x}*{x}",
+        f"bcellp cellp 0 V = 1.5+0.5*{cell}-{cell_cube}*{cell}*{cell}*{cell}",
+        "vcelln celln 0 1.5",
     ]
     if outn:
         lines.append(f"boutn outn 0 V = 1.4-{gain / 2}*({x}-{offset})")
@@ -78,6 +82,18 @@ def test_dc_nonlinearity_matches_straight_line_fit(tmp_path):
     expected = 100 * numpy.abs(y - fit).max() / (y.max() - y.min())
     assert expected > 1
     assert got["preamp_nonlin_pct"] == pytest.approx(expected, rel=0.02)
+
+
+def test_dc_first_cell_compression_matches_straight_line_fit(tmp_path):
+    got = simulate(dc_fixture(gain=0.25, cell_cube=2.0), dc_control(), tmp_path)
+    x = numpy.arange(0.62, 1.89 + 1e-9, 0.01) - 1.26
+    cell_in = 0.25 * x
+    cell_out = 0.5 * cell_in - 2.0 * cell_in ** 3
+    fit = numpy.polyval(numpy.polyfit(x, cell_out, 1), x)
+    expected = 100 * numpy.abs(cell_out - fit).max() / (cell_out.max() - cell_out.min())
+    assert expected > 1
+    assert got["cell_nonlin_pct"] == pytest.approx(expected, rel=0.02)
+    assert got["cell_in_max_mv"] == pytest.approx(1000 * 0.25 * 0.63, rel=0.02)
 
 
 @pytest.mark.parametrize("inputs, tails, worst_input, worst_tail", [

@@ -1,3 +1,4 @@
+import math
 import os
 import resource
 import sys
@@ -10,16 +11,29 @@ LEVELS = [ROOT / "circuits/top/delay_section.sp", ROOT / "circuits/top/delay_loo
 
 UI = 500e-12
 PERIOD = 2e-9
-TYPICAL_VCTRL = 1.165  # lock point at tt, start of mismatch samples and of the lane's own lock
-LOCK_BAND = 5e-3  # vctrl within 5 mV of its final value, about 5 ps of section delay
+CHOP_DIVIDE = 8  # 62.5 MHz, about 15 times the loop bandwidth
+CHOP_DELAY = 200e-12  # after the bench clock's rising edge, as a divider flip-flop would switch
+RELEASE = 25e-9  # the mixer filter needs about 5 time constants to leave its power-up state
+LOCK_STOP = 300e-9
+STOPPED_STOP = 200e-9
+LOCK_BAND = 5e-3  # vctrl within 5 mV of its final value, about 1 ps of section delay
 FINAL_WINDOW = 40e-9
-CODES = {"cpre": 8, "cmain": 63, "cpost": 24, "coff": 0}  # tap loads as in a trained read
-DISCHARGED_STOP = 800e-9
-PRESET_STOP = 350e-9
-STOPPED_STOP = 300e-9
 SETTLE = 30e-9
 BITS = 127
 STEP = "10p"
+LOCK_STEP = "20p"  # vctrl at lock moves under 1 mV against a 10 ps step
+CODES = {"cpre": 8, "cmain": 63, "cpost": 24, "coff": 0}  # tap loads as in a trained read
+
+# VCTRL LOAD
+# The lane carries two main-line sections, the replica and the clock path on vctrl. The clock path
+# is counted as 12 cells, the most that its section will hold.
+SECTION_CELLS = 8
+CLOCK_CELLS = 12
+MAIN_SECTIONS = 2
+
+# Detector and filter nodes that a later run starts from
+STATE_NODES = ["xloop.xpd.op", "xloop.xpd.on", "xloop.xpd.da", "xloop.xpd.db", "xloop.xpd.dn",
+               "xloop.xfilter.vz"]
 
 
 def _cells_per_section():
@@ -55,29 +69,62 @@ def _pod_source(name, node, wave):
             f"r{name}_term vdd {node} 60\nc{name}_pad {node} 0 200f")
 
 
-def replica_text(vctrl_start, vdd, instance="xloop"):
-    """Instance lines of the replica loop for a deck that already holds vref, nbias, vdd and
-    the bench clock at node ck500, with vctrl preset. Its own nets take the instance's name."""
+def _logic_source(name, wave):
+    # Bench stand-in for a logic output: real edges through 100 ohm
+    return f"v{name} {name}_src 0 {wave}\nr{name}_src {name}_src {name} 100"
+
+
+def clock(vdd, period=PERIOD):
+    return f"pulse(0 {vdd} 0.3n 50p 50p {period / 2 - 50e-12:.4g} {period:.4g})"
+
+
+def chop(vdd):
+    # Stands in for a divide-by-8 of the bench clock
+    period = CHOP_DIVIDE * PERIOD
+    return f"pulse(0 {vdd} {0.3e-9 + CHOP_DELAY:.4g} 50p 50p {period / 2 - 50e-12:.4g} {period:.4g})"
+
+
+def preset(vdd, release=RELEASE):
+    """The logic's preset: high from the start, released at 'release', or held for good with None."""
+    if release is None:
+        return f"dc {vdd}"
+    if release <= 0:
+        return "dc 0"
+    return f"pwl(0 {vdd} {release:.4g} {vdd} {release + 100e-12:.4g} 0)"
+
+
+def held_vctrl_lines(vctrl, instance="xhold"):
+    """Lines of a read deck that hold vctrl at a locked value on the loop filter's own capacitor,
+    with the preset released, for a deck that holds vdd and the sections on net vctrl."""
+    if not math.isfinite(vctrl) or vctrl <= 0:
+        raise ValueError(f"no locked vctrl to hold: {vctrl}")
+    return [
+        f"v{instance}_preset {instance}_preset 0 0",
+        f"{instance} vctrl {instance}_preset vdd 0 loop_filter",
+        f".ic v(vctrl)={vctrl:.5f} v({instance}.vz)={vctrl:.5f}",
+    ]
+
+
+def replica_text(vdd, instance="xloop"):
+    """Instance lines of the replica loop for a deck that already holds vref, nbias, vdd, the bench
+    clock at node ck500, the chop clock at node chop and the preset at node preset."""
     nets = {name: f"{instance}_{name}" for name in ("refp", "refn", "dlyp", "dlyn", "tapp", "tapn")}
     ibias = {name: f"{instance}_ibias_{name}" for name in ("pre", "pd", "tap")}
     lines = [f"i{instance}_{name} vdd {node} 20u" for name, node in ibias.items()]
     lines += [
-        f"{instance} ck500 vref {nets['refp']} {nets['refn']} {nets['dlyp']} {nets['dlyn']} vctrl dll_lock nbias "
-        f"{ibias['pre']} {ibias['pd']} vdd 0 dll_replica",
+        f"{instance} ck500 vref chop preset {nets['refp']} {nets['refn']} {nets['dlyp']} {nets['dlyn']} vctrl dll_lock "
+        f"nbias {ibias['pre']} {ibias['pd']} vdd 0 dll_replica",
         # A copy of the combiner carries the main-tap load on the replica output
         f"{instance}_tap {nets['refp']} {nets['refn']} {nets['dlyp']} {nets['dlyn']} {nets['refp']} {nets['refn']} "
         f"{_bus('cpre')} {_bus('cmain')} {_bus('cpost')} {_bus('coff')} {nets['tapp']} {nets['tapn']} {ibias['tap']} vdd 0 combiner",
-        f".ic v(vctrl)={vctrl_start:.4f} v({instance}.xpd.vz)={vctrl_start:.4f}",
         _nodeset(f"{instance}.xsec", [nets[name] for name in ("refp", "refn", "dlyp", "dlyn")], vdd - 0.4),
     ]
     return "\n".join(lines)
 
 
-FILTER_NODES = ["xloop.xpd.op", "xloop.xpd.on", "xloop.xpd.da", "xloop.xpd.db", "xloop.xpd.dn"]
-
-
-def _deck(vdd, vctrl_start, clock, stop, main_line=None, preset=None):
+def _deck(vdd, ck, chop_wave, preset_wave, stop, main_line=None, start=None, step=STEP):
     common_mode = vdd - 0.4
+    load = CLOCK_CELLS + (0 if main_line else MAIN_SECTIONS * SECTION_CELLS)
     lines = [
         "delay loop",
         ngspice.header(),
@@ -85,7 +132,6 @@ def _deck(vdd, vctrl_start, clock, stop, main_line=None, preset=None):
         *[f".include {level}" for level in LEVELS],
         # The kit varactor's charge overflows cosh when gmin stepping swings a node by
         # kilovolts, so the operating point gets more Newton steps before it falls back.
-        # Source stepping is avoided here because it drops the preset vctrl.
         ".option itl1=500",
         "",
         "* SUPPLY AND REFERENCES",
@@ -95,15 +141,23 @@ def _deck(vdd, vctrl_start, clock, stop, main_line=None, preset=None):
         "xbias nbias ibias_bias vdd 0 cgm_bias",
         _codes(vdd),
         "",
-        "* CLOCK AND REPLICA LOOP",
-        _pod_source("ck", "ck500", clock),
-        replica_text(vctrl_start, vdd),
+        "* CLOCKS AND PRESET",
+        _pod_source("ck", "ck500", ck),
+        _logic_source("chop", chop_wave),
+        _logic_source("preset", preset_wave),
+        "",
+        "* REPLICA LOOP",
+        replica_text(vdd),
+        "",
+        "* VCTRL LOAD",
+        f"xload vctrl nbias vdd 0 vctrl_load cells={load}",
+        f".nodeset v(xload.outp)={common_mode:.3f} v(xload.outn)={common_mode:.3f}",
     ]
-    if preset:
-        # Starts the detector's filter and amplifier where the lock left them, so the main line
-        # run does not begin with a kick on vctrl.
-        lines.append(".ic " + " ".join(f"v({node})={value:.5f}" for node, value in preset.items()))
-    probes = "v(vctrl) v(dll_lock) " + " ".join(f"v({node})" for node in FILTER_NODES)
+    if start:
+        # Starts vctrl, the filter and the detector's amplifier where the lock left them, so the
+        # main-line run does not begin with a kick on vctrl.
+        lines.append(".ic " + " ".join(f"v({node})={value:.5f}" for node, value in start.items()))
+    probes = "v(vctrl) v(dll_lock) v(xloop.xpd.large) v(xloop.xpd.boost) " + " ".join(f"v({node})" for node in STATE_NODES)
     if main_line:
         lines += [
             "",
@@ -125,7 +179,7 @@ def _deck(vdd, vctrl_start, clock, stop, main_line=None, preset=None):
         ".control",
         "set wr_singlescale",
         "set wr_vecnames",
-        f"tran {STEP} {stop:.4g}",
+        f"tran {step} {stop:.4g}",
         f"wrdata wave.txt {probes}",
         ".endc",
         ".end",
@@ -133,41 +187,39 @@ def _deck(vdd, vctrl_start, clock, stop, main_line=None, preset=None):
     return "\n".join(lines) + "\n"
 
 
-def _clock(vdd):
-    return f"pulse(0 {vdd} 0.3n 50p 50p {PERIOD / 2 - 50e-12:.4g} {PERIOD:.4g})"
-
-
 def _run(deck, folder, name):
     ngspice.run(deck, folder, name)
     return ngspice.read_wrdata(Path(folder) / "wave.txt")
 
 
-def lock(vdd, folder, vctrl_start=TYPICAL_VCTRL, stop=PRESET_STOP, name="lock"):
-    """Locks the replica loop alone from vctrl_start. Returns the settled vctrl, the settling
-    time and the final state of the detector's filter nodes."""
-    wave = _run(_deck(vdd, vctrl_start, _clock(vdd), stop), folder, name)
+def lock(vdd, folder, stop=LOCK_STOP, name="lock", step=LOCK_STEP):
+    """Locks the replica loop from the preset. Returns the settled vctrl, the settling time after
+    release, the final state of vctrl and the filter nodes, and the dll_lock level at the end."""
+    wave = _run(_deck(vdd, clock(vdd), chop(vdd), preset(vdd), stop, step=step), folder, name)
     settle, final = measure_delay.settle_time(wave["time"], wave["v(vctrl)"], LOCK_BAND, FINAL_WINDOW)
     tail = wave["time"] >= wave["time"][-1] - FINAL_WINDOW
-    state = {node: float(wave[f"v({node})"][tail].mean()) for node in FILTER_NODES}
-    return final, settle, state
+    state = {"vctrl": final}
+    state.update({node: float(wave[f"v({node})"][tail].mean()) for node in STATE_NODES})
+    return final, max(settle - RELEASE, 0.0), state, float(wave["v(dll_lock)"][tail].min())
 
 
 def lane_lock(folder):
-    """For the lane script: locks from the fixed start under signoff's header and netlist, and
-    returns the settled vctrl with the replica loop text for the read deck, preset to it."""
+    """A short lock from the preset at the corner of signoff's header and netlist. Returns the
+    locked vctrl and the read deck's lines that hold it on the loop filter, as one text."""
     vdd = float(os.environ["SIGNOFF_VDD"])
-    vctrl, _, state = lock(vdd, folder)
-    preset = " ".join(f"v({node})={value:.5f}" for node, value in state.items())
-    return vctrl, replica_text(vctrl, vdd) + "\n.ic " + preset
+    vctrl = lock(vdd, folder)[0]
+    return vctrl, "\n".join(held_vctrl_lines(vctrl))
 
 
-def spacing(vdd, folder, vctrl_start, state):
-    """PRBS7 through the main line with the loop running from vctrl_start and the detector's
-    filter state."""
+def spacing(vdd, folder, state):
+    """PRBS7 through the main line with the loop running on from its locked state."""
     bits = prbs.prbs7(BITS)
     wave = prbs.pwl(bits, UI, 80e-12, 0.0, vdd, delay=SETTLE)
     stop = SETTLE + (BITS + 3) * UI
-    data = _run(_deck(vdd, vctrl_start, _clock(vdd), stop, main_line=wave, preset=state), folder, "spacing")
+    # The boost latch has no preset in this run, so it starts cleared as the lock left it
+    start = dict(state, **{"xloop.xpd.boost": 0.0, "xloop.xpd.boostb": vdd})
+    data = _run(_deck(vdd, clock(vdd), chop(vdd), preset(vdd, 0.0), stop, main_line=wave, start=start),
+                folder, "spacing")
     t = data["time"]
     pre = data["v(prep)"] - data["v(pren)"]
     main = data["v(mainp)"] - data["v(mainn)"]
@@ -187,44 +239,47 @@ def spacing(vdd, folder, vctrl_start, state):
     }
 
 
-def _cpu():
+def cpu_seconds():
     own = resource.getrusage(resource.RUSAGE_SELF)
     children = resource.getrusage(resource.RUSAGE_CHILDREN)
     return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
 
 
+def stopped(vdd, folder):
+    # The chop clock is held too, since its divider stops with the bench clock
+    figures = {}
+    held = f"dc {vdd}"
+    wave = _run(_deck(vdd, held, held, preset(vdd), STOPPED_STOP), folder, "stopped")
+    figures["dll_lock_max_v"] = float(wave["v(dll_lock)"].max())
+    figures["vctrl_end_v"] = float(wave["v(vctrl)"][-1])
+
+    # At 250 MHz the replica at the preset is near 45 degrees from quadrature, while the preset,
+    # held for the whole run, keeps vctrl inside the window.
+    wave = _run(_deck(vdd, clock(vdd, 2 * PERIOD), chop(vdd), preset(vdd, None), STOPPED_STOP), folder, "phase_error")
+    late = wave["time"] >= STOPPED_STOP / 2
+    figures["dll_lock_error_max_v"] = float(wave["v(dll_lock)"].max())
+    figures["vctrl_preset_v"] = float(wave["v(vctrl)"][late].mean())
+    return figures
+
+
 def main(arguments):
     folder = Path(os.environ.get("SIGNOFF_DIR") or ".") / "delay_loop"
     vdd = float(os.environ["SIGNOFF_VDD"])
-    figures = {}
 
-    # STOPPED CLOCK
+    # STOPPED CLOCK AND PHASE ERROR
     if arguments == ["stopped"]:
-        held = str(vdd)
-        wave = _run(_deck(vdd, 0.0, held, STOPPED_STOP), folder, "stopped_discharged")
-        figures["dll_lock_max_v"] = float(wave["v(dll_lock)"].max())
-        # From the lock point dll_lock is high until vctrl leaves the window, so only the
-        # second half of that run counts.
-        wave = _run(_deck(vdd, TYPICAL_VCTRL, held, STOPPED_STOP), folder, "stopped_from_lock")
-        late = wave["time"] >= STOPPED_STOP / 2
-        figures["dll_lock_max_v"] = max(figures["dll_lock_max_v"], float(wave["v(dll_lock)"][late].max()))
-        figures["vctrl_end_v"] = float(wave["v(vctrl)"][-1])
-        figures["cpu_s"] = _cpu()
+        figures = stopped(vdd, folder)
     elif arguments:
         raise SystemExit("usage: python -m koltap.delay_loop [stopped]")
 
     # LOCK, THEN TAP SPACING
     else:
-        if os.environ.get("SIGNOFF_SEED"):
-            vctrl, settle, state = lock(vdd, folder, TYPICAL_VCTRL, PRESET_STOP)
-        else:
-            vctrl, settle, state = lock(vdd, folder, 0.0, DISCHARGED_STOP, "lock_discharged")
-        figures["lock_time_ns"] = settle * 1e9
-        result = spacing(vdd, folder, vctrl, state)
-        figures.update(result)
-        figures["dll_lock"] = 1.0 if result["dll_lock_min_v"] > vdd / 2 else 0.0
-        figures["cpu_s"] = _cpu()
+        vctrl, settle, state, lock_level = lock(vdd, folder)
+        figures = {"lock_time_ns": settle * 1e9, "vctrl_lock_v": vctrl, "dll_lock_end_v": lock_level}
+        figures.update(spacing(vdd, folder, state))
+        figures["dll_lock"] = 1.0 if figures["dll_lock_min_v"] > vdd / 2 else 0.0
 
+    figures["cpu_s"] = cpu_seconds()
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
 

@@ -1,21 +1,15 @@
 import os
 import re
-import resource
 import sys
 from pathlib import Path
 
 import numpy
 
-from koltap import measure_delay, ngspice
+from koltap import delay_loop, measure_delay, ngspice
 
 ROOT = Path(__file__).resolve().parents[1]
 LEVELS = [ROOT / "circuits/top/delay_section.sp", ROOT / "circuits/top/clock_section.sp",
           ROOT / "circuits/top/rx_bit.sp"]
-TARGET = 500e-12  # section delay at lock
-TOLERANCE = 2e-12
-MAX_RUNS = 10
-FIRST_VCTRL = 1.10
-SECOND_STEP = 0.15
 PERIOD = 2e-9  # bench clock of the delay loop
 SETTLE = 4e-9
 STOP = 12e-9
@@ -45,31 +39,6 @@ def boost(frequency, magnitude, real, f_boost=F_BOOST):
     at_boost = numpy.exp(numpy.interp(numpy.log(f_boost), numpy.log(frequency), numpy.log(magnitude)))
     dc_gain = float(numpy.sign(real[0]) * magnitude[0])
     return float(20 * numpy.log10(at_boost / magnitude[0])), dc_gain, float(at_boost)
-
-
-def next_vctrl(points, target=TARGET):
-    """Next control voltage of a secant search for the target delay over (vctrl, delay) points,
-    using the two latest points."""
-    if len(points) < 2:
-        raise ValueError("the secant search needs two points")
-    (v0, d0), (v1, d1) = points[-2], points[-1]
-    if not all(numpy.isfinite([v0, d0, v1, d1])):
-        raise ValueError("a search point is not finite")
-    if v1 == v0 or d1 == d0:
-        raise ValueError("two search points with equal control voltage or equal delay")
-    return float(v1 + (target - d1) * (v1 - v0) / (d1 - d0))
-
-
-def bracketing(points, target=TARGET):
-    """Regula falsi inside the tightest bracket of the target, kept off its ends, or None."""
-    above = [point for point in points if point[1] > target]
-    below = [point for point in points if point[1] < target]
-    if not above or not below:
-        return None
-    (v0, d0), (v1, d1) = min(above, key=lambda point: point[1]), max(below, key=lambda point: point[1])
-    guess = v0 + (target - d0) * (v1 - v0) / (d1 - d0)
-    low, high = sorted((v0, v1))
-    return float(min(max(guess, low + 0.1 * (high - low)), high - 0.1 * (high - low)))
 
 
 def read_table(path, names):
@@ -202,25 +171,6 @@ def section_delays(vdd, vctrl, folder, name, start):
     return first[0], second[0]
 
 
-def find_vctrl(vdd, folder, start):
-    """Secant search for the vctrl at which the mean section delay is 500 ps."""
-    points = []
-    vctrl = FIRST_VCTRL
-    for run in range(MAX_RUNS):
-        first, second = section_delays(vdd, vctrl, folder, f"delay{run}", start)
-        points.append((vctrl, (first + second) / 2))
-        if abs(points[-1][1] - TARGET) < TOLERANCE:
-            return vctrl, first, second
-        if len(points) == 1:
-            # Delay falls as vctrl rises
-            vctrl += SECOND_STEP if points[0][1] > TARGET else -SECOND_STEP
-        elif bracket := bracketing(points):
-            vctrl = bracket
-        else:
-            vctrl = min(max(next_vctrl(points), 0.0), vdd)
-    raise RuntimeError(f"no vctrl within {TOLERANCE * 1e12:.0f} ps of 500 ps after {MAX_RUNS} runs: {points}")
-
-
 def response(vdd, vctrl, folder, start):
     """AC from DQ to the combiner output at vctrl, every tap code at 63."""
     # Half of VDDQ at the source puts DQ at the mid level, 0.7 VDDQ, where the preamp balances.
@@ -236,28 +186,24 @@ def response(vdd, vctrl, folder, start):
     return boost(table["frequency"], table["hmag"], table["hreal"])
 
 
-def _cpu():
-    own = resource.getrusage(resource.RUSAGE_SELF)
-    children = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
-
-
 def main(arguments):
     if arguments:
         raise SystemExit("usage: python -m koltap.fir")
     folder = Path(os.environ.get("SIGNOFF_DIR") or ".") / "fir"
     vdd = float(os.environ["SIGNOFF_VDD"])
-    start = starting_point(vdd, FIRST_VCTRL, folder)
-    vctrl, first, second = find_vctrl(vdd, folder, start)
+    vctrl, settle, _, _ = delay_loop.lock(vdd, folder / "lock")
+    start = starting_point(vdd, vctrl, folder)
+    first, second = section_delays(vdd, vctrl, folder, "delay", start)
     boost_db, dc_gain, gain_1ghz = response(vdd, vctrl, folder, start)
     figures = {
         "boost_db": boost_db,
         "dc_gain": dc_gain,
         "gain_1ghz": gain_1ghz,
         "vctrl_v": vctrl,
+        "lock_time_ns": settle * 1e9,
         "sec1_delay_ps": first * 1e12,
         "sec2_delay_ps": second * 1e12,
-        "cpu_s": _cpu(),
+        "cpu_s": delay_loop.cpu_seconds(),
     }
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")

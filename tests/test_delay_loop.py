@@ -1,7 +1,7 @@
 import numpy
 import pytest
 
-from koltap import measure_delay
+from koltap import delay_loop, measure_delay
 from koltap.prbs import prbs7
 
 UI = 500e-12
@@ -138,3 +138,42 @@ def test_ripple_of_sine_on_a_ramp():
     assert measure_delay.ripple_pp(t, v, 0, 20e-9) == pytest.approx(8e-3, rel=0.05)
     with pytest.raises(ValueError):
         measure_delay.ripple_pp(t, v, 30e-9, 40e-9)
+
+
+# BENCH SOURCES AND HELD VCTRL
+
+def _pulse(text):
+    words = text.replace("pulse(", "").rstrip(")").split()
+    return [float(word.replace("p", "e-12").replace("n", "e-9")) for word in words]
+
+
+def test_chop_clock_is_the_bench_clock_divided_by_eight():
+    level, high, delay, rise, fall, width, period = _pulse(delay_loop.chop(1.8))
+    assert period == pytest.approx(8 * delay_loop.PERIOD)
+    assert width + rise == pytest.approx(period / 2)
+    assert high == 1.8 and level == 0
+    assert delay == pytest.approx(0.3e-9 + delay_loop.CHOP_DELAY)
+
+
+def test_preset_is_released_once_or_held():
+    assert delay_loop.preset(1.71, None) == "dc 1.71"
+    assert delay_loop.preset(1.71, 0.0) == "dc 0"
+    points = delay_loop.preset(1.71, 5e-9).replace("pwl(", "").rstrip(")").split()
+    values = [float(word) for word in points]
+    assert values[1] == values[3] == 1.71 and values[-1] == 0
+    assert values[2] == pytest.approx(5e-9) and values[4] > values[2]
+
+
+def test_held_vctrl_lines_start_filter_and_vctrl_at_the_lock():
+    lines = delay_loop.held_vctrl_lines(1.23456)
+    assert any(line.split()[-1] == "loop_filter" and line.split()[1] == "vctrl" for line in lines)
+    ic = next(line for line in lines if line.startswith(".ic"))
+    assert "v(vctrl)=1.23456" in ic and "v(xhold.vz)=1.23456" in ic
+    source = next(line for line in lines if line.startswith("vxhold_preset"))
+    assert source.split()[-1] == "0"
+
+
+def test_held_vctrl_refuses_a_missing_lock():
+    for value in (float("nan"), 0.0, -0.2):
+        with pytest.raises(ValueError):
+            delay_loop.held_vctrl_lines(value)

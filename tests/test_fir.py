@@ -55,27 +55,6 @@ def test_boost_refuses_bad_sweeps():
         fir.boost([], [], [])
 
 
-# SECANT SEARCH
-def delay(vctrl):
-    return 800e-12 - 300e-12 * vctrl
-
-
-def test_next_vctrl_lands_on_a_linear_target():
-    points = [(0.9, delay(0.9)), (1.2, delay(1.2))]
-    assert fir.next_vctrl(points) == pytest.approx(1.0, abs=1e-9)
-    assert fir.next_vctrl(points[::-1]) == pytest.approx(1.0, abs=1e-9)
-    assert fir.next_vctrl(points, target=650e-12) == pytest.approx(0.5, abs=1e-9)
-
-
-def test_next_vctrl_refuses_bad_points():
-    with pytest.raises(ValueError):
-        fir.next_vctrl([(1.0, delay(1.0))])
-    with pytest.raises(ValueError):
-        fir.next_vctrl([(1.0, delay(1.0)), (1.0, delay(1.0))])
-    with pytest.raises(ValueError):
-        fir.next_vctrl([(1.0, delay(1.0)), (1.2, float("nan"))])
-
-
 # DATA FILES
 def test_read_table(tmp_path):
     path = tmp_path / "fir.txt"
@@ -121,13 +100,3 @@ def test_node_voltages():
 def test_node_voltages_refuses_an_empty_log():
     with pytest.raises(RuntimeError):
         fir.node_voltages("Note: no op here\nvsup#branch = 1\n")
-
-
-def test_bracketing_stays_inside_the_bracket():
-    points = [(1.1, 668e-12), (1.25, 627e-12), (1.71, 374e-12), (1.48, 440e-12)]
-    guess = fir.bracketing(points, 500e-12)
-    assert 1.25 < guess < 1.48
-    assert guess == pytest.approx(1.25 + 127 / 187 * 0.23, abs=0.01)
-    assert fir.bracketing(points[:2], 500e-12) is None
-    flipped = [(1.48, 440e-12), (1.25, 627e-12)]
-    assert fir.bracketing(flipped, 500e-12) == pytest.approx(guess, abs=1e-9)

@@ -2,8 +2,8 @@
 xrcm vdd top vss sky130_fd_pr__res_high_po w=2 l=31  $ 5.4 kohm, output common mode near vdd - 0.55 V for the native quads' drain room
 xrlp top outp vss sky130_fd_pr__res_high_po w=1 l=7.8  $ 3 kohm, 0.24 V swing at 80 uA
 xrln top outn vss sky130_fd_pr__res_high_po w=1 l=7.8
-xm1 outn inp tail vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.25 ad=1.74 as=1.74 pd=12.58 ps=12.58  $ the delay cell's input pair, so dlyp sees a cell input
-xm2 outp inn tail vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.25 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xm1 outn inp tail vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58  $ the delay cell's input pair, so dlyp sees a cell input
+xm2 outp inn tail vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 xmt tail ibias vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 m=8 mult=8 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ 80 uA
 cw_top top vss 2f  $ wire
 cw_tail tail vss 2f  $ wire
@@ -12,7 +12,7 @@ cw_outn outn vss 4f  $ wire
 .ends
 
 .subckt pd_switch a b gate well
-xs a gate b well sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ shortest lvt pfet, a few hundred ohm at 1.4 V
+xs a gate b well sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ shortest lvt pfet, about 1 kohm into the mixer gates, equal on both inputs
 .ends
 
 .subckt pd_inverter in out vdd vss
@@ -58,26 +58,23 @@ xic2 chopb chopd vdd vss pd_inverter
 cw_chop chopd vss 10f  $ wire to eight switches
 cw_chopb chopb vss 10f  $ wire
 
+* INPUT BUFFERS
+* Equal buffers give both inputs one swing and keep the quads' gate load and the chopper off
+* the replica output, which then sees a cell input only.
+xbr refp refn refbp refbn ibias vdd vss pd_buffer
+xbd dlyp dlyn dlybp dlybn ibias vdd vss pd_buffer
+
 * INPUT CHOPPER
 * The reference is swapped while chopd is high. The delayed clock passes an equal switch set that
 * stays straight, so both inputs see the same series resistance and junctions.
-xsr1 refp rip chopd vdd pd_switch
-xsr2 refn rin chopd vdd pd_switch
-xsr3 refp rin chopb vdd pd_switch
-xsr4 refn rip chopb vdd pd_switch
-xsd1 dlyp dip vss vdd pd_switch
-xsd2 dlyn din vss vdd pd_switch
-xsd3 dlyp din vdd vdd pd_switch
-xsd4 dlyn dip vdd vdd pd_switch
-cw_rip rip vss 2f  $ wire
-cw_rin rin vss 2f  $ wire
-cw_dip dip vss 2f  $ wire
-cw_din din vss 2f  $ wire
-
-* INPUT BUFFERS
-* Equal buffers take the quads' gate load off the replica output and give both inputs one swing.
-xbr rip rin bufrp bufrn ibias vdd vss pd_buffer
-xbd dip din bufdp bufdn ibias vdd vss pd_buffer
+xsr1 refbp bufrp chopd vdd pd_switch
+xsr2 refbn bufrn chopd vdd pd_switch
+xsr3 refbp bufrn chopb vdd pd_switch
+xsr4 refbn bufrp chopb vdd pd_switch
+xsd1 dlybp bufdp vss vdd pd_switch
+xsd2 dlybn bufdn vss vdd pd_switch
+xsd3 dlybp bufdn vdd vdd pd_switch
+xsd4 dlybn bufdp vdd vdd pd_switch
 
 * MIXERS
 * In phase, yp falls below yn. Two Gilbert cells share the loads, one switching on each input.
@@ -113,8 +110,8 @@ xso4 yn op chopb vdd pd_switch
 * MIXER LOADS
 xrop vdd op vss sky130_fd_pr__res_high_po w=2 l=38  $ 6.3 kohm, 0.24 % mismatch
 xron vdd on vss sky130_fd_pr__res_high_po w=2 l=38
-xcop op vdd sky130_fd_pr__cap_mim_m3_1 w=21 l=21  $ 0.9 pF, 28 MHz with the load, takes the 1 GHz product out
-xcon on vdd sky130_fd_pr__cap_mim_m3_1 w=21 l=21
+xcop op vdd sky130_fd_pr__cap_mim_m3_1 w=15 l=15  $ 0.45 pF, 56 MHz with the load, well above the loop's crossover
+xcon on vdd sky130_fd_pr__cap_mim_m3_1 w=15 l=15
 
 * TRANSCONDUCTOR
 * A symmetric amplifier turns the filtered mixer output into the current that charges the
@@ -122,15 +119,15 @@ xcon on vdd sky130_fd_pr__cap_mim_m3_1 w=21 l=21
 * because they sit after the output chopper.
 xo1 da op to vss sky130_fd_pr__nfet_01v8 w=12 l=4 m=2 mult=2 ad=3.48 as=3.48 pd=24.58 ps=24.58  $ 96 um2, 0.5 mV sigma, gm near 1 mS, standard threshold so the tail sits low enough for the pair to saturate
 xo2 db on to vss sky130_fd_pr__nfet_01v8 w=12 l=4 m=2 mult=2 ad=3.48 as=3.48 pd=24.58 ps=24.58
-xot to ibias vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 m=18 mult=18 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ 180 uA in lock, so the mirror poles sit near 30 MHz
+xot to ibias vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 m=6 mult=6 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ 60 uA in lock, crossover near 5 MHz at ss_cold
 xob1 to boost bt vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ switch
-xob2 bt ibias vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 m=18 mult=18 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ as much again while the phase error is large
-xpa da da vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=4 m=4 mult=4 ad=4.64 as=4.64 pd=32.58 ps=32.58  $ 256 um2 mirrors
-xpa2 vo da vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=4 m=4 mult=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
-xpb db db vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=4 m=4 mult=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
-xpb2 dn db vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=4 m=4 mult=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
-xna dn dn vss vss sky130_fd_pr__nfet_01v8 w=32 l=8 ad=9.28 as=9.28 pd=64.58 ps=64.58  $ 256 um2, sinks up to 180 uA with vctrl at 0.3 V
-xna2 vo dn vss vss sky130_fd_pr__nfet_01v8 w=32 l=8 ad=9.28 as=9.28 pd=64.58 ps=64.58
+xob2 bt ibias vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 m=6 mult=6 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ as much again while the phase error is large
+xpa da da vdd vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=2 m=4 mult=4 ad=9.28 as=9.28 pd=64.58 ps=64.58  $ 256 um2 mirrors, short and wide so vo stays in saturation up to 0.85 vdd at ss_cold
+xpa2 vo da vdd vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=2 m=4 mult=4 ad=9.28 as=9.28 pd=64.58 ps=64.58
+xpb db db vdd vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=2 m=4 mult=4 ad=9.28 as=9.28 pd=64.58 ps=64.58
+xpb2 dn db vdd vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=2 m=4 mult=4 ad=9.28 as=9.28 pd=64.58 ps=64.58
+xna dn dn vss vss sky130_fd_pr__nfet_01v8 w=16 l=4 m=4 mult=4 ad=4.64 as=4.64 pd=32.58 ps=32.58  $ 256 um2 and wide, so its pole keeps pace with the pfet side
+xna2 vo dn vss vss sky130_fd_pr__nfet_01v8 w=16 l=4 m=4 mult=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
 cw_da da vss 3f  $ wire
 cw_db db vss 3f  $ wire
 cw_dn dn vss 3f  $ wire

@@ -14,9 +14,9 @@ PERIOD = 2e-9
 CHOP_DIVIDE = 8  # 62.5 MHz, about 15 times the loop bandwidth
 CHOP_DELAY = 200e-12  # after the bench clock's rising edge, as a divider flip-flop would switch
 RELEASE = 25e-9  # the mixer filter needs about 5 time constants to leave its power-up state
-LOCK_STOP = 300e-9
+LOCK_STOP = 250e-9
 STOPPED_STOP = 200e-9
-LOCK_BAND = 5e-3  # vctrl within 5 mV of its final value, about 1 ps of section delay
+LOCK_BAND = 10e-3  # vctrl within 10 mV of its final value, under 2 ps of section delay near the lock
 FINAL_WINDOW = 40e-9
 SETTLE = 30e-9
 BITS = 127
@@ -27,7 +27,6 @@ CODES = {"cpre": 8, "cmain": 63, "cpost": 24, "coff": 0}  # tap loads as in a tr
 # VCTRL LOAD
 # The lane carries two main-line sections, the replica and the clock path on vctrl. The clock path
 # is counted as 12 cells, the most that its section will hold.
-SECTION_CELLS = 8
 CLOCK_CELLS = 12
 MAIN_SECTIONS = 2
 
@@ -124,7 +123,7 @@ def replica_text(vdd, instance="xloop"):
 
 def _deck(vdd, ck, chop_wave, preset_wave, stop, main_line=None, start=None, step=STEP):
     common_mode = vdd - 0.4
-    load = CLOCK_CELLS + (0 if main_line else MAIN_SECTIONS * SECTION_CELLS)
+    load = CLOCK_CELLS + (0 if main_line else MAIN_SECTIONS * _cells_per_section())
     lines = [
         "delay loop",
         ngspice.header(),

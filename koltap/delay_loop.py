@@ -248,13 +248,14 @@ def stopped(vdd, folder):
     # The chop clock is held too, since its divider stops with the bench clock
     figures = {}
     held = f"dc {vdd}"
-    wave = _run(_deck(vdd, held, held, preset(vdd), STOPPED_STOP), folder, "stopped")
+    wave = _run(_deck(vdd, held, held, preset(vdd), STOPPED_STOP, step=LOCK_STEP), folder, "stopped")
     figures["dll_lock_max_v"] = float(wave["v(dll_lock)"].max())
     figures["vctrl_end_v"] = float(wave["v(vctrl)"][-1])
 
     # At 250 MHz the replica at the preset is near 45 degrees from quadrature, while the preset,
     # held for the whole run, keeps vctrl inside the window.
-    wave = _run(_deck(vdd, clock(vdd, 2 * PERIOD), chop(vdd), preset(vdd, None), STOPPED_STOP), folder, "phase_error")
+    wave = _run(_deck(vdd, clock(vdd, 2 * PERIOD), chop(vdd), preset(vdd, None), STOPPED_STOP, step=LOCK_STEP),
+                folder, "phase_error")
     late = wave["time"] >= STOPPED_STOP / 2
     figures["dll_lock_error_max_v"] = float(wave["v(dll_lock)"].max())
     figures["vctrl_preset_v"] = float(wave["v(vctrl)"][late].mean())

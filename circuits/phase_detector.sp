@@ -119,7 +119,7 @@ xcon on vdd sky130_fd_pr__cap_mim_m3_1 w=15 l=15
 * because they sit after the output chopper.
 xo1 da op to vss sky130_fd_pr__nfet_01v8 w=12 l=4 m=2 mult=2 ad=3.48 as=3.48 pd=24.58 ps=24.58  $ 96 um2, 0.5 mV sigma, gm near 1 mS, standard threshold so the tail sits low enough for the pair to saturate
 xo2 db on to vss sky130_fd_pr__nfet_01v8 w=12 l=4 m=2 mult=2 ad=3.48 as=3.48 pd=24.58 ps=24.58
-xot to ibias vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 m=6 mult=6 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ 60 uA in lock, crossover near 5 MHz at ss_cold
+xot to ibias vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 m=6 mult=6 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ 60 uA in lock
 xob1 to boost bt vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ switch
 xob2 bt ibias vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 m=6 mult=6 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ as much again while the phase error is large
 xpa da da vdd vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=2 m=4 mult=4 ad=9.28 as=9.28 pd=64.58 ps=64.58  $ 256 um2 mirrors, short and wide so vo stays in saturation up to 0.85 vdd at ss_cold
@@ -143,7 +143,7 @@ cw_vctrl vctrl vss 20f  $ wire to the filter and the sections
 
 * PHASE-ERROR FLAG
 * large rises when the filtered mixer output leaves about +-24 mV, near 70 ps of phase error
-* at 0.34 mV/ps and above the 20 mV pp ripple in lock.
+* at the mixer's 0.34 mV/ps.
 xcp op on errorn ibias vdd vss pd_comparator
 xcn on op errorp ibias vdd vss pd_comparator
 xnl1p nl errorn vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94

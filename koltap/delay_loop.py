@@ -21,7 +21,7 @@ FINAL_WINDOW = 40e-9
 SETTLE = 30e-9
 BITS = 127
 STEP = "10p"
-LOCK_STEP = "20p"  # vctrl at lock moves under 1 mV against a 10 ps step
+LOCK_STEP = "20p"  # the locked vctrl moves 0.4 mV at tt against a 10 ps step
 CODES = {"cpre": 8, "cmain": 63, "cpost": 24, "coff": 0}  # tap loads as in a trained read
 
 # VCTRL LOAD

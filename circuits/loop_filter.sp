@@ -2,7 +2,7 @@
 
 * FILTER
 xrz vctrl vz vss sky130_fd_pr__res_high_po w=2 l=1  $ 360 ohm, keeps the ripple current off the integrator
-xcz vz vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22  $ 1 pF integrator beside about 6 pF of varactor load
+xcz vz vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50  $ 5 pF beside about 6 pF of varactor load, so the crossover stays clear of the mixer and mirror poles
 
 * PRESET
 * While preset is high the divider holds vctrl near 0.65 vdd and the detector output is parted from it.

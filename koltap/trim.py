@@ -1,0 +1,283 @@
+"""Sampling-phase trim: the clock path's delay at each code, and the code for a target instant."""
+
+import os
+import resource
+import sys
+from pathlib import Path
+
+import numpy
+
+from koltap import delay_loop, ngspice
+
+ROOT = Path(__file__).resolve().parent.parent
+CHANNEL = ROOT / "build" / "channel" / "channel.sp"
+LEVELS = [ROOT / "circuits" / "top" / "clock_section.sp"]
+UI = 500e-12
+PERIOD = 1e-9              # WCK
+CODES = 32
+HOLD = 3 * PERIOD          # each code is held three WCK periods and the middle one is measured
+START = 13e-9              # channel, bias and cells settle to 1 ps before the first code
+EDGE = 80e-12
+CODE_EDGE = 50e-12
+STEP = "5p"
+MAX_STEP = UI / 32
+
+
+# DECK
+def _code_source(bit, codes, vdd):
+    """A code bit as a PWL source stepping through 'codes', one every HOLD from START."""
+    points = [(0.0, codes[0] >> bit & 1)]
+    for index, code in enumerate(codes[1:], start=1):
+        change = START + index * HOLD
+        points += [(change, points[-1][1]), (change + CODE_EDGE, code >> bit & 1)]
+    text = " ".join(f"{time:.4e} {level * vdd:.4f}" for time, level in points)
+    return f"vph{bit} ph{bit} 0 PWL({text})"
+
+
+def _wck(vdd, stop):
+    """WCK_T and WCK_C from the bench driver. Both start at mid level, because a start at 0 and VDD
+    leaves the pair unbalanced for tens of nanoseconds behind the channel's slow tail."""
+    true, complement = [(0.0, 0.5)], [(0.0, 0.5)]
+    time = 0.3e-9
+    level = 1
+    while time < stop:
+        for wave, value in ((true, level), (complement, 1 - level)):
+            wave += [(time, wave[-1][1]), (time + EDGE, value)]
+        time += PERIOD / 2
+        level = 1 - level
+    return tuple(" ".join(f"{point:.4e} {value * vdd:.4f}" for point, value in wave) for wave in (true, complement))
+
+
+def deck(vdd, vctrl, codes, folder):
+    """The clock path from the WCK bench driver through the channel to CK and CKB, with the
+    receive bit's clock loads, the code stepped through 'codes'."""
+    for code in codes:
+        if not 0 <= code < CODES:
+            raise ValueError(f"trim code {code} is outside 0..{CODES - 1}")
+    stop = START + len(codes) * HOLD
+    wck, wckc = _wck(vdd, stop)
+    lines = [
+        "koltap clock path and phase trim",
+        f'.include "{os.environ["SIGNOFF_HEADER"]}"',
+        f'.include "{os.environ["SIGNOFF_NETLIST"]}"',
+        *[f'.include "{level}"' for level in LEVELS],
+        f'.include "{CHANNEL}"',
+        ".option klu",
+        "",
+        "* SUPPLIES AND BIAS",
+        "* The reference currents, the held vctrl and the codes are ideal sources. Vctrl is held at the",
+        "* loop's lock, as the lane's read holds it on the filter capacitor.",
+        f"vdd vdd 0 {vdd:.4f}",
+        f"vctrl vctrl 0 {vctrl:.5f}",
+        "ibias_dly vdd ibias_dly 20u",
+        "ibias_crx vdd ibias_crx 20u",
+        "xbias nbias ibias_dly vdd 0 cgm_bias",
+        *[_code_source(bit, list(codes), vdd) for bit in range(5)],
+        "",
+        "* WCK FROM THE DRAM BENCH",
+        f"vwckt wckt_src 0 PWL({wck})",
+        f"vwckc wckc_src 0 PWL({wckc})",
+        "rwckt wckt_src wck_far_p 40",
+        "rwckc wckc_src wck_far_n 40",
+        "cwck_far_p wck_far_p 0 250f",
+        "cwck_far_n wck_far_n 0 250f",
+        "xwck wckp wckn wck_far_p wck_far_n channel_wck",
+        "cwck_pad_p wckp 0 200f",
+        "cwck_pad_n wckn 0 200f",
+        "",
+        "* CLOCK PATH AS IN THE RECEIVE BIT",
+        "xcrx wckp wckn crxp crxn ibias_crx vdd 0 clock_rx",
+        "xcrxcapp crxp 0 sky130_fd_pr__cap_mim_m3_1 w=5 l=5",
+        "xcrxcapn crxn 0 sky130_fd_pr__cap_mim_m3_1 w=5 l=5",
+        "xcsec crxp crxn csecp csecn ph0 ph1 ph2 ph3 ph4 vctrl nbias vdd 0 clock_section",
+        "xcbuf csecp csecn ck ckb nbias vdd 0 clock_buffer",
+        "cw_ck ck 0 20f",
+        "cw_ckb ckb 0 20f",
+        "",
+        "* CLOCK LOADS",
+        "* Even and error samplers and the retime latch on CK, the odd sampler and the deserialisers",
+        "* on CKB. Their data inputs sit 10 mV apart at the combiner's common mode.",
+        f"vdata datap 0 {vdd - 0.39:.4f}",
+        f"vrefcm refcm 0 {vdd - 0.4:.4f}",
+        "xeven datap refcm refcm refcm ck evenq evenqb vdd 0 sampler",
+        "xerror datap refcm refcm refcm ck errq errqb vdd 0 sampler",
+        "xodd datap refcm refcm refcm ckb oddq oddqb vdd 0 sampler",
+        "xretime oddq ck oddrt vdd 0 retime_latch",
+        "* Each deserialiser takes CKB on one inverter of its own size, here loaded with the 10 fF of",
+        "* flop clock gates that it drives, which saves 400 devices of shift and word registers.",
+        *[line for name in ("even", "error", "odd") for line in (
+            f"xd{name}p d{name}_clk ckb vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.37 as=0.37 pd=3.1 ps=3.1",
+            f"xd{name}n d{name}_clk ckb 0 0 sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.19 as=0.19 pd=1.86 ps=1.86",
+            f"cd{name} d{name}_clk 0 10f")],
+        "",
+        "* The varactor model overflows in the first Newton steps from zero, so the CML nodes start at",
+        "* their common mode.",
+        ".nodeset " + " ".join(f"v(xcsec.{side}{index})={vdd - 0.4:.3f}" for index in range(1, 9) for side in "ab")
+        + f" v(crxp)={vdd - 0.4:.3f} v(crxn)={vdd - 0.4:.3f} v(csecp)={vdd - 0.4:.3f} v(csecn)={vdd - 0.4:.3f}",
+        "",
+        ".save v(wckp) v(wckn) v(csecp) v(csecn) v(ck) v(ckb)",
+        ".control",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        f"tran {STEP} {stop:.4e}",
+        "rusage totcputime",
+        f"wrdata {Path(folder) / 'trim.txt'} v(wckp) v(wckn) v(csecp) v(csecn) v(ck) v(ckb)",
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+# ANALYSIS
+def _rising(time, volts, level):
+    above = volts >= level
+    index = numpy.flatnonzero(~above[:-1] & above[1:])
+    share = (level - volts[index]) / (volts[index + 1] - volts[index])
+    return time[index] + share * (time[index + 1] - time[index])
+
+
+def _falling(time, volts, level):
+    return _rising(time, -volts, -level)
+
+
+def _columns(columns, names):
+    missing = [name for name in names if name not in columns]
+    if missing:
+        raise ValueError(f"the waveform lacks {', '.join(missing)}")
+    time = numpy.asarray(columns["time"], float)
+    waves = {name: numpy.asarray(columns[name], float) for name in names}
+    if time.ndim != 1 or len(time) < 3 or numpy.any(numpy.diff(time) <= 0):
+        raise ValueError("time must be one-dimensional and rise")
+    for name, wave in waves.items():
+        if wave.shape != time.shape or not numpy.all(numpy.isfinite(wave)):
+            raise ValueError(f"{name} is not a finite waveform on the time axis")
+    return time, waves
+
+
+def analyse(columns, codes, vdd, start=START, hold=HOLD, period=PERIOD):
+    """Per code: delay from the WCK pad crossing to the CK rising crossing, delay from the trim
+    output's crossing to CK (converter and inverter), CK high time and CK to CKB spacing.
+
+    Each code is measured on the WCK rising crossing in the middle period of its hold, because the
+    first edge after a code change can still be 10 ps off, and the measured cycle must end before
+    the next code is applied."""
+    time, waves = _columns(columns, ["v(wckp)", "v(wckn)", "v(csecp)", "v(csecn)", "v(ck)", "v(ckb)"])
+    wck = _rising(time, waves["v(wckp)"] - waves["v(wckn)"], 0.0)
+    trim = _rising(time, waves["v(csecp)"] - waves["v(csecn)"], 0.0)
+    ck_rise = _rising(time, waves["v(ck)"], vdd / 2)
+    ck_fall = _falling(time, waves["v(ck)"], vdd / 2)
+    ckb_rise = _rising(time, waves["v(ckb)"], vdd / 2)
+    result = {"delay": [], "converter": [], "high": [], "spacing": []}
+    for index, _ in enumerate(codes):
+        first = start + index * hold + period
+        pad = wck[(wck >= first) & (wck < first + period)]
+        if pad.size != 1:
+            raise ValueError(f"code window {index} holds {pad.size} WCK rising crossings where one is expected")
+        after = ck_rise[ck_rise > pad[0]]
+        if not after.size or after[0] - pad[0] >= period:
+            raise ValueError(f"no CK rising edge within a period of the WCK crossing at {pad[0]:.4e} s")
+        edge = after[0]
+        entry = trim[(trim < edge) & (trim > edge - period)]
+        fall = ck_fall[ck_fall > edge]
+        odd = ckb_rise[ckb_rise > edge]
+        if not entry.size or not fall.size or not odd.size:
+            raise ValueError(f"the clock path has no complete cycle after {edge:.4e} s")
+        if odd[0] >= first + hold:
+            raise ValueError(f"the cycle measured for code window {index} runs into the next code")
+        result["delay"].append(edge - pad[0])
+        result["converter"].append(edge - entry[-1])
+        result["high"].append(fall[0] - edge)
+        result["spacing"].append(odd[0] - edge)
+    return {name: numpy.array(values) for name, values in result.items()}
+
+
+def trim_figures(delays):
+    """Range, largest and least step of a code sweep in code order, and whether every step rises."""
+    delays = numpy.asarray(delays, float)
+    if delays.ndim != 1 or delays.size < 2 or not numpy.all(numpy.isfinite(delays)):
+        raise ValueError("the sweep needs two finite delays or more")
+    steps = numpy.diff(delays)
+    return {"range": float(delays[-1] - delays[0]), "step_max": float(steps.max()),
+            "step_min": float(steps.min()), "monotonic": bool(numpy.all(steps > 0))}
+
+
+def measure_delays(vdd, vctrl, folder, codes=range(CODES)):
+    """Delay from the WCK pad's rising crossing to CK's rising crossing for each code, by one
+    transient with the code stepped, under signoff's header and netlist at its corner.
+
+    Returns a dict of code to delay in seconds, with the run's full analysis under 'analysis'."""
+    codes = list(codes)
+    if not codes or len(set(codes)) != len(codes):
+        raise ValueError("the codes must be distinct and at least one")
+    if not CHANNEL.is_file():
+        raise RuntimeError(f"no channel netlist {CHANNEL}: run make channel")
+    ngspice.header(), ngspice.netlist()
+    folder = Path(folder)
+    ngspice.run(deck(vdd, vctrl, codes, folder), folder, "trim")
+    result = analyse(ngspice.read_wrdata(folder / "trim.txt"), codes, vdd)
+    delays = {code: float(delay) for code, delay in zip(codes, result["delay"])}
+    return delays, result
+
+
+def pick_code(delays, target, aperture):
+    """The code whose CK instant plus the sampler's aperture lies nearest 'target', all in seconds
+    after the WCK pad crossing. A target outside the trim's range is an error."""
+    if not delays:
+        raise ValueError("no measured codes")
+    codes = sorted(delays)
+    instants = numpy.array([delays[code] for code in codes], float) + aperture
+    if not numpy.all(numpy.isfinite(instants)) or not numpy.isfinite(target):
+        raise ValueError("a delay, the aperture or the target is not finite")
+    if not instants.min() <= target <= instants.max():
+        raise ValueError(f"target {target * 1e12:.1f} ps lies outside the trim's "
+                         f"{instants.min() * 1e12:.1f} to {instants.max() * 1e12:.1f} ps")
+    return codes[int(numpy.argmin(numpy.abs(instants - target)))]
+
+
+# BENCH
+def _cpu():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    return usage.ru_utime + usage.ru_stime + own.ru_utime + own.ru_stime
+
+
+def main(arguments):
+    if arguments:
+        raise SystemExit("usage: python -m koltap.trim")
+    vdd = float(os.environ.get("SIGNOFF_VDD", "nan"))
+    if not numpy.isfinite(vdd):
+        raise SystemExit("SIGNOFF_VDD is not set: run this under signoff")
+    folder = Path(os.environ.get("SIGNOFF_DIR") or ".")
+
+    # own loop lock, then the sweep at that vctrl
+    # At ff_cold the loop still creeps at the end of the preset run, so an unsettled lock gets
+    # the longer run of the discharged start, still from the preset.
+    try:
+        vctrl, _, _ = delay_loop.lock(vdd, folder / "lock")
+    except ValueError:
+        vctrl, _, _ = delay_loop.lock(vdd, folder / "lock", stop=delay_loop.DISCHARGED_STOP, name="long_lock")
+    delays, result = measure_delays(vdd, vctrl, folder / "trim")
+    sweep = trim_figures([delays[code] for code in range(CODES)])
+    figures = {
+        "trim_range_ps": sweep["range"] * 1e12,
+        "trim_step_max_ps": sweep["step_max"] * 1e12,
+        "trim_step_min_ps": sweep["step_min"] * 1e12,
+        "trim_monotonic": 1.0 if sweep["monotonic"] else 0.0,
+        "path_delay_min_ps": result["delay"].min() * 1e12,
+        "path_delay_max_ps": result["delay"].max() * 1e12,
+        "converter_delay_min_ps": result["converter"].min() * 1e12,
+        "converter_delay_max_ps": result["converter"].max() * 1e12,
+        "ck_high_error_ps": numpy.abs(result["high"] - UI).max() * 1e12,
+        "ckb_spacing_error_ps": numpy.abs(result["spacing"] - UI).max() * 1e12,
+        "vctrl_v": vctrl,
+        "cpu_s": _cpu(),
+    }
+    figures["duty_error_ps"] = max(figures["ck_high_error_ps"], figures["ckb_spacing_error_ps"])
+    for code in range(CODES):
+        figures[f"delay_code{code}_ps"] = delays[code] * 1e12
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+
+
+if __name__ == "__main__":
+    main(sys.argv[1:])

@@ -1,0 +1,170 @@
+from pathlib import Path
+
+import numpy
+import pytest
+
+from koltap import ngspice, trim
+
+VDD = 1.8
+CASES = Path(__file__).parent / "cases"
+STEP = 1e-12
+START = 1e-9
+HOLD = 3e-9
+
+
+def square(time, rises, high):
+    """0 to VDD with 20 ps edges, rising at each of 'rises' and staying high for 'high'."""
+    wave = numpy.zeros_like(time)
+    for rise in rises:
+        wave += numpy.clip((time - rise) / 20e-12 + 0.5, 0, 1) - numpy.clip((time - rise - high) / 20e-12 + 0.5, 0, 1)
+    return VDD * wave
+
+
+def clock_path(delays, converter=120e-12, high=500e-12, spacing=500e-12, pad_phase=0.3e-9):
+    """Waveforms of a clock path whose CK rises 'delays[i]' after the WCK crossing in code window i."""
+    stop = START + len(delays) * HOLD + 2e-9
+    time = numpy.arange(0, stop, STEP)
+    phase = 2 * numpy.pi * (time - pad_phase) / trim.PERIOD
+    columns = {"time": time, "v(wckp)": 1.4 + 0.1 * numpy.sin(phase), "v(wckn)": 1.4 - 0.1 * numpy.sin(phase)}
+    pads = pad_phase + trim.PERIOD * numpy.arange(int(stop / trim.PERIOD))
+    rises = []
+    for pad in pads:
+        window = min(max(int((pad - START) // HOLD), 0), len(delays) - 1)
+        rises.append(pad + delays[window])
+    rises = numpy.array(rises)
+    trim_wave = square(time, rises - converter, 500e-12) / VDD - 0.5
+    columns["v(csecp)"] = 1.4 + 0.1 * trim_wave
+    columns["v(csecn)"] = 1.4 - 0.1 * trim_wave
+    columns["v(ck)"] = square(time, rises, high)
+    columns["v(ckb)"] = square(time, rises + spacing, 500e-12)
+    return columns
+
+
+def analyse(columns, count):
+    return trim.analyse(columns, list(range(count)), VDD, start=START, hold=HOLD)
+
+
+# DELAYS
+def test_known_delays_per_code():
+    delays = [400e-12, 412e-12, 423e-12, 441e-12]
+    result = analyse(clock_path(delays), len(delays))
+    assert result["delay"] == pytest.approx(delays, abs=0.5e-12)
+    assert result["converter"] == pytest.approx([120e-12] * 4, abs=0.5e-12)
+    assert result["high"] == pytest.approx([500e-12] * 4, abs=0.5e-12)
+    assert result["spacing"] == pytest.approx([500e-12] * 4, abs=0.5e-12)
+
+
+def test_duty_and_spacing_errors_are_seen():
+    result = analyse(clock_path([400e-12] * 3, high=488e-12, spacing=507e-12), 3)
+    assert result["high"] == pytest.approx([488e-12] * 3, abs=0.5e-12)
+    assert result["spacing"] == pytest.approx([507e-12] * 3, abs=0.5e-12)
+
+
+def test_inverted_ck_reads_half_a_period_off():
+    columns = clock_path([400e-12] * 3)
+    columns["v(ck)"] = VDD - columns["v(ck)"]
+    result = analyse(columns, 3)
+    assert result["delay"] == pytest.approx([900e-12] * 3, abs=0.5e-12)
+
+
+def test_delay_is_taken_from_the_rising_wck_crossing():
+    columns = clock_path([400e-12] * 3)
+    columns["v(wckp)"], columns["v(wckn)"] = columns["v(wckn)"], columns["v(wckp)"]
+    assert analyse(columns, 3)["delay"] == pytest.approx([900e-12] * 3, abs=0.5e-12)
+
+
+# SWEEP FIGURES
+def test_sweep_figures_of_a_monotonic_sweep():
+    figures = trim.trim_figures([0.0, 10e-12, 25e-12, 31e-12])
+    assert figures["range"] == pytest.approx(31e-12)
+    assert figures["step_max"] == pytest.approx(15e-12)
+    assert figures["step_min"] == pytest.approx(6e-12)
+    assert figures["monotonic"]
+
+
+@pytest.mark.parametrize("delays", [[0.0, 16e-12, 20e-12, 24e-12], [0.0, 4e-12, 8e-12, 24e-12]])
+def test_largest_step_wherever_it_lies(delays):
+    assert trim.trim_figures(delays)["step_max"] == pytest.approx(16e-12)
+
+
+@pytest.mark.parametrize("delays", [[0.0, 12e-12, 9e-12, 30e-12], [0.0, 12e-12, 12e-12, 30e-12]])
+def test_a_step_back_or_a_flat_step_is_not_monotonic(delays):
+    figures = trim.trim_figures(delays)
+    assert not figures["monotonic"]
+    assert figures["step_min"] <= 0
+
+
+# CODE CHOICE
+DELAYS = {0: 400e-12, 1: 411e-12, 2: 423e-12, 3: 434e-12}
+
+
+def test_nearest_code_counts_the_aperture():
+    assert trim.pick_code(DELAYS, 420e-12, 0.0) == 2
+    assert trim.pick_code(DELAYS, 420e-12, 10e-12) == 1
+    assert trim.pick_code(DELAYS, 420e-12, -10e-12) == 3
+    assert trim.pick_code(DELAYS, 412e-12, 0.0) == 1
+
+
+@pytest.mark.parametrize("target", [399e-12, 435e-12])
+def test_target_outside_the_range_fails(target):
+    with pytest.raises(ValueError, match="outside"):
+        trim.pick_code(DELAYS, target, 0.0)
+
+
+def test_code_choice_refuses_bad_input():
+    with pytest.raises(ValueError):
+        trim.pick_code({}, 400e-12, 0.0)
+    with pytest.raises(ValueError):
+        trim.pick_code({0: float("nan"), 1: 410e-12}, 405e-12, 0.0)
+
+
+# BAD INPUT
+def test_missing_waveform_fails():
+    columns = clock_path([400e-12] * 2)
+    del columns["v(ckb)"]
+    with pytest.raises(ValueError, match="v\\(ckb\\)"):
+        analyse(columns, 2)
+
+
+def test_stopped_clock_fails():
+    columns = clock_path([400e-12] * 3)
+    columns["v(ck)"] = numpy.zeros_like(columns["time"])
+    with pytest.raises(ValueError):
+        analyse(columns, 3)
+
+
+def test_run_shorter_than_the_codes_fails():
+    columns = clock_path([400e-12] * 2)
+    kept = columns["time"] < START + 2 * HOLD
+    with pytest.raises(ValueError, match="WCK"):
+        analyse({name: wave[kept] for name, wave in columns.items()}, 3)
+
+
+def test_value_that_is_not_finite_fails():
+    columns = clock_path([400e-12] * 2)
+    columns["v(ck)"][500] = numpy.nan
+    with pytest.raises(ValueError):
+        analyse(columns, 2)
+
+
+def test_garbled_waveform_file_fails():
+    with pytest.raises(Exception):
+        ngspice.read_wrdata(CASES / "trim_garbled.txt")
+
+
+def test_sweep_with_one_code_or_nan_fails():
+    with pytest.raises(ValueError):
+        trim.trim_figures([400e-12])
+    with pytest.raises(ValueError):
+        trim.trim_figures([400e-12, float("nan")])
+
+
+def test_codes_out_of_range_are_refused():
+    with pytest.raises(ValueError):
+        trim.deck(VDD, 1.1, [0, 32], ".")
+
+
+def test_cycle_running_into_the_next_code_fails():
+    columns = clock_path([400e-12] * 3)
+    with pytest.raises(ValueError, match="next code"):
+        trim.analyse(columns, [0, 1, 2], VDD, start=START, hold=1.1e-9)

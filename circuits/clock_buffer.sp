@@ -2,26 +2,24 @@
 
 * GAIN STAGE
 * The section's 0.2 Vppd does not switch the mirror stage fully, so a resistively loaded pair
-* on the cells' bias first raises it about three times.
+* on the cells' bias first doubles it.
 xgt gtail nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 m=16 mult=16 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ sixteen bias units, 533 uA at tt
 xg1 gn inp gtail vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.25 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16  $ twice the cell's pair at twice its current, gm/ID near 10 (tt table)
 xg2 gp inn gtail vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.25 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16
-xgcm vdd gtop vss sky130_fd_pr__res_high_po w=2 l=1.7  $ 0.5 kohm, drops the common mode 0.27 V so the mirror pair below keeps its headroom at ss_cold
-xgrp gtop gp vss sky130_fd_pr__res_high_po w=1 l=2.7  $ 1.25 kohm, gm R near 3, 0.33 V a side at full switch
+xgcm vdd gtop vss sky130_fd_pr__res_high_po w=2 l=1.7  $ 0.5 kohm, lowers the common mode 0.27 V for the mirror stage's headroom at ss_cold
+xgrp gtop gp vss sky130_fd_pr__res_high_po w=1 l=2.7  $ 1.25 kohm, 0.33 V a side at full switch
 xgrn gtop gn vss sky130_fd_pr__res_high_po w=1 l=2.7
 cw_gtop gtop vss 2f  $ wire
 cw_gtail gtail vss 2f  $ wire
 cw_gp gp vss 3f  $ wire
 cw_gn gn vss 3f  $ wire
 
-* TAIL
+* MIRROR STAGE
 xntail tail nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 m=16 mult=16 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ sixteen bias units, so the current follows the cells over the corners
 cw_tail tail vss 2f  $ wire
-
-* INPUT PAIR
-xinp dinp gp tail vss sky130_fd_pr__nfet_01v8 w=12 l=0.15 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16  $ standard threshold keeps 0.3 V across it under the pmos diode at ss_cold
+xinp dinp gp tail vss sky130_fd_pr__nfet_01v8 w=12 l=0.15 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16
 xinn dinn gn tail vss sky130_fd_pr__nfet_01v8 w=12 l=0.15 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16
-xldp dinp dinp vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16  $ wide, so the diode drops under 1 V at ss_cold
+xldp dinp dinp vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16  $ wide for the least drop at ss_cold
 xldn dinn dinn vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
 
 * PUSH-PULL MIRRORS

@@ -20,7 +20,6 @@ START = 13e-9              # channel, bias and cells settle to 1 ps before the f
 EDGE = 80e-12
 CODE_EDGE = 50e-12
 STEP = "5p"
-MAX_STEP = UI / 32
 
 
 # DECK
@@ -36,7 +35,7 @@ def _code_source(bit, codes, vdd):
 
 def _wck(vdd, stop):
     """WCK_T and WCK_C from the bench driver. Both start at mid level, because a start at 0 and VDD
-    leaves the pair unbalanced for tens of nanoseconds behind the channel's slow tail."""
+    leaves the pair unbalanced for many nanoseconds behind the channel's slow tail."""
     true, complement = [(0.0, 0.5)], [(0.0, 0.5)]
     time = 0.3e-9
     level = 1

@@ -13,11 +13,11 @@ xi4p ph4b ph4 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2
 xi4n ph4b ph4 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * LOAD
-xrcm vdd top vss sky130_fd_pr__res_high_po w=2 l=5.05  $ the delay cell's load, so the output sits at the cells' common mode and swing
-xrlp top outp vss sky130_fd_pr__res_high_po w=1 l=1.38
-xrln top outn vss sky130_fd_pr__res_high_po w=1 l=1.38
-xvp vctrl outp vctrl vctrl sky130_fd_pr__pfet_01v8 w=18 l=0.5 ad=5.22 as=5.22 pd=36.6 ps=36.6  $ the cell's varactor, so the interpolator's own delay follows vctrl
-xvn vctrl outn vctrl vctrl sky130_fd_pr__pfet_01v8 w=18 l=0.5 ad=5.22 as=5.22 pd=36.6 ps=36.6
+xrcm vdd top vss sky130_fd_pr__res_high_po w=2 l=7  $ the delay cell's load, so the output sits at the cells' common mode and swing
+xrlp top outp vss sky130_fd_pr__res_high_po w=1 l=5.05
+xrln top outn vss sky130_fd_pr__res_high_po w=1 l=5.05
+xvp vctrl outp vctrl vctrl sky130_fd_pr__pfet_01v8 w=9.2 l=0.5 ad=2.67 as=2.67 pd=18.98 ps=18.98  $ the cell's varactor, so the interpolator's own delay follows vctrl
+xvn vctrl outn vctrl vctrl sky130_fd_pr__pfet_01v8 w=9.2 l=0.5 ad=2.67 as=2.67 pd=18.98 ps=18.98
 cw_top top vss 2f  $ wire
 cw_outp outp vss 6f  $ wire
 cw_outn outn vss 6f  $ wire

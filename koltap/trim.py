@@ -23,6 +23,11 @@ STEP = "5p"
 
 
 # DECK
+def _cells():
+    text = LEVELS[0].read_text()
+    return sum(1 for line in text.splitlines() if line.split() and line.split()[-1] == "delay_cell")
+
+
 def _code_source(bit, codes, vdd):
     """A code bit as a PWL source stepping through 'codes', one every HOLD from START."""
     points = [(0.0, codes[0] >> bit & 1)]
@@ -111,7 +116,8 @@ def deck(vdd, vctrl, codes, folder):
         "",
         "* The varactor model overflows in the first Newton steps from zero, so the CML nodes start at",
         "* their common mode.",
-        ".nodeset " + " ".join(f"v(xcsec.{side}{index})={vdd - 0.4:.3f}" for index in range(1, 9) for side in "ab")
+        ".nodeset " + " ".join(f"v(xcsec.{side}{index})={vdd - 0.4:.3f}" for index in range(1, _cells() + 1)
+                               for side in "ab")
         + f" v(crxp)={vdd - 0.4:.3f} v(crxn)={vdd - 0.4:.3f} v(csecp)={vdd - 0.4:.3f} v(csecn)={vdd - 0.4:.3f}",
         "",
         ".save v(wckp) v(wckn) v(csecp) v(csecn) v(ck) v(ckb)",
@@ -158,8 +164,8 @@ def analyse(columns, codes, vdd, start=START, hold=HOLD, period=PERIOD):
     output's crossing to CK (converter and inverter), CK high time and CK to CKB spacing.
 
     Each code is measured on the WCK rising crossing in the middle period of its hold, because the
-    first edge after a code change can still be 10 ps off, and the measured cycle must end before
-    the next code is applied."""
+    edges in the first nanosecond after a change of several bits can still be 20 ps off, and the
+    measured cycle must end before the next code is applied."""
     time, waves = _columns(columns, ["v(wckp)", "v(wckn)", "v(csecp)", "v(csecn)", "v(ck)", "v(ckb)"])
     wck = _rising(time, waves["v(wckp)"] - waves["v(wckn)"], 0.0)
     trim = _rising(time, waves["v(csecp)"] - waves["v(csecn)"], 0.0)
@@ -248,13 +254,8 @@ def main(arguments):
         raise SystemExit("SIGNOFF_VDD is not set: run this under signoff")
     folder = Path(os.environ.get("SIGNOFF_DIR") or ".")
 
-    # own loop lock, then the sweep at that vctrl
-    # At ff_cold the loop still creeps at the end of the preset run, so an unsettled lock gets
-    # the longer run of the discharged start, still from the preset.
-    try:
-        vctrl, _, _ = delay_loop.lock(vdd, folder / "lock")
-    except ValueError:
-        vctrl, _, _ = delay_loop.lock(vdd, folder / "lock", stop=delay_loop.DISCHARGED_STOP, name="long_lock")
+    # lane's lock, then the sweep at that vctrl
+    vctrl, _ = delay_loop.lane_lock(folder / "lock")
     delays, result = measure_delays(vdd, vctrl, folder / "trim")
     sweep = trim_figures([delays[code] for code in range(CODES)])
     figures = {

@@ -3,13 +3,32 @@
 * SUPPLIES
 vdd vdd 0 {vdd}
 
-* FORWARDED CLOCK
-.param vcm={vdd-0.4} swing=0.15
-vsp srcp 0 PULSE({vcm-swing/2} {vcm+swing/2} 0.5n 80p 80p 420p 1n)
-vsn srcn 0 PULSE({vcm+swing/2} {vcm-swing/2} 0.5n 80p 80p 420p 1n)
-rsp srcp clkp 1k
-rsn srcn clkn 1k
-xbuf clkp clkn ck ckb vdd 0 clock_buffer
+* The combiner's output common mode falls with the supply, from vdd - 0.40 at ff_cold to
+* vdd - 0.55 at ss_hot. Both slow corners take the low end.
+.param vcm={vdd - 0.40 - (1.89 - vdd)*0.15/0.18}
+
+* CLOCK PATH
+* WCK comes from the bench driver through 40 ohm onto the pad's 200 fF, then the clock receiver and
+* two delay cells, whose output stands in for the phase trim's (same load and swing). Vctrl is
+* held near the loop's lock at tt, and the two 20 uA references are ideal bias sources.
+.param vctrl_hold=1.23 wck_at=0.33n
+vctrl vctrl 0 {vctrl_hold}
+ibias_dly vdd ibias_dly 20u
+ibias_crx vdd ibias_crx 20u
+xbias nbias ibias_dly vdd 0 cgm_bias
+vwckt wckt_src 0 PULSE(0 {vdd} {wck_at} 80p 80p 420p 1n)
+vwckc wckc_src 0 PULSE({vdd} 0 {wck_at} 80p 80p 420p 1n)
+rwckt wckt_src wckp 40
+rwckc wckc_src wckn 40
+cwck_pad_p wckp 0 200f
+cwck_pad_n wckn 0 200f
+xcrx wckp wckn crxp crxn ibias_crx vdd 0 clock_rx
+xcell1 crxp crxn a1 b1 vctrl nbias vdd 0 delay_cell
+xcell2 a1 b1 a2 b2 vctrl nbias vdd 0 delay_cell
+xbuf a2 b2 ck ckb nbias vdd 0 clock_buffer
+* The varactor model overflows in the first Newton steps from zero, so the CML nodes start at
+* their common mode.
+.nodeset v(crxp)={vdd-0.4} v(crxn)={vdd-0.4} v(a1)={vdd-0.33} v(b1)={vdd-0.33} v(a2)={vdd-0.33} v(b2)={vdd-0.33}
 
 * DIVIDED CLOCKS
 * One phase for every corner: ck250 rises 1.3 ns after a falling crossing of the forwarded clock.
@@ -22,7 +41,7 @@ xi500n ck500 w500 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58
 
 * DATA
 * First 80 bits of PRBS7 (seed 0x7F) at 2 Gb/s, 100 mVppd with 60 ps edges, bit centres on the
-* sampling edges at tt, through the combiner's 445 ohm load
+* sampling edges at tt, through the combiner's 520 ohm load
 .param dhi={vcm+0.025} dlo={vcm-0.025}
 vip datap 0 PWL(
 + 0p {dhi} 3490p {dhi} 3550p {dlo} 6490p {dlo} 6550p {dhi} 6990p {dhi} 7050p {dlo} 9490p {dlo}
@@ -47,8 +66,8 @@ vin datan 0 PWL(
 vrefcm thref 0 {vcm}
 vrefp swp 0 {vcm+0.01}
 vrefn swn 0 {vcm-0.01}
-rip datap inp 445
-rin datan inn 445
+rip datap inp 520
+rin datan inn 520
 rth thref refcm 445
 * Combiner output node: drains of its three transconductors and the wire to three samplers
 csrcp inp 0 40f

@@ -4,13 +4,32 @@
 vdd vdd 0 {vdd}
 vdut vdddut 0 {vdd}
 
-* CLOCK
-.param vcm={vdd-0.4} swing=0.15
-vsp srcp 0 PULSE({vcm-swing/2} {vcm+swing/2} 0.5n 80p 80p 420p 1n)
-vsn srcn 0 PULSE({vcm+swing/2} {vcm-swing/2} 0.5n 80p 80p 420p 1n)
-rsp srcp clkp 1k
-rsn srcn clkn 1k
-xbuf clkp clkn ck ckb vdd 0 clock_buffer
+* The combiner's output common mode falls with the supply, from vdd - 0.40 at ff_cold to
+* vdd - 0.55 at ss_hot. Both slow corners take the low end.
+.param vcm={vdd - 0.40 - (1.89 - vdd)*0.15/0.18}
+
+* CLOCK PATH
+* WCK comes from the bench driver through 40 ohm onto the pad's 200 fF, then the clock receiver and
+* two delay cells, whose output stands in for the phase trim's (same load and swing). Vctrl is
+* held near the loop's lock at tt, and the two 20 uA references are ideal bias sources.
+.param vctrl_hold=1.23 wck_at=0.33n
+vctrl vctrl 0 {vctrl_hold}
+ibias_dly vdd ibias_dly 20u
+ibias_crx vdd ibias_crx 20u
+xbias nbias ibias_dly vdd 0 cgm_bias
+vwckt wckt_src 0 PULSE(0 {vdd} {wck_at} 80p 80p 420p 1n)
+vwckc wckc_src 0 PULSE({vdd} 0 {wck_at} 80p 80p 420p 1n)
+rwckt wckt_src wckp 40
+rwckc wckc_src wckn 40
+cwck_pad_p wckp 0 200f
+cwck_pad_n wckn 0 200f
+xcrx wckp wckn crxp crxn ibias_crx vdd 0 clock_rx
+xcell1 crxp crxn a1 b1 vctrl nbias vdd 0 delay_cell
+xcell2 a1 b1 a2 b2 vctrl nbias vdd 0 delay_cell
+xbuf a2 b2 ck ckb nbias vdd 0 clock_buffer
+* The varactor model overflows in the first Newton steps from zero, so the CML nodes start at
+* their common mode.
+.nodeset v(crxp)={vdd-0.4} v(crxn)={vdd-0.4} v(a1)={vdd-0.33} v(b1)={vdd-0.33} v(a2)={vdd-0.33} v(b2)={vdd-0.33}
 
 * DATA
 * -2, +2 and -2 mV at the first three edges, each set in the precharge phase, then a
@@ -21,8 +40,8 @@ vip datap 0 PWL(0 {vcm-0.001} 1.2n {vcm-0.001} 1.21n {vcm+0.001} 2.2n {vcm+0.001
 vin datan 0 PWL(0 {vcm+0.001} 1.2n {vcm+0.001} 1.21n {vcm-0.001} 2.2n {vcm-0.001} 2.21n {vcm+0.001}
 + 3.2n {vcm+0.001} 3.21n {vcm+0.0125} {step_at-30p} {vcm+0.0125} {step_at+30p} {vcm-0.0125})
 vth thref 0 {vcm}
-rip datap inp 445
-rin datan inn 445
+rip datap inp 520
+rin datan inn 520
 rth thref refcm 445
 * Combiner output node: drains of its three transconductors and the wire to three samplers
 csrcp inp 0 40f
@@ -47,7 +66,7 @@ let zeros = 0
 
 * RESOLUTION
 * Each 2 mV decision must reach q within the half period.
-tran 5p 5.5n
+tran 5p 5.8n
 let half = 0.5*v(vdd)[0]
 meas tran tedge2 when v(ck)=$&half rise=2
 meas tran tedge3 when v(ck)=$&half rise=3
@@ -78,7 +97,7 @@ while count < 9
   let middle = (early + late)/2
   alterparam step_at = $&middle
   reset
-  tran 5p 5.5n
+  tran 5p 5.8n
   meas tran decision find v(q) at=$&tread
   if decision > half
     let early = middle

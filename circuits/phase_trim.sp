@@ -43,7 +43,7 @@ xea sa ph4b early vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58
 xeb sb ph4 early vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xlb sb ph4b late vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xlc sc ph4 late vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xa1 outn ap sa vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.25 ad=0.15 as=0.15 pd=1.58 ps=1.58  $ 16 units make 8 um, near the cell's pair on each tap
+xa1 outn ap sa vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.25 ad=0.15 as=0.15 pd=1.58 ps=1.58  $ 16 units make 8 um on each tap
 xa2 outp an sa vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.25 ad=0.15 as=0.15 pd=1.58 ps=1.58
 xb1 outn bp sb vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.25 ad=0.15 as=0.15 pd=1.58 ps=1.58
 xb2 outp bn sb vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.25 ad=0.15 as=0.15 pd=1.58 ps=1.58

@@ -1,6 +1,7 @@
 """PRBS write through the serialiser, driver and channel, read at the DRAM pad."""
 
 import os
+import re
 import sys
 from pathlib import Path
 
@@ -18,6 +19,10 @@ LATENCY = 1.5e-9  # from the first rising edge of ck250 to the first bit at the 
 DRAM_PAD = 250e-15
 DRAM_TERMINATION = 60.0
 PREFIX = 17  # bits of the pattern's own tail sent first, so every compared bit has a full history
+AGGRESSOR_SHIFTS = (42, 85)  # the neighbours carry the same PRBS7 on other phases, as in the read
+AGGRESSOR_EDGE = 60e-12
+FLIGHT = 9.5e-9  # serialiser to DRAM pad and half a UI, so the last compared bit has arrived
+LEG_COUNTS = {"pod_leg_pd": 6, "pod_leg_pu": 4}
 
 
 def pattern(count=127, prefix=PREFIX):
@@ -27,6 +32,43 @@ def pattern(count=127, prefix=PREFIX):
     while len(bits) % WORD:
         bits.append(core[len(bits) - prefix - count])
     return bits
+
+
+def merged_cell(netlist, cell, count):
+    """The subcircuit 'cell' from a netlist with every element scaled by m=count, named cell_m<count>."""
+    lines = netlist.splitlines()
+    start = next((index for index, line in enumerate(lines)
+                  if line.lower().split()[:2] == [".subckt", cell]), None)
+    if start is None:
+        raise ValueError(f"the netlist holds no subcircuit {cell}")
+    body, logical = [], []
+    for line in lines[start + 1:]:
+        if line.lower().startswith(".ends"):
+            break
+        if line.startswith("+") and logical:
+            logical[-1] += " " + line[1:]
+        else:
+            logical.append(line)
+    else:
+        raise ValueError(f"subcircuit {cell} has no .ends")
+    for line in logical:
+        text = re.split(r"\s[$;]", " " + line, maxsplit=1)[0].strip()
+        if not text or text[0].lower() not in "xrcm":
+            body.append(line)
+            continue
+        for key in ("m", "mult") if "sky130_fd_pr__" in text else ("m",):
+            found = re.search(rf"\b{key}\s*=\s*(\S+)", text)
+            if found:
+                text = text[:found.start(1)] + f"{{({found.group(1).strip('{}')})*{count}}}" + text[found.end(1):]
+            else:
+                text += f" {key}={count}"
+        body.append(text)
+    ports = lines[start].split()[2:]
+    return "\n".join([f".subckt {cell}_m{count} {' '.join(ports)}", *body, ".ends"]) + "\n"
+
+
+def merged_legs(netlist):
+    return "".join(merged_cell(netlist, cell, count) for cell, count in LEG_COUNTS.items())
 
 
 def inverter(name, source, node, vdd="vdd", wn=2, wp=4):
@@ -54,7 +96,7 @@ def build_deck(bits, codes, vdd, channel_spice, stop=None):
     if not channel_spice.is_file():
         raise FileNotFoundError(f"no channel netlist {channel_spice}")
     words = len(bits) // WORD
-    stop = stop or START + LATENCY + len(bits) * UI + 12e-9
+    stop = stop or START + LATENCY + len(bits) * UI + FLIGHT
 
     deck = [".option klu", f".include {channel_spice}", "", "* SUPPLIES",
             f"vsup vdd 0 {vdd}", f"vdram vddq 0 {vdd}", f"vwen wen 0 {vdd}", "vodt odt 0 0", ""]
@@ -75,9 +117,14 @@ def build_deck(bits, codes, vdd, channel_spice, stop=None):
     pu = " ".join("vdd" if codes["pu"] >> bit & 1 else "0" for bit in range(6))
     deck += ["* TRANSMIT BIT", f"xtx d0 d1 d2 d3 d4 d5 d6 d7 ck1g ck1gb ck500 ck250 pad wen odt {pd} {pu} vdd 0 tx_bit", ""]
 
-    # Aggressors are held quiet at VDDQ through their own driver and termination resistances
-    deck += ["* CHANNEL AND DRAM END", "xch agg_a_near pad agg_b_near agg_a_far dram agg_b_far channel_dq",
-             "ragg_a_near agg_a_near vddq 40", "ragg_b_near agg_b_near vddq 40",
+    # The neighbours' drivers are bench sources of 40 ohm with their bit edges on the victim's
+    deck.append("* AGGRESSORS")
+    for name, shift in zip("ab", AGGRESSOR_SHIFTS):
+        neighbour = bits[shift:] + bits[:shift]
+        source = prbs.pwl(neighbour, UI, AGGRESSOR_EDGE, 0.0, vdd, START + LATENCY)
+        deck += [f"vagg_{name} agg_{name}_src 0 {source}", f"ragg_{name}_near agg_{name}_src agg_{name}_near 40",
+                 f"cagg_{name}_near agg_{name}_near 0 200f"]
+    deck += ["", "* CHANNEL AND DRAM END", "xch agg_a_near pad agg_b_near agg_a_far dram agg_b_far channel_dq",
              f"ragg_a_far agg_a_far vddq {DRAM_TERMINATION}", f"ragg_b_far agg_b_far vddq {DRAM_TERMINATION}",
              f"cagg_a_far agg_a_far 0 {DRAM_PAD}", f"cagg_b_far agg_b_far 0 {DRAM_PAD}",
              f"cdram dram 0 {DRAM_PAD}", f"rdram dram vddq {DRAM_TERMINATION}", ""]
@@ -198,8 +245,12 @@ def serialiser_figures(folder, bits, vdd, ui=UI):
 
 
 def deck_head(title, *levels):
-    ngspice.header(), ngspice.netlist()
+    """Title, kit header, cells, the merged driver legs where tx_bit is placed, and the levels above."""
+    ngspice.header()
     lines = [f"* {title}", f".include {os.environ['SIGNOFF_HEADER']}", f".include {os.environ['SIGNOFF_NETLIST']}"]
+    if "tx_bit.sp" in levels:
+        lines.append("* driver legs merged by koltap.write.merged_legs from the cells above\n"
+                     + merged_legs(ngspice.netlist()).rstrip())
     return "\n".join(lines + [f".include {ROOT / 'circuits' / 'top' / level}" for level in levels]) + "\n"
 
 

@@ -105,3 +105,48 @@ def test_edge_jitter_known_answer():
     assert write.edge_jitter(time, late, 0.9) == pytest.approx(8e-12, abs=1.5e-12)
     with pytest.raises(ValueError):
         write.edge_jitter(time[:3], volts[:3], 0.9)
+
+
+LEG = """* leg
+.subckt leg pad data vdd vss
+xr pad mid vss sky130_fd_pr__res_high_po w=5.73 l=5.06  $ two strips
+xn mid data vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15
++ m=2 mult=2 ad=0.58
+cw mid vss 40f
+xsub mid data vdd vss helper
+.ends
+.subckt helper a b vdd vss
+.ends
+"""
+
+
+def test_merged_cell_scales_every_element():
+    text = write.merged_cell(LEG, "leg", 6)
+    lines = text.splitlines()
+    assert lines[0] == ".subckt leg_m6 pad data vdd vss" and lines[-1] == ".ends"
+    assert "xr pad mid vss sky130_fd_pr__res_high_po w=5.73 l=5.06 m=6 mult=6" in lines
+    assert "xn mid data vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15  m={(2)*6} mult={(2)*6} ad=0.58" in lines
+    assert "cw mid vss 40f m=6" in lines
+    assert "xsub mid data vdd vss helper m=6" in lines
+    assert "helper" not in text.split("\n.ends")[-1]
+
+
+def test_merged_cell_refuses_a_missing_cell():
+    with pytest.raises(ValueError):
+        write.merged_cell(LEG, "pod_leg_pd", 6)
+    with pytest.raises(ValueError):
+        write.merged_cell(".subckt leg a b\nr1 a b 1k\n", "leg", 2)
+
+
+def test_write_aggressors_run_on_other_phases(tmp_path):
+    channel = tmp_path / "channel.sp"
+    channel.write_text("* stand-in\n")
+    bits = write.pattern()
+    deck = write.build_deck(bits, {"pd": 5, "pu": 48}, 1.8, channel)
+    sources = [line for line in deck.splitlines() if line.startswith("vagg_")]
+    assert len(sources) == 2
+    for line, shift in zip(sources, write.AGGRESSOR_SHIFTS):
+        shifted = bits[shift:] + bits[:shift]
+        expected = prbs.pwl(shifted, UI, write.AGGRESSOR_EDGE, 0.0, 1.8, write.START + write.LATENCY)
+        assert line.split(" ", 3)[3] == expected
+    assert "ragg_a_near agg_a_src agg_a_near 40" in deck

@@ -10,19 +10,13 @@ xdrv q pad wen odt pdc0 pdc1 pdc2 pdc3 pdc4 pdc5 puc0 puc1 puc2 puc3 puc4 puc5 v
 
 .subckt tx_driver q pad wen odt pdc0 pdc1 pdc2 pdc3 pdc4 pdc5 puc0 puc1 puc2 puc3 puc4 puc5 vdd vss
 
-* PULL-DOWN LEGS
-xpd0 pad q wen pdc0 pdc1 pdc2 pdc3 pdc4 pdc5 vdd vss pod_leg_pd
-xpd1 pad q wen pdc0 pdc1 pdc2 pdc3 pdc4 pdc5 vdd vss pod_leg_pd
-xpd2 pad q wen pdc0 pdc1 pdc2 pdc3 pdc4 pdc5 vdd vss pod_leg_pd
-xpd3 pad q wen pdc0 pdc1 pdc2 pdc3 pdc4 pdc5 vdd vss pod_leg_pd
-xpd4 pad q wen pdc0 pdc1 pdc2 pdc3 pdc4 pdc5 vdd vss pod_leg_pd
-xpd5 pad q wen pdc0 pdc1 pdc2 pdc3 pdc4 pdc5 vdd vss pod_leg_pd
-
-* PULL-UP LEGS
-xpu0 pad q wen odt puc0 puc1 puc2 puc3 puc4 puc5 vdd vss pod_leg_pu
-xpu1 pad q wen odt puc0 puc1 puc2 puc3 puc4 puc5 vdd vss pod_leg_pu
-xpu2 pad q wen odt puc0 puc1 puc2 puc3 puc4 puc5 vdd vss pod_leg_pu
-xpu3 pad q wen odt puc0 puc1 puc2 puc3 puc4 puc5 vdd vss pod_leg_pu
+* LEGS
+* The six pull-down legs share data and code, and so do the four pull-up legs, so each group is placed once
+* with every element at m=6 or m=4 (pod_leg_pd_m6, pod_leg_pu_m4, written into the deck by koltap.write from
+* the cells). An m= on this line alone is not enough, because ngspice passes it into a kit device only when
+* that device is called with m= somewhere else in the deck.
+xpd pad q wen pdc0 pdc1 pdc2 pdc3 pdc4 pdc5 vdd vss pod_leg_pd_m6
+xpu pad q wen odt puc0 puc1 puc2 puc3 puc4 puc5 vdd vss pod_leg_pu_m4
 
 * PAD
 * The whole 200 fF of pad and ESD is MIM here. The kit's diode models stop a transient with "timestep too small" as soon

@@ -2,7 +2,7 @@ import argparse
 import os
 import resource
 import sys
-from concurrent.futures import ThreadPoolExecutor
+from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
 
 import numpy
@@ -13,17 +13,23 @@ ROOT = Path(__file__).resolve().parent.parent
 CHANNEL = ROOT / "build" / "channel" / "channel.sp"
 UI = 500e-12
 BITS = 127
-LEAD = 12                      # bits sent ahead of the compared window while the channel and chain fill
-TAIL = 20                      # bits after it, so the last word reaches the deserialiser outputs
+HALVES = ((0, 64), (64, BITS - 64))  # first compared bit and count of each read deck
+LEAD = 6                       # bits ahead of a deck's compared bits, for their ISI history
+TAIL = 2                       # bits after them, for the pre-cursor of the last ones
+FLIGHT = 7.4e-9                # DRAM pad to DQ pad
+CHAIN = 2e-9                   # DQ pad to the deserialiser's shift register, odd stream, slowest corner
+WORD_READ = 0.5e-9             # word outputs are read this long after their word clock edge
 AGGRESSOR_SHIFTS = (42, 85)    # the neighbours carry the same PRBS7 on other phases
-DRAM_START = 1e-9              # first DQ edge at the DRAM bench
+DRAM_START = 0.3e-9            # first DQ edge at the DRAM bench
 EDGE = 80e-12
-READ_LEVELS = ["delay_section", "clock_section", "delay_loop", "rx_bit", "tx_bit"]
+READ_LEVELS = ["delay_section", "clock_section", "rx_bit", "tx_bit"]
 OPTIONS = ".option klu"
+JOBS = 3
 
 # CODES AT TT
 # Preset from block runs at tt (see the datasheet); the logic's adapted codes replace them.
 CODES = {"pre": 12, "main": 63, "post": 20, "offset": 0, "swing": 24, "pd": 13, "pu": 19}
+CODE_SOURCE = "preset from tt block runs, not adapted by the logic"
 
 # DIVIDED CLOCKS
 # The bench's 500 MHz and 250 MHz clocks for the deserialisers, one phase at every corner, set so that
@@ -62,12 +68,6 @@ def bench_clock(name, period, delay, edge=50e-12):
             f"r{name} {name}_src {name} 100"]
 
 
-def delay_loop_clock():
-    """The bench's 500 MHz clock at POD levels, as the delay-loop bench drives it."""
-    return [f"vck ck_src 0 PULSE(0 {{vdd}} 0.3n 50p 50p {delay_loop.PERIOD / 2 - 50e-12:.4g} {delay_loop.PERIOD:.4g})",
-            "rck_src ck_src ck500 40", "rck_term vdd ck500 60", "cck_pad ck500 0 200f"]
-
-
 def cml_nodeset(instance, level, vdd):
     text = (ROOT / "circuits" / "top" / f"{level}.sp").read_text()
     nodes = sorted({word for line in text.splitlines() if line.split() and line.split()[-1] == "delay_cell"
@@ -77,18 +77,78 @@ def cml_nodeset(instance, level, vdd):
     return ".nodeset " + " ".join(f"v({instance}.{node})={vdd - 0.4:.3f}" for node in nodes)
 
 
-def read_stream():
-    return prbs.prbs7(LEAD + BITS + TAIL)
+def vctrl_hold(vctrl):
+    """The loop filter's own resistor and capacitor on Vctrl, charged to the lane's lock."""
+    return ["xhold_rz vctrl hold_vz 0 sky130_fd_pr__res_high_po w=2 l=1",
+            "xhold_cz hold_vz 0 sky130_fd_pr__cap_mim_m3_1 w=22 l=22",
+            f".ic v(vctrl)={vctrl:.5f} v(hold_vz)={vctrl:.5f}"]
 
 
-def read_deck(bits, codes, loop_lines, folder, stop, vdd):
+# SPLIT READ
+def read_plan(lead=LEAD, tail=TAIL):
+    """Bits each read deck sends, cut cyclically from one PRBS7 period, and where its compared bits sit."""
+    core = prbs.prbs7(BITS)
+    plan = []
+    for first, count in HALVES:
+        stream = [core[(first - lead + index) % BITS] for index in range(lead + count + tail)]
+        plan.append({"first": first, "count": count, "lead": lead, "stream": stream})
+    return plan
+
+
+def window_of(received, part):
+    """The compared bits of one deck out of everything its deserialisers gave, at the best latency."""
+    received, stream = list(received), part["stream"]
+    lead, count = part["lead"], part["count"]
+    best = None
+    for latency in range(len(received) - lead - count + 1):
+        errors = sum(received[latency + lead + index] != stream[lead + index] for index in range(count))
+        if best is None or errors < best[0]:
+            best = (errors, latency)
+    if best is None:
+        raise ValueError(f"the deserialisers gave {len(received)} bits, too few for {lead + count}")
+    return received[best[1] + lead:best[1] + lead + count]
+
+
+def stitch(received_parts, plan):
+    """The 127 read bits in order, from the deserialiser bits of each deck."""
+    if len(received_parts) != len(plan):
+        raise ValueError(f"{len(received_parts)} read results for {len(plan)} decks")
+    bits = []
+    for received, part in zip(received_parts, plan):
+        bits += window_of(received, part)
+    return bits
+
+
+def last_arrival(part):
+    return DRAM_START + FLIGHT + (part["lead"] + part["count"]) * UI + CHAIN
+
+
+def word_delay(part):
+    """Delay of the bench's divided clocks, moved by whole CK periods so a word edge soon follows the last bit.
+
+    The hand-off sees only the phase against CK, so this leaves its margins as they are.
+    """
+    periods = numpy.ceil((last_arrival(part) - DRAM_START - DESER_PHASE) / 1e-9)
+    return DRAM_START + DESER_PHASE + (periods % 4) * 1e-9
+
+
+def read_stop(part):
+    """The first word clock edge after the last compared bit, and time to read that word."""
+    edges = word_delay(part) + 4e-9 * numpy.arange(64)
+    return float(edges[edges > last_arrival(part)][0] + WORD_READ)
+
+
+def read_deck(part, codes, vctrl, folder, vdd):
+    bits = part["stream"]
+    stop = read_stop(part)
     aggressors = [bits[shift:] + bits[:shift] for shift in AGGRESSOR_SHIFTS]
     wck = [index % 2 for index in range(len(bits) + 4)]
     deck = ["koltap read lane", f'.include "{os.environ["SIGNOFF_HEADER"]}"', f'.include "{os.environ["SIGNOFF_NETLIST"]}"',
+            "* driver legs merged by koltap.write.merged_legs from the cells above", write.merged_legs(ngspice.netlist()),
             *[f'.include "{ROOT / "circuits" / "top" / level}.sp"' for level in READ_LEVELS], f'.include "{CHANNEL}"', OPTIONS]
 
     # SUPPLIES
-    # The receiver, clock path and loop have their own source, so their energy is read apart from the termination.
+    # The receiver and clock path have their own source, so their energy is read apart from the termination.
     deck += ["vrx vdd 0 {vdd}", "vtx vddtx 0 {vdd}"]
 
     # DRAM BENCH
@@ -115,14 +175,14 @@ def read_deck(bits, codes, loop_lines, folder, stop, vdd):
     deck += code_lines("coff", offset_code(codes["offset"])) + code_lines("csw", codes["swing"])
     deck += [f"ib{name} vdd ib_{name} 20u" for name in ("pre", "crx", "comb", "sw", "dly")]
     deck += ["vcal cal 0 0"]
-    # DELAY LOOP
-    # The replica loop runs through the read, started where the lane's own lock left it.
-    deck += delay_loop_clock()
-    deck += loop_lines
-    deck += bench_clock("dck500", 2e-9, DRAM_START + DESER_PHASE) + bench_clock("dck250", 4e-9, DRAM_START + DESER_PHASE)
+    deck += bench_clock("dck500", 2e-9, word_delay(part)) + bench_clock("dck250", 4e-9, word_delay(part))
     deck += ["xrx pad wckp wckn vref vctrl nbias cal", f"+ {ports('cpre')} {ports('cmain')}", f"+ {ports('cpost')} {ports('coff')}",
              f"+ {ports('csw')} dck500 dck250", f"+ {ports('ev', 4)} {ports('od', 4)} {ports('er', 4)}",
              "+ ib_pre ib_crx ib_comb ib_sw ib_dly vdd 0 rx_bit"]
+
+    # VCTRL HOLD
+    # The loop is far slower than one read deck, so Vctrl sits on the filter capacitor at the lane's own lock.
+    deck += vctrl_hold(vctrl)
 
     # The varactor model overflows in the first Newton steps from zero, so the CML nodes start at their common mode
     deck += [cml_nodeset(instance, level, vdd) for instance, level in
@@ -130,38 +190,87 @@ def read_deck(bits, codes, loop_lines, folder, stop, vdd):
     deck += [".nodeset " + " ".join(f"v(xrx.{node})=" + "{vdd-0.4}" for node in
                                     ("prep", "pren", "mainp", "mainn", "postp", "postn", "crxp", "crxn", "csecp", "csecn"))]
 
-    saved = ["v(xrx.combp)", "v(xrx.combn)", "v(xrx.ck)", "v(xrx.ckb)", "v(dck250)", "v(vctrl)", "v(dll_lock)", "v(pad)",
+    saved = ["v(xrx.combp)", "v(xrx.combn)", "v(xrx.ck)", "v(xrx.ckb)", "v(dck250)", "v(vctrl)", "v(pad)",
              *[f"v({stream}{bit})" for stream in ("ev", "od", "er") for bit in range(4)],
-             "v(xrx.qe)", "v(xrx.qo)", "v(xrx.qor)", "v(xrx.qx)",
              *[f"v(xrx.{tap}{side})" for tap in ("pre", "main", "post") for side in "pn"],
              *[f"v(xrx.{deser}.{node})" for deser in ("xdeven", "xdodd") for node in ("sh0", "sh1", "sh2", "sh3", "wordclk")]]
     # Only these vectors are kept, since every node of this deck at every timepoint would need several GB
     deck += [".save " + " ".join(saved) + " i(vrx)"]
     # The analysis is started from the control block alone, because a .tran card there as well runs it twice in batch mode
     deck += [f".meas tran qrx integ i(vrx) from={DRAM_START:.4e} to={stop:.4e}",
-             ".control", "set wr_singlescale", "set wr_vecnames", f"tran 5p {stop:.4e}", "rusage all",
-             f"wrdata {folder / 'read.txt'} {' '.join(saved)}", ".endc", ".end"]
+             ".control", "set wr_singlescale", "set wr_vecnames", f"tran 5p {stop:.4e}",
+             f"wrdata {Path(folder) / 'read.txt'} {' '.join(saved)}", ".endc", ".end"]
     return "\n".join(deck) + "\n"
 
 
+# SAMPLER APERTURE
+APERTURE_SLIDE = numpy.arange(-30, 31, 3) * 1e-12  # input crossing less the nominal CK edge, one per cycle
+APERTURE_FIRST_EDGE = 2e-9
+CK_EDGE = 40e-12
+
+
+def aperture_deck(vdd):
+    """One sampler clocked at 1 GHz, its 50 mV input step crossing a little later each cycle."""
+    common = vdd - 0.4
+    points = [(0.0, -1)]
+    for cycle, slide in enumerate(APERTURE_SLIDE):
+        edge = APERTURE_FIRST_EDGE + cycle * 1e-9
+        points += [(edge + slide - 30e-12, -1), (edge + slide + 30e-12, 1), (edge + 470e-12, 1), (edge + 530e-12, -1)]
+    stop = APERTURE_FIRST_EDGE + len(APERTURE_SLIDE) * 1e-9
+    positive = " ".join(f"{time:.5e} {common + 0.0125 * sign:.5f}" for time, sign in points)
+    negative = " ".join(f"{time:.5e} {common - 0.0125 * sign:.5f}" for time, sign in points)
+    start = APERTURE_FIRST_EDGE - CK_EDGE / 2
+    deck = ["* SUPPLIES", f"vsup vdd 0 {vdd}", "",
+            "* CLOCK",
+            f"vck ck_src 0 PULSE(0 {vdd} {start:.4e} {CK_EDGE:.3e} {CK_EDGE:.3e} {0.5e-9 - CK_EDGE:.4e} 1n)",
+            "rck ck_src ck 100", "cw_ck ck 0 20f",
+            write.inverter("ckb", "ck", "ckb").rstrip(), "",
+            "* INPUT",
+            # Output resistance of the combiner and the wire to three samplers, as in the sampler's own bench
+            f"vip datap 0 PWL({positive})", f"vin datan 0 PWL({negative})", f"vth thref 0 {common:.4f}",
+            "rip datap inp 445", "rin datan inn 445", "rth thref refcm 445", "cinp inp 0 40f", "cinn inn 0 40f", "",
+            "* SAMPLER AND ITS DESERIALISER",
+            "xdut inp inn refcm refcm ck q qb vdd 0 sampler",
+            "xdeser q ckb 0 0 w0 w1 w2 w3 vdd 0 deser4", "",
+            ".save v(ck) v(q)", ".control", "set wr_singlescale", "set wr_vecnames",
+            f"tran 5p {stop:.4e}", "wrdata aperture.txt v(ck) v(q)", ".endc", ".end"]
+    return "\n".join(deck) + "\n"
+
+
+def aperture_from(columns, vdd):
+    """Input crossing less the CK edge (at VDD/2) where the sampler's decision flips from one to zero."""
+    if "v(ck)" not in columns or "v(q)" not in columns:
+        raise RuntimeError("the aperture waveform needs v(ck) and v(q)")
+    edges = measure.crossings(columns["time"], columns["v(ck)"], vdd / 2)
+    edges = edges[edges > APERTURE_FIRST_EDGE - 0.25e-9]
+    if edges.size < APERTURE_SLIDE.size:
+        raise ValueError(f"{edges.size} clock edges for {APERTURE_SLIDE.size} input steps")
+    edges = edges[:APERTURE_SLIDE.size]
+    crossing = APERTURE_FIRST_EDGE + 1e-9 * numpy.arange(APERTURE_SLIDE.size) + APERTURE_SLIDE - edges
+    decided = numpy.interp(edges + 900e-12, columns["time"], columns["v(q)"]) > vdd / 2
+    flips = numpy.flatnonzero(decided[1:] != decided[:-1])
+    if flips.size != 1 or not decided[0]:
+        raise ValueError(f"the decisions do not flip once from one to zero: {decided.astype(int).tolist()}")
+    return float((crossing[flips[0]] + crossing[flips[0] + 1]) / 2)
+
+
 # READ ANALYSIS
-APERTURE = 25e-12   # sampler aperture delay at tt, from the sampler's own bench
-ALIGN_BITS = 64     # received bits that set the latency
+SCAN = numpy.linspace(-0.75, 0.75, 151) * UI   # offsets from the tracked instants
 
 
-def sampling_instants(columns, vdd):
+def sampling_instants(columns, vdd, aperture=0.0):
     rising = [measure.crossings(columns["time"], columns[name], vdd / 2) for name in ("v(xrx.ck)", "v(xrx.ckb)")]
-    return numpy.sort(numpy.concatenate(rising)) + APERTURE
+    return numpy.sort(numpy.concatenate(rising)) + aperture
 
 
 def read_words(columns, vdd, after):
-    """Bits from the deserialiser outputs in time order, read at the middle of each word."""
+    """Bits from the deserialiser outputs in time order, read WORD_READ after each word clock edge."""
     edges = measure.crossings(columns["time"], columns["v(dck250)"], vdd / 2)
-    edges = edges[edges > after]
+    edges = edges[(edges > after) & (edges + WORD_READ <= columns["time"][-1] + 1e-12)]
     if edges.size < 2:
         raise ValueError("fewer than two word clocks after the chain filled")
     bits = []
-    for edge in edges[:-1] + 2e-9:
+    for edge in edges + WORD_READ:
         # The odd stream is retimed onto CK, so at each CK edge the pair is (even k, odd k-1)
         for index in range(4):
             for stream in ("od", "ev"):
@@ -170,84 +279,138 @@ def read_words(columns, vdd, after):
     return bits
 
 
-def analyse_read(folder, sent, vdd):
-    columns = ngspice.read_wrdata(Path(folder) / "read.txt")
-    window = sent[LEAD:LEAD + BITS]
+def decided_instants(columns, part, vdd, aperture):
+    """Tracked instants of one deck that decide its compared bits, with those bits."""
+    difference = columns["v(xrx.combp)"] - columns["v(xrx.combn)"]
+    instants = sampling_instants(columns, vdd, aperture)
+    instants = instants[(instants > DRAM_START + FLIGHT + UI) & (instants < columns["time"][-1] - UI)]
+    decided = [int(level > 0) for level in numpy.interp(instants, columns["time"], difference)]
+    stream, lead, count = part["stream"], part["lead"], part["count"]
+    if len(decided) < count:
+        raise ValueError(f"{len(decided)} sampling instants for {count} compared bits")
+    best = None
+    for shift in range(-len(decided) + 1, len(stream)):
+        pairs = [(index, index + shift) for index in range(len(decided)) if lead <= index + shift < lead + count]
+        if len(pairs) < count:
+            continue
+        errors = sum(decided[index] != stream[sent] for index, sent in pairs)
+        if best is None or errors < best[0]:
+            best = (errors, pairs)
+    if best is None:
+        raise ValueError("the sampling instants do not cover the compared bits")
+    return instants[[index for index, _ in best[1]]], [stream[sent] for _, sent in best[1]]
+
+
+def eye_figures(sampled):
+    """Least opening over 0.5 UI about the instants, and the instants less the eye centre in UI.
+
+    Each entry of 'sampled' is (time, combiner output, instants, bits), one per deck.
+    """
+    lowest_one, highest_zero = numpy.inf, -numpy.inf
+    for time, difference, instants, bits in sampled:
+        one, zero = measure.opening_profile(time, difference, instants, bits, SCAN)
+        lowest_one, highest_zero = numpy.minimum(lowest_one, one), numpy.maximum(highest_zero, zero)
+    opening = lowest_one - highest_zero
+    height = float(opening[numpy.abs(SCAN) <= UI / 4 + 1e-15].min())
+
+    # The scan is of offsets from the instants, so a centre found at +x means the instants are x early
+    return height, -measure.eye_centre(SCAN, opening) / UI
+
+
+def handoff(columns, vdd):
+    """Worst setup and hold over the even and odd word registers."""
+    margins = [measure.handoff_margins(columns["time"], [columns[f"v(xrx.{deser}.sh{bit})"] for bit in range(4)],
+                                       columns[f"v(xrx.{deser}.wordclk)"], vdd / 2) for deser in ("xdeven", "xdodd")]
+    return min(setup for setup, _ in margins), min(hold for _, hold in margins)
+
+
+def analyse_read(folders, plan, vdd, aperture):
+    runs = [ngspice.read_wrdata(Path(folder) / "read.txt") for folder in folders]
     figures = {}
 
     # deserialiser outputs
-    # Latency from the last bits, since the first words hold the chain's start-up
-    received = read_words(columns, vdd, after=DRAM_START)
-    if len(received) < ALIGN_BITS:
-        raise ValueError(f"the deserialisers gave only {len(received)} bits")
-    shift, _ = measure.align(received[-ALIGN_BITS:], sent)
-    start = LEAD - shift + len(received) - ALIGN_BITS
-    if start < 0 or start + BITS > len(received):
-        raise ValueError(f"the deserialisers gave {len(received)} bits, which do not cover the compared window")
-    figures["read_errors"], figures["read_bits_compared"] = measure.compare_bits(window, received[start:start + BITS])
+    received = [read_words(columns, vdd, after=DRAM_START) for columns in runs]
+    bits = stitch(received, plan)
+    figures["read_errors"], figures["read_bits_compared"] = measure.compare_bits(prbs.prbs7(BITS), bits)
 
-    # combiner eye at the tracked sampling instants
-    instants = sampling_instants(columns, vdd)
-    difference = columns["v(xrx.combp)"] - columns["v(xrx.combn)"]
-    instants = instants[(instants > DRAM_START + 8e-9) & (instants < columns["time"][-1] - UI)]
-    decided = [int(level > 0) for level in numpy.interp(instants, columns["time"], difference)]
-    shift, _ = measure.align(decided, sent)
-    chosen = [index for index in range(len(decided)) if LEAD <= index + shift < LEAD + BITS]
-    bits = [sent[index + shift] for index in chosen]
-    figures["combiner_eye_mvppd"] = 1e3 * measure.eye_at_instants(columns["time"], difference, instants[chosen], bits, UI / 4)
-
-    # tracked instant against the eye's own centre
-    offsets = numpy.linspace(-0.5, 0.5, 41) * UI
-    heights = [measure.eye_at_instants(columns["time"], difference, instants[chosen] + offset, bits, UI / 4)
-               for offset in offsets]
-    best = numpy.flatnonzero(numpy.isclose(heights, max(heights), rtol=0, atol=1e-3))
-    figures["sampling_offset_ui"] = float(offsets[best].mean() / UI)
+    # combiner eye about the tracked instants, both decks together
+    sampled = []
+    for columns, part in zip(runs, plan):
+        instants, sent = decided_instants(columns, part, vdd, aperture)
+        sampled.append((columns["time"], columns["v(xrx.combp)"] - columns["v(xrx.combn)"], instants, sent))
+    height, offset = eye_figures(sampled)
+    figures["combiner_eye_mvppd"], figures["sampling_offset_ui"] = 1e3 * height, offset
 
     # hand-off from the shift registers to the word registers
-    margins = [measure.handoff_margins(columns["time"], [columns[f"v(xrx.{deser}.sh{bit})"] for bit in range(4)],
-                                       columns[f"v(xrx.{deser}.wordclk)"], vdd / 2) for deser in ("xdeven", "xdodd")]
+    margins = [handoff(columns, vdd) for columns in runs]
     figures["handoff_setup_ps"] = 1e12 * min(setup for setup, _ in margins)
     figures["handoff_hold_ps"] = 1e12 * min(hold for _, hold in margins)
     return figures
 
 
 # LANE
+def timed_run(deck, folder, name):
+    """One ngspice run in a worker process, with the CPU seconds it took."""
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    log = ngspice.run(deck, folder, name)
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return log, after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime
+
+
+def timed_lock(folder):
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    vctrl, _ = delay_loop.lane_lock(folder)
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return vctrl, after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime
+
+
 def cpu_seconds():
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return usage.ru_utime + usage.ru_stime
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
 
 
 def main(arguments):
     parser = argparse.ArgumentParser(prog="python -m koltap.lane")
-    parser.parse_args(arguments)
+    parser.add_argument("--jobs", type=int, default=JOBS, help="ngspice runs at once")
+    options = parser.parse_args(arguments)
     vdd = float(os.environ.get("SIGNOFF_VDD", "nan"))
     if not numpy.isfinite(vdd):
         raise SystemExit("SIGNOFF_VDD is not set: run this under signoff")
     ngspice.header(), ngspice.netlist()
     if not CHANNEL.is_file():
         raise SystemExit(f"no channel netlist {CHANNEL}: run make channel")
-    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+    folder = Path(os.environ.get("SIGNOFF_DIR", ".")).resolve()
+    cpu = {}
 
-    # own delay-loop lock from the fixed start
-    vctrl, loop_text = delay_loop.lane_lock(folder / "lock")
-    lock_cpu = cpu_seconds()
+    with ProcessPoolExecutor(options.jobs) as pool:
+        # write, own lock and sampler aperture side by side
+        write_bits = write.pattern()
+        write_text = write.deck_head("koltap write lane", "tx_bit.sp") + write.build_deck(
+            write_bits, {"pd": CODES["pd"], "pu": CODES["pu"]}, vdd, CHANNEL)
+        write_job = pool.submit(timed_run, write_text, folder / "write", "write")
+        lock_job = pool.submit(timed_lock, folder / "lock")
+        aperture_text = write.deck_head("koltap sampler aperture") + aperture_deck(vdd)
+        aperture_job = pool.submit(timed_run, aperture_text, folder / "aperture", "aperture")
 
-    # write and read side by side
-    read_bits = read_stream()
-    stop = DRAM_START + len(read_bits) * UI + 9e-9
-    read_text = read_deck(read_bits, CODES, loop_text.split("\n"), folder / "read", stop, vdd)
-    write_bits = write.pattern()
-    write_text = write.deck_head("koltap write lane", "tx_bit.sp") + write.build_deck(
-        write_bits, {"pd": CODES["pd"], "pu": CODES["pu"]}, vdd, CHANNEL)
-    with ThreadPoolExecutor(2) as pool:
-        jobs = [pool.submit(ngspice.run, read_text, folder / "read", "read"),
-                pool.submit(ngspice.run, write_text, folder / "write", "write")]
-        read_log = jobs[0].result()
-        jobs[1].result()
+        vctrl, cpu["lock"] = lock_job.result()
+        plan = read_plan()
+        read_folders = [folder / f"read{index}" for index in range(len(plan))]
+        read_jobs = [pool.submit(timed_run, read_deck(part, CODES, vctrl, path, vdd), path, "read")
+                     for part, path in zip(plan, read_folders)]
+        _, cpu["aperture"] = aperture_job.result()
+        aperture = aperture_from(ngspice.read_wrdata(folder / "aperture" / "aperture.txt"), vdd)
+        read_logs = []
+        for index, job in enumerate(read_jobs):
+            log, cpu[f"read{index}"] = job.result()
+            read_logs.append(log)
+        _, cpu["write"] = write_job.result()
 
-    read = analyse_read(folder / "read", read_bits, vdd)
+    read = analyse_read(read_folders, plan, vdd, aperture)
     written = write.analyse(folder / "write", write_bits, vdd=vdd)
-    energy = -ngspice.values(read_log)["qrx"] * vdd / ((stop - DRAM_START) / UI)
+    charge = sum(ngspice.values(log)["qrx"] for log in read_logs)
+    span = sum(read_stop(part) - DRAM_START for part in plan)
+    energy = -charge * vdd / (span / UI)
 
     figures = {
         "bit_errors": written["write_errors"] + read["read_errors"],
@@ -260,10 +423,12 @@ def main(arguments):
         "sampling_offset_ui": read["sampling_offset_ui"],
         "handoff_setup_ps": read["handoff_setup_ps"],
         "handoff_hold_ps": read["handoff_hold_ps"],
+        "sampler_aperture_ps": 1e12 * aperture,
         "vctrl_v": vctrl,
-        "lock_cpu_s": lock_cpu,
+        **{f"{name}_cpu_s": seconds for name, seconds in cpu.items()},
         "cpu_s": cpu_seconds(),
     }
+    print(f"note: codes {CODE_SOURCE}")
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
 

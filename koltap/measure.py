@@ -114,3 +114,42 @@ def handoff_margins(time, data, clock, threshold):
     if not setup:
         raise ValueError("no clock edge has input changes on both sides")
     return float(min(setup)), float(min(hold))
+
+
+def opening_profile(time, volts, instants, bits, offsets):
+    """Lowest one and highest zero at each offset from the instants, each instant deciding its own bit."""
+    instants, bits = numpy.asarray(instants, float), numpy.asarray(bits)
+    if instants.shape != bits.shape or instants.size == 0:
+        raise ValueError("one bit for every instant")
+    if set(numpy.unique(bits)) - {0, 1} or not (bits == 1).any() or not (bits == 0).any():
+        raise ValueError("the bits need both ones and zeros")
+    lowest_one, highest_zero = [], []
+    for offset in numpy.atleast_1d(offsets):
+        sampled = _levels(time, volts, instants + offset)
+        lowest_one.append(sampled[bits == 1].min())
+        highest_zero.append(sampled[bits == 0].max())
+    return numpy.array(lowest_one), numpy.array(highest_zero)
+
+
+def eye_centre(offsets, opening):
+    """Middle of the open stretch around the widest opening, or the widest point if the eye is shut."""
+    offsets, opening = numpy.asarray(offsets, float), numpy.asarray(opening, float)
+    if offsets.ndim != 1 or offsets.shape != opening.shape or offsets.size < 3 or not numpy.all(numpy.isfinite(opening)):
+        raise ValueError("offsets and openings must be equal finite arrays of three or more")
+    if not numpy.all(numpy.diff(offsets) > 0):
+        raise ValueError("offsets must rise")
+    best = int(numpy.argmax(opening))
+    if opening[best] <= 0:
+        return float(offsets[best])
+    left, right = best, best
+    while left > 0 and opening[left - 1] > 0:
+        left -= 1
+    while right < opening.size - 1 and opening[right + 1] > 0:
+        right += 1
+    if left == 0 or right == opening.size - 1:
+        raise ValueError("the eye is open at the end of the scan, so its centre is not found")
+
+    # interpolated zero crossings on both sides
+    start = offsets[left - 1] + (offsets[left] - offsets[left - 1]) * -opening[left - 1] / (opening[left] - opening[left - 1])
+    end = offsets[right] + (offsets[right + 1] - offsets[right]) * opening[right] / (opening[right] - opening[right + 1])
+    return float((start + end) / 2)

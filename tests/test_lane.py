@@ -1,9 +1,10 @@
 import numpy
 import pytest
 
-from koltap import lane
+from koltap import lane, prbs
 
 VDD = 1.8
+UI = lane.UI
 
 
 def word_columns(words):
@@ -18,6 +19,17 @@ def word_columns(words):
     return columns
 
 
+def nrz(bits, swing=0.2, rise=60e-12, step=5e-12):
+    """A differential NRZ waveform with bit k spanning k to k+1 UI, so its eye centre is at k + 0.5 UI."""
+    time = numpy.arange(0, (len(bits) + 2) * UI, step)
+    level = numpy.array([swing if bit else -swing for bit in bits] + [swing if bits[-1] else -swing] * 2)
+    ideal = level[numpy.minimum((time // UI).astype(int), len(level) - 1)]
+    width = int(rise / step) | 1
+    padded = numpy.pad(ideal, width // 2, mode="edge")
+    return time, numpy.convolve(padded, numpy.ones(width) / width, "valid")
+
+
+# WORD READ-OUT
 def test_read_words_interleaves_odd_then_even():
     words = [{"ev": [1, 0, 0, 1], "od": [0, 1, 1, 0]}, {"ev": [0, 0, 1, 1], "od": [1, 1, 0, 0]}]
     bits = lane.read_words(word_columns(words + [words[0]]), VDD, after=0.0)
@@ -41,3 +53,122 @@ def test_offset_code_is_twos_complement():
     assert lane.offset_code(-1) == 63 and lane.offset_code(5) == 5 and lane.offset_code(-32) == 32
     with pytest.raises(ValueError):
         lane.offset_code(32)
+
+
+# SPLIT READ
+def test_split_read_covers_one_period():
+    plan = lane.read_plan()
+    assert [part["count"] for part in plan] == [64, 63]
+    core = prbs.prbs7(127)
+    for part in plan:
+        lead = part["lead"]
+        assert part["stream"][lead:lead + part["count"]] == core[part["first"]:part["first"] + part["count"]]
+    assert plan[1]["stream"][:lead] == core[64 - lead:64]
+
+
+def test_stitching_gives_the_sent_bits_back():
+    plan = lane.read_plan()
+    # start-up words and a different latency in each deck
+    received = [[1] * 13 + plan[0]["stream"] + [0, 1, 1], [0] * 22 + plan[1]["stream"] + [1] * 8]
+    assert lane.stitch(received, plan) == prbs.prbs7(127)
+
+    received[1][22 + plan[1]["lead"] + 5] ^= 1
+    bits = lane.stitch(received, plan)
+    assert sum(a != b for a, b in zip(bits, prbs.prbs7(127))) == 1
+
+
+def test_stitching_refuses_too_few_bits():
+    plan = lane.read_plan()
+    with pytest.raises(ValueError):
+        lane.stitch([plan[0]["stream"][:40], plan[1]["stream"]], plan)
+    with pytest.raises(ValueError):
+        lane.stitch([plan[0]["stream"]], plan)
+
+
+# EYE AND SAMPLING OFFSET
+@pytest.mark.parametrize("shift", [0.1, -0.15, 0.0])
+def test_sampling_offset_follows_a_shifted_instant(shift):
+    bits = prbs.prbs7(127)
+    time, volts = nrz(bits)
+    centres = (numpy.arange(2, 125) + 0.5) * UI
+    sampled = [(time, volts, centres[:60] + shift * UI, bits[2:62]), (time, volts, centres[60:] + shift * UI, bits[62:125])]
+    height, offset = lane.eye_figures(sampled)
+    assert offset == pytest.approx(shift, abs=0.01)
+    if shift == 0.0:
+        assert height == pytest.approx(0.4, rel=0.02)
+
+
+def test_eye_height_takes_the_worse_deck():
+    bits = prbs.prbs7(127)
+    time, volts = nrz(bits)
+    centres = (numpy.arange(2, 125) + 0.5) * UI
+    good = (time, volts, centres, bits[2:125])
+    small = (time, 0.5 * volts, centres, bits[2:125])
+    assert lane.eye_figures([good, small])[0] == pytest.approx(0.2, rel=0.02)
+    assert lane.eye_figures([small, good])[0] == pytest.approx(0.2, rel=0.02)
+
+
+# HAND-OFF
+def handoff_columns(even, odd):
+    """Word clocks rising at 2, 6, 10 ns and shift registers changing (setup, hold) about them."""
+    time = numpy.linspace(0, 20e-9, 20001)
+    columns = {"time": time}
+    for deser, (setup, hold) in (("xdeven", even), ("xdodd", odd)):
+        columns[f"v(xrx.{deser}.wordclk)"] = numpy.where((time % 4e-9) < 2e-9, 0.0, VDD)
+        # changes every 1 ns, 'setup' before each word edge, so the next is 1 ns - setup after it
+        columns[f"v(xrx.{deser}.sh0)"] = numpy.where(((time - 2e-9 + setup) % 2e-9) < 1e-9, VDD, 0.0)
+        columns[f"v(xrx.{deser}.sh1)"] = numpy.where(((time - 2e-9 - hold) % 4e-9) < 2e-9, VDD, 0.0)
+        for bit in (2, 3):
+            columns[f"v(xrx.{deser}.sh{bit})"] = columns[f"v(xrx.{deser}.sh0)"]
+    return columns
+
+
+def test_handoff_takes_the_worse_deserialiser_in_both_orders():
+    first = lane.handoff(handoff_columns((300e-12, 600e-12), (450e-12, 400e-12)), VDD)
+    second = lane.handoff(handoff_columns((450e-12, 400e-12), (300e-12, 600e-12)), VDD)
+    assert first == pytest.approx((300e-12, 400e-12), abs=3e-12)
+    assert second == pytest.approx((300e-12, 400e-12), abs=3e-12)
+
+
+# APERTURE
+def aperture_columns(flip):
+    """CK edges 10 ps after nominal and a sampler that decides one while its input crossed before edge + flip."""
+    time = numpy.arange(0, lane.APERTURE_FIRST_EDGE + lane.APERTURE_SLIDE.size * 1e-9 + 1e-9, 1e-12)
+    phase = (time - lane.APERTURE_FIRST_EDGE - 10e-12) % 1e-9
+    ck = numpy.where((phase < 0.5e-9) & (time >= lane.APERTURE_FIRST_EDGE), VDD, 0.0)
+    cycle = numpy.clip(((time - lane.APERTURE_FIRST_EDGE - 10e-12) // 1e-9).astype(int), 0, lane.APERTURE_SLIDE.size - 1)
+    crossing = lane.APERTURE_SLIDE[cycle] - 10e-12
+    q = numpy.where(crossing < flip, VDD, 0.0)
+    return {"time": time, "v(ck)": ck, "v(q)": q}
+
+
+@pytest.mark.parametrize("flip", [7e-12, -12e-12])
+def test_aperture_is_the_flip_against_the_real_edge(flip):
+    assert lane.aperture_from(aperture_columns(flip), VDD) == pytest.approx(flip, abs=2e-12)
+
+
+def test_aperture_refuses_a_garbled_run():
+    columns = aperture_columns(5e-12)
+    columns["v(q)"] = numpy.where(columns["v(q)"] > 0, 0.0, VDD)
+    with pytest.raises(ValueError):
+        lane.aperture_from(columns, VDD)
+    del columns["v(q)"]
+    with pytest.raises(RuntimeError):
+        lane.aperture_from(columns, VDD)
+
+
+# WAVEFORM FILES
+def test_read_analysis_fails_on_a_missing_or_garbled_file(tmp_path):
+    plan = lane.read_plan()
+    folders = [tmp_path / "read0", tmp_path / "read1"]
+    with pytest.raises(RuntimeError):
+        lane.analyse_read(folders, plan, VDD, 0.0)
+    for folder in folders:
+        folder.mkdir()
+        (folder / "read.txt").write_text("time v(xrx.combp)\n0 1.2 7\n1e-12 1.3 8\n")
+    with pytest.raises(RuntimeError):
+        lane.analyse_read(folders, plan, VDD, 0.0)
+    for folder in folders:
+        (folder / "read.txt").write_text(" time v(dck250) v(xrx.ck)\n0 0 0\n1e-12 1.8 1.8\n2e-12 0 0\n")
+    with pytest.raises((KeyError, ValueError)):
+        lane.analyse_read(folders, plan, VDD, 0.0)

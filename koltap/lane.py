@@ -7,7 +7,7 @@ from pathlib import Path
 
 import numpy
 
-from koltap import delay_loop, measure, ngspice, prbs, write
+from koltap import delay_loop, eye, measure, ngspice, prbs, trim, write
 
 ROOT = Path(__file__).resolve().parent.parent
 CHANNEL = ROOT / "build" / "channel" / "channel.sp"
@@ -17,6 +17,7 @@ HALVES = ((0, 64), (64, BITS - 64))  # first compared bit and count of each read
 LEAD = 6                       # bits ahead of a deck's compared bits, for their ISI history
 TAIL = 2                       # bits after them, for the pre-cursor of the last ones
 FLIGHT = 7.4e-9                # DRAM pad to DQ pad
+WCK_SOURCE_RISE = 0.3e-9 + trim.EDGE / 2  # middle of the first rising WCK_T edge in the trim run
 CHAIN = 2e-9                   # DQ pad to the deserialiser's shift register, odd stream, slowest corner
 WORD_READ = 0.5e-9             # word outputs are read this long after their word clock edge
 AGGRESSOR_SHIFTS = (42, 85)    # the neighbours carry the same PRBS7 on other phases
@@ -26,10 +27,12 @@ READ_LEVELS = ["delay_section", "clock_section", "rx_bit", "tx_bit"]
 OPTIONS = ".option klu"
 JOBS = 3
 
-# CODES AT TT
-# Preset from block runs at tt (see the datasheet); the logic's adapted codes replace them.
-CODES = {"pre": 12, "main": 63, "post": 20, "offset": 0, "swing": 24, "pd": 13, "pu": 19}
-CODE_SOURCE = "preset from tt block runs, not adapted by the logic"
+# CODES
+# The tap codes and the trim code are searched at the lane's own corner, until the logic adapts and trains
+# them on the model. The others are preset from block runs at tt (see the datasheet).
+CODES = {"offset": 0, "swing": 24, "pd": 13, "pu": 19}
+CODE_SOURCE = "tap and trim codes searched at this corner, not adapted by the logic"
+TT_TRIM_CODE = 16  # the code that the lane trains at tt
 
 # DIVIDED CLOCKS
 # The bench's 500 MHz and 250 MHz clocks for the deserialisers, one phase at every corner, set so that
@@ -75,13 +78,6 @@ def cml_nodeset(instance, level, vdd):
     if not nodes:
         raise RuntimeError(f"{level} holds no delay_cell")
     return ".nodeset " + " ".join(f"v({instance}.{node})={vdd - 0.4:.3f}" for node in nodes)
-
-
-def vctrl_hold(vctrl):
-    """The loop filter's own resistor and capacitor on Vctrl, charged to the lane's lock."""
-    return ["xhold_rz vctrl hold_vz 0 sky130_fd_pr__res_high_po w=2 l=1",
-            "xhold_cz hold_vz 0 sky130_fd_pr__cap_mim_m3_1 w=22 l=22",
-            f".ic v(vctrl)={vctrl:.5f} v(hold_vz)={vctrl:.5f}"]
 
 
 # SPLIT READ
@@ -138,7 +134,7 @@ def read_stop(part):
     return float(edges[edges > last_arrival(part)][0] + WORD_READ)
 
 
-def read_deck(part, codes, vctrl, folder, vdd):
+def read_deck(part, codes, hold, folder, vdd):
     bits = part["stream"]
     stop = read_stop(part)
     aggressors = [bits[shift:] + bits[:shift] for shift in AGGRESSOR_SHIFTS]
@@ -173,16 +169,17 @@ def read_deck(part, codes, vctrl, folder, vdd):
     # RECEIVE BIT
     deck += code_lines("cpre", codes["pre"]) + code_lines("cmain", codes["main"]) + code_lines("cpost", codes["post"])
     deck += code_lines("coff", offset_code(codes["offset"])) + code_lines("csw", codes["swing"])
+    deck += code_lines("ph", codes["trim"], bits=5)
     deck += [f"ib{name} vdd ib_{name} 20u" for name in ("pre", "crx", "comb", "sw", "dly")]
     deck += ["vcal cal 0 0"]
     deck += bench_clock("dck500", 2e-9, word_delay(part)) + bench_clock("dck250", 4e-9, word_delay(part))
     deck += ["xrx pad wckp wckn vref vctrl nbias cal", f"+ {ports('cpre')} {ports('cmain')}", f"+ {ports('cpost')} {ports('coff')}",
-             f"+ {ports('csw')} dck500 dck250", f"+ {ports('ev', 4)} {ports('od', 4)} {ports('er', 4)}",
+             f"+ {ports('csw')} {ports('ph', 5)} dck500 dck250", f"+ {ports('ev', 4)} {ports('od', 4)} {ports('er', 4)}",
              "+ ib_pre ib_crx ib_comb ib_sw ib_dly vdd 0 rx_bit"]
 
     # VCTRL HOLD
     # The loop is far slower than one read deck, so Vctrl sits on the filter capacitor at the lane's own lock.
-    deck += vctrl_hold(vctrl)
+    deck += hold.splitlines()
 
     # The varactor model overflows in the first Newton steps from zero, so the CML nodes start at their common mode
     deck += [cml_nodeset(instance, level, vdd) for instance, level in
@@ -252,6 +249,37 @@ def aperture_from(columns, vdd):
     if flips.size != 1 or not decided[0]:
         raise ValueError(f"the decisions do not flip once from one to zero: {decided.astype(int).tolist()}")
     return float((crossing[flips[0]] + crossing[flips[0] + 1]) / 2)
+
+
+# TRIM CODE
+def wck_flight(columns, vdd):
+    """WCK source to pad in the trim run, from its late rising crossings, whose source edges are
+    trim.PERIOD apart from WCK_SOURCE_RISE."""
+    if "v(wckp)" not in columns or "v(wckn)" not in columns:
+        raise RuntimeError("the trim waveform needs v(wckp) and v(wckn)")
+    pad = measure.crossings(columns["time"], columns["v(wckp)"] - columns["v(wckn)"], 0.0)
+    pad = pad[pad > columns["time"][-1] / 2]
+    if pad.size < 2:
+        raise ValueError("fewer than two WCK crossings at the pad in the trim run's second half")
+    # The WCK line is as long as the DQ line, which fixes the whole periods in its flight
+    flight = (pad - WCK_SOURCE_RISE) % trim.PERIOD
+    if numpy.ptp(flight) > 3e-12:
+        raise ValueError("the WCK pad crossings do not follow the source edges")
+    flight = float(flight.mean())
+    return flight + trim.PERIOD * round((FLIGHT - flight) / trim.PERIOD)
+
+
+def trim_target(instant, flight, delays, aperture):
+    """Eye centre after a WCK pad crossing, moved by whole UIs to the middle of the trim's reach and held inside it.
+
+    'instant' is the eye centre after the DQ bit's centre at the DRAM source, where a WCK edge sits too.
+    """
+    instants = numpy.array(list(delays.values())) + aperture
+    target = instant - flight
+    target += UI * numpy.round((instants.min() + instants.max()) / 2 / UI - target / UI)
+
+    # A centre in the gap beyond the trim's 0.6 UI takes the nearer end code
+    return float(numpy.clip(target, instants.min(), instants.max()))
 
 
 # READ ANALYSIS
@@ -349,19 +377,12 @@ def analyse_read(folders, plan, vdd, aperture):
 
 
 # LANE
-def timed_run(deck, folder, name):
-    """One ngspice run in a worker process, with the CPU seconds it took."""
+def timed(function, *arguments):
+    """A call in a worker process, with the CPU seconds of the ngspice runs it made."""
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
-    log = ngspice.run(deck, folder, name)
+    result = function(*arguments)
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return log, after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime
-
-
-def timed_lock(folder):
-    before = resource.getrusage(resource.RUSAGE_CHILDREN)
-    vctrl, _ = delay_loop.lane_lock(folder)
-    after = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return vctrl, after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime
+    return result, after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime
 
 
 def cpu_seconds():
@@ -384,22 +405,32 @@ def main(arguments):
     cpu = {}
 
     with ProcessPoolExecutor(options.jobs) as pool:
-        # write, own lock and sampler aperture side by side
+        # own lock, tap-code search and write first, then the trim sweep and aperture at the lock
+        lock_job = pool.submit(timed, delay_loop.lane_lock, folder / "lock")
+        eye_job = pool.submit(timed, eye.search_codes, folder / "eye", vdd)
         write_bits = write.pattern()
         write_text = write.deck_head("koltap write lane", "tx_bit.sp") + write.build_deck(
             write_bits, {"pd": CODES["pd"], "pu": CODES["pu"]}, vdd, CHANNEL)
-        write_job = pool.submit(timed_run, write_text, folder / "write", "write")
-        lock_job = pool.submit(timed_lock, folder / "lock")
-        aperture_text = write.deck_head("koltap sampler aperture") + aperture_deck(vdd)
-        aperture_job = pool.submit(timed_run, aperture_text, folder / "aperture", "aperture")
+        write_job = pool.submit(timed, ngspice.run, write_text, folder / "write", "write")
 
-        vctrl, cpu["lock"] = lock_job.result()
-        plan = read_plan()
-        read_folders = [folder / f"read{index}" for index in range(len(plan))]
-        read_jobs = [pool.submit(timed_run, read_deck(part, CODES, vctrl, path, vdd), path, "read")
-                     for part, path in zip(plan, read_folders)]
+        (vctrl, hold), cpu["lock"] = lock_job.result()
+        trim_job = pool.submit(timed, trim.measure_delays, vdd, vctrl, folder / "trim")
+        aperture_text = write.deck_head("koltap sampler aperture") + aperture_deck(vdd)
+        aperture_job = pool.submit(timed, ngspice.run, aperture_text, folder / "aperture", "aperture")
+
+        searched, cpu["eye_search"] = eye_job.result()
+        (delays, _), cpu["trim"] = trim_job.result()
         _, cpu["aperture"] = aperture_job.result()
         aperture = aperture_from(ngspice.read_wrdata(folder / "aperture" / "aperture.txt"), vdd)
+        flight = wck_flight(ngspice.read_wrdata(folder / "trim" / "trim.txt"), vdd)
+        target = trim_target(searched["instant_s"], flight, delays, aperture)
+        codes = dict(CODES, pre=searched["pre"], main=searched["main"], post=searched["post"],
+                     trim=trim.pick_code(delays, target, aperture))
+
+        plan = read_plan()
+        read_folders = [folder / f"read{index}" for index in range(len(plan))]
+        read_jobs = [pool.submit(timed, ngspice.run, read_deck(part, codes, hold, path, vdd), path, "read")
+                     for part, path in zip(plan, read_folders)]
         read_logs = []
         for index, job in enumerate(read_jobs):
             log, cpu[f"read{index}"] = job.result()
@@ -412,6 +443,9 @@ def main(arguments):
     span = sum(read_stop(part) - DRAM_START for part in plan)
     energy = -charge * vdd / (span / UI)
 
+    # The tt code's instant comes from this corner's trim sweep, not from a read run at that code
+    tt_offset = read["sampling_offset_ui"] + (delays[TT_TRIM_CODE] - delays[codes["trim"]]) / UI
+
     figures = {
         "bit_errors": written["write_errors"] + read["read_errors"],
         "write_errors": written["write_errors"],
@@ -421,14 +455,22 @@ def main(arguments):
         "combiner_eye_mvppd": read["combiner_eye_mvppd"],
         "read_energy_pj_per_bit": 1e12 * energy,
         "sampling_offset_ui": read["sampling_offset_ui"],
+        "sampling_offset_tt_code_ui": tt_offset,
         "handoff_setup_ps": read["handoff_setup_ps"],
         "handoff_hold_ps": read["handoff_hold_ps"],
         "sampler_aperture_ps": 1e12 * aperture,
+        "eye_search_mvppd": searched["eye_mvppd"],
+        "pre_code": codes["pre"],
+        "main_code": codes["main"],
+        "post_code": codes["post"],
+        "trim_code": codes["trim"],
+        "trim_target_ps": 1e12 * target,
+        "wck_flight_ns": 1e9 * flight,
         "vctrl_v": vctrl,
         **{f"{name}_cpu_s": seconds for name, seconds in cpu.items()},
         "cpu_s": cpu_seconds(),
     }
-    print(f"note: codes {CODE_SOURCE}")
+    print(f"note: {CODE_SOURCE}")
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
 

@@ -172,3 +172,29 @@ def test_read_analysis_fails_on_a_missing_or_garbled_file(tmp_path):
         (folder / "read.txt").write_text(" time v(dck250) v(xrx.ck)\n0 0 0\n1e-12 1.8 1.8\n2e-12 0 0\n")
     with pytest.raises((KeyError, ValueError)):
         lane.analyse_read(folders, plan, VDD, 0.0)
+
+
+# TRIM TARGET
+def wck_columns(flight, stop=40e-9):
+    time = numpy.arange(0, stop, 2e-12)
+    phase = (time - lane.WCK_SOURCE_RISE - flight) % 1e-9
+    true = numpy.where((phase < 0.5e-9) & (time > lane.WCK_SOURCE_RISE + flight), 1.2, 0.8)
+    return {"time": time, "v(wckp)": true, "v(wckn)": 2.0 - true}
+
+
+def test_wck_flight_known_answer():
+    assert lane.wck_flight(wck_columns(7.353e-9), VDD) == pytest.approx(7.353e-9, abs=3e-12)
+    with pytest.raises(RuntimeError):
+        lane.wck_flight({"time": numpy.arange(3.0), "v(wckp)": numpy.zeros(3)}, VDD)
+    flat = wck_columns(7.353e-9)
+    flat["v(wckp)"] = flat["v(wckn)"] - 0.1
+    with pytest.raises(ValueError):
+        lane.wck_flight(flat, VDD)
+
+
+def test_trim_target_lands_in_the_trim_reach():
+    delays = {code: 300e-12 + 10e-12 * code for code in range(32)}
+    target = lane.trim_target(7.9e-9, 7.35e-9, delays, 5e-12)
+    assert target == pytest.approx(550e-12)
+    assert lane.trim_target(7.62e-9, 7.35e-9, delays, 5e-12) == pytest.approx(305e-12)
+    assert lane.trim_target(8.37e-9, 7.35e-9, delays, 5e-12) == pytest.approx(520e-12)

@@ -7,7 +7,7 @@ import numpy
 import scipy.interpolate
 import scipy.optimize
 
-from koltap import channel, fir, lane, ngspice, prbs
+from koltap import channel, fir, lane, ngspice, prbs, write
 
 ROOT = Path(__file__).resolve().parents[1]
 LEVELS = ["delay_section", "clock_section", "rx_bit", "tx_bit"]
@@ -281,6 +281,7 @@ def bench_lines(vdd, vctrl, start=None):
     return [
         ngspice.header(),
         ngspice.netlist(),
+        write.merged_legs(ngspice.netlist()),
         *[f".include {ROOT / 'circuits' / 'top' / level}.sp" for level in LEVELS],
         "",
         "* SUPPLY AND BIAS",
@@ -290,6 +291,7 @@ def bench_lines(vdd, vctrl, start=None):
         "* CODES AND STATIC INPUTS",
         *_code_sources(vdd, {"cmain": CODE_MAX}),
         "vcal cal 0 0",
+        *[f"vph{bit} ph{bit} 0 0" for bit in range(5)],
         "vck500 ck500 0 0",
         "vck250 ck250 0 0",
         # WCK is held, so the samplers stay still and load the combiner as inputs
@@ -316,7 +318,7 @@ def bench_lines(vdd, vctrl, start=None):
         "* READ BIT",
         "xrx pad wckp wckn vref vctrl nbias cal " + " ".join(
             f"{name}{bit}" for name in ("cpre", "cmain", "cpost", "coff", "csw") for bit in range(6)) +
-        " ck500 ck250 ev0 ev1 ev2 ev3 od0 od1 od2 od3 er0 er1 er2 er3"
+        " ph0 ph1 ph2 ph3 ph4 ck500 ck250 ev0 ev1 ev2 ev3 od0 od1 od2 od3 er0 er1 er2 er3"
         " ibias_pre ibias_crx ibias_comb ibias_sw ibias_dly vdd 0 rx_bit",
         # The varactor model overflows a cosh in the first Newton steps from zero
         start or ".nodeset " + " ".join(f"v({node})={common_mode:.3f}" for node in sections),

@@ -385,6 +385,15 @@ def timed(function, *arguments):
     return result, after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime
 
 
+def own_lock(vdd, folder):
+    """The loop's short lock from the preset, or a run twice as long where Vctrl has not settled in it."""
+    try:
+        return delay_loop.lane_lock(folder)
+    except ValueError:
+        vctrl = delay_loop.lock(vdd, folder, stop=2 * delay_loop.LOCK_STOP, name="long_lock")[0]
+        return vctrl, "\n".join(delay_loop.held_vctrl_lines(vctrl))
+
+
 def cpu_seconds():
     own = resource.getrusage(resource.RUSAGE_SELF)
     children = resource.getrusage(resource.RUSAGE_CHILDREN)
@@ -406,7 +415,7 @@ def main(arguments):
 
     with ProcessPoolExecutor(options.jobs) as pool:
         # own lock, tap-code search and write first, then the trim sweep and aperture at the lock
-        lock_job = pool.submit(timed, delay_loop.lane_lock, folder / "lock")
+        lock_job = pool.submit(timed, own_lock, vdd, folder / "lock")
         eye_job = pool.submit(timed, eye.search_codes, folder / "eye", vdd)
         write_bits = write.pattern()
         write_text = write.deck_head("koltap write lane", "tx_bit.sp") + write.build_deck(

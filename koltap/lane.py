@@ -32,7 +32,8 @@ JOBS = 3
 # them on the model. The others are preset from block runs at tt (see the datasheet).
 CODES = {"offset": 0, "swing": 24, "pd": 13, "pu": 19}
 CODE_SOURCE = "tap and trim codes searched at this corner, not adapted by the logic"
-TT_TRIM_CODE = 16  # the code that the lane trains at tt
+TT_TRIM_CODE = 17  # the code that the lane trained at tt
+TRIM_CODES = sorted({*range(0, 32, 2), 31, TT_TRIM_CODE})  # every other code, to halve the sweep
 
 # DIVIDED CLOCKS
 # The bench's 500 MHz and 250 MHz clocks for the deserialisers, one phase at every corner, set so that
@@ -414,20 +415,25 @@ def main(arguments):
     cpu = {}
 
     with ProcessPoolExecutor(options.jobs) as pool:
-        # own lock, tap-code search and write first, then the trim sweep and aperture at the lock
+        # own lock, tap-code search, write and aperture side by side
         lock_job = pool.submit(timed, own_lock, vdd, folder / "lock")
-        eye_job = pool.submit(timed, eye.search_codes, folder / "eye", vdd)
+        eye_job = pool.submit(timed, eye.estimate, folder / "eye", vdd)
         write_bits = write.pattern()
         write_text = write.deck_head("koltap write lane", "tx_bit.sp") + write.build_deck(
             write_bits, {"pd": CODES["pd"], "pu": CODES["pu"]}, vdd, CHANNEL)
         write_job = pool.submit(timed, ngspice.run, write_text, folder / "write", "write")
-
-        (vctrl, hold), cpu["lock"] = lock_job.result()
-        trim_job = pool.submit(timed, trim.measure_delays, vdd, vctrl, folder / "trim")
         aperture_text = write.deck_head("koltap sampler aperture") + aperture_deck(vdd)
         aperture_job = pool.submit(timed, ngspice.run, aperture_text, folder / "aperture", "aperture")
 
-        searched, cpu["eye_search"] = eye_job.result()
+        # The trim is swept at the search's Vctrl, where a section gives 500 ps, so that it does not wait
+        # for the lock. The two differ by the loop's static error, a few ps over the clock path.
+        (_, estimated, _), cpu["eye_search"] = eye_job.result()
+        searched = {"pre": int(estimated["pre_code"]), "main": int(estimated["main_code"]),
+                    "post": int(estimated["post_code"]), "eye_mvppd": estimated["eye_estimate_mvppd"],
+                    "instant_s": estimated["eye_instant_ns"] * 1e-9}
+        trim_job = pool.submit(timed, trim.measure_delays, vdd, estimated["vctrl_v"], folder / "trim", TRIM_CODES)
+
+        (vctrl, hold), cpu["lock"] = lock_job.result()
         (delays, _), cpu["trim"] = trim_job.result()
         _, cpu["aperture"] = aperture_job.result()
         aperture = aperture_from(ngspice.read_wrdata(folder / "aperture" / "aperture.txt"), vdd)
@@ -476,6 +482,7 @@ def main(arguments):
         "trim_target_ps": 1e12 * target,
         "wck_flight_ns": 1e9 * flight,
         "vctrl_v": vctrl,
+        "trim_vctrl_v": estimated["vctrl_v"],
         **{f"{name}_cpu_s": seconds for name, seconds in cpu.items()},
         "cpu_s": cpu_seconds(),
     }

@@ -153,6 +153,14 @@ xnl2n small errorp vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.1
 xil small large vdd vss pd_inverter
 cw_large large vss 3f  $ wire
 
+* FLAG FILTER
+* dll_lock reads large through a 10 ns RC, because the chop ripple and data on vctrl lift the
+* mixer output past the flag for 2 to 3 ns at ss_cold. The boost latch keeps the fast flag.
+xrf large largef vss sky130_fd_pr__res_xhigh_po w=1 l=25  $ 50 kohm
+xcf largef vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10  $ 0.2 pF
+xif1 largef largeb vdd vss pd_inverter
+xif2 largeb filtered vdd vss pd_inverter
+
 * START-UP BOOST
 * The preset sets the boost latch and the first small phase error after release clears it. A boost
 * that followed the flag would step the amplifier's current at every crossing and keep the loop ringing.
@@ -187,8 +195,8 @@ xn2p outside lb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 
 xn1n outside below nx vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 xn2n nx lb vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 xr1p ny outside vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
-xr2p dll_lock large ny vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
+xr2p dll_lock filtered ny vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
 xr1n dll_lock outside vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xr2n dll_lock large vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xr2n dll_lock filtered vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 cw_dll_lock dll_lock vss 5f  $ wire
 .ends

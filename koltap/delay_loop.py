@@ -2,6 +2,7 @@ import math
 import os
 import resource
 import sys
+from dataclasses import dataclass
 from pathlib import Path
 
 from koltap import measure_delay, ngspice, prbs
@@ -22,6 +23,23 @@ SETTLE = 30e-9
 BITS = 127
 STEP = "10p"
 LOCK_STEP = "20p"  # the locked vctrl moves 0.4 mV at tt against a 10 ps step
+
+
+@dataclass(frozen=True)
+class Schedule:
+    lock_stop: float
+    final_window: float
+    settle: float
+    bits: int
+    step: str
+
+
+# SCHEDULES
+# A mismatch sample runs a shorter lock and a short PRBS at the lock's step. At tt without
+# mismatch it reads both spacings about 2 ps longer than the full schedule, because vctrl is
+# still 3 mV short of its lock. A 150 ns lock read 5 ps long.
+FULL = Schedule(LOCK_STOP, FINAL_WINDOW, SETTLE, BITS, STEP)
+SAMPLE = Schedule(200e-9, 20e-9, 5e-9, 47, LOCK_STEP)
 CODES = {"cpre": 8, "cmain": 63, "cpost": 24, "coff": 0}  # tap loads as in a trained read
 
 # VCTRL LOAD
@@ -191,12 +209,12 @@ def _run(deck, folder, name):
     return ngspice.read_wrdata(Path(folder) / "wave.txt")
 
 
-def lock(vdd, folder, stop=LOCK_STOP, name="lock", step=LOCK_STEP):
+def lock(vdd, folder, stop=LOCK_STOP, name="lock", step=LOCK_STEP, final_window=FINAL_WINDOW):
     """Locks the replica loop from the preset. Returns the settled vctrl, the settling time after
     release, the final state of vctrl and the filter nodes, and the dll_lock level at the end."""
     wave = _run(_deck(vdd, clock(vdd), chop(vdd), preset(vdd), stop, step=step), folder, name)
-    settle, final = measure_delay.settle_time(wave["time"], wave["v(vctrl)"], LOCK_BAND, FINAL_WINDOW)
-    tail = wave["time"] >= wave["time"][-1] - FINAL_WINDOW
+    settle, final = measure_delay.settle_time(wave["time"], wave["v(vctrl)"], LOCK_BAND, final_window)
+    tail = wave["time"] >= wave["time"][-1] - final_window
     state = {"vctrl": final}
     state.update({node: float(wave[f"v({node})"][tail].mean()) for node in STATE_NODES})
     return final, max(settle - RELEASE, 0.0), state, float(wave["v(dll_lock)"][tail].min())
@@ -210,20 +228,20 @@ def lane_lock(folder):
     return vctrl, "\n".join(held_vctrl_lines(vctrl))
 
 
-def spacing(vdd, folder, state):
+def spacing(vdd, folder, state, schedule=FULL):
     """PRBS7 through the main line with the loop running on from its locked state."""
-    bits = prbs.prbs7(BITS)
-    wave = prbs.pwl(bits, UI, 80e-12, 0.0, vdd, delay=SETTLE)
-    stop = SETTLE + (BITS + 3) * UI
+    bits = prbs.prbs7(schedule.bits)
+    wave = prbs.pwl(bits, UI, 80e-12, 0.0, vdd, delay=schedule.settle)
+    stop = schedule.settle + (schedule.bits + 3) * UI
     # The boost latch has no preset in this run, so it starts cleared as the lock left it
     start = dict(state, **{"xloop.xpd.boost": 0.0, "xloop.xpd.boostb": vdd})
-    data = _run(_deck(vdd, clock(vdd), chop(vdd), preset(vdd, 0.0), stop, main_line=wave, start=start),
-                folder, "spacing")
+    data = _run(_deck(vdd, clock(vdd), chop(vdd), preset(vdd, 0.0), stop, main_line=wave, start=start,
+                      step=schedule.step), folder, "spacing")
     t = data["time"]
     pre = data["v(prep)"] - data["v(pren)"]
     main = data["v(mainp)"] - data["v(mainn)"]
     post = data["v(postp)"] - data["v(postn)"]
-    start, end = SETTLE + 2 * UI, SETTLE + BITS * UI
+    start, end = schedule.settle + 2 * UI, schedule.settle + schedule.bits * UI
     pre_main = measure_delay.tap_spacing(t, pre, main, start, end, 0.95e-9)
     main_post = measure_delay.tap_spacing(t, main, post, start + 1e-9, end + 1e-9, 0.95e-9)
     window = (t >= start) & (t <= end)
@@ -269,14 +287,15 @@ def main(arguments):
     # STOPPED CLOCK AND PHASE ERROR
     if arguments == ["stopped"]:
         figures = stopped(vdd, folder)
-    elif arguments:
-        raise SystemExit("usage: python -m koltap.delay_loop [stopped]")
+    elif arguments not in ([], ["sample"]):
+        raise SystemExit("usage: python -m koltap.delay_loop [stopped | sample]")
 
     # LOCK, THEN TAP SPACING
     else:
-        vctrl, settle, state, lock_level = lock(vdd, folder)
+        schedule = SAMPLE if arguments or os.environ.get("SIGNOFF_SEED") else FULL
+        vctrl, settle, state, lock_level = lock(vdd, folder, schedule.lock_stop, final_window=schedule.final_window)
         figures = {"lock_time_ns": settle * 1e9, "vctrl_lock_v": vctrl, "dll_lock_end_v": lock_level}
-        figures.update(spacing(vdd, folder, state))
+        figures.update(spacing(vdd, folder, state, schedule))
         figures["dll_lock"] = 1.0 if figures["dll_lock_min_v"] > vdd / 2 else 0.0
 
     figures["cpu_s"] = cpu_seconds()

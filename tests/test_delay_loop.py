@@ -177,3 +177,35 @@ def test_held_vctrl_refuses_a_missing_lock():
     for value in (float("nan"), 0.0, -0.2):
         with pytest.raises(ValueError):
             delay_loop.held_vctrl_lines(value)
+
+
+# SCHEDULES
+
+def test_sample_prbs_window_gives_the_known_spacing():
+    schedule = delay_loop.SAMPLE
+    bits = prbs7(schedule.bits)
+    t, a = nrz(bits, 0.0)
+    start, end = 2 * UI, schedule.bits * UI
+    for delay in (488e-12, 512e-12):
+        _, b = nrz(bits, delay)
+        mean, _, _, edges = measure_delay.tap_spacing(t, a, b, start, end, 0.95e-9)
+        assert mean == pytest.approx(delay, abs=0.5e-12)
+        assert edges >= 16
+
+
+def test_sample_schedule_is_chosen_by_seed(monkeypatch, tmp_path):
+    chosen = []
+    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setattr(delay_loop, "lock", lambda vdd, folder, stop, final_window: (1.2, 90e-9, {}, 1.8))
+    monkeypatch.setattr(delay_loop, "spacing", lambda vdd, folder, state, schedule: chosen.append(schedule) or
+                        {"dll_lock_min_v": 1.8})
+    for seed, expected in (("", delay_loop.FULL), ("3", delay_loop.SAMPLE)):
+        monkeypatch.setenv("SIGNOFF_SEED", seed)
+        delay_loop.main([])
+        assert chosen[-1] == expected
+    monkeypatch.setenv("SIGNOFF_SEED", "")
+    delay_loop.main(["sample"])
+    assert chosen[-1] == delay_loop.SAMPLE
+    with pytest.raises(SystemExit):
+        delay_loop.main(["short"])

@@ -14,7 +14,9 @@ CHANNEL = ROOT / "build" / "channel" / "channel.sp"
 UI = 500e-12
 BITS = 127
 HALVES = ((0, 64), (64, BITS - 64))  # first compared bit and count of each read deck
-LEAD = 6                       # bits ahead of a deck's compared bits, for their ISI history
+# Ten lead bits: at ss_hot with six the first CK edges and the first bits reached the deserialisers
+# together, and the word path lost the first compared bits of the second deck.
+LEAD = 10                      # bits ahead of a deck's compared bits, for their ISI history
 TAIL = 2                       # bits after them, for the pre-cursor of the last ones
 FLIGHT = 7.4e-9                # DRAM pad to DQ pad
 WCK_SOURCE_RISE = 0.3e-9 + trim.EDGE / 2  # middle of the first rising WCK_T edge in the trim run

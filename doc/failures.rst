@@ -245,6 +245,25 @@ phase-error flag.
   ripple reaches 13.4 mV pp against 10, and the phase-error flag drops ``dll_lock`` during the run.
 - One mismatch sample costs about 8 CPU minutes against 3, most of it in the lock from the preset and
   the main-line PRBS run.
+- At ss_cold Vctrl rang near 16 MHz after the boost ended, because with a 1 pF integrator the loop's
+  crossover sat close to the poles of the mixer load and the amplifier's mirrors. The filter capacitor
+  is 5 pF, and the ss_cold ripple fell from 12.7 to 3.9 mV pp with lock 88.5 ns after release.
+- Even then ``dll_lock`` fell for 2.5 ns at ss_cold, because the mixer output sits about 12 mV off in
+  lock with about 15 mV of chop ripple, and its peaks crossed the flag threshold of about 19 mV at
+  -40 C. ``dll_lock`` now reads the flag through a 10 ns filter, while the boost latch keeps the
+  unfiltered flag.
+- Mismatch samples run a shorter schedule (200 ns lock, 47 PRBS bits). A 150 ns lock read the spacing
+  5 ps long because Vctrl had not reached its lock; 200 ns reads about 2 ps long at tt. A sample still
+  costs 265 to 335 CPU s against 180.
+- Tap spacing under mismatch, second recorded attempt (chopped detector): in the six samples at tt the
+  replica locked every time, but in samples 1, 5 and 6 the main line's data swing collapsed (main and
+  post taps within a few tens of mV), so those runs give no spacing, and sample 2 reads 550.0 ps main
+  to post. The offsets of 24 DC-coupled unity-gain cells with 3 x 0.15 um lvt input pairs add up along
+  the line. This belongs to the cell (a larger pair, or DC restoration), not to the loop.
+- Main to post spacing at ss_hot, second recorded attempt (84 fF post pad): 530.2 ps, with pre to main
+  522.4 ps. The other corners are 500.6 to 511.3 ps (tt), 496.4 and 482.1 ps (ss_cold) and 498.0 and
+  517.7 ps (ff_cold).
+
 
 Combiner and swing reference
 ----------------------------
@@ -331,6 +350,21 @@ converter on the cells' bias and one inverter (bench ``clock_path``).
   9.85 ps at ff_cold, but 34.0 ps at ss_cold and 33.7 ps at ss_hot, because the CK rise passes two
   mirrors and the fall one.
 
+- The trim's taps three cells apart spanned only about 250 ps once the section went to twelve cells of
+  about 42 ps, and four apart gave 278.6 ps at tt and 260.0 ps at ss_cold, because clock-path cells
+  without the main line's tap load run at about 35 ps. The clock section now has twelve cells with
+  taps five apart (cells 1, 6 and 11), which spans 319 to 356 ps over the corners.
+- Holding each code two WCK periods in the trim sweep read codes after a change of several bits 5 to
+  20 ps low (a -19.6 ps step at tt), because the tail nodes and nbias had not settled. The sweep holds
+  three periods and measures the middle one.
+- With the clock section rebuilt, the converter sits at 280 ps at tt and the rows are centred there:
+  395 to 401 ps at ss_cold, 312 to 321 ps at ss_hot and 206 to 207 ps at ff_cold miss the 30 ps window,
+  and the CK duty error is 9.25, 27.9, 24.1 and 11.0 ps at tt, ss_hot, ss_cold and ff_cold. No further
+  converter design was tried after the four above.
+- The sampler, slicer and hand-off benches are clocked through the clock receiver, two delay cells and
+  the converter. With Vctrl held at the tt lock, CK rises about 135 ps later at ss_cold and the
+  aperture fell outside the 5.5 ns transient, so both transients run to 5.8 ns.
+
 Lane
 ----
 
@@ -352,3 +386,22 @@ Lane
   wrong (0 write errors). The combiner eye is open for only about 75 to 100 ps with the hand-set codes
   (pre 12, post 20), so its least opening over the whole 0.5 UI window is negative (-278 mVppd). The
   next attempt is the code search on this run's tap waveforms, then adaptation.
+- The lane's budget (30 CPU minutes a corner, no run over 12) is missed after three recorded attempts:
+  one read deck of 52.9 ns took 17.5 CPU minutes, decks of 46 ns took 15 minutes each but stopped
+  before the last word, and decks of 49.1 ns with the twelve-cell sections and the new clock path took
+  18 minutes each (60.7 minutes for the tt lane, 55.9 at ss_hot). A 14 ns read deck spends 96 s in
+  its operating point (1,517 iterations of dynamic gmin stepping) and about 74 ms a step, 64 % of it in
+  device evaluation. ``bypass=1`` and a 10 or 20 ps maximum step saved nothing, and node sets from a
+  solved operating point cut the iterations to 7 or 8 but took 237 s for all 9,992 nodes. The machine
+  ran at a load of 9 to 10 on 8 cores during these runs.
+- An m= on a driver-leg instance was silently dropped, so the merged group read 240 ohm. ngspice passes
+  an instance m= into a kit device only where that device is called with a literal m= elsewhere in
+  the deck. The lane now writes merged copies of the leg cells with every element at m=6 or m=4, which
+  give the same currents as six and four separate legs at ss_hot (-24.936 mA and 12.803 mA).
+- With 2 ns assumed from a bit at the pad to the word that takes it (4.4 to 4.9 ns measured at tt) the
+  split read decks stopped early and the tt lane reported 57 errors. The decks now run 5.5 ns past the
+  last compared bit.
+- At ss_hot the second read deck made 2 errors at its first compared bits, although the combiner output
+  at the tracked instants decided them with at least 155 mV. The deserialisers returned idle zeros
+  for all six lead bits, because CK starts with WCK, together with the data. The decks now carry ten
+  lead bits.

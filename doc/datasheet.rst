@@ -6,78 +6,40 @@ junction temperatures from -40 to 125 C. It carries POD NRZ at 2 Gb/s with a for
 equalises reads with a 3-tap analog FIR whose tap spacing a delay loop locks to one UI, and drives
 writes through calibrated 240 ohm legs.
 
-Every figure on this page is from the schematic, with junction areas and estimated wire loads. Nothing
-is drawn or extracted yet. Each figure names its bench. The lane figures at tt come from ``signoff sim
-signoff/koltap.toml lane --corner tt`` on the commit that carries this page, and the rest from the
-whole ``signoff run`` of the commit before it, whose only circuit change since is the four-cell clock
-section, which none of those benches drives.
-Corners are those of the specification: tt (1.80 V, 27 C), ss_hot (1.71 V, 125 C), ss_cold
-(1.71 V, -40 C) and ff_cold (1.89 V, -40 C), with poly and MIM at their high corner for ss and low
-corner for ff.
+Every figure of the specification's rows and of our own rows is in the generated results table
+("Results", ``doc/results.rst``), written by ``python -m koltap.results`` from the report of one whole
+``signoff run`` and naming its commit. This page describes the design and cites that table by row
+name. Figures that appear here and not there name their own run. Every figure is from the schematic
+with junction areas and estimated wire loads, since nothing is drawn or extracted yet. Corners are
+those of the specification: tt (1.80 V, 27 C), ss_hot (1.71 V, 125 C), ss_cold (1.71 V, -40 C) and
+ff_cold (1.89 V, -40 C), with poly and MIM at their high corner for ss and low corner for ff.
 
 Lane
 ----
 
-The lane runs a 127-bit PRBS7 write and a 127-bit PRBS7 read side by side, every block as
-transistors, through the channel with its two aggressors. The read compares the deserialiser outputs,
-in the hand-off order given below, with the bits sent. It uses preset codes, because the logic that
-adapts them is not built yet.
+Bench ``lane`` runs at each corner, every block of the data and clock paths as transistors:
 
-.. list-table::
-   :header-rows: 1
+- an operating-point run of the receive bit and AC runs of its tap paths in place, from which
+  ``koltap/eye.py`` builds the pulse responses with the channel model and searches the pre, main and
+  post codes for the widest linear estimate of the combiner eye over 0.5 UI;
+- the lane's own lock of the delay loop from the 0.65 VDD preset (250 ns, or 600 ns where it has not
+  settled);
+- a sweep of the trim codes through the clock receiver, clock section, trim and converter, from which
+  ``koltap/trim.py`` picks the code that puts CK, plus the sampler's aperture from a short run at the
+  corner, nearest the estimate's eye centre;
+- a 127-bit PRBS7 write through ``ser8``, the merged driver legs, pad and channel to the DRAM bench,
+  with both aggressors on other PRBS phases;
+- the 127-bit PRBS7 read in two decks of 64 and 63 compared bits, each with ten lead bits, the
+  channel's flight time and the chain's latency as fill, Vctrl held on the loop filter's own capacitor
+  at the value of the lane's lock, and the deserialiser outputs compared bit by bit in the hand-off
+  order below.
 
-   * - figure (bench ``lane``, tt)
-     - value
-   * - errors, write plus read
-     - 1 (0 write, 1 read)
-   * - bits compared
-     - 254
-   * - write eye at the DRAM pad over 0.5 UI
-     - 63.6 mV
-   * - combiner eye over 0.5 UI at the tracked instant
-     - -278.4 mVppd
-   * - tracked sampling instant less the eye centre
-     - 0.062 UI
-   * - word hand-off setup and hold
-     - 454 ps, 468 ps
-   * - Vctrl from the lane's own lock
-     - 1.167 V
-   * - CPU time of the whole bench, lock included
-     - 38.6 min
-
-Away from tt the lane uses the same tt codes. In the run with the seven-cell clock section it made no
-write error at ss_hot (60.5 mV write eye) but read errors there, the deserialiser stream did not align
-at ss_cold, and at ff_cold its own lock from the fixed start had not settled in 350 ns. Those rows are
-open.
-
-The preset codes come from our own block runs at tt. The pull-down and pull-up codes (13 and 19) are
-the replica codes of bench ``zq_range`` at tt, next to the 14 and 20 that bench ``impedance`` finds. The
-main tap is at full scale. The pre and post codes (12 and 20) were set by hand from an early read run at
-tt whose combiner output decided every bit correctly. ``python -m koltap.taps`` searches these two codes
-on a lane run's tap waveforms at the tracked sampling instants, with the gains of bench ``combiner_dc``;
-on the run with the seven-cell clock section it found no open eye, because those instants sat 0.45 UI
-off the eye, so it has not set the codes yet.
-
-
-.. list-table::
-   :header-rows: 1
-
-   * - code
-     - pre
-     - main
-     - post
-     - offset
-     - swing
-     - pull-down
-     - pull-up
-   * - value
-     - 12
-     - 63
-     - 20
-     - 0
-     - 24
-     - 13
-     - 19
+The codes are searched at the lane's corner, not adapted by the logic, and the lane says so in its
+output. It prints the codes, the trim code, the tracked instant against the eye centre with that code
+(row ``sampling_instant``) and with the tt code (``sampling_offset_tt_code_ui``, from the corner's own
+per-code delays), the word hand-off margins, the read energy and the CPU time of each of its runs. The
+driver and termination codes are the preset tt codes (pull-down 13, pull-up 19), because the logic's
+ZQ search is not built.
 
 Hand-off order
 --------------
@@ -96,13 +58,14 @@ Blocks
 
    * - block
      - ports
-     - operating point at tt
+     - design
    * - ``vref_gen``
      - vref vdd vss
-     - ten equal high-poly units, 45 kohm, VREF = 0.700 VDDQ, 0.072 mW
+     - ten equal high-poly units, 45 kohm, VREF = 0.7 VDDQ
    * - ``ser8``
      - d0..d7 ck1g ck1gb ck500 ck250 q vdd vss
-     - static CMOS, two 4:1 trees and a 2:1 transmission-gate mux, d0 leaves first, 0.53 mW
+     - hand-written hierarchy of static latches, clocked-inverter muxes, 2:1 stages and a
+       transmission-gate select on the 1 GHz level, d0 leaves first
    * - ``pod_leg_pd``
      - pad data en cal0..cal5 vdd vss
      - 180 ohm of high poly (75 % of the leg) and lvt segments at L = 0.3 um, on when data = 0 and en = 1
@@ -114,231 +77,180 @@ Blocks
      - 2 x 12 kohm xhigh poly with MIM to both rails
    * - ``preamp``
      - dq vref outp outn ibias cal vdd vss
-     - poly attenuator to 0.7 VDDQ into a degenerated lvt pair, gain 0.277, output CM VDD - 0.39 V, 1.82 mW
+     - poly attenuator to 0.7 VDDQ into a degenerated lvt pair, 1.45 kohm with 40 fF across it
    * - ``clock_rx``
      - wckp wckn outp outn ibias vdd vss
      - the preamp's stage with a differential input and 61 ohm poly termination on each line
    * - ``delay_cell``
      - inp inn outp outn vctrl nbias vdd vss
-     - lvt pair, 830 ohm poly loads, 266 uA tail, pfet varactors; eight cells a section, 3.8 mW a section
+     - lvt pair W 3 L 0.15, 2 kohm loads, split tail of four bias units a side with 1.2 kohm and
+       85 fF between the sources (zero near 1.56 GHz), pfet varactors W 9.2 L 0.5 on Vctrl; twelve
+       cells a section
    * - ``cgm_bias``
      - nbias ibias vdd vss
-     - a replica cell servoed to unity gain on the load's poly type, 0.67 mW shared by every section
+     - a replica cell with the same degeneration, servoed to unity gain on the load's poly type
    * - ``phase_detector``
-     - refp refn dlyp dlyn vctrl dll_lock ibias vdd vss
-     - two Gilbert cells with swapped inputs, amplifier into 360 ohm + 1 pF, lock window 0.35 to 0.9 VDDQ
+     - refp refn dlyp dlyn chop preset vctrl dll_lock ibias vdd vss
+     - two Gilbert cells behind equal input buffers, chopped at the input and output at 62.5 MHz,
+       4 um2 quads and 256 um2 mirror devices, boost latch, phase-error flag, ``dll_lock`` as the Vctrl
+       window AND the flag through a 10 ns filter
+   * - ``loop_filter``
+     - vctrl preset vdd vss
+     - 360 ohm and 5 pF of kit parts, and the preset divider to 0.65 VDD that ``preset`` connects
    * - ``combiner``
      - pre, main and post pairs, cpre/cmain/cpost/coff 0..5, outp outn ibias vdd vss
-     - main gain 1.85 at code 63, side full scale 0.415 of main, offset DAC two's complement 1.27 mV a step, 3.26 mW
+     - 520 ohm loads, main tap 2.5 side units, dump pairs, signed offset DAC in two's complement
    * - ``swing_ref``
      - csw0..5 cmsensep cmsensen refp refn refcm ibias vdd vss
-     - Vsw 0 to 402 mV in 6.38 mV steps, CM tracks within 2.4 mV, 0.63 mW
+     - a tilted pair and 6-bit DAC into a combiner load copy, with its common-mode loop
    * - ``sampler``
      - inp inn thp thn ck q qb vdd vss
-     - StrongARM with threshold pair, NOR SR latch, 0.45 mW at 1 GHz
+     - StrongARM with threshold pair and NOR SR latch
    * - ``retime_latch``
      - d ck q vdd vss
      - transparent while CK is high
    * - ``deser4``
      - d ck ck500 ck250 q0..q3 vdd vss
      - shift register on ``ck`` (wired to CKB), word register on ck250; ck500 unused
+   * - ``phase_trim``
+     - ap an bp bn cp cn outp outn ph0..ph4 vctrl nbias vdd vss
+     - interpolator between clock-section taps five cells apart, binary unit groups of 1, 2, 4 and
+       8 with their own pairs, ph4 selects the segment, the cell's load and varactor
    * - ``clock_buffer``
-     - inp inn ckp ckn vdd vss
-     - CML input pair, push-pull mirrors, one inverter a side, 1.79 mW
+     - inp inn ckp ckn nbias vdd vss
+     - resistive gain stage and push-pull mirror stage on 16 bias units each, one inverter a side
 
 Bias inputs named ``ibias`` take 20 uA from the chip's reference, which the benches supply as an ideal
 current source. It is the only ideal source at the IP's boundary. The levels above the leaves are
-``delay_section`` (eight cells), ``delay_line`` (two sections and a 22 fF pad on the post output),
-``clock_section`` (seven cells), ``dll_replica``, ``rx_bit``, ``tx_driver`` and ``tx_bit`` in
-``circuits/top``.
+``delay_section`` (twelve cells), ``delay_line`` (two sections and an 84 fF pad on the post output),
+``clock_section`` (twelve cells and the trim), ``dll_replica``, ``rx_bit``, ``tx_driver`` and
+``tx_bit`` in ``circuits/top``. The lane and the eye estimate write merged copies of the driver leg
+cells (every element at m=6 or m=4), because ngspice drops an instance m= on a kit subcircuit.
 
-Block figures
--------------
+Delay loop
+----------
+
+At power-up the logic holds ``preset`` high, which connects the loop filter to a kit divider at
+0.65 VDD and parts the amplifier from Vctrl. About 11 pF sit on Vctrl, so the divider needs about
+100 ns to settle and the logic must hold the preset for at least 0.5 us. At release the boost latch
+speeds the first approach until the phase-error flag first reads a small error. ``dll_lock`` is high
+only while Vctrl is inside its window and the filtered flag reads a small error. The chop clock is a
+divide-by-8 of the 500 MHz bench clock; the benches supply it, and the preset release, from sources
+through 100 ohm, standing in for the logic.
+
+Crossed corners
+---------------
+
+Each block's shortest bench was run once outside CI at crossings of the specification's ranges that no
+locked corner holds (``make crossed``, configuration ``tests/crossed/koltap_crossed.toml``): ss_cold_high
+(ss, 1.89 V, -40 C), ff_hot_low (ff, 1.71 V, 125 C), ss_hot_lowrc (ss, 1.71 V, 125 C, low poly and MIM)
+and ff_cold_highrc (ff, 1.89 V, -40 C, high poly and MIM). vref, swing_ref_dc, slicer, sampler_res,
+deser_handoff, zq_range, impedance and serialiser ran on commit 56730ba; preamp_dc, preamp_ac,
+combiner_dc, delay_loop_range and section ran on commit 3dcb4e0. The clock path, the delay loop and the
+lane were not run at these corners.
 
 .. list-table::
    :header-rows: 1
 
-   * - figure (bench)
-     - tt
-     - ss_hot
-     - ss_cold
-     - ff_cold
-     - limit
-   * - channel loss at 1 GHz, dB (``channel``)
-     - 10.25
-     -
-     -
-     -
-     - 10 to 10.5
-   * - VREF over VDDQ (``vref``)
-     - 0.70002
-     - 0.70011
+   * - bench, figure
+     - ss_cold_high
+     - ff_hot_low
+     - ss_hot_lowrc
+     - ff_cold_highrc
+   * - vref, VREF over VDDQ
      - 0.70001
-     - 0.69999
-     - 0.6965 to 0.7035
-   * - preamp gain (``preamp_dc``)
-     - 0.277
-     - 0.282
-     - 0.290
-     - 0.274
-     - 0.2 to 0.4
-   * - preamp nonlinearity over 0.62 to 1.89 V, % (``preamp_dc``)
-     - 0.56
-     - 1.41
-     - 1.34
-     - 0.19
-     - 3
-   * - preamp bandwidth, GHz (``preamp_ac``)
-     - 2.77
-     - 2.25
-     - 2.66
-     - 3.07
-     - 2
-   * - calibration-mode DQ leakage, mV (``preamp_cal``)
-     - 0.009
-     - 0.173
-     - 0.000
-     - 0.001
-     - 1
-   * - section delay at Vctrl = 0 and VDD, ps (``delay_loop_range``)
-     - 678, 324
-     - 776, 418
-     - 745, 377
-     - 580, 285
-     - 100 to 900
-   * - tap spacing pre to main, main to post, ps (``delay_loop``)
-     - 506.8, 501.2
-     - 502.3, 493.5
-     - 521.9, 516.1
-     - no value, see below
-     - 475 to 525
-   * - lock time from a discharged filter, ns (``delay_loop``)
-     - 424
-     - 436
-     - 420
-     - over 800
-     -
-   * - Vctrl ripple, mV pp (``delay_loop``)
-     - 2.8
-     - 3.0
-     - 3.0
-     -
-     - 10
-   * - dll_lock with the clock stopped, V (``delay_loop_stopped``)
-     -
-     - 0.00002
-     -
-     - 0.0000002
-     - 0.2
-   * - FIR boost at 1 GHz, every code 63, dB (``fir``)
-     - 12.93
-     - 13.58
-     - 13.14
-     -
-     - 12 at the slow corner
-   * - FIR DC gain, every code 63 (``fir``)
-     - 0.096
-     - 0.079
-     - 0.117
-     -
-     - above 0
-   * - combiner main gain at code 63 (``combiner_dc``)
-     - 1.85
-     - 1.72
-     - 1.99
-     - 1.99
-     - 1.5 to 2.5
-   * - combiner gain error at 400 mV out, % (``combiner_dc``)
-     - 4.2
-     - 3.4
-     - 3.1
-     - 5.9
-     - 5
-   * - swing reference CM tracking, mV (``swing_ref_dc``)
-     - 2.4
-     - 6.7
-     - 2.8
-     - 1.4
-     - 10
-   * - sampler time to resolve 2 mV, ps (``sampler_res``)
-     - 327
-     - 434
-     - 392
+     - 0.70149
+     - 0.70007
+     - 0.70001
+   * - swing_ref_dc, CM tracking, mV
+     - 3.05
+     - 4.97
+     - 2.33
+     - 2.90
+   * - slicer, 3 sigma offset, mV (20 samples, then 6)
+     - 14.97
+     - 7.32
+     - 6.15
+     - 7.23
+   * - sampler_res, time to resolve 2 mV, ps
+     - 317
+     - 320
+     - 3292, missed
      - 237
-     - 500
-   * - sampler aperture, ps (``sampler_res``)
-     - -0.4
-     - 12.1
-     - 7.4
-     - -9.0
-     -
-   * - raw slicer offset, 3 sigma of 20 samples at tt, mV (``slicer``)
-     - 15.9
-     -
-     -
-     -
-     - 20
-   * - clock buffer delay, ps (``clock_buffer``)
-     - 242
-     - 307
-     - 301
-     - 156
-     -
-   * - clock buffer duty error, ps (``clock_buffer``)
-     - 5.7
-     - 16.7
-     - 18.3
-     - 24.7
-     - 10
-   * - deserialiser hand-off setup and hold, ps (``deser_handoff``)
-     - 417, 543
-     - 321, 638
-     - 323, 628
-     - 520, 438
-     - 250
-   * - serialiser jitter, ps pp, and power, mW (``serialiser``)
-     - 4.1, 0.53
-     -
-     -
-     -
-     - 10, 1
-   * - replica code spare at each end, LSB, pull-down and pull-up (``zq_range``)
-     - 13, 19
-     - 6, 12
-     - 17, 26
-     - 4, 8
-     - 3
-   * - driver pull-down, least and greatest over 0.72 to 1.26 V, ohm (``impedance``)
-     - 39.7 to 40.2
-     - 39.8 to 40.0
-     - 39.6 to 40.1
-     - 37.4 to 39.7
-     - 36 to 44
-   * - termination, least and greatest, ohm (``impedance``)
-     - 58.3 to 60.2
-     - 59.2 to 59.8
-     - 58.4 to 59.7
-     - 56.8 to 61.3
-     - 54 to 66
+   * - deser_handoff, setup and hold, ps
+     - 391, 568
+     - 452, 509
+     - 348, 611
+     - 504, 454
+   * - zq_range, spare codes pull-down and pull-up, LSB
+     - 15, 29
+     - 14, 13
+     - 17, 18
+     - 13, 23
+   * - impedance, driver and termination, ohm
+     - 39.56 to 39.98, 58.83 to 59.94
+     - 39.13 to 40.83, 57.18 to 60.31
+     - 39.25 to 41.07, 57.60 to 60.43
+     - 39.46 to 39.83, 58.78 to 59.96
+   * - serialiser, jitter, ps pp
+     - 1.75
+     - 0.37
+     - 3.78
+     - 4.62
+   * - preamp_dc, nonlinearity, %, and gain
+     - 0.51, 0.338
+     - 0.46, 0.301
+     - 0.83, 0.300
+     - 0.20, 0.320
+   * - preamp_ac, bandwidth, GHz
+     - 4.43
+     - 3.35
+     - 2.92
+     - 5.25
+   * - combiner_dc, main gain and error at 400 mV, %
+     - 2.34, 2.07
+     - 1.87, 5.49 (missed)
+     - 1.73, 4.27
+     - 2.64 (missed), 3.01
+   * - delay_loop_range, delay at Vctrl 0 and VDD, ps
+     - 861, 356 (fast end missed)
+     - 694, 291
+     - 741, 310
+     - 814, 333
+   * - section, loss dB, group-delay departure ps, DC gain
+     - 0.47, -42.7, 1.17
+     - 4.21, -31.6, 0.53
+     - 3.89, -32.2, 0.72
+     - 1.03, -41.3, 1.21
 
-The impedance figures use a Python stand-in for the logic's ZQ search (both comparator input orders,
-mean code). Under mismatch at tt the sampler used as comparator found no flip at a 0.9 V common mode
-in some samples, so those rows are open. Under mismatch the phase detector's offset moves the lock by
-up to about 100 ps (``delay_loop`` with six samples at tt gave 443 to 602 ps), so the mismatch rows of
-the tap spacing are open too. At ff_cold the loop from a discharged filter has not settled within
-800 ns: the pfet varactors' flat region below 1.2 V leaves its final approach slow (Vctrl still rising
-about 2 mV in 10 ns), so ``delay_loop`` gives no tap spacing there.
+What failed at the crossed corners:
+
+- The sampler does not resolve 2 mV within half a period at ss_hot_lowrc (it does at ss_hot, in 434 ps).
+- The section's DC gain falls to 0.53 at ff_hot_low and 0.72 at ss_hot_lowrc, so the constant-gm bias
+  does not hold gm R near one when the poly is low and the junction hot. Its loss at 1 GHz then
+  exceeds 2.5 dB there too. The section's group delay misses at every crossed corner, as it does at
+  the locked ones.
+- The combiner's gain error at 400 mV is 5.49 % at ff_hot_low, and its main gain 2.64 at
+  ff_cold_highrc.
+- The section's fast end is 356 ps at ss_cold_high, against 350 ps.
+
+None of these is mended yet. They stand in the pending list under ``crossed_corners``.
 
 Energy
 ------
 
-The receiver, clock path and delay loop draw 39.2 pJ/bit at tt over the read
-(bench ``lane``, its own supply source, the DQ termination legs excluded, the replica loop and clock
-path counted whole), against the stretch goal of 10 pJ/bit. The figure includes the forwarded clock's
-61 ohm terminations, which sit inside ``clock_rx`` and carry roughly 10 mA a line against the 40 ohm
-bench driver, so they alone are near half of it. Shared by the eight bits of a byte lane, the
-replica loop (a preamp, a section, the detector and a combiner copy as load) and the clock path
-(receiver, four-cell section, buffer) cost less per bit, but they were not measured apart. The block
-budgets behind it: preamp 1.8 mW, each section 3.8 mW (three in the data path and replica, half a
-section in the clock path), bias 0.67 mW, combiner 3.3 mW, swing reference 0.6 mW, three samplers
-1.3 mW, clock buffer 1.8 mW, clock receiver 1.8 mW plus its termination.
+Row ``read_energy`` (a stretch row) counts the receiver and clock path over the read from their own
+supply source, the DQ termination legs excluded. The replica loop is held out of the read decks, so it
+is not in that figure. The clock receiver's 61 ohm terminations carry roughly 10 mA a line against the
+40 ohm bench driver and are a large share of it. Shared by the eight bits of a byte lane, the clock
+path and the loop cost less per bit, but they were not measured apart, so the energy per bit with them
+shared by eight bits is not given yet.
+
+CPU time
+--------
+
+The CPU time of every bench at each corner and mismatch sample is in the results table, section
+"Run times", from the same whole run. The lane prints the CPU time of each of its own runs (eye search,
+lock, trim sweep, aperture, both read decks and the write), which that run's lane logs hold. The lane's
+budget of 30 CPU minutes a corner with no run over 12 is not met (pending item ``lane_cpu``). The
+wall time of the whole clean-clone CI run is given in the README.

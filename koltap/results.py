@@ -4,6 +4,7 @@ import argparse
 import csv
 import hashlib
 import json
+import re
 import subprocess
 import sys
 import tomllib
@@ -159,6 +160,56 @@ def render(report, values, corners, rows, commit):
     return "\n".join(lines) + "\n"
 
 
+# RUN TIMES
+
+CPU = re.compile(r"^cpu_s = (.*)$", re.M)
+
+
+def run_times(folder):
+    """CPU seconds a bench printed for each corner or sample, else the wall seconds its folder spans."""
+    folder = Path(folder)
+    if not folder.is_dir():
+        raise RuntimeError(f"no run folder {folder}")
+    runs = []
+    for bench in sorted(path for path in folder.iterdir() if path.is_dir()):
+        for place in sorted(path for path in bench.iterdir() if path.is_dir()):
+            files = [path for path in place.rglob("*") if path.is_file()]
+            if not files:
+                raise RuntimeError(f"{place} holds no file of its run")
+            printed = CPU.findall((place / "command.log").read_text()) if (place / "command.log").is_file() else []
+            try:
+                cpu = float(printed[-1]) if printed else None
+            except ValueError as error:
+                raise RuntimeError(f"{place / 'command.log'}: no number in cpu_s = {printed[-1]!r}") from error
+            stamps = [path.stat().st_mtime for path in files]
+            runs.append((bench.name, place.name, cpu, max(stamps) - min(stamps)))
+    if not runs:
+        raise RuntimeError(f"{folder} holds no bench run")
+    return runs
+
+
+def times_table(runs, corners):
+    """Seconds per bench and corner; mismatch samples are summed with their count."""
+    lines = ["Run times", "---------", "",
+             "CPU seconds where the bench prints its own (``cpu_s``), otherwise the wall seconds between the "
+             "first and last file of the run, marked w. Mismatch samples are summed.", "",
+             ".. list-table::", "   :header-rows: 1", "", "   * - Bench"]
+    lines += [f"     - {corner}" for corner in corners]
+    for bench in sorted({name for name, *_ in runs}):
+        lines.append(f"   * - {bench}")
+        for corner in corners:
+            chosen = [(cpu, wall) for name, place, cpu, wall in runs
+                      if name == bench and (place == corner or place.startswith(corner + " sample "))]
+            samples = sum(1 for name, place, *_ in runs if name == bench and place.startswith(corner + " sample "))
+            if not chosen:
+                lines.append("     -")
+                continue
+            total = sum(wall if cpu is None else cpu for cpu, wall in chosen)
+            mark = "w" if any(cpu is None for cpu, _ in chosen) else ""
+            lines.append(f"     - {total:.0f}{mark}" + (f" ({len(chosen)} runs)" if samples else ""))
+    return "\n".join(lines) + "\n"
+
+
 def git_commit(root, inputs):
     def git(*arguments):
         return subprocess.run(["git", *arguments], cwd=root, capture_output=True, text=True)
@@ -185,6 +236,7 @@ def main(arguments):
     check_inputs(report.get("inputs", {}), ROOT)
     corners, rows = load_config(options.config, ROOT)
     text = render(report, values, corners, rows, git_commit(ROOT, report.get("inputs", {})))
+    text += "\n" + times_table(run_times(report_path.parent / "spec"), corners)
     (ROOT / options.out).write_text(text)
 
 

@@ -101,3 +101,39 @@ def test_changed_input_fails(copy):
         results.check_inputs({"signoff/koltap.limits.toml": digest}, copy)
     with pytest.raises(RuntimeError, match="gone.sp"):
         results.check_inputs({"benches/gone.sp": digest}, copy)
+
+
+def _run(folder, bench, place, log=None):
+    place = folder / bench / place
+    place.mkdir(parents=True)
+    (place / "run.sp").write_text("deck\n")
+    if log is not None:
+        (place / "command.log").write_text(log)
+    return place
+
+
+def test_run_times_take_printed_cpu_and_sum_samples(tmp_path):
+    _run(tmp_path, "lane", "tt", "bit_errors = 0\ncpu_s = 1800.5\n")
+    _run(tmp_path, "lane", "ss_hot", "cpu_s = 900\n")
+    _run(tmp_path, "delay_loop", "tt sample 1", "cpu_s = 200\n")
+    _run(tmp_path, "delay_loop", "tt sample 2", "cpu_s = 100\n")
+    _run(tmp_path, "vref", "tt")
+    runs = results.run_times(tmp_path)
+    assert ("lane", "tt", 1800.5) in [run[:3] for run in runs]
+    table = results.times_table(runs, ["tt", "ss_hot"])
+    assert "   * - lane\n     - 1800\n     - 900\n" in table
+    assert "   * - delay_loop\n     - 300 (2 runs)\n     -\n" in table
+    assert "   * - vref\n     - 0w\n" in table
+
+
+def test_run_times_fail_on_garbled_cpu(tmp_path):
+    _run(tmp_path, "lane", "tt", "cpu_s = nan-ish\n")
+    with pytest.raises(RuntimeError, match="cpu_s"):
+        results.run_times(tmp_path)
+
+
+def test_run_times_fail_without_runs(tmp_path):
+    with pytest.raises(RuntimeError, match="no run folder"):
+        results.run_times(tmp_path / "absent")
+    with pytest.raises(RuntimeError, match="no bench run"):
+        results.run_times(tmp_path)

@@ -20,46 +20,33 @@ to the deserialiser outputs, with every bit compared with those sent.
                                                             pre tap --^          main tap --^      post tap --^
                                                         combiner (3 x 6-bit tap DACs, offset DAC) -> even, odd and error samplers
                                                         -> odd stream retimed onto CK -> 3 x deser4
-        WCK pair -> channel -> clock_rx -> clock section (Vctrl) -> clock_buffer -> CK, CKB
-        500 MHz bench clock -> preamp copy -> replica section -> phase_detector -> Vctrl to every section
+        WCK pair -> channel -> clock_rx -> 12-cell clock section (Vctrl) -> phase_trim (5 bits) -> clock_buffer -> CK, CKB
+        500 MHz bench clock -> preamp copy -> replica section -> phase_detector (chopped) -> loop_filter -> Vctrl
 ```
+
+A section is twelve CML cells with capacitive source degeneration and pfet varactors on Vctrl. The
+clock stays CML through a section of the same cells and a tap-select interpolator, and is converted to
+CMOS by one stage on the cells' constant-gm bias.
 
 ## Results
 
-Every figure is from the schematic (nothing is drawn yet), at the four corners of the specification
-unless a corner is named. The lane figures at tt come from `signoff sim signoff/koltap.toml lane
---corner tt` on this commit. The others come from the whole `signoff run signoff/koltap.toml` of the
-commit before the clock section was cut from seven cells to four, a change that none of those benches
-drives. The datasheet (`doc/datasheet.rst`) has the block figures and names the bench of each.
-
-| row | limit | result | run |
-|---|---|---|---|
-| PRBS7 errors at tt, write plus read | 0 | 1 (0 write, 1 read), missed | `lane`, tt |
-| bits compared at tt | 254 | 254 | `lane`, tt |
-| write and read PRBS7 errors, every corner | 0 | 0 write errors at tt and ss_hot; read missed away from tt, no value at ff_cold (open) | `lane`, preset tt codes |
-| combiner eye over 0.5 UI, slow corners | 120 mVppd | -278.4 mVppd at tt; missed at the slow corners (open) | `lane` |
-| write eye at the DRAM pad, slow corners | 100 mV | 63.6 mV at tt, 60.5 mV at ss_hot (missed, three attempts) | `lane` |
-| tap spacing, pre to main and main to post | 475 to 525 ps | 493.5 to 521.9 ps at tt, ss_hot, ss_cold; no value at ff_cold (open) | `delay_loop` |
-| tap spacing with mismatch, six samples at tt | 475 to 525 ps | 430 to 602 ps (missed) | `delay_loop` |
-| FIR boost at 1 GHz, every code 63, slow corners | 12 dB | 13.58 dB (ss_hot), 13.14 dB (ss_cold) | `fir` |
-| driver pull-down after calibration | 36 to 44 ohm | 37.4 to 40.2 ohm | `impedance` |
-| termination after calibration | 54 to 66 ohm | 56.8 to 61.3 ohm | `impedance` |
-| raw slicer offset, 3 sigma of 20 samples | 20 mV | +15.0 and -15.9 mV about the mean | `slicer` |
-| channel loss at 1 GHz | 10 to 10.5 dB | 10.25 dB | `channel` |
-| read energy per bit, loop and clock counted whole (stretch) | 10 pJ/bit | 39.2 pJ/bit (missed) | `lane`, tt |
-| read eye width, sampling margin, adaptation time | model rows | not built yet | model |
-
-The impedance rows use a Python stand-in for the logic's ZQ search, and the lane uses preset codes,
-so those rows also stand as open items until the logic and the model are built.
+Every figure comes from the generated results table, `doc/results.rst`, which `python -m koltap.results`
+writes from the report of one whole `signoff run signoff/koltap.toml` and which names the commit it ran
+on. Every figure there is from the schematic (nothing is drawn yet), except the model rows, which have
+no value because the model is not built. The datasheet (`doc/datasheet.rst`) describes the blocks and
+cites the same table. The last clean-clone `.ci/run` on 8 cores took {CI_MINUTES} minutes of wall time.
 
 ## Status
 
-This is the first closed lane. The logic (training sequencer, ZQ search, adaptation) and the NumPy
-model are not built yet, so the lane runs with preset codes found by our own block runs at tt, not with
-codes that the logic adapted. Those codes are listed in the datasheet. Nothing is drawn yet, so every
-figure comes from the schematic with junction areas and estimated wire loads. Every row that is not met,
-and every part of the specification not built yet, is listed with its reason in `signoff/pending`,
-which CI prints.
+The logic (training sequencer, ZQ search, adaptation) and the NumPy model are not built yet. Until the
+logic adapts them, the lane searches its tap codes at its own corner on a linear estimate of the
+combiner eye (`koltap/eye.py`, from the channel model and the blocks' AC responses in place) and sets
+the sampling-phase trim from the clock path's measured delay per code (`koltap/trim.py`). It prints
+both and says that they are searched, not adapted. The driver and termination codes in the lane are
+still the preset tt codes, and the impedance rows use a Python stand-in for the logic's ZQ search.
+Nothing is drawn yet, so every figure comes from the schematic with junction areas and estimated wire
+loads. Every row that is not met, and every part of the specification not built yet, is listed with
+its reason in `signoff/pending`, which CI prints.
 
 ## Sign-off
 
@@ -76,6 +63,8 @@ Icarus, Yosys, OpenROAD, Magic, netgen and the SKY130 PDK under `PDK_ROOT`):
 |---|---|
 | `make lane` | builds the channel and runs the lane at the typical corner (`signoff sim ... lane --corner tt`) |
 | `make check` | the test command: the Python tests, then `signoff run` whole on every configuration in `signoff/`, then prints `signoff/pending` |
+| `make results` | writes `doc/results.rst` from the report of the last whole run |
+| `make crossed` | runs chosen benches at crossed corners outside CI (`tests/crossed/koltap_crossed.toml`) |
 
 `.ci/run` creates the Python environment (numpy, scipy, scikit-rf, matplotlib, cocotb, gdstk and pytest
 from PyPI, pinned in `requirements.txt`) and calls `make check`. `make tables` regenerates the sizing

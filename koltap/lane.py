@@ -429,7 +429,7 @@ def main(arguments):
 
         # The trim is swept at the search's Vctrl, where a section gives 500 ps, so that it does not wait
         # for the lock. The two differ by the loop's static error, a few ps over the clock path.
-        (_, estimated, _), cpu["eye_search"] = eye_job.result()
+        (_, estimated), cpu["eye_search"] = eye_job.result()
         searched = {"pre": int(estimated["pre_code"]), "main": int(estimated["main_code"]),
                     "post": int(estimated["post_code"]), "eye_mvppd": estimated["eye_estimate_mvppd"],
                     "instant_s": estimated["eye_instant_ns"] * 1e-9}

@@ -199,8 +199,8 @@ def times_table(runs, corners):
         lines.append(f"   * - {bench}")
         for corner in corners:
             chosen = [(cpu, wall) for name, place, cpu, wall in runs
-                      if name == bench and (place == corner or place.startswith(corner + " sample "))]
-            samples = sum(1 for name, place, *_ in runs if name == bench and place.startswith(corner + " sample "))
+                      if name == bench and (place == corner or place.startswith(corner + "_sample_"))]
+            samples = sum(1 for name, place, *_ in runs if name == bench and place.startswith(corner + "_sample_"))
             if not chosen:
                 lines.append("     -")
                 continue

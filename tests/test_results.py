@@ -115,8 +115,8 @@ def _run(folder, bench, place, log=None):
 def test_run_times_take_printed_cpu_and_sum_samples(tmp_path):
     _run(tmp_path, "lane", "tt", "bit_errors = 0\ncpu_s = 1800.5\n")
     _run(tmp_path, "lane", "ss_hot", "cpu_s = 900\n")
-    _run(tmp_path, "delay_loop", "tt sample 1", "cpu_s = 200\n")
-    _run(tmp_path, "delay_loop", "tt sample 2", "cpu_s = 100\n")
+    _run(tmp_path, "delay_loop", "tt_sample_1", "cpu_s = 200\n")
+    _run(tmp_path, "delay_loop", "tt_sample_2", "cpu_s = 100\n")
     _run(tmp_path, "vref", "tt")
     runs = results.run_times(tmp_path)
     assert ("lane", "tt", 1800.5) in [run[:3] for run in runs]

@@ -405,3 +405,8 @@ Lane
   at the tracked instants decided them with at least 155 mV. The deserialisers returned idle zeros
   for all six lead bits, because CK starts with WCK, together with the data. The decks now carry ten
   lead bits.
+- In the whole run of commit 5296b49 the lane bench stopped at every corner before its read decks,
+  because the eye estimate had come to return two results where the lane script unpacked three, and
+  bench ``eye_estimate`` gave no value at ss_hot and ss_cold, because its cell list lacked
+  ``phase_trim``, which the receive bit now places. Both were mended after that run. The lane figures of
+  the datasheet come from separate runs of the lane bench on the mended commit.

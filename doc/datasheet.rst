@@ -233,8 +233,8 @@ Delay loop
 ----------
 
 At power-up the logic holds ``preset`` high, which connects the loop filter to a kit divider at
-0.65 VDD and parts the amplifier from Vctrl. About 11 pF sit on Vctrl, so the divider needs about
-100 ns to settle and the logic must hold the preset for at least 0.5 us. At release the boost latch
+0.65 VDD and parts the amplifier from Vctrl. By our estimate, not simulated, about 11 pF sit on Vctrl, so the
+divider needs about 100 ns to settle and the logic must hold the preset for at least 0.5 us. At release the boost latch
 speeds the first approach until the phase-error flag first reads a small error. ``dll_lock`` is high
 only while Vctrl is inside its window and the filtered flag reads a small error. The chop clock is a
 divide-by-8 of the 500 MHz bench clock; the benches supply it, and the preset release, from sources

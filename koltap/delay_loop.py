@@ -1,6 +1,5 @@
 import math
 import os
-import resource
 import sys
 from dataclasses import dataclass
 from pathlib import Path
@@ -256,10 +255,6 @@ def spacing(vdd, folder, state, schedule=FULL):
     }
 
 
-def cpu_seconds():
-    own = resource.getrusage(resource.RUSAGE_SELF)
-    children = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
 
 
 def stopped(vdd, folder):
@@ -298,7 +293,7 @@ def main(arguments):
         figures.update(spacing(vdd, folder, state, schedule))
         figures["dll_lock"] = 1.0 if figures["dll_lock_min_v"] > vdd / 2 else 0.0
 
-    figures["cpu_s"] = cpu_seconds()
+    figures["cpu_s"] = ngspice.cpu_seconds()
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
 

@@ -1,5 +1,4 @@
 import os
-import resource
 import sys
 from pathlib import Path
 
@@ -495,10 +494,6 @@ def search_codes(folder, vdd):
             "eye_mvppd": figures["eye_estimate_mvppd"], "instant_s": figures["eye_instant_ns"] * 1e-9}
 
 
-def _cpu():
-    own = resource.getrusage(resource.RUSAGE_SELF)
-    children = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
 
 
 def main(arguments):
@@ -507,7 +502,7 @@ def main(arguments):
     folder = Path(os.environ.get("SIGNOFF_DIR") or ".") / "eye"
     vdd = float(os.environ["SIGNOFF_VDD"])
     _, figures = estimate(folder, vdd)
-    figures["cpu_s"] = _cpu()
+    figures["cpu_s"] = ngspice.cpu_seconds()
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
 

@@ -205,7 +205,7 @@ def main(arguments):
         "lock_time_ns": settle * 1e9,
         "sec1_delay_ps": first * 1e12,
         "sec2_delay_ps": second * 1e12,
-        "cpu_s": delay_loop.cpu_seconds(),
+        "cpu_s": ngspice.cpu_seconds(),
     }
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")

@@ -397,10 +397,6 @@ def own_lock(vdd, folder):
         return vctrl, "\n".join(delay_loop.held_vctrl_lines(vctrl))
 
 
-def cpu_seconds():
-    own = resource.getrusage(resource.RUSAGE_SELF)
-    children = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
 
 
 def main(arguments):
@@ -486,7 +482,7 @@ def main(arguments):
         "vctrl_v": vctrl,
         "trim_vctrl_v": estimated["vctrl_v"],
         **{f"{name}_cpu_s": seconds for name, seconds in cpu.items()},
-        "cpu_s": cpu_seconds(),
+        "cpu_s": ngspice.cpu_seconds(),
     }
     print(f"note: {CODE_SOURCE}")
     for name, value in figures.items():

@@ -2,6 +2,7 @@
 
 import os
 import re
+import resource
 import subprocess
 from pathlib import Path
 
@@ -79,3 +80,10 @@ def read_wrdata(path):
     if data.shape[1] != len(names) or len(data) < 2:
         raise RuntimeError(f"{path}: {data.shape[1]} columns under {len(names)} names, {len(data)} rows")
     return {name.lower(): data[:, column] for column, name in enumerate(names)}
+
+
+def cpu_seconds():
+    """CPU time of this process and every ngspice run it has waited for."""
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime

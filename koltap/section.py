@@ -1,5 +1,4 @@
 import os
-import resource
 import sys
 from pathlib import Path
 
@@ -184,10 +183,6 @@ def deck(vdd, vctrls, full):
     return "\n".join(lines) + "\n"
 
 
-def _cpu():
-    own = resource.getrusage(resource.RUSAGE_SELF)
-    children = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
 
 
 def _clear(folder):
@@ -234,7 +229,7 @@ def main(arguments):
     figures["lock_vctrl_ratio"] = lock / vdd
     figures["section_power_mw"] = ngspice.values(log)["section_power_mw_0"]
     figures["cells"] = _cells()
-    figures["cpu_s"] = _cpu()
+    figures["cpu_s"] = ngspice.cpu_seconds()
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
 

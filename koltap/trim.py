@@ -1,7 +1,6 @@
 """Sampling-phase trim: the clock path's delay at each code, and the code for a target instant."""
 
 import os
-import resource
 import sys
 from pathlib import Path
 
@@ -240,10 +239,6 @@ def pick_code(delays, target, aperture):
 
 
 # BENCH
-def _cpu():
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    own = resource.getrusage(resource.RUSAGE_SELF)
-    return usage.ru_utime + usage.ru_stime + own.ru_utime + own.ru_stime
 
 
 def main(arguments):
@@ -270,7 +265,7 @@ def main(arguments):
         "ck_high_error_ps": numpy.abs(result["high"] - UI).max() * 1e12,
         "ckb_spacing_error_ps": numpy.abs(result["spacing"] - UI).max() * 1e12,
         "vctrl_v": vctrl,
-        "cpu_s": _cpu(),
+        "cpu_s": ngspice.cpu_seconds(),
     }
     figures["duty_error_ps"] = max(figures["ck_high_error_ps"], figures["ckb_spacing_error_ps"])
     for code in range(CODES):

@@ -257,14 +257,6 @@ def search(time, tap_pulses, reference, ui=UI, bits=None, codes=None, chunk=512)
 
 
 # RECEIVE BENCH
-def _code_sources(vdd, settings):
-    lines = []
-    for name in ("cpre", "cmain", "cpost", "coff", "csw"):
-        value = settings.get(name, 0)
-        lines += [f"v{name}{bit} {name}{bit} 0 dc {vdd if value >> bit & 1 else 0}" for bit in range(6)]
-    return lines
-
-
 def _alter_codes(vdd, settings):
     return [f"alter v{name}{bit} dc = {vdd if settings[name] >> bit & 1 else 0}"
             for name in ("cpre", "cmain", "cpost") for bit in range(6)]
@@ -272,33 +264,13 @@ def _alter_codes(vdd, settings):
 
 def bench_lines(vdd, vctrl, start=None):
     """The receive bit in place behind the lane's termination, DQ at its mid level through a current sense."""
-    common_mode = vdd - 0.4
-    sections = fir._inner_nodes(ROOT / "circuits/top/delay_section.sp", "xrx.xline.xsec1")
-    sections += fir._inner_nodes(ROOT / "circuits/top/delay_section.sp", "xrx.xline.xsec2")
-    sections += fir._inner_nodes(ROOT / "circuits/top/clock_section.sp", "xrx.xcsec")
-    sections += ["xrx.prep", "xrx.pren", "xrx.mainp", "xrx.mainn", "xrx.postp", "xrx.postn"]
     return [
         ngspice.header(),
         ngspice.netlist(),
         write.merged_legs(ngspice.netlist()),
         *[f".include {ROOT / 'circuits' / 'top' / level}.sp" for level in LEVELS],
         "",
-        "* SUPPLY AND BIAS",
-        "vsup vdd 0 {vdd}",
-        *[f"i{name} vdd {name} 20u" for name in ("ibias_pre", "ibias_crx", "ibias_comb", "ibias_sw", "ibias_dly")],
-        "",
-        "* CODES AND STATIC INPUTS",
-        *_code_sources(vdd, {"cmain": CODE_MAX}),
-        "vcal cal 0 0",
-        *[f"vph{bit} ph{bit} 0 0" for bit in range(5)],
-        "vck500 ck500 0 0",
-        "vck250 ck250 0 0",
-        # WCK is held, so the samplers stay still and load the combiner as inputs
-        "vwckp wckp_src 0 {vdd}",
-        "rwckp wckp_src wckp 40",
-        "vwckn wckn_src 0 0",
-        "rwckn wckn_src wckn 40",
-        f"vctl vctrl 0 dc {vctrl:.5f}",
+        *fir.receive_bit(vdd, vctrl, {"cmain": CODE_MAX}, "pad", start),
         "",
         "* TERMINATION",
         *lane.code_lines("pdc", lane.CODES["pd"]),
@@ -313,14 +285,6 @@ def bench_lines(vdd, vctrl, start=None):
         f"vdq dq_src 0 dc {0.5 * vdd:.4f} ac 1",
         f"rdq dq_src dq_sense {DRIVER_OHM:g}",
         "vsense dq_sense pad 0",
-        "",
-        "* READ BIT",
-        "xrx pad wckp wckn vref vctrl nbias cal " + " ".join(
-            f"{name}{bit}" for name in ("cpre", "cmain", "cpost", "coff", "csw") for bit in range(6)) +
-        " ph0 ph1 ph2 ph3 ph4 ck500 ck250 ev0 ev1 ev2 ev3 od0 od1 od2 od3 er0 er1 er2 er3"
-        " ibias_pre ibias_crx ibias_comb ibias_sw ibias_dly vdd 0 rx_bit",
-        # The varactor model overflows a cosh in the first Newton steps from zero
-        start or ".nodeset " + " ".join(f"v({node})={common_mode:.3f}" for node in sections),
     ]
 
 

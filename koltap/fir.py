@@ -56,10 +56,6 @@ def read_table(path, names):
     return {name.lower(): data[:, column] for column, name in enumerate(names)}
 
 
-def _bus(name, level):
-    return [f"v{name}{bit} {name}{bit} 0 {level}" for bit in range(6)]
-
-
 def _inner_nodes(level, instance):
     nodes = []
     for line in level.read_text().splitlines():
@@ -71,47 +67,49 @@ def _inner_nodes(level, instance):
     return nodes
 
 
-def _bench(vdd, vctrl, start=None):
+def receive_bit(vdd, vctrl, codes, pad, start=None):
+    """The receive bit with its bias, static inputs and codes, its DQ input on 'pad' and vctrl held."""
     common_mode = vdd - 0.4
-    codes = []
-    for name in ("cpre", "cmain", "cpost"):
-        codes += _bus(name, vdd)
-    codes += _bus("coff", 0)
-    codes += _bus("csw", 0)
     sections = _inner_nodes(LEVELS[0], "xrx.xline.xsec1") + _inner_nodes(LEVELS[0], "xrx.xline.xsec2")
     sections += _inner_nodes(LEVELS[1], "xrx.xcsec")
     sections += ["xrx.prep", "xrx.pren", "xrx.mainp", "xrx.mainn", "xrx.postp", "xrx.postn"]
+    sources = []
+    for name in ("cpre", "cmain", "cpost", "coff", "csw"):
+        value = codes.get(name, 0)
+        sources += [f"v{name}{bit} {name}{bit} 0 dc {vdd if value >> bit & 1 else 0}" for bit in range(6)]
     return [
-        ngspice.header(),
-        ngspice.netlist(),
-        *[f".include {level}" for level in LEVELS],
-        "",
         "* SUPPLY AND BIAS",
         "vsup vdd 0 {vdd}",
         *[f"i{name} vdd {name} 20u" for name in ("ibias_pre", "ibias_crx", "ibias_comb", "ibias_sw", "ibias_dly")],
         "",
         "* CODES AND STATIC INPUTS",
-        *codes,
+        *sources,
         "vcal cal 0 0",
-        "vck500 ck500 0 0",
         # The trim code only moves the held clock path, so it stays at zero
         *[f"vph{bit} ph{bit} 0 0" for bit in range(5)],
+        "vck500 ck500 0 0",
         "vck250 ck250 0 0",
-        # WCK is held, so the samplers and deserialisers stay still and load the combiner as inputs.
+        # WCK is held, so the samplers and deserialisers stay still and load the combiner as inputs
         "vwckp wckp_src 0 {vdd}",
         "rwckp wckp_src wckp 40",
         "vwckn wckn_src 0 0",
         "rwckn wckn_src wckn 40",
-        f"vctl vctrl 0 {vctrl:.5f}",
+        f"vctl vctrl 0 dc {vctrl:.5f}",
         "",
         "* READ BIT",
-        "xrx dq wckp wckn vref vctrl nbias cal " + " ".join(f"{name}{bit}" for name in ("cpre", "cmain", "cpost", "coff", "csw") for bit in range(6)) +
+        f"xrx {pad} wckp wckn vref vctrl nbias cal " + " ".join(
+            f"{name}{bit}" for name in ("cpre", "cmain", "cpost", "coff", "csw") for bit in range(6)) +
         " ph0 ph1 ph2 ph3 ph4 ck500 ck250 ev0 ev1 ev2 ev3 od0 od1 od2 od3 er0 er1 er2 er3"
         " ibias_pre ibias_crx ibias_comb ibias_sw ibias_dly vdd 0 rx_bit",
         # The varactor model's charge overflows in the first Newton steps from zero, so the
         # section nodes start at the CML common mode, or at a solution found before.
         start or ".nodeset " + " ".join(f"v({node})={common_mode:.3f}" for node in sections),
     ]
+
+
+def _bench(vdd, vctrl, start=None):
+    return [ngspice.header(), ngspice.netlist(), *[f".include {level}" for level in LEVELS], "",
+            *receive_bit(vdd, vctrl, {"cpre": 63, "cmain": 63, "cpost": 63}, "dq", start)]
 
 
 def _pod(wave):

@@ -37,14 +37,7 @@ def lock_point(vctrl, delay, target=TARGET):
 
     The delay must cross target exactly once, falling as vctrl rises, as it does with the
     accumulation-mode varactors. Away from the crossing it may flatten or turn a little."""
-    vctrl = numpy.asarray(vctrl, dtype=float)
-    delay = numpy.asarray(delay, dtype=float)
-    if vctrl.ndim != 1 or vctrl.shape != delay.shape or len(vctrl) < 2:
-        raise ValueError("vctrl and delay must be one-dimensional, equal and at least two long")
-    if not (numpy.all(numpy.isfinite(vctrl)) and numpy.all(numpy.isfinite(delay))):
-        raise ValueError("vctrl or delay holds a value that is not finite")
-    if numpy.any(numpy.diff(vctrl) <= 0):
-        raise ValueError("vctrl must increase")
+    vctrl, delay = _sweep(vctrl, numpy.asarray(delay, dtype=float), 2, "vctrl and delay")
     above = delay >= target
     crossings = numpy.flatnonzero(above[:-1] != above[1:])
     if len(crossings) != 1:
@@ -81,15 +74,22 @@ def response_figures(frequency, h, band=BAND, f_centre=F_CLOCK, f_loss=F_LOSS):
     }
 
 
+def _sweep(x, y, least, names):
+    """A rising one-dimensional sweep x with a finite value y at every point."""
+    x = numpy.asarray(x, dtype=float)
+    if x.ndim != 1 or x.shape != y.shape or len(x) < least:
+        raise ValueError(f"{names} must be one-dimensional, equal and at least {least} long")
+    if not (numpy.all(numpy.isfinite(x)) and numpy.all(numpy.isfinite(y))):
+        raise ValueError(f"{names} hold a value that is not finite")
+    if numpy.any(numpy.diff(x) <= 0):
+        raise ValueError(f"the sweep of {names} must increase")
+    return x, y
+
+
 def _checked(frequency, h):
-    frequency = numpy.asarray(frequency, dtype=float)
-    h = numpy.asarray(h, dtype=complex)
-    if frequency.ndim != 1 or frequency.shape != h.shape or len(frequency) < 3:
-        raise ValueError("frequency and response must be one-dimensional, equal and at least three long")
-    if not (numpy.all(numpy.isfinite(frequency)) and numpy.all(numpy.isfinite(h))):
-        raise ValueError("the sweep holds a value that is not finite")
-    if frequency[0] <= 0 or numpy.any(numpy.diff(frequency) <= 0):
-        raise ValueError("frequency must be positive and increase")
+    frequency, h = _sweep(frequency, numpy.asarray(h, dtype=complex), 3, "frequency and response")
+    if frequency[0] <= 0:
+        raise ValueError("frequency must be positive")
     if numpy.any(h == 0):
         raise ValueError("the response is zero at some frequency")
     return frequency, h

@@ -179,7 +179,8 @@ Blocks
      - 2 x 12 kohm xhigh poly with MIM to both rails
    * - ``preamp``
      - dq vref outp outn ibias cal vdd vss
-     - poly attenuator to 0.7 VDDQ into a degenerated lvt pair, 1.45 kohm with 40 fF across it
+     - poly attenuator to 0.7 VDDQ into a degenerated lvt pair, 2.0 kohm with 85 fF across it (a zero
+       near 0.95 GHz)
    * - ``clock_rx``
      - wckp wckn outp outn ibias vdd vss
      - the preamp's stage with a differential input and 61 ohm poly termination on each line
@@ -248,8 +249,9 @@ locked corner holds (``make crossed``, configuration ``tests/crossed/koltap_cros
 (ss, 1.89 V, -40 C), ff_hot_low (ff, 1.71 V, 125 C), ss_hot_lowrc (ss, 1.71 V, 125 C, low poly and MIM)
 and ff_cold_highrc (ff, 1.89 V, -40 C, high poly and MIM). vref, swing_ref_dc, slicer, sampler_res,
 deser_handoff, zq_range, impedance and serialiser ran on commit 56730ba; preamp_dc, preamp_ac,
-combiner_dc, delay_loop_range and section ran on commit 3dcb4e0. The clock path, the delay loop and the
-lane were not run at these corners.
+combiner_dc, delay_loop_range and section ran on commit 3dcb4e0, clock_path and delay_loop_stopped on
+commit 57af923, and preamp_dc and preamp_ac again with the peaking preamp on commit 69138f0. The lane
+is not a block and was not run at these corners.
 
 .. list-table::
    :header-rows: 1
@@ -300,15 +302,15 @@ lane were not run at these corners.
      - 3.78
      - 4.62
    * - preamp_dc, nonlinearity, %, and gain
-     - 0.51, 0.338
-     - 0.46, 0.301
-     - 0.83, 0.300
-     - 0.20, 0.320
-   * - preamp_ac, bandwidth, GHz
-     - 4.43
-     - 3.35
-     - 2.92
-     - 5.25
+     - 0.70, 0.272
+     - 0.65, 0.245
+     - 1.15, 0.246
+     - 0.34, 0.271
+   * - preamp_ac, bandwidth, GHz, and gain at 1 GHz
+     - 6.05, 0.480
+     - 5.01, 0.310
+     - 4.22, 0.311
+     - 7.31, 0.475
    * - combiner_dc, main gain and error at 400 mV, %
      - 2.34, 2.07
      - 1.87, 5.49 (missed)
@@ -324,6 +326,21 @@ lane were not run at these corners.
      - 4.21, -31.6, 0.53
      - 3.89, -32.2, 0.72
      - 1.03, -41.3, 1.21
+   * - clock_path, trim range and largest step, ps
+     - 304.5, 13.79
+     - no value
+     - 316.8, 12.83
+     - 310.6, 13.85
+   * - clock_path, converter delay, ps, and CK duty error, ps
+     - 355 to 359 (missed), 3.65
+     - no value
+     - 270 to 278, 13.44 (missed)
+     - 243 to 247 (missed), 17.41 (missed)
+   * - delay_loop_stopped, dll_lock stopped and with a phase error, V
+     - 0.0015, 0.0000
+     - 0.0005, 1.71 (missed)
+     - 0.0009, 0.0000
+     - 0.0010, 0.0000
 
 What failed at the crossed corners:
 
@@ -335,6 +352,12 @@ What failed at the crossed corners:
 - The combiner's gain error at 400 mV is 5.49 % at ff_hot_low, and its main gain 2.64 at
   ff_cold_highrc.
 - The section's fast end is 356 ps at ss_cold_high, against 350 ps.
+- At ff_hot_low the filtered mixer output with the 250 MHz clock reached only about 22 mV, under the
+  phase-error flag's threshold (n UT ln 2, about 33 mV at 125 C), so ``dll_lock`` stayed high with a
+  large phase error, and in the clock path's lock the boost ended at once and Vctrl was still moving
+  after 250 ns, so that bench gave no value.
+- The converter's delay leaves its window at ss_cold_high (359 ps) and ff_cold_highrc (243 ps), and the
+  CK duty error is 13.4 and 17.4 ps at ss_hot_lowrc and ff_cold_highrc, as at the locked corners.
 
 None of these is mended yet. They stand in the pending list under ``crossed_corners``.
 

@@ -196,9 +196,10 @@ the section's 500 ps Vctrl, and ``delay_loop_range``).
 Read gain and the eye estimate
 ------------------------------
 
-The gain from DQ to the combiner output was raised 1.35 times at tt (preamp 0.274 to 0.317, main tap
-1.855 to 2.164 in place), and bench ``eye_estimate`` searches the codes on a linear estimate of the
-combiner eye.
+The gain from DQ to the combiner output at 1 GHz was raised 1.71 times at tt (preamp 0.266 to 0.389 at
+1 GHz, main tap 1.855 to 2.164 in place), while the DC gain is 1.10 times the first lane's (preamp
+0.274 to 0.259), and bench ``eye_estimate`` searches the codes on a linear estimate of the combiner
+eye. The notes below run in the order the preamp was tried.
 
 - A 610 ohm combiner load alone gave 1.32 times the gain, but the output common mode fell to VDD - 0.59 V
   at ss_cold and the sampler no longer resolved 2 mV. The load is 520 ohm, with at most 0.50 V of drop
@@ -214,6 +215,31 @@ combiner eye.
 - The eye bench first scanned the whole Vctrl range (250 to 380 CPU s a corner). Stepping from the
   0.65 VDD preset to the 500 ps crossing takes 155 to 198 s, most of it in the operating points of
   about 8,000 equations. That is still above the minute we aimed at.
+
+- The tt lane on commit 57af923 gave 96.6 mVppd at the tracked instants where the estimate gave
+  156.3 at the same codes (pre 6, main 63, post 48). We took that run's waveforms apart stage by stage.
+  The preamp output followed the pad through the preamp's own AC response within 1.6 to 1.9 mV rms.
+  The main tap did not follow the pre tap through section 1's AC response: 0.236 V pp against
+  0.315 V predicted, 19 mV rms apart, because the twelve cells compress the long runs of the raised
+  swing. The pad also differs from the linear channel with both aggressors by 17 mV rms, most of it at
+  the low level, where the termination legs bend, while each aggressor adds only about 5 mV rms. A
+  linear sum of the three tap waveforms at the combiner's gains gave 118 mV best centred against
+  107 mV at the combiner output, and the best codes on those waveforms gave 123 mV, so neither the
+  combiner nor the code search is where the eye goes.
+- To compare preamps without a whole lane, we replayed the first read deck's pad voltage into the
+  receive bit with the clock held (diagnostic runs, not a bench). With the preamp of that lane the
+  replay gave the lane's tap swings (0.311, 0.234 and 0.198 V pp) and 123.2 mV best centred, against
+  118.7 mV from the lane's own first deck. A peaking preamp (2.0 kohm with 85 fF, DC gain 0.259,
+  0.389 at 1 GHz) gave 130.6 mV, and 2.4 kohm with 100 fF (DC gain 0.226) 131.2 mV, so a smaller
+  swing gains nothing more. The first is kept. Its gain at 1 GHz is 1.46, 1.62, 1.61 and 1.30 times
+  that of the first lane's preamp (1.8 kohm, no capacitor) at tt, ss_hot, ss_cold and ff_cold, and
+  the first cell's nonlinearity at ss_cold fell from 5.7 to 3.4 %. The estimate gives 162.3, 201.7
+  and 263.5 mVppd at tt, ss_hot and ss_cold with it.
+- Combiner eye height at the slow corners (row ``combiner_eye_height``, 120 mVppd), attempts so far:
+
+  1. Codes searched on the linear estimate, on commit c8c2cdc: 103.0 mVppd at ss_hot and 7.8 at
+     ss_cold, with the tracked instant 0.136 UI from the eye centre at ss_cold.
+  2. The peaking preamp above: figures in the results table of the whole run.
 
 Chopped delay loop
 ------------------

@@ -21,14 +21,17 @@ xn out in vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.4
 .ends
 
 .subckt pd_comparator inp inn flag ibias vdd vss
-* The pair is 2:1, so out falls only once inn is above inp by about n UT ln 2 (24 mV at 27 C).
-* out cannot fall below the tail node near 0.9 V, so a pfet stage makes the logic level.
-xa da inp tc vss sky130_fd_pr__nfet_01v8_lvt w=8 l=1 m=2 mult=2 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ weak inversion
-xb out inn tc vss sky130_fd_pr__nfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* out falls only once inn is above inp by the drop on xr at half the tail current (18 mV at tt). The
+* drop follows the mixer loads' poly and hardly temperature, because the mixer output for a large error
+* is least at hot low-poly corners, while in lock it sits furthest off at -40 C.
+* Standard-threshold inputs keep the pair saturated under the lvt diode at ss_cold.
+xa da inp tc vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ weak inversion
+xb out inn tb vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xr tb tc vss sky130_fd_pr__res_high_po w=2 l=17.8  $ 3.1 kohm, the mixer loads' width
 xpa da da vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xpb out da vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xt tc ibias vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ 10 uA
-xps flag out vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xps flag out vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ xpa at twice its current, so the flag turns where the pair balances
 xns flag ibias vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ 10 uA
 cw_out out vss 2f  $ wire
 cw_flag flag vss 2f  $ wire
@@ -142,8 +145,8 @@ cw_vo vo vss 3f  $ wire
 cw_vctrl vctrl vss 20f  $ wire to the filter and the sections
 
 * PHASE-ERROR FLAG
-* large rises when the filtered mixer output leaves about +-24 mV, near 70 ps of phase error
-* at the mixer's 0.34 mV/ps.
+* large rises when the filtered mixer output leaves about +-18 mV at tt (15 to 22 mV over the
+* corners), near 55 ps of phase error at the mixer's 0.34 mV/ps.
 xcp op on errorn ibias vdd vss pd_comparator
 xcn on op errorp ibias vdd vss pd_comparator
 xnl1p nl errorn vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94

@@ -24,8 +24,8 @@ xn out in vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.4
 * out falls only once inn is above inp by the drop on xr at half the tail current (18 mV at tt). The
 * drop follows the mixer loads' poly and hardly temperature, because the mixer output for a large error
 * is least at hot low-poly corners, while in lock it sits furthest off at -40 C.
-* Standard-threshold inputs keep the pair saturated under the lvt diode at ss_cold.
-xa da inp tc vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ weak inversion
+* out cannot fall below the tail node, so a pfet stage makes the logic level.
+xa da inp tc vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ weak inversion, standard threshold so the pair stays saturated under the lvt diode at ss_cold
 xb out inn tb vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xr tb tc vss sky130_fd_pr__res_high_po w=2 l=17.8  $ 3.1 kohm, the mixer loads' width
 xpa da da vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58

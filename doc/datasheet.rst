@@ -341,6 +341,11 @@ is not a block and was not run at these corners.
      - 0.0005, 1.71 (missed)
      - 0.0009, 0.0000
      - 0.0010, 0.0000
+   * - the same with the poly-threshold flag (commit 225ebd9), V
+     - 0.0015, 0.0000
+     - 0.0005, 0.0005
+     - 0.0009, 0.0000
+     - 0.0010, 0.0000
 
 What failed at the crossed corners:
 
@@ -355,11 +360,12 @@ What failed at the crossed corners:
 - At ff_hot_low the filtered mixer output with the 250 MHz clock reached only about 22 mV, under the
   phase-error flag's threshold (n UT ln 2, about 33 mV at 125 C), so ``dll_lock`` stayed high with a
   large phase error, and in the clock path's lock the boost ended at once and Vctrl was still moving
-  after 250 ns, so that bench gave no value.
+  after 250 ns, so that bench gave no value. This is mended: the flag's threshold is now a poly drop
+  (design failures, Chopped delay loop), and the row reads 0.5 mV there.
 - The converter's delay leaves its window at ss_cold_high (359 ps) and ff_cold_highrc (243 ps), and the
   CK duty error is 13.4 and 17.4 ps at ss_hot_lowrc and ff_cold_highrc, as at the locked corners.
 
-None of these is mended yet. They stand in the pending list under ``crossed_corners``.
+The others are not mended yet. They stand in the pending list under ``crossed_corners``.
 
 Energy
 ------

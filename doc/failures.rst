@@ -289,6 +289,22 @@ phase-error flag.
 - Main to post spacing at ss_hot, second recorded attempt (84 fF post pad): 530.2 ps, with pre to main
   522.4 ps. The other corners are 500.6 to 511.3 ps (tt), 496.4 and 482.1 ps (ss_cold) and 498.0 and
   517.7 ps (ff_cold).
+- At the crossed corner ff_hot_low ``dll_lock`` stayed at 1.71 V with the 250 MHz phase error (commit
+  57af923). The replica sits 64 degrees from quadrature there, but the buffers give only 82 to 151 mV
+  a side into the mixer and the loads are low poly, so the filtered mixer output was about 22 mV,
+  under the flag comparator's n UT ln 2 threshold of about 33 mV at 125 C. The same comparator's lvt
+  pair had 30 to 80 mV of drain room at ss_cold, so its trip moved from -11 to +23 mV with the input
+  common mode, about 15 mV at the lock point rather than the 19 mV we had assumed. In lock the
+  mixer output averages up to 16.8 mV over a chop half at ss_cold, while ff_hot_low gives 22 mV with
+  the phase error, so a threshold that rises with temperature cannot serve both. The comparator now
+  has a 1:1 standard-threshold pair with 3.1 kohm of the mixer loads' poly under one side, so the
+  trip is a poly drop (15.4 to 22.0 mV over the locked corners, within 1 mV over the common mode at
+  most corners), and an output pfet sized to switch at the pair's balance. dll_lock with the phase
+  error is now 0.48 mV at ff_hot_low and stays high in lock at the four locked corners. The boost
+  ends later where the threshold is lower, so the lock takes 122.5 ns at tt and 160.5 ns at ff_cold
+  after release (106.5 and 144.5 ns before), and the margin in lock is thin: about 12 mV against
+  15.4 mV at ff_cold and 16.8 mV against 20.2 mV at ss_cold. A 3.8 kohm resistor on the old lvt
+  pair also passed the ff_hot_low run, but kept the drain-room shift at ss_cold, so it was not kept.
 
 
 Combiner and swing reference

@@ -4,8 +4,10 @@
 * The differential pole sits near 6 kHz, so with the loop gain near 5 the section's high-pass
 * corner stays under 50 kHz, far below the 15.7 MHz line of PRBS7 at 2 Gb/s and the 1 MHz start
 * of the section's AC bench.
-xrfp outp lpp vss sky130_fd_pr__res_xhigh_po w=0.35 l=210  $ 1.3 Mohm
-xrfn outn lpn vss sky130_fd_pr__res_xhigh_po w=0.35 l=210
+xrtp outp ltp vss sky130_fd_pr__res_xhigh_po w=0.35 l=10  $ short head keeps the long body's parasitic off the tap
+xrtn outn ltn vss sky130_fd_pr__res_xhigh_po w=0.35 l=10
+xrfp ltp lpp vss sky130_fd_pr__res_xhigh_po w=0.35 l=200  $ 1.3 Mohm in all
+xrfn ltn lpn vss sky130_fd_pr__res_xhigh_po w=0.35 l=200
 xcf lpp lpn sky130_fd_pr__cap_mim_m3_1 w=70 l=70  $ 10 pF across
 
 * GAIN STAGE

@@ -4,7 +4,7 @@ import sys
 from dataclasses import dataclass
 from pathlib import Path
 
-from koltap import measure_delay, ngspice, prbs, section
+from koltap import measure_delay, ngspice, prbs
 
 ROOT = Path(__file__).resolve().parents[1]
 LEVELS = [ROOT / "circuits/top/delay_section.sp", ROOT / "circuits/top/delay_loop.sp"]
@@ -21,7 +21,6 @@ FINAL_WINDOW = 40e-9
 SETTLE = 30e-9
 BITS = 127
 STEP = "10p"
-CAL_END = 1e-9  # preamp calibration released before the first data edge
 LOCK_STEP = "20p"  # the locked vctrl moves 0.4 mV at tt against a 10 ps step
 
 
@@ -110,13 +109,6 @@ def preset(vdd, release=RELEASE):
     return f"pwl(0 {vdd} {release:.4g} {vdd} {release + 100e-12:.4g} 0)"
 
 
-def calibration(vdd, end=CAL_END):
-    """The preamp's cal input, asserted from the start and released at 'end'."""
-    if not end > 0:
-        raise ValueError(f"calibration must end after the start, not at {end}")
-    return f"pwl(0 {vdd} {end:.4g} {vdd} {end + 100e-12:.4g} 0)"
-
-
 def held_vctrl_lines(vctrl, instance="xhold"):
     """Lines of a read deck that hold vctrl at a locked value on the loop filter's own capacitor,
     with the preset released, for a deck that holds vdd and the sections on net vctrl."""
@@ -189,16 +181,12 @@ def _deck(vdd, ck, chop_wave, preset_wave, stop, main_line=None, start=None, ste
             _pod_source("dq", "dq", main_line),
             "ipre vdd ibias_pre 20u",
             "icomb vdd ibias_comb 20u",
-            # The line's offset loops hold for tens of microseconds, so the operating point is
-            # taken in offset calibration, with DQ away, as the sequencer leaves them settled.
-            _logic_source("cal", calibration(vdd)),
-            "xpre dq vref prep pren ibias_pre cal vdd 0 preamp",
+            "xpre dq vref prep pren ibias_pre 0 vdd 0 preamp",
             "xline prep pren mainp mainn postp postn vctrl nbias vdd 0 delay_line",
             f"xcomb prep pren mainp mainn postp postn {_bus('cpre')} {_bus('cmain')} {_bus('cpost')} {_bus('coff')} "
             "combp combn ibias_comb vdd 0 combiner",
             _nodeset("xline.xsec1", ["prep", "pren", "mainp", "mainn"], common_mode),
             _nodeset("xline.xsec2", ["postp", "postn"], common_mode),
-            section.offset_loop_nodeset("xline", vdd),
         ]
         probes += " v(prep) v(pren) v(mainp) v(mainn) v(postp) v(postn)"
     lines += [

@@ -6,7 +6,7 @@ import numpy
 import scipy.interpolate
 import scipy.optimize
 
-from koltap import channel, fir, lane, ngspice, prbs, section, write
+from koltap import channel, fir, lane, ngspice, prbs, write
 
 ROOT = Path(__file__).resolve().parents[1]
 LEVELS = ["delay_section", "clock_section", "rx_bit", "tx_bit"]
@@ -321,7 +321,6 @@ def bench_lines(vdd, vctrl, start=None):
         " ibias_pre ibias_crx ibias_comb ibias_sw ibias_dly vdd 0 rx_bit",
         # The varactor model overflows a cosh in the first Newton steps from zero
         start or ".nodeset " + " ".join(f"v({node})={common_mode:.3f}" for node in sections),
-        "" if start else section.offset_loop_nodeset("xrx.xline", vdd),
     ]
 
 

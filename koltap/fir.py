@@ -5,7 +5,7 @@ from pathlib import Path
 
 import numpy
 
-from koltap import delay_loop, measure_delay, ngspice, section
+from koltap import delay_loop, measure_delay, ngspice
 
 ROOT = Path(__file__).resolve().parents[1]
 LEVELS = [ROOT / "circuits/top/delay_section.sp", ROOT / "circuits/top/clock_section.sp",
@@ -71,7 +71,7 @@ def _inner_nodes(level, instance):
     return nodes
 
 
-def _bench(vdd, vctrl, start=None, cal="0"):
+def _bench(vdd, vctrl, start=None):
     common_mode = vdd - 0.4
     codes = []
     for name in ("cpre", "cmain", "cpost"):
@@ -92,7 +92,7 @@ def _bench(vdd, vctrl, start=None, cal="0"):
         "",
         "* CODES AND STATIC INPUTS",
         *codes,
-        f"vcal cal 0 {cal}",
+        "vcal cal 0 0",
         "vck500 ck500 0 0",
         # The trim code only moves the held clock path, so it stays at zero
         *[f"vph{bit} ph{bit} 0 0" for bit in range(5)],
@@ -111,7 +111,6 @@ def _bench(vdd, vctrl, start=None, cal="0"):
         # The varactor model's charge overflows in the first Newton steps from zero, so the
         # section nodes start at the CML common mode, or at a solution found before.
         start or ".nodeset " + " ".join(f"v({node})={common_mode:.3f}" for node in sections),
-        "" if start else section.offset_loop_nodeset("xrx.xline", vdd),
     ]
 
 
@@ -143,8 +142,7 @@ def starting_point(vdd, vctrl, folder):
     the varactor model reports a cosh overflow on trial steps. Such reports are accepted here
     only when the stepping completes. Every later run starts from the result and must then
     run clean."""
-    # The operating point is taken in offset calibration, as the section delays start from it
-    lines = ["FIR bench: operating point", *_bench(vdd, vctrl, cal=delay_loop.calibration(vdd)), *_pod(_clock(vdd)), "",
+    lines = ["FIR bench: operating point", *_bench(vdd, vctrl), *_pod(_clock(vdd)), "",
              ".control", "op", "print all", ".endc", ".end"]
     try:
         log = ngspice.run("\n".join(lines) + "\n", folder, "start")
@@ -161,7 +159,7 @@ def starting_point(vdd, vctrl, folder):
 
 def section_delays(vdd, vctrl, folder, name, start):
     """Delays of both sections for the bench clock of the delay loop at a fixed vctrl."""
-    lines = ["FIR bench: section delay", *_bench(vdd, vctrl, start, delay_loop.calibration(vdd)), *_pod(_clock(vdd)), "",
+    lines = ["FIR bench: section delay", *_bench(vdd, vctrl, start), *_pod(_clock(vdd)), "",
              ".control", "set wr_singlescale", "set wr_vecnames",
              f"tran 10p {STOP:.4g}",
              "let pre = v(xrx.prep) - v(xrx.pren)",

@@ -7,7 +7,7 @@ from pathlib import Path
 
 import numpy
 
-from koltap import delay_loop, eye, measure, ngspice, prbs, section, trim, write
+from koltap import delay_loop, eye, measure, ngspice, prbs, trim, write
 
 ROOT = Path(__file__).resolve().parent.parent
 CHANNEL = ROOT / "build" / "channel" / "channel.sp"
@@ -24,7 +24,6 @@ CHAIN = 5.5e-9                 # end of a bit at the DQ pad to the word clock ed
 WORD_READ = 0.5e-9             # word outputs are read this long after their word clock edge
 AGGRESSOR_SHIFTS = (42, 85)    # the neighbours carry the same PRBS7 on other phases
 DRAM_START = 0.3e-9            # first DQ edge at the DRAM bench
-CAL_END = 0.2e-9               # preamp calibration released before it
 EDGE = 80e-12
 READ_LEVELS = ["delay_section", "clock_section", "rx_bit", "tx_bit"]
 OPTIONS = ".option klu"
@@ -175,8 +174,7 @@ def read_deck(part, codes, hold, folder, vdd):
     deck += code_lines("coff", offset_code(codes["offset"])) + code_lines("csw", codes["swing"])
     deck += code_lines("ph", codes["trim"], bits=5)
     deck += [f"ib{name} vdd ib_{name} 20u" for name in ("pre", "crx", "comb", "sw", "dly")]
-    # The line's offset loops settle in offset calibration at the operating point and hold
-    deck += [f"vcal cal 0 pwl(0 {{vdd}} {CAL_END:.4e} {{vdd}} {CAL_END + 50e-12:.4e} 0)"]
+    deck += ["vcal cal 0 0"]
     deck += bench_clock("dck500", 2e-9, word_delay(part)) + bench_clock("dck250", 4e-9, word_delay(part))
     deck += ["xrx pad wckp wckn vref vctrl nbias cal", f"+ {ports('cpre')} {ports('cmain')}", f"+ {ports('cpost')} {ports('coff')}",
              f"+ {ports('csw')} {ports('ph', 5)} dck500 dck250", f"+ {ports('ev', 4)} {ports('od', 4)} {ports('er', 4)}",
@@ -191,7 +189,6 @@ def read_deck(part, codes, hold, folder, vdd):
              (("xrx.xline.xsec1", "delay_section"), ("xrx.xline.xsec2", "delay_section"), ("xrx.xcsec", "clock_section"))]
     deck += [".nodeset " + " ".join(f"v(xrx.{node})=" + "{vdd-0.4}" for node in
                                     ("prep", "pren", "mainp", "mainn", "postp", "postn", "crxp", "crxn", "csecp", "csecn"))]
-    deck += [section.offset_loop_nodeset("xrx.xline", vdd)]
 
     saved = ["v(xrx.combp)", "v(xrx.combn)", "v(xrx.ck)", "v(xrx.ckb)", "v(dck250)", "v(vctrl)", "v(pad)",
              *[f"v({stream}{bit})" for stream in ("ev", "od", "er") for bit in range(4)],

@@ -121,17 +121,6 @@ def _cells():
     return count
 
 
-def offset_loop_nodeset(line, vdd):
-    """A .nodeset line for the offset loops of the main line, held in the deck as instance 'line'.
-
-    The loops' DC gain sends Newton from zero into gmin stepping, at several times the cost."""
-    loops = [words[0] for words in map(str.split, LEVEL.read_text().splitlines()) if words and words[-1] == "offset_loop"]
-    if not loops:
-        raise RuntimeError(f"{LEVEL} holds no offset_loop")
-    levels = {"lpp": vdd - 0.45, "lpn": vdd - 0.45, "dp": vdd - 0.7, "dn": vdd - 0.7}
-    return ".nodeset " + " ".join(f"v({line}.{loop}.{node})={level:.3f}" for loop in loops for node, level in levels.items())
-
-
 def deck(vdd, vctrls, full):
     codes = []
     for name, code in CODES.items():
@@ -175,7 +164,6 @@ def deck(vdd, vctrls, full):
         "cw_postp postp 0 5f",
         "cw_postn postn 0 5f",
         ".nodeset " + " ".join(inner),
-        offset_loop_nodeset("xline", vdd),
         "",
         ".control",
         "set wr_singlescale",

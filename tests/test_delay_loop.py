@@ -164,29 +164,6 @@ def test_preset_is_released_once_or_held():
     assert values[2] == pytest.approx(5e-9) and values[4] > values[2]
 
 
-def test_calibration_is_asserted_from_the_start_and_released_once():
-    points = [float(word) for word in delay_loop.calibration(1.71, 2e-9).replace("pwl(", "").rstrip(")").split()]
-    assert points[:2] == [0.0, 1.71]
-    assert points[2] == pytest.approx(2e-9) and points[3] == 1.71
-    assert points[4] > points[2] and points[5] == 0.0
-    for end in (0.0, -1e-9, float("nan")):
-        with pytest.raises(ValueError):
-            delay_loop.calibration(1.71, end)
-
-
-def test_main_line_takes_its_operating_point_in_calibration(monkeypatch, tmp_path):
-    for name in ("header", "netlist"):
-        (tmp_path / name).write_text(f"* {name}\n")
-        monkeypatch.setenv(f"SIGNOFF_{name.upper()}", str(tmp_path / name))
-    deck = delay_loop._deck(1.8, "dc 0", "dc 0", "dc 0", 1e-8, main_line="dc 0").splitlines()
-    preamp = next(line.split() for line in deck if line.startswith("xpre "))
-    assert preamp[6] == "cal"
-    source = next(line for line in deck if line.startswith("vcal "))
-    assert "pwl(0 1.8 " in source and source.endswith(" 0)")
-    lock = delay_loop._deck(1.8, "dc 0", "dc 0", "dc 0", 1e-8).splitlines()
-    assert not any(line.startswith("vcal ") for line in lock)
-
-
 def test_held_vctrl_lines_start_filter_and_vctrl_at_the_lock():
     lines = delay_loop.held_vctrl_lines(1.23456)
     assert any(line.split()[-1] == "loop_filter" and line.split()[1] == "vctrl" for line in lines)

@@ -132,21 +132,3 @@ def test_read_response_refuses_garbled_files(tmp_path):
         section.read_response(path)
     with pytest.raises(RuntimeError):
         section.read_response(tmp_path / "missing.txt")
-
-
-# OFFSET LOOPS
-
-def test_offset_loop_nodeset_names_both_loops_of_the_line():
-    line = section.offset_loop_nodeset("xrx.xline", 1.8)
-    assert line.startswith(".nodeset ")
-    for loop in ("xrestore1", "xrestore2"):
-        assert f"v(xrx.xline.{loop}.lpp)=1.350" in line
-        assert f"v(xrx.xline.{loop}.dn)=1.100" in line
-
-
-def test_offset_loop_nodeset_refuses_a_line_without_loops(monkeypatch, tmp_path):
-    level = tmp_path / "delay_section.sp"
-    level.write_text(".subckt delay_line inp inn mainp mainn postp postn vctrl nbias vdd vss\n.ends\n")
-    monkeypatch.setattr(section, "LEVEL", level)
-    with pytest.raises(RuntimeError):
-        section.offset_loop_nodeset("xline", 1.8)

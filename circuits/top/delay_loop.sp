@@ -7,10 +7,6 @@ xbuf ck vref refp refn ibias_pre vss vdd vss preamp
 * REPLICA SECTION
 * The phase detector's buffer loads the replica output as the next section's first cell would.
 xsec refp refn dlyp dlyn vctrl nbias vdd vss delay_section
-* One bias unit a side draws what a main section's offset loop draws from its output on average,
-* so the replica's last cell sits at the same common mode.
-xoffp dlyp nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xoffn dlyn nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * DETECTOR AND FILTER
 xpd refp refn dlyp dlyn chop preset vctrl dll_lock ibias_pd vdd vss phase_detector

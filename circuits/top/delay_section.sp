@@ -19,13 +19,6 @@ cw_nbias nbias vss 10f  $ wire
 xsec1 inp inn mainp mainn vctrl nbias vdd vss delay_section
 xsec2 mainp mainn postp postn vctrl nbias vdd vss delay_section
 
-* OFFSET LOOPS
-* Each section's offset is taken out at its own tap, so it does not add up along the 24 cells.
-* The loops settle while the preamp is in offset calibration and hold for tens of microseconds,
-* so every transient bench takes its operating point with cal asserted.
-xrestore1 mainp mainn nbias vdd vss offset_loop
-xrestore2 postp postn nbias vdd vss offset_loop
-
 * SECTION 2 PAD
 * Section 1 drives the main tap at full code and section 2, section 2 only the lighter post tap.
 * Through the 2 kohm loads that difference alone made section 2 about 80 ps faster at every

@@ -35,12 +35,10 @@ cw_xp xp vss 2f  $ wire
 cw_xn xn vss 2f  $ wire
 
 * DEGENERATED PAIR
-* The zero lifts the gain at 1 GHz and leaves the DC gain low. A higher DC gain made the
-* twelve-cell sections compress the long runs, which cost more eye than the gain gave.
 xm1 outn xp sp vss sky130_fd_pr__nfet_01v8_lvt w=40 l=0.3 nf=8 ad=5.8 as=7.25 pd=42.3 ps=52.9  $ 12 uA/um, gm/ID 11 (tt table), leaves the tails 66 mV of saturation margin at ss_hot
 xm2 outp xn sn vss sky130_fd_pr__nfet_01v8_lvt w=40 l=0.3 nf=8 ad=5.8 as=7.25 pd=42.3 ps=52.9
-xrs sp sn vss sky130_fd_pr__res_high_po w=1.41 l=7.4  $ 2.0 kohm, DC gain 0.26, so long runs stay inside the first cells' linear range
-xcs sp sn sky130_fd_pr__cap_mim_m3_1 w=6.5 l=6.5  $ 85 fF, zero near 0.95 GHz, 0.39 at 1 GHz
+xrs sp sn vss sky130_fd_pr__res_high_po w=1.41 l=5.35  $ 1.45 kohm, gain 0.32 with the load
+xcs sp sn sky130_fd_pr__cap_mim_m3_1 w=4.4 l=4.4  $ 40 fF, zero near 2.7 GHz keeps the 1 GHz gain rising with the DC gain
 xrlp vdd outp vss sky130_fd_pr__res_high_po w=5.73 l=13.37  $ 830 ohm, 0.4 V drop at 0.48 mA, wide because the head mismatch dominates a narrow strip
 xrln vdd outn vss sky130_fd_pr__res_high_po w=5.73 l=13.37
 cw_sp sp vss 2f  $ wire

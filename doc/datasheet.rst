@@ -179,8 +179,7 @@ Blocks
      - 2 x 12 kohm xhigh poly with MIM to both rails
    * - ``preamp``
      - dq vref outp outn ibias cal vdd vss
-     - poly attenuator to 0.7 VDDQ into a degenerated lvt pair, 2.0 kohm with 85 fF across it (a zero
-       near 0.95 GHz)
+     - poly attenuator to 0.7 VDDQ into a degenerated lvt pair, 1.45 kohm with 40 fF across it
    * - ``clock_rx``
      - wckp wckn outp outn ibias vdd vss
      - the preamp's stage with a differential input and 61 ohm poly termination on each line
@@ -249,9 +248,8 @@ locked corner holds (``make crossed``, configuration ``tests/crossed/koltap_cros
 (ss, 1.89 V, -40 C), ff_hot_low (ff, 1.71 V, 125 C), ss_hot_lowrc (ss, 1.71 V, 125 C, low poly and MIM)
 and ff_cold_highrc (ff, 1.89 V, -40 C, high poly and MIM). vref, swing_ref_dc, slicer, sampler_res,
 deser_handoff, zq_range, impedance and serialiser ran on commit 56730ba; preamp_dc, preamp_ac,
-combiner_dc, delay_loop_range and section ran on commit 3dcb4e0, clock_path and delay_loop_stopped on
-commit 57af923, and preamp_dc and preamp_ac again with the peaking preamp on commit 69138f0. The lane
-is not a block and was not run at these corners.
+combiner_dc, delay_loop_range and section ran on commit 3dcb4e0, and clock_path and delay_loop_stopped
+on commit 57af923. The lane is not a block and was not run at these corners.
 
 .. list-table::
    :header-rows: 1
@@ -302,15 +300,15 @@ is not a block and was not run at these corners.
      - 3.78
      - 4.62
    * - preamp_dc, nonlinearity, %, and gain
-     - 0.70, 0.272
-     - 0.65, 0.245
-     - 1.15, 0.246
-     - 0.34, 0.271
-   * - preamp_ac, bandwidth, GHz, and gain at 1 GHz
-     - 6.05, 0.480
-     - 5.01, 0.310
-     - 4.22, 0.311
-     - 7.31, 0.475
+     - 0.51, 0.338
+     - 0.46, 0.301
+     - 0.83, 0.300
+     - 0.20, 0.320
+   * - preamp_ac, bandwidth, GHz
+     - 4.43
+     - 3.35
+     - 2.92
+     - 5.25
    * - combiner_dc, main gain and error at 400 mV, %
      - 2.34, 2.07
      - 1.87, 5.49 (missed)

@@ -138,9 +138,8 @@ generated results table, from the whole sign-off run that it names.
        and the gain from DQ to the combiner is low.
      - blocking
      - Twelve cells a section with capacitive source degeneration (a zero near 1.5 GHz). The combiner
-       load went from 445 to 520 ohm, and the preamp peaks (2.0 kohm with 85 fF between the sources),
-       1.71 times the gain at 1 GHz at tt with the DC gain held near the first lane's, so the sections
-       do not compress the long runs. The codes come from a search on a linear estimate of the
+       load went from 445 to 520 ohm and the preamp degeneration from 1.8 to 1.45 kohm with 40 fF
+       across it, 1.35 times the gain at tt. The codes come from a search on a linear estimate of the
        combiner eye at each corner.
      - Bench ``eye_estimate`` (row ``eye_estimate``, at least 150 mVppd at ss_hot and ss_cold),
        ``section`` (rows ``section_loss`` and ``section_peaking``), ``fir``, and ``lane``

@@ -196,10 +196,9 @@ the section's 500 ps Vctrl, and ``delay_loop_range``).
 Read gain and the eye estimate
 ------------------------------
 
-The gain from DQ to the combiner output at 1 GHz was raised 1.71 times at tt (preamp 0.266 to 0.389 at
-1 GHz, main tap 1.855 to 2.164 in place), while the DC gain is 1.10 times the first lane's (preamp
-0.274 to 0.259), and bench ``eye_estimate`` searches the codes on a linear estimate of the combiner
-eye. The notes below run in the order the preamp was tried.
+The gain from DQ to the combiner output was raised 1.35 times at tt (preamp 0.274 to 0.317, main tap
+1.855 to 2.164 in place), and bench ``eye_estimate`` searches the codes on a linear estimate of the
+combiner eye. The notes below run in the order the preamp was tried.
 
 - A 610 ohm combiner load alone gave 1.32 times the gain, but the output common mode fell to VDD - 0.59 V
   at ss_cold and the sampler no longer resolved 2 mV. The load is 520 ohm, with at most 0.50 V of drop
@@ -231,15 +230,19 @@ eye. The notes below run in the order the preamp was tried.
   replay gave the lane's tap swings (0.311, 0.234 and 0.198 V pp) and 123.2 mV best centred, against
   118.7 mV from the lane's own first deck. A peaking preamp (2.0 kohm with 85 fF, DC gain 0.259,
   0.389 at 1 GHz) gave 130.6 mV, and 2.4 kohm with 100 fF (DC gain 0.226) 131.2 mV, so a smaller
-  swing gains nothing more. The first is kept. Its gain at 1 GHz is 1.46, 1.62, 1.61 and 1.30 times
-  that of the first lane's preamp (1.8 kohm, no capacitor) at tt, ss_hot, ss_cold and ff_cold, and
-  the first cell's nonlinearity at ss_cold fell from 5.7 to 3.4 %. The estimate gives 162.3, 201.7
-  and 263.5 mVppd at tt, ss_hot and ss_cold with it.
+  swing gains nothing more. Its gain at 1 GHz is 1.46, 1.62, 1.61 and 1.30 times that of the first
+  lane's preamp (1.8 kohm, no capacitor) at tt, ss_hot, ss_cold and ff_cold, the first cell's
+  nonlinearity at ss_cold fell from 5.7 to 3.4 %, and the estimate gave 162.3, 201.7 and 263.5 mVppd
+  at tt, ss_hot and ss_cold with it. The ss_hot lane with it (commit 69138f0) made no error, but its
+  eye was 61.7 mVppd at the tracked instants and 101.6 mVppd best centred, with pre 11, main 63 and
+  post 0. The preamp peaks 4.7 dB at ss_hot, and the eye came out taller (281 mV at its peak) but
+  narrower, so the instant 0.055 UI from the centre cost 40 mV. The preamp went back to 1.45 kohm
+  with 40 fF.
 - Combiner eye height at the slow corners (row ``combiner_eye_height``, 120 mVppd), attempts so far:
 
   1. Codes searched on the linear estimate, on commit c8c2cdc: 103.0 mVppd at ss_hot and 7.8 at
      ss_cold, with the tracked instant 0.136 UI from the eye centre at ss_cold.
-  2. The peaking preamp above: figures in the results table of the whole run.
+  2. The peaking preamp above, on commit 69138f0: 61.7 mVppd at ss_hot. Not kept.
 
 Chopped delay loop
 ------------------
@@ -289,6 +292,21 @@ phase-error flag.
 - Main to post spacing at ss_hot, second recorded attempt (84 fF post pad): 530.2 ps, with pre to main
   522.4 ps. The other corners are 500.6 to 511.3 ps (tt), 496.4 and 482.1 ps (ss_cold) and 498.0 and
   517.7 ps (ff_cold).
+- Tap spacing under mismatch, third recorded attempt (an offset loop at each main-line section's output,
+  commit 122b36c: a 1.3 Mohm and 10 pF low-pass, a gain of about 10 and a correction pair of two bias
+  units): samples 1 and 5 of six at tt still collapsed, samples 2 (510.6 and 577.2 ps) and 6 (564.3
+  and 576.0 ps) missed, and samples 3 and 4 met (504.0 and 512.9 ps, 492.4 and 507.0 ps). The cell
+  offsets were not the main cause, as the second attempt had assumed. The constant-gm bias sets the
+  cell current for unity gain on one replica cell against 145 mV, and that cell's own input offset
+  (about 11.5 mV sigma) becomes a gain error of about 8 % per sigma that all 24 cells share. Over ten
+  seeds of operating points nbias spread from 0.724 to 0.991 V against 0.814 V, and the section gain
+  at 1 MHz from 0.005 to 11.6. With nbias held at 0.814 V by an ideal source, an experiment only,
+  sample 1 read 506.1 and 508.2 ps, and with the offset loop too, sample 6's rise and fall split
+  fell from -186.8 to 2.3 ps but it still read 530.1 and 538.9 ps, because under mismatch the
+  replica's twelve cells do not match the main sections. The offset loop raised the section's loss
+  at tt from 2.519 to 2.611 dB and the section bench's CPU from 38 to 238 s, so it was withdrawn. The
+  gain needs a loop around a whole section (an amplitude loop on the replica section, or a gain trim
+  trained by the logic), and the offset loop can come back with it.
 - At the crossed corner ff_hot_low ``dll_lock`` stayed at 1.71 V with the 250 MHz phase error (commit
   57af923). The replica sits 64 degrees from quadrature there, but the buffers give only 82 to 151 mV
   a side into the mixer and the loads are low poly, so the filtered mixer output was about 22 mV,

@@ -1,18 +1,23 @@
 import numpy
 
 
-def _waveform(t, v, name):
-    t = numpy.asarray(t, dtype=float)
-    v = numpy.asarray(v, dtype=float)
-    if t.ndim != 1 or v.ndim != 1 or len(t) != len(v):
-        raise ValueError(f"{name}: time and value must be one-dimensional and of equal length")
-    if len(t) < 3:
-        raise ValueError(f"{name}: fewer than three samples")
-    if not (numpy.all(numpy.isfinite(t)) and numpy.all(numpy.isfinite(v))):
+def sweep(x, y, name, least=3):
+    """A rising one-dimensional x with a finite y of the same length, both as arrays."""
+    x = numpy.asarray(x, dtype=float)
+    y = numpy.asarray(y)
+    if x.ndim != 1 or y.ndim != 1 or len(x) != len(y):
+        raise ValueError(f"{name}: the sweep and its values must be one-dimensional and of equal length")
+    if len(x) < least:
+        raise ValueError(f"{name}: fewer than {least} samples")
+    if not (numpy.all(numpy.isfinite(x)) and numpy.all(numpy.isfinite(y))):
         raise ValueError(f"{name}: holds a value that is not finite")
-    if numpy.any(numpy.diff(t) <= 0):
-        raise ValueError(f"{name}: time does not increase")
-    return t, v
+    if numpy.any(numpy.diff(x) <= 0):
+        raise ValueError(f"{name}: the sweep does not increase")
+    return x, y
+
+
+def _waveform(t, v, name):
+    return sweep(t, numpy.asarray(v, dtype=float), name)
 
 
 def crossings(t, v, level=0.0):

@@ -4,7 +4,7 @@ from pathlib import Path
 
 import numpy
 
-from koltap import ngspice
+from koltap import measure_delay, ngspice
 
 ROOT = Path(__file__).resolve().parents[1]
 LEVEL = ROOT / "circuits/top/delay_section.sp"
@@ -37,7 +37,7 @@ def lock_point(vctrl, delay, target=TARGET):
 
     The delay must cross target exactly once, falling as vctrl rises, as it does with the
     accumulation-mode varactors. Away from the crossing it may flatten or turn a little."""
-    vctrl, delay = _sweep(vctrl, numpy.asarray(delay, dtype=float), 2, "vctrl and delay")
+    vctrl, delay = measure_delay.sweep(vctrl, numpy.asarray(delay, dtype=float), "vctrl and delay", least=2)
     above = delay >= target
     crossings = numpy.flatnonzero(above[:-1] != above[1:])
     if len(crossings) != 1:
@@ -74,20 +74,8 @@ def response_figures(frequency, h, band=BAND, f_centre=F_CLOCK, f_loss=F_LOSS):
     }
 
 
-def _sweep(x, y, least, names):
-    """A rising one-dimensional sweep x with a finite value y at every point."""
-    x = numpy.asarray(x, dtype=float)
-    if x.ndim != 1 or x.shape != y.shape or len(x) < least:
-        raise ValueError(f"{names} must be one-dimensional, equal and at least {least} long")
-    if not (numpy.all(numpy.isfinite(x)) and numpy.all(numpy.isfinite(y))):
-        raise ValueError(f"{names} hold a value that is not finite")
-    if numpy.any(numpy.diff(x) <= 0):
-        raise ValueError(f"the sweep of {names} must increase")
-    return x, y
-
-
 def _checked(frequency, h):
-    frequency, h = _sweep(frequency, numpy.asarray(h, dtype=complex), 3, "frequency and response")
+    frequency, h = measure_delay.sweep(frequency, numpy.asarray(h, dtype=complex), "frequency and response")
     if frequency[0] <= 0:
         raise ValueError("frequency must be positive")
     if numpy.any(h == 0):

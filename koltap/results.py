@@ -12,6 +12,7 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 COMMAND = "python -m koltap.results"
+FIGURE_BENCHES = {"lane": ["tt", "ss_hot", "ss_cold", "ff_cold"]}  # benches whose every printed figure is tabled
 
 
 # CONFIGURATION
@@ -210,6 +211,44 @@ def times_table(runs, corners):
     return "\n".join(lines) + "\n"
 
 
+# BENCH FIGURES
+
+PRINTED = re.compile(r"^([A-Za-z_]\w*) = (.*)$", re.M)
+
+
+def printed_figures(folder, bench, corners):
+    """Every figure that a command bench printed at each corner, from its log in the run."""
+    figures = {}
+    for corner in corners:
+        log = Path(folder) / bench / corner / "command.log"
+        if not log.is_file():
+            raise RuntimeError(f"no log of bench {bench} at {corner}: {log}")
+        found = {}
+        for name, text in PRINTED.findall(log.read_text()):
+            try:
+                found[name] = float(text)
+            except ValueError as error:
+                raise RuntimeError(f"{log}: no number in {name} = {text!r}") from error
+        if not found:
+            raise RuntimeError(f"{log} holds no printed figure")
+        figures[corner] = found
+    return figures
+
+
+def figures_table(bench, figures, corners):
+    """One line a figure, in the order the bench printed them, one column a corner."""
+    names = list(dict.fromkeys(name for corner in corners for name in figures[corner]))
+    lines = [f"Figures of bench {bench}", "-" * len(f"Figures of bench {bench}"), "",
+             f"Every figure that bench ``{bench}`` printed in the same run, one column a corner. "
+             "An empty cell is a figure not printed at that corner.", "",
+             ".. list-table::", "   :header-rows: 1", "", "   * - Figure"]
+    lines += [f"     - {corner}" for corner in corners]
+    for name in names:
+        lines.append(f"   * - {name}")
+        lines += [f"     - {figures[corner][name]:.5g}" if name in figures[corner] else "     -" for corner in corners]
+    return "\n".join(lines) + "\n"
+
+
 def git_commit(root, inputs):
     def git(*arguments):
         return subprocess.run(["git", *arguments], cwd=root, capture_output=True, text=True)
@@ -237,6 +276,8 @@ def main(arguments):
     corners, rows = load_config(options.config, ROOT)
     text = render(report, values, corners, rows, git_commit(ROOT, report.get("inputs", {})))
     text += "\n" + times_table(run_times(report_path.parent / "spec"), corners)
+    for bench, places in FIGURE_BENCHES.items():
+        text += "\n" + figures_table(bench, printed_figures(report_path.parent / "spec", bench, places), places)
     (ROOT / options.out).write_text(text)
 
 

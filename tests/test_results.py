@@ -137,3 +137,27 @@ def test_run_times_fail_without_runs(tmp_path):
         results.run_times(tmp_path / "absent")
     with pytest.raises(RuntimeError, match="no bench run"):
         results.run_times(tmp_path)
+
+
+def test_printed_figures_table_both_corners(tmp_path):
+    _run(tmp_path, "lane", "tt", "note: codes searched\nbit_errors = 0\ntrim_code = 8\ncpu_s = 1800.5\n")
+    _run(tmp_path, "lane", "ss_hot", "bit_errors = 2\ncpu_s = 900\n")
+    figures = results.printed_figures(tmp_path, "lane", ["tt", "ss_hot"])
+    assert figures == {"tt": {"bit_errors": 0, "trim_code": 8, "cpu_s": 1800.5},
+                       "ss_hot": {"bit_errors": 2, "cpu_s": 900}}
+    table = results.figures_table("lane", figures, ["tt", "ss_hot"])
+    assert "   * - bit_errors\n     - 0\n     - 2\n" in table
+    assert "   * - trim_code\n     - 8\n     -\n" in table
+    assert table.index("bit_errors") < table.index("trim_code") < table.index("cpu_s")
+
+
+def test_printed_figures_fail_when_missing_or_garbled(tmp_path):
+    _run(tmp_path, "lane", "tt", "bit_errors = 0\n")
+    with pytest.raises(RuntimeError, match="no log of bench lane at ss_hot"):
+        results.printed_figures(tmp_path, "lane", ["tt", "ss_hot"])
+    _run(tmp_path, "lane", "ss_hot", "bit_errors = many\n")
+    with pytest.raises(RuntimeError, match="bit_errors"):
+        results.printed_figures(tmp_path, "lane", ["tt", "ss_hot"])
+    _run(tmp_path, "lane", "ss_cold", "Traceback (most recent call last)\n")
+    with pytest.raises(RuntimeError, match="no printed figure"):
+        results.printed_figures(tmp_path, "lane", ["ss_cold"])

@@ -41,107 +41,17 @@ per-code delays), the word hand-off margins, the read energy and the CPU time of
 driver and termination codes are the preset tt codes (pull-down 13, pull-up 19), because the logic's
 ZQ search is not built.
 
-In the whole run that the results table names, the lane bench stopped at every corner before its
-read decks, on a slip in its script that was mended after that run (the design failures, Lane). The
-lane figures below therefore come from ``signoff sim signoff/koltap.toml lane --corner C`` on commit
-c8c2cdc, the four corners run side by side on 8 cores, all from the schematic. Every corner carried
-its 127-bit write and 127-bit read with no error. The combiner eye, the write eye and the instant at
-ss_cold miss their rows (pending list), and the lane costs about twice its CPU budget.
+Every figure the lane printed at each corner is in the results table, section "Figures of bench lane",
+from the same whole run as the rows. The transistor eye there stays well below the linear estimate at
+the same codes (``eye_search_mvppd`` against ``combiner_eye_mvppd``). The design failures (Read gain
+and the eye estimate) take one tt lane apart: the twelve-cell sections compress the long runs, and the
+pad departs from the linear channel at its low level, while the combiner and the code search cost
+little.
 
-.. list-table::
-   :header-rows: 1
-
-   * - figure (bench ``lane``)
-     - tt
-     - ss_hot
-     - ss_cold
-     - ff_cold
-   * - errors, write and read, in 127 bits each
-     - 0, 0
-     - 0, 0
-     - 0, 0
-     - 0, 0
-   * - bits compared
-     - 254
-     - 254
-     - 254
-     - 254
-   * - tap codes pre, main, post (searched)
-     - 6, 63, 48
-     - 10, 63, 24
-     - 14, 63, 25
-     - 9, 62, 63
-   * - eye estimate at those codes, mVppd
-     - 156.28
-     - 171.4
-     - 227.95
-     - 115.08
-   * - combiner eye over 0.5 UI, mVppd
-     - 96.599
-     - 102.98
-     - 7.7668
-     - 55.054
-   * - write eye at the DRAM pad, mV
-     - 66.246
-     - 60.535
-     - 50.858
-     - 73.898
-   * - trim code (trained by the script)
-     - 8
-     - 4
-     - 0
-     - 17
-   * - tracked instant less eye centre, trained code, UI
-     - 0.014793
-     - 0.0073509
-     - 0.13645
-     - -0.029849
-   * - the same with the tt code, UI
-     - 0.20721
-     - 0.32007
-     - 0.56038
-     - -0.029849
-   * - word hand-off setup and hold, ps
-     - 495, 416
-     - 410, 505
-     - 394, 503
-     - 528, 379
-   * - sampler aperture, ps
-     - 6.1016
-     - 18.142
-     - 12.337
-     - -2.9657
-   * - Vctrl from the lane's own lock, V
-     - 1.2471
-     - 1.0107
-     - 1.4415
-     - 1.3745
-   * - read energy, pJ/bit
-     - 26.58
-     - 23.08
-     - 21.441
-     - 31.583
-   * - CPU: eye search, lock, trim, aperture, s
-     - 148, 201, 338, 12
-     - 154, 208, 329, 12
-     - 184, 212, 307, 14
-     - 201, 208, 336, 14
-   * - CPU: read decks and write, s
-     - 1049, 1037, 611
-     - 1056, 1015, 568
-     - 1115, 1030, 599
-     - 1119, 1112, 621
-   * - CPU of the whole bench, min
-     - 56.7
-     - 55.8
-     - 57.8
-     - 60.3
-
-The tt code of the lane script is a constant (17) that was set before the clock section was rebuilt
-with twelve cells, and the tt run now trains code 8, so the tt-code row reads 0.21 UI even at tt. It
-still shows how far the instant moves over the corners at one fixed code (0.21 to 0.56 UI at tt,
-ss_hot and ss_cold), which the trim must take back, because the converter and inverter are not
-tracked by Vctrl. The constant must follow the tt trained code.
+The lane's tt code (``TT_TRIM_CODE`` in ``koltap/lane.py``) is the code that the tt lane trains, so
+``sampling_offset_tt_code_ui`` shows how far the instant moves over the corners at one fixed code,
+which the trim must take back, because the converter and inverter are not tracked by Vctrl. The
+constant must follow the tt trained code, and the table shows whether it does (``trim_code`` at tt).
 
 Hand-off order
 --------------

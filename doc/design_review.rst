@@ -148,7 +148,7 @@ generated results table, from the whole sign-off run that it names.
      - The CMOS clock buffer moves the sampling instant by about 0.59 UI peak to peak over the
        corners, and its bench drive understates ss_cold.
      - blocking
-     - The clock stays CML on the cells' bias and Vctrl through an eight-cell clock section and a 5-bit
+     - The clock stays CML on the cells' bias and Vctrl through a twelve-cell clock section and a 5-bit
        trim (tap select and interpolator), then one converter on the cells' bias and one inverter.
        Every clock bench is driven from a real section output.
      - Bench ``clock_path`` (rows ``trim_range``, ``trim_step``, ``trim_monotonic``,
@@ -158,7 +158,10 @@ generated results table, from the whole sign-off run that it names.
    * - L3
      - The phase detector's mismatch moves the lock by about 104 ps at 3 sigma.
      - serious
-     - A chopped mixer behind equal input buffers, with 4 um2 quads and 256 um2 mirror devices.
+     - A chopped mixer behind equal input buffers, with 4 um2 quads and 256 um2 mirror devices. The
+       replica now locks in every sample, but the rows still fail: the constant-gm bias turns its
+       replica cell's offset into a gain error that every cell of the line shares, which needs a
+       gain loop around a whole section (design failures, Chopped delay loop).
      - Bench ``delay_loop`` with six mismatch samples (rows ``tap_spacing_pre_main_mismatch`` and
        ``tap_spacing_main_post_mismatch``).
    * - L4

@@ -421,6 +421,15 @@ converter on the cells' bias and one inverter (bench ``clock_path``).
   395 to 401 ps at ss_cold, 312 to 321 ps at ss_hot and 206 to 207 ps at ff_cold miss the 30 ps window,
   and the CK duty error is 9.25, 27.9, 24.1 and 11.0 ps at tt, ss_hot, ss_cold and ff_cold. No further
   converter design was tried after the four above.
+- Tracked instant at ss_cold (row ``sampling_instant``, within 0.1 UI of the eye centre), first recorded
+  attempt, the trim code set by ``koltap/trim.py`` on the eye estimate's centre: 0.136 UI at ss_cold
+  (commits c8c2cdc and c0eeb46), 0.015, 0.007 and -0.049 UI at the other corners. At one code the
+  instant moves 0.366 UI later at ss_cold than at tt and 0.23 UI earlier at ff_cold, mostly through
+  the converter, while the trim reaches 0.64 to 0.71 UI. With tt at code 8 of 31 the ss_cold target
+  falls in the gap below code 0 and is held at that end. Taps one cell earlier would move every
+  corner by about 35 ps, too little to bring ss_cold inside, and a wider reach breaks the UI/32 step,
+  so the fix is a converter that tracks (rows ``converter_delay_low`` and ``converter_delay_high``) or
+  a trim with a whole UI of reach.
 - The sampler, slicer and hand-off benches are clocked through the clock receiver, two delay cells and
   the converter. With Vctrl held at the tt lock, CK rises about 135 ps later at ss_cold and the
   aperture fell outside the 5.5 ns transient, so both transients run to 5.8 ns.

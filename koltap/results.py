@@ -12,7 +12,7 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 COMMAND = "python -m koltap.results"
-FIGURE_BENCHES = {"lane": ["tt", "ss_hot", "ss_cold", "ff_cold"]}  # benches whose every printed figure is tabled
+FIGURE_BENCHES = ["lane"]  # benches whose every printed figure is tabled, at every corner
 
 
 # CONFIGURATION
@@ -276,8 +276,8 @@ def main(arguments):
     corners, rows = load_config(options.config, ROOT)
     text = render(report, values, corners, rows, git_commit(ROOT, report.get("inputs", {})))
     text += "\n" + times_table(run_times(report_path.parent / "spec"), corners)
-    for bench, places in FIGURE_BENCHES.items():
-        text += "\n" + figures_table(bench, printed_figures(report_path.parent / "spec", bench, places), places)
+    for bench in FIGURE_BENCHES:
+        text += "\n" + figures_table(bench, printed_figures(report_path.parent / "spec", bench, corners), corners)
     (ROOT / options.out).write_text(text)
 
 

@@ -43,8 +43,8 @@ CODES = {"cpre": 8, "cmain": 63, "cpost": 24, "coff": 0}  # tap loads as in a tr
 
 # VCTRL LOAD
 # The lane carries two main-line sections, the replica and the clock path on vctrl. The clock path
-# is counted as 12 cells, the most that its section will hold.
-CLOCK_CELLS = 12
+# is counted as 11 cells, the most that its section will hold.
+CLOCK_CELLS = 11
 MAIN_SECTIONS = 2
 
 # Detector and filter nodes that a later run starts from

@@ -34,7 +34,7 @@ JOBS = 3
 # them on the model. The others are preset from block runs at tt (see the datasheet).
 CODES = {"offset": 0, "swing": 24, "pd": 13, "pu": 19}
 CODE_SOURCE = "tap and trim codes searched at this corner, not adapted by the logic"
-TT_TRIM_CODE = 8  # the code that the lane trained at tt
+TT_TRIM_CODE = 11  # the code that the lane trained at tt
 TRIM_CODES = sorted({*range(0, 32, 2), 31, TT_TRIM_CODE})  # every other code, to halve the sweep
 
 # DIVIDED CLOCKS

@@ -135,7 +135,7 @@ Blocks
 Bias inputs named ``ibias`` take 20 uA from the chip's reference, which the benches supply as an ideal
 current source. It is the only ideal source at the IP's boundary. The levels above the leaves are
 ``delay_section`` (twelve cells), ``delay_line`` (two sections and an 84 fF pad on the post output),
-``clock_section`` (twelve cells and the trim), ``dll_replica``, ``rx_bit``, ``tx_driver`` and
+``clock_section`` (eleven cells and the trim), ``dll_replica``, ``rx_bit``, ``tx_driver`` and
 ``tx_bit`` in ``circuits/top``. The lane and the eye estimate write merged copies of the driver leg
 cells (every element at m=6 or m=4), because ngspice drops an instance m= on a kit subcircuit.
 

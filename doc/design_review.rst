@@ -148,7 +148,7 @@ generated results table, from the whole sign-off run that it names.
      - The CMOS clock buffer moves the sampling instant by about 0.59 UI peak to peak over the
        corners, and its bench drive understates ss_cold.
      - blocking
-     - The clock stays CML on the cells' bias and Vctrl through a twelve-cell clock section and a 5-bit
+     - The clock stays CML on the cells' bias and Vctrl through an eleven-cell clock section and a 5-bit
        trim (tap select and interpolator), then one converter on the cells' bias and one inverter.
        Every clock bench is driven from a real section output.
      - Bench ``clock_path`` (rows ``trim_range``, ``trim_step``, ``trim_monotonic``,

@@ -430,6 +430,14 @@ converter on the cells' bias and one inverter (bench ``clock_path``).
   corner by about 35 ps, too little to bring ss_cold inside, and a wider reach breaks the UI/32 step,
   so the fix is a converter that tracks (rows ``converter_delay_low`` and ``converter_delay_high``) or
   a trim with a whole UI of reach.
+- Tracked instant at ss_cold, second recorded attempt (commit d68d7f9): the trim's first tap is now the
+  clock receiver's output, with the others at cells 5 and 10, and the clock section has eleven cells.
+  In bench ``clock_path`` code 0 reads 487.6, 570.5, 625.3 and 380.5 ps at tt, ss_hot, ss_cold and
+  ff_cold, the steps stay at 14.9 ps or less and monotonic, and the reach is 306 to 351 ps. The ss_cold
+  target now falls between codes 2 and 3 rather than below code 0. The ss_cold lane trains code 2 and reads 0.094 UI from the eye centre, a met row with little
+  margin, because the eye estimate's centre, which sets the target, sits about 0.08 UI later than the
+  lane's own eye. The combiner eye there rose from 7.8 to 42.6 mVppd, with no bit error. The tt code
+  is now 11 by the trim sweep at tt.
 - The sampler, slicer and hand-off benches are clocked through the clock receiver, two delay cells and
   the converter. With Vctrl held at the tt lock, CK rises about 135 ps later at ss_cold and the
   aperture fell outside the 5.5 ns transient, so both transients run to 5.8 ns.

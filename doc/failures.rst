@@ -436,8 +436,9 @@ converter on the cells' bias and one inverter (bench ``clock_path``).
   ff_cold, the steps stay at 14.9 ps or less and monotonic, and the reach is 306 to 351 ps. The ss_cold
   target now falls between codes 2 and 3 rather than below code 0. The ss_cold lane trains code 2 and reads 0.094 UI from the eye centre, a met row with little
   margin, because the eye estimate's centre, which sets the target, sits about 0.08 UI later than the
-  lane's own eye. The combiner eye there rose from 7.8 to 42.6 mVppd, with no bit error. The tt code
-  is now 11 by the trim sweep at tt.
+  lane's own eye. The combiner eye there rose from 7.8 to 42.6 mVppd, with no bit error. The tt lane
+  on commit a57a234 trains code 11 and reads 0.008 UI from the centre and 105.3 mVppd, with no bit
+  error.
 - The sampler, slicer and hand-off benches are clocked through the clock receiver, two delay cells and
   the converter. With Vctrl held at the tt lock, CK rises about 135 ps later at ss_cold and the
   aperture fell outside the 5.5 ns transient, so both transients run to 5.8 ns.

@@ -20,8 +20,9 @@ LOCK_BAND = 10e-3  # vctrl within 10 mV of its final value, under 2 ps of sectio
 FINAL_WINDOW = 40e-9
 SETTLE = 30e-9
 BITS = 127
-STEP = "10p"
+STEP = "20p"
 LOCK_STEP = "20p"  # the locked vctrl moves 0.4 mV at tt against a 10 ps step
+BENCH_LOCK_STEP = "40p"
 
 
 @dataclass(frozen=True)
@@ -31,14 +32,18 @@ class Schedule:
     settle: float
     bits: int
     step: str
+    lock_step: str
 
 
 # SCHEDULES
-# A mismatch sample runs a shorter lock and a short PRBS at the lock's step. At tt without
-# mismatch it reads both spacings about 2 ps longer than the full schedule, because vctrl is
-# still 3 mV short of its lock. A 150 ns lock read 5 ps long.
-FULL = Schedule(LOCK_STOP, FINAL_WINDOW, SETTLE, BITS, STEP)
-SAMPLE = Schedule(200e-9, 20e-9, 5e-9, 47, LOCK_STEP)
+# The bench locks at 40 ps and runs the PRBS at 20 ps. Against a 20 ps lock and a 10 ps PRBS at
+# ss_cold, the locked vctrl moved 2.8 mV and the spacings 0.15 and -0.58 ps, for 30 % less CPU.
+# The lane's lock keeps LOCK_STEP.
+# A mismatch sample runs a shorter lock and a short PRBS. At tt without mismatch it reads both
+# spacings about 2 ps longer than the full schedule, because vctrl is still 3 mV short of its
+# lock. A 150 ns lock read 5 ps long.
+FULL = Schedule(LOCK_STOP, FINAL_WINDOW, SETTLE, BITS, STEP, BENCH_LOCK_STEP)
+SAMPLE = Schedule(200e-9, 20e-9, 5e-9, 47, STEP, BENCH_LOCK_STEP)
 CODES = {"cpre": 8, "cmain": 63, "cpost": 24, "coff": 0}  # tap loads as in a trained read
 
 # VCTRL LOAD
@@ -288,7 +293,8 @@ def main(arguments):
     # LOCK, THEN TAP SPACING
     else:
         schedule = SAMPLE if arguments or os.environ.get("SIGNOFF_SEED") else FULL
-        vctrl, settle, state, lock_level = lock(vdd, folder, schedule.lock_stop, final_window=schedule.final_window)
+        vctrl, settle, state, lock_level = lock(vdd, folder, schedule.lock_stop, step=schedule.lock_step,
+                                                   final_window=schedule.final_window)
         figures = {"lock_time_ns": settle * 1e9, "vctrl_lock_v": vctrl, "dll_lock_end_v": lock_level}
         figures.update(spacing(vdd, folder, state, schedule))
         figures["dll_lock"] = 1.0 if figures["dll_lock_min_v"] > vdd / 2 else 0.0

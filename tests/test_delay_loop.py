@@ -197,7 +197,7 @@ def test_sample_schedule_is_chosen_by_seed(monkeypatch, tmp_path):
     chosen = []
     monkeypatch.setenv("SIGNOFF_VDD", "1.8")
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    monkeypatch.setattr(delay_loop, "lock", lambda vdd, folder, stop, final_window: (1.2, 90e-9, {}, 1.8))
+    monkeypatch.setattr(delay_loop, "lock", lambda vdd, folder, stop, step, final_window: (1.2, 90e-9, {}, 1.8))
     monkeypatch.setattr(delay_loop, "spacing", lambda vdd, folder, state, schedule: chosen.append(schedule) or
                         {"dll_lock_min_v": 1.8})
     for seed, expected in (("", delay_loop.FULL), ("3", delay_loop.SAMPLE)):

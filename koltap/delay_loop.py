@@ -139,14 +139,13 @@ def replica_text(vdd, instance="xloop"):
         f"{instance}_tap {nets['refp']} {nets['refn']} {nets['dlyp']} {nets['dlyn']} {nets['refp']} {nets['refn']} "
         f"{_bus('cpre')} {_bus('cmain')} {_bus('cpost')} {_bus('coff')} {nets['tapp']} {nets['tapn']} {ibias['tap']} vdd 0 combiner",
         _nodeset(f"{instance}.xsec", [nets[name] for name in ("refp", "refn", "dlyp", "dlyn")], vdd - 0.4),
-        f".nodeset v({instance}.bufp)={vdd - 0.4:.3f} v({instance}.bufn)={vdd - 0.4:.3f}",
     ]
     return "\n".join(lines)
 
 
 def _deck(vdd, ck, chop_wave, preset_wave, stop, main_line=None, start=None, step=STEP):
     common_mode = vdd - 0.4
-    load = CLOCK_CELLS + (0 if main_line else MAIN_SECTIONS * _cells_per_section() + 1)
+    load = CLOCK_CELLS + (0 if main_line else MAIN_SECTIONS * _cells_per_section())
     lines = [
         "delay loop",
         ngspice.header(),
@@ -187,8 +186,7 @@ def _deck(vdd, ck, chop_wave, preset_wave, stop, main_line=None, start=None, ste
             _pod_source("dq", "dq", main_line),
             "ipre vdd ibias_pre 20u",
             "icomb vdd ibias_comb 20u",
-            "xpre dq vref bufp bufn ibias_pre 0 vdd 0 preamp",
-            "xhead bufp bufn prep pren vctrl nbias vdd 0 delay_cell",
+            "xpre dq vref prep pren ibias_pre 0 vdd 0 preamp",
             "xline prep pren mainp mainn postp postn vctrl nbias vdd 0 delay_line",
             f"xcomb prep pren mainp mainn postp postn {_bus('cpre')} {_bus('cmain')} {_bus('cpost')} {_bus('coff')} "
             "combp combn ibias_comb vdd 0 combiner",

@@ -2,9 +2,7 @@
 
 * CLOCK BUFFER
 * The bench clock enters through a preamp, so the replica sees the data's swing and common mode.
-xbuf ck vref bufp bufn ibias_pre vss vdd vss preamp
-* A head cell drives the replica section, as in the main line
-xhead bufp bufn refp refn vctrl nbias vdd vss delay_cell
+xbuf ck vref refp refn ibias_pre vss vdd vss preamp
 
 * REPLICA SECTION
 * The phase detector's buffer loads the replica output as the next section's first cell would.

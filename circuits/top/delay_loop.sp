@@ -3,7 +3,6 @@
 * CLOCK BUFFER
 * The bench clock enters through a preamp, so the replica sees the data's swing and common mode.
 xbuf ck vref refp refn ibias_pre vss vdd vss preamp
-xshunt refp refn vss sky130_fd_pr__res_high_po w=2 l=5.05  $ as at the main line's input
 
 * REPLICA SECTION
 * The phase detector's buffer loads the replica output as the next section's first cell would.

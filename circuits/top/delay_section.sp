@@ -16,11 +16,6 @@ cw_nbias nbias vss 10f  $ wire
 .ends
 
 .subckt delay_line inp inn mainp mainn postp postn vctrl nbias vdd vss
-* INPUT SHUNT
-* The preamp drives section 1 at about twice the swing that section 1 hands to section 2. The
-* shunt across the preamp's 830 ohm loads brings the two inputs closer, because at ss_cold the
-* varactors make a section's delay follow its swing. The replica's input carries the same shunt.
-xshunt inp inn vss sky130_fd_pr__res_high_po w=2 l=5.05  $ 1.0 kohm, 0.45 of the preamp swing
 xsec1 inp inn mainp mainn vctrl nbias vdd vss delay_section
 xsec2 mainp mainn postp postn vctrl nbias vdd vss delay_section
 

@@ -36,14 +36,15 @@ class Schedule:
 
 
 # SCHEDULES
-# The bench locks at 40 ps and runs the PRBS at 20 ps. Against a 20 ps lock and a 10 ps PRBS at
-# ss_cold, the locked vctrl moved 2.8 mV and the spacings 0.15 and -0.58 ps, for 30 % less CPU.
-# The lane's lock keeps LOCK_STEP.
+# The full schedule locks at 40 ps and runs the PRBS at 20 ps. Against a 20 ps lock and a 10 ps
+# PRBS, both spacings moved by under 1 ps at every corner (ss_cold: vctrl 2.8 mV, spacings 0.15
+# and -0.58 ps) for about 30 % less CPU. The lane's lock keeps LOCK_STEP.
 # A mismatch sample runs a shorter lock and a short PRBS. At tt without mismatch it reads both
 # spacings about 2 ps longer than the full schedule, because vctrl is still 3 mV short of its
-# lock. A 150 ns lock read 5 ps long.
+# lock. A 150 ns lock read 5 ps long. Its lock stays at 20 ps, because on the shorter lock a
+# 40 ps step moved the spacings of samples 2 and 3 by 2 to 4 ps.
 FULL = Schedule(LOCK_STOP, FINAL_WINDOW, SETTLE, BITS, STEP, BENCH_LOCK_STEP)
-SAMPLE = Schedule(200e-9, 20e-9, 5e-9, 47, STEP, BENCH_LOCK_STEP)
+SAMPLE = Schedule(200e-9, 20e-9, 5e-9, 47, STEP, LOCK_STEP)
 CODES = {"cpre": 8, "cmain": 63, "cpost": 24, "coff": 0}  # tap loads as in a trained read
 
 # VCTRL LOAD

@@ -195,15 +195,18 @@ def test_sample_prbs_window_gives_the_known_spacing():
 
 def test_sample_schedule_is_chosen_by_seed(monkeypatch, tmp_path):
     chosen = []
+    steps = []
     monkeypatch.setenv("SIGNOFF_VDD", "1.8")
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    monkeypatch.setattr(delay_loop, "lock", lambda vdd, folder, stop, step, final_window: (1.2, 90e-9, {}, 1.8))
+    monkeypatch.setattr(delay_loop, "lock", lambda vdd, folder, stop, step, final_window: steps.append(step) or
+                        (1.2, 90e-9, {}, 1.8))
     monkeypatch.setattr(delay_loop, "spacing", lambda vdd, folder, state, schedule: chosen.append(schedule) or
                         {"dll_lock_min_v": 1.8})
-    for seed, expected in (("", delay_loop.FULL), ("3", delay_loop.SAMPLE)):
+    for seed, expected, step in (("", delay_loop.FULL, "40p"), ("3", delay_loop.SAMPLE, "20p")):
         monkeypatch.setenv("SIGNOFF_SEED", seed)
         delay_loop.main([])
         assert chosen[-1] == expected
+        assert steps[-1] == step
     monkeypatch.setenv("SIGNOFF_SEED", "")
     delay_loop.main(["sample"])
     assert chosen[-1] == delay_loop.SAMPLE

@@ -323,6 +323,29 @@ phase-error flag.
   after release (106.5 and 144.5 ns before), and the margin in lock is thin: about 12 mV against
   15.4 mV at ff_cold and 16.8 mV against 20.2 mV at ss_cold. A 3.8 kohm resistor on the old lvt
   pair also passed the ff_hot_low run, but kept the drain-room shift at ss_cold, so it was not kept.
+- Main to post spacing at ss_cold, third recorded attempt (a delay cell ahead of section 1 and of the
+  replica section, so that both sections are driven by a cell, commit 298be97): main to post rose from
+  458.7 to 513.4 ps at ss_cold, but pre to main rose from 483.4 to 529.5 ps, with Vctrl at 1.396 V.
+  The head cell drives section 1 at 0.33 V pp, and it hands the replica a full-swing clock, so both
+  spacings grew by about 50 ps against the lock. It was reverted.
+- Fourth recorded attempt (a 1.0 kohm shunt across the inputs of section 1 and of the replica section,
+  commit 30d0978): 497.1 and 513.5 ps at ss_cold, but 516.0 and 556.2 ps at ff_cold, and the main tap
+  fell from 0.218 to 0.165 V pp at ss_cold. It was reverted.
+- Experiments with ideal sources, not benches: with Vctrl held at 1.373 V at ss_cold, section 1 reads
+  558.5 ps and section 2 545.6 ps. Raising the preamp's output common mode to the cells' own alone
+  collapsed the line's swing to 0.10 V pp, and driving section 1 at the main tap's swing and common
+  mode gave 518.8 and 538.8 ps. The line loses swing from cell to cell (0.56, 0.37, 0.21 and 0.17 V pp
+  at the preamp, the first cell, the main tap and the post tap), and at ss_cold a section's delay
+  follows the swing it carries, so section 2 is always the faster one. The fix belongs to the cell's
+  gain at large swing.
+- The bench's full schedule locks at a 40 ps step and runs the PRBS at 20 ps. Against 20 and 10 ps the
+  spacings moved 0.8 ps or less at the four corners (0.66 and 0.03 ps at ss_cold from the PRBS step
+  alone), and a corner costs 314 to 408 CPU s against up to 630 s. A 10 ns settle in place of 30 ns
+  moved the spacings 1.3 and 1.5 ps and was not taken. The mismatch samples keep the 20 ps lock,
+  because 40 ps moved their spacings 2 to 4 ps. A sample still costs about 275 CPU s against 180, with
+  about 20 s of parsing and 17 to 24 s of operating point in each of its runs.
+- The bench's main line lacked the tap wires that the receive bit carries (30, 15 and 5 fF a side on
+  the pre, main and post taps). They were added.
 
 
 Combiner and swing reference

@@ -193,6 +193,9 @@ def _deck(vdd, ck, chop_wave, preset_wave, stop, main_line=None, start=None, ste
             "combp combn ibias_comb vdd 0 combiner",
             _nodeset("xline.xsec1", ["prep", "pren", "mainp", "mainn"], common_mode),
             _nodeset("xline.xsec2", ["postp", "postn"], common_mode),
+            # tap wires as in the receive bit
+            *[f"cw_{tap}{side} {tap}{side} 0 {load}" for tap, load in (("pre", "30f"), ("main", "15f"), ("post", "5f"))
+              for side in "pn"],
         ]
         probes += " v(prep) v(pren) v(mainp) v(mainn) v(postp) v(postn)"
     lines += [

@@ -158,8 +158,8 @@ locked corner holds (``make crossed``, configuration ``tests/crossed/koltap_cros
 (ss, 1.89 V, -40 C), ff_hot_low (ff, 1.71 V, 125 C), ss_hot_lowrc (ss, 1.71 V, 125 C, low poly and MIM)
 and ff_cold_highrc (ff, 1.89 V, -40 C, high poly and MIM). vref, swing_ref_dc, slicer, sampler_res,
 deser_handoff, zq_range, impedance and serialiser ran on commit 56730ba; preamp_dc, preamp_ac,
-combiner_dc, delay_loop_range and section ran on commit 3dcb4e0, and clock_path and delay_loop_stopped
-on commit 57af923. The lane is not a block and was not run at these corners.
+combiner_dc, delay_loop_range and section ran on commit 3dcb4e0, delay_loop_stopped on commit 57af923,
+and clock_path, with the trim's first tap at the clock receiver, on commit 5385d1f. The lane is not a block and was not run at these corners.
 
 .. list-table::
    :header-rows: 1
@@ -235,15 +235,15 @@ on commit 57af923. The lane is not a block and was not run at these corners.
      - 3.89, -32.2, 0.72
      - 1.03, -41.3, 1.21
    * - clock_path, trim range and largest step, ps
-     - 304.5, 13.79
+     - 310.8, 13.69
      - no value
-     - 316.8, 12.83
-     - 310.6, 13.85
+     - 333.4, 13.14
+     - 317.3, 13.74
    * - clock_path, converter delay, ps, and CK duty error, ps
-     - 355 to 359 (missed), 3.65
+     - 355 to 358 (missed), 3.91
      - no value
-     - 270 to 278, 13.44 (missed)
-     - 243 to 247 (missed), 17.41 (missed)
+     - 268 to 277, 13.26 (missed)
+     - 243 to 247 (missed), 17.52 (missed)
    * - delay_loop_stopped, dll_lock stopped and with a phase error, V
      - 0.0015, 0.0000
      - 0.0005, 1.71 (missed)
@@ -267,9 +267,10 @@ What failed at the crossed corners:
 - The section's fast end is 356 ps at ss_cold_high, against 350 ps.
 - At ff_hot_low the filtered mixer output with the 250 MHz clock reached only about 22 mV, under the
   phase-error flag's threshold (n UT ln 2, about 33 mV at 125 C), so ``dll_lock`` stayed high with a
-  large phase error, and in the clock path's lock the boost ended at once and Vctrl was still moving
-  after 250 ns, so that bench gave no value. This is mended: the flag's threshold is now a poly drop
-  (design failures, Chopped delay loop), and the row reads 0.5 mV there.
+  large phase error. This is mended: the flag's threshold is now a poly drop (design failures, Chopped
+  delay loop), and the row reads 0.5 mV there. The clock path's own lock there still ends with Vctrl
+  moving in its final window after 250 ns, on commit 5385d1f as on 57af923, so that bench gives no value
+  at ff_hot_low.
 - The converter's delay leaves its window at ss_cold_high (359 ps) and ff_cold_highrc (243 ps), and the
   CK duty error is 13.4 and 17.4 ps at ss_hot_lowrc and ff_cold_highrc, as at the locked corners.
 

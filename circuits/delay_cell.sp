@@ -38,8 +38,8 @@ xcs sp sn sky130_fd_pr__cap_mim_m3_1 w=5.65 l=5.65  $ 64 fF, the same zero as 1.
 * Accumulation-mode pfet: gate on the output, drain, source and well on vctrl, so a lower vctrl
 * accumulates the well and the cell gets slower. The kit's cap_var model overflows a cosh in the
 * lane's Newton steps and voids the run, so a plain pfet serves as the MOS varactor.
-xvp vctrl outp vctrl vctrl sky130_fd_pr__pfet_01v8 w=9.2 l=0.5 ad=2.67 as=2.67 pd=18.98 ps=18.98  $ section 774 to 279 ps at tt, 663 ps slow end at ff_cold
-xvn vctrl outn vctrl vctrl sky130_fd_pr__pfet_01v8 w=9.2 l=0.5 ad=2.67 as=2.67 pd=18.98 ps=18.98
+xvp vctrl outp vctrl vctrl sky130_fd_pr__pfet_01v8 w=11.2 l=0.5 ad=3.25 as=3.25 pd=22.98 ps=22.98  $ wider with the five-unit tail, whose deeper degeneration leads the phase; section locks at 0.55 vdd at ss_hot
+xvn vctrl outn vctrl vctrl sky130_fd_pr__pfet_01v8 w=11.2 l=0.5 ad=3.25 as=3.25 pd=22.98 ps=22.98
 cw_outp outp vss 3f  $ wire
 cw_outn outn vss 3f  $ wire
 .ends

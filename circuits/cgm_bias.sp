@@ -5,8 +5,8 @@ xmi ibias ibias vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 m=2 mult=2 ad=0.58 as=0.
 cw_ibias ibias vss 5f  $ wire
 
 * REFERENCE LEVELS
-* Eight bias units through copies of the loads, split 2:6, give two levels at the cells' common
-* mode that are 4 bias units times one load apart (about 145 mV at tt).
+* A static copy of a cell output, with the tail split 2:6 instead of 4:4, gives two levels
+* at the cells' common mode that are 4 bias units times one load apart (about 145 mV at tt).
 xrcs vdd tops vss sky130_fd_pr__res_high_po w=2 l=7  $ copy of the cell's common-mode resistor
 xrla tops va vss sky130_fd_pr__res_high_po w=1 l=5.05  $ copy of a load
 xrlb tops vb vss sky130_fd_pr__res_high_po w=1 l=5.05
@@ -16,14 +16,14 @@ xsa sa nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 m=2 mult=2 ad=0.58 as=0.5
 xsb sb nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 m=6 mult=6 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ six bias units
 
 * REPLICA CELL
-xrcr vdd topr vss sky130_fd_pr__res_high_po w=2 l=4.09
-xrlp topr outr vss sky130_fd_pr__res_high_po w=1 l=5.03  $ a load less 0.3 %, so the section's small-signal gain centres on one
-xrln topr outrn vss sky130_fd_pr__res_high_po w=1 l=5.03
-xr1 outrn va tailp vss sky130_fd_pr__nfet_01v8_lvt w=3.75 l=0.15 ad=1.09 as=1.09 pd=8.08 ps=8.08  $ the cell's pair
-xr2 outr vb tailn vss sky130_fd_pr__nfet_01v8_lvt w=3.75 l=0.15 ad=1.09 as=1.09 pd=8.08 ps=8.08
-xrtp tailp nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 m=5 mult=5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xrtn tailn nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 m=5 mult=5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xrrs tailp tailn vss sky130_fd_pr__res_high_po w=1 l=3.83  $ the cell's degeneration, so the servo holds the DC gain
+xrcr vdd topr vss sky130_fd_pr__res_high_po w=2 l=7
+xrlp topr outr vss sky130_fd_pr__res_high_po w=1 l=5.1  $ a load plus 0.8 %, so the section's small-signal gain centres on one
+xrln topr outrn vss sky130_fd_pr__res_high_po w=1 l=5.1
+xr1 outrn va tailp vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58  $ the cell's pair
+xr2 outr vb tailn vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xrtp tailp nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 m=4 mult=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xrtn tailn nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 m=4 mult=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xrrs tailp tailn vss sky130_fd_pr__res_high_po w=1 l=2.6  $ the cell's degeneration, so the servo holds the DC gain
 cw_outr outr vss 2f  $ wire
 cw_outrn outrn vss 2f  $ wire
 

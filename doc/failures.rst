@@ -243,6 +243,27 @@ combiner eye. The notes below run in the order the preamp was tried.
   1. Codes searched on the linear estimate, on commit c8c2cdc: 103.0 mVppd at ss_hot and 7.8 at
      ss_cold, with the tracked instant 0.136 UI from the eye centre at ss_cold.
   2. The peaking preamp above, on commit 69138f0: 61.7 mVppd at ss_hot. Not kept.
+  3. A more linear delay cell (five tail units a side, 1.6 kohm), on commit 63dcbc4: 94.7 mVppd at
+     ss_hot. Not kept.
+
+- A cell takes its input linearly only up to about its tail current times Rs (72.5 uA and 1.2 kohm).
+  In a DC sweep of section 1 with its bias servo at tt, a 200 mV step came out at 130 mV against
+  194 mV from the small-signal gain. For the third attempt each cell got five bias units a side, a
+  3.75 um pair and 1.6 kohm with 64 fF (the same zero), with 0.83 kohm of common-mode resistor and the
+  servo's replica copied. Section 1 then gave 150 mV against 198 mV at 3.77 mW a section at tt, and
+  the tt lane's first read deck replayed with Vctrl held gave 167.0 mV best centred against 123.2 mV.
+- The deeper degeneration leads the phase more, so the section locked at 0.628 VDD at tt and 0.495 at
+  ss_hot. Varactors of 11.2 um brought ss_hot to 0.553 but ff_cold to 0.756, so no width meets both.
+  The group delay tilt at ss_hot went from 56 to 74 ps and the loss at ff_cold from 4.56 to 5.00 dB.
+- The ss_hot lane on commit 63dcbc4 made no error and sampled 0.004 UI from the eye centre (pre 11,
+  main 63, post 22, trim 4), but its eye was 94.7 mVppd against 103.2. The taps were larger (0.323,
+  0.269 and 0.235 V pp) and the eye peaked at 279 mV, but it closed almost linearly to 95 mV at
+  0.25 UI. The two read decks alone gave 139.8 and 135.1 mV best centred, with centres 0.068 UI apart,
+  as 118.7 and 123.2 mV alone gave 107.0 mV together at tt on commit 57af923. A diagnostic lane with a
+  50 fF zero, which cut the tilt to 24 ps, gave 74.3 mVppd, so the tilt alone does not explain the
+  narrow eye, and why the two decks' centres part is still open. The cell went back to four units,
+  1.2 kohm and 9.2 um varactors (commit b4583b8). With three recorded attempts the row stands as
+  missed.
 
 Chopped delay loop
 ------------------
@@ -324,12 +345,12 @@ phase-error flag.
   15.4 mV at ff_cold and 16.8 mV against 20.2 mV at ss_cold. A 3.8 kohm resistor on the old lvt
   pair also passed the ff_hot_low run, but kept the drain-room shift at ss_cold, so it was not kept.
 - Main to post spacing at ss_cold, third recorded attempt (a delay cell ahead of section 1 and of the
-  replica section, so that both sections are driven by a cell, commit 298be97): main to post rose from
+  replica section, so that both sections are driven by a cell, commit 1fe4125): main to post rose from
   458.7 to 513.4 ps at ss_cold, but pre to main rose from 483.4 to 529.5 ps, with Vctrl at 1.396 V.
   The head cell drives section 1 at 0.33 V pp, and it hands the replica a full-swing clock, so both
   spacings grew by about 50 ps against the lock. It was reverted.
 - Fourth recorded attempt (a 1.0 kohm shunt across the inputs of section 1 and of the replica section,
-  commit 30d0978): 497.1 and 513.5 ps at ss_cold, but 516.0 and 556.2 ps at ff_cold, and the main tap
+  commit ccb4b06): 497.1 and 513.5 ps at ss_cold, but 516.0 and 556.2 ps at ff_cold, and the main tap
   fell from 0.218 to 0.165 V pp at ss_cold. It was reverted.
 - Experiments with ideal sources, not benches: with Vctrl held at 1.373 V at ss_cold, section 1 reads
   558.5 ps and section 2 545.6 ps. Raising the preamp's output common mode to the cells' own alone

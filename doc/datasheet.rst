@@ -159,7 +159,8 @@ locked corner holds (``make crossed``, configuration ``tests/crossed/koltap_cros
 and ff_cold_highrc (ff, 1.89 V, -40 C, high poly and MIM). vref, swing_ref_dc, slicer, sampler_res,
 deser_handoff, zq_range, impedance and serialiser ran on commit 56730ba; preamp_dc, preamp_ac,
 combiner_dc, delay_loop_range and section ran on commit 3dcb4e0, delay_loop_stopped on commit 57af923,
-and clock_path, with the trim's first tap at the clock receiver, on commit 5385d1f. The lane is not a block and was not run at these corners.
+and clock_path, with the trim's first tap at the clock receiver, on commit 5385d1f. The lane is not a
+block and was not run at these corners.
 
 .. list-table::
    :header-rows: 1

@@ -294,5 +294,5 @@ The CPU time of every bench at each corner and mismatch sample is in the results
 "Run times", from the same whole run. The lane prints the CPU time of each of its own runs (eye search,
 lock, trim sweep, aperture, both read decks and the write), and the section "Figures of bench lane"
 lists them. The lane's budget of 30 CPU minutes a corner with no run over 12 is not met (pending item
-``lane_cpu``), and neither is the delay loop's of 10 minutes a corner and 3 a mismatch sample
-(``loop_cpu``). The wall time of the whole clean-clone CI run is given in the README.
+``lane_cpu``). The delay loop's corners are within their 10 minutes, but a mismatch sample is not
+within its 3 (``loop_cpu``). The wall time of the whole clean-clone CI run is given in the README.

@@ -35,7 +35,7 @@ writes from the report of one whole `signoff run signoff/koltap.toml` and which 
 on. Every figure there is from the schematic (nothing is drawn yet), except the model rows, which have
 no value because the model is not built. The datasheet (`doc/datasheet.rst`) describes the blocks and
 cites the same table. The last whole `.ci/run` on a clean clone took 72 minutes of wall time on 8
-cores (4292 s, commit c0eeb46), against the 30 minutes the specification aims at.
+cores (4292 s, commit 7362c9f), against the 30 minutes the specification aims at.
 
 ## Status
 

@@ -482,7 +482,10 @@ converter on the cells' bias and one inverter (bench ``clock_path``).
   margin, because the eye estimate's centre, which sets the target, sits about 0.08 UI later than the
   lane's own eye. The combiner eye there rose from 7.8 to 42.6 mVppd, with no bit error. The tt lane
   on commit a57a234 trains code 11 and reads 0.008 UI from the centre and 105.3 mVppd, with no bit
-  error.
+  error. In the whole run on commit 7362c9f the row is met at every corner (0.008, 0.024, 0.094 and
+  -0.048 UI at tt, ss_hot, ss_cold and ff_cold, codes 11, 8, 2 and 20). At ss_hot the instant moved
+  from 0.007 to 0.024 UI off the centre and the combiner eye fell from 103.2 to 93.2 mVppd, because
+  the eye there is tall and narrow.
 - The sampler, slicer and hand-off benches are clocked through the clock receiver, two delay cells and
   the converter. With Vctrl held at the tt lock, CK rises about 135 ps later at ss_cold and the
   aperture fell outside the 5.5 ns transient, so both transients run to 5.8 ns.

@@ -264,6 +264,16 @@ combiner eye. The notes below run in the order the preamp was tried.
   narrow eye, and why the two decks' centres part is still open. The cell went back to four units,
   1.2 kohm and 9.2 um varactors (commit b4583b8). With three recorded attempts the row stands as
   missed.
+- The read decks' CK and CKB instants are not settled at the first compared bits. In the ss_hot lane
+  of the whole run on commit 7362c9f (waveforms of that run, read with a diagnostic script), the even
+  instants sit 0.184 UI early and the odd ones 0.167 UI late at the first compared bit, against their
+  phase at the end of the deck, and come within 0.025 UI only about 9 ns later. Both decks show the
+  same settling, so it is the bench's start and not the data. The decks start the WCK pair at 0 and
+  VDDQ, the condition that the trim sweep's note above mends by starting both at mid level, and the
+  channel's slow tail then holds the pair out of balance. The combiner eye is taken about every
+  compared instant, so these early instants close it, and this is one cause of the gap to the
+  estimate and of the two decks' eye centres parting. Starting the read decks' sources at mid level
+  is the next change to the lane, and it must go through a whole run.
 
 Chopped delay loop
 ------------------

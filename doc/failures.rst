@@ -273,7 +273,10 @@ combiner eye. The notes below run in the order the preamp was tried.
   channel's slow tail then holds the pair out of balance. The combiner eye is taken about every
   compared instant, so these early instants close it, and this is one cause of the gap to the
   estimate and of the two decks' eye centres parting. Starting the read decks' sources at mid level
-  is the next change to the lane, and it must go through a whole run.
+  is the next change to the lane, and it must go through a whole run. A trial of it outside main
+  (lane runs at ss_hot and ss_cold on branch ``wckstart``) gave 138.4 and 84.1 mVppd with no bit
+  error, against 93.2 and 42.6, and moved the ss_cold instant to 0.111 UI from the eye centre, so
+  the trim target that the eye estimate sets must be looked at with it.
 
 Chopped delay loop
 ------------------

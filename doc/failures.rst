@@ -261,7 +261,7 @@ combiner eye. The notes below run in the order the preamp was tried.
   0.25 UI. The two read decks alone gave 139.8 and 135.1 mV best centred, with centres 0.068 UI apart,
   as 118.7 and 123.2 mV alone gave 107.0 mV together at tt on commit 57af923. A diagnostic lane with a
   50 fF zero, which cut the tilt to 24 ps, gave 74.3 mVppd, so the tilt alone does not explain the
-  narrow eye, and why the two decks' centres part is still open. The cell went back to four units,
+  narrow eye. Why the two decks' centres part is taken up in the next note. The cell went back to four units,
   1.2 kohm and 9.2 um varactors (commit b4583b8). With three recorded attempts the row stands as
   missed.
 - The read decks' CK and CKB instants are not settled at the first compared bits. In the ss_hot lane
@@ -491,8 +491,8 @@ converter on the cells' bias and one inverter (bench ``clock_path``).
   clock receiver's output, with the others at cells 5 and 10, and the clock section has eleven cells.
   In bench ``clock_path`` code 0 reads 487.6, 570.5, 625.3 and 380.5 ps at tt, ss_hot, ss_cold and
   ff_cold, the steps stay at 14.9 ps or less and monotonic, and the reach is 306 to 351 ps. The ss_cold
-  target now falls between codes 2 and 3 rather than below code 0. The ss_cold lane trains code 2 and reads 0.094 UI from the eye centre, a met row with little
-  margin, because the eye estimate's centre, which sets the target, sits about 0.08 UI later than the
+  target now falls between codes 2 and 3 rather than below code 0. The ss_cold lane trains code 2 and
+  reads 0.094 UI from the eye centre, a met row with little margin, because the eye estimate's centre, which sets the target, sits about 0.08 UI later than the
   lane's own eye. The combiner eye there rose from 7.8 to 42.6 mVppd, with no bit error. The tt lane
   on commit a57a234 trains code 11 and reads 0.008 UI from the centre and 105.3 mVppd, with no bit
   error. In the whole run on commit 7362c9f the row is met at every corner (0.008, 0.024, 0.094 and

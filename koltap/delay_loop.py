@@ -48,9 +48,8 @@ SAMPLE = Schedule(200e-9, 20e-9, 5e-9, 47, STEP, LOCK_STEP)
 CODES = {"cpre": 8, "cmain": 63, "cpost": 24, "coff": 0}  # tap loads as in a trained read
 
 # VCTRL LOAD
-# The lane carries two main-line sections, the replica and the clock path on vctrl. The clock path
-# is counted as 11 cells, the most that its section will hold.
-CLOCK_CELLS = 11
+# The lane carries two main-line sections, the replica and the clock path on vctrl.
+CLOCK_SECTION = ROOT / "circuits/top/clock_section.sp"
 MAIN_SECTIONS = 2
 
 # Detector and filter nodes that a later run starts from
@@ -58,12 +57,17 @@ STATE_NODES = ["xloop.xpd.op", "xloop.xpd.on", "xloop.xpd.da", "xloop.xpd.db", "
                "xloop.xfilter.vz"]
 
 
-def _cells_per_section():
-    text = LEVELS[0].read_text()
+def cells_in(level):
+    """The delay cells that a netlist level places."""
+    text = Path(level).read_text()
     count = sum(1 for line in text.splitlines() if line.split() and line.split()[-1] == "delay_cell")
     if not count:
-        raise RuntimeError(f"{LEVELS[0]} holds no delay_cell")
+        raise RuntimeError(f"{level} holds no delay_cell")
     return count
+
+
+def _cells_per_section():
+    return cells_in(LEVELS[0])
 
 
 def _nodeset(section, outputs, level):
@@ -146,7 +150,7 @@ def replica_text(vdd, instance="xloop"):
 
 def _deck(vdd, ck, chop_wave, preset_wave, stop, main_line=None, start=None, step=STEP):
     common_mode = vdd - 0.4
-    load = CLOCK_CELLS + (0 if main_line else MAIN_SECTIONS * _cells_per_section())
+    load = cells_in(CLOCK_SECTION) + (0 if main_line else MAIN_SECTIONS * _cells_per_section())
     lines = [
         "delay loop",
         ngspice.header(),

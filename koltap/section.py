@@ -4,7 +4,7 @@ from pathlib import Path
 
 import numpy
 
-from koltap import measure_delay, ngspice
+from koltap import delay_loop, measure_delay, ngspice
 
 ROOT = Path(__file__).resolve().parents[1]
 LEVEL = ROOT / "circuits/top/delay_section.sp"
@@ -103,10 +103,7 @@ def _bus(name, code, vdd):
 
 
 def _cells():
-    count = sum(1 for line in LEVEL.read_text().splitlines() if line.split() and line.split()[-1] == "delay_cell")
-    if not count:
-        raise RuntimeError(f"{LEVEL} holds no delay_cell")
-    return count
+    return delay_loop.cells_in(LEVEL)
 
 
 def deck(vdd, vctrls, full):

@@ -22,11 +22,6 @@ STEP = "5p"
 
 
 # DECK
-def _cells():
-    text = LEVELS[0].read_text()
-    return sum(1 for line in text.splitlines() if line.split() and line.split()[-1] == "delay_cell")
-
-
 def _code_source(bit, codes, vdd):
     """A code bit as a PWL source stepping through 'codes', one every HOLD from START."""
     points = [(0.0, codes[0] >> bit & 1)]
@@ -115,7 +110,7 @@ def deck(vdd, vctrl, codes, folder):
         "",
         "* The varactor model overflows in the first Newton steps from zero, so the CML nodes start at",
         "* their common mode.",
-        ".nodeset " + " ".join(f"v(xcsec.{side}{index})={vdd - 0.4:.3f}" for index in range(1, _cells() + 1)
+        ".nodeset " + " ".join(f"v(xcsec.{side}{index})={vdd - 0.4:.3f}" for index in range(1, delay_loop.cells_in(LEVELS[0]) + 1)
                                for side in "ab")
         + f" v(crxp)={vdd - 0.4:.3f} v(crxn)={vdd - 0.4:.3f} v(csecp)={vdd - 0.4:.3f} v(csecn)={vdd - 0.4:.3f}",
         "",

@@ -6,7 +6,7 @@ import numpy
 import scipy.interpolate
 import scipy.optimize
 
-from koltap import channel, fir, lane, ngspice, prbs, write
+from koltap import channel, deck, fir, ngspice, prbs, write
 
 ROOT = Path(__file__).resolve().parents[1]
 LEVELS = ["delay_section", "clock_section", "rx_bit", "tx_bit"]
@@ -273,12 +273,12 @@ def bench_lines(vdd, vctrl, start=None):
         *fir.receive_bit(vdd, vctrl, {"cmain": CODE_MAX}, "pad", start),
         "",
         "* TERMINATION",
-        *lane.code_lines("pdc", lane.CODES["pd"]),
-        *lane.code_lines("puc", lane.CODES["pu"]),
+        *deck.code_lines("pdc", deck.CODES["pd"]),
+        *deck.code_lines("puc", deck.CODES["pu"]),
         "vtxq txq 0 0",
         "vwen wen 0 0",
         "vodt odt 0 {vdd}",
-        f"xtx txq pad wen odt {lane.ports('pdc')} {lane.ports('puc')} vdd 0 tx_driver",
+        f"xtx txq pad wen odt {deck.ports('pdc')} {deck.ports('puc')} vdd 0 tx_driver",
         "",
         "* DQ",
         # Half of VDDQ behind 40 ohm puts the pad at the mid level, where the preamp balances

@@ -8,10 +8,10 @@ from pathlib import Path
 import numpy
 
 from koltap import delay_loop, eye, measure, ngspice, prbs, trim, write
+from koltap.deck import CODES, EDGE, UI, bench_clock, cml_nodeset, code_lines, offset_code, pod_source, ports
 
 ROOT = Path(__file__).resolve().parent.parent
 CHANNEL = ROOT / "build" / "channel" / "channel.sp"
-UI = 500e-12
 BITS = 127
 HALVES = ((0, 64), (64, BITS - 64))  # first compared bit and count of each read deck
 # Ten lead bits: at ss_hot with six the first CK edges and the first bits reached the deserialisers
@@ -24,15 +24,13 @@ CHAIN = 5.5e-9                 # end of a bit at the DQ pad to the word clock ed
 WORD_READ = 0.5e-9             # word outputs are read this long after their word clock edge
 AGGRESSOR_SHIFTS = (42, 85)    # the neighbours carry the same PRBS7 on other phases
 DRAM_START = 0.3e-9            # first DQ edge at the DRAM bench
-EDGE = 80e-12
 READ_LEVELS = ["delay_section", "clock_section", "rx_bit", "tx_bit"]
 OPTIONS = ".option klu"
 JOBS = 3
 
 # CODES
 # The tap codes and the trim code are searched at the lane's own corner, until the logic adapts and trains
-# them on the model. The others are preset from block runs at tt (see the datasheet).
-CODES = {"offset": 0, "swing": 24, "pd": 13, "pu": 19}
+# them on the model.
 CODE_SOURCE = "tap and trim codes searched at this corner, not adapted by the logic"
 TT_TRIM_CODE = 11  # the code that the lane trained at tt
 TRIM_CODES = sorted({*range(0, 32, 2), 31, TT_TRIM_CODE})  # every other code, to halve the sweep
@@ -41,46 +39,6 @@ TRIM_CODES = sorted({*range(0, 32, 2), 31, TT_TRIM_CODE})  # every other code, t
 # The bench's 500 MHz and 250 MHz clocks for the deserialisers, one phase at every corner, set so that
 # the word registers sit half way between the shift-register changes at tt.
 DESER_PHASE = 0.27e-9
-
-
-def code_lines(prefix, value, bits=6):
-    if not 0 <= value < 2 ** bits:
-        raise ValueError(f"code {prefix}={value} does not fit {bits} bits")
-    return [f"v{prefix}{bit} {prefix}{bit} 0 " + ("{vdd}" if value >> bit & 1 else "0") for bit in range(bits)]
-
-
-def offset_code(value):
-    """Signed offset trim in the combiner's two's-complement port."""
-    if not -32 <= value <= 31:
-        raise ValueError(f"offset trim {value} is outside -32..31")
-    return value & 63
-
-
-def ports(prefix, count=6):
-    return " ".join(f"{prefix}{bit}" for bit in range(count))
-
-
-def pod_source(name, node, bits, delay, load="250f"):
-    """A DRAM bench driver: 0 or VDDQ behind 40 ohm with 80 ps edges, so a zero reads 0.72 V at 60 ohm."""
-    waveform = prbs.pwl(bits, UI, EDGE, 0.0, 1.0, delay)
-    words = waveform[4:-1].split()
-    points = " ".join(f"{words[i]} {{vdd*{words[i + 1]}}}" for i in range(0, len(words), 2))
-    return [f"v{name} {name}_src 0 PWL({points})", f"r{name} {name}_src {node} 40", f"c{name} {node} 0 {load}"]
-
-
-def bench_clock(name, period, delay, edge=50e-12):
-    """A bench clock with real edges, through a 100 ohm source."""
-    return [f"v{name} {name}_src 0 PULSE(0 {{vdd}} {delay:.4e} {edge:.3e} {edge:.3e} {period / 2 - edge:.4e} {period:.4e})",
-            f"r{name} {name}_src {name} 100"]
-
-
-def cml_nodeset(instance, level, vdd):
-    text = (ROOT / "circuits" / "top" / f"{level}.sp").read_text()
-    nodes = sorted({word for line in text.splitlines() if line.split() and line.split()[-1] == "delay_cell"
-                    for word in line.split()[1:5] if word not in ("inp", "inn", "outp", "outn")})
-    if not nodes:
-        raise RuntimeError(f"{level} holds no delay_cell")
-    return ".nodeset " + " ".join(f"v({instance}.{node})={vdd - 0.4:.3f}" for node in nodes)
 
 
 # SPLIT READ

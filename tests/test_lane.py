@@ -1,7 +1,7 @@
 import numpy
 import pytest
 
-from koltap import lane, prbs
+from koltap import deck, lane, prbs
 
 VDD = 1.8
 UI = lane.UI
@@ -50,9 +50,9 @@ def test_read_words_needs_word_clocks():
 
 
 def test_offset_code_is_twos_complement():
-    assert lane.offset_code(-1) == 63 and lane.offset_code(5) == 5 and lane.offset_code(-32) == 32
+    assert deck.offset_code(-1) == 63 and deck.offset_code(5) == 5 and deck.offset_code(-32) == 32
     with pytest.raises(ValueError):
-        lane.offset_code(32)
+        deck.offset_code(32)
 
 
 # SPLIT READ

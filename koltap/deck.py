@@ -1,0 +1,54 @@
+"""Deck lines shared by the lane, the block runs and the model's benches."""
+
+from pathlib import Path
+
+from koltap import prbs
+
+ROOT = Path(__file__).resolve().parent.parent
+UI = 500e-12
+EDGE = 80e-12  # DRAM bench driver
+
+# CODES
+# The driver, termination, offset and swing codes are preset from block runs at tt (see the datasheet)
+# until the logic calibrates them.
+CODES = {"offset": 0, "swing": 24, "pd": 13, "pu": 19}
+
+
+def code_lines(prefix, value, bits=6):
+    if not 0 <= value < 2 ** bits:
+        raise ValueError(f"code {prefix}={value} does not fit {bits} bits")
+    return [f"v{prefix}{bit} {prefix}{bit} 0 " + ("{vdd}" if value >> bit & 1 else "0") for bit in range(bits)]
+
+
+def offset_code(value):
+    """Signed offset trim in the combiner's two's-complement port."""
+    if not -32 <= value <= 31:
+        raise ValueError(f"offset trim {value} is outside -32..31")
+    return value & 63
+
+
+def ports(prefix, count=6):
+    return " ".join(f"{prefix}{bit}" for bit in range(count))
+
+
+def pod_source(name, node, bits, delay, load="250f"):
+    """A DRAM bench driver: 0 or VDDQ behind 40 ohm with 80 ps edges, so a zero reads 0.72 V at 60 ohm."""
+    waveform = prbs.pwl(bits, UI, EDGE, 0.0, 1.0, delay)
+    words = waveform[4:-1].split()
+    points = " ".join(f"{words[i]} {{vdd*{words[i + 1]}}}" for i in range(0, len(words), 2))
+    return [f"v{name} {name}_src 0 PWL({points})", f"r{name} {name}_src {node} 40", f"c{name} {node} 0 {load}"]
+
+
+def bench_clock(name, period, delay, edge=50e-12):
+    """A bench clock with real edges, through a 100 ohm source."""
+    return [f"v{name} {name}_src 0 PULSE(0 {{vdd}} {delay:.4e} {edge:.3e} {edge:.3e} {period / 2 - edge:.4e} {period:.4e})",
+            f"r{name} {name}_src {name} 100"]
+
+
+def cml_nodeset(instance, level, vdd):
+    text = (ROOT / "circuits" / "top" / f"{level}.sp").read_text()
+    nodes = sorted({word for line in text.splitlines() if line.split() and line.split()[-1] == "delay_cell"
+                    for word in line.split()[1:5] if word not in ("inp", "inn", "outp", "outn")})
+    if not nodes:
+        raise RuntimeError(f"{level} holds no delay_cell")
+    return ".nodeset " + " ".join(f"v({instance}.{node})={vdd - 0.4:.3f}" for node in nodes)

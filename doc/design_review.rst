@@ -100,14 +100,17 @@ schematic with junction areas and estimated wire loads, since nothing is drawn y
      - serious
      - The hand-off order is defined: at each CKB shift the pair is (even k, odd k-1), so a word in
        line order is odd q0, even q0, odd q1, even q1 and so on to even q3.
-     - The lane reads the deserialiser outputs in that order and compares every bit. The gearbox and
-       the model's use of the order wait for the logic and the model.
+     - The lane reads the deserialiser outputs in that order and compares every bit. The model's
+       sample streams use the same order, with a test on a known pattern. The gearbox waits for the
+       logic.
    * - C3
      - The trim taken on the even sampler moves its offset onto the odd sampler.
      - serious
      - The search is to run with the even and odd samplers in turn and load the mean code, and the
        model is to apply half their offset difference plus the trim residual to each data sampler.
-     - Not built yet: waits for the logic and the model.
+     - The model applies both, with the raw 3 sigma slicer offset on top in the worse direction
+       (bench ``model``, rows ``read_eye_width`` and ``sampling_margin``). The search itself waits
+       for the logic.
    * - C4
      - The offset trimmed before adaptation changes when adaptation moves the side codes.
      - serious
@@ -235,14 +238,15 @@ generated results table, from the whole sign-off run that it names.
      - A switched capacitor on one node cannot span 0.6 UI and drifts 9 % over temperature.
      - serious
      - The trim is tracked delay: a select among clock-section taps and an interpolator between them.
-     - Bench ``clock_path`` at every corner.
+     - The trim sweep of bench ``model`` at every corner (rows ``trim_range``, ``trim_step`` and
+       ``trim_monotonic``).
    * - P3
      - A window wider than the trim range misplaces its centre, and adaptation after training moves
        the centre.
      - serious
      - Training measures the window with the threshold offset both ways and runs twice.
-     - Not built yet: waits for the logic and the model. Until then the lane sets the trim code from
-       the eye estimate's centre and the clock path's per-code delays at its corner.
+     - Not built yet: waits for the logic. Until then the lane sets the trim code from the model's
+       eye centre and the clock path's per-code delays at its corner.
    * - P4
      - The preset lies inside the lock window, so ``dll_lock`` rises at release whatever the phase
        error.
@@ -256,3 +260,64 @@ generated results table, from the whole sign-off run that it names.
      - Two read decks of 64 bits with the least fill, merged write legs, and a budget of 30 CPU minutes
        a corner with no run over 12.
      - ``lane`` CPU time per corner and the CI wall time, in the datasheet.
+
+Review of the read path
+-----------------------
+
+Once the lane carried PRBS7 with no error at every corner, its read netlists, benches and scripts
+were reviewed again by reading and with the project's own channel model. Nothing was simulated for
+that review. The fixes below were then built and each is covered by the run that it names.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 9 28 28
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - S1
+     - The read decks start WCK_T at 0, WCK_C at VDDQ and DQ and both aggressors at their first bit,
+       and carry no pad capacitance on the WCK pads. Behind the channel's conductor-loss tail the
+       WCK pair stays out of balance for tens of ns, so the first compared instants sit up to
+       0.18 UI off and the bench closes the combiner eye.
+     - blocking
+     - Every DRAM source of a read deck starts at its mean level, and the WCK pads carry 200 fF as
+       in every other deck. The lane prints how far its compared instants sit from their deck's
+       settled phase.
+     - ``lane`` at every corner: row ``ck_settle`` (at most 0.02 UI), and the combiner eye at
+       ss_hot and ss_cold. Tests of the settling measure on a clock with a known settling.
+   * - S2
+     - The eye search, the trim sweep and the planned model took their blocks at the Vctrl where an
+       AC scan gives 500 ps, while the read runs at the loop's own lock, and the sections compress
+       the long runs at the data's swing. A model of small-signal responses at the search Vctrl
+       cannot agree with the transistors within 20 %.
+     - blocking
+     - One script runs the loop's lock and then every block at that Vctrl. The preamp, the sections
+       and the combiner are FIRs fitted by least squares to a short PRBS transient at the data's
+       own swing, with the preamp driven through the real pad. The code search and the trim code
+       come from the model, and the old ``eye_estimate`` and ``clock_path`` benches are gone.
+     - ``lane`` at every corner: rows ``model_eye_agreement`` and ``model_margin_agreement``. Tests
+       of the FIR fit on a known FIR.
+   * - S3
+     - At ss_cold the eye centre lies before code 0 of the 5-bit trim, because the untracked
+       converter is 399 ps there against 281 ps at tt.
+     - serious
+     - A 6-bit trim of tracked delay that reaches at least 600 ps with no wrap.
+     - Not built yet. Until then the trim sweep of bench ``model`` holds rows ``trim_range``,
+       ``trim_step`` and ``trim_monotonic``, and ``sampling_instant`` holds the tracked instant.
+   * - S4
+     - The channel ladders hold about 14,250 of a read deck's 24,000 unknowns, and the lane costs
+       65 to 72 CPU minutes a corner.
+     - serious
+     - The model's block runs replace ``eye_estimate`` and ``clock_path``. The channel's vector fit
+       is not built yet.
+     - CPU time of every bench run and the CI wall time, in the results table and the README.
+   * - S5
+     - The constant-gm bias shares one replica pair's offset, about 7.9 % of gain per sigma, across
+       24 cascaded cells, so in mismatch a section's gain can reach 2.5 or fall to 0.37.
+     - serious
+     - A gain loop around the whole replica section. It waits until the rest of the specification
+       stands, because the mismatch rows already carry three recorded attempts.
+     - Not built yet: ``delay_loop`` mismatch samples once the loop is built.

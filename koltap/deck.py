@@ -32,9 +32,18 @@ def ports(prefix, count=6):
 
 
 def pod_source(name, node, bits, delay, load="250f"):
-    """A DRAM bench driver: 0 or VDDQ behind 40 ohm with 80 ps edges, so a zero reads 0.72 V at 60 ohm."""
+    """A DRAM bench driver: 0 or VDDQ behind 40 ohm with 80 ps edges, so a zero reads 0.72 V at 60 ohm.
+
+    The source sits at VDDQ/2 until its first edge at 'delay', which takes it to the first bit.
+    """
+    if delay < EDGE / 2:
+        raise ValueError(f"the first edge of {name} at {delay:.3e} s starts before time zero")
     waveform = prbs.pwl(bits, UI, EDGE, 0.0, 1.0, delay)
     words = waveform[4:-1].split()
+
+    # A start at the first bit holds the lossy, DC-coupled channel out of balance for tens of ns
+    first = words[1]
+    words = ["0", "0.5", f"{delay - EDGE / 2:.6e}", "0.5", f"{delay + EDGE / 2:.6e}", first, *words[2:]]
     points = " ".join(f"{words[i]} {{vdd*{words[i + 1]}}}" for i in range(0, len(words), 2))
     return [f"v{name} {name}_src 0 PWL({points})", f"r{name} {name}_src {node} 40", f"c{name} {node} 0 {load}"]
 

@@ -23,7 +23,9 @@ WCK_SOURCE_RISE = 0.3e-9 + trim.EDGE / 2  # middle of the first rising WCK_T edg
 CHAIN = 5.5e-9                 # end of a bit at the DQ pad to the word clock edge that takes it, slowest corner
 WORD_READ = 0.5e-9             # word outputs are read this long after their word clock edge
 AGGRESSOR_SHIFTS = (42, 85)    # the neighbours carry the same PRBS7 on other phases
-DRAM_START = 0.3e-9            # first DQ edge at the DRAM bench
+WCK_START = 0.3e-9             # first WCK edge at the DRAM bench, half a UI before its first full bit
+WCK_LEAD = 0                   # WCK periods that the pair toggles ahead of the data
+DRAM_START = WCK_START + WCK_LEAD * 1e-9  # first DQ edge at the DRAM bench
 READ_LEVELS = ["delay_section", "clock_section", "rx_bit", "tx_bit"]
 OPTIONS = ".option klu"
 JOBS = 3
@@ -99,7 +101,7 @@ def read_deck(part, codes, hold, folder, vdd):
     bits = part["stream"]
     stop = read_stop(part)
     aggressors = [bits[shift:] + bits[:shift] for shift in AGGRESSOR_SHIFTS]
-    wck = [index % 2 for index in range(len(bits) + 4)]
+    wck = [index % 2 for index in range(len(bits) + 4 + 2 * WCK_LEAD)]
     deck = ["koltap read lane", f'.include "{os.environ["SIGNOFF_HEADER"]}"', f'.include "{os.environ["SIGNOFF_NETLIST"]}"',
             "* driver legs merged by koltap.write.merged_legs from the cells above", write.merged_legs(ngspice.netlist()),
             *[f'.include "{ROOT / "circuits" / "top" / level}.sp"' for level in READ_LEVELS], f'.include "{CHANNEL}"', OPTIONS]
@@ -109,15 +111,16 @@ def read_deck(part, codes, hold, folder, vdd):
     deck += ["vrx vdd 0 {vdd}", "vtx vddtx 0 {vdd}"]
 
     # DRAM BENCH
+    # Every source starts at mid level. WCK edges sit at the centre of each bit.
     deck += pod_source("dq", "dram_v", bits, DRAM_START)
     deck += pod_source("agga", "dram_a", aggressors[0], DRAM_START)
     deck += pod_source("aggb", "dram_b", aggressors[1], DRAM_START)
-    # WCK edges sit at the centre of each bit
-    deck += pod_source("wckt", "wck_far_p", wck, DRAM_START + UI / 2)
-    deck += pod_source("wckc", "wck_far_n", [1 - bit for bit in wck], DRAM_START + UI / 2)
+    deck += pod_source("wckt", "wck_far_p", wck, WCK_START + UI / 2)
+    deck += pod_source("wckc", "wck_far_n", [1 - bit for bit in wck], WCK_START + UI / 2)
 
     # CHANNEL
     deck += ["xdq agg_a pad agg_b dram_a dram_v dram_b channel_dq", "xwck wckp wckn wck_far_p wck_far_n channel_wck"]
+    deck += ["cwck_pad_p wckp 0 200f", "cwck_pad_n wckn 0 200f"]
     # neighbours' terminations and pads
     deck += ["rterm_a agg_a vddtx 60", "cpad_a agg_a 0 200f", "rterm_b agg_b vddtx 60", "cpad_b agg_b 0 200f"]
 
@@ -291,7 +294,8 @@ def decided_instants(columns, part, vdd, aperture):
 
 
 def eye_figures(sampled):
-    """Least opening over 0.5 UI about the instants, and the instants less the eye centre in UI.
+    """Least opening over 0.5 UI about the instants, the instants less the eye centre in UI, and the
+    distance in UI from the instants to the nearer edge of the eye.
 
     Each entry of 'sampled' is (time, combiner output, instants, bits), one per deck.
     """
@@ -303,7 +307,7 @@ def eye_figures(sampled):
     height = float(opening[numpy.abs(SCAN) <= UI / 4 + 1e-15].min())
 
     # The scan is of offsets from the instants, so a centre found at +x means the instants are x early
-    return height, -measure.eye_centre(SCAN, opening) / UI
+    return height, -measure.eye_centre(SCAN, opening) / UI, measure.sampling_margin(SCAN, opening) / UI
 
 
 def handoff(columns, vdd):
@@ -327,8 +331,12 @@ def analyse_read(folders, plan, vdd, aperture):
     for columns, part in zip(runs, plan):
         instants, sent = decided_instants(columns, part, vdd, aperture)
         sampled.append((columns["time"], columns["v(xrx.combp)"] - columns["v(xrx.combn)"], instants, sent))
-    height, offset = eye_figures(sampled)
-    figures["combiner_eye_mvppd"], figures["sampling_offset_ui"] = 1e3 * height, offset
+    height, offset, margin = eye_figures(sampled)
+    figures["combiner_eye_mvppd"], figures["sampling_offset_ui"], figures["sampling_margin_ui"] = 1e3 * height, offset, margin
+
+    # compared instants against each deck's settled clock phase
+    decks = [(columns, instants) for columns, (_, _, instants, _) in zip(runs, sampled)]
+    figures["ck_settle_ui"] = measure.ck_settle(decks, ("v(xrx.ck)", "v(xrx.ckb)"), vdd / 2, 1e-9, aperture) / UI
 
     # hand-off from the shift registers to the word registers
     margins = [handoff(columns, vdd) for columns in runs]
@@ -427,6 +435,8 @@ def main(arguments):
         "read_energy_pj_per_bit": 1e12 * energy,
         "sampling_offset_ui": read["sampling_offset_ui"],
         "sampling_offset_tt_code_ui": tt_offset,
+        "sampling_margin_ui": read["sampling_margin_ui"],
+        "ck_settle_ui": read["ck_settle_ui"],
         "handoff_setup_ps": read["handoff_setup_ps"],
         "handoff_hold_ps": read["handoff_hold_ps"],
         "sampler_aperture_ps": 1e12 * aperture,

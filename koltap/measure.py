@@ -153,3 +153,67 @@ def eye_centre(offsets, opening):
     start = offsets[left - 1] + (offsets[left] - offsets[left - 1]) * -opening[left - 1] / (opening[left] - opening[left - 1])
     end = offsets[right] + (offsets[right + 1] - offsets[right]) * opening[right] / (opening[right] - opening[right + 1])
     return float((start + end) / 2)
+
+
+def sampling_margin(offsets, opening):
+    """Distance from offset 0 to the nearer offset where the opening falls to zero, negative if it is shut at 0."""
+    offsets, opening = numpy.asarray(offsets, float), numpy.asarray(opening, float)
+    if offsets.ndim != 1 or offsets.shape != opening.shape or offsets.size < 3 or not numpy.all(numpy.isfinite(opening)):
+        raise ValueError("offsets and openings must be equal finite arrays of three or more")
+    if not numpy.all(numpy.diff(offsets) > 0) or not offsets[0] < 0 < offsets[-1]:
+        raise ValueError("offsets must rise through zero")
+    is_open = opening > 0
+    if not is_open.any():
+        raise ValueError("the eye is never open over the scan")
+    if is_open[0] or is_open[-1]:
+        raise ValueError("the eye is open at the end of the scan, so its edges are not found")
+
+    # interpolated zero crossings
+    index = numpy.flatnonzero(is_open[1:] != is_open[:-1])
+    share = opening[index] / (opening[index] - opening[index + 1])
+    edges = offsets[index] + share * (offsets[index + 1] - offsets[index])
+    nearest = float(numpy.abs(edges).min())
+    return nearest if numpy.interp(0.0, offsets, opening) > 0 else -nearest
+
+
+def ck_settle(decks, clocks, threshold, period, offset=0.0, last=16):
+    """Largest distance of a compared instant from its deck's settled phase, in seconds, over every deck.
+
+    Each deck is (columns, compared instants). A compared instant is a rising crossing of one of the
+    'clocks' columns moved by 'offset', and that clock's settled phase is the mean phase of its last
+    'last' rising crossings in the deck.
+    """
+    if not decks:
+        raise ValueError("no deck to measure")
+    worst = None
+    for columns, compared in decks:
+        compared = numpy.atleast_1d(numpy.asarray(compared, float))
+        if compared.size == 0:
+            raise ValueError("a deck has no compared instant")
+        missing = [name for name in ("time", *clocks) if name not in columns]
+        if missing:
+            raise RuntimeError(f"the clock waveforms lack {', '.join(missing)}")
+        owner = numpy.full(compared.size, -1)
+        distance = numpy.zeros(compared.size)
+        for number, name in enumerate(clocks):
+            instants = crossings(columns["time"], columns[name], threshold) + offset
+            if instants.size < last:
+                raise ValueError(f"{instants.size} rising crossings of {name}, fewer than {last}")
+
+            # Phases are taken against the last crossing, so a phase near the period's end cannot wrap
+            reference = instants[-1]
+            settled = reference + numpy.mean(_wrapped(instants[-last:] - reference, period))
+            nearest = numpy.abs(compared[:, None] - instants[None, :]).min(axis=1)
+            mine = nearest < 1e-13
+            if (owner[mine] >= 0).any():
+                raise ValueError("a compared instant is a crossing of two clocks")
+            owner[mine] = number
+            distance[mine] = numpy.abs(_wrapped(compared[mine] - settled, period))
+        if (owner < 0).any():
+            raise ValueError(f"{int((owner < 0).sum())} compared instants are no crossing of {', '.join(clocks)}")
+        worst = distance.max() if worst is None else max(worst, distance.max())
+    return float(worst)
+
+
+def _wrapped(times, period):
+    return times - period * numpy.round(times / period)

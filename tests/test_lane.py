@@ -92,7 +92,7 @@ def test_sampling_offset_follows_a_shifted_instant(shift):
     time, volts = nrz(bits)
     centres = (numpy.arange(2, 125) + 0.5) * UI
     sampled = [(time, volts, centres[:60] + shift * UI, bits[2:62]), (time, volts, centres[60:] + shift * UI, bits[62:125])]
-    height, offset = lane.eye_figures(sampled)
+    height, offset, _ = lane.eye_figures(sampled)
     assert offset == pytest.approx(shift, abs=0.01)
     if shift == 0.0:
         assert height == pytest.approx(0.4, rel=0.02)

@@ -92,8 +92,10 @@ def test_sampling_offset_follows_a_shifted_instant(shift):
     time, volts = nrz(bits)
     centres = (numpy.arange(2, 125) + 0.5) * UI
     sampled = [(time, volts, centres[:60] + shift * UI, bits[2:62]), (time, volts, centres[60:] + shift * UI, bits[62:125])]
-    height, offset, _ = lane.eye_figures(sampled)
+    height, offset, margin = lane.eye_figures(sampled)
     assert offset == pytest.approx(shift, abs=0.01)
+    # the opening falls to zero at the bit boundaries
+    assert margin == pytest.approx(0.5 - abs(shift), abs=0.01)
     if shift == 0.0:
         assert height == pytest.approx(0.4, rel=0.02)
 
@@ -198,3 +200,22 @@ def test_trim_target_lands_in_the_trim_reach():
     assert target == pytest.approx(550e-12)
     assert lane.trim_target(7.62e-9, 7.35e-9, delays, 5e-12) == pytest.approx(305e-12)
     assert lane.trim_target(8.37e-9, 7.35e-9, delays, 5e-12) == pytest.approx(520e-12)
+
+
+# DRAM BENCH
+def pwl_points(line):
+    words = line[line.index("PWL(") + 4:-1].replace("{vdd*", "").replace("}", "").split()
+    return [float(word) for word in words[0::2]], [float(word) for word in words[1::2]]
+
+
+def test_bench_sources_start_at_mid_level():
+    source = deck.pod_source("dq", "dram_v", [0, 1, 1, 0], 1e-9)
+    times, levels = pwl_points(source[0])
+    assert levels[:3] == [0.5, 0.5, 0.0]
+    assert times[1:3] == pytest.approx([1e-9 - deck.EDGE / 2, 1e-9 + deck.EDGE / 2])
+    assert times[3:5] == pytest.approx([1.5e-9 - deck.EDGE / 2, 1.5e-9 + deck.EDGE / 2]) and levels[3:5] == [0.0, 1.0]
+    assert all(later > earlier for earlier, later in zip(times, times[1:]))
+    times, levels = pwl_points(deck.pod_source("wckc", "wck_far_n", [1, 0, 1], 0.55e-9)[0])
+    assert levels[:3] == [0.5, 0.5, 1.0]
+    with pytest.raises(ValueError):
+        deck.pod_source("dq", "dram_v", [0, 1], 0.0)

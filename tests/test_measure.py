@@ -138,3 +138,116 @@ def test_handoff_margins_take_the_worse_side():
     assert measure.handoff_margins(time, [early, late], clock, 0.9) == (setup, hold)
     with pytest.raises(ValueError):
         measure.handoff_margins(time, [numpy.zeros_like(time)], clock, 0.9)
+
+
+# SAMPLING MARGIN
+def triangle(offsets, start, peak, end, height=0.1):
+    """An opening that rises from zero at 'start' to 'height' at 'peak' and falls to zero at 'end'."""
+    rising = height * (offsets - start) / (peak - start)
+    falling = height * (end - offsets) / (end - peak)
+    return numpy.minimum(rising, falling).clip(-height)
+
+
+def test_sampling_margin_takes_the_nearer_edge_in_both_orders():
+    offsets = numpy.linspace(-0.75, 0.75, 151) * UI
+    late_edge_near = triangle(offsets, -0.3 * UI, -0.05 * UI, 0.1 * UI)
+    early_edge_near = triangle(offsets, -0.1 * UI, 0.05 * UI, 0.3 * UI)
+    assert measure.sampling_margin(offsets, late_edge_near) == pytest.approx(0.1 * UI, abs=1e-14)
+    assert measure.sampling_margin(offsets, early_edge_near) == pytest.approx(0.1 * UI, abs=1e-14)
+    wider = triangle(offsets, -0.43 * UI, 0.0, 0.37 * UI)
+    assert measure.sampling_margin(offsets, wider) == pytest.approx(0.37 * UI, abs=1e-14)
+
+
+def test_sampling_margin_is_negative_outside_the_eye():
+    offsets = numpy.linspace(-0.75, 0.75, 151) * UI
+    late = triangle(offsets, 0.2 * UI, 0.35 * UI, 0.5 * UI)
+    early = triangle(offsets, -0.5 * UI, -0.35 * UI, -0.23 * UI)
+    assert measure.sampling_margin(offsets, late) == pytest.approx(-0.2 * UI, abs=1e-14)
+    assert measure.sampling_margin(offsets, early) == pytest.approx(-0.23 * UI, abs=1e-14)
+
+
+@pytest.mark.parametrize("case", ["shut", "open at the end", "nan", "short", "falling", "no zero"])
+def test_sampling_margin_refuses_a_shut_or_garbled_profile(case):
+    offsets = numpy.linspace(-0.75, 0.75, 151) * UI
+    opening = triangle(offsets, -0.3 * UI, 0.0, 0.2 * UI)
+    if case == "shut":
+        opening = opening - 0.2
+    elif case == "open at the end":
+        opening = triangle(offsets, -0.3 * UI, 0.6 * UI, 0.9 * UI)
+    elif case == "nan":
+        opening[40] = numpy.nan
+    elif case == "short":
+        opening = opening[:-1]
+    elif case == "falling":
+        offsets = offsets[::-1]
+    else:
+        offsets = offsets + UI
+    with pytest.raises(ValueError):
+        measure.sampling_margin(offsets, opening)
+
+
+# CLOCK SETTLING
+PERIOD = 1e-9
+
+
+def clock_wave(rising, edge=40e-12, step=1e-12):
+    """A clock with straight edges that crosses VDD/2 rising at the given instants and falls half a period later."""
+    points = [(0.0, 0.0)]
+    for instant in rising:
+        points += [(instant - edge / 2, 0.0), (instant + edge / 2, 1.8),
+                   (instant + PERIOD / 2 - edge / 2, 1.8), (instant + PERIOD / 2 + edge / 2, 0.0)]
+    time = numpy.arange(0.0, rising[-1] + PERIOD, step)
+    return time, numpy.interp(time, *zip(*points))
+
+
+def settling_deck(ck_start, ckb_start, cycles=60, tau=5e-9, phase=0.995e-9):
+    """CK rising at k ns + phase + ck_start exp(-k ns / tau), CKB half a period later with its own start,
+    and the compared instants from cycle 10 to 40."""
+    k = numpy.arange(cycles)
+    settling = numpy.exp(-k * PERIOD / tau)
+    ck = k * PERIOD + phase + ck_start * settling
+    ckb = ck - ck_start * settling + PERIOD / 2 + ckb_start * settling
+    time, ck_wave = clock_wave(ck)
+    ckb_wave = numpy.interp(time, *clock_wave(ckb))
+    columns = {"time": time, "v(ck)": ck_wave, "v(ckb)": ckb_wave}
+    compared = numpy.sort(numpy.concatenate([measure.crossings(time, ck_wave, 0.9)[10:41],
+                                             measure.crossings(time, ckb_wave, 0.9)[10:41]]))
+    return columns, compared
+
+
+def test_clock_settling_known_answer():
+    # The settled phase is the mean of the last 16 instants, start x exp(-8.8) x (1 - exp(-3.2)) / (1 - exp(-0.2)) / 16
+    # = start x 4.98e-5 past the final phase, and the worst compared instant is cycle 10, start x exp(-2) from it.
+    # CK starts 50 ps late (6.764 ps at cycle 10), CKB 80 ps early (10.825 ps), and CK's phase of 0.995 ns
+    # wraps past the period in the first cycles.
+    columns, compared = settling_deck(50e-12, -80e-12)
+    assert measure.ck_settle([(columns, compared)], ("v(ck)", "v(ckb)"), 0.9, PERIOD) == pytest.approx(10.823e-12, abs=0.01e-12)
+    columns, compared = settling_deck(50e-12, -20e-12)
+    assert measure.ck_settle([(columns, compared)], ("v(ck)", "v(ckb)"), 0.9, PERIOD) == pytest.approx(6.764e-12, abs=0.01e-12)
+
+
+def test_clock_settling_follows_the_offset():
+    columns, compared = settling_deck(50e-12, -80e-12)
+    shifted = measure.ck_settle([(columns, compared + 7e-12)], ("v(ck)", "v(ckb)"), 0.9, PERIOD, offset=7e-12)
+    assert shifted == pytest.approx(10.823e-12, abs=0.01e-12)
+
+
+def test_clock_settling_takes_the_worse_deck_in_both_orders():
+    slow = settling_deck(-90e-12, 30e-12)
+    fast = settling_deck(20e-12, 10e-12, tau=2e-9)
+    expected = 90e-12 * numpy.exp(-2)
+    assert measure.ck_settle([slow, fast], ("v(ck)", "v(ckb)"), 0.9, PERIOD) == pytest.approx(expected, abs=0.02e-12)
+    assert measure.ck_settle([fast, slow], ("v(ck)", "v(ckb)"), 0.9, PERIOD) == pytest.approx(expected, abs=0.02e-12)
+
+
+def test_clock_settling_refuses_short_or_missing_clocks():
+    columns, compared = settling_deck(50e-12, -80e-12, cycles=15)
+    with pytest.raises(ValueError):
+        measure.ck_settle([(columns, compared[:10])], ("v(ck)", "v(ckb)"), 0.9, PERIOD)
+    columns, compared = settling_deck(50e-12, -80e-12)
+    with pytest.raises(RuntimeError):
+        measure.ck_settle([({"time": columns["time"], "v(ck)": columns["v(ck)"]}, compared)], ("v(ck)", "v(ckb)"), 0.9, PERIOD)
+    with pytest.raises(ValueError):
+        measure.ck_settle([(columns, compared + 100e-12)], ("v(ck)", "v(ckb)"), 0.9, PERIOD)
+    with pytest.raises(ValueError):
+        measure.ck_settle([], ("v(ck)", "v(ckb)"), 0.9, PERIOD)

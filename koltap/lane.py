@@ -23,9 +23,7 @@ WCK_SOURCE_RISE = 0.3e-9 + trim.EDGE / 2  # middle of the first rising WCK_T edg
 CHAIN = 5.5e-9                 # end of a bit at the DQ pad to the word clock edge that takes it, slowest corner
 WORD_READ = 0.5e-9             # word outputs are read this long after their word clock edge
 AGGRESSOR_SHIFTS = (42, 85)    # the neighbours carry the same PRBS7 on other phases
-WCK_START = 0.3e-9             # first WCK edge at the DRAM bench, half a UI before its first full bit
-WCK_LEAD = 0                   # WCK periods that the pair toggles ahead of the data
-DRAM_START = WCK_START + WCK_LEAD * 1e-9  # first DQ edge at the DRAM bench
+DRAM_START = 0.3e-9            # first DQ edge at the DRAM bench
 READ_LEVELS = ["delay_section", "clock_section", "rx_bit", "tx_bit"]
 OPTIONS = ".option klu"
 JOBS = 3
@@ -101,7 +99,7 @@ def read_deck(part, codes, hold, folder, vdd):
     bits = part["stream"]
     stop = read_stop(part)
     aggressors = [bits[shift:] + bits[:shift] for shift in AGGRESSOR_SHIFTS]
-    wck = [index % 2 for index in range(len(bits) + 4 + 2 * WCK_LEAD)]
+    wck = [index % 2 for index in range(len(bits) + 4)]
     deck = ["koltap read lane", f'.include "{os.environ["SIGNOFF_HEADER"]}"', f'.include "{os.environ["SIGNOFF_NETLIST"]}"',
             "* driver legs merged by koltap.write.merged_legs from the cells above", write.merged_legs(ngspice.netlist()),
             *[f'.include "{ROOT / "circuits" / "top" / level}.sp"' for level in READ_LEVELS], f'.include "{CHANNEL}"', OPTIONS]
@@ -115,8 +113,8 @@ def read_deck(part, codes, hold, folder, vdd):
     deck += pod_source("dq", "dram_v", bits, DRAM_START)
     deck += pod_source("agga", "dram_a", aggressors[0], DRAM_START)
     deck += pod_source("aggb", "dram_b", aggressors[1], DRAM_START)
-    deck += pod_source("wckt", "wck_far_p", wck, WCK_START + UI / 2)
-    deck += pod_source("wckc", "wck_far_n", [1 - bit for bit in wck], WCK_START + UI / 2)
+    deck += pod_source("wckt", "wck_far_p", wck, DRAM_START + UI / 2)
+    deck += pod_source("wckc", "wck_far_n", [1 - bit for bit in wck], DRAM_START + UI / 2)
 
     # CHANNEL
     deck += ["xdq agg_a pad agg_b dram_a dram_v dram_b channel_dq", "xwck wckp wckn wck_far_p wck_far_n channel_wck"]

@@ -115,8 +115,12 @@ def chain_admittance(chain):
     return numpy.block([[d @ b_inverse, c - d @ b_inverse @ a], [-b_inverse, b_inverse @ a]])
 
 
-def channel_transfer(frequency, near_load, board=None):
-    """Victim pad voltage at the controller over the DRAM driver's source voltage.
+SOURCES = {"aggressor_a": 3, "victim": 4, "aggressor_b": 5}  # far-end ports of the three conductors
+
+
+def channel_transfer(frequency, near_load, board=None, source="victim"):
+    """Victim pad voltage at the controller over the source voltage of one DRAM driver, the victim's own
+    or an aggressor's.
 
     The near load is the admittance of the termination, pad and receiver, measured in place. The far ends
     are the 40 ohm drivers with their pads and the aggressors' near ends their 60 ohm terminations."""
@@ -124,6 +128,8 @@ def channel_transfer(frequency, near_load, board=None):
     near_load = numpy.asarray(near_load, complex)
     if frequency.shape != near_load.shape or frequency.ndim != 1 or numpy.any(frequency <= 0):
         raise ValueError("the near load needs one value at each frequency above 0 Hz")
+    if source not in SOURCES:
+        raise ValueError(f"no DRAM source {source!r}: one of {', '.join(SOURCES)}")
     board = board or channel.board_for_loss()
     admittance = chain_admittance(channel.model_chain(frequency, 3, board, pads=False))
     omega = 2 * numpy.pi * frequency
@@ -132,7 +138,7 @@ def channel_transfer(frequency, near_load, board=None):
     terminations = numpy.stack([near_aggressor, near_load, near_aggressor, far, far, far], axis=-1)
     system = admittance + terminations[:, :, None] * numpy.eye(6)
     drive = numpy.zeros((frequency.size, 6), complex)
-    drive[:, 4] = 1 / DRIVER_OHM
+    drive[:, SOURCES[source]] = 1 / DRIVER_OHM
     return numpy.linalg.solve(system, drive[..., None])[:, 1, 0]
 
 
@@ -262,15 +268,17 @@ def _alter_codes(vdd, settings):
             for name in ("cpre", "cmain", "cpost") for bit in range(6)]
 
 
-def bench_lines(vdd, vctrl, start=None):
-    """The receive bit in place behind the lane's termination, DQ at its mid level through a current sense."""
+def bench_lines(vdd, vctrl, start=None, codes=None, dq=None):
+    """The receive bit in place behind the lane's termination, DQ through a current sense.
+
+    DQ sits at its mid level with an AC input unless 'dq' gives the source's own value."""
     return [
         ngspice.header(),
         ngspice.netlist(),
         write.merged_legs(ngspice.netlist()),
         *[f".include {ROOT / 'circuits' / 'top' / level}.sp" for level in LEVELS],
         "",
-        *fir.receive_bit(vdd, vctrl, {"cmain": CODE_MAX}, "pad", start),
+        *fir.receive_bit(vdd, vctrl, {"cmain": CODE_MAX} if codes is None else codes, "pad", start),
         "",
         "* TERMINATION",
         *deck.code_lines("pdc", deck.CODES["pd"]),
@@ -282,7 +290,7 @@ def bench_lines(vdd, vctrl, start=None):
         "",
         "* DQ",
         # Half of VDDQ behind 40 ohm puts the pad at the mid level, where the preamp balances
-        f"vdq dq_src 0 dc {0.5 * vdd:.4f} ac 1",
+        f"vdq dq_src 0 {dq or f'dc {0.5 * vdd:.4f} ac 1'}",
         f"rdq dq_src dq_sense {DRIVER_OHM:g}",
         "vsense dq_sense pad 0",
     ]

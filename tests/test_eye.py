@@ -160,6 +160,23 @@ def test_channel_loses_near_ten_db_at_one_ghz():
     assert 20 * numpy.log10(found[0] / found[1]) == pytest.approx(10.25, abs=1.5)
 
 
+def test_both_aggressors_couple_alike_and_far_below_the_victim():
+    # The victim is the middle conductor, so its neighbours are mirror images
+    frequency = numpy.array([1e3, 5e8, 1e9, 2e9])
+    load = 1 / 60 + 2j * numpy.pi * frequency * 200e-15
+    victim = eye.channel_transfer(frequency, load)
+    first = eye.channel_transfer(frequency, load, source="aggressor_a")
+    second = eye.channel_transfer(frequency, load, source="aggressor_b")
+    numpy.testing.assert_allclose(first, second, rtol=1e-6, atol=1e-12)
+    assert numpy.all(numpy.abs(first[1:]) > 1e-4)
+    assert numpy.all(numpy.abs(first) < 0.1 * numpy.abs(victim))
+
+
+def test_an_unknown_source_fails():
+    with pytest.raises(ValueError):
+        eye.channel_transfer(numpy.array([1e9]), numpy.array([1 / 60 + 0j]), source="aggressor_c")
+
+
 # MISSING OR GARBLED INPUT
 def test_a_missing_table_fails(tmp_path):
     with pytest.raises(RuntimeError):

@@ -437,6 +437,18 @@ def fit_blocks(record, combiner_gains):
     return fits, quality
 
 
+def chain_error(fits, record):
+    """Rms error of the whole fitted chain from the pad to the combiner output against the record,
+    as a share of the output's rms about its mean."""
+    pad = record["padv"] - record["vrefv"]
+    taps = {"pre": predict([fits["preamp"]["fir"]], [pad], fits["preamp"]["intercept"])}
+    taps["main"] = predict([fits["section1"]["fir"]], [taps["pre"]], fits["section1"]["intercept"])
+    taps["post"] = predict([fits["section2"]["fir"]], [taps["main"]], fits["section2"]["intercept"])
+    combiner = fits["combiner"]
+    output = predict([combiner["fir"][tap] for tap in TAPS], [taps[tap] for tap in TAPS], combiner["intercept"])
+    return float(numpy.sqrt(numpy.mean((output - record["comb"]) ** 2)) / numpy.std(record["comb"]))
+
+
 def receive_runs(vdd, vctrl, folder, report=None):
     """Block runs of the receive bit at a held vctrl: the channel, levels, preamp, sections,
     combiner and swing of the block results.
@@ -464,6 +476,7 @@ def receive_runs(vdd, vctrl, folder, report=None):
     tables = code_tables(settings, code_log)
     record = _prbs_record(folder / "prbs" / "prbs.txt", source.size)
     fits, report["fits"] = fit_blocks(record, {tap: tables["gain"][tap][FIT_CODES[tap]] for tap in TAPS})
+    report["chain_share"] = chain_error(fits, record)
     report["simulated_codes"] = tables["simulated"]
     report["pad_swing"] = float(numpy.ptp(record["padv"]))
     fits["combiner"].update({
@@ -495,6 +508,7 @@ def figures(results, report):
         found[f"combiner_gain_{tap}_63"] = combiner["gain"][tap][CODE_MAX]
         found[f"combiner_gain_{tap}_fit_code"] = combiner["gain"][tap][FIT_CODES[tap]]
         found[f"combiner_fir_gain_{tap}"] = float(numpy.sum(combiner["fir"][tap]))
+    found["chain_error_pct"] = report["chain_share"] * 100
     found["offset_lsb_mv"] = combiner["offset_lsb"] * 1e3
     found["swing_max_mv"] = results["swing"][CODE_MAX] * 1e3
     found.update({f"{name}_v": value for name, value in results["levels"].items()})

@@ -243,3 +243,32 @@ def test_a_prbs_source_needs_whole_periods_and_a_matching_load():
         blocks.prbs_source(numpy.zeros(points - 100), numpy.ones((points - 100) // 2 + 1))
     with pytest.raises(ValueError):
         blocks.prbs_source(numpy.zeros(points), numpy.ones(points // 2))
+
+
+# WHOLE CHAIN
+def chain_record(gain=0.3):
+    pad = smooth_prbs()
+    pre = blocks.predict([gain * KNOWN / KNOWN.sum()], [pad])
+    main = blocks.predict([numpy.roll(KNOWN, 2)], [pre])
+    post = blocks.predict([KNOWN], [main])
+    comb = -0.2 * pre + 2.0 * main - 0.5 * post + 0.004
+    return {"padv": pad + 1.26, "vrefv": numpy.full(pad.size, 1.26), "pre": pre, "main": main, "post": post,
+            "comb": comb}
+
+
+def chain_fits(gain=0.3):
+    one = numpy.zeros(7)
+    one[0] = 1.0
+    return {"preamp": {"fir": gain * KNOWN / KNOWN.sum(), "intercept": 0.0},
+            "section1": {"fir": numpy.roll(KNOWN, 2), "intercept": 0.0},
+            "section2": {"fir": KNOWN, "intercept": 0.0},
+            "combiner": {"fir": {"pre": -0.2 * one, "main": 2.0 * one, "post": -0.5 * one}, "intercept": 0.004}}
+
+
+def test_the_whole_chain_reproduces_its_own_record():
+    assert blocks.chain_error(chain_fits(), chain_record()) == pytest.approx(0, abs=1e-9)
+
+
+def test_a_preamp_of_twice_the_gain_shows_in_the_chain():
+    # The error is the whole output again, less the small mean of the pattern
+    assert blocks.chain_error(chain_fits(0.6), chain_record(0.3)) == pytest.approx(1.0, abs=0.01)

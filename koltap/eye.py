@@ -268,10 +268,8 @@ def _alter_codes(vdd, settings):
             for name in ("cpre", "cmain", "cpost") for bit in range(6)]
 
 
-def bench_lines(vdd, vctrl, start=None, codes=None, dq=None):
-    """The receive bit in place behind the lane's termination, DQ through a current sense.
-
-    DQ sits at its mid level with an AC input unless 'dq' gives the source's own value."""
+def bench_lines(vdd, vctrl, start=None, codes=None):
+    """The receive bit in place behind the lane's termination, DQ at its mid level through a current sense."""
     return [
         ngspice.header(),
         ngspice.netlist(),
@@ -290,7 +288,7 @@ def bench_lines(vdd, vctrl, start=None, codes=None, dq=None):
         "",
         "* DQ",
         # Half of VDDQ behind 40 ohm puts the pad at the mid level, where the preamp balances
-        f"vdq dq_src 0 {dq or f'dc {0.5 * vdd:.4f} ac 1'}",
+        f"vdq dq_src 0 dc {0.5 * vdd:.4f} ac 1",
         f"rdq dq_src dq_sense {DRIVER_OHM:g}",
         "vsense dq_sense pad 0",
     ]

@@ -38,6 +38,7 @@ MAX_STEP = 10e-12
 FIR_TAPS = {"preamp": 80, "section1": 300, "section2": 300, "combiner": 40}
 RIDGES = [0.0, *10.0 ** numpy.arange(-8, 0)]
 HELD_OUT = 0.25
+DELAY_FREQUENCY = 500e6  # the loop's own frequency
 RIDGE_TOLERANCE = 0.1
 
 
@@ -197,6 +198,16 @@ def pulse_peak(taps, step=STEP, ui=UI):
         if curvature < 0:
             offset = 0.5 * (left - right) / curvature
     return gain, ((index + offset) - (width - 1) / 2) * step
+
+
+def phase_delay(taps, at=DELAY_FREQUENCY, step=STEP, points=100):
+    """Phase delay of a FIR at 'at', its phase followed up from near DC.
+
+    Unlike the pulse peak, it rests on the band that the PRBS fills, so the ridge hardly moves it."""
+    taps = _signal(taps, "FIR")
+    frequency = numpy.linspace(at / points, at, points)
+    response = numpy.exp(-2j * numpy.pi * step * numpy.outer(frequency, numpy.arange(taps.size))) @ taps
+    return eye.phase_delay(frequency, response, at)
 
 
 # DAC TABLES
@@ -499,6 +510,7 @@ def figures(results, report):
         gain, delay = pulse_peak(results[name]["fir"])
         found[f"{name}_dc_gain"] = gain
         found[f"{name}_delay_ps"] = delay * 1e12
+        found[f"{name}_delay_500mhz_ps"] = phase_delay(results[name]["fir"]) * 1e12
     for name in ("preamp", "section1", "section2", "combiner"):
         found[f"{name}_error_mv"] = results[name]["rms_error"] * 1e3
         found[f"{name}_error_pct"] = report["fits"][name]["share"] * 100

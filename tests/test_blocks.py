@@ -157,6 +157,16 @@ def test_the_pulse_peak_of_a_delayed_bump():
     assert delay == pytest.approx(107 * blocks.STEP, abs=0.05 * blocks.STEP)
 
 
+def test_the_phase_delay_of_a_delayed_and_inverted_fir():
+    # 97 samples of pure delay are 485 ps at any frequency, past the half turn at 500 MHz
+    taps = numpy.zeros(120)
+    taps[97] = 0.8
+    assert blocks.phase_delay(taps) == pytest.approx(97 * blocks.STEP, rel=1e-9)
+    assert blocks.phase_delay(-taps) == pytest.approx(97 * blocks.STEP, rel=1e-9)
+    taps[96] = 0.8
+    assert blocks.phase_delay(taps) == pytest.approx(96.5 * blocks.STEP, rel=1e-9)
+
+
 def test_a_fir_of_zero_gain_has_no_pulse_peak():
     with pytest.raises(ValueError):
         blocks.pulse_peak(numpy.zeros(20))

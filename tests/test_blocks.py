@@ -282,3 +282,27 @@ def test_the_whole_chain_reproduces_its_own_record():
 def test_a_preamp_of_twice_the_gain_shows_in_the_chain():
     # The error is the whole output again, less the small mean of the pattern
     assert blocks.chain_error(chain_fits(0.6), chain_record(0.3)) == pytest.approx(1.0, abs=0.01)
+
+
+# PRBS RECORD
+def write_record(path, stop):
+    time = numpy.arange(0, stop + 1e-15, 10e-12)
+    columns = ["time", "padv", "vrefv", "pre", "main", "post", "comb"]
+    rows = [" ".join(columns)] + [" ".join(f"{value:.6e}" for value in [moment, 1.2 + moment * 1e8, 1.26, 0, 0, 0, 0])
+                                  for moment in time]
+    path.write_text("\n".join(rows) + "\n")
+
+
+def test_a_prbs_record_is_resampled_every_step(tmp_path):
+    write_record(tmp_path / "prbs.txt", 1e-9)
+    record = blocks._prbs_record(tmp_path / "prbs.txt", 201)
+    assert record["padv"][100] == pytest.approx(1.2 + 500e-12 * 1e8)
+    assert record["vrefv"].shape == (201,)
+
+
+def test_a_short_or_missing_prbs_record_fails(tmp_path):
+    write_record(tmp_path / "prbs.txt", 0.5e-9)
+    with pytest.raises(RuntimeError):
+        blocks._prbs_record(tmp_path / "prbs.txt", 201)
+    with pytest.raises(RuntimeError):
+        blocks._prbs_record(tmp_path / "none.txt", 201)

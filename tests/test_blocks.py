@@ -3,6 +3,7 @@ import pytest
 
 from koltap import blocks, prbs
 
+
 def smooth_prbs(bits=200, samples_per_bit=20, pole=0.2):
     # NRZ PRBS7 through a one-pole low-pass, about as smooth as a tap waveform
     nrz = numpy.repeat(numpy.array(prbs.prbs7(bits), float), samples_per_bit) - 0.5

@@ -509,7 +509,9 @@ def figures(results, report):
     for name in ("preamp", "section1", "section2"):
         gain, delay = pulse_peak(results[name]["fir"])
         found[f"{name}_dc_gain"] = gain
-        found[f"{name}_delay_ps"] = delay * 1e12
+        # A one-UI pulse through the preamp has a flat top, so only the sections give a peak
+        if name != "preamp":
+            found[f"{name}_delay_ps"] = delay * 1e12
         found[f"{name}_delay_500mhz_ps"] = phase_delay(results[name]["fir"]) * 1e12
     for name in ("preamp", "section1", "section2", "combiner"):
         found[f"{name}_error_mv"] = results[name]["rms_error"] * 1e3

@@ -26,8 +26,9 @@ OFFSET_CODE_LIMIT = 31  # signed offset DAC
 AGGRESSOR_SHIFTS = (42, 85)  # the read deck's neighbours carry the same PRBS7 on other phases
 
 # GRIDS
-VOLT_STEP = 50e-6
-MAX_BINS = 1 << 18
+FINE_STEP = 5e-6  # interference sums
+NOISE_BINS = 16  # coarse bins per noise rms
+MAX_BINS = 1 << 21
 TIME_STEP = 1e-12
 EYE_SPAN = 0.75  # UI either side of the frame centre
 HEIGHT_SPAN = 0.25  # UI either side of the instants
@@ -385,9 +386,12 @@ class Corner:
 
 # DISTRIBUTIONS
 def interference_histogram(values, volt_step):
-    """Probabilities of the sum of independent equiprobable 0 or value terms on a grid of 'volt_step',
-    with the index of the first bin (bin i lies at (first + i) volt_step). Each value is rounded to the grid."""
-    shifts = numpy.rint(numpy.asarray(values, float) / volt_step).astype(numpy.int64)
+    """Probabilities of the sum of independent equiprobable 0 or value terms, each value rounded to a grid
+    of 'volt_step', with the index of the first bin (bin i lies at (first + i) volt_step) and the mean that
+    the rounding took away, which the caller adds back."""
+    values = numpy.asarray(values, float)
+    shifts = numpy.rint(values / volt_step).astype(numpy.int64)
+    residual = float((values - shifts * volt_step).sum() / 2)
     shifts = shifts[shifts != 0]
     shifts = shifts[numpy.argsort(numpy.abs(shifts), kind="stable")]
     first_bin = int(shifts[shifts < 0].sum())
@@ -399,15 +403,27 @@ def interference_histogram(values, volt_step):
         probability[low:high + 1] = part
         probability[low + shift:high + 1 + shift] += part
         low, high = min(low, low + shift), max(high, high + shift)
-    return probability, first_bin
+    return probability, first_bin, residual
 
 
-def noisy_tails(probability, reach):
+def coarsen(probability, first_bin, factor):
+    """A histogram on a grid 'factor' times coarser, each bin split between the two coarse bins around it
+    so that the mean stays exact, with the new first bin."""
+    position = (first_bin + numpy.arange(probability.size)) / factor
+    lower = numpy.floor(position).astype(numpy.int64)
+    fraction = position - lower
+    first = int(lower[0])
+    size = int(lower[-1]) - first + 2
+    result = numpy.bincount(lower - first, probability * (1 - fraction), size)
+    result += numpy.bincount(lower - first + 1, probability * fraction, size)
+    return result, first
+
+
+def noisy_tails(probability, noise_bins, reach):
     """Below(m) = P(x + n < m) and above(m) = P(x + n > m) on the histogram's grid widened by 'reach' bins,
-    for Gaussian noise n with kernel ndtr(j / reach * NOISE_REACH). Only positive terms are summed, so the
-    far tails keep their precision."""
-    j = numpy.arange(-reach, reach + 1)
-    rising = scipy.special.ndtr(j * NOISE_REACH / reach)
+    for Gaussian noise n of 'noise_bins' rms. Only positive terms are summed, so the far tails keep their
+    precision, and the noise is cut at 'reach' bins."""
+    rising = scipy.special.ndtr(numpy.arange(-reach, reach + 1) / noise_bins)
     size = probability.size
     cumulative = numpy.concatenate([[0.0], numpy.cumsum(probability)])
     remaining = numpy.concatenate([numpy.cumsum(probability[::-1])[::-1], [0.0]])
@@ -425,7 +441,7 @@ def _tail_at(tail, positions, left, right):
                      .clip(floor, 0.0))
 
 
-def ber_table(victim, aggressors, dc, noise, thresholds, volt_step=VOLT_STEP):
+def ber_table(victim, aggressors, dc, noise, thresholds, fine_step=FINE_STEP):
     """BER of a sampler at each offset (row) and threshold (V), before jitter.
 
     victim holds the cursors at each offset with the decided bit's first, aggressors the cursors of
@@ -439,19 +455,23 @@ def ber_table(victim, aggressors, dc, noise, thresholds, volt_step=VOLT_STEP):
     if not noise > 0:
         raise ValueError("the noise must be above zero")
     interference = numpy.concatenate([victim[:, 1:], aggressors], axis=1)
+
+    # The interference is summed on a fine grid, where rounding moves a pattern by about
+    # sqrt(cursors) fine steps, and then moved once to a grid of noise / 16 for the noise
     span = numpy.abs(interference).sum(axis=1).max()
-    volt_step = max(min(volt_step, noise / 8), span / MAX_BINS)
-    reach = int(math.ceil(NOISE_REACH * noise / volt_step))
-    # The kernel's abscissa is taken as exact multiples of the bin, so the noise is set to match
-    noise_bins = reach / NOISE_REACH
-    scale = noise / noise_bins
+    fine_step = max(min(fine_step, noise / NOISE_BINS), span / MAX_BINS)
+    factor = max(1, int(noise / NOISE_BINS / fine_step))
+    step = factor * fine_step
+    noise_bins = noise / step
+    reach = int(math.ceil(NOISE_REACH * noise_bins))
     result = numpy.empty((victim.shape[0], thresholds.size))
     for row in range(victim.shape[0]):
-        probability, first_bin = interference_histogram(interference[row], scale)
-        below, above = noisy_tails(probability, reach)
+        probability, first_bin, residual = interference_histogram(interference[row], fine_step)
+        probability, first_bin = coarsen(probability, first_bin, factor)
+        below, above = noisy_tails(probability, noise_bins, reach)
         origin = first_bin - reach
-        ones = (thresholds - dc - victim[row, 0]) / scale - origin
-        zeros = (thresholds - dc) / scale - origin
+        ones = (thresholds - dc - residual - victim[row, 0]) / step - origin
+        zeros = (thresholds - dc - residual) / step - origin
         result[row] = 0.5 * (_tail_at(below, ones, 0.0, 1.0) + _tail_at(above, zeros, 1.0, 0.0))
     return result
 

@@ -80,9 +80,24 @@ def test_lone_pulse_with_noise_against_q():
 
 
 def test_interference_histogram_of_two_cursors():
-    probability, first_bin = model.interference_histogram([3e-3, -1e-3], 1e-3)
-    assert first_bin == -1
+    probability, first_bin, residual = model.interference_histogram([3.2e-3, -1e-3], 1e-3)
+    assert first_bin == -1 and residual == pytest.approx(0.1e-3)
     assert probability == pytest.approx([0.25, 0.25, 0, 0.25, 0.25])
+
+
+def test_interference_against_every_pattern():
+    # Twelve cursors of a few mV enumerated over all 4096 patterns, down to the 1e-12 region
+    random = numpy.random.default_rng(4)
+    interference = random.uniform(-2e-3, 2e-3, 12)
+    patterns = (numpy.arange(4096)[:, None] >> numpy.arange(12)) & 1
+    sums = patterns @ interference
+    thresholds = numpy.array([-8e-3, 0.0, 5e-3])
+    ones = q((60e-3 + sums[:, None] - 30e-3 - thresholds) / 3e-3).mean(axis=0)
+    zeros = q((thresholds + 30e-3 - sums[:, None]) / 3e-3).mean(axis=0)
+    ber = model.ber_table([[60e-3]], [interference], -30e-3, 3e-3, thresholds)[0]
+    print(ber, 0.5 * (ones + zeros))
+    assert ber.min() < 1e-11
+    assert ber == pytest.approx(0.5 * (ones + zeros), rel=0.02)
 
 
 def test_jitter_alone_against_the_analytic_bathtub():

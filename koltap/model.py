@@ -270,7 +270,7 @@ class Corner:
         return tuple(float((instant - centre + UI / 2) % UI - UI / 2) for instant in (even, odd))
 
     def pre_cursors(self, centre):
-        """Bits after the decided one that reach its instant: none can before its source edge starts."""
+        """How many bits after the decided one have begun to arrive by the last instant of the eye span."""
         latency = (centre - self.blocks["start"]) % (self.record_bits * UI)
         count = math.floor((latency + EYE_SPAN * UI) / UI) + 1
         return int(min(max(count, 1), self.record_bits - 1))
@@ -654,6 +654,7 @@ def sample_words(corner, codes, trim_code, swing_code, words, data=None, first_b
             columns = numpy.arange(part.size)
             levels[:, part] += ((1 - fraction[part]) * sampled[:, lower[part], columns]
                                 + fraction[part] * sampled[:, lower[part] + 1, columns])
+    # Decisions a UI apart take independent noise, although the chain colours it
     levels += random.normal(0.0, corner.noise(codes, noise), levels.shape)
 
     # decisions

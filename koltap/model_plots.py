@@ -66,11 +66,23 @@ def main(arguments):
     blocks = json.loads(Path(arguments[0]).read_text())
     evaluated = model.Corner(blocks).evaluate()
     plot(evaluated, arguments[1])
-    figures = evaluated["figures"]
-    print(f"codes = {evaluated['codes']}")
-    print(f"trim_code = {evaluated['trained_code']}")
-    print(f"read_eye_width_ui = {figures['read_eye_width_ui']:.4f}")
-    print(f"sampling_margin_ui = {figures['sampling_margin_ui']:.4f}")
+    trained = evaluated["trained_code"]
+    compared = evaluated["noise_free"][trained]
+    figures = {
+        "pre_code": evaluated["codes"]["pre"],
+        "main_code": evaluated["codes"]["main"],
+        "post_code": evaluated["codes"]["post"],
+        "search_eye_mvppd": 1e3 * evaluated["search"]["eye_v"],
+        "trim_code": trained,
+        "eye_instant_ns": 1e9 * evaluated["eye"]["instant_s"],
+        "noise_mv": 1e3 * evaluated["eye"]["noise_v"],
+        "read_eye_width_ui": evaluated["figures"]["read_eye_width_ui"],
+        "sampling_margin_ui": evaluated["figures"]["sampling_margin_ui"],
+        "noise_free_eye_mvppd": 1e3 * compared["eye_v"],
+        "noise_free_margin_ui": compared["margin_ui"],
+    }
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
 
 
 if __name__ == "__main__":

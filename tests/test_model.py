@@ -4,7 +4,7 @@ import numpy
 import pytest
 import scipy.special
 
-from koltap import model, prbs
+from koltap import model, model_plots, prbs
 
 UI = 500e-12
 STEP = 5e-12
@@ -276,3 +276,18 @@ def test_prbs_continues_across_calls():
     pattern = numpy.asarray(prbs.prbs7(127))
     assert numpy.array_equal(line, pattern[numpy.arange(-1, 127) % 127])
     assert numpy.array_equal(first["data"], first["sent"]) and numpy.array_equal(second["data"], second["sent"])
+
+
+# CORNER
+def test_evaluation_trains_the_phase_and_plots(tmp_path):
+    # A triangle's eye is centred on its peak, which trim code 0 samples
+    corner = model.Corner(blocks_for(triangle(200e-3)))
+    evaluated = corner.evaluate(trim_codes=[5])
+    assert evaluated["trained_code"] == 0
+    assert evaluated["eye"]["nominal_centre_s"] == pytest.approx(AT, abs=1e-12)
+    assert evaluated["eye"]["instant_s"] == pytest.approx(AT - SOURCE_CENTRE, abs=1e-12)
+    assert sorted(evaluated["noise_free"]) == [0, 5]
+    assert evaluated["statistical"][5]["sampling_margin_ui"] < evaluated["statistical"][0]["sampling_margin_ui"]
+    model_plots.plot(evaluated, tmp_path)
+    for name in ("eye.png", "bathtub.png"):
+        assert (tmp_path / name).stat().st_size > 1000

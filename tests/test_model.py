@@ -291,3 +291,23 @@ def test_evaluation_trains_the_phase_and_plots(tmp_path):
     model_plots.plot(evaluated, tmp_path)
     for name in ("eye.png", "bathtub.png"):
         assert (tmp_path / name).stat().st_size > 1000
+
+
+def test_stream_errors_agree_with_the_statistical_ber():
+    # Main 10 mV and post-cursor 3 mV in 2 mV of noise, no jitter: each sampler's error count over
+    # 16,000 decisions against the BER at its trained threshold, within four binomial sigmas
+    corner = model.Corner(blocks_for(rectangles({0: 10e-3, 1: 3e-3})))
+    words = 2000
+    data = numpy.random.default_rng(8).integers(0, 2, (8, 16 * words))
+    out = model.sample_words(corner, CODES, 0, 16, words, data=data, seed=9, jitter=0.0)
+    thresholds, _ = model.trained_thresholds(model.raw_offsets()[:8], 2e-3)
+    victim = numpy.array([[10e-3, 3e-3]])
+    expected = model.ber_table(victim, numpy.zeros((1, 1)), corner.dc(CODES), 2e-3, thresholds[:, :2].ravel())
+    expected = expected.reshape(8, 2)
+    wrong = out["data"] != out["sent"]
+    for bit in range(8):
+        # the odd sampler decides the first of each pair in a word and the even one the second
+        for column, sampler in ((0, 1), (1, 0)):
+            count = wrong[:, bit, column::2].sum()
+            mean = expected[bit, sampler] * wrong[:, bit, column::2].size
+            assert abs(count - mean) < 4 * numpy.sqrt(mean) + 2

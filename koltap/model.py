@@ -37,6 +37,7 @@ JITTER_REACH = 8.0
 STREAM_REACH = 32e-12
 STREAM_STEP = 4e-12
 STREAM_CHUNK = 1024  # words
+STREAM_SETUPS = 64
 PLOT_LEVELS = 161
 
 
@@ -153,10 +154,14 @@ def circular(pulse, response):
 
 
 def noise_rms(response, step, noise=NOISE_RMS, bandwidth=NOISE_BANDWIDTH):
-    """RMS at the chain's output of noise that is white from DC to 'bandwidth' at its input."""
-    frequency = numpy.linspace(0.0, bandwidth, 2001)
-    transfer = numpy.exp(-2j * numpy.pi * numpy.outer(frequency, numpy.arange(response.size)) * step) @ response
-    return float(noise * math.sqrt(numpy.trapezoid(numpy.abs(transfer) ** 2, frequency) / bandwidth))
+    """RMS at the chain's output of noise that is white from DC to 'bandwidth' at its input.
+
+    The output variance is noise^2 times the sum over lags k of the response's autocorrelation times
+    sinc(2 bandwidth k step), the input's own autocorrelation."""
+    response = numpy.asarray(response, float)
+    lags = numpy.arange(1 - response.size, response.size)
+    correlation = numpy.correlate(response, response, mode="full")
+    return float(noise * math.sqrt(max(correlation @ numpy.sinc(2 * bandwidth * lags * step), 0.0)))
 
 
 def check_codes(codes):
@@ -185,6 +190,7 @@ class Corner:
         self.tap_pulses = {source: {tap: circular(pulse, self.responses[tap]) for tap in TAPS}
                            for source, pulse in self.blocks["pulses"].items()}
         self._searched = None
+        self._streams = {}
 
     # LINEAR CHAIN
     def weights(self, codes):
@@ -368,6 +374,24 @@ class Corner:
         opening = lowest_one - highest_zero
         height = float(opening[numpy.abs(scan) <= HEIGHT_SPAN * UI + 1e-15].min())
         return {"eye_v": height, "margin_ui": zero_margin(scan, opening) / UI, "offsets_s": scan, "opening_v": opening}
+
+    # SAMPLE STREAMS
+    def stream_setup(self, codes, trim_code, grid, noise):
+        """Cursors of every source at both instants over the jitter grid, reversed to run along a window of
+        line bits (bits after the decided one first), with the DC level and the noise, kept per setting."""
+        key = (tuple(codes[tap] for tap in TAPS), trim_code, grid.size, float(grid[0]), noise)
+        if key not in self._streams:
+            centre = self.search()["centre_s"]
+            future = self.pre_cursors(centre)
+            order = numpy.arange(-future, self.record_bits - future) % self.record_bits
+            pulses = [self.pulse(codes, source) for source in SOURCES]
+            kernels = [numpy.concatenate([cursors(self.time, pulse, centre + instant, grid, UI, self.record_bits)
+                                          [order].T for instant in self.instants(trim_code, centre)])
+                       for pulse in pulses]
+            if len(self._streams) >= STREAM_SETUPS:
+                self._streams.pop(next(iter(self._streams)))
+            self._streams[key] = (kernels, self.dc(codes), self.noise(codes, noise))
+        return self._streams[key]
 
     # CORNER
     def evaluate(self, trim_codes=None, noise=NOISE_RMS, jitter=JITTER_RMS):
@@ -630,12 +654,8 @@ def sample_words(corner, codes, trim_code, swing_code, words, data=None, first_b
         victim = numpy.broadcast_to(data, (LANE_BITS, count))[:, line % count].astype(float)
     aggressors = random.integers(0, 2, (2, LANE_BITS, line.size)).astype(float)
 
-    # cursors at each instant over the jitter grid, reversed to run along a window of line bits
-    instants = corner.instants(trim_code, centre)
     grid = numpy.arange(-STREAM_REACH, STREAM_REACH + STREAM_STEP / 2, STREAM_STEP)
-    order = numpy.arange(-future, record - future) % record
-    kernels = [numpy.concatenate([cursors(corner.time, corner.pulse(codes, source), centre + instant, grid, UI,
-                                          record)[order].T for instant in instants]) for source in SOURCES]
+    kernels, dc, sigma = corner.stream_setup(codes, trim_code, grid, noise)
 
     # decided bits n = -1 .. count - 2; window n covers bits n - record + future + 1 .. n + future
     decided = numpy.arange(-1, count - 1)
@@ -645,7 +665,7 @@ def sample_words(corner, codes, trim_code, swing_code, words, data=None, first_b
     position = (shift - grid[0]) / STREAM_STEP
     lower = numpy.minimum(position.astype(int), grid.size - 2) + parity * grid.size
     fraction = position - position.astype(int).clip(max=grid.size - 2)
-    levels = numpy.full((LANE_BITS, decided.size), corner.dc(codes))
+    levels = numpy.full((LANE_BITS, decided.size), dc)
     for first in range(0, decided.size, STREAM_CHUNK * WORD_BITS):
         part = numpy.arange(first, min(first + STREAM_CHUNK * WORD_BITS, decided.size))
         for bits, kernel in zip([victim, aggressors[0], aggressors[1]], kernels):
@@ -655,7 +675,7 @@ def sample_words(corner, codes, trim_code, swing_code, words, data=None, first_b
             levels[:, part] += ((1 - fraction[part]) * sampled[:, lower[part], columns]
                                 + fraction[part] * sampled[:, lower[part] + 1, columns])
     # Decisions a UI apart take independent noise, although the chain colours it
-    levels += random.normal(0.0, corner.noise(codes, noise), levels.shape)
+    levels += random.normal(0.0, sigma, levels.shape)
 
     # decisions
     thresholds, _ = trained_thresholds(raw_offsets(offset_seed)[:LANE_BITS], corner.blocks["offset_lsb"])

@@ -152,6 +152,11 @@ def test_chain_gain_scales_dc_and_noise():
     assert corner.noise(CODES) == pytest.approx(0.4 * 2e-3, rel=1e-6)
     assert corner.pulse(CODES).max() == pytest.approx(0.4 * 20e-3, rel=1e-9)
 
+    # Halves one UI apart: noise band-limited to 1 GHz is uncorrelated there, so its power halves
+    blocks["preamp"]["fir"] = [0.5] + [0.0] * 99 + [0.5]
+    blocks["section1"]["fir"] = [1.0]
+    assert model.Corner(blocks).noise(CODES) == pytest.approx(2e-3 / numpy.sqrt(2), rel=1e-6)
+
 
 def test_search_uses_the_measured_gain_per_code():
     # Post-cursor 0.5 of a unit main cursor, and a post tap one UI late whose gain goes with the

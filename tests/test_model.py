@@ -316,3 +316,20 @@ def test_stream_errors_agree_with_the_statistical_ber():
             count = wrong[:, bit, column::2].sum()
             mean = expected[bit, sampler] * wrong[:, bit, column::2].size
             assert abs(count - mean) < 4 * numpy.sqrt(mean) + 2
+
+
+def test_stream_counts_the_next_bit_as_a_pre_cursor():
+    # A one followed by a one sits at 3 mV, near the samplers' thresholds, and by a zero at 15 mV, so
+    # every decision follows -15 mV + 30 mV b(n) - 12 mV b(n+1) against its sampler's trained threshold
+    corner = model.Corner(blocks_for(rectangles({-1: -12e-3, 0: 30e-3})))
+    assert corner.dc(CODES) == pytest.approx(-15e-3)
+    words = 20
+    data = numpy.random.default_rng(12).integers(0, 2, (8, 16 * words))
+    out = model.sample_words(corner, CODES, 0, 16, words, data=data, noise=1e-9, jitter=0.0)
+    thresholds, _ = model.trained_thresholds(model.raw_offsets()[:8], 2e-3)
+    for word in range(words):
+        line = (16 * word - 1 + numpy.arange(16)) % data.shape[1]
+        level = -15e-3 + 30e-3 * data[:, line] - 12e-3 * data[:, (line + 1) % data.shape[1]]
+        threshold = numpy.where(line % 2 == 0, thresholds[:, :1], thresholds[:, 1:2])
+        assert numpy.array_equal(out["data"][word], (level > threshold).astype(int))
+    assert 0 < (out["data"] != out["sent"]).sum() < 0.25 * out["data"].size

@@ -367,8 +367,8 @@ class Corner:
         pulses = {source: self.pulse(codes, source) for source, _ in sources}
         lowest_one, highest_zero = numpy.inf, -numpy.inf
         for instant in self.instants(trim_code, centre):
-            levels = sum(prbs_levels(cursors(self.time, pulses[source], centre + instant, scan), numpy.roll(bits, -shift))
-                         for source, shift in sources)
+            levels = sum(prbs_levels(cursors(self.time, pulses[source], centre + instant, scan),
+                                     numpy.roll(bits, -shift)) for source, shift in sources)
             lowest_one = numpy.minimum(lowest_one, levels[bits == 1].min(axis=0))
             highest_zero = numpy.maximum(highest_zero, levels[bits == 0].max(axis=0))
         opening = lowest_one - highest_zero
@@ -563,7 +563,8 @@ def zero_margin(offsets, opening):
     """Distance from offset 0 to the nearer offset where the opening falls to zero, negative when it is
     shut at 0 (then the distance to the nearest open offset, or to the widest point if none is open)."""
     offsets, opening = numpy.asarray(offsets, float), numpy.asarray(opening, float)
-    if offsets.shape != opening.shape or offsets.ndim != 1 or offsets.size < 3 or not numpy.all(numpy.isfinite(opening)):
+    if (offsets.shape != opening.shape or offsets.ndim != 1 or offsets.size < 3
+            or not numpy.all(numpy.isfinite(opening))):
         raise ValueError("offsets and opening must be equal finite one-dimensional arrays")
     if not offsets[0] < 0 < offsets[-1]:
         raise ValueError("the offsets must span 0")

@@ -19,14 +19,9 @@ Lane
 
 Bench ``lane`` runs at each corner, every block of the data and clock paths as transistors:
 
-- an operating-point run of the receive bit and AC runs of its tap paths in place, from which
-  ``koltap/eye.py`` builds the pulse responses with the channel model and searches the pre, main and
-  post codes for the widest linear estimate of the combiner eye over 0.5 UI;
-- the lane's own lock of the delay loop from the 0.65 VDD preset (250 ns, or 600 ns where it has not
-  settled);
-- a sweep of the trim codes through the clock receiver, clock section, trim and converter, from which
-  ``koltap/trim.py`` picks the code that puts CK, plus the sampler's aperture from a short run at the
-  corner, nearest the estimate's eye centre;
+- the block runs of the model (section Model below) at the lane's own lock of the delay loop, with
+  the trim swept at 18 of its 32 codes;
+- the model's code search and trim code at that corner;
 - a 127-bit PRBS7 write through ``ser8``, the merged driver legs, pad and channel to the DRAM bench,
   with both aggressors on other PRBS phases;
 - the 127-bit PRBS7 read in two decks of 64 and 63 compared bits, each with ten lead bits, the
@@ -34,24 +29,83 @@ Bench ``lane`` runs at each corner, every block of the data and clock paths as t
   at the value of the lane's lock, and the deserialiser outputs compared bit by bit in the hand-off
   order below.
 
-The codes are searched at the lane's corner, not adapted by the logic, and the lane says so in its
-output. It prints the codes, the trim code, the tracked instant against the eye centre with that code
-(row ``sampling_instant``) and with the tt code (``sampling_offset_tt_code_ui``, from the corner's own
-per-code delays), the word hand-off margins, the read energy and the CPU time of each of its runs. The
-driver and termination codes are the preset tt codes (pull-down 13, pull-up 19), because the logic's
-ZQ search is not built.
+Every DRAM source of a read deck (DQ, both aggressors, WCK_T and WCK_C) starts at its mean level and
+moves to its first level with its first edge, and the WCK pads carry their 200 fF. A source started at
+a rail holds this lossy, DC-coupled channel out of balance for tens of ns. The lane prints
+``ck_settle_ui``, the largest distance of a compared sampling instant from its read deck's settled
+phase (the mean phase of the deck's last 16 instants of the same clock edge), which row ``ck_settle``
+holds at 0.02 UI.
+
+The codes are searched on the model at the lane's corner, not adapted by the logic, and the lane says
+so in its output. It prints the codes, the trim code, the tracked instant against the eye centre with
+that code (row ``sampling_instant``) and with the tt code (``sampling_offset_tt_code_ui``, from the
+corner's own per-code delays), the noise-free sampling margin of the transistor eye
+(``sampling_margin_ui``, the tracked instant to the nearer edge of the 127-bit eye), the word hand-off
+margins, the read energy and the CPU time of each of its runs. It then runs the model on the same
+127-bit PRBS7, codes and trim code, noise-free, and prints the model's eye height and margin against
+the transistors' (``model_eye_error_pct`` and ``model_margin_error_pct``). The driver and termination
+codes are the preset tt codes (pull-down 13, pull-up 19), because the logic's ZQ search is not built.
 
 Every figure the lane printed at each corner is in the results table, section "Figures of bench lane",
-from the same whole run as the rows. The transistor eye there stays well below the linear estimate at
-the same codes (``eye_search_mvppd`` against ``combiner_eye_mvppd``). The design failures (Read gain
-and the eye estimate) take one tt lane apart: the twelve-cell sections compress the long runs, and the
-pad departs from the linear channel at its low level, while the combiner and the code search cost
-little.
+from the same whole run as the rows.
 
 The lane's tt code (``TT_TRIM_CODE`` in ``koltap/lane.py``) is the code that the tt lane trains, so
 ``sampling_offset_tt_code_ui`` shows how far the instant moves over the corners at one fixed code,
 which the trim must take back, because the converter and inverter are not tracked by Vctrl. The
 constant must follow the tt trained code, and the table shows whether it does (``trim_code`` at tt).
+
+Model
+-----
+
+Bench ``model`` runs the lane's own lock of the delay loop from the preset and then, side by side at
+that Vctrl, the block runs below. The results go to ``blocks.json`` in the run folder, and
+``koltap/model.py`` builds the lane's statistical eye from them.
+
+.. list-table::
+   :header-rows: 1
+
+   * - block run
+     - what the model takes from it
+   * - operating point and AC of the receive bit behind the calibrated termination
+     - the pad's load admittance, the pad levels with the DRAM driver at 0 and at VDD, and VREF
+   * - the channel model (``koltap/channel.py``) into that load
+     - the victim's pulse and both aggressors' crosstalk pulses at the DQ pad
+   * - small-signal runs at several codes of each tap, the offset DAC and the swing DAC
+     - the combiner's gain per tap and code, the offset DAC's step and Vsw per swing code
+   * - a 62-bit PRBS transient whose pad waveform is the channel's, through 40 ohm
+     - FIRs fitted by least squares for the preamp (pad less VREF to the pre tap), each section and
+       the combiner, at the data's own swing
+   * - the clock path through the WCK channel, every trim code in one transient
+     - the delay from the WCK pad to CK per code, the CK to CKB spacing and the converter's delay
+   * - one sampler clocked at 1 GHz with a sliding input step
+     - the sampler's aperture
+
+The model composes the pulses through the fitted chain, searches the tap codes for the widest least
+opening of the noise-free PRBS7 eye over 0.5 UI (main at full scale or the widest face, pre + post at
+most twice main), and sets the trim code whose farther sampling instant, even or odd, lies nearest the
+centre of the nominal 1e-12 eye. Until the logic trains them, these are the codes of the lane.
+
+The figures of rows ``read_eye_width`` and ``sampling_margin`` are estimates at a BER of 1e-12, not
+measured error rates. They assume:
+
+- 4 ps rms Gaussian jitter on the shared clock;
+- 2 mV rms Gaussian noise at DQ against VREF, white from DC to 1 GHz, referred to the combiner
+  output through the chain at the searched codes;
+- independent random data on the victim and on each bit's two aggressors, every cursor convolved
+  exactly;
+- raw sampler offsets drawn with a fixed seed from sigma = 6.7 mV at the combiner output (the
+  specification's bound of 20 mV at 3 sigma), the offset DAC trained once with the even and once with
+  the odd sampler and the mean code loaded, so each sampler keeps half of one DAC step and half the
+  difference of the pair's raw offsets, and the raw 20 mV on top in the worse direction.
+
+The eight bits of the byte lane share the channel construction and the clock and differ in their
+samplers' offsets, so each figure is the worst of eight bits and two samplers. The results table gives
+both rows at every corner and the model's own figures (codes, fit errors, block gains) under bench
+``model``. The statistical eye and the bathtub at ss_cold are in ``doc/plots``.
+
+The model also gives the logic per-word sample streams (``model.sample_words``): for given codes, trim
+code and swing code, the even, odd and error samplers' decisions of each bit in the hand-off order, with
+noise, jitter and the drawn offsets, the same for a fixed seed.
 
 Hand-off order
 --------------
@@ -136,7 +190,7 @@ Bias inputs named ``ibias`` take 20 uA from the chip's reference, which the benc
 current source. It is the only ideal source at the IP's boundary. The levels above the leaves are
 ``delay_section`` (twelve cells), ``delay_line`` (two sections and an 84 fF pad on the post output),
 ``clock_section`` (eleven cells and the trim), ``dll_replica``, ``rx_bit``, ``tx_driver`` and
-``tx_bit`` in ``circuits/top``. The lane and the eye estimate write merged copies of the driver leg
+``tx_bit`` in ``circuits/top``. The lane and the block runs write merged copies of the driver leg
 cells (every element at m=6 or m=4), because ngspice drops an instance m= on a kit subcircuit.
 
 Delay loop
@@ -291,8 +345,9 @@ CPU time
 --------
 
 The CPU time of every bench at each corner and mismatch sample is in the results table, section
-"Run times", from the same whole run. The lane prints the CPU time of each of its own runs (eye search,
-lock, trim sweep, aperture, both read decks and the write), and the section "Figures of bench lane"
+"Run times", from the same whole run. The lane and the model print the CPU time of each of their own
+runs (lock, block runs, trim sweep, aperture, and for the lane both read decks and the write), and the
+sections "Figures of bench lane" and "Figures of bench model"
 lists them. The lane's budget of 30 CPU minutes a corner with no run over 12 is not met (pending item
 ``lane_cpu``). The delay loop's corners are within their 10 minutes, but a mismatch sample is not
 within its 3 (``loop_cpu``). The wall time of the whole clean-clone CI run is given in the README.

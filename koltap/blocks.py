@@ -1,14 +1,10 @@
-import json
-import os
 import re
-import resource
-import sys
 from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
 
 import numpy
 
-from koltap import channel, delay_loop, eye, ngspice, prbs
+from koltap import channel, eye, ngspice, prbs
 
 UI = eye.UI
 STEP = 5e-12
@@ -370,13 +366,6 @@ def prbs_source(victim, fine_load, bits=PRBS_BITS):
 
 
 # RUNS
-def _timed(function, *arguments):
-    before = resource.getrusage(resource.RUSAGE_CHILDREN)
-    result = function(*arguments)
-    after = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return result, after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime
-
-
 def _levels(log):
     values = ngspice.values(log)
     missing = {"vref_level", "pad_low", "pad_high"} - set(values)
@@ -467,19 +456,19 @@ def receive_runs(vdd, vctrl, folder, report=None):
     'report', where given, receives each deck's CPU seconds and the fits' quality."""
     folder = Path(folder)
     report = {} if report is None else report
-    start, report["cpu_start_s"] = _timed(eye.starting_point, vdd, vctrl, folder / "start")
+    start, report["cpu_start_s"] = ngspice.timed(eye.starting_point, vdd, vctrl, folder / "start")
     settings = code_settings()
 
     with ProcessPoolExecutor(JOBS) as pool:
-        levels_job = pool.submit(_timed, ngspice.run, levels_deck(vdd, vctrl, start), folder / "levels", "levels")
-        codes_job = pool.submit(_timed, ngspice.run, codes_deck(vdd, vctrl, start, settings), folder / "codes", "codes")
+        levels_job = pool.submit(ngspice.timed, ngspice.run, levels_deck(vdd, vctrl, start), folder / "levels", "levels")
+        codes_job = pool.submit(ngspice.timed, ngspice.run, codes_deck(vdd, vctrl, start, settings), folder / "codes", "codes")
 
         log, report["cpu_levels_s"] = levels_job.result()
         levels = _levels(log)
         load = eye.read_complex(folder / "levels" / "load.txt", ["load"])
         time, pulses, fine_load = channel_pulses(vdd, load["frequency"], load["load"])
         source = prbs_source(pulses["victim"], fine_load)
-        prbs_job = pool.submit(_timed, ngspice.run, prbs_deck(vdd, vctrl, start, source), folder / "prbs", "prbs")
+        prbs_job = pool.submit(ngspice.timed, ngspice.run, prbs_deck(vdd, vctrl, start, source), folder / "prbs", "prbs")
 
         code_log, report["cpu_codes_s"] = codes_job.result()
         _, report["cpu_prbs_s"] = prbs_job.result()
@@ -529,22 +518,3 @@ def figures(results, report):
     found["pad_swing_v"] = report["pad_swing"]
     found.update({name: value for name, value in report.items() if name.startswith("cpu_")})
     return found
-
-
-def main(arguments):
-    if arguments:
-        raise SystemExit("usage: python -m koltap.blocks")
-    vdd = float(os.environ.get("SIGNOFF_VDD", "nan"))
-    if not numpy.isfinite(vdd):
-        raise SystemExit("SIGNOFF_VDD is not set: run this under signoff")
-    folder = Path(os.environ.get("SIGNOFF_DIR") or ".").resolve()
-    report = {}
-    (vctrl, _), report["cpu_lock_s"] = _timed(delay_loop.lane_lock, folder / "lock")
-    results = {"vdd": vdd, "vctrl": vctrl, "step": STEP, **receive_runs(vdd, vctrl, folder / "blocks", report)}
-    (folder / "blocks.json").write_text(json.dumps(results))
-    for name, value in figures(results, report).items():
-        print(f"{name} = {value:.6g}")
-
-
-if __name__ == "__main__":
-    main(sys.argv[1:])

@@ -1,12 +1,8 @@
-import os
-import sys
 from pathlib import Path
 
 import numpy
-import scipy.interpolate
-import scipy.optimize
 
-from koltap import channel, deck, fir, ngspice, prbs, write
+from koltap import channel, deck, fir, ngspice, write
 
 ROOT = Path(__file__).resolve().parents[1]
 LEVELS = ["delay_section", "clock_section", "rx_bit", "tx_bit"]
@@ -23,15 +19,6 @@ CODE_MAX = 63
 SIDE_SUM_LIMIT = 2  # pre + post at most twice main
 WINDOW = 0.5  # UI
 
-# AC SWEEPS
-SCAN_POINTS = 5
-SCAN_TOP = 500e6
-SEARCH_START = 0.65  # of vdd, near the lock at tt
-SEARCH_STEP = 0.05
-SEARCH_STEPS = 20
-AC_POINTS = 400
-AC_TOP = 12.5e9
-LOCK_DELAY = 500e-12
 
 
 # RESPONSE TABLES
@@ -62,25 +49,6 @@ def phase_delay(frequency, response, at):
     # The first point is close to DC, where the phase is a whole number of half turns
     phase -= numpy.pi * numpy.round(phase[0] / numpy.pi)
     return float(-numpy.interp(at, frequency, phase) / (2 * numpy.pi * at))
-
-
-def lock_vctrl(vctrls, delays, target=LOCK_DELAY):
-    """Control voltage at which the delay crosses the target, interpolated on a scan."""
-    vctrls, delays = numpy.asarray(vctrls, float), numpy.asarray(delays, float)
-    if vctrls.ndim != 1 or vctrls.shape != delays.shape or vctrls.size < 2 or not numpy.all(numpy.isfinite(delays)):
-        raise ValueError("need equal one-dimensional scans of two points or more")
-    order = numpy.argsort(vctrls)
-    vctrls, delays = vctrls[order], delays[order]
-    # The pfet varactors make the curve steep near their threshold, so a monotone cubic is used over the scan
-    curve = scipy.interpolate.PchipInterpolator(vctrls, delays - target)
-    for index in range(vctrls.size - 1):
-        low, high = delays[index] - target, delays[index + 1] - target
-        if low == 0:
-            return float(vctrls[index])
-        if low * high < 0:
-            return float(scipy.optimize.brentq(curve, vctrls[index], vctrls[index + 1], xtol=1e-5))
-    raise ValueError(f"the delay never crosses {target * 1e12:.0f} ps: {delays.min() * 1e12:.0f} "
-                     f"to {delays.max() * 1e12:.0f} ps over the scan")
 
 
 def resample(frequency, response, grid):
@@ -238,36 +206,7 @@ def code_faces(limit=CODE_MAX, side_sum=SIDE_SUM_LIMIT):
                               if main > 0 and pre + post <= side_sum * main))
 
 
-def search(time, tap_pulses, reference, ui=UI, bits=None, codes=None, chunk=512):
-    """Codes with the widest least opening over the window, from the pulses of each tap path at full code.
-
-    The pulses carry their own signs, so the side taps come out negative as the combiner builds them."""
-    bits = numpy.asarray(prbs.prbs7(PERIOD_BITS) if bits is None else bits)
-    samples_per_ui = int(round(ui / (time[1] - time[0])))
-    offsets = offsets_for(samples_per_ui, ui)
-    levels = {name: prbs_levels(cursors(time, tap_pulses[name], reference, offsets, ui, bits.size), bits)
-              for name in ("pre", "main", "post")}
-    codes = code_faces() if codes is None else numpy.asarray(codes)
-    stacked = numpy.stack([levels["pre"], levels["main"], levels["post"]])
-    best = None
-    for first in range(0, len(codes), chunk):
-        part = codes[first:first + chunk] / CODE_MAX
-        combined = numpy.tensordot(part, stacked, axes=(1, 0))
-        profile, centres = best_eye(combined, bits, offsets, ui=ui)
-        index = numpy.unravel_index(numpy.argmax(profile), profile.shape)
-        if best is None or profile[index] > best[0]:
-            best = (float(profile[index]), tuple(int(code) for code in part[index[0]] * CODE_MAX + 0.5),
-                    float(centres[index[1]]))
-    height, (pre, main, post), centre = best
-    return {"pre": pre, "main": main, "post": post, "eye_v": height, "centre_s": centre}
-
-
 # RECEIVE BENCH
-def _alter_codes(vdd, settings):
-    return [f"alter v{name}{bit} dc = {vdd if settings[name] >> bit & 1 else 0}"
-            for name in ("cpre", "cmain", "cpost") for bit in range(6)]
-
-
 def bench_lines(vdd, vctrl, start=None, codes=None):
     """The receive bit in place behind the lane's termination, DQ at its mid level through a current sense."""
     return [
@@ -310,172 +249,3 @@ def starting_point(vdd, vctrl, folder):
             raise
     voltages = fir.node_voltages(log)
     return ".nodeset " + " ".join(f"v({node})={value:.6g}" for node, value in voltages.items())
-
-
-def _difference(node):
-    return f"(v(xrx.{node}p) - v(xrx.{node}n))"
-
-
-def search_lines(vdd, steps=SEARCH_STEPS):
-    """Control lines that step vctrl from its start towards 500 ps until the mean section delay crosses it.
-
-    Each step writes its own table, and the steps after the crossing do nothing."""
-    lines = ["setplot const", f"let vc = {SEARCH_START * vdd:.4f}", "let prev = 0", "let count = 0", "let done = 0"]
-    for index in range(steps):
-        lines += [
-            "if done = 0",
-            "alter vctl dc = $&vc",
-            f"ac lin {SCAN_POINTS} {SCAN_TOP / SCAN_POINTS:.6g} {SCAN_TOP:.6g}",
-            f"let first = {_difference('main')} / {_difference('pre')}",
-            f"let second = {_difference('post')} / {_difference('main')}",
-            "let first_re = real(first)", "let first_im = imag(first)",
-            "let second_re = real(second)", "let second_im = imag(second)",
-            "let vctrl_re = real(first) * 0 + vc", "let vctrl_im = imag(first) * 0",
-            f"wrdata scan{index}.txt vctrl_re vctrl_im first_re first_im second_re second_im",
-            "let phase = cph(first) + cph(second)",
-            f"let mean = -phase[{SCAN_POINTS - 1}] / (4 * pi * {SCAN_TOP:.6g})",
-            "set pl = $curplot",
-            "setplot const",
-            "let d = {$pl}.mean",
-            "destroy $pl",
-            "if count gt 0",
-            f"if (d - {LOCK_DELAY:.4g}) * (prev - {LOCK_DELAY:.4g}) le 0",
-            "let done = 1",
-            "end",
-            "end",
-            "let prev = d",
-            # A longer delay needs a higher vctrl
-            f"if d gt {LOCK_DELAY:.4g}",
-            f"let vc = vc + {SEARCH_STEP:.4g}",
-            "else",
-            f"let vc = vc - {SEARCH_STEP:.4g}",
-            "end",
-            "if vc lt 0",
-            "let done = 1",
-            "end",
-            f"if vc gt {vdd:.4f}",
-            "let done = 1",
-            "end",
-            "let count = count + 1",
-            "end",
-        ]
-    return lines
-
-
-def search_delays(vdd, folder, start):
-    """Phase delay of each main-line section at 500 MHz at the control voltages that the search visited."""
-    lines = ["eye estimate: vctrl search", *bench_lines(vdd, SEARCH_START * vdd, start), "",
-             ".control", "set wr_singlescale", "set wr_vecnames", *search_lines(vdd), ".endc", ".end"]
-    ngspice.run("\n".join(lines) + "\n", folder, "search")
-    points = []
-    for index in range(SEARCH_STEPS):
-        path = Path(folder) / f"scan{index}.txt"
-        if not path.is_file():
-            break
-        table = read_complex(path, ["vctrl", "first", "second"])
-        points.append([table["vctrl"][0].real,
-                       *[phase_delay(table["frequency"], table[name], SCAN_TOP) for name in ("first", "second")]])
-    if len(points) < 2:
-        raise RuntimeError(f"the vctrl search in {folder} wrote {len(points)} tables")
-    return numpy.array(points)
-
-
-TAP_SETTINGS = {"pre": {"cpre": CODE_MAX, "cmain": 0, "cpost": 0},
-                "main": {"cpre": 0, "cmain": CODE_MAX, "cpost": 0},
-                "post": {"cpre": 0, "cmain": 0, "cpost": CODE_MAX}}
-
-
-def receiver_responses(vdd, vctrl, folder, start):
-    """Each tap path from the pad to the combiner output at full code, the tap inputs and the pad's load."""
-    names = ["out", "pre", "main", "post", "load"]
-    control = [".control", "set wr_singlescale", "set wr_vecnames"]
-    for tap, settings in TAP_SETTINGS.items():
-        control += _alter_codes(vdd, settings)
-        control += [f"ac lin {AC_POINTS} {AC_TOP / AC_POINTS:.6g} {AC_TOP:.6g}",
-                    f"let out = {_difference('comb')} / v(pad)",
-                    *[f"let {node} = {_difference(node)} / v(pad)" for node in ("pre", "main", "post")],
-                    "let load = i(vsense) / v(pad)",
-                    *[f"let {name}_re = real({name})" for name in names],
-                    *[f"let {name}_im = imag({name})" for name in names],
-                    f"wrdata {tap}.txt " + " ".join(f"{name}_{part}" for name in names for part in ("re", "im"))]
-    lines = ["eye estimate: receive AC", *bench_lines(vdd, vctrl, start), "", *control, ".endc", ".end"]
-    ngspice.run("\n".join(lines) + "\n", folder, "responses")
-    return {tap: read_complex(Path(folder) / f"{tap}.txt", names) for tap in TAP_SETTINGS}
-
-
-def loss_db(frequency, response, at):
-    frequency = numpy.asarray(frequency, float)
-    magnitude = numpy.abs(numpy.asarray(response, complex))
-    return float(-20 * numpy.log10(numpy.interp(at, frequency, magnitude) / magnitude[0]))
-
-
-def estimate(folder, vdd):
-    """Block responses at this corner, the channel, and the code search; every figure of the bench."""
-    folder = Path(folder)
-    for stale in folder.glob("scan*.txt"):
-        stale.unlink()
-    start = starting_point(vdd, SEARCH_START * vdd, folder)
-    scan = search_delays(vdd, folder, start)
-    vctrl = lock_vctrl(scan[:, 0], scan[:, 1:].mean(axis=1))
-    measured = receiver_responses(vdd, vctrl, folder, start)
-    frequency = measured["main"]["frequency"]
-
-    step, points, fine = grid()
-    pad = measured["main"]["load"]
-    # The line model needs a frequency above 0 Hz, and 1 kHz stands in for DC
-    inside = fine <= frequency[-1]
-    channel_grid = numpy.maximum(fine[inside], 1e3)
-    channel_fine = numpy.zeros(fine.shape, complex)
-    channel_fine[inside] = channel_transfer(channel_grid, resample(frequency, pad, fine[inside]))
-    channel_fine[0] = channel_fine[0].real
-    paths = {tap: channel_fine * resample(frequency, measured[tap]["out"], fine) for tap in TAP_SETTINGS}
-    start_time = 1e-9
-    time, tap_pulses = pulses(fine, paths, vdd, step, points, start_time)
-    reference = time[numpy.argmax(tap_pulses["main"])]
-    result = search(time, tap_pulses, reference)
-
-    pre_input = measured["main"]["pre"]
-    first = measured["main"]["main"] / pre_input
-    second = measured["main"]["post"] / measured["main"]["main"]
-    figures = {
-        "eye_estimate_mvppd": 1e3 * result["eye_v"],
-        "pre_code": result["pre"],
-        "main_code": result["main"],
-        "post_code": result["post"],
-        "eye_instant_ns": (reference + result["centre_s"] - source_pulse_centre(start_time)) * 1e9,
-        "vctrl_v": vctrl,
-        "preamp_gain": abs(pre_input[0]),
-        "main_tap_gain": abs(measured["main"]["out"][0] / measured["main"]["main"][0]),
-        "dq_to_combiner_gain": abs(measured["main"]["out"][0]),
-        "section1_loss_1ghz_db": loss_db(frequency, first, 1e9),
-        "section2_loss_1ghz_db": loss_db(frequency, second, 1e9),
-        "section1_delay_ps": 1e12 * phase_delay(frequency, first, SCAN_TOP),
-        "section2_delay_ps": 1e12 * phase_delay(frequency, second, SCAN_TOP),
-        "channel_loss_1ghz_db": loss_db(fine[1:], channel_fine[1:], 1e9),
-    }
-    return result, figures
-
-
-def search_codes(folder, vdd):
-    """Tap codes for the widest linear eye at this corner, and the eye centre after the DQ bit's centre at
-    the DRAM source."""
-    result, figures = estimate(folder, vdd)
-    return {"pre": result["pre"], "main": result["main"], "post": result["post"],
-            "eye_mvppd": figures["eye_estimate_mvppd"], "instant_s": figures["eye_instant_ns"] * 1e-9}
-
-
-
-
-def main(arguments):
-    if arguments:
-        raise SystemExit("usage: python -m koltap.eye")
-    folder = Path(os.environ.get("SIGNOFF_DIR") or ".") / "eye"
-    vdd = float(os.environ["SIGNOFF_VDD"])
-    _, figures = estimate(folder, vdd)
-    figures["cpu_s"] = ngspice.cpu_seconds()
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
-
-
-if __name__ == "__main__":
-    main(sys.argv[1:])

@@ -1,14 +1,14 @@
 import argparse
+import json
 import os
-import resource
 import sys
 from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
 
 import numpy
 
-from koltap import delay_loop, eye, measure, ngspice, prbs, trim, write
-from koltap.deck import CODES, EDGE, UI, bench_clock, cml_nodeset, code_lines, offset_code, pod_source, ports
+from koltap import blocks, delay_loop, measure, model, ngspice, prbs, trim, write
+from koltap.deck import CODES, UI, bench_clock, cml_nodeset, code_lines, offset_code, pod_source, ports
 
 ROOT = Path(__file__).resolve().parent.parent
 CHANNEL = ROOT / "build" / "channel" / "channel.sp"
@@ -26,12 +26,15 @@ AGGRESSOR_SHIFTS = (42, 85)    # the neighbours carry the same PRBS7 on other ph
 DRAM_START = 0.3e-9            # first DQ edge at the DRAM bench
 READ_LEVELS = ["delay_section", "clock_section", "rx_bit", "tx_bit"]
 OPTIONS = ".option klu"
-JOBS = 3
+JOBS = 4                       # the write, the lock, then three block runs beside the write
 
 # CODES
-# The tap codes and the trim code are searched at the lane's own corner, until the logic adapts and trains
-# them on the model.
-CODE_SOURCE = "tap and trim codes searched at this corner, not adapted by the logic"
+# The tap codes and the trim code are searched on the model at the lane's own corner, until the logic adapts
+# and trains them on the model.
+CODE_SOURCE = "tap codes searched and trim code set on the model at this corner, not adapted by the logic"
+ASSUMPTIONS = (f"model estimates at BER {model.TARGET_BER:g} with {model.JITTER_RMS * 1e12:g} ps rms clock jitter, "
+               f"{model.NOISE_RMS * 1e3:g} mV rms noise at DQ against VREF, the {model.SLICER_OFFSET * 1e3:g} mV raw 3 sigma "
+               f"slicer offset in the worse direction and offsets drawn with seed {model.OFFSET_SEED}")
 TT_TRIM_CODE = 11  # the code that the lane trained at tt
 TRIM_CODES = sorted({*range(0, 32, 2), 31, TT_TRIM_CODE})  # every other code, to halve the sweep
 
@@ -231,19 +234,6 @@ def wck_flight(columns, vdd):
     return flight + trim.PERIOD * round((FLIGHT - flight) / trim.PERIOD)
 
 
-def trim_target(instant, flight, delays, aperture):
-    """Eye centre after a WCK pad crossing, moved by whole UIs to the middle of the trim's reach and held inside it.
-
-    'instant' is the eye centre after the DQ bit's centre at the DRAM source, where a WCK edge sits too.
-    """
-    instants = numpy.array(list(delays.values())) + aperture
-    target = instant - flight
-    target += UI * numpy.round((instants.min() + instants.max()) / 2 / UI - target / UI)
-
-    # A centre in the gap beyond the trim's 0.6 UI takes the nearer end code
-    return float(numpy.clip(target, instants.min(), instants.max()))
-
-
 # READ ANALYSIS
 SCAN = numpy.linspace(-0.75, 0.75, 151) * UI   # offsets from the tracked instants
 
@@ -344,14 +334,6 @@ def analyse_read(folders, plan, vdd, aperture):
 
 
 # LANE
-def timed(function, *arguments):
-    """A call in a worker process, with the CPU seconds of the ngspice runs it made."""
-    before = resource.getrusage(resource.RUSAGE_CHILDREN)
-    result = function(*arguments)
-    after = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return result, after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime
-
-
 def own_lock(vdd, folder):
     """The loop's short lock from the preset, or a run twice as long where Vctrl has not settled in it."""
     try:
@@ -361,52 +343,100 @@ def own_lock(vdd, folder):
         return vctrl, "\n".join(delay_loop.held_vctrl_lines(vctrl))
 
 
+# BLOCK RUNS
+def block_runs(vdd, folder, pool, trim_codes):
+    """The lane's own lock, then every block run of the model at that vctrl, side by side.
 
-
-def main(arguments):
-    parser = argparse.ArgumentParser(prog="python -m koltap.lane")
-    parser.add_argument("--jobs", type=int, default=JOBS, help="ngspice runs at once")
-    options = parser.parse_args(arguments)
-    vdd = float(os.environ.get("SIGNOFF_VDD", "nan"))
-    if not numpy.isfinite(vdd):
-        raise SystemExit("SIGNOFF_VDD is not set: run this under signoff")
-    ngspice.header(), ngspice.netlist()
-    if not CHANNEL.is_file():
-        raise SystemExit(f"no channel netlist {CHANNEL}: run make channel")
-    folder = Path(os.environ.get("SIGNOFF_DIR", ".")).resolve()
+    Returns the block results that the model reads, the lines that hold vctrl in a read deck,
+    the clock path's sweep and the CPU seconds of each run."""
     cpu = {}
+    (vctrl, hold), cpu["lock"] = pool.submit(ngspice.timed, own_lock, vdd, folder / "lock").result()
+    receive_job = pool.submit(ngspice.timed, receive, vdd, vctrl, folder / "blocks")
+    trim_job = pool.submit(ngspice.timed, trim.measure_delays, vdd, vctrl, folder / "trim", trim_codes)
+    aperture_text = write.deck_head("koltap sampler aperture") + aperture_deck(vdd)
+    aperture_job = pool.submit(ngspice.timed, ngspice.run, aperture_text, folder / "aperture", "aperture")
 
-    with ProcessPoolExecutor(options.jobs) as pool:
-        # own lock, tap-code search, write and aperture side by side
-        lock_job = pool.submit(timed, own_lock, vdd, folder / "lock")
-        eye_job = pool.submit(timed, eye.estimate, folder / "eye", vdd)
+    (delays, sweep), cpu["trim"] = trim_job.result()
+    _, cpu["aperture"] = aperture_job.result()
+    (measured, report), cpu["blocks"] = receive_job.result()
+    results = dict(measured, vdd=vdd, vctrl=vctrl, step=blocks.STEP,
+                   aperture=aperture_from(ngspice.read_wrdata(folder / "aperture" / "aperture.txt"), vdd),
+                   wck_flight=wck_flight(ngspice.read_wrdata(folder / "trim" / "trim.txt"), vdd),
+                   trim={"codes": list(delays), **{name: [float(value) for value in sweep[name]]
+                                                   for name in ("delay", "spacing", "high", "converter")}})
+    (folder / "blocks.json").write_text(json.dumps(results))
+    return results, report, hold, (delays, sweep), cpu
+
+
+def receive(vdd, vctrl, folder):
+    report = {}
+    return blocks.receive_runs(vdd, vctrl, folder, report), report
+
+
+def model_figures(results):
+    """Codes searched on the model, the trim code for the model's eye centre, and the model's read figures."""
+    corner = model.Corner(results)
+    evaluated = corner.evaluate()
+    codes = dict(CODES, **evaluated["codes"], trim=evaluated["trained_code"])
+    estimate, eye = evaluated["figures"], evaluated["eye"]
+    figures = {
+        "read_eye_width_ui": estimate["read_eye_width_ui"],
+        "sampling_margin_ui": estimate["sampling_margin_ui"],
+        "eye_estimate_mvppd": 1e3 * evaluated["search"]["eye_v"],
+        "pre_code": codes["pre"],
+        "main_code": codes["main"],
+        "post_code": codes["post"],
+        "trim_code": codes["trim"],
+        "eye_centre_ns": 1e9 * eye["instant_s"],
+        "noise_at_combiner_mv": 1e3 * eye["noise_v"],
+        "dc_at_combiner_mv": 1e3 * eye["dc_v"],
+        "wck_flight_ns": 1e9 * results["wck_flight"],
+        "sampler_aperture_ps": 1e12 * results["aperture"],
+        "vctrl_v": results["vctrl"],
+    }
+    return corner, codes, figures, evaluated
+
+
+def print_figures(notes, figures):
+    for note in notes:
+        print(f"note: {note}")
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+
+
+# MODEL BENCH
+def model_bench(vdd, folder, jobs):
+    """Block runs with the whole trim sweep, then the model: figures of bench model."""
+    with ProcessPoolExecutor(jobs) as pool:
+        results, report, _, (delays, sweep), cpu = block_runs(vdd, folder, pool, range(trim.CODES))
+    _, _, figures, evaluated = model_figures(results)
+    figures.update(blocks.figures(results, report))
+    figures.update(trim.sweep_figures(delays, sweep))
+    figures.update({f"{name}_cpu_s": seconds for name, seconds in cpu.items()}, cpu_s=ngspice.cpu_seconds())
+    worst = evaluated["figures"]
+    print_figures([CODE_SOURCE, ASSUMPTIONS,
+                   f"narrowest eye: bit {worst['narrowest'][0]}, {worst['narrowest'][1]} sampler; "
+                   f"least margin: bit {worst['closest'][0]}, {worst['closest'][1]} sampler"], figures)
+
+
+# LANE BENCH
+def lane_bench(vdd, folder, jobs):
+    """Block runs and the model, then the write and the two read decks on transistors, and the comparison."""
+    cpu = {}
+    with ProcessPoolExecutor(jobs) as pool:
+        # The write does not wait for the block runs
         write_bits = write.pattern()
         write_text = write.deck_head("koltap write lane", "tx_bit.sp") + write.build_deck(
             write_bits, {"pd": CODES["pd"], "pu": CODES["pu"]}, vdd, CHANNEL)
-        write_job = pool.submit(timed, ngspice.run, write_text, folder / "write", "write")
-        aperture_text = write.deck_head("koltap sampler aperture") + aperture_deck(vdd)
-        aperture_job = pool.submit(timed, ngspice.run, aperture_text, folder / "aperture", "aperture")
+        write_job = pool.submit(ngspice.timed, ngspice.run, write_text, folder / "write", "write")
 
-        # The trim is swept at the search's Vctrl, where a section gives 500 ps, so that it does not wait
-        # for the lock. The two differ by the loop's static error, a few ps over the clock path.
-        (_, estimated), cpu["eye_search"] = eye_job.result()
-        searched = {"pre": int(estimated["pre_code"]), "main": int(estimated["main_code"]),
-                    "post": int(estimated["post_code"]), "eye_mvppd": estimated["eye_estimate_mvppd"],
-                    "instant_s": estimated["eye_instant_ns"] * 1e-9}
-        trim_job = pool.submit(timed, trim.measure_delays, vdd, estimated["vctrl_v"], folder / "trim", TRIM_CODES)
-
-        (vctrl, hold), cpu["lock"] = lock_job.result()
-        (delays, _), cpu["trim"] = trim_job.result()
-        _, cpu["aperture"] = aperture_job.result()
-        aperture = aperture_from(ngspice.read_wrdata(folder / "aperture" / "aperture.txt"), vdd)
-        flight = wck_flight(ngspice.read_wrdata(folder / "trim" / "trim.txt"), vdd)
-        target = trim_target(searched["instant_s"], flight, delays, aperture)
-        codes = dict(CODES, pre=searched["pre"], main=searched["main"], post=searched["post"],
-                     trim=trim.pick_code(delays, target, aperture))
+        results, _, hold, (delays, _), block_cpu = block_runs(vdd, folder, pool, TRIM_CODES)
+        cpu.update(block_cpu)
+        corner, codes, modelled, _ = model_figures(results)
 
         plan = read_plan()
         read_folders = [folder / f"read{index}" for index in range(len(plan))]
-        read_jobs = [pool.submit(timed, ngspice.run, read_deck(part, codes, hold, path, vdd), path, "read")
+        read_jobs = [pool.submit(ngspice.timed, ngspice.run, read_deck(part, codes, hold, path, vdd), path, "read")
                      for part, path in zip(plan, read_folders)]
         read_logs = []
         for index, job in enumerate(read_jobs):
@@ -414,6 +444,7 @@ def main(arguments):
             read_logs.append(log)
         _, cpu["write"] = write_job.result()
 
+    aperture = results["aperture"]
     read = analyse_read(read_folders, plan, vdd, aperture)
     written = write.analyse(folder / "write", write_bits, vdd=vdd)
     charge = sum(ngspice.values(log)["qrx"] for log in read_logs)
@@ -422,6 +453,10 @@ def main(arguments):
 
     # The tt code's instant comes from this corner's trim sweep, not from a read run at that code
     tt_offset = read["sampling_offset_ui"] + (delays[TT_TRIM_CODE] - delays[codes["trim"]]) / UI
+
+    # model against transistors, noise-free on the same PRBS7, codes and instants
+    compared = corner.noise_free({tap: codes[tap] for tap in model.TAPS}, codes["trim"])
+    model_eye_mvppd = 1e3 * compared["eye_v"]
 
     figures = {
         "bit_errors": written["write_errors"] + read["read_errors"],
@@ -437,22 +472,39 @@ def main(arguments):
         "ck_settle_ui": read["ck_settle_ui"],
         "handoff_setup_ps": read["handoff_setup_ps"],
         "handoff_hold_ps": read["handoff_hold_ps"],
-        "sampler_aperture_ps": 1e12 * aperture,
-        "eye_search_mvppd": searched["eye_mvppd"],
-        "pre_code": codes["pre"],
-        "main_code": codes["main"],
-        "post_code": codes["post"],
-        "trim_code": codes["trim"],
-        "trim_target_ps": 1e12 * target,
-        "wck_flight_ns": 1e9 * flight,
-        "vctrl_v": vctrl,
-        "trim_vctrl_v": estimated["vctrl_v"],
+        "model_eye_mvppd": model_eye_mvppd,
+        "model_margin_ui": compared["margin_ui"],
+        "model_eye_error_pct": percent_error(model_eye_mvppd, read["combiner_eye_mvppd"]),
+        "model_margin_error_pct": percent_error(compared["margin_ui"], read["sampling_margin_ui"]),
+        **{name: modelled[name] for name in ("pre_code", "main_code", "post_code", "trim_code", "eye_centre_ns",
+                                             "wck_flight_ns", "sampler_aperture_ps", "vctrl_v", "eye_estimate_mvppd")},
         **{f"{name}_cpu_s": seconds for name, seconds in cpu.items()},
         "cpu_s": ngspice.cpu_seconds(),
     }
-    print(f"note: {CODE_SOURCE}")
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
+    print_figures([CODE_SOURCE, "model figures here are noise-free, on the same 127-bit PRBS7, codes and trim code"],
+                  figures)
+
+
+def percent_error(modelled, measured):
+    """Model less transistors as a share of the transistors' figure, in per cent."""
+    if not (numpy.isfinite(modelled) and numpy.isfinite(measured)) or measured == 0:
+        raise ValueError(f"no error of {modelled} against {measured}")
+    return float(100 * abs(modelled - measured) / abs(measured))
+
+
+def main(arguments):
+    parser = argparse.ArgumentParser(prog="python -m koltap.lane")
+    parser.add_argument("bench", nargs="?", choices=("lane", "model"), default="lane")
+    parser.add_argument("--jobs", type=int, default=JOBS, help="ngspice runs at once")
+    options = parser.parse_args(arguments)
+    vdd = float(os.environ.get("SIGNOFF_VDD", "nan"))
+    if not numpy.isfinite(vdd):
+        raise SystemExit("SIGNOFF_VDD is not set: run this under signoff")
+    ngspice.header(), ngspice.netlist()
+    if not CHANNEL.is_file():
+        raise SystemExit(f"no channel netlist {CHANNEL}: run make channel")
+    folder = Path(os.environ.get("SIGNOFF_DIR", ".")).resolve()
+    (model_bench if options.bench == "model" else lane_bench)(vdd, folder, options.jobs)
 
 
 if __name__ == "__main__":

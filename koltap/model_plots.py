@@ -13,8 +13,9 @@ from koltap import model
 BER_CONTOURS = (1e-12, 1e-9, 1e-6, 1e-3)
 
 
-def plot(evaluated, folder):
-    """Statistical eye and bathtub of one corner's evaluation as eye.png and bathtub.png in 'folder'."""
+def plot(evaluated, folder, prefix=""):
+    """Statistical eye and bathtub of one corner's evaluation as eye.png and bathtub.png in 'folder', their
+    names led by 'prefix'."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     eye = evaluated["eye"]
@@ -37,7 +38,7 @@ def plot(evaluated, folder):
     codes = evaluated["codes"]
     axes.set_title(f"statistical eye, codes {codes['pre']}/{codes['main']}/{codes['post']}", fontsize=9)
     figure.tight_layout()
-    figure.savefig(folder / "eye.png")
+    figure.savefig(folder / f"{prefix}eye.png")
     pyplot.close(figure)
 
     # bathtub at the nominal threshold and at the narrowest sampler's
@@ -56,16 +57,16 @@ def plot(evaluated, folder):
                    f"{trained['sampling_margin_ui']:.3f} UI with offsets", fontsize=9)
     axes.legend(fontsize=7)
     figure.tight_layout()
-    figure.savefig(folder / "bathtub.png")
+    figure.savefig(folder / f"{prefix}bathtub.png")
     pyplot.close(figure)
 
 
 def main(arguments):
-    if len(arguments) != 2:
-        raise SystemExit("usage: python -m koltap.model_plots BLOCKS.json OUTDIR")
+    if len(arguments) not in (2, 3):
+        raise SystemExit("usage: python -m koltap.model_plots BLOCKS.json OUTDIR [PREFIX]")
     blocks = json.loads(Path(arguments[0]).read_text())
     evaluated = model.Corner(blocks).evaluate()
-    plot(evaluated, arguments[1])
+    plot(evaluated, arguments[1], *arguments[2:])
     trained = evaluated["trained_code"]
     compared = evaluated["noise_free"][trained]
     figures = {

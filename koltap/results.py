@@ -12,7 +12,7 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 COMMAND = "python -m koltap.results"
-FIGURE_BENCHES = ["lane"]  # benches whose every printed figure is tabled, at every corner
+FIGURE_BENCHES = ["lane", "model"]  # benches whose every printed figure is tabled, at every corner
 
 
 # CONFIGURATION

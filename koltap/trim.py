@@ -1,7 +1,6 @@
 """Sampling-phase trim: the clock path's delay at each code, and the code for a target instant."""
 
 import os
-import sys
 from pathlib import Path
 
 import numpy
@@ -218,36 +217,13 @@ def measure_delays(vdd, vctrl, folder, codes=range(CODES)):
     return delays, result
 
 
-def pick_code(delays, target, aperture):
-    """The code whose CK instant plus the sampler's aperture lies nearest 'target', all in seconds
-    after the WCK pad crossing. A target outside the trim's range is an error."""
-    if not delays:
-        raise ValueError("no measured codes")
+# FIGURES
+def sweep_figures(delays, result):
+    """Figures of a whole code sweep: reach and steps, path and converter delays, and the CK duty error."""
     codes = sorted(delays)
-    instants = numpy.array([delays[code] for code in codes], float) + aperture
-    if not numpy.all(numpy.isfinite(instants)) or not numpy.isfinite(target):
-        raise ValueError("a delay, the aperture or the target is not finite")
-    if not instants.min() <= target <= instants.max():
-        raise ValueError(f"target {target * 1e12:.1f} ps lies outside the trim's "
-                         f"{instants.min() * 1e12:.1f} to {instants.max() * 1e12:.1f} ps")
-    return codes[int(numpy.argmin(numpy.abs(instants - target)))]
-
-
-# BENCH
-
-
-def main(arguments):
-    if arguments:
-        raise SystemExit("usage: python -m koltap.trim")
-    vdd = float(os.environ.get("SIGNOFF_VDD", "nan"))
-    if not numpy.isfinite(vdd):
-        raise SystemExit("SIGNOFF_VDD is not set: run this under signoff")
-    folder = Path(os.environ.get("SIGNOFF_DIR") or ".")
-
-    # lane's lock, then the sweep at that vctrl
-    vctrl, _ = delay_loop.lane_lock(folder / "lock")
-    delays, result = measure_delays(vdd, vctrl, folder / "trim")
-    sweep = trim_figures([delays[code] for code in range(CODES)])
+    if codes != list(range(CODES)):
+        raise ValueError(f"the sweep holds {len(codes)} of the {CODES} codes")
+    sweep = trim_figures([delays[code] for code in codes])
     figures = {
         "trim_range_ps": sweep["range"] * 1e12,
         "trim_step_max_ps": sweep["step_max"] * 1e12,
@@ -259,15 +235,8 @@ def main(arguments):
         "converter_delay_max_ps": result["converter"].max() * 1e12,
         "ck_high_error_ps": numpy.abs(result["high"] - UI).max() * 1e12,
         "ckb_spacing_error_ps": numpy.abs(result["spacing"] - UI).max() * 1e12,
-        "vctrl_v": vctrl,
-        "cpu_s": ngspice.cpu_seconds(),
     }
     figures["duty_error_ps"] = max(figures["ck_high_error_ps"], figures["ckb_spacing_error_ps"])
-    for code in range(CODES):
+    for code in codes:
         figures[f"delay_code{code}_ps"] = delays[code] * 1e12
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
-
-
-if __name__ == "__main__":
-    main(sys.argv[1:])
+    return figures

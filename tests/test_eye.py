@@ -18,55 +18,6 @@ def rectangles(time, reference, cursors):
     return volts
 
 
-def two_cursor_taps(main_gain=2.0, side_gain=0.8):
-    # Channel pulse of 1 then 0.5; the pre tap sees it one UI early and the post tap one UI late
-    step, points, _ = eye.grid(samples_per_ui=20)
-    time = numpy.arange(points) * step
-    reference = 20e-9
-    pulse = {0: 1.0, 1: 0.5}
-    return time, reference, {
-        "pre": rectangles(time, reference - UI, {k: -side_gain * v for k, v in pulse.items()}),
-        "main": rectangles(time, reference, {k: main_gain * v for k, v in pulse.items()}),
-        "post": rectangles(time, reference + UI, {k: -side_gain * v for k, v in pulse.items()}),
-    }
-
-
-# EYE OF A KNOWN PULSE
-def test_two_cursor_eye_by_hand():
-    # Main 2, first post-cursor 1 - 0.8 = 0.2, second -0.8 * 0.5 = -0.4: 2 - 0.2 - 0.4
-    time, reference, taps = two_cursor_taps()
-    result = eye.search(time, taps, reference)
-    assert (result["pre"], result["main"], result["post"]) == (0, 63, 63)
-    assert result["eye_v"] == pytest.approx(1.4, abs=1e-9)
-    assert -UI / 4 <= result["centre_s"] < UI / 4
-
-
-def test_triangle_eye_centres_on_its_peak():
-    # A lone one gives 2 (1 - |t| / UI) and a zero next to a one 2 |t| / UI, so the opening
-    # 2 - 4 |t| / UI is least at the window's ends 0.25 UI out
-    step, points, _ = eye.grid(samples_per_ui=20)
-    time = numpy.arange(points) * step
-    reference = 20e-9
-    triangle = 2.0 * numpy.clip(1 - numpy.abs(time - reference) / UI, 0, None)
-    taps = {"pre": numpy.zeros_like(time), "main": triangle, "post": numpy.zeros_like(time)}
-    result = eye.search(time, taps, reference)
-    assert result["eye_v"] == pytest.approx(1.0, abs=1e-9)
-    assert result["centre_s"] == pytest.approx(0.0, abs=1e-15)
-
-
-def test_a_side_tap_of_the_wrong_sign_closes_the_eye_by_hand():
-    time, reference, taps = two_cursor_taps(side_gain=-0.8)
-    result = eye.search(time, taps, reference)
-    # Any side code now adds ISI, so the search keeps them at zero: 2 - 1
-    assert (result["pre"], result["post"]) == (0, 0)
-    assert result["eye_v"] == pytest.approx(1.0, abs=1e-9)
-
-
-def test_doubled_gain_doubles_the_eye():
-    time, reference, taps = two_cursor_taps(main_gain=4.0, side_gain=1.6)
-    assert eye.search(time, taps, reference)["eye_v"] == pytest.approx(2.8, abs=1e-9)
-
-
 def test_prbs_levels_of_one_post_cursor():
     bits = numpy.array([1, 0, 1, 1, 0, 0, 0])
     folded = numpy.zeros((7, 1))
@@ -98,14 +49,6 @@ def test_opening_takes_the_worst_one_and_zero_in_either_order(order):
     assert eye.openings(levels, bits)[0] == pytest.approx(0.5)
 
 
-@pytest.mark.parametrize("order", [1, -1])
-def test_search_takes_the_better_codes_in_either_order(order):
-    time, reference, taps = two_cursor_taps()
-    codes = numpy.array([(0, 63, 30), (0, 63, 63)])[::order]
-    result = eye.search(time, taps, reference, codes=codes)
-    assert result["post"] == 63
-
-
 def test_code_faces_hold_the_limits():
     faces = eye.code_faces()
     assert faces.min() == 0 and faces.max() == 63
@@ -121,18 +64,6 @@ def test_phase_delay_of_a_pure_and_an_inverting_delay():
     delayed = numpy.exp(-2j * numpy.pi * frequency * 480e-12)
     assert eye.phase_delay(frequency, delayed, 500e6) == pytest.approx(480e-12, rel=1e-6)
     assert eye.phase_delay(frequency, -delayed, 500e6) == pytest.approx(480e-12, rel=1e-6)
-
-
-@pytest.mark.parametrize("order", [1, -1])
-def test_lock_vctrl_interpolates_a_scan_in_either_order(order):
-    vctrls = numpy.array([0.8, 0.9, 1.0, 1.1])[::order]
-    delays = numpy.array([600e-12, 540e-12, 480e-12, 420e-12])[::order]
-    assert eye.lock_vctrl(vctrls, delays) == pytest.approx(0.9 + 0.1 * 40 / 60, abs=1e-4)
-
-
-def test_lock_vctrl_fails_without_a_crossing():
-    with pytest.raises(ValueError):
-        eye.lock_vctrl([0.8, 0.9], [600e-12, 560e-12])
 
 
 def test_resample_keeps_a_delay_and_zeroes_above_the_sweep():
@@ -202,17 +133,3 @@ def test_a_record_of_no_whole_period_fails():
     time = numpy.arange(1000) * 5e-12
     with pytest.raises(ValueError):
         eye.cursors(time, numpy.ones_like(time), 0.0, [0.0])
-
-
-def test_a_pulse_that_is_not_finite_fails():
-    time, reference, taps = two_cursor_taps()
-    taps["post"][10] = numpy.nan
-    with pytest.raises(ValueError):
-        eye.search(time, taps, reference)
-
-
-def test_a_missing_tap_fails():
-    time, reference, taps = two_cursor_taps()
-    del taps["pre"]
-    with pytest.raises(KeyError):
-        eye.search(time, taps, reference)

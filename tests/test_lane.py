@@ -194,14 +194,6 @@ def test_wck_flight_known_answer():
         lane.wck_flight(flat, VDD)
 
 
-def test_trim_target_lands_in_the_trim_reach():
-    delays = {code: 300e-12 + 10e-12 * code for code in range(32)}
-    target = lane.trim_target(7.9e-9, 7.35e-9, delays, 5e-12)
-    assert target == pytest.approx(550e-12)
-    assert lane.trim_target(7.62e-9, 7.35e-9, delays, 5e-12) == pytest.approx(305e-12)
-    assert lane.trim_target(8.37e-9, 7.35e-9, delays, 5e-12) == pytest.approx(520e-12)
-
-
 # DRAM BENCH
 def pwl_points(line):
     words = line[line.index("PWL(") + 4:-1].replace("{vdd*", "").replace("}", "").split()

@@ -94,30 +94,6 @@ def test_a_step_back_or_a_flat_step_is_not_monotonic(delays):
     assert figures["step_min"] <= 0
 
 
-# CODE CHOICE
-DELAYS = {0: 400e-12, 1: 411e-12, 2: 423e-12, 3: 434e-12}
-
-
-def test_nearest_code_counts_the_aperture():
-    assert trim.pick_code(DELAYS, 420e-12, 0.0) == 2
-    assert trim.pick_code(DELAYS, 420e-12, 10e-12) == 1
-    assert trim.pick_code(DELAYS, 420e-12, -10e-12) == 3
-    assert trim.pick_code(DELAYS, 412e-12, 0.0) == 1
-
-
-@pytest.mark.parametrize("target", [399e-12, 435e-12])
-def test_target_outside_the_range_fails(target):
-    with pytest.raises(ValueError, match="outside"):
-        trim.pick_code(DELAYS, target, 0.0)
-
-
-def test_code_choice_refuses_bad_input():
-    with pytest.raises(ValueError):
-        trim.pick_code({}, 400e-12, 0.0)
-    with pytest.raises(ValueError):
-        trim.pick_code({0: float("nan"), 1: 410e-12}, 405e-12, 0.0)
-
-
 # BAD INPUT
 def test_missing_waveform_fails():
     columns = clock_path([400e-12] * 2)
@@ -168,3 +144,39 @@ def test_cycle_running_into_the_next_code_fails():
     columns = clock_path([400e-12] * 3)
     with pytest.raises(ValueError, match="next code"):
         trim.analyse(columns, [0, 1, 2], VDD, start=START, hold=1.1e-9)
+
+
+def whole_sweep(step=10e-12, high=500e-12, spacing=500e-12):
+    delays = {code: 1.0e-9 + step * code for code in range(trim.CODES)}
+    result = {"delay": numpy.array(list(delays.values())),
+              "converter": numpy.linspace(270e-12, 290e-12, trim.CODES),
+              "high": numpy.full(trim.CODES, high), "spacing": numpy.full(trim.CODES, spacing)}
+    return delays, result
+
+
+def test_figures_of_a_whole_sweep():
+    delays, result = whole_sweep()
+    result["high"][7], result["spacing"][20] = 488e-12, 513e-12
+    figures = trim.sweep_figures(delays, result)
+    assert figures["trim_range_ps"] == pytest.approx(310.0)
+    assert figures["trim_step_max_ps"] == pytest.approx(10.0)
+    assert figures["converter_delay_min_ps"] == pytest.approx(270.0)
+    assert figures["converter_delay_max_ps"] == pytest.approx(290.0)
+    assert figures["ck_high_error_ps"] == pytest.approx(12.0)
+    assert figures["ckb_spacing_error_ps"] == pytest.approx(13.0)
+    assert figures["duty_error_ps"] == pytest.approx(13.0)
+    assert figures["delay_code31_ps"] == pytest.approx(1310.0)
+
+
+def test_duty_error_is_the_worse_of_high_time_and_spacing():
+    delays, result = whole_sweep(high=521e-12, spacing=495e-12)
+    assert trim.sweep_figures(delays, result)["duty_error_ps"] == pytest.approx(21.0)
+    delays, result = whole_sweep(high=495e-12, spacing=521e-12)
+    assert trim.sweep_figures(delays, result)["duty_error_ps"] == pytest.approx(21.0)
+
+
+def test_figures_need_every_code():
+    delays, result = whole_sweep()
+    del delays[5]
+    with pytest.raises(ValueError):
+        trim.sweep_figures(delays, result)

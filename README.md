@@ -32,18 +32,19 @@ CMOS by one stage on the cells' constant-gm bias.
 
 Every figure comes from the generated results table, `doc/results.rst`, which `python -m koltap.results`
 writes from the report of one whole `signoff run signoff/koltap.toml` and which names the commit it ran
-on. Every figure there is from the schematic (nothing is drawn yet), except the model rows, which have
-no value because the model is not built. The datasheet (`doc/datasheet.rst`) describes the blocks and
+on. Every figure there is from the schematic (nothing is drawn yet), except the rows of bench `model`,
+which are estimates of the NumPy model built from block runs on the schematic. The datasheet (`doc/datasheet.rst`) describes the blocks and
 cites the same table. The last whole `.ci/run` on a clean clone took 72 minutes of wall time on 8
 cores (4292 s, commit 7362c9f), against the 30 minutes the specification aims at.
 
 ## Status
 
-The logic (training sequencer, ZQ search, adaptation) and the NumPy model are not built yet. Until the
-logic adapts them, the lane searches its tap codes at its own corner on a linear estimate of the
-combiner eye (`koltap/eye.py`, from the channel model and the blocks' AC responses in place) and sets
-the sampling-phase trim from the clock path's measured delay per code (`koltap/trim.py`). It prints
-both and says that they are searched, not adapted. The driver and termination codes in the lane are
+The logic (training sequencer, ZQ search, adaptation) is not built yet. The NumPy model
+(`koltap/model.py`) builds the lane's statistical eye at 1e-12 from block runs at the lane's own lock
+(`koltap/blocks.py`): pulse responses fitted to a PRBS at the data's swing, the combiner's gain per
+code, the channel's victim and crosstalk pulses, and the clock path's delay per trim code. Until the
+logic adapts and trains them on the model, the lane and the model search the tap codes and set the
+trim code on the model at their own corner, and both say that the codes are searched, not adapted. The driver and termination codes in the lane are
 still the preset tt codes, and the impedance rows use a Python stand-in for the logic's ZQ search.
 Nothing is drawn yet, so every figure comes from the schematic with junction areas and estimated wire
 loads. Every row that is not met, and every part of the specification not built yet, is listed with

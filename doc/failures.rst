@@ -277,6 +277,21 @@ combiner eye. The notes below run in the order the preamp was tried.
   (lane runs at ss_hot and ss_cold on branch ``wckstart``) gave 138.4 and 84.1 mVppd with no bit
   error, against 93.2 and 42.6, and moved the ss_cold instant to 0.111 UI from the eye centre, so
   the trim target that the eye estimate sets must be looked at with it.
+- Every DRAM source of a read deck now starts at its mean level and the WCK pads carry 200 fF. Lane
+  runs with the old code search and trim (branch ``settle``, before the model) gave
+  ``ck_settle_ui`` of 0.008 at ss_cold and 0.007 at ss_hot, and 73.5 and 129.7 mVppd with no bit
+  error, but the ss_cold instant sat 0.121 UI from the eye centre, because the AC estimate put the
+  eye centre late there. A read deck with the WCK toggling 8 ns ahead of the data settled to
+  0.003 UI and moved the eye by only 1.2 mV, so the decks keep one start.
+- The AC estimate at the Vctrl of a 500 ps scan disagreed with the transistors (228 mVppd against 84
+  at ss_cold in the trial above). The preamp, each section and the combiner are now FIRs fitted to a
+  62-bit PRBS at the data's own swing, at the lane's own lock, and the code search and trim code come
+  from that model. The fitted chain follows the transistors from the pad to the combiner output
+  within 4.4 % rms at tt and 9.7 % at ss_cold, where the preamp and the first section are the least
+  linear. On commit 7bd034b the ss_cold lane (run outside CI) made no error, with pre 21, main 63,
+  post 51 and trim 0, and gave 96.6 mVppd against the model's 94.8 and a noise-free sampling margin
+  of 0.336 UI against the model's 0.351. The combiner eye row is still missed at ss_cold, and its
+  three recorded attempts stand.
 
 Chopped delay loop
 ------------------

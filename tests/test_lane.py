@@ -211,3 +211,16 @@ def test_bench_sources_start_at_mid_level():
     assert levels[:3] == [0.5, 0.5, 1.0]
     with pytest.raises(ValueError):
         deck.pod_source("dq", "dram_v", [0, 1], 0.0)
+
+
+# MODEL AGAINST TRANSISTORS
+def test_model_error_is_a_share_of_the_transistor_figure():
+    assert lane.percent_error(90.0, 120.0) == pytest.approx(25.0)
+    assert lane.percent_error(120.0, 90.0) == pytest.approx(100 / 3)
+    assert lane.percent_error(-0.1, 0.2) == pytest.approx(150.0)
+
+
+@pytest.mark.parametrize("modelled, measured", [(1.0, 0.0), (float("nan"), 1.0), (1.0, float("inf"))])
+def test_model_error_refuses_a_figure_it_cannot_compare(modelled, measured):
+    with pytest.raises(ValueError):
+        lane.percent_error(modelled, measured)

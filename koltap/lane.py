@@ -375,8 +375,7 @@ def receive(vdd, vctrl, folder):
 
 def model_figures(results):
     """Codes searched on the model, the trim code for the model's eye centre, and the model's read figures."""
-    corner = model.Corner(results)
-    evaluated = corner.evaluate()
+    evaluated = model.Corner(results).evaluate()
     codes = dict(CODES, **evaluated["codes"], trim=evaluated["trained_code"])
     estimate, eye = evaluated["figures"], evaluated["eye"]
     figures = {
@@ -394,7 +393,7 @@ def model_figures(results):
         "sampler_aperture_ps": 1e12 * results["aperture"],
         "vctrl_v": results["vctrl"],
     }
-    return corner, codes, figures, evaluated
+    return codes, figures, evaluated
 
 
 def print_figures(notes, figures):
@@ -409,7 +408,7 @@ def model_bench(vdd, folder, jobs):
     """Block runs with the whole trim sweep, then the model: figures of bench model."""
     with ProcessPoolExecutor(jobs) as pool:
         results, report, _, (delays, sweep), cpu = block_runs(vdd, folder, pool, range(trim.CODES))
-    _, _, figures, evaluated = model_figures(results)
+    _, figures, evaluated = model_figures(results)
     figures.update(blocks.figures(results, report))
     figures.update(trim.sweep_figures(delays, sweep))
     figures.update({f"{name}_cpu_s": seconds for name, seconds in cpu.items()}, cpu_s=ngspice.cpu_seconds())
@@ -432,7 +431,7 @@ def lane_bench(vdd, folder, jobs):
 
         results, _, hold, (delays, _), block_cpu = block_runs(vdd, folder, pool, TRIM_CODES)
         cpu.update(block_cpu)
-        corner, codes, modelled, _ = model_figures(results)
+        codes, modelled, evaluated = model_figures(results)
 
         plan = read_plan()
         read_folders = [folder / f"read{index}" for index in range(len(plan))]
@@ -455,7 +454,7 @@ def lane_bench(vdd, folder, jobs):
     tt_offset = read["sampling_offset_ui"] + (delays[TT_TRIM_CODE] - delays[codes["trim"]]) / UI
 
     # model against transistors, noise-free on the same PRBS7, codes and instants
-    compared = corner.noise_free({tap: codes[tap] for tap in model.TAPS}, codes["trim"])
+    compared = evaluated["noise_free"][codes["trim"]]
     model_eye_mvppd = 1e3 * compared["eye_v"]
 
     figures = {

@@ -98,6 +98,12 @@ measured error rates. They assume:
   the odd sampler and the mean code loaded, so each sampler keeps half of one DAC step and half the
   difference of the pair's raw offsets, and the raw 20 mV on top in the worse direction.
 
+Two limits of the model are known (design failures, Read gain and the eye estimate). The combiner is
+fitted at one code setting and scaled to others by its small-signal gain per code, which puts its eye
+up to 20 % off where the searched codes lie far from the fitted ones. The pad levels come from a run
+that drives the pad without the channel, which sets the model's low level 63 to 69 mV under the
+lane's and so moves its eye against the sampler threshold.
+
 The eight bits of the byte lane share the channel construction and the clock and differ in their
 samplers' offsets, so each figure is the worst of eight bits and two samplers. The results table gives
 both rows at every corner and the model's own figures (codes, fit errors, block gains) under bench
@@ -348,6 +354,6 @@ The CPU time of every bench at each corner and mismatch sample is in the results
 "Run times", from the same whole run. The lane and the model print the CPU time of each of their own
 runs (lock, block runs, trim sweep, aperture, and for the lane both read decks and the write), and the
 sections "Figures of bench lane" and "Figures of bench model"
-lists them. The lane's budget of 30 CPU minutes a corner with no run over 12 is not met (pending item
+lists them. The lane's budget of 45 CPU minutes a corner with no run over 12 is not met (pending item
 ``lane_cpu``). The delay loop's corners are within their 10 minutes, but a mismatch sample is not
 within its 3 (``loop_cpu``). The wall time of the whole clean-clone CI run is given in the README.

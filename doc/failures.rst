@@ -292,6 +292,22 @@ combiner eye. The notes below run in the order the preamp was tried.
   post 51 and trim 0, and gave 96.6 mVppd against the model's 94.8 and a noise-free sampling margin
   of 0.336 UI against the model's 0.351. The combiner eye row is still missed at ss_cold, and its
   three recorded attempts stand.
+- Model against transistors on the combiner eye (row ``model_eye_agreement``, 20 %), in the whole
+  run on commit 442e644: 5.9, 15.2, 1.9 and 26.2 % at tt, ss_hot, ss_cold and ff_cold, the model
+  giving 89.1 mVppd against 70.7 at ff_cold (pre 5, main 63, post 63). To find which fitted pulse
+  departs, that run's read waveforms were replayed through the fitted FIRs with a diagnostic script
+  (not a bench). The preamp, section 1 and section 2 follow their recorded inputs within 1.5, 3.5 and
+  1.7 mV rms at ff_cold. The combiner's FIRs driven by the recorded taps give an eye of 84.6 mVppd
+  against 70.6, and 138.6, 141.9 and 81.8 against 135.5, 155.2 and 96.6 at tt, ss_hot and ss_cold.
+  The combiner is fitted at codes 16, 63 and 40 and scaled to other codes by its small-signal gain
+  per code, and the error grows as the searched codes move from the fitted ones, so a tap's response
+  changes shape with its code and not only its gain. The chain from the recorded pad adds the rest
+  (95.1 mVppd at ff_cold). The model's pad also sits 63 to 69 mV under the lane's at tt, ss_cold and
+  ff_cold. Its low level comes from the levels run, which drives the pad without the channel, and
+  the channel's series resistance is the likely cause. That moves the model's eye against the
+  threshold, not its height. Attempt 1 is this analysis. The next
+  step is to fit the combiner at the searched codes in a second short transient, and to take the pad
+  levels through the channel.
 
 Chopped delay loop
 ------------------

@@ -13,6 +13,9 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 COMMAND = "python -m koltap.results"
 FIGURE_BENCHES = ["lane", "model"]  # benches whose every printed figure is tabled, at every corner
+# The NumPy model's own estimates. Bench model's other figures come from its transistor block runs.
+MODEL_FIGURES = {"model.read_eye_width_ui", "model.sampling_margin_ui", "model.adapt_word_clocks",
+                 "model.eye_estimate_mvppd"}
 
 
 # CONFIGURATION
@@ -133,7 +136,7 @@ def figures(records, corners):
 
 
 def source(row, records):
-    if row["figure"].split(".")[0] == "model":
+    if row["figure"] in MODEL_FIGURES:
         return "model"
     return ", ".join(sorted({netlist for _, _, netlist in records if netlist}))
 

@@ -161,3 +161,10 @@ def test_printed_figures_fail_when_missing_or_garbled(tmp_path):
     _run(tmp_path, "lane", "ss_cold", "Traceback (most recent call last)\n")
     with pytest.raises(RuntimeError, match="no printed figure"):
         results.printed_figures(tmp_path, "lane", ["ss_cold"])
+
+
+def test_only_the_model_estimates_are_labelled_model():
+    records = [("tt", 1.0, "schematic")]
+    assert results.source({"figure": "model.read_eye_width_ui"}, records) == "model"
+    assert results.source({"figure": "model.trim_range_ps"}, records) == "schematic"
+    assert results.source({"figure": "lane.combiner_eye_mvppd"}, records) == "schematic"

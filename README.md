@@ -34,8 +34,8 @@ Every figure comes from the generated results table, `doc/results.rst`, which `p
 writes from the report of one whole `signoff run signoff/koltap.toml` and which names the commit it ran
 on. Every figure there is from the schematic (nothing is drawn yet), except the rows of bench `model`,
 which are estimates of the NumPy model built from block runs on the schematic. The datasheet (`doc/datasheet.rst`) describes the blocks and
-cites the same table. The last whole `.ci/run` on a clean clone took 72 minutes of wall time on 8
-cores (4292 s, commit 7362c9f), against the 30 minutes the specification aims at.
+cites the same table. The last whole `.ci/run` on a clean clone took 50 minutes of wall time on 8
+cores (3006 s, commit 79eb17c), against the 30 minutes the specification aims at.
 
 ## Status
 

@@ -6,8 +6,8 @@ from koltap import channel, deck, fir, ngspice, write
 
 ROOT = Path(__file__).resolve().parents[1]
 LEVELS = ["delay_section", "clock_section", "rx_bit", "tx_bit"]
-UI = 500e-12
-EDGE = 80e-12  # DRAM bench driver
+UI = deck.UI
+EDGE = deck.EDGE
 DRIVER_OHM = 40.0
 TERMINATION_OHM = 60.0  # aggressors' near ends, as in the lane
 FAR_PAD = 250e-15

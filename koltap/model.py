@@ -5,7 +5,8 @@ import scipy.signal
 import scipy.special
 
 from koltap import prbs
-from koltap.eye import CODE_MAX, PERIOD_BITS, UI, best_eye, code_faces, cursors, offsets_for, prbs_levels
+from koltap.eye import (CODE_MAX, PERIOD_BITS, UI, best_eye, code_faces, cursors, offsets_for, prbs_levels,
+                        source_pulse_centre)
 
 TAPS = ("pre", "main", "post")
 SOURCES = ("victim", "aggressor_a", "aggressor_b")
@@ -13,7 +14,6 @@ STAGES = ("preamp", "section1", "section2")
 CODES = CODE_MAX + 1
 LANE_BITS = 8
 WORD_BITS = 16
-SOURCE_EDGE = 80e-12  # DRAM bench driver
 
 # CONDITIONS
 TARGET_BER = 1e-12
@@ -180,7 +180,7 @@ class Corner:
         points = self.blocks["pulses"]["victim"].size
         self.time = numpy.arange(points) * self.step
         self.record_bits = int(round(points * self.step / UI))
-        self.source_centre = self.blocks["start"] + (UI + SOURCE_EDGE) / 2
+        self.source_centre = source_pulse_centre(self.blocks["start"])
 
         # Pad to combiner output through each tap at its fit code
         preamp, first, second = (self.blocks[stage] for stage in STAGES)

@@ -98,7 +98,8 @@ measured error rates. They assume:
   the odd sampler and the mean code loaded, so each sampler keeps half of one DAC step and half the
   difference of the pair's raw offsets, and the raw 20 mV on top in the worse direction.
 
-Two limits of the model are known (design failures, Read gain and the eye estimate). The combiner is
+Two limits of the model are known, both from replaying the read waveforms of the whole run on commit
+442e644 through the fitted FIRs (design failures, Read gain and the eye estimate). The combiner is
 fitted at one code setting and scaled to others by its small-signal gain per code, which puts its eye
 up to 20 % off where the searched codes lie far from the fitted ones. The pad levels come from a run
 that drives the pad without the channel, which sets the model's low level 63 to 69 mV under the

@@ -12,6 +12,7 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 COMMAND = "python -m koltap.results"
+AIM_CPU_MINUTES = 240  # 30 minutes on 8 cores
 FIGURE_BENCHES = ["lane", "model"]  # benches whose every printed figure is tabled, at every corner
 # The NumPy model's own estimates. Bench model's other figures come from its transistor block runs.
 MODEL_FIGURES = {"model.read_eye_width_ui", "model.sampling_margin_ui", "model.adapt_word_clocks",
@@ -211,6 +212,10 @@ def times_table(runs, corners):
             total = sum(wall if cpu is None else cpu for cpu, wall in chosen)
             mark = "w" if any(cpu is None for cpu, _ in chosen) else ""
             lines.append(f"     - {total:.0f}{mark}" + (f" ({len(chosen)} runs)" if samples else ""))
+    whole = sum(wall if cpu is None else cpu for _, _, cpu, wall in runs)
+    lines += ["", f"The whole run costs {whole / 60:.0f} CPU minutes summed over every bench, corner and sample "
+              f"(wall time where a bench prints no CPU time), against the {AIM_CPU_MINUTES} minutes of the "
+              "specification's 30-minute aim on 8 cores."]
     return "\n".join(lines) + "\n"
 
 

@@ -124,6 +124,7 @@ def test_run_times_take_printed_cpu_and_sum_samples(tmp_path):
     assert "   * - lane\n     - 1800\n     - 900\n" in table
     assert "   * - delay_loop\n     - 300 (2 runs)\n     -\n" in table
     assert "   * - vref\n     - 0w\n" in table
+    assert "costs 50 CPU minutes" in table  # 1800.5 + 900 + 300 s and the deck's wall seconds
 
 
 def test_run_times_fail_on_garbled_cpu(tmp_path):

@@ -255,8 +255,8 @@ def at_temperature(name, vdd, folder):
 
 def bench(vdd, folder, jobs=JOBS):
     with ProcessPoolExecutor(jobs) as pool:
-        jobs = {name: pool.submit(at_temperature, name, vdd, folder) for name in TEMPERATURES}
-        results = {name: job.result() for name, job in jobs.items()}
+        runs = {name: pool.submit(at_temperature, name, vdd, folder) for name in TEMPERATURES}
+        results = {name: run.result() for name, run in runs.items()}
 
     figures = {"drift_ui": drift(results["cold"][1], results["hot"][1])}
     for name, (vctrl, measured, cpu) in results.items():

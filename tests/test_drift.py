@@ -204,3 +204,13 @@ def test_wrong_temperature_fails():
 def test_log_without_temperature_fails():
     with pytest.raises(RuntimeError):
         drift.check_temperature("Circuit: x\n", -40.0)
+
+
+def test_bench_temperature_follows_the_corner_temperature(tmp_path, monkeypatch):
+    corner = tmp_path / "corner.spice"
+    corner.write_text("* ss_cold\n.temp -40\n.param vdd=1.71\n")
+    monkeypatch.setenv("SIGNOFF_HEADER", str(corner))
+    lines = drift.header_at(125, tmp_path / "hot").read_text().splitlines()
+    temperatures = [line for line in lines if line.startswith(".temp")]
+    assert temperatures == [".temp -40", ".temp 125"]
+    assert lines[-1] == ".temp 125"

@@ -208,30 +208,36 @@ def eye_centre(time, difference, reference, after, before, ui=UI):
     return float((mean + ui / 2) % ui), spread
 
 
-def temperature_figures(columns, vdd, after=SETTLE):
-    """Path and converter delays, eye centre and the instant less the eye centre, at one temperature."""
+def temperature_figures(columns, vdd, aperture, after=SETTLE):
+    """Path and converter delays, eye centre, and the instant (CK edge plus the sampler's aperture) less
+    the eye centre, at one temperature."""
+    if not numpy.isfinite(aperture):
+        raise ValueError(f"no sampler aperture: {aperture}")
     time, waves = _columns(columns, ["v(combp)", "v(combn)"])
     crossings, delays, converter = clock_instants(columns, vdd, after)
     centre, spread = eye_centre(time, waves["v(combp)"] - waves["v(combn)"], crossings, after, time[-1])
     delay = float(delays.mean())
+    instant = delay + aperture
     return {"delay": delay, "delay_spread": float(numpy.ptp(delays)), "converter": float(converter.mean()),
-            "centre": centre, "crossing_spread": spread, "offset": float(wrapped(delay - centre))}
+            "aperture": float(aperture), "instant": instant, "centre": centre, "crossing_spread": spread,
+            "offset": float(wrapped(instant - centre))}
 
 
 def drift(cold, hot, ui=UI):
-    """Instant less eye centre, hot less cold, in UI. Each argument holds the path delay ('delay')
-    and the eye centre ('centre') after the same WCK reference, in seconds."""
+    """Instant less eye centre, hot less cold, in UI. Each argument holds the sampling instant
+    ('instant') and the eye centre ('centre') after the same WCK reference, in seconds."""
     for name, entry in (("cold", cold), ("hot", hot)):
-        for key in ("delay", "centre"):
+        for key in ("instant", "centre"):
             if key not in entry or not numpy.isfinite(entry[key]):
                 raise ValueError(f"the {name} figures need a finite {key}")
-    return float(wrapped(wrapped(hot["delay"] - hot["centre"], ui) - wrapped(cold["delay"] - cold["centre"], ui), ui) / ui)
+    return float(wrapped(wrapped(hot["instant"] - hot["centre"], ui) - wrapped(cold["instant"] - cold["centre"], ui), ui) / ui)
 
 
 # RUNS
 def at_temperature(name, vdd, folder):
-    """The loop's lock from its preset, then the clock and data deck with vctrl held there, at one end of
-    the temperature range. Returns vctrl, the figures and the CPU seconds of both runs."""
+    """The loop's lock from its preset, then the clock and data deck with vctrl held there and the lane's
+    sampler aperture run, at one end of the temperature range. Returns vctrl, the figures and the CPU
+    seconds of each run."""
     temperature = TEMPERATURES[name]
     folder = Path(folder) / name
     header = header_at(temperature, folder)
@@ -247,9 +253,13 @@ def at_temperature(name, vdd, folder):
             check_temperature(path.read_text(errors="replace"), temperature)
         log, cpu["deck"] = ngspice.timed(ngspice.run, deck(vdd, header, hold, folder / "deck"), folder / "deck", "drift")
         check_temperature(log, temperature)
+        aperture_text = write.deck_head("koltap sampler aperture") + lane.aperture_deck(vdd)
+        log, cpu["aperture"] = ngspice.timed(ngspice.run, aperture_text, folder / "aperture", "aperture")
+        check_temperature(log, temperature)
     finally:
         os.environ["SIGNOFF_HEADER"] = corner_header
-    figures = temperature_figures(ngspice.read_wrdata(folder / "deck" / "drift.txt"), vdd)
+    aperture = lane.aperture_from(ngspice.read_wrdata(folder / "aperture" / "aperture.txt"), vdd)
+    figures = temperature_figures(ngspice.read_wrdata(folder / "deck" / "drift.txt"), vdd, aperture)
     return vctrl, figures, cpu
 
 
@@ -263,6 +273,7 @@ def bench(vdd, folder, jobs=JOBS):
         figures[f"instant_{name}_ui"] = measured["offset"] / UI
         figures[f"path_delay_{name}_ps"] = 1e12 * measured["delay"]
         figures[f"converter_{name}_ps"] = 1e12 * measured["converter"]
+        figures[f"aperture_{name}_ps"] = 1e12 * measured["aperture"]
         figures[f"eye_centre_{name}_ps"] = 1e12 * measured["centre"]
         figures[f"ck_spread_{name}_ps"] = 1e12 * measured["delay_spread"]
         figures[f"crossing_spread_{name}_ps"] = 1e12 * measured["crossing_spread"]
@@ -272,7 +283,7 @@ def bench(vdd, folder, jobs=JOBS):
     notes = [f"temperatures {TEMPERATURES['cold']:g} and {TEMPERATURES['hot']:g} C at this corner's process and supply, "
              f"checked in every ngspice log", f"trim code {TRIM_CODE} of {trim.CODES} held at both temperatures",
              "no channel: the DRAM bench drives the pads through 40 ohm, and the figure is a difference",
-             "instants are CK rising edges without the sampler's aperture"]
+             "instants are CK rising edges plus the sampler's aperture at the same temperature"]
     lane.print_figures(notes, figures)
 
 

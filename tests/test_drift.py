@@ -137,55 +137,70 @@ def test_no_reference_fails():
 
 # ONE TEMPERATURE
 def test_instant_less_centre_at_one_temperature():
-    figures = drift.temperature_figures(data(clock_path(620e-12), 130e-12), VDD, after=2e-9)
+    figures = drift.temperature_figures(data(clock_path(620e-12), 130e-12), VDD, aperture=0.0, after=2e-9)
     assert figures["delay"] == pytest.approx(620e-12, abs=0.5e-12)
     assert figures["centre"] == pytest.approx(380e-12, abs=0.5e-12)
     assert figures["offset"] == pytest.approx(-260e-12 + UI, abs=0.5e-12)
 
 
+def test_aperture_makes_the_instant_later():
+    columns = data(clock_path(560e-12), 130e-12)
+    figures = drift.temperature_figures(columns, VDD, aperture=12e-12, after=2e-9)
+    assert figures["delay"] == pytest.approx(560e-12, abs=0.5e-12)
+    assert figures["instant"] == pytest.approx(572e-12, abs=0.5e-12)
+    assert figures["offset"] == pytest.approx(192e-12, abs=0.5e-12)
+    early = drift.temperature_figures(columns, VDD, aperture=-12e-12, after=2e-9)
+    assert early["offset"] == pytest.approx(168e-12, abs=0.5e-12)
+
+
+def test_missing_aperture_fails():
+    with pytest.raises(ValueError):
+        drift.temperature_figures(data(clock_path(620e-12), 130e-12), VDD, aperture=numpy.nan, after=2e-9)
+
+
 def test_missing_combiner_output_fails():
     columns = clock_path(620e-12)
     with pytest.raises(RuntimeError):
-        drift.temperature_figures(columns, VDD, after=2e-9)
+        drift.temperature_figures(columns, VDD, aperture=0.0, after=2e-9)
 
 
 def test_nan_in_a_waveform_fails():
     columns = data(clock_path(620e-12), 130e-12)
     columns["v(combp)"][5000] = numpy.nan
     with pytest.raises(ValueError):
-        drift.temperature_figures(columns, VDD, after=2e-9)
+        drift.temperature_figures(columns, VDD, aperture=0.0, after=2e-9)
 
 
 def test_garbled_waveform_file_fails():
     with pytest.raises((RuntimeError, ValueError)):
-        drift.temperature_figures(ngspice.read_wrdata(CASES / "drift_garbled.txt"), VDD)
+        drift.temperature_figures(ngspice.read_wrdata(CASES / "drift_garbled.txt"), VDD, aperture=0.0)
 
 
 # DRIFT
-def test_drift_from_known_delays():
-    cold = {"delay": 420e-12, "centre": 300e-12}
-    hot = {"delay": 500e-12, "centre": 310e-12}
+def test_drift_from_known_instants():
+    cold = {"instant": 420e-12, "centre": 300e-12}
+    hot = {"instant": 500e-12, "centre": 310e-12}
     assert drift.drift(cold, hot) == pytest.approx(0.14, abs=1e-9)
     assert drift.drift(hot, cold) == pytest.approx(-0.14, abs=1e-9)
 
 
 def test_drift_follows_the_eye_centre_with_opposite_sign():
-    cold = {"delay": 420e-12, "centre": 300e-12}
-    hot = {"delay": 420e-12, "centre": 330e-12}
+    cold = {"instant": 420e-12, "centre": 300e-12}
+    hot = {"instant": 420e-12, "centre": 330e-12}
     assert drift.drift(cold, hot) == pytest.approx(-0.06, abs=1e-9)
 
 
 def test_drift_across_the_wrap():
-    cold = {"delay": 225e-12, "centre": 0.0}
-    hot = {"delay": 275e-12 + 2e-9, "centre": 0.0}
+    cold = {"instant": 225e-12, "centre": 0.0}
+    hot = {"instant": 275e-12 + 2e-9, "centre": 0.0}
     assert drift.drift(cold, hot) == pytest.approx(0.1, abs=1e-9)
 
 
 def test_drift_without_a_centre_fails():
     with pytest.raises(ValueError):
-        drift.drift({"delay": 420e-12}, {"delay": 500e-12, "centre": 310e-12})
+        drift.drift({"instant": 420e-12}, {"instant": 500e-12, "centre": 310e-12})
     with pytest.raises(ValueError):
-        drift.drift({"delay": numpy.nan, "centre": 0.0}, {"delay": 500e-12, "centre": 310e-12})
+        drift.drift({"instant": numpy.nan, "centre": 0.0}, {"instant": 500e-12, "centre": 310e-12})
 
 
 # TEMPERATURE CHECK

@@ -2,7 +2,7 @@ PYTHON ?= .venv/bin/python
 JOBS ?= $(shell nproc)
 CONFIGS = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all venv channel tables test signoff check lane results plots crossed clean
+.PHONY: all venv channel tables test signoff check lane drift results plots crossed clean
 
 all: channel
 
@@ -33,6 +33,12 @@ check: test signoff
 
 lane: all | venv
 	PATH="$(CURDIR)/.venv/bin:$$PATH" signoff sim signoff/koltap.toml lane --corner tt
+
+# The bench sets both ends of the temperature range itself, so one corner of each process is enough
+drift: | venv
+	@for corner in tt ss_cold ff_cold; do \
+	  PATH="$(CURDIR)/.venv/bin:$$PATH" signoff sim signoff/koltap.toml drift --corner $$corner || exit 1; \
+	done
 
 # Run after a whole signoff run of signoff/koltap.toml, from the same commit
 results: | venv

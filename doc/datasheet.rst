@@ -123,6 +123,93 @@ even and odd deserialisers in line order is odd q0, even q0, odd q1, even q1, od
 even q3, q0 being the oldest bit of each. The error stream follows the even stream. The bench's
 250 MHz clock takes the words on its rising edge. The gearbox must use this order.
 
+Sampling instant against temperature
+------------------------------------
+
+Read training sets the trim code once, and the code is then held while the junction temperature
+moves. Vctrl keeps the cells of both paths on the main tap, but the clock receiver, the converter and
+inverter, the preamp, the combiner and the samplers are not tracked. Bench ``drift`` measures how far
+the sampling instant moves against the eye centre between -40 and 125 C at one trim code, at the
+process and supply of the corner it runs at. It has no row. Its figure sets the interval at which the
+sequencer retrains the read phase.
+
+At each of the two temperatures the bench runs:
+
+- the lane's own lock of the delay loop from the preset;
+- one deck with the clock path and the data path of the receive bit, Vctrl held on the loop filter's
+  capacitor at that lock, the trim at the middle code (16 of 32), the tap codes at the preset tap
+  loads (pre 8, main 63, post 24) and the driver's pull-up legs as the termination;
+- the lane's sampler aperture deck.
+
+The DRAM bench drives DQ (40 bits of the PRBS7) and the WCK pair onto the pads through 40 ohm, with no
+channel, because the figure is a difference between two temperatures on the same bench. Each deck
+takes its temperature from a ``.temp`` card placed after the corner's own, and the bench checks in
+every ngspice log that the analysis ran at that temperature.
+
+The instant is the CK rising edge after the WCK pad's rising crossing, plus the sampler's aperture at
+the same temperature. The eye centre is the mean phase of the combiner output's zero crossings after
+the same WCK crossings, plus half a UI. On the tt waveforms the centre of the widest opening lay within
+0.5 ps of it at both temperatures. ``drift_ui`` is the instant less the eye centre at 125 C, less the
+same at -40 C.
+
+The figures below come from ``signoff sim signoff/koltap.toml drift`` on commit 6e050f1, at tt,
+ss_cold and ff_cold. The bench has no row, so they are not in the results table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt, 1.80 V
+     - ss, 1.71 V
+     - ff, 1.89 V
+   * - ``drift_ui``
+     - -0.126
+     - -0.205
+     - +0.031
+   * - instant less eye centre at -40 C (UI)
+     - 0.136
+     - 0.356
+     - -0.119
+   * - instant less eye centre at 125 C (UI)
+     - 0.010
+     - 0.151
+     - -0.088
+   * - converter and inverter at -40 / 125 C (ps)
+     - 301.6 / 252.5
+     - 393.2 / 307.2
+     - 205.9 / 203.4
+   * - WCK pad to CK at -40 / 125 C (ps)
+     - 663.0 / 640.4
+     - 779.3 / 726.1
+     - 546.3 / 538.7
+   * - sampler aperture at -40 / 125 C (ps)
+     - 3.2 / 9.1
+     - 12.3 / 18.1
+     - -3.0 / 3.0
+   * - eye centre after the WCK crossing at -40 / 125 C (ps)
+     - 98.1 / 144.5
+     - 113.7 / 168.7
+     - 102.7 / 85.4
+   * - Vctrl at -40 / 125 C (V)
+     - 1.436 / 0.981
+     - 1.441 / 1.011
+     - 1.373 / 0.972
+   * - CPU (s), on a machine shared with other runs
+     - 292
+     - 404
+     - 357
+
+At the ss process the instant moves 0.20 UI early against the eye as the die warms. The converter and
+inverter give 86 ps of it. The eye centre, which follows the preamp and the combiner, moves 55 ps
+later, while the rest of the clock path (receiver, section and trim) moves 33 ps later and the
+aperture 6 ps later. At the ff process and 1.89 V the converter moves under 3 ps and the eye centre
+moves earlier, so the drift is small and of the other sign.
+
+A code trained at one end of the range therefore leaves the instant up to 0.2 UI from where training
+put it at the other end, more than the 0.08 UI sampling margin of the specification's row. If the
+drift is taken as a straight line between the two ends (only the ends were run), the ss process moves
+0.08 UI over about 65 C.
+
 Blocks
 ------
 

@@ -13,7 +13,7 @@ ROOT = Path(__file__).resolve().parent.parent
 TEMPERATURES = {"cold": -40.0, "hot": 125.0}
 LEVELS = ["delay_section", "clock_section", "tx_bit"]
 OPTIONS = ".option klu"
-JOBS = 2                     # one lock and then one deck for each temperature
+JOBS = 2                     # one worker for each temperature
 PERIOD = 2 * UI              # WCK
 DRAM_START = 0.3e-9
 BITS = 40
@@ -21,13 +21,14 @@ FIRST_BIT = 88               # a stretch of the PRBS7 with 19 changes in its mea
 SETTLE = 6e-9                # bias, held vctrl and both paths settle before the measured window
 LATENCY = 1.5e-9             # DQ pad to combiner output, with margin
 LEAST_CYCLES = 8
+SETTLED = 10e-12             # largest spread of the CK delay over the measured window
 LEAST_CROSSINGS = 8
 TEMPERATURE = re.compile(r"Doing analysis at TEMP = ([-+0-9.eE]+)")
 
 # CODES
 # The trim code is held at the middle of its range at both temperatures, as a trained code would be.
-# The tap codes are the preset tap loads of a trained read, because the figure is a difference
-# and does not hang on the equalisation.
+# The tap codes are the delay loop bench's tap loads of a trained read. The lane's searched codes
+# differ from corner to corner, while this figure is a difference at one set of codes.
 TRIM_CODE = trim.CODES // 2
 TRIM_BITS = (trim.CODES - 1).bit_length()
 TAPS = {"pre": delay_loop.CODES["cpre"], "main": delay_loop.CODES["cmain"], "post": delay_loop.CODES["cpost"]}
@@ -179,6 +180,9 @@ def clock_instants(columns, vdd, after, period=PERIOD):
         converter.append(edge - entry[-1])
     if len(delays) < LEAST_CYCLES:
         raise ValueError(f"{len(delays)} WCK cycles with a CK edge after {after:.3e} s, fewer than {LEAST_CYCLES}")
+    if numpy.ptp(delays) > SETTLED:
+        raise ValueError(f"the CK delay spreads {numpy.ptp(delays) * 1e12:.1f} ps over the window, so the clock path "
+                         "has not settled")
     return numpy.array(crossings), numpy.array(delays), numpy.array(converter)
 
 

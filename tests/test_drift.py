@@ -85,6 +85,14 @@ def test_stopped_ck_fails():
         drift.clock_instants(columns, VDD, after=2e-9)
 
 
+def test_drifting_ck_fails():
+    columns = clock_path(300e-12)
+    late = clock_path(330e-12)
+    columns["v(ck)"] = numpy.where(columns["time"] > 10e-9, late["v(ck)"], columns["v(ck)"])
+    with pytest.raises(ValueError):
+        drift.clock_instants(columns, VDD, after=2e-9)
+
+
 # EYE CENTRE
 @pytest.mark.parametrize("phase, centre", [(130e-12, 380e-12), (320e-12, 70e-12), (480e-12, 230e-12)])
 def test_eye_centre_of_known_crossings(phase, centre):

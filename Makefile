@@ -12,8 +12,8 @@ venv: .venv/.done
 	.venv/bin/pip install -q -r requirements.txt
 	touch $@
 
-channel: build/channel/channel.sp
-build/channel/channel.sp: koltap/channel.py | venv
+channel: build/channel/channel.sp build/channel/ladder.sp
+build/channel/channel.sp build/channel/ladder.sp &: koltap/channel.py | venv
 	$(PYTHON) -m koltap.channel --out build/channel --plot doc/plots/channel_loss.png
 
 tables: | venv

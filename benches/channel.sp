@@ -1,5 +1,5 @@
 Koltap channel, victim insertion loss pad to pad
-.include $ROOT/build/channel/channel.sp
+.include $ROOT/build/channel/ladder.sp
 
 * DRAM END
 vs src 0 dc 0 ac 1

@@ -414,6 +414,198 @@ def write_ladder(folder, board):
     lines += channel_netlist("channel_dq", ["a_near", "v_near", "b_near", "a_far", "v_far", "b_far"], board, 3)
     lines.append("")
     lines += channel_netlist("channel_wck", ["p_near", "n_near", "p_far", "n_far"], board, 2)
+    path = folder / "ladder.sp"
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+# LANE CHANNEL
+# The board line is taken apart into modes, each a chain of lossless T lines with the conductor and dielectric
+# loss lumped between them. The medium is homogeneous and R is the same on every conductor, so the modes are the
+# eigenvectors of C at every frequency and the transform is exact.
+SEGMENT = 300e-12  # between loss lumps, which holds the pulse to 0.5 per cent and the loss to 0.6 dB up to 5 GHz
+TLINE_REL = 10
+
+
+def modes(line, conductors):
+    """Capacitance per metre of each mode and the orthonormal transform, physical = transform @ modal."""
+    capacitance, transform = numpy.linalg.eigh(capacitance_matrix(line, conductors))
+    for column in range(conductors):
+        first = transform[numpy.flatnonzero(numpy.abs(transform[:, column]) > 1e-9)[0], column]
+        transform[:, column] *= numpy.sign(first)
+    transform[numpy.abs(transform) < 1e-12] = 0.0
+    return capacitance, transform
+
+
+@dataclass
+class Segments:
+    """One modal line as 'count' segments: series loss and half the lump inductance, the dielectric branches,
+    the other half, then a lossless T line."""
+    count: int
+    rdc: float
+    skin: list  # (ohm, henry) pairs
+    inductance: float  # lump inductance, henry
+    branches: list  # (farad, seconds) from the lump's middle node to ground
+    ohm: float
+    delay: float
+
+
+def segments(line, conductors):
+    count = max(1, math.ceil(line.delay / SEGMENT - 1e-9))
+    length = line.length / count
+    extra, skin = fit_skin(line)
+    high, branches = fit_dielectric(line)
+    fastest = min(branches, key=lambda branch: branch[1])[0]
+    result = []
+    for capacitance in modes(line, conductors)[0]:
+        inductance = (line.permittivity / LIGHT**2 / capacitance + extra) * length
+        instant = high * capacitance * length
+
+        # The fastest dielectric branch is a capacitance in the signal band. Lumped alone every segment it
+        # reflects like a shunt step, so the lump takes its share of L and becomes a short section of the
+        # line's own impedance.
+        lump = inductance * fastest / (high + fastest)
+        result.append(Segments(count, line.rdc * length, [(r * length, l * length) for r, l in skin], lump,
+                               [(fraction * capacitance * length, time) for fraction, time in branches],
+                               math.sqrt((inductance - lump) / instant), math.sqrt((inductance - lump) * instant)))
+    return result
+
+
+def tline_chain(ohm, delay, frequencies):
+    angle = 2 * numpy.pi * numpy.asarray(frequencies, float) * delay
+    chain = numpy.empty(angle.shape + (2, 2), complex)
+    chain[:, 0, 0] = chain[:, 1, 1] = numpy.cos(angle)
+    chain[:, 0, 1] = 1j * ohm * numpy.sin(angle)
+    chain[:, 1, 0] = 1j * numpy.sin(angle) / ohm
+    return chain
+
+
+def segments_chain(mode, frequencies):
+    """Chain matrix of one modal line exactly as the netlist writes it."""
+    omega = 2 * numpy.pi * numpy.asarray(frequencies, float)
+    skin = sum((1j * omega * l * r / (r + 1j * omega * l) for r, l in mode.skin), numpy.zeros_like(omega))
+    half = 0.5j * omega * mode.inductance
+    shunt = sum((1j * omega * c / (1 + 1j * omega * time) for c, time in mode.branches), numpy.zeros_like(omega))
+    segment = (series_chain((mode.rdc + skin + half)[:, None, None]) @ shunt_chain(shunt[:, None, None])
+               @ series_chain(half[:, None, None]) @ tline_chain(mode.ohm, mode.delay, frequencies))
+    return numpy.linalg.matrix_power(segment, mode.count)
+
+
+def modal_chain(line, conductors, frequencies):
+    """Chain matrix of the coupled line from its modal lines and the transform."""
+    transform = modes(line, conductors)[1]
+    frequencies = numpy.asarray(frequencies, float)
+    chain = numpy.zeros(frequencies.shape + (2 * conductors, 2 * conductors), complex)
+    for index, mode in enumerate(segments(line, conductors)):
+        one = segments_chain(mode, frequencies)
+        for row, column in ((0, 0), (0, 1), (1, 0), (1, 1)):
+            chain[:, row * conductors + index, column * conductors + index] = one[:, row, column]
+    both = numpy.kron(numpy.eye(2), transform)
+    return both @ chain @ both.T
+
+
+def lane_model_chain(frequencies, conductors, board, pads=True):
+    ball = ball_chain(frequencies, conductors)
+    package = ladder_chain(PACKAGE, conductors, frequencies)
+    chain = package @ ball @ modal_chain(board, conductors, frequencies) @ ball @ package
+    if pads:
+        chain = pad_chain(frequencies, conductors, NEAR_PAD) @ chain @ pad_chain(frequencies, conductors, FAR_PAD)
+    return chain
+
+
+def transform_netlist(transform, name):
+    """Lossless modal transform: every physical voltage is a sum of modal voltages, and every modal node takes
+    the matching sum of physical currents, so the power on both sides is equal."""
+    conductors = transform.shape[0]
+    physical = [f"p{i}" for i in range(1, conductors + 1)]
+    modal = [f"m{j}" for j in range(1, conductors + 1)]
+    lines = [f".subckt {name} {' '.join(physical + modal)}"]
+    for i in range(conductors):
+        terms = [j for j in range(conductors) if transform[i, j] != 0]
+        lines.append(f"v{i + 1} p{i + 1} x{i + 1}_0 0")
+        for k, j in enumerate(terms, 1):
+            right = "0" if k == len(terms) else f"x{i + 1}_{k}"
+            lines.append(f"e{i + 1}{j + 1} x{i + 1}_{k - 1} {right} m{j + 1} 0 {_value(transform[i, j])}")
+    for j in range(conductors):
+        for i in range(conductors):
+            if transform[i, j] != 0:
+                lines.append(f"f{j + 1}{i + 1} 0 m{j + 1} v{i + 1} {_value(transform[i, j])}")
+    lines.append(f".ends {name}")
+    return lines
+
+
+def segments_netlist(mode, name):
+    lines = [f".subckt {name} i o"]
+    for k in range(1, mode.count + 1):
+        start = "i" if k == 1 else f"n{k - 1}"
+        end = "o" if k == mode.count else f"n{k}"
+        lines.append(f"r{k}_dc {start} s{k}_0 {_value(mode.rdc)}")
+        for p, (resistance, inductance) in enumerate(mode.skin, 1):
+            lines.append(f"r{k}_{p} s{k}_{p - 1} s{k}_{p} {_value(resistance)}")
+            lines.append(f"l{k}_{p} s{k}_{p - 1} s{k}_{p} {_value(inductance)}")
+        lines.append(f"la{k} s{k}_{len(mode.skin)} u{k} {_value(mode.inductance / 2)}")
+        for b, (capacitance, time) in enumerate(mode.branches, 1):
+            lines.append(f"rd{k}_{b} u{k} d{k}_{b} {_value(time / capacitance)}")
+            lines.append(f"cd{k}_{b} d{k}_{b} 0 {_value(capacitance)}")
+        lines.append(f"lb{k} u{k} w{k} {_value(mode.inductance / 2)}")
+        lines.append(f"t{k} w{k} 0 {end} 0 z0={_value(mode.ohm)} td={_value(mode.delay)} rel={TLINE_REL}")
+    lines.append(f".ends {name}")
+    return lines
+
+
+def lane_channel_netlist(name, ports, board, conductors):
+    """Package ladder, ball, modal board line, ball and package ladder, with the same ports as the ladder."""
+    prefix = f"{name}_"
+    package, package_count = groups(PACKAGE, conductors)
+    transform = modes(board, conductors)[1]
+    lines = group_netlist(package, prefix + "package")
+    lines += [f".subckt {prefix}ball i o",
+              f"c1 i 0 {_value(BALL_FARAD / 2)}",
+              f"l1 i o {_value(BALL_HENRY)}",
+              f"c2 o 0 {_value(BALL_FARAD / 2)}",
+              f".ends {prefix}ball"]
+    lines += transform_netlist(transform, prefix + "modes")
+    for index, mode in enumerate(segments(board, conductors), 1):
+        lines += segments_netlist(mode, f"{prefix}mode{index}")
+
+    near, far = ports[:conductors], ports[conductors:]
+    numbers = range(1, conductors + 1)
+    inner_near, inner_far = [f"pn{c}" for c in numbers], [f"pf{c}" for c in numbers]
+    ball_near, ball_far = [f"bn{c}" for c in numbers], [f"bf{c}" for c in numbers]
+    modal_near, modal_far = [f"mn{c}" for c in numbers], [f"mf{c}" for c in numbers]
+    lines.append(f".subckt {name} {' '.join(ports)}")
+    current = list(near)
+    for index in range(1, package_count + 1):
+        following = inner_near if index == package_count else [f"qn{index}_{c}" for c in numbers]
+        lines.append(f"xpn{index} {' '.join(current + following)} {prefix}package")
+        current = following
+    lines += [f"xbn{c} {inner_near[c - 1]} {ball_near[c - 1]} {prefix}ball" for c in numbers]
+    lines.append(f"xmn {' '.join(ball_near + modal_near)} {prefix}modes")
+    lines += [f"xmode{c} {modal_near[c - 1]} {modal_far[c - 1]} {prefix}mode{c}" for c in numbers]
+    lines.append(f"xmf {' '.join(ball_far + modal_far)} {prefix}modes")
+    lines += [f"xbf{c} {ball_far[c - 1]} {inner_far[c - 1]} {prefix}ball" for c in numbers]
+    current = list(inner_far)
+    for index in range(1, package_count + 1):
+        following = list(far) if index == package_count else [f"qf{index}_{c}" for c in numbers]
+        lines.append(f"xpf{index} {' '.join(current + following)} {prefix}package")
+        current = following
+    lines.append(f".ends {name}")
+    return lines
+
+
+def write_lane_channel(folder, board):
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    mode = segments(board, 3)[0]
+    lines = ["* Generated by koltap/channel.py (python -m koltap.channel), not to be edited",
+             "* Lane channel: the board line as modal lines of lossless T lines with lumped loss, behind a lossless",
+             "* transform of controlled sources. The ladder in ladder.sp is its reference.",
+             f"* Board {board.length * 1e3:.1f} mm ({board.delay * 1e9:.3f} ns), {mode.count} segments on each mode, "
+             f"T lines of {mode.delay * 1e12:.1f} ps on the first. Pads are not inside.",
+             ""]
+    lines += lane_channel_netlist("channel_dq", ["a_near", "v_near", "b_near", "a_far", "v_far", "b_far"], board, 3)
+    lines.append("")
+    lines += lane_channel_netlist("channel_wck", ["p_near", "n_near", "p_far", "n_far"], board, 2)
     path = folder / "channel.sp"
     path.write_text("\n".join(lines) + "\n")
     return path
@@ -482,7 +674,7 @@ cpad_b_far b_far 0 250f
 
 
 def ladder_ac(ladder, folder, top=5e9, points=501):
-    """Victim S21 of the written ladder from an ngspice AC run, near to far, pads in, 40 ohm ports."""
+    """Victim S21 of a written channel netlist from an ngspice AC run, near to far, pads in, 40 ohm ports."""
     deck = (f"* channel ladder AC\n.include {Path(ladder).resolve()}\nvs src 0 dc 0 ac 1\n{TERMINATIONS}"
             f".option klu\n.control\nset wr_singlescale\nset wr_vecnames\nac lin {points} {top / points:g} {top:g}\n"
             "let gain = vdb(v_far)\nlet phase = vp(v_far)\nwrdata ladder_ac.txt gain phase\n.endc\n.end\n")
@@ -509,7 +701,76 @@ def model_pulse(board, width=500e-12, edge=50e-12, start=0.2e-9):
     return pulse_response(frequencies, victim_s21(model_chain(frequencies, 3, board)), width, edge, start, 1e-12)
 
 
-def plot_loss(board, frequencies, simulated, path):
+# LANE CHANNEL IN NGSPICE
+def _ends(prefix, near, far):
+    """Near and far terminations of one channel instance: 40 ohm and the pad on every port."""
+    lines = []
+    for port in near:
+        lines += [f"r{prefix}_{port} {prefix}_{port} 0 40", f"c{prefix}_{port} {prefix}_{port} 0 {_value(NEAR_PAD)}"]
+    for port in far:
+        lines += [f"r{prefix}_{port} {prefix}_{port} 0 40", f"c{prefix}_{port} {prefix}_{port} 0 {_value(FAR_PAD)}"]
+    return lines
+
+
+PULSES = {  # name: (subcircuit, driven near port, far port read, S parameter indices of the line model)
+    "through": ("channel_dq", "v_near", "v_far", (4, 1)),
+    "crosstalk_a": ("channel_dq", "a_near", "v_far", (4, 0)),
+    "crosstalk_b": ("channel_dq", "b_near", "v_far", (4, 2)),
+    "wck": ("channel_wck", "p_near", "p_far", (2, 0)),
+}
+PORTS = {"channel_dq": (["a_near", "v_near", "b_near"], ["a_far", "v_far", "b_far"]),
+         "channel_wck": (["p_near", "n_near"], ["p_far", "n_far"])}
+
+
+def channel_pulses(netlist, folder, width=500e-12, edge=50e-12, start=0.2e-9, stop=10.5e-9):
+    """Far-end voltages of a written channel for a 1 V pulse behind 40 ohm at one near port, every port ended
+    in 40 ohm and its pad, one instance for each entry of PULSES, from one ngspice transient."""
+    deck = ["* channel pulses", f".include {Path(netlist).resolve()}",
+            f"vs src 0 pulse(0 1 {start:g} {edge:g} {edge:g} {width - edge:g} 1)"]
+    for name, (subcircuit, driven, _, _) in PULSES.items():
+        near, far = PORTS[subcircuit]
+        deck.append(f"x{name} {' '.join(f'{name}_{port}' for port in near + far)} {subcircuit}")
+        deck += _ends(name, [port for port in near if port != driven], far)
+        deck += [f"rs{name} src {name}_{driven} 40", f"c{name}_{driven} {name}_{driven} 0 {_value(NEAR_PAD)}"]
+    saved = " ".join(f"v({name}_{PULSES[name][2]})" for name in PULSES)
+    deck += [".option klu", f".save {saved}", ".control", "set wr_singlescale", "set wr_vecnames",
+             f"tran 2p {stop:g}", f"wrdata channel_pulses.txt {saved}", ".endc", ".end"]
+    ngspice.run("\n".join(deck) + "\n", folder, "channel_pulses")
+    waveform = ngspice.read_wrdata(Path(folder) / "channel_pulses.txt")
+    return waveform["time"], {name: waveform[f"v({name}_{PULSES[name][2]})"] for name in PULSES}
+
+
+def model_pulses(board, width=500e-12, edge=50e-12, start=0.2e-9):
+    """The same far-end voltages from the line model, by FFT of its S parameters."""
+    frequencies = numpy.arange(0, 15e9, 1 / 40.96e-9)
+    scattering = {"channel_dq": chain_to_s(model_chain(frequencies, 3, board)),
+                  "channel_wck": chain_to_s(model_chain(frequencies, 2, board))}
+    pulses = {}
+    for name, (subcircuit, _, _, (row, column)) in PULSES.items():
+        time, pulses[name] = pulse_response(frequencies, scattering[subcircuit][:, row, column], width, edge, start,
+                                            1e-12)
+    return time, pulses
+
+
+def crosstalk_cursors(time, volts, ui, before=1, after=4):
+    """Largest deviation from zero (signed), its time and the cursors at whole UIs from it, as fractions of it."""
+    time, volts = numpy.asarray(time, float), numpy.asarray(volts, float)
+    if time.ndim != 1 or time.shape != volts.shape or time.size < 3:
+        raise ValueError("time and voltage must be equal one-dimensional arrays")
+    if not numpy.all(numpy.diff(time) > 0) or not numpy.all(numpy.isfinite(volts)):
+        raise ValueError("time must rise and every voltage must be finite")
+    index = int(numpy.argmax(numpy.abs(volts)))
+    peak, instant = volts[index], time[index]
+    if peak == 0:
+        raise ValueError("the crosstalk pulse is zero everywhere")
+    offsets = numpy.arange(-before, after + 1)
+    instants = instant + offsets * ui
+    if instants[0] < time[0] or instants[-1] > time[-1]:
+        raise ValueError("a cursor lies outside the waveform")
+    return float(peak), float(instant), dict(zip(offsets.tolist(), numpy.interp(instants, time, volts) / peak))
+
+
+def plot_loss(board, frequencies, simulated, path, lane=None):
     import matplotlib
     matplotlib.use("Agg")
     from matplotlib import pyplot
@@ -519,6 +780,9 @@ def plot_loss(board, frequencies, simulated, path):
     axis.plot(frequencies / 1e9, -model.s_db[:, 4, 1], label="line model (scikit-rf)", linewidth=2.2, color="0.7")
     axis.plot(frequencies / 1e9, -20 * numpy.log10(numpy.abs(simulated)), label="ladder (ngspice AC)",
               linewidth=1.0, color="C0")
+    if lane is not None:
+        axis.plot(frequencies / 1e9, -20 * numpy.log10(numpy.abs(lane)), label="lane channel (ngspice AC)",
+                  linewidth=1.0, color="C1", linestyle="--")
     axis.axvline(1.0, color="0.5", linewidth=0.6, linestyle=":")
     axis.set_xlabel("frequency (GHz)")
     axis.set_ylabel("victim insertion loss (dB)")
@@ -564,11 +828,15 @@ def main(arguments=None):
     board = board_for_loss()
     path = write_ladder(options.out, board)
     print(f"{path}: board {board.length * 1e3:.1f} mm, model loss {model_loss(board):.3f} dB at 1 GHz")
+    lane = write_lane_channel(options.out, board)
+    print(f"{lane}: {segments(board, 3)[0].count} segments of T lines on each mode")
     if options.plot:
         frequencies, simulated = ladder_ac(path, options.out / "ac")
-        print(f"ladder loss {loss_at(frequencies, simulated, 1e9):.3f} dB at 1 GHz, "
-              f"{loss_at(frequencies, simulated, 0.5e9):.3f} dB at 500 MHz (ngspice AC)")
-        plot_loss(board, frequencies, simulated, options.plot)
+        lane_frequencies, lane_s21 = ladder_ac(lane, options.out / "lane_ac")
+        for name, s21 in (("ladder", simulated), ("lane channel", lane_s21)):
+            print(f"{name} loss {loss_at(frequencies, s21, 1e9):.3f} dB at 1 GHz, "
+                  f"{loss_at(frequencies, s21, 0.5e9):.3f} dB at 500 MHz (ngspice AC)")
+        plot_loss(board, frequencies, simulated, options.plot, lane_s21)
         print(f"{options.plot}: written")
     if options.pulse_plot:
         plot_pulse(board, *ladder_pulse(path, options.out / "pulse"), options.pulse_plot)

@@ -29,6 +29,15 @@ Bench ``lane`` runs at each corner, every block of the data and clock paths as t
   at the value of the lane's lock, and the deserialiser outputs compared bit by bit in the hand-off
   order below.
 
+The write, read and trim decks carry the channel as modal lines, three for DQ and its aggressors and
+two for the WCK pair. Each mode is a chain of lossless T lines with the conductor and dielectric loss
+lumped every 150 ps between them, behind a lossless transform of controlled sources. The package and
+balls are those of the ladder. DQ and WCK together hold 5,188 unknowns, against 14,250 for the RLGC
+ladder, which stays the reference of bench ``channel``. Both netlists are written by
+``python -m koltap.channel`` (``build/channel/channel.sp`` and ``build/channel/ladder.sp``), and the
+channel tests hold the victim, far-end crosstalk and WCK pulses of the modal lines within 2 % of the
+FFT of the line model's S parameters.
+
 Every DRAM source of a read deck (DQ, both aggressors, WCK_T and WCK_C) starts at its mean level and
 moves to its first level with its first edge, and the WCK pads carry their 200 fF. A source started at
 a rail holds this lossy, DC-coupled channel out of balance for tens of ns. The lane prints

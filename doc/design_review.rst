@@ -311,9 +311,12 @@ that review. The fixes below were then built and each is covered by the run that
      - The channel ladders hold about 14,250 of a read deck's 24,000 unknowns, and the lane costs
        65 to 72 CPU minutes a corner.
      - serious
-     - The model's block runs replace ``eye_estimate`` and ``clock_path``. The channel's vector fit
-       is not built yet.
-     - CPU time of every bench run and the CI wall time, in the results table and the README.
+     - The model's block runs replace ``eye_estimate`` and ``clock_path``. The lane's decks carry the
+       channel as modal lines of lossless T lines with lumped loss rather than a vector fit, which
+       holds DQ and WCK in 5,188 unknowns against the ladders' 14,250. The ladder stays the reference
+       of bench ``channel``.
+     - CPU time of every bench run and the CI wall time, in the results table and the README. Tests
+       of the modal lines' through, crosstalk and WCK pulses against the FFT of S21.
    * - S5
      - The constant-gm bias shares one replica pair's offset, about 7.9 % of gain per sigma, across
        24 cascaded cells, so in mismatch a section's gain can reach 2.5 or fall to 0.37.

@@ -45,6 +45,17 @@ Channel
 - To cut the lane's CPU time we tried longer sections. At 20 ps (loss lumps every three sections) the
   first pre-cursor of the pulse response read 5.1 % of the peak against 2.5 % from scikit-rf, and at
   15 ps it read 4.7 %, both outside the 2 % allowed. The ladder now uses 12 ps sections (4.3 %).
+- The lane's channel places lossless T lines between the loss lumps, in the line's modes. With lumps
+  every 300 ps and the dielectric branches alone at the lump node, the pulse held within 0.5 % of the
+  FFT of S21 but the loss rose by 1.0 dB at 1.7 GHz and 3.3 dB near 5 GHz, through stop bands at
+  multiples of 1.67 GHz. The fastest branch is a capacitance in that band, so the lump now carries
+  the matching share of the line's inductance, half on each side of the branches.
+- With those lumps still 300 ps apart, the tt lane read 0 errors and a combiner eye 1.9 % under the
+  ladder's, but its write eye fell from 66.2 to 53.6 mV. A linear write of the same PRBS7 from 40 ohm
+  sources into 60 ohm at the far end gave a 0.5 UI eye of 95.3 mV through the ladder, 83.2 mV through
+  the modal lines (both ngspice) and 87.1 mV from the line model by FFT, so the ladder reads high and
+  the modal lines low. With the lumps 150 ps apart, as the lane now has them, the same write gives
+  85.8 mV, and the tt lane gives a write eye of 54.1 mV and a combiner eye 1.6 % under the ladder's.
 
 Write path
 ----------

@@ -423,7 +423,7 @@ def write_ladder(folder, board):
 # The board line is taken apart into modes, each a chain of lossless T lines with the conductor and dielectric
 # loss lumped between them. The medium is homogeneous and R is the same on every conductor, so the modes are the
 # eigenvectors of C at every frequency and the transform is exact.
-SEGMENT = 300e-12  # between loss lumps, which holds the pulse to 0.5 per cent and the loss to 0.6 dB up to 5 GHz
+SEGMENT = 150e-12  # loss lumps this far apart, whose stop bands start at 3.3 GHz
 TLINE_REL = 10
 
 

@@ -45,6 +45,13 @@ Channel
 - To cut the lane's CPU time we tried longer sections. At 20 ps (loss lumps every three sections) the
   first pre-cursor of the pulse response read 5.1 % of the peak against 2.5 % from scikit-rf, and at
   15 ps it read 4.7 %, both outside the 2 % allowed. The ladder now uses 12 ps sections (4.3 %).
+- A vector fit of the channel with the board line's delay taken out and a 40 ohm T line behind it
+  needs each end as a network whose inner ports carry the line's waves at 40 ohm. That split is exact
+  in the chain matrices (S to 2.5e-9), but the end network is active at low frequency, with a largest
+  singular value of 1.08 at 10 MHz, 1.43 at 1 MHz and 1.94 at 100 kHz, because the line's own
+  impedance leaves 40 ohm there. A passive fit would move the DC resistance that sets the POD levels.
+  The lane's channel therefore keeps the line's R, L and C as elements, with lossless T lines between
+  the loss lumps in the line's modes.
 - The lane's channel places lossless T lines between the loss lumps, in the line's modes. With lumps
   every 300 ps and the dielectric branches alone at the lump node, the pulse held within 0.5 % of the
   FFT of S21 but the loss rose by 1.0 dB at 1.7 GHz and 3.3 dB near 5 GHz, through stop bands at

@@ -49,7 +49,8 @@ Channel
   needs each end as a network whose inner ports carry the line's waves at 40 ohm. That split is exact
   in the chain matrices (S to 2.5e-9), but the end network is active at low frequency, with a largest
   singular value of 1.08 at 10 MHz, 1.43 at 1 MHz and 1.94 at 100 kHz, because the line's own
-  impedance leaves 40 ohm there. A passive fit would move the DC resistance that sets the POD levels.
+  impedance leaves 40 ohm there. Making it passive would change the low-frequency response, which
+  sets the DC resistance and so the POD levels.
   The lane's channel therefore keeps the line's R, L and C as elements, with lossless T lines between
   the loss lumps in the line's modes.
 - The lane's channel places lossless T lines between the loss lumps, in the line's modes. With lumps

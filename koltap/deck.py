@@ -7,6 +7,13 @@ from koltap import prbs
 ROOT = Path(__file__).resolve().parent.parent
 UI = 500e-12
 EDGE = 80e-12  # DRAM bench driver
+BENCH_CLOCK_EDGE = 50e-12
+
+# WORD CLOCK
+# The bench's 250 MHz clock rises this long after a rising WCK crossing at the pad, modulo one WCK
+# period, at every corner and trim code. The deserialisers' strobe samples it on CKB, whose rising
+# edges fall elsewhere in the period at every corner and at both ends of the trim.
+WORD_PHASE = 0.7e-9
 
 # CODES
 # The driver, termination, offset and swing codes are preset from block runs at tt (see the datasheet)
@@ -48,7 +55,7 @@ def pod_source(name, node, bits, delay, load="250f"):
     return [f"v{name} {name}_src 0 PWL({points})", f"r{name} {name}_src {node} 40", f"c{name} {node} 0 {load}"]
 
 
-def bench_clock(name, period, delay, edge=50e-12):
+def bench_clock(name, period, delay, edge=BENCH_CLOCK_EDGE):
     """A bench clock with real edges, through a 100 ohm source."""
     return [f"v{name} {name}_src 0 PULSE(0 {{vdd}} {delay:.4e} {edge:.3e} {edge:.3e} {period / 2 - edge:.4e} {period:.4e})",
             f"r{name} {name}_src {name} 100"]

@@ -8,7 +8,8 @@ from pathlib import Path
 import numpy
 
 from koltap import blocks, delay_loop, measure, model, ngspice, prbs, trim, write
-from koltap.deck import CODES, UI, bench_clock, cml_nodeset, code_lines, offset_code, pod_source, ports
+from koltap.deck import (BENCH_CLOCK_EDGE, CODES, UI, WORD_PHASE, bench_clock, cml_nodeset, code_lines, offset_code,
+                         pod_source, ports)
 
 ROOT = Path(__file__).resolve().parent.parent
 CHANNEL = ROOT / "build" / "channel" / "channel.sp"
@@ -20,8 +21,7 @@ LEAD = 10                      # bits ahead of a deck's compared bits, for their
 TAIL = 2                       # bits after them, for the pre-cursor of the last ones
 FLIGHT = 7.4e-9                # DRAM pad to DQ pad
 WCK_SOURCE_RISE = 0.3e-9 + trim.EDGE / 2  # middle of the first rising WCK_T edge in the trim run
-CHAIN = 5.5e-9                 # end of a bit at the DQ pad to the word clock edge that takes it, slowest corner
-WORD_READ = 0.5e-9             # word outputs are read this long after their word clock edge
+CHAIN = 8.5e-9                 # end of a bit at the DQ pad to the word clock edge that takes it, slowest corner
 AGGRESSOR_SHIFTS = (42, 85)    # the neighbours carry the same PRBS7 on other phases
 DRAM_START = 0.3e-9            # first DQ edge at the DRAM bench
 READ_LEVELS = ["delay_section", "clock_section", "rx_bit", "tx_bit"]
@@ -39,9 +39,10 @@ TT_TRIM_CODE = 11  # the code that the lane trained at tt
 TRIM_CODES = sorted({*range(0, 32, 2), 31, TT_TRIM_CODE})  # every other code, to halve the sweep
 
 # DIVIDED CLOCKS
-# The bench's 500 MHz and 250 MHz clocks for the deserialisers, one phase at every corner, set so that
-# the word registers sit half way between the shift-register changes at tt.
-DESER_PHASE = 0.27e-9
+WCK_RISE = DRAM_START + 1.5 * UI  # middle of the first rising WCK_T edge at the DRAM bench
+# The hand-off is measured from one word after the first compared bit reaches the pad, because the
+# strobe's flops start from the operating point and may load once out of turn while CK starts.
+HANDOFF_AFTER = DRAM_START + FLIGHT + LEAD * UI + 4e-9
 
 
 # SPLIT READ
@@ -83,24 +84,24 @@ def last_arrival(part):
     return DRAM_START + FLIGHT + (part["lead"] + part["count"]) * UI + CHAIN
 
 
-def word_delay(part):
-    """Delay of the bench's divided clocks, moved by whole CK periods so a word edge soon follows the last bit.
-
-    The hand-off sees only the phase against CK, so this leaves its margins as they are.
-    """
-    periods = numpy.ceil((last_arrival(part) - DRAM_START - DESER_PHASE) / 1e-9)
-    return DRAM_START + DESER_PHASE + (periods % 4) * 1e-9
-
-
-def read_stop(part):
-    """The first word clock edge after the last compared bit, and time to read that word."""
-    edges = word_delay(part) + 4e-9 * numpy.arange(64)
-    return float(edges[edges > last_arrival(part)][0] + WORD_READ)
+def word_delay(part, flight):
+    """Delay of the bench's divided clocks: ck250 rises WORD_PHASE after a rising WCK crossing at the
+    pad, WCK_RISE plus the WCK line's 'flight', and whole WCK periods more so that a word edge soon
+    follows the last bit."""
+    phase = (WCK_RISE + flight + WORD_PHASE - BENCH_CLOCK_EDGE / 2 - DRAM_START) % 1e-9
+    periods = numpy.ceil((last_arrival(part) - DRAM_START - phase) / 1e-9)
+    return DRAM_START + phase + (periods % 4) * 1e-9
 
 
-def read_deck(part, codes, hold, folder, vdd):
+def read_stop(part, flight):
+    """The end of the first word clock edge after the last compared bit, which captures the last word."""
+    edges = word_delay(part, flight) + 4e-9 * numpy.arange(64)
+    return float(edges[edges > last_arrival(part)][0] + BENCH_CLOCK_EDGE)
+
+
+def read_deck(part, codes, hold, folder, vdd, flight):
     bits = part["stream"]
-    stop = read_stop(part)
+    stop = read_stop(part, flight)
     aggressors = [bits[shift:] + bits[:shift] for shift in AGGRESSOR_SHIFTS]
     wck = [index % 2 for index in range(len(bits) + 4)]
     deck = ["koltap read lane", f'.include "{os.environ["SIGNOFF_HEADER"]}"', f'.include "{os.environ["SIGNOFF_NETLIST"]}"',
@@ -137,7 +138,8 @@ def read_deck(part, codes, hold, folder, vdd):
     deck += code_lines("ph", codes["trim"], bits=5)
     deck += [f"ib{name} vdd ib_{name} 20u" for name in ("pre", "crx", "comb", "sw", "dly")]
     deck += ["vcal cal 0 0"]
-    deck += bench_clock("dck500", 2e-9, word_delay(part)) + bench_clock("dck250", 4e-9, word_delay(part))
+    words = word_delay(part, flight)
+    deck += bench_clock("dck500", 2e-9, words) + bench_clock("dck250", 4e-9, words)
     deck += ["xrx pad wckp wckn vref vctrl nbias cal", f"+ {ports('cpre')} {ports('cmain')}", f"+ {ports('cpost')} {ports('coff')}",
              f"+ {ports('csw')} {ports('ph', 5)} dck500 dck250", f"+ {ports('ev', 4)} {ports('od', 4)} {ports('er', 4)}",
              "+ ib_pre ib_crx ib_comb ib_sw ib_dly vdd 0 rx_bit"]
@@ -154,8 +156,7 @@ def read_deck(part, codes, hold, folder, vdd):
 
     saved = ["v(xrx.combp)", "v(xrx.combn)", "v(xrx.ck)", "v(xrx.ckb)", "v(dck250)", "v(vctrl)", "v(pad)",
              *[f"v({stream}{bit})" for stream in ("ev", "od", "er") for bit in range(4)],
-             *[f"v(xrx.{tap}{side})" for tap in ("pre", "main", "post") for side in "pn"],
-             *[f"v(xrx.{deser}.{node})" for deser in ("xdeven", "xdodd") for node in ("sh0", "sh1", "sh2", "sh3", "wordclk")]]
+             *[f"v(xrx.{tap}{side})" for tap in ("pre", "main", "post") for side in "pn"]]
     # Only these vectors are kept, since every node of this deck at every timepoint would need several GB
     deck += [".save " + " ".join(saved) + " i(vrx)"]
     # The analysis is started from the control block alone, because a .tran card there as well runs it twice in batch mode
@@ -244,13 +245,13 @@ def sampling_instants(columns, vdd, aperture=0.0):
 
 
 def read_words(columns, vdd, after):
-    """Bits from the deserialiser outputs in time order, read WORD_READ after each word clock edge."""
+    """Bits from the deserialiser outputs in time order, as each 250 MHz edge captures them."""
     edges = measure.crossings(columns["time"], columns["v(dck250)"], vdd / 2)
-    edges = edges[(edges > after) & (edges + WORD_READ <= columns["time"][-1] + 1e-12)]
+    edges = edges[(edges > after) & (edges <= columns["time"][-1] + 1e-12)]
     if edges.size < 2:
         raise ValueError("fewer than two word clocks after the chain filled")
     bits = []
-    for edge in edges + WORD_READ:
+    for edge in edges:
         # The odd stream is retimed onto CK, so at each CK edge the pair is (even k, odd k-1)
         for index in range(4):
             for stream in ("od", "ev"):
@@ -298,11 +299,14 @@ def eye_figures(sampled):
     return height, -measure.eye_centre(SCAN, opening) / UI, measure.sampling_margin(SCAN, opening) / UI
 
 
-def handoff(columns, vdd):
-    """Worst setup and hold over the even and odd word registers."""
-    margins = [measure.handoff_margins(columns["time"], [columns[f"v(xrx.{deser}.sh{bit})"] for bit in range(4)],
-                                       columns[f"v(xrx.{deser}.wordclk)"], vdd / 2) for deser in ("xdeven", "xdodd")]
-    return min(setup for setup, _ in margins), min(hold for _, hold in margins)
+def handoff(columns, vdd, after=HANDOFF_AFTER):
+    """Least setup and hold of every deserialiser's word outputs about the 250 MHz capture edges after 'after'."""
+    names = ["time", "v(dck250)", *[f"v({stream}{bit})" for stream in ("ev", "od", "er") for bit in range(4)]]
+    missing = [name for name in names if name not in columns]
+    if missing:
+        raise RuntimeError(f"the read waveform lacks {', '.join(missing)}")
+    return measure.handoff_margins(columns["time"], [columns[name] for name in names[2:]], columns["v(dck250)"],
+                                   vdd / 2, after=after)
 
 
 def analyse_read(folders, plan, vdd, aperture):
@@ -326,7 +330,7 @@ def analyse_read(folders, plan, vdd, aperture):
     decks = [(columns, instants) for columns, (_, _, instants, _) in zip(runs, sampled)]
     figures["ck_settle_ui"] = measure.ck_settle(decks, ("v(xrx.ck)", "v(xrx.ckb)"), vdd / 2, 1e-9, aperture) / UI
 
-    # hand-off from the shift registers to the word registers
+    # word outputs at the 250 MHz capture
     margins = [handoff(columns, vdd) for columns in runs]
     figures["handoff_setup_ps"] = 1e12 * min(setup for setup, _ in margins)
     figures["handoff_hold_ps"] = 1e12 * min(hold for _, hold in margins)
@@ -435,7 +439,8 @@ def lane_bench(vdd, folder, jobs):
 
         plan = read_plan()
         read_folders = [folder / f"read{index}" for index in range(len(plan))]
-        read_jobs = [pool.submit(ngspice.timed, ngspice.run, read_deck(part, codes, hold, path, vdd), path, "read")
+        flight = results["wck_flight"]
+        read_jobs = [pool.submit(ngspice.timed, ngspice.run, read_deck(part, codes, hold, path, vdd, flight), path, "read")
                      for part, path in zip(plan, read_folders)]
         read_logs = []
         for index, job in enumerate(read_jobs):
@@ -447,7 +452,7 @@ def lane_bench(vdd, folder, jobs):
     read = analyse_read(read_folders, plan, vdd, aperture)
     written = write.analyse(folder / "write", write_bits, vdd=vdd)
     charge = sum(ngspice.values(log)["qrx"] for log in read_logs)
-    span = sum(read_stop(part) - DRAM_START for part in plan)
+    span = sum(read_stop(part, flight) - DRAM_START for part in plan)
     energy = -charge * vdd / (span / UI)
 
     # The tt code's instant comes from this corner's trim sweep, not from a read run at that code

@@ -94,13 +94,17 @@ def eye_at_instants(time, volts, instants, bits, half_window, points=11):
     return float(min(openings))
 
 
-def handoff_margins(time, data, clock, threshold):
+def handoff_margins(time, data, clock, threshold, after=None):
     """Setup and hold of a register clocked by 'clock' (rising) whose inputs are the waveforms in 'data'.
 
     Setup is the least time from any input's last change to a clock edge, hold the least time from an
-    edge to any input's next change.
+    edge to any input's next change, over the edges after 'after' that have changes on both sides.
     """
+    if not data:
+        raise ValueError("no input waveform")
     edges = crossings(time, clock, threshold)
+    if after is not None:
+        edges = edges[edges > after]
     changes = numpy.sort(numpy.concatenate([numpy.concatenate([crossings(time, wave, threshold, True),
                                                                crossings(time, wave, threshold, False)]) for wave in data]))
     if edges.size < 2 or changes.size < 2:

@@ -8,10 +8,11 @@ UI = lane.UI
 
 
 def word_columns(words):
-    """Deserialiser outputs that change after each rising edge of a 250 MHz word clock at 1, 5, 9 ... ns."""
+    """Deserialiser outputs that change half way between the rising edges of a 250 MHz word clock at
+    1, 5, 9 ... ns, so the edge at 1 ns captures the first word."""
     time = numpy.arange(0, 4e-9 * (len(words) + 1), 10e-12)
     columns = {"time": time, "v(dck250)": numpy.where(((time - 1e-9) % 4e-9) < 2e-9, VDD, 0.0) * (time >= 1e-9)}
-    index = numpy.clip(((time - 1.2e-9) // 4e-9).astype(int), 0, len(words) - 1)
+    index = numpy.clip(((time - 3e-9) // 4e-9).astype(int) + 1, 0, len(words) - 1)
     for stream in ("ev", "od"):
         for bit in range(4):
             levels = numpy.array([word[stream][bit] for word in words]) * VDD
@@ -111,25 +112,52 @@ def test_eye_height_takes_the_worse_deck():
 
 
 # HAND-OFF
-def handoff_columns(even, odd):
-    """Word clocks rising at 2, 6, 10 ns and shift registers changing (setup, hold) about them."""
-    time = numpy.linspace(0, 20e-9, 20001)
-    columns = {"time": time}
-    for deser, (setup, hold) in (("xdeven", even), ("xdodd", odd)):
-        columns[f"v(xrx.{deser}.wordclk)"] = numpy.where((time % 4e-9) < 2e-9, 0.0, VDD)
-        # changes every 1 ns, 'setup' before each word edge, so the next is 1 ns - setup after it
-        columns[f"v(xrx.{deser}.sh0)"] = numpy.where(((time - 2e-9 + setup) % 2e-9) < 1e-9, VDD, 0.0)
-        columns[f"v(xrx.{deser}.sh1)"] = numpy.where(((time - 2e-9 - hold) % 4e-9) < 2e-9, VDD, 0.0)
-        for bit in (2, 3):
-            columns[f"v(xrx.{deser}.sh{bit})"] = columns[f"v(xrx.{deser}.sh0)"]
+def handoff_columns(even, odd, error=(1.5e-9, 2.5e-9)):
+    """Capture edges at 2 ns + 4k and each stream's word outputs changing (setup, hold) about them."""
+    time = numpy.linspace(0, 40e-9, 40001)
+    columns = {"time": time, "v(dck250)": numpy.where((time % 4e-9) < 2e-9, 0.0, VDD)}
+    for stream, (setup, hold) in (("ev", even), ("od", odd), ("er", error)):
+        # words change 'hold' after each edge, except those at 2 ns - setup + 4k on the first output
+        later = numpy.where(((time - 2e-9 - hold) % 8e-9) < 4e-9, VDD, 0.0)
+        earlier = numpy.where(((time - 2e-9 + setup) % 8e-9) < 4e-9, VDD, 0.0)
+        columns[f"v({stream}0)"] = earlier
+        for bit in (1, 2, 3):
+            columns[f"v({stream}{bit})"] = later
     return columns
 
 
+def test_handoff_of_a_known_word_change():
+    setup, hold = lane.handoff(handoff_columns((300e-12, 600e-12), (1.5e-9, 2.5e-9)), VDD, after=5e-9)
+    assert setup == pytest.approx(300e-12, abs=3e-12)
+    assert hold == pytest.approx(600e-12, abs=3e-12)
+
+
 def test_handoff_takes_the_worse_deserialiser_in_both_orders():
-    first = lane.handoff(handoff_columns((300e-12, 600e-12), (450e-12, 400e-12)), VDD)
-    second = lane.handoff(handoff_columns((450e-12, 400e-12), (300e-12, 600e-12)), VDD)
+    first = lane.handoff(handoff_columns((300e-12, 1.6e-9), (1.4e-9, 400e-12)), VDD, after=5e-9)
+    second = lane.handoff(handoff_columns((1.4e-9, 400e-12), (300e-12, 1.6e-9)), VDD, after=5e-9)
     assert first == pytest.approx((300e-12, 400e-12), abs=3e-12)
     assert second == pytest.approx((300e-12, 400e-12), abs=3e-12)
+
+
+def test_handoff_counts_only_edges_after_the_start():
+    columns = handoff_columns((1.5e-9, 2.5e-9), (1.5e-9, 2.5e-9))
+    columns["v(ev1)"] = numpy.where(columns["time"] < 6.1e-9, VDD, 0.0)
+    assert lane.handoff(columns, VDD, after=5e-9)[1] == pytest.approx(100e-12, abs=3e-12)
+    assert lane.handoff(columns, VDD, after=7e-9)[1] == pytest.approx(2.5e-9, abs=3e-12)
+
+
+def test_handoff_refuses_missing_or_garbled_outputs():
+    columns = handoff_columns((1.5e-9, 2.5e-9), (1.5e-9, 2.5e-9))
+    del columns["v(od2)"]
+    with pytest.raises(RuntimeError):
+        lane.handoff(columns, VDD)
+    columns = handoff_columns((1.5e-9, 2.5e-9), (1.5e-9, 2.5e-9))
+    columns["v(er3)"][500] = numpy.nan
+    with pytest.raises(ValueError):
+        lane.handoff(columns, VDD)
+    columns = handoff_columns((1.5e-9, 2.5e-9), (1.5e-9, 2.5e-9))
+    with pytest.raises(ValueError):
+        lane.handoff(columns, VDD, after=39e-9)
 
 
 # APERTURE

@@ -123,6 +123,22 @@ even and odd deserialisers in line order is odd q0, even q0, odd q1, even q1, od
 even q3, q0 being the oldest bit of each. The error stream follows the even stream. The bench's
 250 MHz clock takes the words on its rising edge. The gearbox must use this order.
 
+Word hand-off
+-------------
+
+Each deserialiser holds its word for 4 ns in a word register on CK, so the 250 MHz capture does not
+see CK move as the trim code changes. The three word registers load together on one CK edge in four,
+from a word clock that the load cell ``deser_load`` gates out of CK. The load cell samples ck250 on
+CKB's rising edges while the trim code's top bit is clear, and on CK's while it is set, where CK has
+moved by about half the trim's reach. Two more flops then place the load 1.5 cycles after the first
+high sample, so the words change near the middle of the 4 ns between capture edges.
+
+The word boundary follows ck250, so the bench's ck250 must keep its edges away from the strobe flops'
+sampling instants at every corner and code. It rises ``WORD_PHASE`` (``koltap.deck``) after a rising
+WCK crossing at the pad, modulo one WCK period, in the hand-off bench and in the lane. The value holds
+for the trim's present reach and must be set again when the reach changes, from the strobe margins
+that the hand-off bench prints.
+
 Blocks
 ------
 
@@ -183,8 +199,11 @@ Blocks
      - d ck q vdd vss
      - transparent while CK is high
    * - ``deser4``
-     - d ck ck500 ck250 q0..q3 vdd vss
-     - shift register on ``ck`` (wired to CKB), word register on ck250; ck500 unused
+     - d ck wclk wclkb q0..q3 vdd vss
+     - shift register on ``ck`` (wired to CKB), word register on the word clock with clocked keepers
+   * - ``deser_load``
+     - ck ck250 msb wclk wclkb vdd vss
+     - samples ck250 on CKB, or on CK with ``msb`` set, and gates CK into the word clock one cycle in four
    * - ``phase_trim``
      - ap an bp bn cp cn outp outn ph0..ph4 vctrl nbias vdd vss
      - interpolator between clock-section taps five cells apart, binary unit groups of 1, 2, 4 and

@@ -471,6 +471,29 @@ Samplers and clock buffer
 - The lock from a discharged filter at ff_cold was still moving at the end of the 500 ns run. The
   discharged runs now last 800 ns.
 
+Deserialisers
+-------------
+
+- The first word register of the rebuilt deserialiser had flops with a weak inverter that is never
+  clocked as the keeper of both latches (minimum width, L = 0.5 um). At tt the keepers won against the
+  pass gates, and the latch nodes stayed near mid-rail. A minimum keeper behind two always-on devices of
+  L = 2 um wrote, but doubled clock to output to about 150 ps at tt, and a longer series device was no
+  weaker, because its channel charge feeds the keeper during the write.
+- Keepers on the word register's slaves alone, 0.42/1 um pmos and 0.42/2.5 um nmos, wrote at tt
+  (about 280 ps clock to output) but not at ss_cold, where the pass gate lifted the slave node to
+  0.94 V only and no word output ever changed. The word register's slaves now have clocked keepers that
+  are cut off while the slave is open. The other latches hold at most half a 1 GHz cycle and have none.
+- A strobe that samples ck250 on CKB alone must see CK move by its spread over the corners, about 300 ps
+  at the strobe flop, plus the trim's reach, and still leave ck250's edge clear somewhere in the 1 ns
+  period. With the 5-bit trim (360 to 400 ps) that leaves about 330 ps, but a trim of about 650 ps
+  would leave about 60 ps. The load cell therefore samples on CK in the upper half of the codes, which
+  leaves about 200 ps at either reach, though at a different bench phase, and puts the closest
+  sampling instants at the two codes either side of the top bit's change.
+- The sign-off netlister moves a nested subcircuit to the top level, so two cells with a nested flop of
+  the same name clashed (ngspice ignored the second definition), and a second subcircuit in the
+  deserialiser's file that the deserialiser does not place was left out of the netlist. The load cell
+  is a leaf cell of its own with its own flop.
+
 CML clock path and phase trim
 -----------------------------
 

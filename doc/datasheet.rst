@@ -139,6 +139,74 @@ WCK crossing at the pad, modulo one WCK period, in the hand-off bench and in the
 for the trim's present reach and must be set again when the reach changes, from the strobe margins
 that the hand-off bench prints.
 
+Bench ``deser_handoff`` locks the delay loop at the corner, holds Vctrl on the loop filter and runs
+the clock path from a WCK bench source with the samplers, the retime latch, the load cell and the three
+deserialisers on PRBS7 at the combiner output. It checks every captured word at the trim's first and
+last codes and measures the strobe alone at the two codes either side of the top bit's change. The
+figures below are from commit f68ea90 with the 5-bit trim (codes 0, 15, 16 and 31), in ps.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+   * - capture setup and hold, code 0
+     - 1585, 2300
+     - 1373, 2482
+     - 1290, 2568
+     - 1774, 2130
+   * - capture setup and hold, code 31
+     - 2202, 1686
+     - 1975, 1884
+     - 1923, 1928
+     - 2392, 1519
+   * - strobe setup and hold, code 0
+     - 536, 464
+     - 636, 364
+     - 707, 293
+     - 421, 578
+   * - strobe setup and hold, code 15
+     - 741, 259
+     - 849, 149
+     - 905, 94
+     - 622, 377
+   * - strobe setup and hold, code 16
+     - 200, 798
+     - 295, 700
+     - 330, 666
+     - 99, 899
+   * - strobe setup and hold, code 31
+     - 363, 633
+     - 466, 529
+     - 479, 516
+     - 267, 729
+   * - word register load, setup and hold, least of both codes
+     - 589, 373
+     - 585, 368
+     - 594, 361
+     - 586, 372
+   * - shift register input, setup and hold, least of both codes
+     - 330, 499
+     - 262, 505
+     - 281, 506
+     - 379, 493
+   * - word errors in 168 bits
+     - 0
+     - 0
+     - 0
+     - 0
+   * - CPU seconds, lock and all runs
+     - 287
+     - 260
+     - 274
+     - 310
+
+The flop after the strobe flop and the load enable are paths on one clock, whose hold is the clock
+to output of the flop before them: 32 ps and 75 ps at ff_cold, the least of the four corners.
+
 Blocks
 ------
 

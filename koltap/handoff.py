@@ -277,8 +277,8 @@ def analyse(waves, upper, settle=SETTLE):
     The strobe margin is that of the flop on CK in the upper half of the trim codes ('upper') and of
     the flop on CKB in the lower half.
 
-    The captured words are those at ck250's rising edges after 'settle' that a later word load
-    follows. The even and error bits shifted in at a bit-clock edge were sampled at the CK edge
+    The captured words are those at ck250's rising edges between the first word load after 'settle'
+    and the last load. The even and error bits shifted in at a bit-clock edge were sampled at the CK edge
     before it. The odd bit was sampled at the CKB edge before that CK edge, because the retime
     latch holds it for half a cycle, so each word pairs even bit k with odd bit k-1.
     """

@@ -103,7 +103,8 @@ def read_deck(part, codes, hold, folder, vdd, flight):
     bits = part["stream"]
     stop = read_stop(part, flight)
     aggressors = [bits[shift:] + bits[:shift] for shift in AGGRESSOR_SHIFTS]
-    wck = [index % 2 for index in range(len(bits) + 4)]
+    # WCK runs to the end, because the last word is loaded on CK
+    wck = [index % 2 for index in range(int(numpy.ceil((stop - DRAM_START) / UI)) + 1)]
     deck = ["koltap read lane", f'.include "{os.environ["SIGNOFF_HEADER"]}"', f'.include "{os.environ["SIGNOFF_NETLIST"]}"',
             "* driver legs merged by koltap.write.merged_legs from the cells above", write.merged_legs(ngspice.netlist()),
             *[f'.include "{ROOT / "circuits" / "top" / level}.sp"' for level in READ_LEVELS], f'.include "{CHANNEL}"', OPTIONS]

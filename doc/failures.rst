@@ -493,6 +493,10 @@ Deserialisers
   the same name clashed (ngspice ignored the second definition), and a second subcircuit in the
   deserialiser's file that the deserialiser does not place was left out of the netlist. The load cell
   is a leaf cell of its own with its own flop.
+- The first lane at tt with these deserialisers made one read error in 127, the last compared bit of the
+  second deck. Its WCK source stopped after as many bits as DQ sent, so CK stopped near 48 ns, before
+  the last word's load, and the last captures read an older word again. The read decks' WCK now runs
+  to their end, and the lane at tt then made no error.
 
 CML clock path and phase trim
 -----------------------------

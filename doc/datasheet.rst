@@ -186,9 +186,10 @@ Blocks
      - d ck ck500 ck250 q0..q3 vdd vss
      - shift register on ``ck`` (wired to CKB), word register on ck250; ck500 unused
    * - ``phase_trim``
-     - ap an bp bn cp cn outp outn ph0..ph4 vctrl nbias vdd vss
-     - interpolator between clock-section taps five cells apart, binary unit groups of 1, 2, 4 and
-       8 with their own pairs, ph4 selects the segment, the cell's load and varactor
+     - ap an bp bn cp cn dp dn ep en outp outn ph0..ph5 vctrl nbias vdd vss
+     - interpolator between five clock-section taps five cells apart, binary unit groups of 1, 2, 4
+       and 8 with their own pair on every tap, ph4 and ph5 select the segment through a decoder, the
+       cell's load and varactor
    * - ``clock_buffer``
      - inp inn ckp ckn nbias vdd vss
      - resistive gain stage and push-pull mirror stage on 16 bias units each, one inverter a side
@@ -196,7 +197,7 @@ Blocks
 Bias inputs named ``ibias`` take 20 uA from the chip's reference, which the benches supply as an ideal
 current source. It is the only ideal source at the IP's boundary. The levels above the leaves are
 ``delay_section`` (twelve cells), ``delay_line`` (two sections and an 84 fF pad on the post output),
-``clock_section`` (eleven cells and the trim), ``dll_replica``, ``rx_bit``, ``tx_driver`` and
+``clock_section`` (twenty-nine cells, the first fed crossed, and the trim), ``dll_replica``, ``rx_bit``, ``tx_driver`` and
 ``tx_bit`` in ``circuits/top``. The lane and the block runs write merged copies of the driver leg
 cells (every element at m=6 or m=4), because ngspice drops an instance m= on a kit subcircuit.
 

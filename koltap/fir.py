@@ -86,7 +86,7 @@ def receive_bit(vdd, vctrl, codes, pad, start=None):
         *sources,
         "vcal cal 0 0",
         # The trim code only moves the held clock path, so it stays at zero
-        *[f"vph{bit} ph{bit} 0 0" for bit in range(5)],
+        *[f"vph{bit} ph{bit} 0 0" for bit in range(6)],
         "vck500 ck500 0 0",
         "vck250 ck250 0 0",
         # WCK is held, so the samplers and deserialisers stay still and load the combiner as inputs
@@ -99,7 +99,7 @@ def receive_bit(vdd, vctrl, codes, pad, start=None):
         "* READ BIT",
         f"xrx {pad} wckp wckn vref vctrl nbias cal " + " ".join(
             f"{name}{bit}" for name in ("cpre", "cmain", "cpost", "coff", "csw") for bit in range(6)) +
-        " ph0 ph1 ph2 ph3 ph4 ck500 ck250 ev0 ev1 ev2 ev3 od0 od1 od2 od3 er0 er1 er2 er3"
+        " ph0 ph1 ph2 ph3 ph4 ph5 ck500 ck250 ev0 ev1 ev2 ev3 od0 od1 od2 od3 er0 er1 er2 er3"
         " ibias_pre ibias_crx ibias_comb ibias_sw ibias_dly vdd 0 rx_bit",
         # The varactor model's charge overflows in the first Newton steps from zero, so the
         # section nodes start at the CML common mode, or at a solution found before.

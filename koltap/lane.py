@@ -35,8 +35,10 @@ CODE_SOURCE = "tap codes searched and trim code set on the model at this corner,
 ASSUMPTIONS = (f"model estimates at BER {model.TARGET_BER:g} with {model.JITTER_RMS * 1e12:g} ps rms clock jitter, "
                f"{model.NOISE_RMS * 1e3:g} mV rms noise at DQ against VREF, the {model.SLICER_OFFSET * 1e3:g} mV raw 3 sigma "
                f"slicer offset in the worse direction and offsets drawn with seed {model.OFFSET_SEED}")
-TT_TRIM_CODE = 11  # the code that the lane trained at tt
-TRIM_CODES = sorted({*range(0, 32, 2), 31, TT_TRIM_CODE})  # every other code, to halve the sweep
+TT_TRIM_CODE = 11  # the code that the model trained at tt
+# Every other code halves the sweep. The tt code's neighbours are kept, so the tt code is picked from
+# the same choice as on the whole sweep.
+TRIM_CODES = sorted({*range(0, trim.CODES, 2), trim.CODES - 1, *range(TT_TRIM_CODE - 1, TT_TRIM_CODE + 2)})
 
 # DIVIDED CLOCKS
 # The bench's 500 MHz and 250 MHz clocks for the deserialisers, one phase at every corner, set so that
@@ -134,12 +136,12 @@ def read_deck(part, codes, hold, folder, vdd):
     # RECEIVE BIT
     deck += code_lines("cpre", codes["pre"]) + code_lines("cmain", codes["main"]) + code_lines("cpost", codes["post"])
     deck += code_lines("coff", offset_code(codes["offset"])) + code_lines("csw", codes["swing"])
-    deck += code_lines("ph", codes["trim"], bits=5)
+    deck += code_lines("ph", codes["trim"], bits=trim.BITS)
     deck += [f"ib{name} vdd ib_{name} 20u" for name in ("pre", "crx", "comb", "sw", "dly")]
     deck += ["vcal cal 0 0"]
     deck += bench_clock("dck500", 2e-9, word_delay(part)) + bench_clock("dck250", 4e-9, word_delay(part))
     deck += ["xrx pad wckp wckn vref vctrl nbias cal", f"+ {ports('cpre')} {ports('cmain')}", f"+ {ports('cpost')} {ports('coff')}",
-             f"+ {ports('csw')} {ports('ph', 5)} dck500 dck250", f"+ {ports('ev', 4)} {ports('od', 4)} {ports('er', 4)}",
+             f"+ {ports('csw')} {ports('ph', trim.BITS)} dck500 dck250", f"+ {ports('ev', 4)} {ports('od', 4)} {ports('er', 4)}",
              "+ ib_pre ib_crx ib_comb ib_sw ib_dly vdd 0 rx_bit"]
 
     # VCTRL HOLD

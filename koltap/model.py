@@ -347,10 +347,9 @@ class Corner:
 
     def trained_code(self, nominal_centre):
         """Trim code whose farther instant, even or odd, lies nearest the nominal eye centre."""
-        distances = []
-        for code in self.blocks["trim"]["codes"]:
-            distances.append(max(abs(instant) for instant in self.instants(code, nominal_centre)))
-        return self.blocks["trim"]["codes"][int(numpy.argmin(distances))]
+        trim = self.blocks["trim"]
+        lead = self.source_centre + self.blocks["wck_flight"] + self.blocks["aperture"] - nominal_centre
+        return pick_trim_code(trim["codes"], trim["delay"], trim["spacing"], lead)
 
     # NOISE-FREE EYE
     def noise_free(self, codes, trim_code, centre=None, aggressor_shifts=AGGRESSOR_SHIFTS, time_step=TIME_STEP):
@@ -406,6 +405,30 @@ class Corner:
                 "figures": eye["by_trim_code"][trained],
                 "noise_free": {code: self.noise_free(codes, code) for code in compared},
                 "statistical": {code: eye["by_trim_code"][code] for code in compared}}
+
+
+# TRIM CODE
+def pick_trim_code(codes, delays, spacings, lead):
+    """Trim code whose farther instant, even or odd, lies nearest the eye centre, from a sweep whose
+    delay rises with every code. 'lead' is the even instant less the eye centre at zero trim delay.
+    Each instant is taken within half a UI of the centre, as every bit's eye is the same."""
+    codes = [_code(code, "trim code") for code in codes]
+    delays, spacings = _array(delays, "trim delay", len(codes)), _array(spacings, "trim spacing", len(codes))
+    lead = _number(lead, "instant lead")
+    if len(set(codes)) != len(codes):
+        raise ValueError("the trim codes repeat")
+    order = numpy.argsort(codes)
+    codes, delays, spacings = [codes[index] for index in order], delays[order], spacings[order]
+
+    # A step back would give two codes for one instant, and training could settle on either
+    if numpy.any(numpy.diff(delays) <= 0):
+        steps = numpy.flatnonzero(numpy.diff(delays) <= 0)
+        raise ValueError(f"the trim sweep is not monotonic from code {codes[steps[0]]} to {codes[steps[0] + 1]}")
+
+    even = lead + delays
+    odd = even + spacings - UI
+    folded = [numpy.abs((instant + UI / 2) % UI - UI / 2) for instant in (even, odd)]
+    return codes[int(numpy.argmin(numpy.maximum(*folded)))]
 
 
 # DISTRIBUTIONS

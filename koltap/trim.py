@@ -12,9 +12,13 @@ CHANNEL = ROOT / "build" / "channel" / "channel.sp"
 LEVELS = [ROOT / "circuits" / "top" / "clock_section.sp"]
 UI = 500e-12
 PERIOD = 1e-9              # WCK
-CODES = 32
-HOLD = 3 * PERIOD          # each code is held three WCK periods and the middle one is measured
+CODES = 64
+BITS = 6
+HOLD = 3 * PERIOD
 START = 13e-9              # channel, bias and cells settle to 1 ps before the first code
+# The measured CK cycle ends this long before the next code, so that its CK fall and CKB rise have
+# left the interpolator before the code changes (the converter is 205 ps at its fastest).
+GUARD = 0.35e-9
 EDGE = 80e-12
 CODE_EDGE = 50e-12
 STEP = "5p"
@@ -51,7 +55,7 @@ def deck(vdd, vctrl, codes, folder):
     for code in codes:
         if not 0 <= code < CODES:
             raise ValueError(f"trim code {code} is outside 0..{CODES - 1}")
-    stop = START + len(codes) * HOLD
+    stop = START + len(codes) * HOLD + PERIOD / 2
     wck, wckc = _wck(vdd, stop)
     lines = [
         "koltap clock path and phase trim",
@@ -69,7 +73,7 @@ def deck(vdd, vctrl, codes, folder):
         "ibias_dly vdd ibias_dly 20u",
         "ibias_crx vdd ibias_crx 20u",
         "xbias nbias ibias_dly vdd 0 cgm_bias",
-        *[_code_source(bit, list(codes), vdd) for bit in range(5)],
+        *[_code_source(bit, list(codes), vdd) for bit in range(BITS)],
         "",
         "* WCK FROM THE DRAM BENCH",
         f"vwckt wckt_src 0 PWL({wck})",
@@ -86,7 +90,7 @@ def deck(vdd, vctrl, codes, folder):
         "xcrx wckp wckn crxp crxn ibias_crx vdd 0 clock_rx",
         "xcrxcapp crxp 0 sky130_fd_pr__cap_mim_m3_1 w=5 l=5",
         "xcrxcapn crxn 0 sky130_fd_pr__cap_mim_m3_1 w=5 l=5",
-        "xcsec crxp crxn csecp csecn ph0 ph1 ph2 ph3 ph4 vctrl nbias vdd 0 clock_section",
+        f"xcsec crxp crxn csecp csecn {' '.join(f'ph{bit}' for bit in range(BITS))} vctrl nbias vdd 0 clock_section",
         "xcbuf csecp csecn ck ckb nbias vdd 0 clock_buffer",
         "cw_ck ck 0 20f",
         "cw_ckb ckb 0 20f",
@@ -152,41 +156,57 @@ def _columns(columns, names):
     return time, waves
 
 
-def analyse(columns, codes, vdd, start=START, hold=HOLD, period=PERIOD):
+def analyse(columns, codes, vdd, start=START, hold=HOLD, period=PERIOD, guard=GUARD):
     """Per code: delay from the WCK pad crossing to the CK rising crossing, delay from the trim
     output's crossing to CK (converter and inverter), CK high time and CK to CKB spacing.
 
-    Each code is measured on the WCK rising crossing in the middle period of its hold, because the
-    edges in the first nanosecond after a change of several bits can still be 20 ps off, and the
-    measured cycle must end before the next code is applied."""
+    Each code is measured on the last CK rising edge that ends 'guard' before the next code. CK
+    can follow WCK by more than a period at the late codes, so the delay is taken from the latest
+    WCK crossing before that edge and then unwrapped along the codes, whose steps are far below half
+    a period. The first code's delay lies within one period."""
     time, waves = _columns(columns, ["v(wckp)", "v(wckn)", "v(csecp)", "v(csecn)", "v(ck)", "v(ckb)"])
     wck = _rising(time, waves["v(wckp)"] - waves["v(wckn)"], 0.0)
     trim = _rising(time, waves["v(csecp)"] - waves["v(csecn)"], 0.0)
     ck_rise = _rising(time, waves["v(ck)"], vdd / 2)
     ck_fall = _falling(time, waves["v(ck)"], vdd / 2)
     ckb_rise = _rising(time, waves["v(ckb)"], vdd / 2)
+    if hold - guard < period:
+        raise ValueError(f"a hold of {hold:.3e} s leaves no whole period before the guard")
     result = {"delay": [], "converter": [], "high": [], "spacing": []}
     for index, _ in enumerate(codes):
-        first = start + index * hold + period
-        pad = wck[(wck >= first) & (wck < first + period)]
-        if pad.size != 1:
-            raise ValueError(f"code window {index} holds {pad.size} WCK rising crossings where one is expected")
-        after = ck_rise[ck_rise > pad[0]]
-        if not after.size or after[0] - pad[0] >= period:
-            raise ValueError(f"no CK rising edge within a period of the WCK crossing at {pad[0]:.4e} s")
-        edge = after[0]
+        change = start + (index + 1) * hold
+        if change > time[-1]:
+            raise ValueError(f"the run ends before code window {index} does")
+        edges = ck_rise[(ck_rise >= change - guard - period) & (ck_rise < change - guard)]
+        if edges.size != 1:
+            raise ValueError(f"code window {index} holds {edges.size} CK rising edges where one is expected")
+        edge = edges[0]
+        pad = wck[(wck < edge) & (wck >= edge - period)]
         entry = trim[(trim < edge) & (trim > edge - period)]
         fall = ck_fall[ck_fall > edge]
         odd = ckb_rise[ckb_rise > edge]
+        if not pad.size:
+            raise ValueError(f"no WCK rising crossing within a period before the CK edge at {edge:.4e} s")
         if not entry.size or not fall.size or not odd.size:
             raise ValueError(f"the clock path has no complete cycle after {edge:.4e} s")
-        if odd[0] >= first + hold:
+        converter = edge - entry[-1]
+        if max(fall[0], odd[0]) - converter >= change:
             raise ValueError(f"the cycle measured for code window {index} runs into the next code")
-        result["delay"].append(edge - pad[0])
-        result["converter"].append(edge - entry[-1])
+        result["delay"].append(edge - pad[-1])
+        result["converter"].append(converter)
         result["high"].append(fall[0] - edge)
         result["spacing"].append(odd[0] - edge)
-    return {name: numpy.array(values) for name, values in result.items()}
+    result = {name: numpy.array(values) for name, values in result.items()}
+    result["delay"] = unwrap(result["delay"], period)
+    return result
+
+
+def unwrap(delays, period=PERIOD):
+    """Delays known within a period, each moved by whole periods to lie within half a period of the one before."""
+    delays = numpy.array(delays, float)
+    for index in range(1, delays.size):
+        delays[index] -= period * numpy.round((delays[index] - delays[index - 1]) / period)
+    return delays
 
 
 def trim_figures(delays):

@@ -219,7 +219,7 @@ def test_cells_in_counts_delay_cell_instances(tmp_path):
     level.write_text(".subckt two a b\nx1 a b c d v n vdd vss delay_cell\nx2 c d e f v n vdd vss delay_cell\n"
                      "xd vdd e t vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15\n.ends\n")
     assert delay_loop.cells_in(level) == 2
-    assert delay_loop.cells_in(delay_loop.CLOCK_SECTION) == 11
+    assert delay_loop.cells_in(delay_loop.CLOCK_SECTION) == 29
 
 
 def test_cells_in_fails_on_a_level_without_cells(tmp_path):

@@ -333,3 +333,55 @@ def test_stream_counts_the_next_bit_as_a_pre_cursor():
         threshold = numpy.where(line % 2 == 0, thresholds[:, :1], thresholds[:, 1:2])
         assert numpy.array_equal(out["data"][word], (level > threshold).astype(int))
     assert 0 < (out["data"] != out["sent"]).sum() < 0.25 * out["data"].size
+
+
+# TRIM CODE
+SWEEP = numpy.arange(64)
+
+
+def test_picks_the_code_nearest_the_centre():
+    delays = 10e-12 * SWEEP
+    assert model.pick_trim_code(list(SWEEP), delays, [UI] * 64, -272e-12) == 27
+    assert model.pick_trim_code(list(SWEEP), delays, [UI] * 64, -278e-12) == 28
+
+
+def test_pick_weighs_the_farther_of_the_two_instants():
+    # the odd instant sits 8 ps after the even one, so the pair centres best with the even one 4 ps early
+    delays = 10e-12 * SWEEP
+    spacings = [UI + 8e-12] * 64
+    assert model.pick_trim_code(list(SWEEP), delays, spacings, -266e-12) == 26
+    assert model.pick_trim_code(list(SWEEP), delays, spacings, -270e-12) == 27
+
+
+def test_pick_sorts_the_codes():
+    order = numpy.random.default_rng(4).permutation(64)
+    delays = 10e-12 * order
+    assert model.pick_trim_code(list(order), delays, [UI] * 64, -272e-12) == 27
+
+
+@pytest.mark.parametrize("nearer", [5, 55])
+def test_pick_takes_the_nearer_of_two_instants_a_ui_apart(nearer):
+    # codes 5 and 55 sample one UI apart, and the nearer one lies 1 ps from the centre, the other 3 ps
+    delays = 10e-12 * SWEEP
+    delays[nearer] -= 2e-12
+    assert model.pick_trim_code(list(SWEEP), delays, [UI] * 64, -47e-12) == nearer
+
+
+@pytest.mark.parametrize("where, value", [(30, 285e-12), (30, 290e-12), (0, 10e-12)])
+def test_pick_refuses_a_sweep_that_steps_back_or_stays(where, value):
+    delays = 10e-12 * SWEEP
+    delays[where] = value
+    with pytest.raises(ValueError, match="not monotonic"):
+        model.pick_trim_code(list(SWEEP), delays, [UI] * 64, -272e-12)
+
+
+@pytest.mark.parametrize("codes, delays, spacings", [
+    (list(SWEEP), 10e-12 * SWEEP[:63], [UI] * 64),
+    (list(SWEEP), [float("nan")] * 64, [UI] * 64),
+    (list(SWEEP), 10e-12 * SWEEP, "500 ps"),
+    ([0, 1, 1], [0.0, 1e-11, 2e-11], [UI] * 3),
+    ([0.0, 1.0, 2.0], [0.0, 1e-11, 2e-11], [UI] * 3),
+])
+def test_pick_refuses_a_garbled_sweep(codes, delays, spacings):
+    with pytest.raises(ValueError):
+        model.pick_trim_code(codes, delays, spacings, 0.0)

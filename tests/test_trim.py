@@ -73,12 +73,41 @@ def test_delay_is_taken_from_the_rising_wck_crossing():
     assert analyse(columns, 3)["delay"] == pytest.approx([900e-12] * 3, abs=0.5e-12)
 
 
+def test_delays_past_a_period_are_unwrapped():
+    delays = [970e-12, 985e-12, 1002e-12, 1020e-12]
+    result = analyse(clock_path(delays, converter=300e-12), len(delays))
+    assert result["delay"] == pytest.approx(delays, abs=0.5e-12)
+
+
+def test_unwrap_moves_whole_periods_only():
+    assert trim.unwrap([980e-12, 995e-12, 10e-12, 30e-12]) == pytest.approx([980e-12, 995e-12, 1010e-12, 1030e-12])
+    assert trim.unwrap([30e-12, 10e-12, 995e-12]) == pytest.approx([30e-12, 10e-12, -5e-12])
+
+
 # SWEEP FIGURES
 def test_sweep_figures_of_a_monotonic_sweep():
     figures = trim.trim_figures([0.0, 10e-12, 25e-12, 31e-12])
     assert figures["range"] == pytest.approx(31e-12)
     assert figures["step_max"] == pytest.approx(15e-12)
     assert figures["step_min"] == pytest.approx(6e-12)
+    assert figures["monotonic"]
+
+
+def test_sweep_in_reverse_code_order_is_neither_a_range_nor_monotonic():
+    figures = trim.trim_figures([31e-12, 25e-12, 10e-12, 0.0])
+    assert figures["range"] == pytest.approx(-31e-12)
+    assert not figures["monotonic"]
+
+
+def test_whole_six_bit_sweep_figures():
+    # four segments of 160 ps, each in sixteen steps of 9, 10 or 11 ps
+    steps = numpy.tile([9e-12, 11e-12, 10e-12, 10e-12], 16)[:trim.CODES - 1]
+    delays = numpy.concatenate([[300e-12], 300e-12 + numpy.cumsum(steps)])
+    figures = trim.trim_figures(delays)
+    assert figures["range"] == pytest.approx(steps.sum())
+    assert figures["range"] == pytest.approx(630e-12, abs=2e-12)
+    assert figures["step_max"] == pytest.approx(11e-12)
+    assert figures["step_min"] == pytest.approx(9e-12)
     assert figures["monotonic"]
 
 
@@ -112,7 +141,7 @@ def test_stopped_clock_fails():
 def test_run_shorter_than_the_codes_fails():
     columns = clock_path([400e-12] * 2)
     kept = columns["time"] < START + 2 * HOLD
-    with pytest.raises(ValueError, match="WCK"):
+    with pytest.raises(ValueError, match="ends before"):
         analyse({name: wave[kept] for name, wave in columns.items()}, 3)
 
 
@@ -137,12 +166,22 @@ def test_sweep_with_one_code_or_nan_fails():
 
 def test_codes_out_of_range_are_refused():
     with pytest.raises(ValueError):
-        trim.deck(VDD, 1.1, [0, 32], ".")
+        trim.deck(VDD, 1.1, [0, 64], ".")
+    with pytest.raises(ValueError):
+        trim.deck(VDD, 1.1, [-1, 0], ".")
 
 
 def test_cycle_running_into_the_next_code_fails():
-    columns = clock_path([400e-12] * 3)
+    # CK rises 0.36 ns before each code change and CKB leaves the interpolator 0.02 ns after it
+    columns = clock_path([340e-12] * 3, converter=120e-12)
     with pytest.raises(ValueError, match="next code"):
+        analyse(columns, 3)
+    assert analyse(clock_path([340e-12] * 3, converter=400e-12), 3)["delay"] == pytest.approx([340e-12] * 3, abs=0.5e-12)
+
+
+def test_hold_without_a_whole_period_is_refused():
+    columns = clock_path([400e-12] * 3)
+    with pytest.raises(ValueError, match="whole period"):
         trim.analyse(columns, [0, 1, 2], VDD, start=START, hold=1.1e-9)
 
 
@@ -158,14 +197,14 @@ def test_figures_of_a_whole_sweep():
     delays, result = whole_sweep()
     result["high"][7], result["spacing"][20] = 488e-12, 513e-12
     figures = trim.sweep_figures(delays, result)
-    assert figures["trim_range_ps"] == pytest.approx(310.0)
+    assert figures["trim_range_ps"] == pytest.approx(630.0)
     assert figures["trim_step_max_ps"] == pytest.approx(10.0)
     assert figures["converter_delay_min_ps"] == pytest.approx(270.0)
     assert figures["converter_delay_max_ps"] == pytest.approx(290.0)
     assert figures["ck_high_error_ps"] == pytest.approx(12.0)
     assert figures["ckb_spacing_error_ps"] == pytest.approx(13.0)
     assert figures["duty_error_ps"] == pytest.approx(13.0)
-    assert figures["delay_code31_ps"] == pytest.approx(1310.0)
+    assert figures["delay_code63_ps"] == pytest.approx(1630.0)
 
 
 def test_duty_error_is_the_worse_of_high_time_and_spacing():

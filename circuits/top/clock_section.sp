@@ -1,9 +1,13 @@
-.subckt clock_section inp inn outp outn ph0 ph1 ph2 ph3 ph4 vctrl nbias vdd vss
-* Eleven cells of the main line. The trim interpolates between the clock receiver's output and the
-* outputs of cells 5 and 10, five cells apart because a cell without the main line's tap load is
-* near 35 ps at lock. The first tap is the receiver itself, because the converter's delay grows at
-* ss_cold and the trim needs the earliest instant the path can give.
-x1 inp inn a1 b1 vctrl nbias vdd vss delay_cell
+.subckt clock_section inp inn outp outn ph0 ph1 ph2 ph3 ph4 ph5 vctrl nbias vdd vss
+* Twenty-nine cells of the main line. The trim interpolates between the outputs of cells 8, 13, 18,
+* 23 and 28, five cells apart because a cell without the main line's tap load is near 35 ps at
+* lock, so a segment of 16 steps stays under UI/32 a step.
+
+* HALF PERIOD SWAP
+* The first cell takes the receiver's output crossed, so CK follows the WCK edge one UI earlier
+* than the one it would follow uncrossed. The eight cells ahead of the first tap then place code 0
+* before the slow cold eye centre and keep the rising edge of CK on the even bits.
+x1 inn inp a1 b1 vctrl nbias vdd vss delay_cell
 x2 a1 b1 a2 b2 vctrl nbias vdd vss delay_cell
 x3 a2 b2 a3 b3 vctrl nbias vdd vss delay_cell
 x4 a3 b3 a4 b4 vctrl nbias vdd vss delay_cell
@@ -14,16 +18,34 @@ x8 a7 b7 a8 b8 vctrl nbias vdd vss delay_cell
 x9 a8 b8 a9 b9 vctrl nbias vdd vss delay_cell
 x10 a9 b9 a10 b10 vctrl nbias vdd vss delay_cell
 x11 a10 b10 a11 b11 vctrl nbias vdd vss delay_cell
+x12 a11 b11 a12 b12 vctrl nbias vdd vss delay_cell
+x13 a12 b12 a13 b13 vctrl nbias vdd vss delay_cell
+x14 a13 b13 a14 b14 vctrl nbias vdd vss delay_cell
+x15 a14 b14 a15 b15 vctrl nbias vdd vss delay_cell
+x16 a15 b15 a16 b16 vctrl nbias vdd vss delay_cell
+x17 a16 b16 a17 b17 vctrl nbias vdd vss delay_cell
+x18 a17 b17 a18 b18 vctrl nbias vdd vss delay_cell
+x19 a18 b18 a19 b19 vctrl nbias vdd vss delay_cell
+x20 a19 b19 a20 b20 vctrl nbias vdd vss delay_cell
+x21 a20 b20 a21 b21 vctrl nbias vdd vss delay_cell
+x22 a21 b21 a22 b22 vctrl nbias vdd vss delay_cell
+x23 a22 b22 a23 b23 vctrl nbias vdd vss delay_cell
+x24 a23 b23 a24 b24 vctrl nbias vdd vss delay_cell
+x25 a24 b24 a25 b25 vctrl nbias vdd vss delay_cell
+x26 a25 b25 a26 b26 vctrl nbias vdd vss delay_cell
+x27 a26 b26 a27 b27 vctrl nbias vdd vss delay_cell
+x28 a27 b27 a28 b28 vctrl nbias vdd vss delay_cell
+x29 a28 b28 a29 b29 vctrl nbias vdd vss delay_cell
 
 * PHASE TRIM
-xtrim inp inn a5 b5 a10 b10 outp outn ph0 ph1 ph2 ph3 ph4 vctrl nbias vdd vss phase_trim
+xtrim a8 b8 a13 b13 a18 b18 a23 b23 a28 b28 outp outn ph0 ph1 ph2 ph3 ph4 ph5 vctrl nbias vdd vss phase_trim
 
 * LAST CELL DUMMY
-* Cell 11 only gives cell 10 the same load as the other tap cells. It drives a pair's gates in
+* Cell 29 only gives cell 28 the same load as the other tap cells. It drives a pair's gates in
 * place of a next cell.
-xd1 vdd a11 dtail vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58  $ as the cell's pair
-xd2 vdd b11 dtail vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xd1 vdd a29 dtail vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58  $ as the cell's pair
+xd2 vdd b29 dtail vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 xdt dtail nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 m=2 mult=2 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ two bias units keep the pair in saturation
-cw_vctrl vctrl vss 20f  $ wire
-cw_nbias nbias vss 20f  $ wire
+cw_vctrl vctrl vss 60f  $ wire along 29 cells
+cw_nbias nbias vss 60f  $ wire along 29 cells
 .ends

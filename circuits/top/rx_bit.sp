@@ -1,7 +1,7 @@
 .subckt rx_bit dq wckp wckn vref vctrl nbias cal
 + cpre0 cpre1 cpre2 cpre3 cpre4 cpre5 cmain0 cmain1 cmain2 cmain3 cmain4 cmain5
 + cpost0 cpost1 cpost2 cpost3 cpost4 cpost5 coff0 coff1 coff2 coff3 coff4 coff5
-+ csw0 csw1 csw2 csw3 csw4 csw5 ph0 ph1 ph2 ph3 ph4 ck500 ck250
++ csw0 csw1 csw2 csw3 csw4 csw5 ph0 ph1 ph2 ph3 ph4 ph5 ck500 ck250
 + ev0 ev1 ev2 ev3 od0 od1 od2 od3 er0 er1 er2 er3
 + ibias_pre ibias_crx ibias_comb ibias_sw ibias_dly vdd vss
 
@@ -35,7 +35,7 @@ xcrx wckp wckn crxp crxn ibias_crx vdd vss clock_rx
 * The receiver sees the load that the preamp sees from the pre tap and its wire.
 xcrxcapp crxp vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5  $ about 50 fF
 xcrxcapn crxn vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5
-xcsec crxp crxn csecp csecn ph0 ph1 ph2 ph3 ph4 vctrl nbias vdd vss clock_section
+xcsec crxp crxn csecp csecn ph0 ph1 ph2 ph3 ph4 ph5 vctrl nbias vdd vss clock_section
 xcbuf csecp csecn ck ckb nbias vdd vss clock_buffer
 
 * WIRES

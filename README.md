@@ -20,7 +20,7 @@ to the deserialiser outputs, with every bit compared with those sent.
                                                             pre tap --^          main tap --^      post tap --^
                                                         combiner (3 x 6-bit tap DACs, offset DAC) -> even, odd and error samplers
                                                         -> odd stream retimed onto CK -> 3 x deser4
-        WCK pair -> channel -> clock_rx -> 11-cell clock section (Vctrl) -> phase_trim (5 bits) -> clock_buffer -> CK, CKB
+        WCK pair -> channel -> clock_rx -> 29-cell clock section (Vctrl) -> phase_trim (6 bits) -> clock_buffer -> CK, CKB
         500 MHz bench clock -> preamp copy -> replica section -> phase_detector (chopped) -> loop_filter -> Vctrl
 ```
 

@@ -15,6 +15,12 @@ xs1 ph4b ph5 seg1 vdd vss trim_nor
 xs2 ph4 ph5b seg2 vdd vss trim_nor
 xs3 ph4b ph5b seg3 vdd vss trim_nor
 
+* TAIL BIAS FILTER
+* The unit tails take nbias through an RC, because the charge that the switches kick into their
+* gates at a code change otherwise moves nbias, and with it every cell on it, for nanoseconds.
+xrb nbias tbias vss sky130_fd_pr__res_high_po w=0.35 l=10  $ about 11 kohm, no DC current flows
+xcb tbias vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22  $ about 1 pF, 11 ns with the resistor
+
 * LOAD
 xrcm vdd top vss sky130_fd_pr__res_high_po w=2 l=7  $ the delay cell's load, so the output sits at the cells' common mode and swing
 xrlp top outp vss sky130_fd_pr__res_high_po w=1 l=5.05
@@ -32,11 +38,11 @@ cw_outn outn vss 6f  $ wire
 * pairs shared by all units give a gm that follows the square root of the weight and steps of
 * 26 ps at the segment ends. The fixed unit has its bit tied low, so it always sits on the earlier
 * tap and every tap carries sixteen units of gate load.
-xg0 ap an bp bn cp cn dp dn ep en outp outn ph0 ph0b seg0 seg1 seg2 seg3 nbias vss trim_group m=1
-xg1 ap an bp bn cp cn dp dn ep en outp outn ph1 ph1b seg0 seg1 seg2 seg3 nbias vss trim_group m=2
-xg2 ap an bp bn cp cn dp dn ep en outp outn ph2 ph2b seg0 seg1 seg2 seg3 nbias vss trim_group m=4
-xg3 ap an bp bn cp cn dp dn ep en outp outn ph3 ph3b seg0 seg1 seg2 seg3 nbias vss trim_group m=8
-xgf ap an bp bn cp cn dp dn ep en outp outn vss vdd seg0 seg1 seg2 seg3 nbias vss trim_group m=1
+xg0 ap an bp bn cp cn dp dn ep en outp outn ph0 ph0b seg0 seg1 seg2 seg3 tbias vss trim_group m=1
+xg1 ap an bp bn cp cn dp dn ep en outp outn ph1 ph1b seg0 seg1 seg2 seg3 tbias vss trim_group m=2
+xg2 ap an bp bn cp cn dp dn ep en outp outn ph2 ph2b seg0 seg1 seg2 seg3 tbias vss trim_group m=4
+xg3 ap an bp bn cp cn dp dn ep en outp outn ph3 ph3b seg0 seg1 seg2 seg3 tbias vss trim_group m=8
+xgf ap an bp bn cp cn dp dn ep en outp outn vss vdd seg0 seg1 seg2 seg3 tbias vss trim_group m=1
 .ends
 
 .subckt trim_group ap an bp bn cp cn dp dn ep en outp outn bit bitb seg0 seg1 seg2 seg3 nbias vss

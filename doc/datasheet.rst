@@ -75,7 +75,8 @@ that Vctrl, the block runs below. The results go to ``blocks.json`` in the run f
    * - a 62-bit PRBS transient whose pad waveform is the channel's, through 40 ohm
      - FIRs fitted by least squares for the preamp (pad less VREF to the pre tap), each section and
        the combiner, at the data's own swing
-   * - the clock path through the WCK channel, every trim code in one transient
+   * - the clock path through the WCK channel, the trim codes stepped through in transients side by
+       side that share their end codes, each code held 4 ns
      - the delay from the WCK pad to CK per code, the CK to CKB spacing and the converter's delay
    * - one sampler clocked at 1 GHz with a sliding input step
      - the sampler's aperture
@@ -83,7 +84,8 @@ that Vctrl, the block runs below. The results go to ``blocks.json`` in the run f
 The model composes the pulses through the fitted chain, searches the tap codes for the widest least
 opening of the noise-free PRBS7 eye over 0.5 UI (main at full scale or the widest face, pre + post at
 most twice main), and sets the trim code whose farther sampling instant, even or odd, lies nearest the
-centre of the nominal 1e-12 eye. Until the logic trains them, these are the codes of the lane.
+centre of the nominal 1e-12 eye. It refuses a trim sweep whose delay does not rise with every code.
+Until the logic trains them, these are the codes of the lane.
 
 The figures of rows ``read_eye_width`` and ``sampling_margin`` are estimates at a BER of 1e-12, not
 measured error rates. They assume:

@@ -26,7 +26,7 @@ AGGRESSOR_SHIFTS = (42, 85)    # the neighbours carry the same PRBS7 on other ph
 DRAM_START = 0.3e-9            # first DQ edge at the DRAM bench
 READ_LEVELS = ["delay_section", "clock_section", "rx_bit", "tx_bit"]
 OPTIONS = ".option klu"
-JOBS = 4                       # the write, the lock, then three block runs beside the write
+JOBS = 4                       # the lock, then four block runs; in the lane one waits for the write
 
 # CODES
 # The tap codes and the trim code are searched on the model at the lane's own corner, until the logic adapts
@@ -354,16 +354,19 @@ def block_runs(vdd, folder, pool, trim_codes):
     cpu = {}
     (vctrl, hold), cpu["lock"] = pool.submit(ngspice.timed, own_lock, vdd, folder / "lock").result()
     receive_job = pool.submit(ngspice.timed, receive, vdd, vctrl, folder / "blocks")
-    trim_job = pool.submit(ngspice.timed, trim.measure_delays, vdd, vctrl, folder / "trim", trim_codes)
+    trim_jobs = [pool.submit(ngspice.timed, trim.measure_delays, vdd, vctrl, folder / f"trim{index}", part)
+                 for index, part in enumerate(trim.split(trim_codes))]
     aperture_text = write.deck_head("koltap sampler aperture") + aperture_deck(vdd)
     aperture_job = pool.submit(ngspice.timed, ngspice.run, aperture_text, folder / "aperture", "aperture")
 
-    (delays, sweep), cpu["trim"] = trim_job.result()
+    runs = [job.result() for job in trim_jobs]
+    delays, sweep = trim.join([run for run, _ in runs])
+    cpu["trim"] = sum(seconds for _, seconds in runs)
     _, cpu["aperture"] = aperture_job.result()
     (measured, report), cpu["blocks"] = receive_job.result()
     results = dict(measured, vdd=vdd, vctrl=vctrl, step=blocks.STEP,
                    aperture=aperture_from(ngspice.read_wrdata(folder / "aperture" / "aperture.txt"), vdd),
-                   wck_flight=wck_flight(ngspice.read_wrdata(folder / "trim" / "trim.txt"), vdd),
+                   wck_flight=wck_flight(ngspice.read_wrdata(folder / "trim0" / "trim.txt"), vdd),
                    trim={"codes": list(delays), **{name: [float(value) for value in sweep[name]]
                                                    for name in ("delay", "spacing", "high", "converter")}})
     (folder / "blocks.json").write_text(json.dumps(results))

@@ -14,11 +14,15 @@ UI = 500e-12
 PERIOD = 1e-9              # WCK
 CODES = 64
 BITS = 6
-HOLD = 3 * PERIOD
+# A change of every bit upsets the trim output for about 2.5 ns (a lost CK pulse, then edges 10 ps
+# off), so each code is held four periods and its last whole cycle is measured.
+HOLD = 4 * PERIOD
 START = 13e-9              # channel, bias and cells settle to 1 ps before the first code
-# The measured CK cycle ends this long before the next code, so that its CK fall and CKB rise have
-# left the interpolator before the code changes (the converter is 205 ps at its fastest).
-GUARD = 0.35e-9
+# The trim output's crossing of the measured cycle leads the next code by this much, so the whole
+# cycle has left the interpolator before the code changes.
+GUARD = UI + 50e-12
+PARTS = 2                  # transients a sweep is split over, run side by side
+OVERLAP_TOLERANCE = 2e-12  # a code measured in two transients
 EDGE = 80e-12
 CODE_EDGE = 50e-12
 STEP = "5p"
@@ -160,10 +164,11 @@ def analyse(columns, codes, vdd, start=START, hold=HOLD, period=PERIOD, guard=GU
     """Per code: delay from the WCK pad crossing to the CK rising crossing, delay from the trim
     output's crossing to CK (converter and inverter), CK high time and CK to CKB spacing.
 
-    Each code is measured on the last CK rising edge that ends 'guard' before the next code. CK
-    can follow WCK by more than a period at the late codes, so the delay is taken from the latest
-    WCK crossing before that edge and then unwrapped along the codes, whose steps are far below half
-    a period. The first code's delay lies within one period."""
+    Each code is measured on the last cycle that leaves the trim output 'guard' before the next code,
+    because a change of every bit disturbs the trim output for over a nanosecond. CK can follow WCK by
+    more than a period at the late codes, so the delay is taken from the latest WCK crossing before
+    the CK edge and then unwrapped along the codes, whose steps are far below half a period. The
+    first code's delay lies within one period."""
     time, waves = _columns(columns, ["v(wckp)", "v(wckn)", "v(csecp)", "v(csecn)", "v(ck)", "v(ckb)"])
     wck = _rising(time, waves["v(wckp)"] - waves["v(wckn)"], 0.0)
     trim = _rising(time, waves["v(csecp)"] - waves["v(csecn)"], 0.0)
@@ -177,19 +182,21 @@ def analyse(columns, codes, vdd, start=START, hold=HOLD, period=PERIOD, guard=GU
         change = start + (index + 1) * hold
         if change > time[-1]:
             raise ValueError(f"the run ends before code window {index} does")
-        edges = ck_rise[(ck_rise >= change - guard - period) & (ck_rise < change - guard)]
-        if edges.size != 1:
-            raise ValueError(f"code window {index} holds {edges.size} CK rising edges where one is expected")
-        edge = edges[0]
+        entry = trim[(trim >= change - guard - period) & (trim < change - guard)]
+        if entry.size != 1:
+            raise ValueError(f"code window {index} holds {entry.size} trim output crossings where one is expected")
+        after = ck_rise[ck_rise > entry[0]]
+        if not after.size or after[0] - entry[0] >= period:
+            raise ValueError(f"no CK rising edge within a period of the trim output's crossing at {entry[0]:.4e} s")
+        edge = after[0]
         pad = wck[(wck < edge) & (wck >= edge - period)]
-        entry = trim[(trim < edge) & (trim > edge - period)]
         fall = ck_fall[ck_fall > edge]
         odd = ckb_rise[ckb_rise > edge]
         if not pad.size:
             raise ValueError(f"no WCK rising crossing within a period before the CK edge at {edge:.4e} s")
-        if not entry.size or not fall.size or not odd.size:
+        if not fall.size or not odd.size:
             raise ValueError(f"the clock path has no complete cycle after {edge:.4e} s")
-        converter = edge - entry[-1]
+        converter = edge - entry[0]
         if max(fall[0], odd[0]) - converter >= change:
             raise ValueError(f"the cycle measured for code window {index} runs into the next code")
         result["delay"].append(edge - pad[-1])
@@ -235,6 +242,50 @@ def measure_delays(vdd, vctrl, folder, codes=range(CODES)):
     result = analyse(ngspice.read_wrdata(folder / "trim.txt"), codes, vdd)
     delays = {code: float(delay) for code, delay in zip(codes, result["delay"])}
     return delays, result
+
+
+def split(codes, parts=PARTS):
+    """Codes in runs of nearly equal length, each run starting on the last code of the one before, so
+    that every step between adjacent codes lies inside one run.
+
+    A shared code is moved by up to two places to one that differs from the code before it in the
+    fewest bits, because its first run measures it after that change and the next run as its first
+    code, and the two must agree."""
+    codes = list(codes)
+    if parts < 1 or len(codes) < 3 * parts:
+        raise ValueError(f"{len(codes)} codes cannot make {parts} overlapping runs")
+    bounds = list(numpy.linspace(0, len(codes) - 1, parts + 1).round().astype(int))
+    for place in range(1, parts):
+        nearby = range(max(bounds[place] - 2, bounds[place - 1] + 2), min(bounds[place] + 3, len(codes) - 2))
+        bounds[place] = min(nearby, key=lambda index: (bin(codes[index] ^ codes[index - 1]).count("1"),
+                                                       abs(index - bounds[place])))
+    return [codes[bounds[index]:bounds[index + 1] + 1] for index in range(parts)]
+
+
+def join(runs, period=PERIOD, tolerance=OVERLAP_TOLERANCE):
+    """One sweep from the (delays, analysis) of runs made by split, in their order.
+
+    Each run's delays are unwrapped on their own, so a later run is moved by whole periods onto the
+    code that it shares with the run before, which must agree within 'tolerance'."""
+    if not runs:
+        raise ValueError("no trim runs to join")
+    delays = dict(runs[0][0])
+    result = {name: list(values) for name, values in runs[0][1].items()}
+    for run_delays, run_result in runs[1:]:
+        codes = list(run_delays)
+        shared = codes[0]
+        if shared != list(delays)[-1]:
+            raise ValueError(f"the run from code {shared} does not start on the last code of the run before")
+        shift = period * round((delays[shared] - run_delays[shared]) / period)
+        if abs(run_delays[shared] + shift - delays[shared]) > tolerance:
+            raise ValueError(f"code {shared} reads {delays[shared] * 1e12:.2f} ps and "
+                             f"{(run_delays[shared] + shift) * 1e12:.2f} ps in two runs")
+        for index, code in enumerate(codes[1:], start=1):
+            delays[code] = run_delays[code] + shift
+            result["delay"].append(run_result["delay"][index] + shift)
+            for name in ("converter", "high", "spacing"):
+                result[name].append(run_result[name][index])
+    return delays, {name: numpy.array(values) for name, values in result.items()}
 
 
 # FIGURES

@@ -40,8 +40,8 @@ def clock_path(delays, converter=120e-12, high=500e-12, spacing=500e-12, pad_pha
     return columns
 
 
-def analyse(columns, count):
-    return trim.analyse(columns, list(range(count)), VDD, start=START, hold=HOLD)
+def analyse(columns, count, **options):
+    return trim.analyse(columns, list(range(count)), VDD, start=START, hold=HOLD, **options)
 
 
 # DELAYS
@@ -172,11 +172,11 @@ def test_codes_out_of_range_are_refused():
 
 
 def test_cycle_running_into_the_next_code_fails():
-    # CK rises 0.36 ns before each code change and CKB leaves the interpolator 0.02 ns after it
-    columns = clock_path([340e-12] * 3, converter=120e-12)
+    # With a 0.3 ns guard the trim output crosses 0.35 ns before each code change, and falls after it
+    columns = clock_path([470e-12] * 3)
     with pytest.raises(ValueError, match="next code"):
-        analyse(columns, 3)
-    assert analyse(clock_path([340e-12] * 3, converter=400e-12), 3)["delay"] == pytest.approx([340e-12] * 3, abs=0.5e-12)
+        analyse(columns, 3, guard=0.3e-9)
+    assert analyse(columns, 3)["delay"] == pytest.approx([470e-12] * 3, abs=0.5e-12)
 
 
 def test_hold_without_a_whole_period_is_refused():
@@ -219,3 +219,53 @@ def test_figures_need_every_code():
     del delays[5]
     with pytest.raises(ValueError):
         trim.sweep_figures(delays, result)
+
+
+# SPLIT SWEEP
+def test_split_runs_share_their_end_codes():
+    # code 31 follows a change of one bit, code 32 a change of all six
+    parts = trim.split(range(64))
+    assert parts == [list(range(32)), list(range(31, 64))]
+    parts = trim.split([0, 2, 4, 6, 8, 9, 10, 12, 14, 16], parts=3)
+    assert [part[0] for part in parts[1:]] == [part[-1] for part in parts[:-1]]
+    assert sorted({code for part in parts for code in part}) == [0, 2, 4, 6, 8, 9, 10, 12, 14, 16]
+
+
+def test_split_refuses_too_few_codes():
+    with pytest.raises(ValueError):
+        trim.split([3, 4, 5, 6, 7], parts=2)
+
+
+def run_of(codes, delays):
+    count = len(codes)
+    return ({code: delay for code, delay in zip(codes, delays)},
+            {"delay": numpy.array(delays), "converter": numpy.full(count, 280e-12) + numpy.arange(count) * 1e-12,
+             "high": numpy.full(count, UI_HIGH), "spacing": numpy.full(count, UI_HIGH)})
+
+
+UI_HIGH = 500e-12
+
+
+def test_join_moves_a_later_run_by_whole_periods():
+    first = run_of([0, 1, 2], [900e-12, 950e-12, 990e-12])
+    second = run_of([2, 3, 4], [-10e-12 + 0.4e-12, 30e-12, 45e-12])
+    delays, result = trim.join([first, second])
+    assert list(delays) == [0, 1, 2, 3, 4]
+    assert [delays[code] for code in range(5)] == pytest.approx([900e-12, 950e-12, 990e-12, 1030e-12, 1045e-12])
+    assert result["delay"] == pytest.approx([900e-12, 950e-12, 990e-12, 1030e-12, 1045e-12])
+    assert result["converter"] == pytest.approx([280e-12, 281e-12, 282e-12, 281e-12, 282e-12])
+
+
+@pytest.mark.parametrize("shared", [985e-12, 995e-12])
+def test_join_refuses_runs_that_disagree_on_their_shared_code(shared):
+    first = run_of([0, 1, 2], [900e-12, 950e-12, 990e-12])
+    second = run_of([2, 3, 4], [shared, 1030e-12, 1045e-12])
+    with pytest.raises(ValueError, match="two runs"):
+        trim.join([first, second])
+
+
+def test_join_refuses_runs_that_do_not_overlap():
+    with pytest.raises(ValueError):
+        trim.join([run_of([0, 1, 2], [0.0, 1e-11, 2e-11]), run_of([3, 4], [3e-11, 4e-11])])
+    with pytest.raises(ValueError):
+        trim.join([])

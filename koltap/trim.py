@@ -14,14 +14,20 @@ UI = 500e-12
 PERIOD = 1e-9              # WCK
 CODES = 64
 BITS = 6
-# A change of every bit upsets the trim output for about 2.5 ns (a lost CK pulse, then edges 10 ps
-# off), so each code is held four periods and its last whole cycle is measured.
-HOLD = 4 * PERIOD
+# A change of five or six bits (codes 16, 32 and 48 in a sweep) upsets the trim output for about
+# 2.5 ns, with a lost CK pulse and then edges 10 ps off, so those codes are held a period longer.
+# After a change of four bits or fewer, the last cycle of three periods reads within 0.5 ps of a
+# cycle one period later (tt and ff_cold).
+HOLD = 3 * PERIOD
+LONG_HOLD = 4 * PERIOD
+LONG_CHANGE = 5            # bits changed that call for LONG_HOLD
 START = 13e-9              # channel, bias and cells settle to 1 ps before the first code
 # The trim output's crossing of the measured cycle leads the next code by this much, so the whole
 # cycle has left the interpolator before the code changes.
 GUARD = UI + 50e-12
-PARTS = 2                  # transients a sweep is split over, run side by side
+# One transient: a second one side by side halves the wall time but repeats the settling and the
+# channel's flight, about 7 % more CPU, and the whole sweep is near 15 CPU minutes on a busy machine.
+PARTS = 1
 OVERLAP_TOLERANCE = 2e-12  # a code measured in two transients
 EDGE = 80e-12
 CODE_EDGE = 50e-12
@@ -29,11 +35,20 @@ STEP = "5p"
 
 
 # DECK
+def code_ends(codes, start=START, hold=HOLD, long_hold=LONG_HOLD):
+    """The time at which each code gives way to the next. The first code is held from time zero."""
+    ends, time = [], start
+    for index, code in enumerate(codes):
+        changed = bin(code ^ codes[index - 1]).count("1") if index else 0
+        time += long_hold if changed >= LONG_CHANGE else hold
+        ends.append(time)
+    return ends
+
+
 def _code_source(bit, codes, vdd):
-    """A code bit as a PWL source stepping through 'codes', one every HOLD from START."""
+    """A code bit as a PWL source stepping through 'codes' at the times of code_ends."""
     points = [(0.0, codes[0] >> bit & 1)]
-    for index, code in enumerate(codes[1:], start=1):
-        change = START + index * HOLD
+    for change, code in zip(code_ends(codes)[:-1], codes[1:]):
         points += [(change, points[-1][1]), (change + CODE_EDGE, code >> bit & 1)]
     text = " ".join(f"{time:.4e} {level * vdd:.4f}" for time, level in points)
     return f"vph{bit} ph{bit} 0 PWL({text})"
@@ -59,7 +74,7 @@ def deck(vdd, vctrl, codes, folder):
     for code in codes:
         if not 0 <= code < CODES:
             raise ValueError(f"trim code {code} is outside 0..{CODES - 1}")
-    stop = START + len(codes) * HOLD + PERIOD / 2
+    stop = code_ends(codes)[-1] + PERIOD / 2
     wck, wckc = _wck(vdd, stop)
     lines = [
         "koltap clock path and phase trim",
@@ -160,7 +175,7 @@ def _columns(columns, names):
     return time, waves
 
 
-def analyse(columns, codes, vdd, start=START, hold=HOLD, period=PERIOD, guard=GUARD):
+def analyse(columns, codes, vdd, ends=None, period=PERIOD, guard=GUARD):
     """Per code: delay from the WCK pad crossing to the CK rising crossing, delay from the trim
     output's crossing to CK (converter and inverter), CK high time and CK to CKB spacing.
 
@@ -175,11 +190,13 @@ def analyse(columns, codes, vdd, start=START, hold=HOLD, period=PERIOD, guard=GU
     ck_rise = _rising(time, waves["v(ck)"], vdd / 2)
     ck_fall = _falling(time, waves["v(ck)"], vdd / 2)
     ckb_rise = _rising(time, waves["v(ckb)"], vdd / 2)
-    if hold - guard < period:
-        raise ValueError(f"a hold of {hold:.3e} s leaves no whole period before the guard")
+    ends = code_ends(list(codes)) if ends is None else list(ends)
+    if len(ends) != len(codes):
+        raise ValueError(f"{len(ends)} code ends for {len(codes)} codes")
     result = {"delay": [], "converter": [], "high": [], "spacing": []}
-    for index, _ in enumerate(codes):
-        change = start + (index + 1) * hold
+    for index, change in enumerate(ends):
+        if change - guard - period < (ends[index - 1] if index else 0.0):
+            raise ValueError(f"code window {index} leaves no whole period before the guard")
         if change > time[-1]:
             raise ValueError(f"the run ends before code window {index} does")
         entry = trim[(trim >= change - guard - period) & (trim < change - guard)]

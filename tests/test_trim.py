@@ -41,7 +41,8 @@ def clock_path(delays, converter=120e-12, high=500e-12, spacing=500e-12, pad_pha
 
 
 def analyse(columns, count, **options):
-    return trim.analyse(columns, list(range(count)), VDD, start=START, hold=HOLD, **options)
+    codes = list(range(count))
+    return trim.analyse(columns, codes, VDD, ends=trim.code_ends(codes, START, HOLD, HOLD), **options)
 
 
 # DELAYS
@@ -82,6 +83,22 @@ def test_delays_past_a_period_are_unwrapped():
 def test_unwrap_moves_whole_periods_only():
     assert trim.unwrap([980e-12, 995e-12, 10e-12, 30e-12]) == pytest.approx([980e-12, 995e-12, 1010e-12, 1030e-12])
     assert trim.unwrap([30e-12, 10e-12, 995e-12]) == pytest.approx([30e-12, 10e-12, -5e-12])
+
+
+# SCHEDULE
+def test_codes_after_a_change_of_five_bits_are_held_longer():
+    ends = trim.code_ends([30, 31, 32, 33, 47, 48], start=13e-9, hold=3e-9, long_hold=4e-9)
+    assert ends == pytest.approx([16e-9, 19e-9, 23e-9, 26e-9, 29e-9, 33e-9])
+    assert trim.code_ends([15, 16], start=13e-9, hold=3e-9, long_hold=4e-9) == pytest.approx([16e-9, 20e-9])
+
+
+def test_deck_steps_the_codes_at_their_ends():
+    text = trim._code_source(2, [15, 16, 20], VDD)
+    ends = trim.code_ends([15, 16, 20])
+    assert ends == pytest.approx([trim.START + trim.HOLD, trim.START + trim.HOLD + trim.LONG_HOLD,
+                                  trim.START + 2 * trim.HOLD + trim.LONG_HOLD])
+    assert f"{ends[0]:.4e} {VDD:.4f} {ends[0] + trim.CODE_EDGE:.4e} 0.0000" in text
+    assert f"{ends[1]:.4e} 0.0000 {ends[1] + trim.CODE_EDGE:.4e} {VDD:.4f}" in text
 
 
 # SWEEP FIGURES
@@ -182,7 +199,7 @@ def test_cycle_running_into_the_next_code_fails():
 def test_hold_without_a_whole_period_is_refused():
     columns = clock_path([400e-12] * 3)
     with pytest.raises(ValueError, match="whole period"):
-        trim.analyse(columns, [0, 1, 2], VDD, start=START, hold=1.1e-9)
+        trim.analyse(columns, [0, 1, 2], VDD, ends=trim.code_ends([0, 1, 2], START, 1.1e-9, 1.1e-9))
 
 
 def whole_sweep(step=10e-12, high=500e-12, spacing=500e-12):
@@ -224,7 +241,7 @@ def test_figures_need_every_code():
 # SPLIT SWEEP
 def test_split_runs_share_their_end_codes():
     # code 31 follows a change of one bit, code 32 a change of all six
-    parts = trim.split(range(64))
+    parts = trim.split(range(64), parts=2)
     assert parts == [list(range(32)), list(range(31, 64))]
     parts = trim.split([0, 2, 4, 6, 8, 9, 10, 12, 14, 16], parts=3)
     assert [part[0] for part in parts[1:]] == [part[-1] for part in parts[:-1]]

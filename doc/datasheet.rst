@@ -20,7 +20,7 @@ Lane
 Bench ``lane`` runs at each corner, every block of the data and clock paths as transistors:
 
 - the block runs of the model (section Model below) at the lane's own lock of the delay loop, with
-  the trim swept at 18 of its 32 codes;
+  the trim swept at 34 of its 64 codes;
 - the model's code search and trim code at that corner;
 - a 127-bit PRBS7 write through ``ser8``, the merged driver legs, pad and channel to the DRAM bench,
   with both aggressors on other PRBS phases;

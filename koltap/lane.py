@@ -35,7 +35,7 @@ CODE_SOURCE = "tap codes searched and trim code set on the model at this corner,
 ASSUMPTIONS = (f"model estimates at BER {model.TARGET_BER:g} with {model.JITTER_RMS * 1e12:g} ps rms clock jitter, "
                f"{model.NOISE_RMS * 1e3:g} mV rms noise at DQ against VREF, the {model.SLICER_OFFSET * 1e3:g} mV raw 3 sigma "
                f"slicer offset in the worse direction and offsets drawn with seed {model.OFFSET_SEED}")
-TT_TRIM_CODE = 11  # the code that the model trained at tt
+TT_TRIM_CODE = 31  # the code that the model trained at tt
 # Every other code halves the sweep. The tt code's neighbours are kept, so the tt code is picked from
 # the same choice as on the whole sweep.
 TRIM_CODES = sorted({*range(0, trim.CODES, 2), trim.CODES - 1, *range(TT_TRIM_CODE - 1, TT_TRIM_CODE + 2)})

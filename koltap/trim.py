@@ -14,13 +14,11 @@ UI = 500e-12
 PERIOD = 1e-9              # WCK
 CODES = 64
 BITS = 6
-# A change of five or six bits (codes 16, 32 and 48 in a sweep) upsets the trim output for about
-# 2.5 ns, with a lost CK pulse and then edges 10 ps off, so those codes are held a period longer.
-# After a change of four bits or fewer, the last cycle of three periods reads within 0.5 ps of a
-# cycle one period later (tt and ff_cold).
-HOLD = 3 * PERIOD
-LONG_HOLD = 4 * PERIOD
-LONG_CHANGE = 5            # bits changed that call for LONG_HOLD
+# Hold of a code by the bits changed into it (none for the first code). From a 4 ns sweep read
+# earlier at tt and ff_cold: after one or two bits the last cycle of 2.75 ns reads within 0.35 ps,
+# after three or four bits that of 3 ns within 0.5 ps. Five or six bits (codes 16, 32 and 48 in a
+# sweep) upset the trim output for about 2.5 ns, with a lost CK pulse and then edges 10 ps off.
+HOLDS = (2.75e-9, 2.75e-9, 2.75e-9, 3e-9, 3e-9, 4e-9, 4e-9)
 START = 13e-9              # channel, bias and cells settle to 1 ps before the first code
 # The trim output's crossing of the measured cycle leads the next code by this much, so the whole
 # cycle has left the interpolator before the code changes.
@@ -35,12 +33,11 @@ STEP = "5p"
 
 
 # DECK
-def code_ends(codes, start=START, hold=HOLD, long_hold=LONG_HOLD):
+def code_ends(codes, start=START, holds=HOLDS):
     """The time at which each code gives way to the next. The first code is held from time zero."""
     ends, time = [], start
     for index, code in enumerate(codes):
-        changed = bin(code ^ codes[index - 1]).count("1") if index else 0
-        time += long_hold if changed >= LONG_CHANGE else hold
+        time += holds[bin(code ^ codes[index - 1]).count("1") if index else 0]
         ends.append(time)
     return ends
 

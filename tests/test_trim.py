@@ -42,7 +42,7 @@ def clock_path(delays, converter=120e-12, high=500e-12, spacing=500e-12, pad_pha
 
 def analyse(columns, count, **options):
     codes = list(range(count))
-    return trim.analyse(columns, codes, VDD, ends=trim.code_ends(codes, START, HOLD, HOLD), **options)
+    return trim.analyse(columns, codes, VDD, ends=trim.code_ends(codes, START, (HOLD,) * 7), **options)
 
 
 # DELAYS
@@ -86,17 +86,18 @@ def test_unwrap_moves_whole_periods_only():
 
 
 # SCHEDULE
-def test_codes_after_a_change_of_five_bits_are_held_longer():
-    ends = trim.code_ends([30, 31, 32, 33, 47, 48], start=13e-9, hold=3e-9, long_hold=4e-9)
-    assert ends == pytest.approx([16e-9, 19e-9, 23e-9, 26e-9, 29e-9, 33e-9])
-    assert trim.code_ends([15, 16], start=13e-9, hold=3e-9, long_hold=4e-9) == pytest.approx([16e-9, 20e-9])
+def test_hold_follows_the_bits_changed():
+    holds = (1e-9, 2e-9, 3e-9, 4e-9, 5e-9, 6e-9, 7e-9)
+    # changes of one to six bits in turn
+    ends = trim.code_ends([0, 1, 2, 5, 10, 21, 42], start=13e-9, holds=holds)
+    assert ends == pytest.approx([14e-9, 16e-9, 19e-9, 23e-9, 28e-9, 34e-9, 41e-9])
 
 
 def test_deck_steps_the_codes_at_their_ends():
     text = trim._code_source(2, [15, 16, 20], VDD)
     ends = trim.code_ends([15, 16, 20])
-    assert ends == pytest.approx([trim.START + trim.HOLD, trim.START + trim.HOLD + trim.LONG_HOLD,
-                                  trim.START + 2 * trim.HOLD + trim.LONG_HOLD])
+    assert ends == pytest.approx([trim.START + trim.HOLDS[0], trim.START + trim.HOLDS[0] + trim.HOLDS[5],
+                                  trim.START + trim.HOLDS[0] + trim.HOLDS[5] + trim.HOLDS[1]])
     assert f"{ends[0]:.4e} {VDD:.4f} {ends[0] + trim.CODE_EDGE:.4e} 0.0000" in text
     assert f"{ends[1]:.4e} 0.0000 {ends[1] + trim.CODE_EDGE:.4e} {VDD:.4f}" in text
 
@@ -199,7 +200,7 @@ def test_cycle_running_into_the_next_code_fails():
 def test_hold_without_a_whole_period_is_refused():
     columns = clock_path([400e-12] * 3)
     with pytest.raises(ValueError, match="whole period"):
-        trim.analyse(columns, [0, 1, 2], VDD, ends=trim.code_ends([0, 1, 2], START, 1.1e-9, 1.1e-9))
+        trim.analyse(columns, [0, 1, 2], VDD, ends=trim.code_ends([0, 1, 2], START, (1.1e-9,) * 7))
 
 
 def whole_sweep(step=10e-12, high=500e-12, spacing=500e-12):

@@ -75,8 +75,8 @@ that Vctrl, the block runs below. The results go to ``blocks.json`` in the run f
    * - a 62-bit PRBS transient whose pad waveform is the channel's, through 40 ohm
      - FIRs fitted by least squares for the preamp (pad less VREF to the pre tap), each section and
        the combiner, at the data's own swing
-   * - the clock path through the WCK channel, the trim codes stepped through in transients side by
-       side that share their end codes, each code held 4 ns
+   * - the clock path through the WCK channel, every trim code in one transient, each held 2.75 to
+       4 ns by the number of code bits that change into it
      - the delay from the WCK pad to CK per code, the CK to CKB spacing and the converter's delay
    * - one sampler clocked at 1 GHz with a sliding input step
      - the sampler's aperture

@@ -20,7 +20,7 @@ Lane
 Bench ``lane`` runs at each corner, every block of the data and clock paths as transistors:
 
 - the block runs of the model (section Model below) at the lane's own lock of the delay loop, with
-  the trim swept at 18 of its 32 codes;
+  the trim swept at 34 of its 64 codes;
 - the model's code search and trim code at that corner;
 - a 127-bit PRBS7 write through ``ser8``, the merged driver legs, pad and channel to the DRAM bench,
   with both aggressors on other PRBS phases;
@@ -84,7 +84,8 @@ that Vctrl, the block runs below. The results go to ``blocks.json`` in the run f
    * - a 62-bit PRBS transient whose pad waveform is the channel's, through 40 ohm
      - FIRs fitted by least squares for the preamp (pad less VREF to the pre tap), each section and
        the combiner, at the data's own swing
-   * - the clock path through the WCK channel, every trim code in one transient
+   * - the clock path through the WCK channel, every trim code in one transient, each held 2.75 to
+       4 ns by the number of code bits that change into it
      - the delay from the WCK pad to CK per code, the CK to CKB spacing and the converter's delay
    * - one sampler clocked at 1 GHz with a sliding input step
      - the sampler's aperture
@@ -92,7 +93,8 @@ that Vctrl, the block runs below. The results go to ``blocks.json`` in the run f
 The model composes the pulses through the fitted chain, searches the tap codes for the widest least
 opening of the noise-free PRBS7 eye over 0.5 UI (main at full scale or the widest face, pre + post at
 most twice main), and sets the trim code whose farther sampling instant, even or odd, lies nearest the
-centre of the nominal 1e-12 eye. Until the logic trains them, these are the codes of the lane.
+centre of the nominal 1e-12 eye. It refuses a trim sweep whose delay does not rise with every code.
+Until the logic trains them, these are the codes of the lane.
 
 The figures of rows ``read_eye_width`` and ``sampling_margin`` are estimates at a BER of 1e-12, not
 measured error rates. They assume:
@@ -369,9 +371,10 @@ Blocks
      - ck ck250 msb wclk wclkb vdd vss
      - samples ck250 on CKB, or on CK with ``msb`` set, and gates CK into the word clock one cycle in four
    * - ``phase_trim``
-     - ap an bp bn cp cn outp outn ph0..ph4 vctrl nbias vdd vss
-     - interpolator between clock-section taps five cells apart, binary unit groups of 1, 2, 4 and
-       8 with their own pairs, ph4 selects the segment, the cell's load and varactor
+     - ap an bp bn cp cn dp dn ep en outp outn ph0..ph5 vctrl nbias vdd vss
+     - interpolator between five clock-section taps five cells apart, binary unit groups of 1, 2, 4
+       and 8 with their own pair on every tap, ph4 and ph5 select the segment through a decoder, the
+       cell's load and varactor
    * - ``clock_buffer``
      - inp inn ckp ckn nbias vdd vss
      - resistive gain stage and push-pull mirror stage on 16 bias units each, one inverter a side
@@ -379,7 +382,7 @@ Blocks
 Bias inputs named ``ibias`` take 20 uA from the chip's reference, which the benches supply as an ideal
 current source. It is the only ideal source at the IP's boundary. The levels above the leaves are
 ``delay_section`` (twelve cells), ``delay_line`` (two sections and an 84 fF pad on the post output),
-``clock_section`` (eleven cells and the trim), ``dll_replica``, ``rx_bit``, ``tx_driver`` and
+``clock_section`` (twenty-nine cells, the first fed crossed, and the trim), ``dll_replica``, ``rx_bit``, ``tx_driver`` and
 ``tx_bit`` in ``circuits/top``. The lane and the block runs write merged copies of the driver leg
 cells (every element at m=6 or m=4), because ngspice drops an instance m= on a kit subcircuit.
 

@@ -26,7 +26,7 @@ AGGRESSOR_SHIFTS = (42, 85)    # the neighbours carry the same PRBS7 on other ph
 DRAM_START = 0.3e-9            # first DQ edge at the DRAM bench
 READ_LEVELS = ["delay_section", "clock_section", "rx_bit", "tx_bit"]
 OPTIONS = ".option klu"
-JOBS = 4                       # the write, the lock, then three block runs beside the write
+JOBS = 4                       # the lock, then four block runs; in the lane one waits for the write
 
 # CODES
 # The tap codes and the trim code are searched on the model at the lane's own corner, until the logic adapts
@@ -35,8 +35,10 @@ CODE_SOURCE = "tap codes searched and trim code set on the model at this corner,
 ASSUMPTIONS = (f"model estimates at BER {model.TARGET_BER:g} with {model.JITTER_RMS * 1e12:g} ps rms clock jitter, "
                f"{model.NOISE_RMS * 1e3:g} mV rms noise at DQ against VREF, the {model.SLICER_OFFSET * 1e3:g} mV raw 3 sigma "
                f"slicer offset in the worse direction and offsets drawn with seed {model.OFFSET_SEED}")
-TT_TRIM_CODE = 11  # the code that the lane trained at tt
-TRIM_CODES = sorted({*range(0, 32, 2), 31, TT_TRIM_CODE})  # every other code, to halve the sweep
+TT_TRIM_CODE = 31  # the code that the model trained at tt
+# Every other code halves the sweep. The tt code's neighbours are kept, so the tt code is picked from
+# the same choice as on the whole sweep.
+TRIM_CODES = sorted({*range(0, trim.CODES, 2), trim.CODES - 1, *range(TT_TRIM_CODE - 1, TT_TRIM_CODE + 2)})
 
 # DIVIDED CLOCKS
 WCK_RISE = DRAM_START + 1.5 * UI  # middle of the first rising WCK_T edge at the DRAM bench
@@ -136,13 +138,13 @@ def read_deck(part, codes, hold, folder, vdd, flight):
     # RECEIVE BIT
     deck += code_lines("cpre", codes["pre"]) + code_lines("cmain", codes["main"]) + code_lines("cpost", codes["post"])
     deck += code_lines("coff", offset_code(codes["offset"])) + code_lines("csw", codes["swing"])
-    deck += code_lines("ph", codes["trim"], bits=5)
+    deck += code_lines("ph", codes["trim"], bits=trim.BITS)
     deck += [f"ib{name} vdd ib_{name} 20u" for name in ("pre", "crx", "comb", "sw", "dly")]
     deck += ["vcal cal 0 0"]
     words = word_delay(part, flight)
     deck += bench_clock("dck500", 2e-9, words) + bench_clock("dck250", 4e-9, words)
     deck += ["xrx pad wckp wckn vref vctrl nbias cal", f"+ {ports('cpre')} {ports('cmain')}", f"+ {ports('cpost')} {ports('coff')}",
-             f"+ {ports('csw')} {ports('ph', 5)} dck500 dck250", f"+ {ports('ev', 4)} {ports('od', 4)} {ports('er', 4)}",
+             f"+ {ports('csw')} {ports('ph', trim.BITS)} dck500 dck250", f"+ {ports('ev', 4)} {ports('od', 4)} {ports('er', 4)}",
              "+ ib_pre ib_crx ib_comb ib_sw ib_dly vdd 0 rx_bit"]
 
     # VCTRL HOLD
@@ -357,16 +359,19 @@ def block_runs(vdd, folder, pool, trim_codes):
     cpu = {}
     (vctrl, hold), cpu["lock"] = pool.submit(ngspice.timed, own_lock, vdd, folder / "lock").result()
     receive_job = pool.submit(ngspice.timed, receive, vdd, vctrl, folder / "blocks")
-    trim_job = pool.submit(ngspice.timed, trim.measure_delays, vdd, vctrl, folder / "trim", trim_codes)
+    trim_jobs = [pool.submit(ngspice.timed, trim.measure_delays, vdd, vctrl, folder / f"trim{index}", part)
+                 for index, part in enumerate(trim.split(trim_codes))]
     aperture_text = write.deck_head("koltap sampler aperture") + aperture_deck(vdd)
     aperture_job = pool.submit(ngspice.timed, ngspice.run, aperture_text, folder / "aperture", "aperture")
 
-    (delays, sweep), cpu["trim"] = trim_job.result()
+    runs = [job.result() for job in trim_jobs]
+    delays, sweep = trim.join([run for run, _ in runs])
+    cpu["trim"] = sum(seconds for _, seconds in runs)
     _, cpu["aperture"] = aperture_job.result()
     (measured, report), cpu["blocks"] = receive_job.result()
     results = dict(measured, vdd=vdd, vctrl=vctrl, step=blocks.STEP,
                    aperture=aperture_from(ngspice.read_wrdata(folder / "aperture" / "aperture.txt"), vdd),
-                   wck_flight=wck_flight(ngspice.read_wrdata(folder / "trim" / "trim.txt"), vdd),
+                   wck_flight=wck_flight(ngspice.read_wrdata(folder / "trim0" / "trim.txt"), vdd),
                    trim={"codes": list(delays), **{name: [float(value) for value in sweep[name]]
                                                    for name in ("delay", "spacing", "high", "converter")}})
     (folder / "blocks.json").write_text(json.dumps(results))

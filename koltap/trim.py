@@ -12,20 +12,40 @@ CHANNEL = ROOT / "build" / "channel" / "channel.sp"
 LEVELS = [ROOT / "circuits" / "top" / "clock_section.sp"]
 UI = 500e-12
 PERIOD = 1e-9              # WCK
-CODES = 32
-HOLD = 3 * PERIOD          # each code is held three WCK periods and the middle one is measured
+CODES = 64
+BITS = 6
+# Hold of a code by the bits changed into it (none for the first code). From a 4 ns sweep read
+# earlier at tt and ff_cold: after one or two bits the last cycle of 2.75 ns reads within 0.35 ps,
+# after three or four bits that of 3 ns within 0.5 ps. Five or six bits (codes 16, 32 and 48 in a
+# sweep) upset the trim output for about 2.5 ns, with a lost CK pulse and then edges 10 ps off.
+HOLDS = (2.75e-9, 2.75e-9, 2.75e-9, 3e-9, 3e-9, 4e-9, 4e-9)
 START = 13e-9              # channel, bias and cells settle to 1 ps before the first code
+# The trim output's crossing of the measured cycle leads the next code by this much, so the whole
+# cycle has left the interpolator before the code changes.
+GUARD = UI + 50e-12
+# One transient: a second one side by side halves the wall time but repeats the settling and the
+# channel's flight, about 7 % more CPU, and the whole sweep is near 15 CPU minutes on a busy machine.
+PARTS = 1
+OVERLAP_TOLERANCE = 2e-12  # a code measured in two transients
 EDGE = 80e-12
 CODE_EDGE = 50e-12
 STEP = "5p"
 
 
 # DECK
+def code_ends(codes, start=START, holds=HOLDS):
+    """The time at which each code gives way to the next. The first code is held from time zero."""
+    ends, time = [], start
+    for index, code in enumerate(codes):
+        time += holds[bin(code ^ codes[index - 1]).count("1") if index else 0]
+        ends.append(time)
+    return ends
+
+
 def _code_source(bit, codes, vdd):
-    """A code bit as a PWL source stepping through 'codes', one every HOLD from START."""
+    """A code bit as a PWL source stepping through 'codes' at the times of code_ends."""
     points = [(0.0, codes[0] >> bit & 1)]
-    for index, code in enumerate(codes[1:], start=1):
-        change = START + index * HOLD
+    for change, code in zip(code_ends(codes)[:-1], codes[1:]):
         points += [(change, points[-1][1]), (change + CODE_EDGE, code >> bit & 1)]
     text = " ".join(f"{time:.4e} {level * vdd:.4f}" for time, level in points)
     return f"vph{bit} ph{bit} 0 PWL({text})"
@@ -51,7 +71,7 @@ def deck(vdd, vctrl, codes, folder):
     for code in codes:
         if not 0 <= code < CODES:
             raise ValueError(f"trim code {code} is outside 0..{CODES - 1}")
-    stop = START + len(codes) * HOLD
+    stop = code_ends(codes)[-1] + PERIOD / 2
     wck, wckc = _wck(vdd, stop)
     lines = [
         "koltap clock path and phase trim",
@@ -69,7 +89,7 @@ def deck(vdd, vctrl, codes, folder):
         "ibias_dly vdd ibias_dly 20u",
         "ibias_crx vdd ibias_crx 20u",
         "xbias nbias ibias_dly vdd 0 cgm_bias",
-        *[_code_source(bit, list(codes), vdd) for bit in range(5)],
+        *[_code_source(bit, list(codes), vdd) for bit in range(BITS)],
         "",
         "* WCK FROM THE DRAM BENCH",
         f"vwckt wckt_src 0 PWL({wck})",
@@ -86,7 +106,7 @@ def deck(vdd, vctrl, codes, folder):
         "xcrx wckp wckn crxp crxn ibias_crx vdd 0 clock_rx",
         "xcrxcapp crxp 0 sky130_fd_pr__cap_mim_m3_1 w=5 l=5",
         "xcrxcapn crxn 0 sky130_fd_pr__cap_mim_m3_1 w=5 l=5",
-        "xcsec crxp crxn csecp csecn ph0 ph1 ph2 ph3 ph4 vctrl nbias vdd 0 clock_section",
+        f"xcsec crxp crxn csecp csecn {' '.join(f'ph{bit}' for bit in range(BITS))} vctrl nbias vdd 0 clock_section",
         "xcbuf csecp csecn ck ckb nbias vdd 0 clock_buffer",
         "cw_ck ck 0 20f",
         "cw_ckb ckb 0 20f",
@@ -152,41 +172,62 @@ def _columns(columns, names):
     return time, waves
 
 
-def analyse(columns, codes, vdd, start=START, hold=HOLD, period=PERIOD):
+def analyse(columns, codes, vdd, ends=None, period=PERIOD, guard=GUARD):
     """Per code: delay from the WCK pad crossing to the CK rising crossing, delay from the trim
     output's crossing to CK (converter and inverter), CK high time and CK to CKB spacing.
 
-    Each code is measured on the WCK rising crossing in the middle period of its hold, because the
-    edges in the first nanosecond after a change of several bits can still be 20 ps off, and the
-    measured cycle must end before the next code is applied."""
+    Each code is measured on the last cycle that leaves the trim output 'guard' before the next code,
+    because a change of every bit disturbs the trim output for over a nanosecond. CK can follow WCK by
+    more than a period at the late codes, so the delay is taken from the latest WCK crossing before
+    the CK edge and then unwrapped along the codes, whose steps are far below half a period. The
+    first code's delay lies within one period."""
     time, waves = _columns(columns, ["v(wckp)", "v(wckn)", "v(csecp)", "v(csecn)", "v(ck)", "v(ckb)"])
     wck = _rising(time, waves["v(wckp)"] - waves["v(wckn)"], 0.0)
     trim = _rising(time, waves["v(csecp)"] - waves["v(csecn)"], 0.0)
     ck_rise = _rising(time, waves["v(ck)"], vdd / 2)
     ck_fall = _falling(time, waves["v(ck)"], vdd / 2)
     ckb_rise = _rising(time, waves["v(ckb)"], vdd / 2)
+    ends = code_ends(list(codes)) if ends is None else list(ends)
+    if len(ends) != len(codes):
+        raise ValueError(f"{len(ends)} code ends for {len(codes)} codes")
     result = {"delay": [], "converter": [], "high": [], "spacing": []}
-    for index, _ in enumerate(codes):
-        first = start + index * hold + period
-        pad = wck[(wck >= first) & (wck < first + period)]
-        if pad.size != 1:
-            raise ValueError(f"code window {index} holds {pad.size} WCK rising crossings where one is expected")
-        after = ck_rise[ck_rise > pad[0]]
-        if not after.size or after[0] - pad[0] >= period:
-            raise ValueError(f"no CK rising edge within a period of the WCK crossing at {pad[0]:.4e} s")
+    for index, change in enumerate(ends):
+        if change - guard - period < (ends[index - 1] if index else 0.0):
+            raise ValueError(f"code window {index} leaves no whole period before the guard")
+        if change > time[-1]:
+            raise ValueError(f"the run ends before code window {index} does")
+        entry = trim[(trim >= change - guard - period) & (trim < change - guard)]
+        if entry.size != 1:
+            raise ValueError(f"code window {index} holds {entry.size} trim output crossings where one is expected")
+        after = ck_rise[ck_rise > entry[0]]
+        if not after.size or after[0] - entry[0] >= period:
+            raise ValueError(f"no CK rising edge within a period of the trim output's crossing at {entry[0]:.4e} s")
         edge = after[0]
-        entry = trim[(trim < edge) & (trim > edge - period)]
+        pad = wck[(wck < edge) & (wck >= edge - period)]
         fall = ck_fall[ck_fall > edge]
         odd = ckb_rise[ckb_rise > edge]
-        if not entry.size or not fall.size or not odd.size:
+        if not pad.size:
+            raise ValueError(f"no WCK rising crossing within a period before the CK edge at {edge:.4e} s")
+        if not fall.size or not odd.size:
             raise ValueError(f"the clock path has no complete cycle after {edge:.4e} s")
-        if odd[0] >= first + hold:
+        converter = edge - entry[0]
+        if max(fall[0], odd[0]) - converter >= change:
             raise ValueError(f"the cycle measured for code window {index} runs into the next code")
-        result["delay"].append(edge - pad[0])
-        result["converter"].append(edge - entry[-1])
+        result["delay"].append(edge - pad[-1])
+        result["converter"].append(converter)
         result["high"].append(fall[0] - edge)
         result["spacing"].append(odd[0] - edge)
-    return {name: numpy.array(values) for name, values in result.items()}
+    result = {name: numpy.array(values) for name, values in result.items()}
+    result["delay"] = unwrap(result["delay"], period)
+    return result
+
+
+def unwrap(delays, period=PERIOD):
+    """Delays known within a period, each moved by whole periods to lie within half a period of the one before."""
+    delays = numpy.array(delays, float)
+    for index in range(1, delays.size):
+        delays[index] -= period * numpy.round((delays[index] - delays[index - 1]) / period)
+    return delays
 
 
 def trim_figures(delays):
@@ -215,6 +256,50 @@ def measure_delays(vdd, vctrl, folder, codes=range(CODES)):
     result = analyse(ngspice.read_wrdata(folder / "trim.txt"), codes, vdd)
     delays = {code: float(delay) for code, delay in zip(codes, result["delay"])}
     return delays, result
+
+
+def split(codes, parts=PARTS):
+    """Codes in runs of nearly equal length, each run starting on the last code of the one before, so
+    that every step between adjacent codes lies inside one run.
+
+    A shared code is moved by up to two places to one that differs from the code before it in the
+    fewest bits, because its first run measures it after that change and the next run as its first
+    code, and the two must agree."""
+    codes = list(codes)
+    if parts < 1 or len(codes) < 3 * parts:
+        raise ValueError(f"{len(codes)} codes cannot make {parts} overlapping runs")
+    bounds = list(numpy.linspace(0, len(codes) - 1, parts + 1).round().astype(int))
+    for place in range(1, parts):
+        nearby = range(max(bounds[place] - 2, bounds[place - 1] + 2), min(bounds[place] + 3, len(codes) - 2))
+        bounds[place] = min(nearby, key=lambda index: (bin(codes[index] ^ codes[index - 1]).count("1"),
+                                                       abs(index - bounds[place])))
+    return [codes[bounds[index]:bounds[index + 1] + 1] for index in range(parts)]
+
+
+def join(runs, period=PERIOD, tolerance=OVERLAP_TOLERANCE):
+    """One sweep from the (delays, analysis) of runs made by split, in their order.
+
+    Each run's delays are unwrapped on their own, so a later run is moved by whole periods onto the
+    code that it shares with the run before, which must agree within 'tolerance'."""
+    if not runs:
+        raise ValueError("no trim runs to join")
+    delays = dict(runs[0][0])
+    result = {name: list(values) for name, values in runs[0][1].items()}
+    for run_delays, run_result in runs[1:]:
+        codes = list(run_delays)
+        shared = codes[0]
+        if shared != list(delays)[-1]:
+            raise ValueError(f"the run from code {shared} does not start on the last code of the run before")
+        shift = period * round((delays[shared] - run_delays[shared]) / period)
+        if abs(run_delays[shared] + shift - delays[shared]) > tolerance:
+            raise ValueError(f"code {shared} reads {delays[shared] * 1e12:.2f} ps and "
+                             f"{(run_delays[shared] + shift) * 1e12:.2f} ps in two runs")
+        for index, code in enumerate(codes[1:], start=1):
+            delays[code] = run_delays[code] + shift
+            result["delay"].append(run_result["delay"][index] + shift)
+            for name in ("converter", "high", "spacing"):
+                result[name].append(run_result[name][index])
+    return delays, {name: numpy.array(values) for name, values in result.items()}
 
 
 # FIGURES

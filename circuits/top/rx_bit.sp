@@ -28,7 +28,7 @@ xretime qo ck qor vdd vss retime_latch
 * They shift on CKB, half way between the CK-launched changes of all three streams, and load
 * their word registers together on one CK edge in four. The load cell takes the trim code's top
 * bit. ck500 is not used.
-xload ckb ck250 ph4 wclk wclkb vdd vss deser_load
+xload ckb ck250 ph5 wclk wclkb vdd vss deser_load
 xdeven qe ckb wclk wclkb ev0 ev1 ev2 ev3 vdd vss deser4
 xdodd qor ckb wclk wclkb od0 od1 od2 od3 vdd vss deser4
 xderror qx ckb wclk wclkb er0 er1 er2 er3 vdd vss deser4

@@ -12,10 +12,10 @@ BENCH_CLOCK_EDGE = 50e-12
 # WORD CLOCK
 # The bench's 250 MHz clock rises this long after a rising WCK crossing at the pad, modulo one WCK
 # period, at every corner and trim code. The deserialisers' strobe samples it on CKB in the lower half
-# of the trim codes and on CK in the upper half. With the trim's present reach those sampling instants
-# leave a gap of about 200 ps in the period over the corners, and this phase sits in its middle. It is
+# of the trim codes and on CK in the upper half. With the 6-bit trim those sampling instants leave
+# a gap of about 230 ps in the period over the four corners, and this phase sits in its middle. It is
 # set again whenever the reach changes.
-WORD_PHASE = 0.51e-9
+WORD_PHASE = 0.47e-9
 
 # CODES
 # The driver, termination, offset and swing codes are preset from block runs at tt (see the datasheet)

@@ -70,3 +70,14 @@ def cml_nodeset(instance, level, vdd):
     if not nodes:
         raise RuntimeError(f"{level} holds no delay_cell")
     return ".nodeset " + " ".join(f"v({instance}.{node})={vdd - 0.4:.3f}" for node in nodes)
+
+
+def ckb_loads():
+    """CKB's load by the three deserialisers and the load cell, each one input inverter driving the
+    10 fF of flop clock gates behind it, in decks that leave out their registers."""
+    lines = []
+    for name in ("even", "odd", "error", "load"):
+        lines += [f"xd{name}p d{name}_clk ckb vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.37 as=0.37 pd=3.1 ps=3.1",
+                  f"xd{name}n d{name}_clk ckb 0 0 sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.19 as=0.19 pd=1.86 ps=1.86",
+                  f"cd{name} d{name}_clk 0 10f"]
+    return lines

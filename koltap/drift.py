@@ -7,7 +7,7 @@ from pathlib import Path
 import numpy
 
 from koltap import delay_loop, lane, measure, ngspice, prbs, trim, write
-from koltap.deck import CODES, UI, cml_nodeset, code_lines, offset_code, pod_source, ports
+from koltap.deck import CODES, UI, ckb_loads, cml_nodeset, code_lines, offset_code, pod_source, ports
 
 ROOT = Path(__file__).resolve().parent.parent
 TEMPERATURES = {"cold": -40.0, "hot": 125.0}
@@ -84,12 +84,9 @@ def deck(vdd, header, hold, folder):
               "xerror combp combn refp refn ck qx qxb vdd 0 sampler", "xretime qo ck qor vdd 0 retime_latch"]
 
     # DESERIALISER CLOCK LOADS
-    # Each deserialiser takes CKB on one inverter, loaded here with its 10 fF of flop clock gates in place of
-    # its registers, which saves about 400 devices that load neither path.
-    for name in ("even", "odd", "error"):
-        lines += [f"xd{name}p d{name}_clk ckb vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.37 as=0.37 pd=3.1 ps=3.1",
-                  f"xd{name}n d{name}_clk ckb 0 0 sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.19 as=0.19 pd=1.86 ps=1.86",
-                  f"cd{name} d{name}_clk 0 10f"]
+    # The deserialisers and their load cell are each one CKB input inverter and its load, which leaves
+    # out about 300 devices that load neither path.
+    lines += ckb_loads()
 
     # WIRES
     lines += [f"cw_{node}{side} {node}{side} 0 {load}" for node, load in

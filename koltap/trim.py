@@ -6,6 +6,7 @@ from pathlib import Path
 import numpy
 
 from koltap import delay_loop, ngspice
+from koltap.deck import ckb_loads
 
 ROOT = Path(__file__).resolve().parent.parent
 CHANNEL = ROOT / "build" / "channel" / "channel.sp"
@@ -120,12 +121,9 @@ def deck(vdd, vctrl, codes, folder):
         "xerror datap refcm refcm refcm ck errq errqb vdd 0 sampler",
         "xodd datap refcm refcm refcm ckb oddq oddqb vdd 0 sampler",
         "xretime oddq ck oddrt vdd 0 retime_latch",
-        "* Each deserialiser takes CKB on one inverter of its own size, here loaded with the 10 fF of",
-        "* flop clock gates that it drives, which saves 400 devices of shift and word registers.",
-        *[line for name in ("even", "error", "odd") for line in (
-            f"xd{name}p d{name}_clk ckb vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.37 as=0.37 pd=3.1 ps=3.1",
-            f"xd{name}n d{name}_clk ckb 0 0 sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.19 as=0.19 pd=1.86 ps=1.86",
-            f"cd{name} d{name}_clk 0 10f")],
+        "* The deserialisers and their load cell are each one CKB input inverter and its load, which",
+        "* leaves out about 300 devices that load neither CK nor CKB.",
+        *ckb_loads(),
         "",
         "* The varactor model overflows in the first Newton steps from zero, so the CML nodes start at",
         "* their common mode.",

@@ -304,9 +304,10 @@ that review. The fixes below were then built and each is covered by the run that
      - At ss_cold the eye centre lies before code 0 of the 5-bit trim, because the untracked
        converter is 399 ps there against 281 ps at tt.
      - serious
-     - A 6-bit trim of tracked delay that reaches at least 600 ps with no wrap.
-     - Not built yet. Until then the trim sweep of bench ``model`` holds rows ``trim_range``,
-       ``trim_step`` and ``trim_monotonic``, and ``sampling_instant`` holds the tracked instant.
+     - A 6-bit trim of tracked delay that reaches at least 600 ps with no wrap, started one UI later
+       on the other WCK edge (T1).
+     - Bench ``model`` at every corner: rows ``trim_range``, ``trim_step`` and ``trim_monotonic``.
+       ``lane`` at every corner: rows ``sampling_instant`` and ``sampling_margin``.
    * - S4
      - The channel ladders hold about 14,250 of a read deck's 24,000 unknowns, and the lane costs
        65 to 72 CPU minutes a corner.
@@ -324,3 +325,69 @@ that review. The fixes below were then built and each is covered by the run that
      - A gain loop around the whole replica section. It waits until the rest of the specification
        stands, because the mismatch rows already carry three recorded attempts.
      - Not built yet: ``delay_loop`` mismatch samples once the loop is built.
+
+Review of the clock path and timing
+-----------------------------------
+
+The plan revised for S1 to S5 was read again for the clock path and the hand-off to the bench's
+clocks. The fixes below were built and each is covered by the run that it names.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 9 28 28
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - T1
+     - A 5-bit trim in steps of at most UI/32 spans at most 484 ps, under one UI, and its largest
+       steps were 1.28 to 1.35 times the mean.
+     - blocking
+     - The clock section has 29 cells and the trim takes five taps five cells apart (cells 8, 13,
+       18, 23 and 28). Two bits select the segment and four bits interpolate in it, so every code
+       moves one sixteenth of the current and a segment's end needs no special step. The section
+       takes the receiver's output crossed, so CK follows the WCK edge one UI earlier and the
+       trained codes fall inside 0 to 63 at every corner. The interpolator's tails take nbias
+       through an RC, because a change of many bits kicked the shared bias.
+     - Bench ``model`` at every corner: rows ``trim_range`` (at least 600 ps), ``trim_step`` and
+       ``trim_monotonic``. Tests of the sweep analysis and of the code picker on a known
+       non-monotonic sweep (refused) and a monotonic one.
+   * - T2
+     - A wrap that exchanges the even and odd streams breaks the word order and the error
+       sampler's pairing.
+     - serious
+     - No wrap and no exchange. The passing window lies inside the trim's reach at every corner
+       (T1), and the picker refuses a sweep that steps back.
+     - ``model`` and ``lane`` at every corner: the trained code and ``sampling_instant``. The logic
+       bench's training with the window near each end of the trim waits for the logic.
+   * - T3
+     - The deserialisers handed their word to the bench's 250 MHz clock straight from a shift
+       register on CKB, so a CK moved by most of the trim's reach left a few ps of setup or hold.
+     - serious
+     - Each deserialiser holds its word 4 ns in a word register on CK's domain, loaded once a
+       word from a shared load cell that samples ck250 on CKB in the lower half of the codes and on
+       CK in the upper half. Flops are defined once, with static keepers only where a latch holds
+       longer than half a cycle, so the three deserialisers and the load cell have 304 devices
+       where the three deserialisers had 408.
+     - Bench ``deser_handoff`` at every corner: rows ``deser_setup_first``, ``deser_hold_first``,
+       ``deser_setup_last`` and ``deser_hold_last``, and the strobe's own margins as figures.
+       ``lane``: ``lane_handoff_setup`` and ``lane_handoff_hold``. Tests of the margins on known
+       waveforms.
+   * - T4
+     - The untracked converter moves a trained instant by about 0.16 UI between ss_hot and ss_cold,
+       and CI does not see it because every corner trains for itself.
+     - serious
+     - Bench ``drift`` relocks the loop at -40 and 125 C at the corner's process and supply and
+       measures the instant against the eye centre at a fixed trim code. The figure sets the
+       sequencer's retraining interval. A tracked converter or a drift monitor is later work.
+     - ``drift`` at every corner, a figure and not a row (results table, section "Figures of bench
+       drift"). Tests of the drift figure on known delays at two temperatures.
+   * - T5
+     - The lane cost 42 to 48.5 CPU minutes a corner and the whole run about 410 CPU minutes.
+     - serious
+     - The lane's channels are modal lossless T lines with lumped loss (S4), and the deserialisers
+       place fewer devices (T3). The budget stays 45 CPU minutes a lane corner.
+     - CPU time of every bench and the whole run's CPU minutes in the results table, and the CI
+       wall time in the README.

@@ -580,6 +580,31 @@ converter on the cells' bias and one inverter (bench ``clock_path``).
   the converter. With Vctrl held at the tt lock, CK rises about 135 ps later at ss_cold and the
   aperture fell outside the 5.5 ns transient, so both transients run to 5.8 ns.
 
+Six-bit trim
+------------
+
+- The first sweep of the 6-bit trim at ss_cold, each code held 3 ns and read on the last CK edge
+  before the next code, stepped 28.2 ps and then -8.1 ps at codes 47 to 48, and one code window held
+  no CK edge. After a change of many bits one CK pulse was lost and the trim's output stayed 10 to
+  30 ps off for more than 1.5 ns. We suspected the switched tails kicking nbias, which all 29 cells
+  and the converter share (nbias was not saved in that run). The tails now take nbias through about
+  11 kohm and 1 pF. With it nbias moved 0.2 to 0.3 mV in a check run, and the trim's filtered bias
+  1.2 mV. The sweep now reads each code on the trim output's last crossing at least 550 ps before
+  the next code.
+- Holds read early on 4 ns sweeps at tt and ff_cold were wrong by 2.9 to 4 ps after a change of one
+  or two bits at 2 ns, and by 8 to 138 ps after more. The sweep holds 2.75 ns after one or two bits,
+  3 ns after three or four and 4 ns after five or six, each within 0.5 ps of a longer hold. A uniform
+  4 ns hold cost 1,095 to 1,127 CPU s a corner on the loaded machine, over the 15 minutes of the
+  sweep's budget, and two transients side by side cost about 7 % more than one, because each repeats
+  the start and the channel's flight.
+- A CK pulse can still be lost at a change of five or six bits, so read training must step the code
+  by one or expect one lost deserialiser shift.
+- ``clock_duty`` is now missed at ff_cold too (about 21 ps on the model bench at 2f87fdc, 9.9 ps with
+  the 5-bit trim). The trim output's own duty stays within 0.3 ps at tt and ff_cold, but its amplitude
+  falls along the 29 cells, from 112 mV at code 0 to 68 mV at the late codes at ff_cold, and the
+  converter's high time follows the swing it is given. More gain in the trim or a converter less
+  sensitive to its input swing is the next step. The row keeps its three recorded attempts.
+
 Lane
 ----
 

@@ -148,7 +148,7 @@ At each of the two temperatures the bench runs:
 
 - the lane's own lock of the delay loop from the preset;
 - one deck with the clock path and the data path of the receive bit, Vctrl held on the loop filter's
-  capacitor at that lock, the trim at the middle code (16 of 32), the tap codes at the preset tap
+  capacitor at that lock, the trim at the middle code (32 of 64), the tap codes at the preset tap
   loads (pre 8, main 63, post 24) and the driver's pull-up legs as the termination;
 - the lane's sampler aperture deck.
 
@@ -163,63 +163,8 @@ the same WCK crossings, plus half a UI. On the tt waveforms the centre of the wi
 0.5 ps of it at both temperatures. ``drift_ui`` is the instant less the eye centre at 125 C, less the
 same at -40 C.
 
-The figures below come from ``signoff sim signoff/koltap.toml drift`` on commit 6e050f1, at tt,
-ss_cold and ff_cold. The bench has no row, so they are not in the results table.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Figure
-     - tt, 1.80 V
-     - ss, 1.71 V
-     - ff, 1.89 V
-   * - ``drift_ui``
-     - -0.126
-     - -0.205
-     - +0.031
-   * - instant less eye centre at -40 C (UI)
-     - 0.136
-     - 0.356
-     - -0.119
-   * - instant less eye centre at 125 C (UI)
-     - 0.010
-     - 0.151
-     - -0.088
-   * - converter and inverter at -40 / 125 C (ps)
-     - 301.6 / 252.5
-     - 393.2 / 307.2
-     - 205.9 / 203.4
-   * - WCK pad to CK at -40 / 125 C (ps)
-     - 663.0 / 640.4
-     - 779.3 / 726.1
-     - 546.3 / 538.7
-   * - sampler aperture at -40 / 125 C (ps)
-     - 3.2 / 9.1
-     - 12.3 / 18.1
-     - -3.0 / 3.0
-   * - eye centre after the WCK crossing at -40 / 125 C (ps)
-     - 98.1 / 144.5
-     - 113.7 / 168.7
-     - 102.7 / 85.4
-   * - Vctrl at -40 / 125 C (V)
-     - 1.436 / 0.981
-     - 1.441 / 1.011
-     - 1.373 / 0.972
-   * - CPU (s), on a machine shared with other runs
-     - 292
-     - 404
-     - 357
-
-At the ss process the instant moves 0.20 UI early against the eye as the die warms. The converter and
-inverter give 86 ps of it. The eye centre, which follows the preamp and the combiner, moves 55 ps
-later, while the rest of the clock path (receiver, section and trim) moves 33 ps later and the
-aperture 6 ps later. At the ff process and 1.89 V the converter moves under 3 ps and the eye centre
-moves earlier, so the drift is small and of the other sign.
-
-A code trained at one end of the range therefore leaves the instant up to 0.2 UI from where training
-put it at the other end, more than the 0.08 UI sampling margin of the specification's row. If the
-drift is taken as a straight line between the two ends (only the ends were run), the ss process moves
-0.08 UI over about 65 C.
+Every figure that the bench printed at each corner is in the results table, section "Figures of
+bench drift" (schematic). Its ``drift_ui`` sets the read phase's retraining interval.
 
 Word hand-off
 -------------
@@ -241,69 +186,10 @@ Bench ``deser_handoff`` locks the delay loop at the corner, holds Vctrl on the l
 the clock path from a WCK bench source with the samplers, the retime latch, the load cell and the three
 deserialisers on PRBS7 at the combiner output. It checks every captured word at the trim's first and
 last codes and measures the strobe alone at the two codes either side of the top bit's change. The
-figures below are from commit f68ea90 with the 5-bit trim (codes 0, 15, 16 and 31), in ps.
-
-.. list-table::
-   :header-rows: 1
-
-   * - figure
-     - tt
-     - ss_hot
-     - ss_cold
-     - ff_cold
-   * - capture setup and hold, code 0
-     - 1585, 2300
-     - 1373, 2482
-     - 1290, 2568
-     - 1774, 2130
-   * - capture setup and hold, code 31
-     - 2202, 1686
-     - 1975, 1884
-     - 1923, 1928
-     - 2392, 1519
-   * - strobe setup and hold, code 0
-     - 536, 464
-     - 636, 364
-     - 707, 293
-     - 421, 578
-   * - strobe setup and hold, code 15
-     - 741, 259
-     - 849, 149
-     - 905, 94
-     - 622, 377
-   * - strobe setup and hold, code 16
-     - 200, 798
-     - 295, 700
-     - 330, 666
-     - 99, 899
-   * - strobe setup and hold, code 31
-     - 363, 633
-     - 466, 529
-     - 479, 516
-     - 267, 729
-   * - word register load, setup and hold, least of both codes
-     - 589, 373
-     - 585, 368
-     - 594, 361
-     - 586, 372
-   * - shift register input, setup and hold, least of both codes
-     - 330, 499
-     - 262, 505
-     - 281, 506
-     - 379, 493
-   * - word errors in 168 bits
-     - 0
-     - 0
-     - 0
-     - 0
-   * - CPU seconds, lock and all runs
-     - 287
-     - 260
-     - 274
-     - 310
-
-The flop after the strobe flop and the load enable are paths on one clock, whose hold is the clock
-to output of the flop before them: 32 ps and 75 ps at ff_cold, the least of the four corners.
+figures are in the results table: rows ``deser_setup_first`` to ``deser_hold_last`` and section
+"Figures of bench deser_handoff", which also holds the strobe's margins at the two codes either side
+of the top bit's change (schematic). The flop after the strobe flop and the load enable are paths on
+one clock, whose hold is the clock to output of the flop before them.
 
 Blocks
 ------

@@ -81,3 +81,14 @@ def ckb_loads():
                   f"xd{name}n d{name}_clk ckb 0 0 sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.19 as=0.19 pd=1.86 ps=1.86",
                   f"cd{name} d{name}_clk 0 10f"]
     return lines
+
+
+def clock_path(bits, bias="ibias_crx"):
+    """The receive bit's clock path from the WCK pads and their 200 fF to CK and CKB and their wires."""
+    return ["cwck_pad_p wckp 0 200f", "cwck_pad_n wckn 0 200f",
+            f"xcrx wckp wckn crxp crxn {bias} vdd 0 clock_rx",
+            "xcrxcapp crxp 0 sky130_fd_pr__cap_mim_m3_1 w=5 l=5",
+            "xcrxcapn crxn 0 sky130_fd_pr__cap_mim_m3_1 w=5 l=5",
+            f"xcsec crxp crxn csecp csecn {ports('ph', bits)} vctrl nbias vdd 0 clock_section",
+            "xcbuf csecp csecn ck ckb nbias vdd 0 clock_buffer",
+            "cw_ck ck 0 20f", "cw_ckb ckb 0 20f"]

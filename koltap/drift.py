@@ -7,7 +7,7 @@ from pathlib import Path
 import numpy
 
 from koltap import delay_loop, lane, measure, ngspice, prbs, trim, write
-from koltap.deck import CODES, UI, ckb_loads, cml_nodeset, code_lines, offset_code, pod_source, ports
+from koltap.deck import CODES, UI, ckb_loads, clock_path, cml_nodeset, code_lines, offset_code, pod_source, ports
 
 ROOT = Path(__file__).resolve().parent.parent
 TEMPERATURES = {"cold": -40.0, "hot": 125.0}
@@ -59,7 +59,6 @@ def deck(vdd, header, hold, folder):
     lines += pod_source("dq", "pad", bits, DRAM_START)
     lines += pod_source("wckt", "wckp", wck, DRAM_START + UI / 2)
     lines += pod_source("wckc", "wckn", [1 - bit for bit in wck], DRAM_START + UI / 2)
-    lines += ["cwck_pad_p wckp 0 200f", "cwck_pad_n wckn 0 200f"]
 
     # DRIVER IN READ MODE
     # The pull-up legs are the 60 ohm termination, and the driver carries the DQ pad's 200 fF.
@@ -74,10 +73,7 @@ def deck(vdd, header, hold, folder):
               f"xswing {ports('csw')} combp combn refp refn refcm ib_sw vdd 0 swing_ref"]
 
     # CLOCK PATH
-    lines += ["xcrx wckp wckn crxp crxn ib_crx vdd 0 clock_rx",
-              "xcrxcapp crxp 0 sky130_fd_pr__cap_mim_m3_1 w=5 l=5", "xcrxcapn crxn 0 sky130_fd_pr__cap_mim_m3_1 w=5 l=5",
-              f"xcsec crxp crxn csecp csecn {ports('ph', TRIM_BITS)} vctrl nbias vdd 0 clock_section",
-              "xcbuf csecp csecn ck ckb nbias vdd 0 clock_buffer"]
+    lines += clock_path(TRIM_BITS, bias="ib_crx")
 
     # SAMPLERS
     lines += ["xeven combp combn refcm refcm ck qe qeb vdd 0 sampler", "xodd combp combn refcm refcm ckb qo qob vdd 0 sampler",
@@ -91,7 +87,7 @@ def deck(vdd, header, hold, folder):
     # WIRES
     lines += [f"cw_{node}{side} {node}{side} 0 {load}" for node, load in
               (("pre", "30f"), ("main", "15f"), ("post", "5f"), ("comb", "12f")) for side in "pn"]
-    lines += ["cw_ck ck 0 20f", "cw_ckb ckb 0 20f", "cw_vctrl vctrl 0 20f"]
+    lines += ["cw_vctrl vctrl 0 20f"]
 
     # VCTRL HOLD
     # Vctrl sits on the filter capacitor at this temperature's own lock, as in the lane's read.

@@ -6,7 +6,7 @@ from pathlib import Path
 import numpy
 
 from koltap import delay_loop, ngspice
-from koltap.deck import ckb_loads
+from koltap.deck import ckb_loads, clock_path
 
 ROOT = Path(__file__).resolve().parent.parent
 CHANNEL = ROOT / "build" / "channel" / "channel.sp"
@@ -100,17 +100,9 @@ def deck(vdd, vctrl, codes, folder):
         "cwck_far_p wck_far_p 0 250f",
         "cwck_far_n wck_far_n 0 250f",
         "xwck wckp wckn wck_far_p wck_far_n channel_wck",
-        "cwck_pad_p wckp 0 200f",
-        "cwck_pad_n wckn 0 200f",
         "",
         "* CLOCK PATH AS IN THE RECEIVE BIT",
-        "xcrx wckp wckn crxp crxn ibias_crx vdd 0 clock_rx",
-        "xcrxcapp crxp 0 sky130_fd_pr__cap_mim_m3_1 w=5 l=5",
-        "xcrxcapn crxn 0 sky130_fd_pr__cap_mim_m3_1 w=5 l=5",
-        f"xcsec crxp crxn csecp csecn {' '.join(f'ph{bit}' for bit in range(BITS))} vctrl nbias vdd 0 clock_section",
-        "xcbuf csecp csecn ck ckb nbias vdd 0 clock_buffer",
-        "cw_ck ck 0 20f",
-        "cw_ckb ckb 0 20f",
+        *clock_path(BITS),
         "",
         "* CLOCK LOADS",
         "* Even and error samplers and the retime latch on CK, the odd sampler and the deserialisers",

@@ -604,6 +604,16 @@ Six-bit trim
   falls along the 29 cells, from 112 mV at code 0 to 68 mV at the late codes at ff_cold, and the
   converter's high time follows the swing it is given. More gain in the trim or a converter less
   sensitive to its input swing is the next step. The row keeps its three recorded attempts.
+- Model agreement at ff_cold, second recorded attempt for ``model_eye_agreement`` and first for
+  ``model_margin_agreement``: the lane at ff_cold on commit 3ba85c1 (6-bit trim, modal channel, words
+  held on CK; outside CI) read no bit error, but its combiner eye fell from 70.7 to 51.4 mVppd against
+  the model's 86.5 (68.2 %), and its margin was 0.349 UI against the model's 0.424 (21.2 %, 8.3 % with
+  the 5-bit trim). At the picked code 40 the transistors' instant sits 0.056 UI before their eye
+  centre, while the model puts it on the centre (-0.005 UI with the 5-bit trim, 0.001 UI at ss_cold
+  with the 6-bit trim). The ff_cold eye is narrow, so the least opening over the 0.5 UI window falls
+  quickly off centre. Not yet found: whether the trim's delay at a held code in the read deck differs
+  from the swept delay at ff_cold (the tails' bias is filtered over about 11 ns while a code is held
+  3 ns), or the model's eye centre moved with the channel.
 
 Lane
 ----

@@ -611,9 +611,10 @@ Six-bit trim
   the 5-bit trim). At the picked code 40 the transistors' instant sits 0.056 UI before their eye
   centre, while the model puts it on the centre (-0.005 UI with the 5-bit trim, 0.001 UI at ss_cold
   with the 6-bit trim). The ff_cold eye is narrow, so the least opening over the 0.5 UI window falls
-  quickly off centre. Not yet found: whether the trim's delay at a held code in the read deck differs
-  from the swept delay at ff_cold (the tails' bias is filtered over about 11 ns while a code is held
-  3 ns), or the model's eye centre moved with the channel.
+  quickly off centre. The trim is not the cause: code 40 held from the start of a clock-path deck at
+  that run's ff_cold lock gives 607.3 ps from the WCK pad to CK, against 609.9 ps in the lane's
+  sweep. The model's eye centre against the transistors' (the model's pulses come from the line
+  model by FFT, the read deck's from the modal lines) is the next thing to check.
 
 Lane
 ----

@@ -294,6 +294,9 @@ deser_handoff, zq_range, impedance and serialiser ran on commit 56730ba; preamp_
 combiner_dc, delay_loop_range and section ran on commit 3dcb4e0, delay_loop_stopped on commit 57af923,
 and clock_path, with the trim's first tap at the clock receiver, on commit 5385d1f. The lane is not a
 block and was not run at these corners.
+The deserialisers, the trim and the clock section were rebuilt after those runs and the channel
+of the decks changed, so the figures of deser_handoff and clock_path below describe the earlier design.
+They have not been run again at these corners.
 
 .. list-table::
    :header-rows: 1

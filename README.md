@@ -19,7 +19,7 @@ to the deserialiser outputs, with every bit compared with those sent.
                                                      +- preamp (DQ against VREF = 0.7 VDDQ) -> section 1 -> section 2
                                                             pre tap --^          main tap --^      post tap --^
                                                         combiner (3 x 6-bit tap DACs, offset DAC) -> even, odd and error samplers
-                                                        -> odd stream retimed onto CK -> 3 x deser4
+                                                        -> odd stream retimed onto CK -> 3 x deser4, words held 4 ns on CK
         WCK pair -> channel -> clock_rx -> 29-cell clock section (Vctrl) -> phase_trim (6 bits) -> clock_buffer -> CK, CKB
         500 MHz bench clock -> preamp copy -> replica section -> phase_detector (chopped) -> loop_filter -> Vctrl
 ```
@@ -46,6 +46,11 @@ code, the channel's victim and crosstalk pulses, and the clock path's delay per 
 logic adapts and trains them on the model, the lane and the model search the tap codes and set the
 trim code on the model at their own corner, and both say that the codes are searched, not adapted. The driver and termination codes in the lane are
 still the preset tt codes, and the impedance rows use a Python stand-in for the logic's ZQ search.
+The sampling-phase trim has 6 bits over five taps of the 29-cell clock section and needs no wrap.
+Each deserialiser holds its word 4 ns in a register on CK, so the bench's 250 MHz capture keeps its
+margins at both ends of the trim. Bench `drift` gives the sampling instant's move between -40 and
+125 C at a fixed code, which sets the read phase's retraining interval. The lane's channels are
+modal lossless T lines with lumped loss, and the RLGC ladder stays the reference of bench `channel`.
 Nothing is drawn yet, so every figure comes from the schematic with junction areas and estimated wire
 loads. Every row that is not met, and every part of the specification not built yet, is listed with
 its reason in `signoff/pending`, which CI prints.

@@ -70,6 +70,15 @@ Bench ``model`` runs the lane's own lock of the delay loop from the preset and t
 that Vctrl, the block runs below. The results go to ``blocks.json`` in the run folder, and
 ``koltap/model.py`` builds the lane's statistical eye from them.
 
+The lane and the model make the same lock, block and aperture runs at a corner on the same header
+and cells, so the first of the two benches to reach them keeps their results in ``build/block_runs``,
+and the other waits for them and reads them. Each bench sweeps the trim at its own codes. The key
+covers signoff's header and netlist, the corner's settings, the project's circuits and channel, and
+the Python that writes the decks, so a changed cell or a planted fault makes its own runs. Each bench
+prints a note that says whether it made the runs or read them, and the CPU times of the lock, the
+aperture and the block runs are those of the bench that made them. A bench's ``cpu_s`` counts only
+its own processes.
+
 .. list-table::
    :header-rows: 1
 
@@ -141,8 +150,10 @@ Read training sets the trim code once, and the code is then held while the junct
 moves. Vctrl keeps the cells of both paths on the main tap, but the clock receiver, the converter and
 inverter, the preamp, the combiner and the samplers are not tracked. Bench ``drift`` measures how far
 the sampling instant moves against the eye centre between -40 and 125 C at one trim code, at the
-process and supply of the corner it runs at. It has no row. Its figure sets the interval at which the
-sequencer retrains the read phase.
+process and supply of the corner it runs at. It has no bound: the stretch row ``instant_drift`` makes
+the whole run measure and print it and gates nothing. It runs at tt, ss_cold and ff_cold, because
+ss_hot has the process and supply of ss_cold and the bench sets both temperatures itself. Its figure sets the interval at
+which the sequencer retrains the read phase.
 
 At each of the two temperatures the bench runs:
 
@@ -430,6 +441,6 @@ The CPU time of every bench at each corner and mismatch sample is in the results
 "Run times", from the same whole run. The lane and the model print the CPU time of each of their own
 runs (lock, block runs, trim sweep, aperture, and for the lane both read decks and the write), and the
 sections "Figures of bench lane" and "Figures of bench model"
-lists them. The lane's budget of 45 CPU minutes a corner with no run over 12 is not met (pending item
-``lane_cpu``). The delay loop's corners are within their 10 minutes, but a mismatch sample is not
+list them. The lane's budget is 45 CPU minutes a corner with no run over 12, counted with the block
+runs that it needs wherever they were made, and the pending item ``lane_cpu`` says whether it holds. The delay loop's corners are within their 10 minutes, but a mismatch sample is not
 within its 3 (``loop_cpu``). The wall time of the whole clean-clone CI run is given in the README.

@@ -1,6 +1,9 @@
 import argparse
+import fcntl
+import hashlib
 import json
 import os
+import pickle
 import sys
 from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
@@ -351,31 +354,88 @@ def own_lock(vdd, folder):
 
 
 # BLOCK RUNS
-def block_runs(vdd, folder, pool, trim_codes):
+def block_runs(vdd, folder, pool, trim_codes, store=None):
     """The lane's own lock, then every block run of the model at that vctrl, side by side.
 
     Returns the block results that the model reads, the lines that hold vctrl in a read deck,
-    the clock path's sweep and the CPU seconds of each run."""
-    cpu = {}
-    (vctrl, hold), cpu["lock"] = pool.submit(ngspice.timed, own_lock, vdd, folder / "lock").result()
-    receive_job = pool.submit(ngspice.timed, receive, vdd, vctrl, folder / "blocks")
-    trim_jobs = [pool.submit(ngspice.timed, trim.measure_delays, vdd, vctrl, folder / f"trim{index}", part)
-                 for index, part in enumerate(trim.split(trim_codes))]
-    aperture_text = write.deck_head("koltap sampler aperture") + aperture_deck(vdd)
-    aperture_job = pool.submit(ngspice.timed, ngspice.run, aperture_text, folder / "aperture", "aperture")
+    the clock path's sweep, the CPU seconds of each run and whether the lock, block and aperture
+    runs were read from the store."""
+    trim_jobs = []
 
+    def start_trim(vctrl):
+        trim_jobs.extend(pool.submit(ngspice.timed, trim.measure_delays, vdd, vctrl, folder / f"trim{index}", part)
+                         for index, part in enumerate(trim.split(trim_codes)))
+
+    common, shared = shared_runs(vdd, folder, pool, start_trim, STORE if store is None else store)
     runs = [job.result() for job in trim_jobs]
     delays, sweep = trim.join([run for run, _ in runs])
-    cpu["trim"] = sum(seconds for _, seconds in runs)
-    _, cpu["aperture"] = aperture_job.result()
-    (measured, report), cpu["blocks"] = receive_job.result()
-    results = dict(measured, vdd=vdd, vctrl=vctrl, step=blocks.STEP,
-                   aperture=aperture_from(ngspice.read_wrdata(folder / "aperture" / "aperture.txt"), vdd),
+    cpu = dict(common["cpu"], trim=sum(seconds for _, seconds in runs))
+    results = dict(common["measured"], vdd=vdd, vctrl=common["vctrl"], step=blocks.STEP, aperture=common["aperture"],
                    wck_flight=wck_flight(ngspice.read_wrdata(folder / "trim0" / "trim.txt"), vdd),
                    trim={"codes": list(delays), **{name: [float(value) for value in sweep[name]]
                                                    for name in ("delay", "spacing", "high", "converter")}})
     (folder / "blocks.json").write_text(json.dumps(results))
-    return results, report, hold, (delays, sweep), cpu
+    return results, common["report"], common["hold"], (delays, sweep), cpu, shared
+
+
+def common_runs(vdd, folder, pool, start_trim):
+    """The lock, then the block and aperture runs at its vctrl, with the trim sweep started beside them."""
+    cpu = {}
+    (vctrl, hold), cpu["lock"] = pool.submit(ngspice.timed, own_lock, vdd, folder / "lock").result()
+    start_trim(vctrl)
+    receive_job = pool.submit(ngspice.timed, receive, vdd, vctrl, folder / "blocks")
+    aperture_text = write.deck_head("koltap sampler aperture") + aperture_deck(vdd)
+    aperture_job = pool.submit(ngspice.timed, ngspice.run, aperture_text, folder / "aperture", "aperture")
+    _, cpu["aperture"] = aperture_job.result()
+    (measured, report), cpu["blocks"] = receive_job.result()
+    aperture = aperture_from(ngspice.read_wrdata(folder / "aperture" / "aperture.txt"), vdd)
+    return {"vctrl": vctrl, "hold": hold, "measured": measured, "report": report, "aperture": aperture, "cpu": cpu}
+
+
+# SHARED RUNS
+# Bench lane and bench model make the same lock, block and aperture runs at a corner, on the same
+# header and cells. The first of them to reach the runs makes them and keeps the results in the store,
+# and the other waits on the same key and reads them. Each sweeps the trim at its own codes. The key
+# covers everything the runs read: signoff's header and netlist, the corner's settings, the project's
+# circuits and channel, and the code that writes the decks.
+STORE = ROOT / "build" / "block_runs"
+KEYED_SETTINGS = ("SIGNOFF_CORNER", "SIGNOFF_PROCESS", "SIGNOFF_VDD", "SIGNOFF_TEMP", "SIGNOFF_SEED")
+
+
+def store_key(vdd, root=ROOT):
+    digest = hashlib.sha256()
+    parts = [ngspice.header(), ngspice.netlist(), repr(vdd), *(os.environ.get(name, "") for name in KEYED_SETTINGS)]
+    files = [*sorted((root / "koltap").glob("*.py")), *sorted((root / "circuits").rglob("*.sp")),
+             *sorted((root / "build" / "channel").glob("*.sp"))]
+    for part in [*parts, *(path.read_text() for path in files)]:
+        digest.update(part.encode())
+        digest.update(b"\0")
+    return digest.hexdigest()[:32]
+
+
+def shared_runs(vdd, folder, pool, start_trim, store):
+    """common_runs made once a corner for both benches; start_trim is called with the lock's vctrl."""
+    store.mkdir(parents=True, exist_ok=True)
+    key = store_key(vdd)
+    with open(store / f"{key}.lock", "w") as lock:
+        fcntl.flock(lock, fcntl.LOCK_EX)
+        kept = store / f"{key}.pickle"
+        if kept.is_file():
+            common = pickle.loads(kept.read_bytes())
+            start_trim(common["vctrl"])
+            return common, True
+        common = common_runs(vdd, folder, pool, start_trim)
+        partial = kept.with_suffix(".partial")
+        partial.write_bytes(pickle.dumps(common))
+        partial.replace(kept)
+        return common, False
+
+
+def shared_note(shared):
+    if shared:
+        return ("lock, block and aperture runs read from the store, where the other of benches lane and model "
+                "made them at this corner")
+    return "lock, block and aperture runs made by this bench and kept in the store for the other of benches lane and model"
 
 
 def receive(vdd, vctrl, folder):
@@ -417,13 +477,13 @@ def print_figures(notes, figures):
 def model_bench(vdd, folder, jobs):
     """Block runs with the whole trim sweep, then the model: figures of bench model."""
     with ProcessPoolExecutor(jobs) as pool:
-        results, report, _, (delays, sweep), cpu = block_runs(vdd, folder, pool, range(trim.CODES))
+        results, report, _, (delays, sweep), cpu, shared = block_runs(vdd, folder, pool, range(trim.CODES))
     _, figures, evaluated = model_figures(results)
     figures.update(blocks.figures(results, report))
     figures.update(trim.sweep_figures(delays, sweep))
     figures.update({f"{name}_cpu_s": seconds for name, seconds in cpu.items()}, cpu_s=ngspice.cpu_seconds())
     worst = evaluated["figures"]
-    print_figures([CODE_SOURCE, ASSUMPTIONS,
+    print_figures([CODE_SOURCE, ASSUMPTIONS, shared_note(shared),
                    f"narrowest eye: bit {worst['narrowest'][0]}, {worst['narrowest'][1]} sampler; "
                    f"least margin: bit {worst['closest'][0]}, {worst['closest'][1]} sampler"], figures)
 
@@ -439,7 +499,7 @@ def lane_bench(vdd, folder, jobs):
             write_bits, {"pd": CODES["pd"], "pu": CODES["pu"]}, vdd, CHANNEL)
         write_job = pool.submit(ngspice.timed, ngspice.run, write_text, folder / "write", "write")
 
-        results, _, hold, (delays, _), block_cpu = block_runs(vdd, folder, pool, TRIM_CODES)
+        results, _, hold, (delays, _), block_cpu, shared = block_runs(vdd, folder, pool, TRIM_CODES)
         cpu.update(block_cpu)
         codes, modelled, evaluated = model_figures(results)
 
@@ -491,7 +551,8 @@ def lane_bench(vdd, folder, jobs):
         **{f"{name}_cpu_s": seconds for name, seconds in cpu.items()},
         "cpu_s": ngspice.cpu_seconds(),
     }
-    print_figures([CODE_SOURCE, "model figures here are noise-free, on the same 127-bit PRBS7, codes and trim code"],
+    print_figures([CODE_SOURCE, shared_note(shared),
+                   "model figures here are noise-free, on the same 127-bit PRBS7, codes and trim code"],
                   figures)
 
 

@@ -13,7 +13,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 COMMAND = "python -m koltap.results"
 AIM_CPU_MINUTES = 240  # 30 minutes on 8 cores
-FIGURE_BENCHES = ["lane", "model", "drift", "deser_handoff"]  # benches whose every printed figure is tabled, at every corner
+FIGURE_BENCHES = ["lane", "model", "drift", "deser_handoff"]  # benches whose every printed figure is tabled, at their rows' corners
 # The NumPy model's own estimates. Bench model's other figures come from its transistor block runs.
 MODEL_FIGURES = {"model.read_eye_width_ui", "model.sampling_margin_ui", "model.adapt_word_clocks",
                  "model.eye_estimate_mvppd"}
@@ -243,6 +243,14 @@ def printed_figures(folder, bench, corners):
     return figures
 
 
+def bench_corners(bench, rows, corners):
+    """The corners, in their order, at which some row on the bench's figures is held."""
+    held = [row.get("corners", corners) for row in rows if row["figure"].split(".")[0] == bench]
+    if not held:
+        raise RuntimeError(f"no row holds a figure of bench {bench}")
+    return [corner for corner in corners if any(corner in names for names in held)]
+
+
 def figures_table(bench, figures, corners):
     """One line a figure, in the order the bench printed them, one column a corner."""
     names = list(dict.fromkeys(name for corner in corners for name in figures[corner]))
@@ -285,7 +293,8 @@ def main(arguments):
     text = render(report, values, corners, rows, git_commit(ROOT, report.get("inputs", {})))
     text += "\n" + times_table(run_times(report_path.parent / "spec"), corners)
     for bench in FIGURE_BENCHES:
-        text += "\n" + figures_table(bench, printed_figures(report_path.parent / "spec", bench, corners), corners)
+        held = bench_corners(bench, rows, corners)
+        text += "\n" + figures_table(bench, printed_figures(report_path.parent / "spec", bench, held), held)
     (ROOT / options.out).write_text(text)
 
 

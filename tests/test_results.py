@@ -164,6 +164,19 @@ def test_printed_figures_fail_when_missing_or_garbled(tmp_path):
         results.printed_figures(tmp_path, "lane", ["ss_cold"])
 
 
+def test_bench_corners_follow_the_rows():
+    corners = ["tt", "ss_hot", "ss_cold", "ff_cold"]
+    rows = [{"figure": "drift.drift_ui", "corners": ["tt", "ss_cold", "ff_cold"]},
+            {"figure": "lane.bit_errors"}, {"figure": "model.trim_range_ps", "corners": ["ff_cold"]},
+            {"figure": "model.read_eye_width_ui", "corners": ["ss_hot"]}]
+    assert results.bench_corners("drift", rows, corners) == ["tt", "ss_cold", "ff_cold"]
+    assert results.bench_corners("lane", rows, corners) == corners
+    assert results.bench_corners("model", rows, corners) == ["ss_hot", "ff_cold"]
+    assert results.bench_corners("model", list(reversed(rows)), corners) == ["ss_hot", "ff_cold"]
+    with pytest.raises(RuntimeError, match="no row holds a figure of bench deser_handoff"):
+        results.bench_corners("deser_handoff", rows, corners)
+
+
 def test_only_the_model_estimates_are_labelled_model():
     records = [("tt", 1.0, "schematic")]
     assert results.source({"figure": "model.read_eye_width_ui"}, records) == "model"

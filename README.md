@@ -50,7 +50,9 @@ The sampling-phase trim has 6 bits over five taps of the 29-cell clock section a
 Each deserialiser holds its word 4 ns in a register on CK, so the bench's 250 MHz capture keeps its
 margins at both ends of the trim. Bench `drift` gives the sampling instant's move between -40 and
 125 C at a fixed code, which sets the read phase's retraining interval; the whole run measures it
-at every corner through a stretch row with no bound (`instant_drift`), which gates nothing. The lane's channels are
+at each process corner's supply through a stretch row with no bound (`instant_drift`), which gates
+nothing. Benches `lane` and `model` make their common lock, block and aperture runs once a corner and
+keep them in `build/block_runs`, keyed by the netlists, circuits and code that they read. The lane's channels are
 modal lossless T lines with lumped loss, and the RLGC ladder stays the reference of bench `channel`.
 Nothing is drawn yet, so every figure comes from the schematic with junction areas and estimated wire
 loads. Every row that is not met, and every part of the specification not built yet, is listed with

@@ -382,12 +382,15 @@ clocks. The fixes below were built and each is covered by the run that it names.
      - Bench ``drift`` relocks the loop at -40 and 125 C at the corner's process and supply and
        measures the instant against the eye centre at a fixed trim code. The figure sets the
        sequencer's retraining interval. A tracked converter or a drift monitor is later work.
-     - ``drift`` at every corner, a figure and not a row (results table, section "Figures of bench
-       drift"). Tests of the drift figure on known delays at two temperatures.
+     - ``drift`` at tt, ss_cold and ff_cold (ss_hot has ss_cold's process and supply), a stretch row
+       with no bound (results table, section "Figures of bench drift"). Tests of the drift figure
+       on known delays at two temperatures.
    * - T5
      - The lane cost 42 to 48.5 CPU minutes a corner and the whole run about 410 CPU minutes.
      - serious
      - The lane's channels are modal lossless T lines with lumped loss (S4), and the deserialisers
-       place fewer devices (T3). The budget stays 45 CPU minutes a lane corner.
+       place fewer devices (T3). Benches ``lane`` and ``model`` make their common lock, block and
+       aperture runs once a corner through a keyed store. The budget stays 45 CPU minutes a lane
+       corner.
      - CPU time of every bench and the whole run's CPU minutes in the results table, and the CI
        wall time in the README.

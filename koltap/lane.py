@@ -402,9 +402,15 @@ STORE = ROOT / "build" / "block_runs"
 KEYED_SETTINGS = ("SIGNOFF_CORNER", "SIGNOFF_PROCESS", "SIGNOFF_VDD", "SIGNOFF_TEMP", "SIGNOFF_SEED")
 
 
+def uncommented(text):
+    """The deck lines of a netlist, since signoff names the bench in a comment line of its cells."""
+    return "\n".join(line for line in text.splitlines() if not line.lstrip().startswith("*"))
+
+
 def store_key(vdd, root=ROOT):
     digest = hashlib.sha256()
-    parts = [ngspice.header(), ngspice.netlist(), repr(vdd), *(os.environ.get(name, "") for name in KEYED_SETTINGS)]
+    parts = [uncommented(ngspice.header()), uncommented(ngspice.netlist()), repr(vdd),
+             *(os.environ.get(name, "") for name in KEYED_SETTINGS)]
     files = [*sorted((root / "koltap").glob("*.py")), *sorted((root / "circuits").rglob("*.sp")),
              *sorted((root / "build" / "channel").glob("*.sp"))]
     for part in [*parts, *(path.read_text() for path in files)]:

@@ -282,7 +282,9 @@ def test_store_key_follows_netlist_circuits_and_corner(tmp_path, monkeypatch):
     monkeypatch.setenv("SIGNOFF_CORNER", "ss_hot")
     assert lane.store_key(1.8, root) != third
     monkeypatch.setenv("SIGNOFF_CORNER", "tt")
-    (tmp_path / "cells.spice").write_text("* patched cells\n")
+    (tmp_path / "cells.spice").write_text("* The cells of bench model\n")
+    assert lane.store_key(1.8, root) == third
+    (tmp_path / "cells.spice").write_text("* The cells of bench model\nr1 a b 1k\n")
     assert lane.store_key(1.8, root) != third
 
 
@@ -305,7 +307,7 @@ def test_shared_runs_made_once_then_read(tmp_path, monkeypatch):
     assert started == [1.25, 1.25]
     assert second["hold"] == "hold" and second["aperture"] == first["aperture"]
     assert numpy.array_equal(second["measured"]["gain"], first["measured"]["gain"])
-    _signoff_files(tmp_path, monkeypatch, netlist="* other cells\n")
+    _signoff_files(tmp_path, monkeypatch, netlist="* cells\nr2 a b 2k\n")
     _, shared_other = lane.shared_runs(1.8, tmp_path / "c", None, started.append, store)
     assert not shared_other and made[-1] == tmp_path / "c"
 

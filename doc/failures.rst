@@ -661,3 +661,23 @@ Lane
   bench ``eye_estimate`` gave no value at ss_hot and ss_cold, because its cell list lacked
   ``phase_trim``, which the receive bit now places. Both were mended after that run. The lane figures of
   the datasheet come from separate runs of the lane bench on the mended commit.
+
+Run time
+--------
+
+- The whole clean-clone CI run on commit e8adaa3 took 94.6 minutes of wall time on 8 cores (5675 s:
+  4509 s of spec, 950 s of faults), over the 90 that leave room for the parts still to come, and its
+  benches cost 618 CPU minutes. The same benches as in the 49-minute run on 79eb17c (``delay_loop``,
+  ``fir``, ``serialiser``) cost 2 to 2.6 times the CPU seconds on this machine, and ``fir`` at ss_hot
+  alone took 280 s against 342 s in the loaded run and 143 s in that earlier run. Benches ``lane`` and
+  ``model`` each made the same lock, block and aperture runs at every corner, about 1,100 CPU s a
+  corner twice, and ``drift`` ran at ss_hot and ss_cold, which share a process and supply. The two
+  benches now share those runs through a keyed store, and ``drift`` runs at tt, ss_cold and ff_cold.
+- The store's first key took signoff's cells file whole, whose first line names the bench, so no bench
+  ever read the other's runs; that run was stopped after 40 minutes. The key now reads only the deck
+  lines of the header and cells.
+- The whole run on commit a8c5a6b, with the store, cut spec from 4509 s to 4108 s, but the planted
+  combiner fault reruns bench ``model`` at all four corners on its patched copy with nothing to share,
+  and the fault phase alone sets the tail of the run. The result is in the README. Splitting the trim
+  sweep over more parts, so that the model's own runs finish sooner where the store has nothing, is
+  the next step.

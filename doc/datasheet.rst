@@ -73,8 +73,8 @@ that Vctrl, the block runs below. The results go to ``blocks.json`` in the run f
 The lane and the model make the same lock, block and aperture runs at a corner on the same header
 and cells, so the first of the two benches to reach them keeps their results in ``build/block_runs``,
 and the other waits for them and reads them. Each bench sweeps the trim at its own codes. The key
-covers signoff's header and netlist, the corner's settings, the project's circuits and channel, and
-the Python that writes the decks, so a changed cell or a planted fault makes its own runs. Each bench
+covers signoff's header, netlist and ngspice start-up file, the corner's settings, the project's
+circuits and channel, and the Python that writes the decks, so a changed cell or a planted fault makes its own runs. Each bench
 prints a note that says whether it made the runs or read them, and the CPU times of the lock, the
 aperture and the block runs are those of the bench that made them. A bench's ``cpu_s`` counts only
 its own processes.

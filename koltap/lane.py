@@ -396,8 +396,8 @@ def common_runs(vdd, folder, pool, start_trim):
 # Bench lane and bench model make the same lock, block and aperture runs at a corner, on the same
 # header and cells. The first of them to reach the runs makes them and keeps the results in the store,
 # and the other waits on the same key and reads them. Each sweeps the trim at its own codes. The key
-# covers everything the runs read: signoff's header and netlist, the corner's settings, the project's
-# circuits and channel, and the code that writes the decks.
+# covers everything the runs read: signoff's header, netlist and start-up file, the corner's settings,
+# the project's circuits and channel, and the code that writes the decks.
 STORE = ROOT / "build" / "block_runs"
 KEYED_SETTINGS = ("SIGNOFF_CORNER", "SIGNOFF_PROCESS", "SIGNOFF_VDD", "SIGNOFF_TEMP", "SIGNOFF_SEED")
 
@@ -413,6 +413,10 @@ def store_key(vdd, root=ROOT):
              *(os.environ.get(name, "") for name in KEYED_SETTINGS)]
     files = [*sorted((root / "koltap").glob("*.py")), *sorted((root / "circuits").rglob("*.sp")),
              *sorted((root / "build" / "channel").glob("*.sp"))]
+    # signoff's own start-up file, where it gives one, sets options that no deck line shows
+    start_up = Path(os.environ.get("SPICE_USERINIT_DIR", "")) / ".spiceinit"
+    if os.environ.get("SPICE_USERINIT_DIR") and start_up.is_file():
+        files.append(start_up)
     for part in [*parts, *(path.read_text() for path in files)]:
         digest.update(part.encode())
         digest.update(b"\0")

@@ -261,6 +261,7 @@ def _signoff_files(tmp_path, monkeypatch, netlist="* cells\n"):
     monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "header.spice"))
     monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "cells.spice"))
     monkeypatch.setenv("SIGNOFF_CORNER", "tt")
+    monkeypatch.delenv("SPICE_USERINIT_DIR", raising=False)
 
 
 def test_store_key_follows_netlist_circuits_and_corner(tmp_path, monkeypatch):
@@ -285,7 +286,17 @@ def test_store_key_follows_netlist_circuits_and_corner(tmp_path, monkeypatch):
     (tmp_path / "cells.spice").write_text("* The cells of bench model\n")
     assert lane.store_key(1.8, root) == third
     (tmp_path / "cells.spice").write_text("* The cells of bench model\nr1 a b 1k\n")
-    assert lane.store_key(1.8, root) != third
+    fourth = lane.store_key(1.8, root)
+    assert fourth != third
+    (tmp_path / "empty").mkdir()
+    monkeypatch.setenv("SPICE_USERINIT_DIR", str(tmp_path / "empty"))
+    assert lane.store_key(1.8, root) == fourth
+    (tmp_path / ".spiceinit").write_text("set num_threads=1\n")
+    monkeypatch.setenv("SPICE_USERINIT_DIR", str(tmp_path))
+    fifth = lane.store_key(1.8, root)
+    assert fifth != fourth
+    (tmp_path / ".spiceinit").write_text("set num_threads=1\noption reltol=1e-4\n")
+    assert lane.store_key(1.8, root) != fifth
 
 
 def test_shared_runs_made_once_then_read(tmp_path, monkeypatch):

@@ -27,7 +27,9 @@ signoff: all | venv
 	  PATH="$(CURDIR)/.venv/bin:$$PATH" signoff run $$config -j $(JOBS) || exit 1; \
 	done
 
-check: test signoff
+# The Python tests run beside the whole signoff run, each target's output kept together
+check: all | venv
+	@$(MAKE) --no-print-directory --output-sync=target -j2 test signoff
 	@echo "Pending items (signoff/pending):"
 	@cat signoff/pending
 

@@ -29,7 +29,7 @@ AGGRESSOR_SHIFTS = (42, 85)    # the neighbours carry the same PRBS7 on other ph
 DRAM_START = 0.3e-9            # first DQ edge at the DRAM bench
 READ_LEVELS = ["delay_section", "clock_section", "rx_bit", "tx_bit"]
 OPTIONS = ".option klu"
-JOBS = 4                       # the lock, then four block runs; in the lane one waits for the write
+JOBS = 4                       # the lock, then block, aperture and two trim runs; in the lane one waits for the write
 
 # CODES
 # The tap codes and the trim code are searched on the model at the lane's own corner, until the logic adapts
@@ -39,9 +39,6 @@ ASSUMPTIONS = (f"model estimates at BER {model.TARGET_BER:g} with {model.JITTER_
                f"{model.NOISE_RMS * 1e3:g} mV rms noise at DQ against VREF, the {model.SLICER_OFFSET * 1e3:g} mV raw 3 sigma "
                f"slicer offset in the worse direction and offsets drawn with seed {model.OFFSET_SEED}")
 TT_TRIM_CODE = 31  # the code that the model trained at tt
-# Every other code halves the sweep. The tt code's neighbours are kept, so the tt code is picked from
-# the same choice as on the whole sweep.
-TRIM_CODES = sorted({*range(0, trim.CODES, 2), trim.CODES - 1, *range(TT_TRIM_CODE - 1, TT_TRIM_CODE + 2)})
 
 # DIVIDED CLOCKS
 WCK_RISE = DRAM_START + 1.5 * UI  # middle of the first rising WCK_T edge at the DRAM bench
@@ -354,48 +351,45 @@ def own_lock(vdd, folder):
 
 
 # BLOCK RUNS
-def block_runs(vdd, folder, pool, trim_codes, store=None):
-    """The lane's own lock, then every block run of the model at that vctrl, side by side.
+def block_runs(vdd, folder, pool, store=None):
+    """The lane's own lock, then every block run of the model and the whole trim sweep at that vctrl.
 
     Returns the block results that the model reads, the lines that hold vctrl in a read deck,
-    the clock path's sweep, the CPU seconds of each run and whether the lock, block and aperture
-    runs were read from the store."""
-    trim_jobs = []
-
-    def start_trim(vctrl):
-        trim_jobs.extend(pool.submit(ngspice.timed, trim.measure_delays, vdd, vctrl, folder / f"trim{index}", part)
-                         for index, part in enumerate(trim.split(trim_codes)))
-
-    common, shared = shared_runs(vdd, folder, pool, start_trim, STORE if store is None else store)
-    runs = [job.result() for job in trim_jobs]
-    delays, sweep = trim.join([run for run, _ in runs])
-    cpu = dict(common["cpu"], trim=sum(seconds for _, seconds in runs))
+    the clock path's sweep, the CPU seconds of each run and whether the runs were read from the store."""
+    common, shared = shared_runs(vdd, folder, pool, STORE if store is None else store)
+    delays, sweep = trim.join(common["trim"])
     results = dict(common["measured"], vdd=vdd, vctrl=common["vctrl"], step=blocks.STEP, aperture=common["aperture"],
-                   wck_flight=wck_flight(ngspice.read_wrdata(folder / "trim0" / "trim.txt"), vdd),
+                   wck_flight=common["wck_flight"],
                    trim={"codes": list(delays), **{name: [float(value) for value in sweep[name]]
                                                    for name in ("delay", "spacing", "high", "converter")}})
     (folder / "blocks.json").write_text(json.dumps(results))
-    return results, common["report"], common["hold"], (delays, sweep), cpu, shared
+    return results, common["report"], common["hold"], (delays, sweep), dict(common["cpu"]), shared
 
 
-def common_runs(vdd, folder, pool, start_trim):
-    """The lock, then the block and aperture runs at its vctrl, with the trim sweep started beside them."""
+def common_runs(vdd, folder, pool):
+    """The lock, then the block, aperture and trim runs at its vctrl, side by side. The trim sweep
+    takes every code in trim.PARTS transients."""
     cpu = {}
     (vctrl, hold), cpu["lock"] = pool.submit(ngspice.timed, own_lock, vdd, folder / "lock").result()
-    start_trim(vctrl)
+    trim_jobs = [pool.submit(ngspice.timed, trim.measure_delays, vdd, vctrl, folder / f"trim{index}", part)
+                 for index, part in enumerate(trim.split(range(trim.CODES)))]
     receive_job = pool.submit(ngspice.timed, receive, vdd, vctrl, folder / "blocks")
     aperture_text = write.deck_head("koltap sampler aperture") + aperture_deck(vdd)
     aperture_job = pool.submit(ngspice.timed, ngspice.run, aperture_text, folder / "aperture", "aperture")
     _, cpu["aperture"] = aperture_job.result()
     (measured, report), cpu["blocks"] = receive_job.result()
+    trim_runs = [job.result() for job in trim_jobs]
+    cpu["trim"] = sum(seconds for _, seconds in trim_runs)
     aperture = aperture_from(ngspice.read_wrdata(folder / "aperture" / "aperture.txt"), vdd)
-    return {"vctrl": vctrl, "hold": hold, "measured": measured, "report": report, "aperture": aperture, "cpu": cpu}
+    flight = wck_flight(ngspice.read_wrdata(folder / "trim0" / "trim.txt"), vdd)
+    return {"vctrl": vctrl, "hold": hold, "measured": measured, "report": report, "aperture": aperture,
+            "wck_flight": flight, "trim": [run for run, _ in trim_runs], "cpu": cpu}
 
 
 # SHARED RUNS
-# Bench lane and bench model make the same lock, block and aperture runs at a corner, on the same
+# Bench lane and bench model make the same lock, block, aperture and trim runs at a corner, on the same
 # header and cells. The first of them to reach the runs makes them and keeps the results in the store,
-# and the other waits on the same key and reads them. Each sweeps the trim at its own codes. The key
+# and the other waits on the same key and reads them. The key
 # covers everything the runs read: signoff's header, netlist and start-up file, the corner's settings,
 # the project's circuits and channel, and the code that writes the decks.
 STORE = ROOT / "build" / "block_runs"
@@ -423,18 +417,16 @@ def store_key(vdd, root=ROOT):
     return digest.hexdigest()[:32]
 
 
-def shared_runs(vdd, folder, pool, start_trim, store):
-    """common_runs made once a corner for both benches; start_trim is called with the lock's vctrl."""
+def shared_runs(vdd, folder, pool, store):
+    """common_runs made once a corner for both benches."""
     store.mkdir(parents=True, exist_ok=True)
     key = store_key(vdd)
     with open(store / f"{key}.lock", "w") as lock:
         fcntl.flock(lock, fcntl.LOCK_EX)
         kept = store / f"{key}.pickle"
         if kept.is_file():
-            common = pickle.loads(kept.read_bytes())
-            start_trim(common["vctrl"])
-            return common, True
-        common = common_runs(vdd, folder, pool, start_trim)
+            return pickle.loads(kept.read_bytes()), True
+        common = common_runs(vdd, folder, pool)
         partial = kept.with_suffix(".partial")
         partial.write_bytes(pickle.dumps(common))
         partial.replace(kept)
@@ -443,9 +435,10 @@ def shared_runs(vdd, folder, pool, start_trim, store):
 
 def shared_note(shared):
     if shared:
-        return ("lock, block and aperture runs read from the store, where the other of benches lane and model "
+        return ("lock, block, aperture and trim runs read from the store, where the other of benches lane and model "
                 "made them at this corner")
-    return "lock, block and aperture runs made by this bench and kept in the store for the other of benches lane and model"
+    return ("lock, block, aperture and trim runs made by this bench and kept in the store for the other of benches "
+            "lane and model")
 
 
 def receive(vdd, vctrl, folder):
@@ -487,7 +480,7 @@ def print_figures(notes, figures):
 def model_bench(vdd, folder, jobs):
     """Block runs with the whole trim sweep, then the model: figures of bench model."""
     with ProcessPoolExecutor(jobs) as pool:
-        results, report, _, (delays, sweep), cpu, shared = block_runs(vdd, folder, pool, range(trim.CODES))
+        results, report, _, (delays, sweep), cpu, shared = block_runs(vdd, folder, pool)
     _, figures, evaluated = model_figures(results)
     figures.update(blocks.figures(results, report))
     figures.update(trim.sweep_figures(delays, sweep))
@@ -509,7 +502,7 @@ def lane_bench(vdd, folder, jobs):
             write_bits, {"pd": CODES["pd"], "pu": CODES["pu"]}, vdd, CHANNEL)
         write_job = pool.submit(ngspice.timed, ngspice.run, write_text, folder / "write", "write")
 
-        results, _, hold, (delays, _), block_cpu, shared = block_runs(vdd, folder, pool, TRIM_CODES)
+        results, _, hold, (delays, _), block_cpu, shared = block_runs(vdd, folder, pool)
         cpu.update(block_cpu)
         codes, modelled, evaluated = model_figures(results)
 

@@ -24,9 +24,10 @@ START = 13e-9              # channel, bias and cells settle to 1 ps before the f
 # The trim output's crossing of the measured cycle leads the next code by this much, so the whole
 # cycle has left the interpolator before the code changes.
 GUARD = UI + 50e-12
-# One transient: a second one side by side halves the wall time but repeats the settling and the
-# channel's flight, about 7 % more CPU, and the whole sweep is near 15 CPU minutes on a busy machine.
-PARTS = 1
+# Two transients side by side. Each repeats the settling and the channel's flight, about 7 % more CPU
+# than one, but benches lane and model now share one sweep a corner, and where bench model makes it
+# alone (the planted combiner fault's copy) one transient of 64 codes set that bench's wall time.
+PARTS = 2
 OVERLAP_TOLERANCE = 2e-12  # a code measured in two transients
 EDGE = 80e-12
 CODE_EDGE = 50e-12

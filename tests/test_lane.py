@@ -301,36 +301,37 @@ def test_store_key_follows_netlist_circuits_and_corner(tmp_path, monkeypatch):
 
 def test_shared_runs_made_once_then_read(tmp_path, monkeypatch):
     _signoff_files(tmp_path, monkeypatch)
-    made, started = [], []
+    made = []
 
-    def common_runs(vdd, folder, pool, start_trim):
+    def common_runs(vdd, folder, pool):
         made.append(folder)
-        start_trim(1.25)
         return {"vctrl": 1.25, "hold": "hold", "measured": {"gain": numpy.array([0.5, 0.25])}, "report": {},
-                "aperture": 3e-12, "cpu": {"lock": 5.0}}
+                "aperture": 3e-12, "wck_flight": 7.9e-9, "trim": [({0: 1.0e-10, 1: 1.1e-10}, {}),
+                                                                 ({1: 1.1e-10, 2: 1.25e-10}, {})],
+                "cpu": {"lock": 5.0, "trim": 9.0}}
 
     monkeypatch.setattr(lane, "common_runs", common_runs)
     store = tmp_path / "store"
-    first, shared_first = lane.shared_runs(1.8, tmp_path / "a", None, started.append, store)
-    second, shared_second = lane.shared_runs(1.8, tmp_path / "b", None, started.append, store)
+    first, shared_first = lane.shared_runs(1.8, tmp_path / "a", None, store)
+    second, shared_second = lane.shared_runs(1.8, tmp_path / "b", None, store)
     assert (shared_first, shared_second) == (False, True)
     assert made == [tmp_path / "a"]
-    assert started == [1.25, 1.25]
     assert second["hold"] == "hold" and second["aperture"] == first["aperture"]
+    assert second["trim"] == first["trim"] and second["wck_flight"] == 7.9e-9
     assert numpy.array_equal(second["measured"]["gain"], first["measured"]["gain"])
     _signoff_files(tmp_path, monkeypatch, netlist="* cells\nr2 a b 2k\n")
-    _, shared_other = lane.shared_runs(1.8, tmp_path / "c", None, started.append, store)
+    _, shared_other = lane.shared_runs(1.8, tmp_path / "c", None, store)
     assert not shared_other and made[-1] == tmp_path / "c"
 
 
 def test_shared_runs_keep_nothing_when_the_runs_fail(tmp_path, monkeypatch):
     _signoff_files(tmp_path, monkeypatch)
 
-    def common_runs(vdd, folder, pool, start_trim):
+    def common_runs(vdd, folder, pool):
         raise RuntimeError("ngspice run lock.sp: Timestep too small")
 
     monkeypatch.setattr(lane, "common_runs", common_runs)
     store = tmp_path / "store"
     with pytest.raises(RuntimeError):
-        lane.shared_runs(1.8, tmp_path / "a", None, lambda vctrl: None, store)
+        lane.shared_runs(1.8, tmp_path / "a", None, store)
     assert not list(store.glob("*.pickle")) and not list(store.glob("*.partial"))

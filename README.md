@@ -76,7 +76,7 @@ Icarus, Yosys, OpenROAD, Magic, netgen and the SKY130 PDK under `PDK_ROOT`):
 | command | what it does |
 |---|---|
 | `make lane` | builds the channel and runs the lane at the typical corner (`signoff sim ... lane --corner tt`) |
-| `make check` | the test command: the Python tests, then `signoff run` whole on every configuration in `signoff/`, then prints `signoff/pending` |
+| `make check` | the test command: the Python tests beside `signoff run` whole on every configuration in `signoff/`, then prints `signoff/pending`; it fails if either fails |
 | `make drift` | runs bench `drift` (the sampling instant against the eye centre at -40 and 125 C, one trim code) at tt, ss_cold and ff_cold |
 | `make results` | writes `doc/results.rst` from the report of the last whole run |
 | `make plots` | writes the model's statistical eye and bathtub at ss_cold from the same run to `doc/plots` |

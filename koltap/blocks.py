@@ -1,3 +1,4 @@
+import os
 import re
 from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
@@ -449,17 +450,20 @@ def chain_error(fits, record):
     return float(numpy.sqrt(numpy.mean((output - record["comb"]) ** 2)) / numpy.std(record["comb"]))
 
 
-def receive_runs(vdd, vctrl, folder, report=None):
+def receive_runs(vdd, vctrl, folder, report=None, niceness=0):
     """Block runs of the receive bit at a held vctrl: the channel, levels, preamp, sections,
     combiner and swing of the block results.
 
-    'report', where given, receives each deck's CPU seconds and the fits' quality."""
+    'report', where given, receives each deck's CPU seconds and the fits' quality. 'niceness' lowers
+    the scheduling priority of the runs' ngspice processes, so that a longer run beside them gets the
+    CPU first; it changes no result."""
     folder = Path(folder)
     report = {} if report is None else report
-    start, report["cpu_start_s"] = ngspice.timed(eye.starting_point, vdd, vctrl, folder / "start")
     settings = code_settings()
 
-    with ProcessPoolExecutor(JOBS) as pool:
+    with ProcessPoolExecutor(JOBS, initializer=os.nice, initargs=(niceness,)) as pool:
+        start, report["cpu_start_s"] = pool.submit(ngspice.timed, eye.starting_point, vdd, vctrl,
+                                                   folder / "start").result()
         levels_job = pool.submit(ngspice.timed, ngspice.run, levels_deck(vdd, vctrl, start), folder / "levels", "levels")
         codes_job = pool.submit(ngspice.timed, ngspice.run, codes_deck(vdd, vctrl, start, settings), folder / "codes", "codes")
 

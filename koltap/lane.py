@@ -29,7 +29,11 @@ AGGRESSOR_SHIFTS = (42, 85)    # the neighbours carry the same PRBS7 on other ph
 DRAM_START = 0.3e-9            # first DQ edge at the DRAM bench
 READ_LEVELS = ["delay_section", "clock_section", "rx_bit", "tx_bit"]
 OPTIONS = ".option klu"
-JOBS = 4                       # the lock, then block, aperture and two trim runs; in the lane one waits for the write
+JOBS = 4                       # the lock, then block, aperture and trim runs; in the lane one waits for the write
+# Where bench model makes the block runs itself (the planted combiner fault's copy, with nothing in the
+# store), its one trim transient is the longest run after the lock, so the block runs yield the CPU to it.
+# The lane's read decks wait for the block runs, so the lane keeps them at full priority.
+MODEL_NICENESS = 5
 
 # CODES
 # The tap codes and the trim code are searched on the model at the lane's own corner, until the logic adapts
@@ -351,12 +355,13 @@ def own_lock(vdd, folder):
 
 
 # BLOCK RUNS
-def block_runs(vdd, folder, pool, store=None):
-    """The lane's own lock, then every block run of the model and the whole trim sweep at that vctrl.
+def block_runs(vdd, folder, pool, store=None, niceness=0):
+    """The lane's own lock, then every block run of the model and the whole trim sweep at that vctrl,
+    the block runs at the given niceness (blocks.receive_runs).
 
     Returns the block results that the model reads, the lines that hold vctrl in a read deck,
     the clock path's sweep, the CPU seconds of each run and whether the runs were read from the store."""
-    common, shared = shared_runs(vdd, folder, pool, STORE if store is None else store)
+    common, shared = shared_runs(vdd, folder, pool, STORE if store is None else store, niceness)
     delays, sweep = trim.join(common["trim"])
     results = dict(common["measured"], vdd=vdd, vctrl=common["vctrl"], step=blocks.STEP, aperture=common["aperture"],
                    wck_flight=common["wck_flight"],
@@ -366,14 +371,14 @@ def block_runs(vdd, folder, pool, store=None):
     return results, common["report"], common["hold"], (delays, sweep), dict(common["cpu"]), shared
 
 
-def common_runs(vdd, folder, pool):
+def common_runs(vdd, folder, pool, niceness=0):
     """The lock, then the block, aperture and trim runs at its vctrl, side by side. The trim sweep
     takes every code in trim.PARTS transients."""
     cpu = {}
     (vctrl, hold), cpu["lock"] = pool.submit(ngspice.timed, own_lock, vdd, folder / "lock").result()
     trim_jobs = [pool.submit(ngspice.timed, trim.measure_delays, vdd, vctrl, folder / f"trim{index}", part)
                  for index, part in enumerate(trim.split(range(trim.CODES)))]
-    receive_job = pool.submit(ngspice.timed, receive, vdd, vctrl, folder / "blocks")
+    receive_job = pool.submit(ngspice.timed, receive, vdd, vctrl, folder / "blocks", niceness)
     aperture_text = write.deck_head("koltap sampler aperture") + aperture_deck(vdd)
     aperture_job = pool.submit(ngspice.timed, ngspice.run, aperture_text, folder / "aperture", "aperture")
     _, cpu["aperture"] = aperture_job.result()
@@ -417,7 +422,7 @@ def store_key(vdd, root=ROOT):
     return digest.hexdigest()[:32]
 
 
-def shared_runs(vdd, folder, pool, store):
+def shared_runs(vdd, folder, pool, store, niceness=0):
     """common_runs made once a corner for both benches."""
     store.mkdir(parents=True, exist_ok=True)
     key = store_key(vdd)
@@ -426,7 +431,7 @@ def shared_runs(vdd, folder, pool, store):
         kept = store / f"{key}.pickle"
         if kept.is_file():
             return pickle.loads(kept.read_bytes()), True
-        common = common_runs(vdd, folder, pool)
+        common = common_runs(vdd, folder, pool, niceness)
         partial = kept.with_suffix(".partial")
         partial.write_bytes(pickle.dumps(common))
         partial.replace(kept)
@@ -441,9 +446,9 @@ def shared_note(shared):
             "lane and model")
 
 
-def receive(vdd, vctrl, folder):
+def receive(vdd, vctrl, folder, niceness=0):
     report = {}
-    return blocks.receive_runs(vdd, vctrl, folder, report), report
+    return blocks.receive_runs(vdd, vctrl, folder, report, niceness), report
 
 
 def model_figures(results):
@@ -480,7 +485,7 @@ def print_figures(notes, figures):
 def model_bench(vdd, folder, jobs):
     """Block runs with the whole trim sweep, then the model: figures of bench model."""
     with ProcessPoolExecutor(jobs) as pool:
-        results, report, _, (delays, sweep), cpu, shared = block_runs(vdd, folder, pool)
+        results, report, _, (delays, sweep), cpu, shared = block_runs(vdd, folder, pool, niceness=MODEL_NICENESS)
     _, figures, evaluated = model_figures(results)
     figures.update(blocks.figures(results, report))
     figures.update(trim.sweep_figures(delays, sweep))

@@ -24,10 +24,11 @@ START = 13e-9              # channel, bias and cells settle to 1 ps before the f
 # The trim output's crossing of the measured cycle leads the next code by this much, so the whole
 # cycle has left the interpolator before the code changes.
 GUARD = UI + 50e-12
-# Two transients side by side. Each repeats the settling and the channel's flight, about 7 % more CPU
-# than one, but benches lane and model now share one sweep a corner, and where bench model makes it
-# alone (the planted combiner fault's copy) one transient of 64 codes set that bench's wall time.
-PARTS = 2
+# One transient. Two side by side that share code 31 read it 2.49 ps apart at ss_cold (693.23 ps after
+# the sweep's 31 code changes, 690.74 ps as the first code of the second run), over OVERLAP_TOLERANCE,
+# and a first code held after 33 or 53 ns of settling read 689.68 and 690.03 ps, so the difference is
+# the sweep's history, not the second run's start.
+PARTS = 1
 OVERLAP_TOLERANCE = 2e-12  # a code measured in two transients
 EDGE = 80e-12
 CODE_EDGE = 50e-12

@@ -301,10 +301,11 @@ def test_store_key_follows_netlist_circuits_and_corner(tmp_path, monkeypatch):
 
 def test_shared_runs_made_once_then_read(tmp_path, monkeypatch):
     _signoff_files(tmp_path, monkeypatch)
-    made = []
+    made, niceness = [], []
 
-    def common_runs(vdd, folder, pool):
+    def common_runs(vdd, folder, pool, nice):
         made.append(folder)
+        niceness.append(nice)
         return {"vctrl": 1.25, "hold": "hold", "measured": {"gain": numpy.array([0.5, 0.25])}, "report": {},
                 "aperture": 3e-12, "wck_flight": 7.9e-9, "trim": [({0: 1.0e-10, 1: 1.1e-10}, {}),
                                                                  ({1: 1.1e-10, 2: 1.25e-10}, {})],
@@ -312,10 +313,10 @@ def test_shared_runs_made_once_then_read(tmp_path, monkeypatch):
 
     monkeypatch.setattr(lane, "common_runs", common_runs)
     store = tmp_path / "store"
-    first, shared_first = lane.shared_runs(1.8, tmp_path / "a", None, store)
+    first, shared_first = lane.shared_runs(1.8, tmp_path / "a", None, store, 5)
     second, shared_second = lane.shared_runs(1.8, tmp_path / "b", None, store)
     assert (shared_first, shared_second) == (False, True)
-    assert made == [tmp_path / "a"]
+    assert made == [tmp_path / "a"] and niceness == [5]
     assert second["hold"] == "hold" and second["aperture"] == first["aperture"]
     assert second["trim"] == first["trim"] and second["wck_flight"] == 7.9e-9
     assert numpy.array_equal(second["measured"]["gain"], first["measured"]["gain"])
@@ -327,7 +328,7 @@ def test_shared_runs_made_once_then_read(tmp_path, monkeypatch):
 def test_shared_runs_keep_nothing_when_the_runs_fail(tmp_path, monkeypatch):
     _signoff_files(tmp_path, monkeypatch)
 
-    def common_runs(vdd, folder, pool):
+    def common_runs(vdd, folder, pool, nice):
         raise RuntimeError("ngspice run lock.sp: Timestep too small")
 
     monkeypatch.setattr(lane, "common_runs", common_runs)
@@ -335,3 +336,16 @@ def test_shared_runs_keep_nothing_when_the_runs_fail(tmp_path, monkeypatch):
     with pytest.raises(RuntimeError):
         lane.shared_runs(1.8, tmp_path / "a", None, store)
     assert not list(store.glob("*.pickle")) and not list(store.glob("*.partial"))
+
+
+def test_model_bench_block_runs_yield_the_cpu(tmp_path, monkeypatch):
+    asked = []
+
+    def block_runs(vdd, folder, pool, store=None, niceness=0):
+        asked.append(niceness)
+        raise RuntimeError("stop after the call")
+
+    monkeypatch.setattr(lane, "block_runs", block_runs)
+    with pytest.raises(RuntimeError, match="stop after the call"):
+        lane.model_bench(1.8, tmp_path, 1)
+    assert asked == [lane.MODEL_NICENESS] and lane.MODEL_NICENESS > 0

@@ -681,3 +681,16 @@ Run time
   and the fault phase alone sets the tail of the run. The result is in the README. Splitting the trim
   sweep over more parts, so that the model's own runs finish sooner where the store has nothing, is
   the next step.
+- Third attempt. Benches ``lane`` and ``model`` now share the trim sweep too, so the lane sweeps all
+  64 codes where it swept every other code, and ``model`` reads everything from the store in the
+  spec phase. The sweep was split over two transients side by side that share code 31, so that the
+  model's own runs under the planted fault end sooner; the long project benches' rows come first,
+  because in the run on a8c5a6b signoff started each bench in the order of the first row that uses
+  it; and the Python tests run beside signoff. The whole run on commit cb9d155 took 82.1 minutes
+  (4927 s: 3830 s of spec, 1021 s of faults) but failed: at ss_cold the two transients read code 31
+  at 693.23 and 690.74 ps, 2.49 ps apart against the 2 ps that the join allows (0.08 to 1.97 ps at
+  the other corners), so the lane and the model gave no value there and the fault's row failed
+  without the fault. A first code held after 33 or 53 ns of settling in place of 13 read 689.68 and
+  690.03 ps, so the gap is the long sweep's history, not the second run's start. The sweep is back
+  to one transient. Where bench ``model`` makes the block runs itself, they now run at niceness 5,
+  so that its one trim transient, the longest run after the lock, gets the CPU first.

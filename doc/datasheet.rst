@@ -73,7 +73,9 @@ that Vctrl, the block runs below. The results go to ``blocks.json`` in the run f
 The lane and the model make the same lock, block, aperture and trim runs at a corner on the same
 header and cells, so the first of the two benches to reach them keeps their results in
 ``build/block_runs``, and the other waits for them and reads them. Both take the trim sweep of all 64
-codes, so the lane picks its code from the same choice as the model. The key
+codes, so the lane picks its code from the same choice as the model. Where bench ``model`` makes
+the runs itself, its block runs have a lower scheduling priority than the trim sweep, which is the
+longest run after the lock; that changes no result. The key
 covers signoff's header, netlist and ngspice start-up file, the corner's settings, the project's
 circuits and channel, and the Python that writes the decks, so a changed cell or a planted fault makes its own runs. Each bench
 prints a note that says whether it made the runs or read them, and the CPU times of the lock, the
@@ -94,9 +96,8 @@ its own processes.
    * - a 62-bit PRBS transient whose pad waveform is the channel's, through 40 ohm
      - FIRs fitted by least squares for the preamp (pad less VREF to the pre tap), each section and
        the combiner, at the data's own swing
-   * - the clock path through the WCK channel, every trim code in two transients side by side that
-       share one code, which must agree within 2 ps, each code held 2.75 to 4 ns by the number of
-       code bits that change into it
+   * - the clock path through the WCK channel, every trim code in one transient, each held 2.75 to
+       4 ns by the number of code bits that change into it
      - the delay from the WCK pad to CK per code, the CK to CKB spacing and the converter's delay
    * - one sampler clocked at 1 GHz with a sliding input step
      - the sampler's aperture

@@ -390,8 +390,8 @@ clocks. The fixes below were built and each is covered by the run that it names.
      - serious
      - The lane's channels are modal lossless T lines with lumped loss (S4), and the deserialisers
        place fewer devices (T3). Benches ``lane`` and ``model`` make their common lock, block,
-       aperture and trim runs once a corner through a keyed store, the trim sweep in two transients
-       side by side. The long project benches' rows come first in the configuration, and the Python
+       aperture and trim runs once a corner through a keyed store, and where ``model`` makes them
+       alone its block runs yield the CPU to the trim sweep. The long project benches' rows come first in the configuration, and the Python
        tests run beside signoff. The budget stays 45 CPU minutes a lane corner.
      - CPU time of every bench and the whole run's CPU minutes in the results table, and the CI
        wall time in the README.

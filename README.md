@@ -34,10 +34,11 @@ Every figure comes from the generated results table, `doc/results.rst`, which `p
 writes from the report of one whole `signoff run signoff/koltap.toml` and which names the commit it ran
 on. Every figure there is from the schematic (nothing is drawn yet), except the rows of bench `model`,
 which are estimates of the NumPy model built from block runs on the schematic. The datasheet (`doc/datasheet.rst`) describes the blocks and
-cites the same table. The last whole `.ci/run` on a clean clone took 93.5 minutes of wall time on 8
-cores (5612 s, commit a8c5a6b: 68.5 minutes of spec and 21.3 of faults), against the 30 minutes the
-specification aims at and over the 90 that leave room for the parts still to come. Its benches cost
-557 CPU minutes summed over every bench, corner and sample, against the 240 of that aim. On this
+cites the same table. The last whole `.ci/run` on a clean clone took 79.8 minutes of wall time on 8
+cores (4785 s, commit ae3be04: 64.5 minutes of spec and 14.4 of faults, with the Python tests beside
+them), against the 30 minutes the specification aims at and under the 90 that leave room for the parts
+still to come. Its benches cost 525 CPU minutes summed over every bench, corner and sample, against
+the 240 of that aim. On this
 machine the unchanged benches of the 50-minute run on commit 79eb17c cost 2 to 2.6 times their CPU
 seconds there (the design failures, Run time).
 

@@ -694,10 +694,10 @@ Run time
   690.03 ps, so the gap is the long sweep's history, not the second run's start. The sweep is back
   to one transient. Where bench ``model`` makes the block runs itself, they now run at niceness 5,
   so that its one trim transient, the longest run after the lock, gets the CPU first.
-  The whole run on commit ae3be04, with one transient and the yielding block runs, took 79.8 minutes
-  (4785 s: 3871 s of spec, 864 s of faults against 1280 s on a8c5a6b) and 525 CPU minutes, rc 0 and
-  SIGNOFF OPEN; the result is in the README. The lane now pays for the whole sweep, 764 to 806 CPU s
-  a corner, and stays over its budget (``lane_cpu``).
+  The whole run on commit ae3be04, with one transient and the yielding block runs, passed with rc 0
+  and SIGNOFF OPEN within the 90 minutes; its wall time and CPU minutes are in the README, and its
+  fault phase took 864 s against 1280 s on a8c5a6b. The lane now pays for the whole sweep and stays
+  over its budget (``lane_cpu``).
 - Model agreement at ff_cold in the same run: with the code picked from the whole sweep the lane's code
   there is 41 where it was 40 from every other code, and ``model_margin_agreement`` reads 16.8 % against
   21.2 %, within its 20 %, so it left the pending list; ``model_eye_agreement`` reads 46.6 % against

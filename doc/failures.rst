@@ -113,6 +113,21 @@ Write path
   ended 18 codes apart (31 and 13) and the driver read 36.43 ohm against the 36 ohm limit, because the
   replica's level per code is far from linear and the mean of the two codes is biased. Whether each
   deck's own mismatch draw adds to it was not checked.
+- The write eye at ss_hot fell from 60.5 mV in the whole run on commit 7362c9f to 41.7 mV in the run
+  on ae3be04, when the lane took the modal lines. We ran the lane's write deck alone at ss_hot with the
+  same codes (pull-down 13, pull-up 19) and aggressors, and it gives exactly those two figures through
+  the ladder and through the modal lines. Most of the drop is not the channel. The serialiser's last
+  latch is closed at time 0, so its operating point can sit at either level, and ngspice settled it
+  low with the ladder and high with the modal lines. With the latch forced to the other level by an
+  initial condition, the ladder gives 42.4 mV and the modal lines 54.0 mV, so the channel model
+  accounts for 0.7 to 6.5 mV and the start state for 12 to 18 mV. Started high, the pad and line sit at
+  VDDQ with no current, and the first compared bits reach the DRAM pad within one round trip of the
+  line after the start does, where bits 7 and 19 set the eye. Without the first ten compared bits both
+  channels give 63 mV. A start-up check of the serialiser alone found its latch high with either
+  channel at tt, ss_cold and ff_cold, so only ss_hot on 7362c9f had the low start (we did not rerun the
+  lane there). The write deck therefore needs a set start level for that latch and lead bits that
+  cover the line's round trip before its eye can be compared across channels or runs. Both change the
+  reported figure, and the row waits for the write-side FFE in any case.
 
 Preamp and clock receiver
 -------------------------

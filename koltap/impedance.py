@@ -1,4 +1,4 @@
-"""Replica leg sweeps, the ZQ code search and the calibrated driver and termination."""
+"""Replica leg sweeps, the ZQ codes from the logic, and the calibrated driver and termination."""
 
 import os
 import re
@@ -7,7 +7,7 @@ from pathlib import Path
 
 import numpy
 
-from koltap import ngspice
+from koltap import ngspice, zq_logic
 
 CODES = 64
 TARGET = 240.0  # ohm, one leg and the off-chip ZQ resistor
@@ -52,21 +52,6 @@ def range_deck(header, netlist, vdd):
     start, stop, step = SWEEP
     for code in range(CODES):
         lines += [*set_code("c", code, vdd), f"dc vlevel {start} {stop} {step}", "wrdata range.txt v(vdd) i(vpd) i(vpu)"]
-    return "\n".join(lines + [".endc", ".end"]) + "\n"
-
-
-def replica_deck(header, netlist, vdd, pullup_code=None):
-    """The pull-up replica against the off-chip resistor, or the pull-down replica against a calibrated pull-up."""
-    lines = ["* ZQ replica legs against their reference", include(header, netlist), "vsup vdd 0 {vdd}",
-             "xref vhalf vdd 0 zq_ref", *code_sources("c")]
-    if pullup_code is None:
-        lines += [f"xpu zq vdd vdd 0 {cal('c')} vdd 0 pod_leg_pu", f"rzq zq 0 {TARGET}"]  # off-chip resistor
-    else:
-        lines += [*code_sources("u", pullup_code), f"xpu zq vdd vdd 0 {cal('u')} vdd 0 pod_leg_pu",
-                  f"xpd zq 0 vdd {cal('c')} vdd 0 pod_leg_pd"]
-    lines += [".control", "set wr_singlescale", "set wr_vecnames", "set appendwrite", "option numdgt=9"]
-    for code in range(CODES):
-        lines += [*set_code("c", code, vdd), "op", "wrdata replica.txt v(vhalf) v(zq)"]
     return "\n".join(lines + [".endc", ".end"]) + "\n"
 
 
@@ -120,52 +105,6 @@ def comparator_deck(header, netlist, codes, swapped, pullup_code=None):
     lines += [".control", f"tran 20p {stop:g} 0 20p", "set wr_singlescale", "set wr_vecnames", "option numdgt=7",
               "wrdata compare.txt v(vdd) v(q)", ".endc", ".end"]
     return "\n".join(lines) + "\n"
-
-
-def flip(decisions, wanted):
-    """First code, in the order given, whose decision equals wanted after one that did not."""
-    codes = list(decisions)
-    for previous, code in zip(codes, codes[1:]):
-        if decisions[code] == wanted and decisions[previous] != wanted:
-            return code
-    raise ValueError("the comparator does not flip inside the codes tried")
-
-
-def comparator_search(folder, name, make, around, rising, reach=6, tries=4):
-    """Codes around the sweep's flip judged by the sampler, inputs one way and then exchanged.
-
-    A window of codes is tried first around the flip that the sweep found; when the comparator's own
-    offset puts its flip outside, the window moves that way. Each search ends on the first code past
-    the comparator's flip, and the mean of the two is rounded down.
-    """
-    flips = []
-    for swapped in (False, True):
-        # q is high for a pad above the reference direct, and for a pad below it exchanged
-        wanted = rising != swapped
-        centre = around
-        decisions = {}
-        for attempt in range(tries):
-            codes = list(range(max(0, centre - reach), min(CODES, centre + reach + 1)))
-            part = Path(folder) / f"{name}_{'swapped' if swapped else 'direct'}_{attempt}"
-            ngspice.run(make(codes, swapped), part, "compare")
-            data = ngspice.read_wrdata(part / "compare.txt")
-            supply = float(data["v(vdd)"][-1])
-            read = numpy.interp((numpy.arange(len(codes)) + 0.72) * PERIOD, data["time"], data["v(q)"])
-            high = {code: bool(level > supply / 2) for code, level in zip(codes, read)}
-
-            # Decisions of every window are kept. Neighbouring windows share one code, and when the flip
-            # falls on it the two runs can judge it differently, so that neither window alone shows a flip.
-            decisions |= high
-            try:
-                flips.append(flip(dict(sorted(decisions.items())), wanted))
-                break
-            except ValueError:
-                if codes[0] == 0 and high[codes[-1]] == wanted or codes[-1] == CODES - 1 and high[codes[0]] != wanted:
-                    raise
-                centre += -2 * reach if high[codes[-1]] == wanted and high[codes[1]] == wanted else 2 * reach
-        else:
-            raise ValueError(f"no comparator flip within {tries} windows of {name}")
-    return (flips[0] + flips[1]) // 2, flips[0], flips[1]
 
 
 # READING
@@ -222,35 +161,6 @@ def spare(code):
     return min(code, CODES - 1 - code)
 
 
-def search(levels, reference, offset=0.0, rising=True):
-    """Code a ZQ search ends on: the nearer of the two codes around the comparator's flip.
-
-    levels are the replica pad voltages over the codes, and offset is the comparator's own,
-    added to the reference. rising says whether the pad level rises with the code.
-    """
-    levels = numpy.asarray(levels, float)
-    if levels.shape != (CODES,) or not numpy.all(numpy.isfinite(levels)) or not numpy.isfinite(reference):
-        raise ValueError(f"need {CODES} finite replica levels and a finite reference")
-    step = numpy.diff(levels)
-    if not (numpy.all(step > 0) if rising else numpy.all(step < 0)):
-        raise ValueError("replica levels must move one way with the code")
-    threshold = reference + offset
-    above = levels > threshold if rising else levels < threshold
-    if not above.any():
-        return CODES - 1
-    flip = int(numpy.argmax(above))
-    if flip == 0:
-        return 0
-    return flip if abs(levels[flip] - threshold) < abs(levels[flip - 1] - threshold) else flip - 1
-
-
-def swapped_mean(levels, reference, offset, rising=True):
-    """Mean of the searches with the comparator inputs one way and then exchanged, rounded half up."""
-    first = search(levels, reference, offset, rising)
-    second = search(levels, reference, -offset, rising)
-    return (first + second + 1) // 2, first, second
-
-
 def spread(ohms_by_level, target):
     """Least and greatest resistance over the pad levels, and the worst error against target in per cent."""
     ohms = numpy.asarray(list(ohms_by_level), float)
@@ -285,14 +195,6 @@ def leg_range(folder, header, netlist, vdd):
     return figures
 
 
-def replica_levels(folder, name, deck):
-    ngspice.run(deck, Path(folder) / name, name)
-    data = table(Path(folder) / name / "replica.txt")
-    if len(data["v(zq)"]) != CODES:
-        raise RuntimeError(f"the {name} sweep holds {len(data['v(zq)'])} points, not {CODES}")
-    return data["v(zq)"], float(data["v(vhalf)"][0])
-
-
 def require_sampler(netlist):
     """The ZQ comparator is the kit sampler, so a netlist without it cannot calibrate."""
     path = Path(netlist)
@@ -302,21 +204,35 @@ def require_sampler(netlist):
         raise RuntimeError(f"{path} holds no sampler subcircuit to serve as the ZQ comparator")
 
 
-def calibrate(folder, header, netlist, vdd):
+def sampler_judge(folder, header, netlist):
+    """Comparator q at each code of a window, from one comparator deck a window."""
+    runs = []
+
+    def judge(select, swap, codes, pullup_code):
+        runs.append(codes)
+        part = Path(folder) / f"{'pulldown' if select else 'pullup'}_{'swapped' if swap else 'direct'}_{len(runs)}"
+        ngspice.run(comparator_deck(header, netlist, codes, bool(swap), pullup_code if select else None), part, "compare")
+        data = ngspice.read_wrdata(part / "compare.txt")
+        supply = float(data["v(vdd)"][-1])
+        read = numpy.interp((numpy.arange(len(codes)) + 0.72) * PERIOD, data["time"], data["v(q)"])
+        return [bool(level > supply / 2) for level in read]
+
+    return judge
+
+
+def logic_codes(folder, header, netlist, vdd):
+    """Pull-up and pull-down codes from the ZQ logic stepped against the sampler's decisions."""
     require_sampler(netlist)
+    result = zq_logic.search(Path(folder), sampler_judge(folder, header, netlist))
+    if not result["done"]:
+        reason = "open resistor" if result["fail_open"] else "shorted resistor" if result["fail_short"] else "pull-down search"
+        raise RuntimeError(f"the ZQ logic failed: {reason}")
+    return result
 
-    # The sweeps only centre the first window of codes that the sampler judges
-    levels, reference = replica_levels(folder, "pullup", replica_deck(header, netlist, vdd))
-    estimate = swapped_mean(levels, reference, 0.0, rising=True)[0]
-    pullup, pullup_first, pullup_second = comparator_search(
-        folder, "pullup_sampler", lambda codes, swapped: comparator_deck(header, netlist, codes, swapped),
-        estimate, rising=True)
 
-    levels, reference = replica_levels(folder, "pulldown", replica_deck(header, netlist, vdd, pullup))
-    estimate = swapped_mean(levels, reference, 0.0, rising=False)[0]
-    pulldown, pulldown_first, pulldown_second = comparator_search(
-        folder, "pulldown_sampler",
-        lambda codes, swapped: comparator_deck(header, netlist, codes, swapped, pullup), estimate, rising=False)
+def calibrate(folder, header, netlist, vdd):
+    codes, codes_cpu = ngspice.timed(logic_codes, folder, header, netlist, vdd)
+    pullup, pulldown = codes["pu"], codes["pd"]
 
     ngspice.run(driver_deck(header, netlist, pulldown, pullup), folder, "driver")
     data = table(Path(folder) / "driver.txt")
@@ -325,11 +241,12 @@ def calibrate(folder, header, netlist, vdd):
     odt = numpy.interp(LEVELS, level, leg_ohms(level, -data["i(vodt)"], supply, "up"))
     driver_min, driver_max, driver_worst = spread(driver, TARGET / PULLDOWN_LEGS)
     odt_min, odt_max, odt_worst = spread(odt, TARGET / PULLUP_LEGS)
-    return {"pu_code": pullup, "pu_code_direct": pullup_first,
-            "pu_code_swapped": pullup_second, "pd_code": pulldown, "pd_code_direct": pulldown_first,
-            "pd_code_swapped": pulldown_second, "zq_vhalf": reference, "driver_ohm_min": driver_min,
-            "driver_ohm_max": driver_max, "driver_error_pct": driver_worst, "odt_ohm_min": odt_min,
-            "odt_ohm_max": odt_max, "odt_error_pct": odt_worst}
+    return {"pu_code": pullup, "pu_code_direct": codes["pu_direct"], "pu_code_swapped": codes["pu_swapped"],
+            "pd_code": pulldown, "pd_code_direct": codes["pd_direct"], "pd_code_swapped": codes["pd_swapped"],
+            "driver_ohm_min": driver_min, "driver_ohm_max": driver_max, "driver_error_pct": driver_worst,
+            "odt_ohm_min": odt_min, "odt_ohm_max": odt_max, "odt_error_pct": odt_worst,
+            "logic_runs": codes["logic_runs"], "judged_codes": codes["judged_codes"], "codes_cpu_s": codes_cpu,
+            "cpu_s": ngspice.cpu_seconds()}
 
 
 def main(arguments):

@@ -10,7 +10,7 @@ from pathlib import Path
 
 import numpy
 
-from koltap import blocks, delay_loop, measure, model, ngspice, prbs, trim, write
+from koltap import blocks, delay_loop, impedance, logic, measure, model, ngspice, prbs, trim, write
 from koltap.deck import (BENCH_CLOCK_EDGE, CODES, UI, WORD_PHASE, bench_clock, cml_nodeset, code_lines, offset_code,
                          pod_source, ports)
 
@@ -36,9 +36,16 @@ JOBS = 4                       # the lock, then block, aperture and trim runs; i
 MODEL_NICENESS = 5
 
 # CODES
-# The tap codes and the trim code are searched on the model at the lane's own corner, until the logic adapts
-# and trains them on the model.
-CODE_SOURCE = "tap codes searched and trim code set on the model at this corner, not adapted by the logic"
+# Each bench runs the logic from reset on its own model at its corner and takes the codes it reached. Bench
+# model draws the samplers' raw offsets with the model's seed; bench lane gives the model the offsets of the
+# transistor bit it simulates, which carries no random mismatch, so the logic's offset codes correct what
+# the transistors carry. The lane's driver and termination codes come from the logic's ZQ search against
+# the transistor comparator at the corner.
+CODE_SOURCE = "tap, swing, offset and trim codes adapted and trained by the logic from reset on the model at this corner"
+DRIVER_SOURCE = "driver and termination codes from the logic's ZQ search against the transistor comparator at this corner"
+TRAIN_WORDS = 60000
+TRAIN_SEED = 7
+LANE_BIT = 0  # the bit of the byte lane that the read decks simulate
 ASSUMPTIONS = (f"model estimates at BER {model.TARGET_BER:g} with {model.JITTER_RMS * 1e12:g} ps rms clock jitter, "
                f"{model.NOISE_RMS * 1e3:g} mV rms noise at DQ against VREF, the {model.SLICER_OFFSET * 1e3:g} mV raw 3 sigma "
                f"slicer offset in the worse direction and offsets drawn with seed {model.OFFSET_SEED}")
@@ -451,27 +458,62 @@ def receive(vdd, vctrl, folder, niceness=0):
     return blocks.receive_runs(vdd, vctrl, folder, report, niceness), report
 
 
-def model_figures(results):
-    """Codes searched on the model, the trim code for the model's eye centre, and the model's read figures."""
-    evaluated = model.Corner(results).evaluate()
-    codes = dict(CODES, **evaluated["codes"], trim=evaluated["trained_code"])
+# LOGIC ON THE MODEL
+def train(results, folder, raw):
+    """The logic from reset on this corner's model for TRAIN_WORDS words, its trace and the codes it reached."""
+    trained = logic.train_on_model(results, words=TRAIN_WORDS, raw=raw, seed=TRAIN_SEED,
+                                   out_json=folder / "logic" / "trace.json", run_folder=folder / "logic")
+    final = trained["final"]
+    if not final["train_done"] or final["train_fail"]:
+        raise RuntimeError(f"the logic did not finish training on the model (done {final['train_done']}, "
+                           f"fail {final['train_fail']}, see {folder / 'logic'})")
+    return trained
+
+
+def lane_codes(final):
+    """Every bit's codes and the shared trim code from the logic's final codes."""
+    codes = {name: [int(final[f"{name}{bit}"]) for bit in range(model.LANE_BITS)]
+             for name in ("pre", "main", "post", "swing", "offset")}
+    codes["trim"] = int(final["trim"])
+    return codes
+
+
+def bit_codes(codes, bit=LANE_BIT):
+    return {**{name: codes[name][bit] for name in ("pre", "main", "post", "swing", "offset")}, "trim": codes["trim"]}
+
+
+def logic_figures(trained, codes):
+    """The logic's settling time and its codes: the simulated bit's, and the spread over the byte lane."""
+    figures = {"adapt_word_clocks": trained["adapt_word_clocks"], "train_done_word": trained["done_word"],
+               "trim_code": codes["trim"]}
+    for name in ("pre", "main", "post", "swing", "offset"):
+        figures[f"{name}_code"] = codes[name][LANE_BIT]
+        figures[f"{name}_code_min"] = min(codes[name])
+        figures[f"{name}_code_max"] = max(codes[name])
+    figures["logic_cpu_s"] = trained["cpu_s"]
+    return figures
+
+
+def model_figures(results, corner, codes, raw=None):
+    """The model's read figures at the logic's codes, and the searched codes that the eye estimate uses."""
+    evaluated = corner.evaluate(lane_codes=codes, raw=raw)
     estimate, eye = evaluated["figures"], evaluated["eye"]
+    searched = evaluated["search"]
     figures = {
         "read_eye_width_ui": estimate["read_eye_width_ui"],
         "sampling_margin_ui": estimate["sampling_margin_ui"],
-        "eye_estimate_mvppd": 1e3 * evaluated["search"]["eye_v"],
-        "pre_code": codes["pre"],
-        "main_code": codes["main"],
-        "post_code": codes["post"],
-        "trim_code": codes["trim"],
+        "eye_estimate_mvppd": 1e3 * searched["eye_v"],
+        "searched_pre_code": searched["pre"],
+        "searched_main_code": searched["main"],
+        "searched_post_code": searched["post"],
+        "searched_trim_code": corner.trained_code(eye["nominal_centre_s"]),
         "eye_centre_ns": 1e9 * eye["instant_s"],
-        "noise_at_combiner_mv": 1e3 * eye["noise_v"],
-        "dc_at_combiner_mv": 1e3 * eye["dc_v"],
+        "chain_offset_mv": 1e3 * corner.chain_offset(bit_codes(codes)),
         "wck_flight_ns": 1e9 * results["wck_flight"],
         "sampler_aperture_ps": 1e12 * results["aperture"],
         "vctrl_v": results["vctrl"],
     }
-    return codes, figures, evaluated
+    return figures, evaluated
 
 
 def print_figures(notes, figures):
@@ -483,38 +525,51 @@ def print_figures(notes, figures):
 
 # MODEL BENCH
 def model_bench(vdd, folder, jobs):
-    """Block runs with the whole trim sweep, then the model: figures of bench model."""
+    """Block runs with the whole trim sweep, then the logic on the model and the model's figures."""
     with ProcessPoolExecutor(jobs) as pool:
         results, report, _, (delays, sweep), cpu, shared = block_runs(vdd, folder, pool, niceness=MODEL_NICENESS)
-    _, figures, evaluated = model_figures(results)
+    corner = model.Corner(results)
+    trained = train(results, folder, "seeded")
+    codes = lane_codes(trained["final"])
+    figures, evaluated = model_figures(results, corner, codes)
+    figures.update(logic_figures(trained, codes))
+    figures["stream_cpu_s_per_kword"] = model.stream_cpu_s_per_kword(corner)
     figures.update(blocks.figures(results, report))
     figures.update(trim.sweep_figures(delays, sweep))
     figures.update({f"{name}_cpu_s": seconds for name, seconds in cpu.items()}, cpu_s=ngspice.cpu_seconds())
     worst = evaluated["figures"]
     print_figures([CODE_SOURCE, ASSUMPTIONS, shared_note(shared),
+                   f"codes of bit {LANE_BIT} printed, with the least and greatest over the eight bits",
                    f"narrowest eye: bit {worst['narrowest'][0]}, {worst['narrowest'][1]} sampler; "
                    f"least margin: bit {worst['closest'][0]}, {worst['closest'][1]} sampler"], figures)
 
 
 # LANE BENCH
 def lane_bench(vdd, folder, jobs):
-    """Block runs and the model, then the write and the two read decks on transistors, and the comparison."""
+    """Block runs, the logic on the model and the ZQ search, then the write and the two read decks on
+    transistors, and the comparison."""
     cpu = {}
+    header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
     with ProcessPoolExecutor(jobs) as pool:
-        # The write does not wait for the block runs
-        write_bits = write.pattern()
-        write_text = write.deck_head("koltap write lane", "tx_bit.sp") + write.build_deck(
-            write_bits, {"pd": CODES["pd"], "pu": CODES["pu"]}, vdd, CHANNEL)
-        write_job = pool.submit(ngspice.timed, ngspice.run, write_text, folder / "write", "write")
-
+        # The ZQ search runs beside the block runs, and the write waits only for it
+        zq_job = pool.submit(ngspice.timed, impedance.logic_codes, folder / "zq", header, netlist, vdd)
         results, _, hold, (delays, _), block_cpu, shared = block_runs(vdd, folder, pool)
         cpu.update(block_cpu)
-        codes, modelled, evaluated = model_figures(results)
+        zq, cpu["zq"] = zq_job.result()
+        driver = {"pd": int(zq["pd"]), "pu": int(zq["pu"])}
+        write_bits = write.pattern()
+        write_text = write.deck_head("koltap write lane", "tx_bit.sp") + write.build_deck(write_bits, driver, vdd, CHANNEL)
+        write_job = pool.submit(ngspice.timed, ngspice.run, write_text, folder / "write", "write")
+
+        corner = model.Corner(results)
+        trained = train(results, folder, "zero")
+        codes = lane_codes(trained["final"])
+        chosen = dict(bit_codes(codes), **driver)
 
         plan = read_plan()
         read_folders = [folder / f"read{index}" for index in range(len(plan))]
         flight = results["wck_flight"]
-        read_jobs = [pool.submit(ngspice.timed, ngspice.run, read_deck(part, codes, hold, path, vdd, flight), path, "read")
+        read_jobs = [pool.submit(ngspice.timed, ngspice.run, read_deck(part, chosen, hold, path, vdd, flight), path, "read")
                      for part, path in zip(plan, read_folders)]
         read_logs = []
         for index, job in enumerate(read_jobs):
@@ -530,11 +585,12 @@ def lane_bench(vdd, folder, jobs):
     energy = -charge * vdd / (span / UI)
 
     # The tt code's instant comes from this corner's trim sweep, not from a read run at that code
-    tt_offset = read["sampling_offset_ui"] + (delays[TT_TRIM_CODE] - delays[codes["trim"]]) / UI
+    tt_offset = read["sampling_offset_ui"] + (delays[TT_TRIM_CODE] - delays[chosen["trim"]]) / UI
 
-    # model against transistors, noise-free on the same PRBS7, codes and instants
-    compared = evaluated["noise_free"][codes["trim"]]
+    # model against transistors, noise-free on the same PRBS7, codes and instants as the simulated bit
+    compared = corner.noise_free({tap: chosen[tap] for tap in model.TAPS}, chosen["trim"])
     model_eye_mvppd = 1e3 * compared["eye_v"]
+    modelled, _ = model_figures(results, corner, codes, raw=numpy.zeros((model.LANE_BITS, 2)))
 
     figures = {
         "bit_errors": written["write_errors"] + read["read_errors"],
@@ -554,12 +610,16 @@ def lane_bench(vdd, folder, jobs):
         "model_margin_ui": compared["margin_ui"],
         "model_eye_error_pct": percent_error(model_eye_mvppd, read["combiner_eye_mvppd"]),
         "model_margin_error_pct": percent_error(compared["margin_ui"], read["sampling_margin_ui"]),
-        **{name: modelled[name] for name in ("pre_code", "main_code", "post_code", "trim_code", "eye_centre_ns",
+        **logic_figures(trained, codes),
+        "pd_code": driver["pd"],
+        "pu_code": driver["pu"],
+        **{name: modelled[name] for name in ("searched_pre_code", "searched_main_code", "searched_post_code",
+                                             "searched_trim_code", "eye_centre_ns", "chain_offset_mv",
                                              "wck_flight_ns", "sampler_aperture_ps", "vctrl_v", "eye_estimate_mvppd")},
         **{f"{name}_cpu_s": seconds for name, seconds in cpu.items()},
         "cpu_s": ngspice.cpu_seconds(),
     }
-    print_figures([CODE_SOURCE, shared_note(shared),
+    print_figures([CODE_SOURCE, DRIVER_SOURCE, shared_note(shared), f"the read decks simulate bit {LANE_BIT} at its own codes",
                    "model figures here are noise-free, on the same 127-bit PRBS7, codes and trim code"],
                   figures)
 

@@ -38,6 +38,17 @@ def load_config(path, root):
     return corners, rows
 
 
+def included_rows(path, root):
+    """Names of the rows that the configuration's included files hold, the specification's own."""
+    data = tomllib.loads((Path(root) / path).read_text())
+    included = [data["include"]] if isinstance(data.get("include"), str) else data.get("include", [])
+    names = []
+    for name in included:
+        _, rows = load_config(name, root)
+        names += [row["name"] for row in rows]
+    return names
+
+
 def limit(row):
     words = []
     if "min" in row and "max" in row:
@@ -165,6 +176,42 @@ def render(report, values, corners, rows, commit):
     return "\n".join(lines) + "\n"
 
 
+# README SUMMARY
+
+README_START = "<!-- results: written by python -m koltap.results from the run it names, not edited by hand -->"
+README_END = "<!-- end of results -->"
+
+
+def summary(report, values, corners, rows, names, commit):
+    """The specification's rows by corner as a Markdown table, for the README."""
+    items = {item["name"]: item for item in report["checks"]["spec"]["items"]}
+    notes = report["checks"]["spec"]["notes"]
+    lines = [f"Figures of the whole `signoff run` of {report['name']} at commit {commit} (verdict {report['verdict']}), "
+             "one column a corner, with the range over the mismatch samples where a row has them. "
+             "The source column says whether a figure comes from the model or the schematic.", "",
+             "| Row | Limit | " + " | ".join(corners) + " | Status | Source |",
+             "|---|---|" + "---|" * len(corners) + "---|---|"]
+    chosen = [row for row in rows if row["name"] in names]
+    if not chosen:
+        raise RuntimeError("no row of the specification to summarise")
+    for row in chosen:
+        records = values.get(row["name"], [])
+        unit = f" {row['unit']}" if row.get("unit") else ""
+        cells = [row["name"], limit(row) + unit, *figures(records, corners), status(row, items, notes),
+                 source(row, records) or "none"]
+        lines.append("| " + " | ".join(cell or " " for cell in cells) + " |")
+    return "\n".join(lines) + "\n"
+
+
+def place_summary(text, table):
+    """README text with the part between the two markers replaced by the table."""
+    if text.count(README_START) != 1 or text.count(README_END) != 1:
+        raise RuntimeError("the README needs each results marker exactly once")
+    head, rest = text.split(README_START)
+    _, tail = rest.split(README_END)
+    return f"{head}{README_START}\n{table}{README_END}{tail}"
+
+
 # RUN TIMES
 
 CPU = re.compile(r"^cpu_s = (.*)$", re.M)
@@ -283,6 +330,7 @@ def main(arguments):
     parser.add_argument("--report", default="build/signoff/koltap/report.json")
     parser.add_argument("--config", default="signoff/koltap.toml")
     parser.add_argument("--out", default="doc/results.rst")
+    parser.add_argument("--readme", default="README.md")
     options = parser.parse_args(arguments)
 
     report_path = ROOT / options.report
@@ -290,12 +338,16 @@ def main(arguments):
     values = read_values(report_path.parent / "spec" / "values.csv")
     check_inputs(report.get("inputs", {}), ROOT)
     corners, rows = load_config(options.config, ROOT)
-    text = render(report, values, corners, rows, git_commit(ROOT, report.get("inputs", {})))
+    commit = git_commit(ROOT, report.get("inputs", {}))
+    text = render(report, values, corners, rows, commit)
     text += "\n" + times_table(run_times(report_path.parent / "spec"), corners)
     for bench in FIGURE_BENCHES:
         held = bench_corners(bench, rows, corners)
         text += "\n" + figures_table(bench, printed_figures(report_path.parent / "spec", bench, held), held)
     (ROOT / options.out).write_text(text)
+    readme = ROOT / options.readme
+    table = summary(report, values, corners, rows, included_rows(options.config, ROOT), commit)
+    readme.write_text(place_summary(readme.read_text(), table))
 
 
 if __name__ == "__main__":

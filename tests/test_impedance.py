@@ -35,32 +35,6 @@ def test_nearest_code_refuses_bad_sweep(ohms):
         impedance.nearest_code(ohms)
 
 
-def test_search_ends_on_nearer_code():
-    rising = 0.5 + 0.01 * numpy.arange(64)
-    assert impedance.search(rising, 0.9037) == 40
-    assert impedance.search(rising, 0.9037, offset=0.005) == 41
-    assert impedance.search(rising[::-1], 0.9037, rising=False) == 23
-
-
-def test_search_at_the_ends_of_the_range():
-    rising = 0.5 + 0.01 * numpy.arange(64)
-    assert impedance.search(rising, 0.2) == 0
-    assert impedance.search(rising, 1.5) == 63
-
-
-def test_swapped_mean_cancels_offset():
-    rising = 0.5 + 0.01 * numpy.arange(64)
-    mean, first, second = impedance.swapped_mean(rising, 0.9, 0.02)
-    assert (first, second) == (42, 38)
-    assert mean == 40
-
-
-@pytest.mark.parametrize("levels", [numpy.r_[0.5 + 0.01 * numpy.arange(63), 0.7], numpy.full(64, numpy.nan)])
-def test_search_refuses_bad_levels(levels):
-    with pytest.raises(ValueError):
-        impedance.search(levels, 0.9)
-
-
 def test_spread_picks_worst_in_both_orders():
     assert impedance.spread([44.0, 39.0], 40) == (39.0, 44.0, pytest.approx(10.0))
     assert impedance.spread([39.0, 44.0], 40) == (39.0, 44.0, pytest.approx(10.0))
@@ -91,17 +65,6 @@ def test_table_reads_and_refuses(tmp_path):
         impedance.table(tmp_path / "missing.txt")
 
 
-def test_flip_finds_first_change_either_way():
-    rising = {36: False, 37: False, 38: True, 39: True}
-    assert impedance.flip(rising, True) == 38
-    falling = {36: True, 37: True, 38: True, 39: False}
-    assert impedance.flip(falling, False) == 39
-    with pytest.raises(ValueError):
-        impedance.flip({36: False, 37: False}, True)
-    with pytest.raises(ValueError):
-        impedance.flip(falling, True)
-
-
 def test_table_joins_appended_blocks(tmp_path):
     path = tmp_path / "blocks.txt"
     path.write_text(" a v(vhalf) v(zq)\n 1 0.9 0.5\n a v(vhalf) v(zq)\n 1 0.9 0.6\n")
@@ -129,35 +92,65 @@ def test_sampler_found_in_either_case(tmp_path):
     impedance.require_sampler(netlist)
 
 
-def fake_comparator(monkeypatch, threshold, boundary_low=None):
-    """A pad above the reference from threshold up; boundary_low reads below it when it ends a window."""
+def fake_comparator(monkeypatch, pullup=(20, 24), pulldown=(14, 17), decks=None):
+    """Sampler q for replicas past VDDQ/2 from the given codes up, direct and swapped."""
+    monkeypatch.setattr(impedance, "comparator_deck", lambda header, netlist, codes, swapped, pullup_code=None:
+                        (list(codes), swapped, pullup_code))
+
     def run(deck, folder, name):
-        codes, swapped = deck
+        codes, swapped, pullup_code = deck
+        if decks is not None:
+            decks.append(deck)
+        flip = (pullup if pullup_code is None else pulldown)[swapped]
         folder.mkdir(parents=True, exist_ok=True)
         rows = ["time v(vdd) v(q)"]
         for index, code in enumerate(codes):
-            above = code >= threshold and not (code == boundary_low and index == len(codes) - 1)
+            above = code >= flip if pullup_code is None else code < flip
             high = above != swapped
-            for share in (0.5, 0.72, 0.9):
-                rows.append(f"{(index + share) * impedance.PERIOD:.6e} 1.8 {1.8 if high else 0.0}")
+            # q is settled only late in each period, so a read at the wrong instant shows
+            for share, level in ((0.3, not high), (0.6, high), (0.9, high)):
+                rows.append(f"{(index + share) * impedance.PERIOD:.6e} 1.8 {1.8 if level else 0.0}")
         (folder / "compare.txt").write_text("\n".join(rows) + "\n")
 
     monkeypatch.setattr(impedance.ngspice, "run", run)
 
 
-def test_comparator_search_inside_the_first_window(tmp_path, monkeypatch):
-    fake_comparator(monkeypatch, threshold=23)
-    assert impedance.comparator_search(tmp_path, "pullup", lambda codes, swapped: (codes, swapped), 20, rising=True) == (23, 23, 23)
+def sampler_netlist(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(".subckt sampler inp inn thp thn ck q qb vdd vss\n.ends\n")
+    return netlist
 
 
-def test_comparator_search_with_the_flip_on_the_shared_code(tmp_path, monkeypatch):
-    # The first window 26 to 38 reads high throughout, the next one 14 to 26 reads low throughout.
-    fake_comparator(monkeypatch, threshold=26, boundary_low=26)
-    search = impedance.comparator_search(tmp_path, "pullup", lambda codes, swapped: (codes, swapped), 32, rising=True)
-    assert search == (27, 27, 27)
+def test_logic_codes_from_the_sampler_decks(tmp_path, monkeypatch):
+    decks = []
+    fake_comparator(monkeypatch, decks=decks)
+    codes = impedance.logic_codes(tmp_path / "zq", "header.spice", sampler_netlist(tmp_path), 1.8)
+    assert (codes["pu_direct"], codes["pu_swapped"], codes["pu"]) == (20, 24, 22)
+    assert (codes["pd_direct"], codes["pd_swapped"], codes["pd"]) == (14, 17, 15)
+    assert {deck[2] for deck in decks} == {None, 22}
+    assert codes["judged_codes"] == sum(len(deck[0]) for deck in decks)
 
 
-def test_comparator_search_without_a_flip_fails(tmp_path, monkeypatch):
-    fake_comparator(monkeypatch, threshold=99)
-    with pytest.raises(ValueError):
-        impedance.comparator_search(tmp_path, "pullup", lambda codes, swapped: (codes, swapped), 32, rising=True)
+def test_logic_codes_in_the_other_order(tmp_path, monkeypatch):
+    fake_comparator(monkeypatch, pullup=(44, 40), pulldown=(50, 47))
+    codes = impedance.logic_codes(tmp_path / "zq", "header.spice", sampler_netlist(tmp_path), 1.8)
+    assert (codes["pu"], codes["pd"]) == (42, 48)
+
+
+@pytest.mark.parametrize("pullup, reason", [((0, 0), "open"), ((64, 64), "shorted"), ((20, 64), "shorted")])
+def test_logic_codes_fail_on_a_broken_resistor(tmp_path, monkeypatch, pullup, reason):
+    fake_comparator(monkeypatch, pullup=pullup)
+    with pytest.raises(RuntimeError, match=reason):
+        impedance.logic_codes(tmp_path / "zq", "header.spice", sampler_netlist(tmp_path), 1.8)
+
+
+def test_logic_codes_fail_on_the_pulldown(tmp_path, monkeypatch):
+    fake_comparator(monkeypatch, pulldown=(0, 0))
+    with pytest.raises(RuntimeError, match="pull-down"):
+        impedance.logic_codes(tmp_path / "zq", "header.spice", sampler_netlist(tmp_path), 1.8)
+
+
+def test_logic_codes_without_comparator_data(tmp_path, monkeypatch):
+    monkeypatch.setattr(impedance.ngspice, "run", lambda deck, folder, name: None)
+    with pytest.raises(RuntimeError, match="no waveform file"):
+        impedance.logic_codes(tmp_path / "zq", "header.spice", sampler_netlist(tmp_path), 1.8)

@@ -1,10 +1,13 @@
 import copy
+import functools
+import json
+from pathlib import Path
 
 import numpy
 import pytest
 import scipy.special
 
-from koltap import model, model_plots, prbs
+from koltap import model, model_plots, model_tables, prbs
 
 UI = 500e-12
 STEP = 5e-12
@@ -15,6 +18,8 @@ AT = SOURCE_CENTRE + 7e-9  # decided bit's centre at the combiner output
 VREF = 0.9
 CODES = {"pre": 0, "main": 63, "post": 0}
 ONE_BIT = numpy.zeros((1, 2))
+CASES = Path(__file__).parent / "cases"
+PATTERN = numpy.asarray(prbs.prbs7(127))
 
 
 def q(x):
@@ -245,44 +250,6 @@ def test_garbled_values_raise(path, value):
         model.Corner(broken)
 
 
-# SAMPLE STREAMS
-def test_seed_fixes_the_stream():
-    # A 6 mV eye against 2 mV of noise and the drawn offsets, so decisions do flip
-    corner = model.Corner(blocks_for(rectangles({0: 6e-3})))
-    first, again, other = (model.sample_words(corner, CODES, 0, 10, 40, seed=seed) for seed in (3, 3, 4))
-    for name in ("data", "error"):
-        assert numpy.array_equal(first[name], again[name])
-    assert not numpy.array_equal(first["data"], other["data"])
-
-
-def test_handoff_order_of_a_known_pattern():
-    corner = model.Corner(blocks_for(rectangles({0: 300e-3})))
-    words = 6
-    data = numpy.random.default_rng(11).integers(0, 2, (8, 16 * words))
-    # Vsw of about 0.1 V lies between the mid level at 0 V and a one at 0.15 V
-    swing_code = 16
-    assert corner.blocks["swing"][swing_code] == pytest.approx(0.4 * 16 / 63)
-    out = model.sample_words(corner, CODES, 0, swing_code, words, data=data, seed=5)
-    assert out["data"].shape == (words, 8, 16) and out["error"].shape == (words, 8, 8)
-    for word in range(words):
-        line = (16 * word - 1 + numpy.arange(16)) % data.shape[1]
-        assert numpy.array_equal(out["sent"][word], data[:, line])
-        assert numpy.array_equal(out["data"][word], data[:, line])
-        # the error sampler sees the even bits, the second of each pair
-        assert numpy.array_equal(out["error"][word], data[:, line[1::2]])
-    assert out["data"][0, 3, 0] == data[3, -1]
-
-
-def test_prbs_continues_across_calls():
-    corner = model.Corner(blocks_for(rectangles({0: 300e-3})))
-    first = model.sample_words(corner, CODES, 0, 16, 4, seed=1)
-    second = model.sample_words(corner, CODES, 0, 16, 4, first_bit=64, seed=2)
-    line = numpy.concatenate([first["sent"][:, 0].ravel(), second["sent"][:, 0].ravel()])
-    pattern = numpy.asarray(prbs.prbs7(127))
-    assert numpy.array_equal(line, pattern[numpy.arange(-1, 127) % 127])
-    assert numpy.array_equal(first["data"], first["sent"]) and numpy.array_equal(second["data"], second["sent"])
-
-
 # CORNER
 def test_evaluation_trains_the_phase_and_plots(tmp_path):
     # A triangle's eye is centred on its peak, which trim code 0 samples
@@ -296,43 +263,6 @@ def test_evaluation_trains_the_phase_and_plots(tmp_path):
     model_plots.plot(evaluated, tmp_path)
     for name in ("eye.png", "bathtub.png"):
         assert (tmp_path / name).stat().st_size > 1000
-
-
-def test_stream_errors_agree_with_the_statistical_ber():
-    # Main 10 mV and post-cursor 3 mV in 2 mV of noise, no jitter: each sampler's error count over
-    # 16,000 decisions against the BER at its trained threshold, within four binomial sigmas
-    corner = model.Corner(blocks_for(rectangles({0: 10e-3, 1: 3e-3})))
-    words = 2000
-    data = numpy.random.default_rng(8).integers(0, 2, (8, 16 * words))
-    out = model.sample_words(corner, CODES, 0, 16, words, data=data, seed=9, jitter=0.0)
-    thresholds, _ = model.trained_thresholds(model.raw_offsets()[:8], 2e-3)
-    victim = numpy.array([[10e-3, 3e-3]])
-    expected = model.ber_table(victim, numpy.zeros((1, 1)), corner.dc(CODES), 2e-3, thresholds[:, :2].ravel())
-    expected = expected.reshape(8, 2)
-    wrong = out["data"] != out["sent"]
-    for bit in range(8):
-        # the odd sampler decides the first of each pair in a word and the even one the second
-        for column, sampler in ((0, 1), (1, 0)):
-            count = wrong[:, bit, column::2].sum()
-            mean = expected[bit, sampler] * wrong[:, bit, column::2].size
-            assert abs(count - mean) < 4 * numpy.sqrt(mean) + 2
-
-
-def test_stream_counts_the_next_bit_as_a_pre_cursor():
-    # A one followed by a one sits at 3 mV, near the samplers' thresholds, and by a zero at 15 mV, so
-    # every decision follows -15 mV + 30 mV b(n) - 12 mV b(n+1) against its sampler's trained threshold
-    corner = model.Corner(blocks_for(rectangles({-1: -12e-3, 0: 30e-3})))
-    assert corner.dc(CODES) == pytest.approx(-15e-3)
-    words = 20
-    data = numpy.random.default_rng(12).integers(0, 2, (8, 16 * words))
-    out = model.sample_words(corner, CODES, 0, 16, words, data=data, noise=1e-9, jitter=0.0)
-    thresholds, _ = model.trained_thresholds(model.raw_offsets()[:8], 2e-3)
-    for word in range(words):
-        line = (16 * word - 1 + numpy.arange(16)) % data.shape[1]
-        level = -15e-3 + 30e-3 * data[:, line] - 12e-3 * data[:, (line + 1) % data.shape[1]]
-        threshold = numpy.where(line % 2 == 0, thresholds[:, :1], thresholds[:, 1:2])
-        assert numpy.array_equal(out["data"][word], (level > threshold).astype(int))
-    assert 0 < (out["data"] != out["sent"]).sum() < 0.25 * out["data"].size
 
 
 # TRIM CODE
@@ -385,3 +315,369 @@ def test_pick_refuses_a_sweep_that_steps_back_or_stays(where, value):
 def test_pick_refuses_a_garbled_sweep(codes, delays, spacings):
     with pytest.raises(ValueError):
         model.pick_trim_code(codes, delays, spacings, 0.0)
+
+
+# CHAIN OFFSET
+def offset_chain(blocks):
+    """Intercepts of 1, 0.5, -0.3 and 0.2 mV down the chain, with sections of DC gain 0.8 and 0.5. The taps
+    then carry 1, 1.3 and 0.35 mV, and the tap pulses are 1, 0.8 and 0.4 times the pad pulse before the
+    combiner's -0.4, 1 and -0.4."""
+    blocks["preamp"]["intercept"] = 1e-3
+    blocks["section1"].update(fir=[0.8], intercept=0.5e-3)
+    blocks["section2"].update(fir=[0.5], intercept=-0.3e-3)
+    blocks["combiner"]["intercept"] = 0.2e-3
+    return blocks
+
+
+def chain_by_hand(pre, main, post):
+    return (-0.4 * 1.0 * pre + 1.0 * 1.3 * main - 0.4 * 0.35 * post) / 63 * 1e-3 + 0.2e-3
+
+
+def scale_by_hand(pre, main, post):
+    return (-0.4 * pre + 0.8 * main - 0.4 * 0.4 * post) / 63
+
+
+def test_chain_offset_runs_down_the_chain():
+    corner = model.Corner(offset_chain(blocks_for(rectangles({0: 20e-3}))))
+    for codes in ({"pre": 21, "main": 63, "post": 42}, {"pre": 0, "main": 30, "post": 0}, {"pre": 63, "main": 63, "post": 0}):
+        assert corner.chain_offset(codes) == pytest.approx(chain_by_hand(**codes), rel=1e-9)
+        assert corner.pulse(codes).max() == pytest.approx(20e-3 * scale_by_hand(**codes), rel=1e-9)
+    assert corner.chain_offset({"pre": 21, "main": 63, "post": 42}) == pytest.approx(1.27333e-3, rel=1e-5)
+
+
+# LOGIC CODES IN THE STATISTICAL EYE
+def test_logic_codes_set_each_sampler_at_its_residual():
+    # A lone 20 mV pulse: bit 0 at main code 63 sees -10 and +10 mV, bit 1 at 42 two thirds of that with
+    # two thirds of the noise, and each sampler's threshold is raw - chain_offset - code x 2 mV
+    corner = model.Corner(blocks_for(rectangles({0: 20e-3})))
+    corner.blocks["chain"]["intercept"]["combiner"] = 1.5e-3
+    raw = numpy.array([[4e-3, -1e-3], [0.5e-3, 2e-3]])
+    for order in ([0, 1], [1, 0]):
+        mains, offsets = numpy.array([63, 42])[order], numpy.array([1, -2])[order]
+        codes = {"pre": [0, 0], "main": mains.tolist(), "post": [0, 0]}
+        eye = corner.statistical_eye(codes, [0], centre=AT, raw=raw[order], slicer=0.0, jitter=0.0,
+                                     offset_codes=offsets.tolist())
+        assert len(eye["groups"]) == 2
+        centre = numpy.argmin(numpy.abs(eye["offsets_s"]))
+        for row, bit in enumerate(order):
+            scale = [1.0, 2 / 3][bit]
+            residual = raw[bit] - 1.5e-3 - [1, -2][bit] * 2e-3
+            assert eye["thresholds_v"][row, :, 0] == pytest.approx(residual, abs=1e-12)
+            expected = 0.5 * (q((10e-3 * scale - residual) / (2e-3 * scale)) + q((10e-3 * scale + residual) / (2e-3 * scale)))
+            assert eye["sampler_ber"][centre, row, :, 0] == pytest.approx(expected, rel=0.01)
+
+
+def test_bits_with_equal_codes_share_an_evaluation():
+    corner = model.Corner(blocks_for(triangle(60e-3)))
+    raw = numpy.array([[2e-3, -1e-3], [0.0, 0.0], [-3e-3, 1e-3]])
+    codes = {"pre": [0, 0, 0], "main": [63, 42, 63], "post": [0, 5, 0]}
+    eye = corner.statistical_eye(codes, [0], centre=AT, raw=raw, offset_codes=[0, 1, -1])
+    assert [group["bits"] for group in eye["groups"]] == [[0, 2], [1]]
+    alone = corner.statistical_eye(CODES, [0], centre=AT, raw=raw[[0, 2]], offset_codes=[0, -1])
+    assert numpy.array_equal(eye["sampler_ber"][:, [0, 2]], alone["sampler_ber"])
+    # the first bit's codes set the plot and the nominal figures
+    assert eye["dc_v"] == pytest.approx(corner.dc(CODES))
+
+
+def test_evaluation_at_the_logic_codes():
+    corner = model.Corner(blocks_for(triangle(200e-3)))
+    lane_codes = {"pre": [0] * 8, "main": [63] * 4 + [50] * 4, "post": [0] * 8, "offset": [-3, 0, 2, 1, 0, 0, 5, -5],
+                  "trim": 2}
+    evaluated = corner.evaluate(lane_codes=lane_codes)
+    assert evaluated["trained_code"] == 2 and sorted(evaluated["statistical"]) == [2]
+    assert evaluated["codes"]["main"] == lane_codes["main"]
+    # the noise-free entry is the lower eye of the two code sets, main code 50's
+    assert evaluated["noise_free"][2]["bits"] == [4, 5, 6, 7]
+    raw = model.raw_offsets()[:, :2]
+    residual = raw - numpy.array(lane_codes["offset"])[:, None] * 2e-3
+    assert evaluated["eye"]["thresholds_v"][:, :, 1] == pytest.approx(residual + model.SLICER_OFFSET, abs=1e-12)
+    with pytest.raises(ValueError):
+        corner.evaluate(lane_codes=dict(lane_codes, offset=[32] + [0] * 7))
+
+
+# LANE STREAM
+def lane_codes(**changes):
+    codes = {"pre": numpy.zeros(8, int), "main": numpy.full(8, 63), "post": numpy.zeros(8, int),
+             "swing": numpy.full(8, 16), "offset": numpy.zeros(8, int), "trim": 0}
+    codes.update(changes)
+    return codes
+
+
+def test_stream_against_a_direct_reference():
+    # Cursors of -6, 40 and 12 mV for bits n + 1, n and n - 1 through a chain with offsets, no noise and no
+    # jitter, every bit with its own codes and its offset code changing every word; each decision is
+    # worked out here from the PRBS7 line, the raw offsets and the codes of the call one word earlier
+    corner = model.Corner(offset_chain(blocks_for(rectangles({-1: -6e-3, 0: 40e-3, 1: 12e-3}))))
+    raw = 1e-3 * numpy.array([[3, -3, 1], [-2, 2, -1], [4, -4, 2], [-1, 1, -2],
+                              [2, -2, 0], [-3, 3, 1], [1, -1, -1], [0, 0.5, 0]])
+    stream = model.LaneStream(corner, raw=raw, noise=0.0, jitter=0.0)
+    words = 60
+    pre = numpy.array([0, 0, 10, 0, 20, 0, 5, 0])
+    main = numpy.array([63, 56, 63, 49, 63, 60, 63, 42])
+    post = numpy.array([0, 10, 0, 20, 0, 0, 15, 0])
+    swing = numpy.array([3, 4, 5, 3, 4, 5, 3, 4])
+    offsets = (3 * numpy.arange(words)[:, None] + 5 * numpy.arange(8)) % 17 - 8
+    out = [stream.word(pre, main, post, swing, offsets[word], 0) for word in range(words)]
+    data = numpy.array([result["data"] for result in out])
+    error = numpy.array([result["error"] for result in out])
+    sent = numpy.array([result["sent"] for result in out])
+
+    def expected(latency=1, lsb=2e-3, sign=1, swap=False, error_phase=1, gain=1.0):
+        line = 16 * numpy.arange(words)[:, None] - 1 + numpy.arange(16)
+        bit = lambda shift: PATTERN[(line + shift) % 127][:, None, :]
+        calls = numpy.maximum(numpy.arange(words) - latency, 0)
+        scale = gain * scale_by_hand(pre, main, post)[None, :, None]
+        level = (scale * (-20e-3 + 40e-3 * bit(0) + 12e-3 * bit(-1) - 6e-3 * bit(1))
+                 + chain_by_hand(pre, main, post)[None, :, None] + sign * lsb * offsets[calls][:, :, None])
+        even = (line % 2 == 0)[:, None, :] != swap
+        threshold = numpy.where(even, raw[None, :, 0, None], raw[None, :, 1, None])
+        vsw = 0.4 * swing / 63 + raw[:, 2]
+        return ((level > threshold).astype(int), (level[:, :, error_phase::2] > vsw[None, :, None]).astype(int),
+                numpy.abs(level - threshold).min())
+
+    right_data, right_error, closest = expected()
+    assert closest > 1e-6
+    assert numpy.array_equal(sent, numpy.broadcast_to(PATTERN[(16 * numpy.arange(words)[:, None] - 1
+                                                               + numpy.arange(16)) % 127][:, None, :], sent.shape))
+    assert numpy.array_equal(data, right_data)
+    assert numpy.array_equal(error, right_error)
+    # and the reference tells each of these mistakes apart
+    for wrong in (dict(lsb=4e-3), dict(lsb=1e-3), dict(sign=-1), dict(swap=True), dict(latency=0),
+                  dict(latency=2), dict(gain=2.0), dict(gain=0.5)):
+        wrong_data, wrong_error, _ = expected(**wrong)
+        assert (wrong_data != data).sum() + (wrong_error != error).sum() > 40, wrong
+    assert (expected(error_phase=0)[1] != error).sum() > 40
+
+
+def test_calibration_mode_sees_the_chain_and_the_dac_alone():
+    # Every bit on VREF while its offset code climbs from -32 to 31 a word at a time: a sampler turns to
+    # one a word after the code that lifts chain_offset + code x 2 mV above its raw offset
+    corner = model.Corner(offset_chain(blocks_for(rectangles({0: 40e-3}))))
+    raw = 1e-3 * numpy.array([[3, -3, 1], [-20, 20, -1], [40, -4, 2], [-1, 1, -2],
+                              [2, -2, 0], [-3, 3, 1], [1, -1, -1], [0, 0.5, 0]])
+    stream = model.LaneStream(corner, raw=raw, noise=0.0, jitter=0.0)
+    main = numpy.array([63, 56, 63, 49, 63, 60, 63, 42])
+    codes = numpy.arange(-32, 32)
+    out = [stream.word(numpy.zeros(8, int), main, numpy.zeros(8, int), numpy.full(8, 5), numpy.full(8, code), 0,
+                       calibration=numpy.ones(8, int)) for code in codes]
+    chain = chain_by_hand(0, main, 0)
+    for sampler, columns in ((0, slice(1, None, 2)), (1, slice(0, None, 2))):
+        first_code = numpy.ceil((raw[:, sampler] - chain) / 2e-3 + 1e-9).astype(int)
+        for bit in range(8):
+            decided = numpy.array([result["data"][bit, columns] for result in out])
+            assert numpy.all(decided == decided[:, :1])
+            ones = numpy.flatnonzero(decided[:, 0])
+            # the code of word w's call decides word w + 1
+            expected = numpy.flatnonzero(codes[numpy.maximum(numpy.arange(64) - 1, 0)] >= first_code[bit])
+            assert numpy.array_equal(ones, expected), (bit, sampler)
+    vsw = 0.4 * 5 / 63 + raw[:, 2]
+    error = numpy.array([result["error"][:, 0] for result in out])
+    lifted = chain[None, :] + 2e-3 * codes[numpy.maximum(numpy.arange(64) - 1, 0)][:, None]
+    assert numpy.array_equal(error, (lifted > vsw).astype(int))
+
+
+@functools.lru_cache(maxsize=None)
+def stream_corner():
+    # A 6 mV eye and a 2 mV post-cursor against 2 mV of noise and the drawn offsets, so decisions do flip
+    return model.Corner(blocks_for(rectangles({0: 6e-3, 1: 2e-3})))
+
+
+def spread_codes():
+    return lane_codes(pre=numpy.array([0, 3, 0, 5, 0, 0, 2, 1]), main=numpy.array([63, 60, 55, 63, 50, 63, 61, 63]),
+                      swing=numpy.arange(8) + 2, offset=numpy.array([-3, 0, 2, 1, -1, 4, 0, -2]), trim=3)
+
+
+def test_single_words_continue_the_batch_exactly():
+    corner = stream_corner()
+    first, second = spread_codes(), lane_codes(offset=numpy.arange(8) - 4, trim=5)
+    single = model.LaneStream(corner, seed=3)
+    alone = [single.word(**first) for _ in range(7)] + [single.word(**second) for _ in range(43)]
+    batch = model.LaneStream(corner, seed=3)
+    together = [batch.words(7, **first), batch.words(43, **second)]
+    split = model.LaneStream(corner, seed=3)
+    parts = [split.words(3, **first), split.words(4, **first), split.words(20, **second)]
+    parts += [split.word(**second) for _ in range(23)]
+    for name in ("data", "error", "sent"):
+        reference = numpy.array([result[name] for result in alone])
+        assert numpy.array_equal(numpy.concatenate([part[name] for part in together]), reference)
+        assert numpy.array_equal(numpy.concatenate([part[name][None] if part[name].ndim == 2 else part[name]
+                                                    for part in parts]), reference)
+    wrong = numpy.array([result["data"] != result["sent"] for result in alone])
+    assert 0 < wrong.mean() < 0.5
+    assert split.word_index == 50
+
+
+def test_seed_fixes_the_stream():
+    corner = stream_corner()
+    first, again, other = (model.LaneStream(corner, seed=seed).words(40, **spread_codes()) for seed in (3, 3, 4))
+    for name in ("data", "error"):
+        assert numpy.array_equal(first[name], again[name])
+    assert not numpy.array_equal(first["data"], other["data"])
+    assert numpy.array_equal(first["sent"], other["sent"])
+
+
+def test_random_data_on_request_and_prbs7_continues():
+    corner = model.Corner(blocks_for(rectangles({0: 300e-3})))
+    stream = model.LaneStream(corner, noise=1e-6, jitter=0.0, raw="zero")
+    out = [stream.words(4, **lane_codes()), stream.words(4, **lane_codes(), pattern="random"),
+           stream.words(4, **lane_codes())]
+    for part in out:
+        assert numpy.array_equal(part["data"], part["sent"])
+    sent = numpy.concatenate([part["sent"] for part in out]).transpose(1, 0, 2).reshape(8, -1)
+    line = numpy.arange(-1, 16 * 12 - 1)
+    # A call draws the line up to 'future' bits past its last decided bit, and those bits take its pattern
+    random = (line > 16 * 4 - 2 + stream.future) & (line <= 16 * 8 - 2 + stream.future)
+    assert numpy.array_equal(sent[:, ~random], numpy.broadcast_to(PATTERN[line[~random] % 127], (8, (~random).sum())))
+    for bit in range(8):
+        assert not numpy.array_equal(sent[bit, random], PATTERN[line[random] % 127])
+    assert not numpy.array_equal(sent[0, random], sent[1, random])
+
+
+def test_stream_errors_agree_with_the_statistical_ber():
+    # Main 10 mV and post-cursor 3 mV in 2 mV of noise, no jitter, no offset codes: each sampler's error
+    # count over 16,000 decisions against the BER at its raw offset, within four binomial sigmas
+    corner = model.Corner(blocks_for(rectangles({0: 10e-3, 1: 3e-3})))
+    out = model.LaneStream(corner, seed=9, jitter=0.0).words(2000, **lane_codes(), pattern="random")
+    raw = model.raw_offsets()
+    expected = model.ber_table([[10e-3, 3e-3]], numpy.zeros((1, 1)), corner.dc(CODES), 2e-3, raw[:, :2].ravel())
+    expected = expected.reshape(8, 2)
+    wrong = out["data"] != out["sent"]
+    assert wrong.sum() > 1000
+    for bit in range(8):
+        # the odd sampler decides the first of each pair in a word and the even one the second
+        for column, sampler in ((0, 1), (1, 0)):
+            count = wrong[:, bit, column::2].sum()
+            mean = expected[bit, sampler] * wrong[:, bit, column::2].size
+            assert abs(count - mean) < 4 * numpy.sqrt(mean) + 2
+
+
+@pytest.mark.parametrize("change", [
+    dict(pre=numpy.zeros(7, int)), dict(main=numpy.full(8, 64)), dict(post=numpy.full(8, -1)),
+    dict(swing=numpy.full((2, 4), 3)), dict(offset=numpy.full(8, 32)), dict(offset=numpy.full(8, -33)),
+    dict(offset=numpy.zeros(8)), dict(main=[63] * 7 + [62.5]), dict(trim=99), dict(trim=1.0),
+    dict(calibration=numpy.full(8, 2)), dict(calibration=numpy.ones(9, int)), dict(pattern="prbs15"),
+])
+def test_garbled_stream_inputs_raise(change):
+    stream = model.LaneStream(stream_corner())
+    with pytest.raises(ValueError):
+        stream.word(**dict(lane_codes(), **change))
+    assert stream.word_index == 0
+
+
+@pytest.mark.parametrize("setting", [dict(latency=0), dict(raw="random"), dict(raw=numpy.zeros((8, 2))),
+                                     dict(noise=-1e-3), dict(jitter=float("nan"))])
+def test_garbled_stream_settings_raise(setting):
+    with pytest.raises(ValueError):
+        model.LaneStream(stream_corner(), **setting)
+
+
+def test_batch_needs_a_word():
+    with pytest.raises(ValueError):
+        model.LaneStream(stream_corner()).words(0, **lane_codes())
+
+
+def test_stream_cost_per_thousand_words():
+    # 2 CPU minutes for 60,000 words is 2 s per 1,000
+    corner = model.Corner(json.loads((CASES / "model_tt.json").read_text()))
+    seconds = model.stream_cpu_s_per_kword(corner, words=1000)
+    print(f"stream_cpu_s_per_kword = {seconds:.3f}")
+    assert 0 < seconds < 2.0
+
+
+# MODEL TABLES
+def smooth_blocks():
+    """Block results with smooth pulses, a slow tail and chain responses that spread over many samples."""
+    time = numpy.arange(POINTS) * STEP
+    late = time - AT + 500e-12
+    victim = 0.25 * numpy.exp(-0.5 * ((time - AT + 500e-12) / 150e-12) ** 2)
+    victim += 0.02 * scipy.special.expit(late / 100e-12) * numpy.exp(-numpy.maximum(late, 0) / 4e-9)
+    crosstalk = -0.1 * numpy.gradient(victim, STEP) * 50e-12
+    blocks = offset_chain(blocks_for(victim, crosstalk, 0.8 * crosstalk))
+    index = numpy.arange(120)
+    section = numpy.exp(-0.5 * ((index - 100) / 12) ** 2)
+    blocks["preamp"]["fir"] = list(0.3 * numpy.exp(-index[:20] / 4) / numpy.exp(-index[:20] / 4).sum())
+    blocks["section1"]["fir"] = list(0.9 * section / section.sum())
+    blocks["section2"]["fir"] = list(0.85 * section / section.sum())
+    blocks["combiner"]["fit_codes"] = {"pre": 16, "main": 63, "post": 40}
+    return blocks
+
+
+def test_knots_are_fine_only_where_the_pulse_bends():
+    # A bump of 250 ps rms on a flat record: the fine spans cover its middle and stay within twelve sigmas,
+    # since the coarse spline's ringing about the bump decays by about a quarter a knot
+    points = 5000
+    index = numpy.arange(points)
+    bump = 0.2 * numpy.exp(-0.5 * ((index - 2000) / 50) ** 2)
+    spans, knots, miss = model_tables.choose_knots([bump], points)
+    assert miss < model_tables.TOLERANCE
+    assert any(first <= 1900 and 2100 <= stop for first, stop in spans)
+    assert all(1400 <= first and stop <= 2600 for first, stop in spans)
+    assert knots.size < points / model_tables.COARSE + 1200 / model_tables.FINE + 1
+    coarse_only = model.table_knots(points, model_tables.COARSE, model_tables.FINE, [])
+    assert numpy.abs(model.periodic_spline(coarse_only, bump[coarse_only], points) - bump).max() > 100 * miss
+
+
+def test_table_decisions_agree_with_the_block_results():
+    blocks = smooth_blocks()
+    written = model_tables.table(blocks, "generated by test", "test run")
+    assert written["spline_miss_v"] < model_tables.LIMIT
+    text = model_tables.text(written)
+    assert len(text) < model_tables.SIZE_LIMIT
+    table = json.loads(text)
+    full, compact = model.Corner(blocks), model.Corner(table)
+    codes = {"pre": 10, "main": 60, "post": 30}
+    for name in ("dc", "noise", "chain_offset"):
+        assert getattr(compact, name)(codes) == pytest.approx(getattr(full, name)(codes), rel=1e-12)
+    assert compact.search() == full.search()
+    shares = model_tables.agreement(blocks, table, words=2000)
+    print(shares)
+    assert shares["words"] == 6000
+    assert shares["identical_decisions"] >= 0.999 and shares["identical_words"] >= 0.999
+    # decisions that differ at all show up in the shares
+    shifted = copy.deepcopy(table)
+    shifted["pulses"]["victim"]["main"] = [round(count * 1.02) for count in table["pulses"]["victim"]["main"]]
+    assert model_tables.agreement(blocks, shifted, words=500)["identical_words"] < 0.99
+
+
+@pytest.mark.parametrize("corner", ["tt", "ss_cold"])
+def test_written_tables(corner):
+    path = CASES / f"model_{corner}.json"
+    text = path.read_text()
+    assert len(text) < model_tables.SIZE_LIMIT
+    table = json.loads(text)
+    assert table["generated"].startswith(f"generated by python -m koltap.model_tables ")
+    assert table["run"].startswith(f"bench model, signoff sim signoff/koltap.toml model --corner {corner}, at commit ")
+    assert table["agreement"]["identical_words"] >= 0.999
+    # the searched codes with the chain's offset calibrated away decide a PRBS7 with no error
+    lane = model.Corner(table)
+    searched = lane.search()
+    codes = {tap: numpy.full(8, searched[tap]) for tap in model.TAPS}
+    offset = model.calibrated_codes(numpy.zeros((8, 3)), lane.chain_offset(searched), lane.blocks["offset_lsb"])
+    out = model.LaneStream(lane, raw="zero").words(400, **codes, swing=numpy.full(8, 32), offset=offset,
+                                                    trim=lane.trained_code(searched["centre_s"]))
+    assert numpy.array_equal(out["data"], out["sent"])
+
+
+def test_garbled_tables_raise():
+    table = json.loads((CASES / "model_tt.json").read_text())
+    for path in (["pulses", "victim", "pre"], ["chain", "intercept", "section2"], ["noise_matrix"], ["search", "centre_s"],
+                 ["knots", "fine_spans"]):
+        broken = copy.deepcopy(table)
+        entry = broken
+        for key in path[:-1]:
+            entry = entry[key]
+        del entry[path[-1]]
+        with pytest.raises(KeyError):
+            model.Corner(broken)
+    for path, value in ((["pulses", "victim", "main"], [1.5] * len(table["pulses"]["victim"]["main"])),
+                        (["pulses", "aggressor_a", "post"], table["pulses"]["aggressor_a"]["post"][:-1]),
+                        (["kind"], "block results"), (["knots", "fine_spans"], [[0, 10 ** 6]]),
+                        (["noise_matrix"], [[1.0, 0.0, 0.0], [0.5, 1.0, 0.0], [0.0, 0.0, 1.0]]),
+                        (["combiner", "offset_lsb"], 0.0)):
+        broken = copy.deepcopy(table)
+        entry = broken
+        for key in path[:-1]:
+            entry = entry[key]
+        entry[path[-1]] = value
+        with pytest.raises(ValueError):
+            model.Corner(broken)

@@ -182,3 +182,31 @@ def test_only_the_model_estimates_are_labelled_model():
     assert results.source({"figure": "model.read_eye_width_ui"}, records) == "model"
     assert results.source({"figure": "model.trim_range_ps"}, records) == "schematic"
     assert results.source({"figure": "lane.combiner_eye_mvppd"}, records) == "schematic"
+
+
+def summary(case=CASE):
+    report = results.read_report(case / "report" / "report.json")
+    values = results.read_values(case / "report" / "spec" / "values.csv")
+    corners, rows = results.load_config("signoff/koltap.toml", case)
+    names = results.included_rows("signoff/koltap.toml", case)
+    return results.summary(report, values, corners, rows, names, "0123456789ab")
+
+
+def test_readme_summary_holds_only_the_included_rows_by_corner():
+    text = summary()
+    assert "commit 0123456789ab" in text
+    assert "| tap_spacing | 475 to 525 ps | 506.8 | 530.2 |" in text
+    assert "| read_eye_width |" in text
+    assert "vref_ratio" not in text and "serialiser_jitter" not in text
+
+
+def test_readme_summary_replaces_only_its_part():
+    text = f"# Title\nbefore\n{results.README_START}\nold table\n{results.README_END}\nafter\n"
+    placed = results.place_summary(text, "| new |\n")
+    assert placed == f"# Title\nbefore\n{results.README_START}\n| new |\n{results.README_END}\nafter\n"
+
+
+@pytest.mark.parametrize("text", ["no markers\n", f"{results.README_START}\n{results.README_START}\n{results.README_END}\n"])
+def test_readme_without_one_of_each_marker_fails(text):
+    with pytest.raises(RuntimeError, match="marker"):
+        results.place_summary(text, "| new |\n")

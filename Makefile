@@ -2,7 +2,7 @@ PYTHON ?= .venv/bin/python
 JOBS ?= $(shell nproc)
 CONFIGS = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all venv channel tables test signoff check lane drift results plots crossed clean
+.PHONY: all venv channel tables test signoff check lane drift logic results plots crossed clean
 
 all: channel
 
@@ -42,13 +42,18 @@ drift: | venv
 	  PATH="$(CURDIR)/.venv/bin:$$PATH" signoff sim signoff/koltap.toml drift --corner $$corner || exit 1; \
 	done
 
+# The logic's cocotb bench on the model's tables, outside signoff
+logic: | venv
+	$(PYTHON) -m koltap.logic
+
 # Run after a whole signoff run of signoff/koltap.toml, from the same commit
 results: | venv
 	$(PYTHON) -m koltap.results --report build/signoff/koltap/report.json --out doc/results.rst
 
-# The model's statistical eye and bathtub at ss_cold, from the same whole run
+# The model's statistical eye and bathtub, and the logic's training trace on the model, at ss_cold from the same whole run
 plots: | venv
 	$(PYTHON) -m koltap.model_plots build/signoff/koltap/spec/model/ss_cold/blocks.json doc/plots model_ss_cold_
+	$(PYTHON) -m koltap.training_plot build/signoff/koltap/spec/model/ss_cold/logic/trace.json doc/plots/training_ss_cold.png --bit 0
 
 # Crossed corners, outside CI. Each bench runs once a corner, and every run is kept even when one fails.
 CROSSED_BENCHES ?= vref slicer sampler_res deser_handoff serialiser zq_range impedance swing_ref_dc

@@ -45,15 +45,20 @@ a rail holds this lossy, DC-coupled channel out of balance for tens of ns. The l
 phase (the mean phase of the deck's last 16 instants of the same clock edge), which row ``ck_settle``
 holds at 0.02 UI.
 
-The codes are searched on the model at the lane's corner, not adapted by the logic, and the lane says
-so in its output. It prints the codes, the trim code, the tracked instant against the eye centre with
-that code (row ``sampling_instant``) and with the tt code (``sampling_offset_tt_code_ui``, from the
-corner's own per-code delays), the noise-free sampling margin of the transistor eye
-(``sampling_margin_ui``, the tracked instant to the nearer edge of the 127-bit eye), the word hand-off
-margins, the read energy and the CPU time of each of its runs. It then runs the model on the same
-127-bit PRBS7, codes and trim code, noise-free, and prints the model's eye height and margin against
-the transistors' (``model_eye_error_pct`` and ``model_margin_error_pct``). The driver and termination
-codes are the preset tt codes (pull-down 13, pull-up 19), because the logic's ZQ search is not built.
+The codes come from the logic. The lane runs the byte-lane logic from reset on its own model at its
+corner (section Logic below) and takes bit 0's tap, swing and offset codes and the shared trim code
+from it. The model is given the offsets of the transistor bit that the lane simulates, which carries
+no random mismatch, so the offset code corrects what the transistors carry. The driver and termination
+codes come from the logic's ZQ search at the corner, stepped against the transistor comparator's
+decisions as bench ``impedance`` does, and serve both the write and the read decks. The lane prints
+every bit's codes (bit 0's, and the least and greatest over the eight bits), the model's own searched
+codes for comparison, the trim code, the tracked instant against the eye centre with that code (row
+``sampling_instant``) and with the tt code (``sampling_offset_tt_code_ui``, from the corner's own
+per-code delays), the noise-free sampling margin of the transistor eye (``sampling_margin_ui``, the
+tracked instant to the nearer edge of the 127-bit eye), the word hand-off margins, the read energy and
+the CPU time of each of its runs. It then runs the model on the same 127-bit PRBS7, bit 0's codes and
+the trim code, noise-free, and prints the model's eye height and margin against the transistors'
+(``model_eye_error_pct`` and ``model_margin_error_pct``).
 
 Every figure the lane printed at each corner is in the results table, section "Figures of bench lane",
 from the same whole run as the rows.
@@ -102,24 +107,26 @@ its own processes.
    * - one sampler clocked at 1 GHz with a sliding input step
      - the sampler's aperture
 
-The model composes the pulses through the fitted chain, searches the tap codes for the widest least
-opening of the noise-free PRBS7 eye over 0.5 UI (main at full scale or the widest face, pre + post at
-most twice main), and sets the trim code whose farther sampling instant, even or odd, lies nearest the
-centre of the nominal 1e-12 eye. It refuses a trim sweep whose delay does not rise with every code.
-Until the logic trains them, these are the codes of the lane.
+The model composes the pulses through the fitted chain. Bench ``model`` then runs the logic from reset
+on it for 60,000 words and evaluates the eye at the codes the logic reached, each bit at its own tap
+and offset codes and the shared trim code. The model's own code search (the widest least opening of
+the noise-free PRBS7 eye over 0.5 UI, main at full scale or the widest face, pre + post at most twice
+main) stays for row ``eye_estimate`` and for comparison, printed as ``searched_*_code``. It refuses a
+trim sweep whose delay does not rise with every code.
 
 The figures of rows ``read_eye_width`` and ``sampling_margin`` are estimates at a BER of 1e-12, not
 measured error rates. They assume:
 
 - 4 ps rms Gaussian jitter on the shared clock;
 - 2 mV rms Gaussian noise at DQ against VREF, white from DC to 1 GHz, referred to the combiner
-  output through the chain at the searched codes;
+  output through the chain at each bit's codes;
 - independent random data on the victim and on each bit's two aggressors, every cursor convolved
   exactly;
 - raw sampler offsets drawn with a fixed seed from sigma = 6.7 mV at the combiner output (the
-  specification's bound of 20 mV at 3 sigma), the offset DAC trained once with the even and once with
-  the odd sampler and the mean code loaded, so each sampler keeps half of one DAC step and half the
-  difference of the pair's raw offsets, and the raw 20 mV on top in the worse direction.
+  specification's bound of 20 mV at 3 sigma), and the chain's own offset from the fits' intercepts at
+  each bit's codes. The offset DAC code is the logic's, found with the even and then the odd sampler
+  and the mean code loaded, so each sampler keeps the residual of its own raw offset against that code,
+  and the raw 20 mV goes on top in the worse direction.
 
 Two limits of the model are known, both from replaying the read waveforms of the whole run on commit
 442e644 through the fitted FIRs (design failures, Read gain and the eye estimate). The combiner is
@@ -133,9 +140,74 @@ samplers' offsets, so each figure is the worst of eight bits and two samplers. T
 both rows at every corner and the model's own figures (codes, fit errors, block gains) under bench
 ``model``. The statistical eye and the bathtub at ss_cold are in ``doc/plots``.
 
-The model also gives the logic per-word sample streams (``model.sample_words``): for given codes, trim
-code and swing code, the even, odd and error samplers' decisions of each bit in the hand-off order, with
-noise, jitter and the drawn offsets, the same for a fixed seed.
+The model gives the logic its samplers' decisions word by word (``model.LaneStream``): each bit's
+sixteen data decisions and eight error decisions in the hand-off order, from the tap, swing, offset and
+trim codes that the logic drives, with one word of latency, noise, jitter and the raw offsets. It
+keeps the line's history between calls and works out only each word's new decisions, and applies no
+offset trim of its own. Bench ``model`` prints its cost as ``stream_cpu_s_per_kword``.
+
+Logic
+-----
+
+The byte-lane logic in ``rtl/`` serves eight bits and the clock and trim they share. It is synthesisable
+SystemVerilog on the 125 MHz word clock, with the gearbox's beat side on the bench's 250 MHz clock. The
+register map is in ``doc/registers.rst``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - module
+     - function
+   * - ``koltap_gearbox``
+     - per bit: two beats of the three deserialisers to a 16-bit word in line order and 8 error
+       samples, and a 16-bit word to two 8-bit beats for ``ser8``
+   * - ``koltap_prbs7``
+     - per bit: PRBS7 generator, and a self-synchronising checker that predicts each bit from the seven
+       before it, so an isolated line error counts 3
+   * - ``koltap_adapt``
+     - per bit: sign-sign LMS of the pre, post and swing codes from the error sampler on even bits that
+       are ones, a majority vote per word, 12-bit counters moving 2^step a vote, the 6 MSBs as the code,
+       pre + post held at or below twice main
+   * - ``koltap_zq_cal``
+     - pull-up against the 240 ohm resistor, then pull-down against a pull-up replica, each walked one
+       code a comparison from code 32 with the comparator direct and then exchanged, the mean code taken
+   * - ``koltap_offset_cal``
+     - per bit, with the preamp on VREF: the offset code walked to the even sampler's flip, then the odd
+       sampler's, the mean loaded
+   * - ``koltap_phase_train``
+     - the shared trim over all 64 codes, each checked with the threshold offset both ways, set to the
+       centre of the longest unbroken passing run, failing where that run touches code 0 or 63;
+       retraining over 8 codes each way only while granted
+   * - ``koltap_sequencer``
+     - release of the Vctrl preset, ZQ, ``dll_lock`` held for a counted number of word clocks, offset
+       calibration, adaptation at trim code 32, read training, adaptation, read training, offset
+       calibration at the adapted codes, done; a time-out on every step and a fail state that keeps the
+       step that failed
+   * - ``koltap_regs``
+     - codes, overrides, word counts, time-outs, status, error counts, the pass map and the retraining
+       request and grant on a simple synchronous bus
+
+Bench ``logic`` runs the logic's cocotb bench on Icarus. A wrapper turns each word of the model's
+decisions back into deserialiser beats, and the bench wakes once a word to read the codes and give the
+model's next word. The model is built from its compact tables of tt and ss_cold in ``tests/cases/``,
+written by ``python -m koltap.model_tables`` from the block results of bench ``model`` at those
+corners. The cases are training from reset at both corners (done, no PRBS error over 2,000 words after,
+and a noise-free eye at the reached codes of at least 80 % of that at the model's own searched codes),
+read training on a stand-in stream with the passing window near each end of the trim, with two
+passing runs and touching either end, a granted retraining that follows a drift of 5 codes, user data
+with no grant in which no code moves, ZQ with the resistor open and shorted, ``dll_lock`` that never
+rises and one that drops during a short ZQ, injected PRBS errors, the gearbox's bit order both ways and
+register access. The reset test starts every register unknown and counts the output bits still X or Z
+after reset. The bench prints ``failures``, ``unknown_outputs`` and each failed case, and rows
+``logic_bench`` and ``logic_reset`` hold the first two at 0. The planted fault
+``tests/faults/adapt_majority_threshold.patch`` compares each loop's up votes with the whole vote count
+instead of half of it, and the training cases catch it.
+
+Bench ``model`` runs the same logic from reset on its own model at its corner for 60,000 words and
+prints ``adapt_word_clocks``, the first word clock after which every code of every bit (tap, swing,
+offset) and the trim code stay within one LSB of their final values, which row ``adaptation_time``
+holds. Training moves the trim and the offset codes until the sequence is done, so the figure is about
+the word at which training ends. The results table gives it at every corner with the codes reached.
 
 Hand-off order
 --------------
@@ -144,7 +216,7 @@ CK samples even bits and CKB samples odd bits. The odd stream is retimed onto CK
 and the three deserialisers shift on CKB, so at each shift the pair is (even k, odd k-1). A word of the
 even and odd deserialisers in line order is odd q0, even q0, odd q1, even q1, odd q2, even q2, odd q3,
 even q3, q0 being the oldest bit of each. The error stream follows the even stream. The bench's
-250 MHz clock takes the words on its rising edge. The gearbox must use this order.
+250 MHz clock takes the words on its rising edge. The gearbox uses this order, and the logic bench checks it.
 
 Sampling instant against temperature
 ------------------------------------

@@ -53,7 +53,7 @@ schematic with junction areas and estimated wire loads, since nothing is drawn y
      - serious
      - 6-bit codes with an always-on base segment, poly at least 65 % of the leg, and the search run
        twice with the comparator inputs exchanged.
-     - Bench ``zq_range`` sweeps a replica leg over every code at every corner. The replica codes at VDDQ/2 leave 13, 6, 17 and 4 LSB spare on the pull-down and 19, 12, 26 and 8 on the pull-up at tt, ss_hot, ss_cold and ff_cold, against 3. Bench ``impedance`` then gives the driver 37.4 to 40.2 ohm and the termination 56.8 to 61.3 ohm at every corner with a stand-in for the logic's search. The project's row with the comparator's mismatch is open, because some samples found no flip.
+     - Bench ``zq_range`` sweeps a replica leg over every code at every corner. The replica codes at VDDQ/2 leave 13, 6, 17 and 4 LSB spare on the pull-down and 19, 12, 26 and 8 on the pull-up at tt, ss_hot, ss_cold and ff_cold, against 3. Bench ``impedance`` runs the logic's ZQ search (``koltap_zq_cal``) in Icarus, stepped against the transistor sampler's decisions at the corner, direct and with the inputs exchanged, and measures every leg at 0.72, 0.90 and 1.26 V. Rows ``driver_pulldown_*`` and ``termination_*``, at every corner and with the comparator's mismatch at tt, are in the results table. The logic bench's tests cover the swapped mean on known decision tables.
    * - R6
      - Even and odd samplers change 500 ps apart, so one bench phase leaves no hand-off margin.
      - serious
@@ -70,8 +70,7 @@ schematic with junction areas and estimated wire loads, since nothing is drawn y
      - Without the 500 MHz clock the loop runs to a rail and training goes on regardless.
      - serious
      - A Vctrl window detector gives ``dll_lock`` and a start-up boost is released by lock.
-     - Bench ``delay_loop_stopped`` at ss_hot and ff_cold. ``dll_lock`` stays at 18 uV (ss_hot) and 0.2 uV (ff_cold), and Vctrl ends at 0.33 and 0.13 V. The logic's case with
-       ``dll_lock`` held low waits for the logic.
+     - Bench ``delay_loop_stopped`` at ss_hot and ff_cold. ``dll_lock`` stays at 18 uV (ss_hot) and 0.2 uV (ff_cold), and Vctrl ends at 0.33 and 0.13 V. Bench ``logic``: case ``dll_lock_never`` ends in the fail state at the lock step (row ``logic_bench``).
    * - R9
      - A lock from a discharged filter costs 6 to 23 CPU minutes a run, which overruns the CI budget.
      - serious
@@ -101,22 +100,25 @@ schematic with junction areas and estimated wire loads, since nothing is drawn y
      - The hand-off order is defined: at each CKB shift the pair is (even k, odd k-1), so a word in
        line order is odd q0, even q0, odd q1, even q1 and so on to even q3.
      - The lane reads the deserialiser outputs in that order and compares every bit. The model's
-       sample streams use the same order, with a test on a known pattern. The gearbox waits for the
-       logic.
+       sample streams use the same order, with a test on a known pattern. Bench ``logic``: cases
+       ``gearbox_receive_order`` and ``gearbox_send_order`` on known words.
    * - C3
      - The trim taken on the even sampler moves its offset onto the odd sampler.
      - serious
      - The search is to run with the even and odd samplers in turn and load the mean code, and the
        model is to apply half their offset difference plus the trim residual to each data sampler.
      - The model applies both, with the raw 3 sigma slicer offset on top in the worse direction
-       (bench ``model``, rows ``read_eye_width`` and ``sampling_margin``). The search itself waits
-       for the logic.
+       (bench ``model``, rows ``read_eye_width`` and ``sampling_margin``), now at the offset codes
+       that the logic's search (``koltap_offset_cal``) found on the model. The transistor figure of
+       the trimmed offset with mismatch is not built yet and stands in the pending list.
    * - C4
      - The offset trimmed before adaptation changes when adaptation moves the side codes.
      - serious
      - The sequencer is to repeat the offset search at the adapted codes before it reports done, and
        the after-trim offset is to be measured at those codes.
-     - Not built yet: waits for the logic and the model.
+     - The sequencer repeats the offset search at the adapted codes before done, and benches
+       ``model`` and ``lane`` take the codes it leaves. The transistor figure of the trimmed offset
+       is not built yet and stands in the pending list.
 
 Review of the first lane
 ------------------------
@@ -245,15 +247,19 @@ generated results table, from the whole sign-off run that it names.
        the centre.
      - serious
      - Training measures the window with the threshold offset both ways and runs twice.
-     - Not built yet: waits for the logic. Until then the lane sets the trim code from the model's
-       eye centre and the clock path's per-code delays at its corner.
+     - ``koltap_phase_train`` checks each code with the threshold offset both ways, and the sequencer
+       trains after a first adaptation and again after the last. Benches ``model`` and ``lane`` take
+       the trim code that the logic trained on the model (rows ``sampling_margin`` and
+       ``sampling_instant``).
    * - P4
      - The preset lies inside the lock window, so ``dll_lock`` rises at release whatever the phase
        error.
      - serious
      - ``dll_lock`` is the window AND a phase-error flag, a comparator on the filtered mixer output.
      - Bench ``delay_loop_stopped`` at ss_hot and ff_cold (rows ``dll_lock_without_clock`` and
-       ``dll_lock_phase_error``). The logic's counted acceptance waits for the logic.
+       ``dll_lock_phase_error``). Bench ``logic``: case ``dll_lock_drops_during_zq``, in which
+       ``dll_lock`` is high at release and drops during a short ZQ, ends in the fail state at the lock
+       step with lock never accepted.
    * - P5
      - The lane cannot meet 20 CPU minutes a corner with the read in one deck.
      - serious
@@ -360,8 +366,9 @@ clocks. The fixes below were built and each is covered by the run that it names.
      - serious
      - No wrap and no exchange. The passing window lies inside the trim's reach at every corner
        (T1), and the picker refuses a sweep that steps back.
-     - ``model`` and ``lane`` at every corner: the trained code and ``sampling_instant``. The logic
-       bench's training with the window near each end of the trim waits for the logic.
+     - ``model`` and ``lane`` at every corner: the trained code and ``sampling_instant``. Bench
+       ``logic``: cases ``window_near_low_end`` and ``window_near_high_end``, and windows touching
+       code 0 or 63, which fail.
    * - T3
      - The deserialisers handed their word to the bench's 250 MHz clock straight from a shift
        register on CKB, so a CK moved by most of the trim's reach left a few ps of setup or hold.
@@ -384,7 +391,8 @@ clocks. The fixes below were built and each is covered by the run that it names.
        sequencer's retraining interval. A tracked converter or a drift monitor is later work.
      - ``drift`` at tt, ss_cold and ff_cold (ss_hot has ss_cold's process and supply), a stretch row
        with no bound (results table, section "Figures of bench drift"). Tests of the drift figure
-       on known delays at two temperatures.
+       on known delays at two temperatures. The retraining interval is a register, and bench
+       ``logic``: case ``retraining_granted_drift``.
    * - T5
      - The lane cost 42 to 48.5 CPU minutes a corner and the whole run about 410 CPU minutes.
      - serious
@@ -395,3 +403,79 @@ clocks. The fixes below were built and each is covered by the run that it names.
        tests run beside signoff. The budget stays 45 CPU minutes a lane corner.
      - CPU time of every bench and the whole run's CPU minutes in the results table, and the CI
        wall time in the README.
+
+Review of the model and clock path as built, and of the logic's plan
+--------------------------------------------------------------------
+
+The model, the 6-bit trim, the word hand-off and the modal channel were read against the specification
+and the plan, and the logic's sequences were worked through the model and circuits as built (U1 to U5).
+U6 to U9 come from reading the benches, configuration, pending list and README against the whole run
+on commit ae3be04. U3, U6 and U7, the benches' CPU budgets, shared store and drift bench, are taken up
+separately and are not in this table yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 9 28 28
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - U1
+     - The trim reaches more than one UI, so the passing window comes back one UI later. Centring
+       between the first and last passing codes samples outside the eye where the window has two
+       runs (for example 15 to 34 and 58 to 63 at ss_hot).
+     - blocking
+     - ``koltap_phase_train`` centres the longest unbroken run of passing codes, the first on a
+       tie, and fails if that run touches code 0 or 63.
+     - Bench ``logic``: cases ``window_two_runs_ff_cold`` (0 to 6 and 31 to 51 gives 41) and
+       ``window_two_runs_ss_hot`` (15 to 34 and 58 to 63 gives 24), and windows touching either end,
+       which fail. ``sampling_margin`` at every corner on the logic's trim code (bench ``model``).
+   * - U2
+     - One call of the model's sample streams took one set of codes for the lane and cost about 3 ms,
+       so eight bits called once a word for 60,000 words would cost about 24 CPU minutes a corner.
+     - serious
+     - ``model.LaneStream`` takes each bit's codes, keeps the line history between calls, caches its
+       kernels per trim code and its DC, chain offset and noise per code set, and works out only each
+       word's new decisions. The cocotb bench wakes once a word.
+     - A test shows that single-word calls continue one stream exactly as a batch call does, and a test
+       against a hand-computed stream catches a factor of 2, a swapped even and odd, the offset code's
+       sign and a wrong latency. Bench ``model`` prints ``stream_cpu_s_per_kword`` and
+       ``logic_cpu_s`` (results table, section "Figures of bench model").
+   * - U4
+     - A timed retraining sweeps the trim that eight bits share, so during user reads every bit reads
+       wrong for most of the sweep, and the checker sees user data, not PRBS7.
+     - serious
+     - Retraining runs only while the controller grants it (request and grant bits in the registers),
+       over 8 codes each way of the current code. A run cut by one end of that range is centred at the
+       last full training's distance from its other edge, so the code follows a drift that the range
+       does not contain whole.
+     - Bench ``logic``: case ``retraining_granted_drift`` (the code follows a drift of 5 codes) and
+       case ``user_data_without_grant`` (a request with no grant over 4,096 words of user data, and no
+       code moves).
+   * - U5
+     - The model's seeded raw offsets led the logic to offset codes that the transistor lane, whose
+       samplers carry no random mismatch, would apply as an error of several mV.
+     - serious
+     - Bench ``lane`` gives the model the offsets of the transistor bit it simulates, no random
+       mismatch and the chain's own offset from the fits' intercepts, and takes that bit's offset code.
+       Bench ``model`` keeps the seeded offsets for its eye rows.
+     - ``lane`` at every corner on the logic's codes: ``read_errors``, ``combiner_eye_height`` and the
+       ``offset_code`` it used (results table, section "Figures of bench lane").
+   * - U8
+     - The README pointed to the results table and gave no figure.
+     - minor
+     - The README opens with what the IP is, its block diagram and a table of the specification's
+       rows by corner, which ``python -m koltap.results`` writes from the whole run it names.
+     - Tests of the README table and of its markers in the results script's tests.
+   * - U9
+     - The write eye's pending reason gave figures of an older run, and the drop at ss_hot from 60.5 to
+       41.7 mV after the lane took the modal lines was not explained.
+     - minor
+     - Pending reasons carry the figures of the last whole run. The drop is traced in the design
+       failures (Write path): the serialiser's last latch starts at either level, ngspice settled it
+       low with the ladder and high with the modal lines, and the start state accounts for 12 to 18 mV
+       of the drop and the channel model for 0.7 to 6.5 mV.
+     - The lane's write deck at ss_hot with the ladder and with the modal lines, each with the latch's
+       start found by ngspice and forced to the other level (design failures, Write path).

@@ -676,6 +676,22 @@ Lane
   bench ``eye_estimate`` gave no value at ss_hot and ss_cold, because its cell list lacked
   ``phase_trim``, which the receive bit now places. Both were mended after that run. The lane figures of
   the datasheet come from separate runs of the lane bench on the mended commit.
+- On the logic's codes the model agrees less well with the transistors at tt and ff_cold. Bench lane
+  on commit 70e5905 at ff_cold trained pre 14, post 63 and trim code 41, where the model's own search
+  had given pre 7 and the same trim code. The transistor eye fell to 46.7 mVppd (63.4 at the searched
+  codes on ae3be04) with no read error in 127 bits, and the sampling margin to 0.338 UI, against the
+  model's 77.8 mVppd and 0.415 UI, so the eye error rose from 46.6 to 66.6 % and the margin error from
+  16.8 to 22.6 %, over the 20 % of the specification. At tt the eye error is 21.3 % (19.6 % before). At
+  ss_hot and ss_cold the logic's codes agree within 12.8 and 15.3 % on the eye and 3 % on the margin.
+  The sign-sign loops settle where the error sampler's ones sit at Vsw, which is not the code set that
+  maximises the least opening over 0.5 UI, and at ff_cold the model's pulses lose accuracy away from
+  the eye centre where the transistor eye is narrow. The lane keeps the logic's codes, as the
+  specification asks, and both agreement rows stay open at ff_cold (the margin row after this one
+  attempt).
+- The planted combiner fault no longer closes the model's eye at ss_cold once the logic trains the
+  codes: the training ends in the fail state with post 0, and the eye is 0.328 UI there. It still
+  closes at tt, ss_hot and ff_cold (0.188, 0.184 and 0 UI against 0.25), so row ``read_eye_width``
+  catches it.
 
 Run time
 --------

@@ -463,11 +463,16 @@ def train(results, folder, raw):
     """The logic from reset on this corner's model for TRAIN_WORDS words, its trace and the codes it reached."""
     trained = logic.train_on_model(results, words=TRAIN_WORDS, raw=raw, seed=TRAIN_SEED,
                                    out_json=folder / "logic" / "trace.json", run_folder=folder / "logic")
-    final = trained["final"]
-    if not final["train_done"] or final["train_fail"]:
-        raise RuntimeError(f"the logic did not finish training on the model (done {final['train_done']}, "
-                           f"fail {final['train_fail']}, see {folder / 'logic'})")
     return trained
+
+
+def training_note(trained):
+    """What the sequence ended in. A failed training keeps the codes it reached, and the rows judge them."""
+    final = trained["final"]
+    if final["train_done"] and not final["train_fail"]:
+        return f"the logic's training on the model ended done at word {trained['done_word']}"
+    return (f"the logic's training on the model did not end done (done {final['train_done']}, fail "
+            f"{final['train_fail']} at word {trained['fail_word']}); the figures use the codes it reached")
 
 
 def lane_codes(final):
@@ -484,8 +489,9 @@ def bit_codes(codes, bit=LANE_BIT):
 
 def logic_figures(trained, codes):
     """The logic's settling time and its codes: the simulated bit's, and the spread over the byte lane."""
-    figures = {"adapt_word_clocks": trained["adapt_word_clocks"], "train_done_word": trained["done_word"],
-               "trim_code": codes["trim"]}
+    final = trained["final"]
+    figures = {"adapt_word_clocks": trained["adapt_word_clocks"],
+               "train_done": int(bool(final["train_done"]) and not final["train_fail"]), "trim_code": codes["trim"]}
     for name in ("pre", "main", "post", "swing", "offset"):
         figures[f"{name}_code"] = codes[name][LANE_BIT]
         figures[f"{name}_code_min"] = min(codes[name])
@@ -538,7 +544,7 @@ def model_bench(vdd, folder, jobs):
     figures.update(trim.sweep_figures(delays, sweep))
     figures.update({f"{name}_cpu_s": seconds for name, seconds in cpu.items()}, cpu_s=ngspice.cpu_seconds())
     worst = evaluated["figures"]
-    print_figures([CODE_SOURCE, ASSUMPTIONS, shared_note(shared),
+    print_figures([CODE_SOURCE, training_note(trained), ASSUMPTIONS, shared_note(shared),
                    f"codes of bit {LANE_BIT} printed, with the least and greatest over the eight bits",
                    f"narrowest eye: bit {worst['narrowest'][0]}, {worst['narrowest'][1]} sampler; "
                    f"least margin: bit {worst['closest'][0]}, {worst['closest'][1]} sampler"], figures)
@@ -619,7 +625,7 @@ def lane_bench(vdd, folder, jobs):
         **{f"{name}_cpu_s": seconds for name, seconds in cpu.items()},
         "cpu_s": ngspice.cpu_seconds(),
     }
-    print_figures([CODE_SOURCE, DRIVER_SOURCE, shared_note(shared), f"the read decks simulate bit {LANE_BIT} at its own codes",
+    print_figures([CODE_SOURCE, training_note(trained), DRIVER_SOURCE, shared_note(shared), f"the read decks simulate bit {LANE_BIT} at its own codes",
                    "model figures here are noise-free, on the same 127-bit PRBS7, codes and trim code"],
                   figures)
 

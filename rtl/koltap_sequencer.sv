@@ -128,25 +128,7 @@ module koltap_sequencer (
   // A step's block is started on the step's first word and has finished once its busy has been
   // seen high and then low, so a block whose busy rises late is not taken as finished.
   always_ff @(posedge clk)
-    if (rst) begin
-      state            <= IDLE;
-      entry            <= 1'b1;
-      step_words       <= 20'd0;
-      seen_busy        <= 1'b0;
-      vctrl_release    <= 1'b0;
-      fail_step        <= 4'd0;
-      done             <= 1'b0;
-      fail             <= 1'b0;
-      timeout          <= 1'b0;
-      lock_lost        <= 1'b0;
-      offset_failed    <= 1'b0;
-      train_failed     <= 1'b0;
-      lock_accepted    <= 1'b0;
-      retrain_request  <= 1'b0;
-      interval_words   <= 26'd0;
-      retrains_done    <= 8'd0;
-      retrains_aborted <= 8'd0;
-    end else if (restart) begin
+    if (rst || restart) begin
       state           <= IDLE;
       entry           <= 1'b1;
       step_words      <= 20'd0;
@@ -161,6 +143,13 @@ module koltap_sequencer (
       lock_accepted   <= 1'b0;
       retrain_request <= 1'b0;
       interval_words  <= 26'd0;
+
+      // A restart keeps the preset released and the retraining counts
+      if (rst) begin
+        vctrl_release    <= 1'b0;
+        retrains_done    <= 8'd0;
+        retrains_aborted <= 8'd0;
+      end
     end else begin
       entry      <= 1'b0;
       step_words <= (&step_words) ? step_words : step_words + 20'd1;

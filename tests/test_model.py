@@ -22,6 +22,16 @@ CASES = Path(__file__).parent / "cases"
 PATTERN = numpy.asarray(prbs.prbs7(127))
 
 
+def without(data, path):
+    """A deep copy of nested dicts with the entry at 'path' removed."""
+    broken = copy.deepcopy(data)
+    entry = broken
+    for key in path[:-1]:
+        entry = entry[key]
+    del entry[path[-1]]
+    return broken
+
+
 def q(x):
     return scipy.special.ndtr(-x)
 
@@ -219,13 +229,8 @@ def test_missing_keys_raise():
     blocks = blocks_for(rectangles({0: 20e-3}))
     for path in (["swing"], ["trim", "spacing"], ["combiner", "gain", "post"], ["channel", "aggressor_b"],
                  ["levels", "vref"], ["section2", "fir"], ["combiner", "offset_lsb"]):
-        broken = copy.deepcopy(blocks)
-        entry = broken
-        for key in path[:-1]:
-            entry = entry[key]
-        del entry[path[-1]]
         with pytest.raises(KeyError):
-            model.Corner(broken)
+            model.Corner(without(blocks, path))
 
 
 @pytest.mark.parametrize("path, value", [
@@ -662,13 +667,8 @@ def test_garbled_tables_raise():
     table = json.loads((CASES / "model_tt.json").read_text())
     for path in (["pulses", "victim", "pre"], ["chain", "intercept", "section2"], ["noise_matrix"], ["search", "centre_s"],
                  ["knots", "fine_spans"]):
-        broken = copy.deepcopy(table)
-        entry = broken
-        for key in path[:-1]:
-            entry = entry[key]
-        del entry[path[-1]]
         with pytest.raises(KeyError):
-            model.Corner(broken)
+            model.Corner(without(table, path))
     for path, value in ((["pulses", "victim", "main"], [1.5] * len(table["pulses"]["victim"]["main"])),
                         (["pulses", "aggressor_a", "post"], table["pulses"]["aggressor_a"]["post"][:-1]),
                         (["kind"], "block results"), (["knots", "fine_spans"], [[0, 10 ** 6]]),

@@ -20,8 +20,9 @@ Lane
 Bench ``lane`` runs at each corner, every block of the data and clock paths as transistors:
 
 - the block runs of the model (section Model below) at the lane's own lock of the delay loop, with
-  the trim swept at 34 of its 64 codes;
-- the model's code search and trim code at that corner;
+  the trim swept over all 64 codes;
+- the logic's ZQ search against the transistor comparator, beside the block runs;
+- the logic from reset on the model at that corner, for every bit's codes and the trim code;
 - a 127-bit PRBS7 write through ``ser8``, the merged driver legs, pad and channel to the DRAM bench,
   with both aggressors on other PRBS phases;
 - the 127-bit PRBS7 read in two decks of 64 and 63 compared bits, each with ten lead bits, the

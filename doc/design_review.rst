@@ -52,7 +52,9 @@ schematic with junction areas and estimated wire loads, since nothing is drawn y
        their windows.
      - serious
      - 6-bit codes with an always-on base segment, poly at least 65 % of the leg, and the search run
-       twice with the comparator inputs exchanged.
+       twice with the comparator inputs exchanged. A comparator cannot tell which of the two codes
+       around its flip is nearer, so each search ends on the first code past VDDQ/2 and the mean of
+       the direct and exchanged codes is rounded down.
      - Bench ``zq_range`` sweeps a replica leg over every code at every corner. The replica codes at VDDQ/2 leave 13, 6, 17 and 4 LSB spare on the pull-down and 19, 12, 26 and 8 on the pull-up at tt, ss_hot, ss_cold and ff_cold, against 3. Bench ``impedance`` runs the logic's ZQ search (``koltap_zq_cal``) in Icarus, stepped against the transistor sampler's decisions at the corner, direct and with the inputs exchanged, and measures every leg at 0.72, 0.90 and 1.26 V. Rows ``driver_pulldown_*`` and ``termination_*``, at every corner and with the comparator's mismatch at tt, are in the results table. The logic bench's tests cover the swapped mean on known decision tables.
    * - R6
      - Even and odd samplers change 500 ps apart, so one bench phase leaves no hand-off margin.

@@ -733,3 +733,11 @@ Run time
   there is 41 where it was 40 from every other code, and ``model_margin_agreement`` reads 16.8 % against
   21.2 %, within its 20 %, so it left the pending list; ``model_eye_agreement`` reads 46.6 % against
   68.2 % and stays pending with its two recorded attempts.
+- The whole run on commit dfdb837, the first with the logic, ran on another machine of the same kind
+  (its wall time and CPU minutes are in the README). The benches that the logic left alone
+  (delay_loop, delay_loop_stopped, fir, deser_handoff, drift and section) cost 2.94 times less there
+  than in the run on ae3be04, but the lane's parts did not scale alike: its lock and block runs by 2.8
+  to 3.0, its trim sweep by 2.4 and its read decks by 2.2. The lane also runs its own ZQ search against
+  the transistor comparator (93 to 188 CPU s) and the logic on its model (99 to 104 s), and bench
+  ``model`` runs the logic too (about 100 s a corner). At the ratio of 2.94 the lane comes to 81 to 92
+  minutes of the earlier machine against its 45 (``lane_cpu``).

@@ -17,6 +17,7 @@ FIGURE_BENCHES = ["lane", "model", "drift", "deser_handoff"]  # benches whose ev
 # The NumPy model's own estimates. Bench model's other figures come from its transistor block runs.
 MODEL_FIGURES = {"model.read_eye_width_ui", "model.sampling_margin_ui", "model.adapt_word_clocks",
                  "model.eye_estimate_mvppd"}
+CONFIGURED_SOURCES = {"logic": "RTL in Icarus, on the model", "channel": "channel model in ngspice"}
 
 
 # CONFIGURATION
@@ -133,15 +134,20 @@ def status(row, items, notes):
 
 
 def figures(records, corners):
-    """One cell per corner: the value, or the range over its mismatch samples."""
+    """One cell per corner: the value, the range over its mismatch samples, or the bounds of a statistic
+    over them."""
     cells = []
     for corner in corners:
         plain = [value for where, value, _ in records if where == corner]
         sampled = [value for where, value, _ in records if where.startswith(corner + " sample ")]
+        stated = [(where[len(corner) + 2:], value) for where, value, _ in records if where.startswith(corner + ", ")]
         if plain:
             cells.append(f"{plain[0]:.4g}")
         elif sampled:
             cells.append(f"{min(sampled):.4g} to {max(sampled):.4g} ({len(sampled)} samples)")
+        elif stated:
+            values = [value for _, value in stated]
+            cells.append(f"{min(values):.4g} to {max(values):.4g} ({stated[0][0]})")
         else:
             cells.append("")
     return cells
@@ -150,7 +156,12 @@ def figures(records, corners):
 def source(row, records):
     if row["figure"] in MODEL_FIGURES:
         return "model"
-    return ", ".join(sorted({netlist for _, _, netlist in records if netlist}))
+    bench = row["figure"].split(".")[0]
+    netlists = {netlist for _, _, netlist in records if netlist}
+    # Benches with no cell of the bit report their netlist as configured
+    if netlists == {"configured"} and bench in CONFIGURED_SOURCES:
+        return CONFIGURED_SOURCES[bench]
+    return ", ".join(sorted(netlists))
 
 
 def render(report, values, corners, rows, commit):

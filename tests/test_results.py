@@ -39,6 +39,18 @@ def test_sample_range_in_both_orders():
     assert results.figures(records[::-1], ["tt"]) == ["-3.25 to 6.5 (2 samples)"]
 
 
+def test_statistic_bounds_in_both_orders():
+    records = [("tt, 3sigma of 20 samples", 11.75, "schematic"), ("tt, 3sigma of 20 samples", -13.5, "schematic")]
+    assert results.figures(records, ["tt", "ss_hot"]) == ["-13.5 to 11.75 (3sigma of 20 samples)", ""]
+    assert results.figures(records[::-1], ["tt", "ss_hot"]) == ["-13.5 to 11.75 (3sigma of 20 samples)", ""]
+
+
+def test_source_of_configured_benches():
+    assert results.source({"figure": "logic.failures"}, [("tt", 0.0, "configured")]) == "RTL in Icarus, on the model"
+    assert results.source({"figure": "vref.vref_ratio"}, [("tt", 0.7, "schematic")]) == "schematic"
+    assert results.source({"figure": "model.adapt_word_clocks"}, [("tt", 1.0, "schematic")]) == "model"
+
+
 def test_row_missing_from_the_report_fails(copy):
     path = copy / "report" / "report.json"
     report = json.loads(path.read_text())

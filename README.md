@@ -36,6 +36,42 @@ CMOS by one stage on the cells' constant-gm bias.
 ## Results
 
 <!-- results: written by python -m koltap.results from the run it names, not edited by hand -->
+Figures of the whole `signoff run` of koltap at commit dfdb83713039 (verdict OPEN), one column a corner, with the range over the mismatch samples where a row has them. The source column says whether a figure comes from the model or the schematic.
+
+| Row | Limit | tt | ss_hot | ss_cold | ff_cold | Status | Source |
+|---|---|---|---|---|---|---|---|
+| prbs_errors_typical | at most 0 bits | 0 |   |   |   | met | schematic |
+| prbs_bits_typical | at least 254 bits | 254 |   |   |   | met | schematic |
+| write_prbs_errors | at most 0 bits | 0 | 0 | 0 | 0 | met | schematic |
+| read_prbs_errors | at most 0 bits | 0 | 0 | 0 | 0 | met | schematic |
+| prbs_bits | at least 254 bits | 254 | 254 | 254 | 254 | met | schematic |
+| combiner_eye_height | at least 120 mVppd |   | 146.1 | 154.8 |   | met | schematic |
+| write_eye_height | at least 100 mV |   | 47.67 | 54.86 |   | pending | schematic |
+| model_eye_agreement | at most 20 % | 21.25 | 12.79 | 15.33 | 66.61 | pending | schematic |
+| model_margin_agreement | at most 20 % | 9.336 | 0.433 | 2.989 | 22.58 | pending | schematic |
+| tap_spacing_pre_main | 475 to 525 ps | 502.7 | 517.2 | 494.6 | 505.6 | met | schematic |
+| tap_spacing_main_post | 475 to 525 ps | 495.3 | 507.4 | 459 | 514 | pending | schematic |
+| tap_spacing_pre_main_mismatch | 475 to 525 ps |   |   |   |   | pending | none |
+| tap_spacing_main_post_mismatch | 475 to 525 ps |   |   |   |   | pending | none |
+| fir_boost | at least 12 dB |   | 20.1 | 21.19 |   | met | schematic |
+| driver_pulldown_low | at least 36 ohm | 39.21 | 39.84 | 39.55 | 37.41 | met | schematic |
+| driver_pulldown_high | at most 44 ohm | 40.17 | 39.99 | 40.06 | 39.68 | met | schematic |
+| termination_low | at least 54 ohm | 58.28 | 59.24 | 58.37 | 56.81 | met | schematic |
+| termination_high | at most 66 ohm | 60.25 | 59.77 | 59.69 | 61.31 | met | schematic |
+| slicer_offset | 3sigma, at most 20 mV | -13.87 to 11.77 (3sigma of 20 samples) |   |   |   | met | schematic |
+| read_eye_width | at least 0.25 UI | 0.5305 | 0.4223 | 0.4818 | 0.4318 | met | model |
+| sampling_margin | at least 0.08 UI | 0.2603 | 0.2078 | 0.2345 | 0.1942 | met | model |
+| adaptation_time | at most 40000 word clocks | 1.569e+04 | 1.567e+04 | 1.567e+04 | 1.571e+04 | met | model |
+| read_energy | at most 10 pJ/bit | 29.12 | 25.52 | 23.09 | 34.67 | stretch, missed | schematic |
+| read_eye_width_stretch | at least 0.35 UI | 0.5305 | 0.4223 | 0.4818 | 0.4318 | stretch, met | model |
+| channel_loss | 10 to 10.5 dB | 10.25 |   |   |   | met | channel model in ngspice |
+| logic_bench | at most 0 tests | 0 |   |   |   | met | RTL in Icarus, on the model |
+| logic_reset | at most 0 outputs | 0 |   |   |   | met | RTL in Icarus, on the model |
+| flow_setup_slack_slow | at least 0 ns |   |   |   |   | pending | none |
+| flow_hold_slack_slow | at least 0 ns |   |   |   |   | pending | none |
+| flow_setup_slack_fast | at least 0 ns |   |   |   |   | pending | none |
+| flow_hold_slack_fast | at least 0 ns |   |   |   |   | pending | none |
+| flow_route_violations | at most 0 violations |   |   |   |   | pending | none |
 <!-- end of results -->
 
 The table above and the full results table, `doc/results.rst`, are written by `python -m koltap.results`
@@ -47,7 +83,14 @@ offset in the worse direction. A short transistor run proves no low error rate: 
 bits each way at each corner. The datasheet (`doc/datasheet.rst`) describes the blocks and cites the same
 table.
 
-CI_TIME_PARAGRAPH
+The last whole `.ci/run` on a clean clone of commit dfdb837, with `../shared` beside it and an empty HOME,
+passed in 40.9 minutes of wall time on 8 cores (2452 s, SIGNOFF OPEN: 1699 s of spec and 719 s of faults,
+with the Python tests beside them), against the 30 minutes that the specification aims at and under the
+90 that leave room for the parts still to come. Its benches cost 229 CPU minutes summed over every bench,
+corner and sample (results table, section Run times). CPU seconds differ between machines of this kind:
+the benches that the logic left alone cost 2.94 times as much on the machine of the run on commit
+ae3be04 (525 CPU minutes and 79.8 minutes of wall time there), so this run would cost about 670 CPU
+minutes there (the design failures, Run time).
 
 ## Status
 

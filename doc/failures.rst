@@ -686,8 +686,8 @@ Lane
   The sign-sign loops settle where the error sampler's ones sit at Vsw, which is not the code set that
   maximises the least opening over 0.5 UI, and at ff_cold the model's pulses lose accuracy away from
   the eye centre where the transistor eye is narrow. The lane keeps the logic's codes, as the
-  specification asks, and both agreement rows stay open at ff_cold (the margin row after this one
-  attempt).
+  specification asks, and both agreement rows stay open at ff_cold. No attempt at the margin row has
+  been made yet.
 - The planted combiner fault no longer closes the model's eye at ss_cold once the logic trains the
   codes: the training ends in the fail state with post 0, and the eye is 0.328 UI there. It still
   closes at tt, ss_hot and ff_cold (0.188, 0.184 and 0 UI against 0.25), so row ``read_eye_width``

@@ -688,6 +688,15 @@ Lane
   the eye centre where the transistor eye is narrow. The lane keeps the logic's codes, as the
   specification asks, and both agreement rows stay open at ff_cold. No attempt at the margin row has
   been made yet.
+- We replayed the read waveforms of the whole run on commit dfdb837 through the fits of the same
+  corner, at the lane's own instants. At ff_cold the combiner's FIRs on the transistor taps give
+  63.4 mVppd and 0.377 UI, and the whole fitted chain from the pad 82.7 mVppd and 0.410 UI, against
+  46.7 mVppd and 0.338 UI on the transistors. At tt the combiner alone gives 116.0 mVppd against 97.9,
+  and at ss_hot, where the logic's post code is 17, it gives 142.6 against 146.1. About half of the
+  ff_cold margin error and most of the tt eye error therefore come from the combiner, which is fitted
+  at post code 40 and scaled to the logic's 54 to 63 by its small-signal gain with the other taps at
+  zero, and the rest from the sections. Fitting the combiner at more than one post code, and scaling
+  between those fits, is the next step for both agreement rows.
 - The planted combiner fault no longer closes the model's eye at ss_cold once the logic trains the
   codes: the training ends in the fail state with post 0, and the eye is 0.328 UI there. It still
   closes at tt, ss_hot and ff_cold (0.188, 0.184 and 0 UI against 0.25), so row ``read_eye_width``

@@ -686,8 +686,7 @@ Lane
   The sign-sign loops settle where the error sampler's ones sit at Vsw, which is not the code set that
   maximises the least opening over 0.5 UI, and at ff_cold the model's pulses lose accuracy away from
   the eye centre where the transistor eye is narrow. The lane keeps the logic's codes, as the
-  specification asks, and both agreement rows stay open at ff_cold. No attempt at the margin row has
-  been made yet.
+  specification asks, and both agreement rows stay open at ff_cold.
 - We replayed the read waveforms of the whole run on commit dfdb837 through the fits of the same
   corner, at the lane's own instants. At ff_cold the combiner's FIRs on the transistor taps give
   63.4 mVppd and 0.377 UI, and the whole fitted chain from the pad 82.7 mVppd and 0.410 UI, against
@@ -695,8 +694,16 @@ Lane
   and at ss_hot, where the logic's post code is 17, it gives 142.6 against 146.1. About half of the
   ff_cold margin error and most of the tt eye error therefore come from the combiner, which is fitted
   at post code 40 and scaled to the logic's 54 to 63 by its small-signal gain with the other taps at
-  zero, and the rest from the sections. Fitting the combiner at more than one post code, and scaling
-  between those fits, is the next step for both agreement rows.
+  zero, and the rest from the sections.
+- We then fitted the combiner a second time, on a PRBS record of the block runs at post code 63, and
+  blended the two fits by code between 40 and 63. In the same replay at ff_cold, where the lane's code
+  is 63 and only the new fit counts, it gives 62.8 mVppd against 63.4 before and 46.7 on the
+  transistors, and 115.7 against 116.0 at tt. A combiner fitted on the lane's own read records at the
+  same codes gives 49.1 to 50.4 mVppd at ff_cold and 97.3 to 99.3 at tt, close to the transistors. So
+  the error is not the scaling by code but the block runs' record: the read decks carry tap swings
+  about 10 % larger than the PRBS record (at ff_cold 95 against 86 mV rms on the pre tap), and the
+  combiner compresses them. The change was not kept. Fitting the chain at the read's own swing, or on
+  a read-like stimulus, is the next step for both agreement rows.
 - The planted combiner fault no longer closes the model's eye at ss_cold once the logic trains the
   codes: the training ends in the fail state with post 0, and the eye is 0.328 UI there. It still
   closes at tt, ss_hot and ff_cold (0.188, 0.184 and 0 UI against 0.25), so row ``read_eye_width``

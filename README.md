@@ -90,7 +90,9 @@ with the Python tests beside them), against the 30 minutes that the specificatio
 corner and sample (results table, section Run times). CPU seconds differ between machines of this kind:
 the benches that the logic left alone cost 2.94 times as much on the machine of the run on commit
 ae3be04 (525 CPU minutes and 79.8 minutes of wall time there), so this run would cost about 670 CPU
-minutes there (the design failures, Run time).
+minutes there (the design failures, Run time). A second whole `.ci/run` on a clean clone of commit 4b5568b,
+after changes to documents and the results script only, gave the same figures in every row and passed in
+46.2 minutes (2770 s, 1883 s of spec and 851 s of faults).
 
 ## Status
 

@@ -22,6 +22,16 @@ CASES = Path(__file__).parent / "cases"
 PATTERN = numpy.asarray(prbs.prbs7(127))
 
 
+def replaced(data, path, value):
+    """A deep copy of nested dicts with the entry at 'path' set to 'value'."""
+    broken = copy.deepcopy(data)
+    entry = broken
+    for key in path[:-1]:
+        entry = entry[key]
+    entry[path[-1]] = value
+    return broken
+
+
 def without(data, path):
     """A deep copy of nested dicts with the entry at 'path' removed."""
     broken = copy.deepcopy(data)
@@ -246,13 +256,8 @@ def test_missing_keys_raise():
     (["combiner", "offset_lsb"], -2e-3),
 ])
 def test_garbled_values_raise(path, value):
-    broken = blocks_for(rectangles({0: 20e-3}))
-    entry = broken
-    for key in path[:-1]:
-        entry = entry[key]
-    entry[path[-1]] = value
     with pytest.raises(ValueError):
-        model.Corner(broken)
+        model.Corner(replaced(blocks_for(rectangles({0: 20e-3})), path, value))
 
 
 # CORNER
@@ -674,10 +679,5 @@ def test_garbled_tables_raise():
                         (["kind"], "block results"), (["knots", "fine_spans"], [[0, 10 ** 6]]),
                         (["noise_matrix"], [[1.0, 0.0, 0.0], [0.5, 1.0, 0.0], [0.0, 0.0, 1.0]]),
                         (["combiner", "offset_lsb"], 0.0)):
-        broken = copy.deepcopy(table)
-        entry = broken
-        for key in path[:-1]:
-            entry = entry[key]
-        entry[path[-1]] = value
         with pytest.raises(ValueError):
-            model.Corner(broken)
+            model.Corner(replaced(table, path, value))

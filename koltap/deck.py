@@ -18,8 +18,8 @@ BENCH_CLOCK_EDGE = 50e-12
 WORD_PHASE = 0.47e-9
 
 # CODES
-# The driver, termination, offset and swing codes are preset from block runs at tt (see the datasheet)
-# until the logic calibrates them.
+# Driver, termination, offset and swing codes preset from block runs at tt, for the benches that run at a
+# fixed code without the logic (drift). The lane takes every code from the logic.
 CODES = {"offset": 0, "swing": 24, "pd": 13, "pu": 19}
 
 

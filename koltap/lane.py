@@ -11,7 +11,7 @@ from pathlib import Path
 import numpy
 
 from koltap import blocks, delay_loop, impedance, logic, measure, model, ngspice, prbs, trim, write
-from koltap.deck import (BENCH_CLOCK_EDGE, CODES, UI, WORD_PHASE, bench_clock, cml_nodeset, code_lines, offset_code,
+from koltap.deck import (BENCH_CLOCK_EDGE, UI, WORD_PHASE, bench_clock, cml_nodeset, code_lines, offset_code,
                          pod_source, ports)
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -461,9 +461,8 @@ def receive(vdd, vctrl, folder, niceness=0):
 # LOGIC ON THE MODEL
 def train(results, folder, raw):
     """The logic from reset on this corner's model for TRAIN_WORDS words, its trace and the codes it reached."""
-    trained = logic.train_on_model(results, words=TRAIN_WORDS, raw=raw, seed=TRAIN_SEED,
-                                   out_json=folder / "logic" / "trace.json", run_folder=folder / "logic")
-    return trained
+    return logic.train_on_model(results, words=TRAIN_WORDS, raw=raw, seed=TRAIN_SEED,
+                                out_json=folder / "logic" / "trace.json", run_folder=folder / "logic")
 
 
 def training_note(trained):
@@ -557,7 +556,7 @@ def lane_bench(vdd, folder, jobs):
     cpu = {}
     header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
     with ProcessPoolExecutor(jobs) as pool:
-        # The ZQ search runs beside the block runs, and the write waits only for it
+        # The ZQ search runs beside the block runs, and the write, which needs its codes, beside the read decks
         zq_job = pool.submit(ngspice.timed, impedance.logic_codes, folder / "zq", header, netlist, vdd)
         results, _, hold, (delays, _), block_cpu, shared = block_runs(vdd, folder, pool)
         cpu.update(block_cpu)

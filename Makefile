@@ -36,11 +36,14 @@ check: all | venv
 lane: all | venv
 	PATH="$(CURDIR)/.venv/bin:$$PATH" signoff sim signoff/koltap.toml lane --corner tt
 
-# The bench sets both ends of the temperature range itself, so one corner of each process is enough
-drift: | venv
-	@for corner in tt ss_cold ff_cold; do \
-	  PATH="$(CURDIR)/.venv/bin:$$PATH" signoff sim signoff/koltap.toml drift --corner $$corner || exit 1; \
-	done
+# The sampling instant against temperature, outside CI. The bench sets both ends of the temperature range
+# itself, so one corner of each process is enough. The datasheet's drift table is written from the runs,
+# failed ones too.
+DRIFT_CORNERS ?= tt,ss_cold,ff_cold
+drift: all | venv
+	-PATH="$(CURDIR)/.venv/bin:$$PATH" signoff sim tests/drift/koltap_drift.toml drift --corner $(DRIFT_CORNERS) -j 3 \
+	  --out build/drift > build/drift.txt 2>&1
+	$(PYTHON) -m koltap.drift record build/drift --corners $(DRIFT_CORNERS) --out doc/drift.rst
 
 # The logic's cocotb bench on the model's tables, outside signoff
 logic: | venv

@@ -1,5 +1,7 @@
+import argparse
 import os
 import re
+import subprocess
 import sys
 from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
@@ -284,9 +286,74 @@ def bench(vdd, folder, jobs=JOBS):
     lane.print_figures(notes, figures)
 
 
+# RECORD
+FIGURE_LINE = re.compile(r"^([a-z][a-z0-9_]*) = (\S+)$")
+RECORDED = ("drift_ui", "instant_cold_ui", "instant_hot_ui", "path_delay_cold_ps", "path_delay_hot_ps",
+            "converter_cold_ps", "converter_hot_ps", "aperture_cold_ps", "aperture_hot_ps", "eye_centre_cold_ps",
+            "eye_centre_hot_ps", "vctrl_cold_v", "vctrl_hot_v", "cpu_s")
+
+
+def read_run(log):
+    """The figures of one corner's drift run from its command log, or the reason it gave none."""
+    log = Path(log)
+    if not log.is_file():
+        return None, f"no log {log.name}: the run did not start"
+    figures = {}
+    for line in log.read_text(errors="replace").splitlines():
+        found = FIGURE_LINE.match(line.strip())
+        if found:
+            try:
+                figures[found[1]] = float(found[2])
+            except ValueError:
+                figures[found[1]] = numpy.nan
+            if not numpy.isfinite(figures[found[1]]):
+                return None, f"garbled figure line: {line.strip()}"
+    missing = [name for name in RECORDED if name not in figures]
+    if missing:
+        lines = [line.strip() for line in log.read_text(errors="replace").splitlines() if line.strip()]
+        return None, f"no {', '.join(missing)}; last line: {lines[-1] if lines else 'none'}"
+    return figures, None
+
+
+def commit_of(root=ROOT):
+    """The commit checked out, marked where the tree differs from it."""
+    head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=root, capture_output=True, text=True)
+    if head.returncode:
+        raise RuntimeError(f"git gave no commit: {head.stderr.strip()}")
+    changed = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=root,
+                             capture_output=True, text=True).stdout.strip()
+    return head.stdout.strip() + (" with uncommitted changes" if changed else "")
+
+
+def record(runs, corners, commit):
+    """The datasheet's drift table in reStructuredText, a column a corner, failed runs with their reason."""
+    results = {corner: read_run(Path(runs) / "spec" / "drift" / corner / "command.log") for corner in corners}
+    lines = [".. Written by python -m koltap.drift record (make drift) from the runs in build/drift; not edited by hand.",
+             "",
+             f"Bench ``drift`` ran on commit {commit} at {', '.join(corners)}, on the schematic, outside CI.",
+             "", ".. list-table::", "   :header-rows: 1", "", "   * - Figure", *[f"     - {corner}" for corner in corners]]
+    for name in RECORDED:
+        lines.append(f"   * - ``{name}``")
+        lines += [f"     - {figures[name]:.4g}" if figures else "     - failed" for figures, _ in results.values()]
+    failures = [f"- {corner}: {reason}" for corner, (_, reason) in results.items() if reason]
+    lines += ["", *(["Failed runs:", "", *failures] if failures else ["Every run gave its figures."])]
+    return "\n".join(lines) + "\n", bool(failures)
+
+
 def main(arguments):
+    if arguments[:1] == ["record"]:
+        parser = argparse.ArgumentParser(prog="python -m koltap.drift record")
+        parser.add_argument("runs", type=Path)
+        parser.add_argument("--corners", required=True)
+        parser.add_argument("--out", type=Path, required=True)
+        options = parser.parse_args(arguments[1:])
+        text, failed = record(options.runs, options.corners.split(","), commit_of())
+        options.out.write_text(text)
+        if failed:
+            raise SystemExit(f"drift runs failed, recorded in {options.out}")
+        return
     if arguments:
-        raise SystemExit("usage: python -m koltap.drift")
+        raise SystemExit("usage: python -m koltap.drift [record RUNS --corners C1,C2 --out FILE]")
     vdd = float(os.environ.get("SIGNOFF_VDD", "nan"))
     if not numpy.isfinite(vdd):
         raise SystemExit("SIGNOFF_VDD is not set: run this under signoff")

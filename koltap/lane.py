@@ -1,9 +1,6 @@
 import argparse
-import fcntl
-import hashlib
 import json
 import os
-import pickle
 import sys
 from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
@@ -30,9 +27,8 @@ DRAM_START = 0.3e-9            # first DQ edge at the DRAM bench
 READ_LEVELS = ["delay_section", "clock_section", "rx_bit", "tx_bit"]
 OPTIONS = ".option klu"
 JOBS = 4                       # the lock, then block, aperture and trim runs; in the lane one waits for the write
-# Where bench model makes the block runs itself (the planted combiner fault's copy, with nothing in the
-# store), its one trim transient is the longest run after the lock, so the block runs yield the CPU to it.
-# The lane's read decks wait for the block runs, so the lane keeps them at full priority.
+# In bench model the trim parts are the longest runs after the lock, so its block runs yield the CPU to
+# them. The lane's read decks wait for the block runs, so the lane keeps them at full priority.
 MODEL_NICENESS = 5
 
 # CODES
@@ -44,6 +40,9 @@ MODEL_NICENESS = 5
 CODE_SOURCE = "tap, swing, offset and trim codes adapted and trained by the logic from reset on the model at this corner"
 DRIVER_SOURCE = "driver and termination codes from the logic's ZQ search against the transistor comparator at this corner"
 TRAIN_WORDS = 60000
+# Two adaptation windows after done show that the codes stay put, as a run to TRAIN_WORDS did in the whole
+# run on commit dfdb837 at every corner: done at words 15,377 to 15,713, no code moving by more than one after it.
+AFTER_DONE = 8192
 TRAIN_SEED = 7
 LANE_BIT = 0  # the bit of the byte lane that the read decks simulate
 ASSUMPTIONS = (f"model estimates at BER {model.TARGET_BER:g} with {model.JITTER_RMS * 1e12:g} ps rms clock jitter, "
@@ -362,20 +361,25 @@ def own_lock(vdd, folder):
 
 
 # BLOCK RUNS
-def block_runs(vdd, folder, pool, store=None, niceness=0):
-    """The lane's own lock, then every block run of the model and the whole trim sweep at that vctrl,
+# Each of benches lane and model makes its own lock, block, aperture and trim runs at its corner, and
+# nothing is kept between runs.
+RUNS_NOTE = "lock, block, aperture and trim runs made by this bench at this corner, each with its CPU seconds below"
+
+
+def block_runs(vdd, folder, pool, niceness=0):
+    """The bench's own lock, then every block run of the model and the whole trim sweep at that vctrl,
     the block runs at the given niceness (blocks.receive_runs).
 
     Returns the block results that the model reads, the lines that hold vctrl in a read deck,
-    the clock path's sweep, the CPU seconds of each run and whether the runs were read from the store."""
-    common, shared = shared_runs(vdd, folder, pool, STORE if store is None else store, niceness)
+    the clock path's sweep and the CPU seconds of each run."""
+    common = common_runs(vdd, folder, pool, niceness)
     delays, sweep = trim.join(common["trim"])
     results = dict(common["measured"], vdd=vdd, vctrl=common["vctrl"], step=blocks.STEP, aperture=common["aperture"],
                    wck_flight=common["wck_flight"],
                    trim={"codes": list(delays), **{name: [float(value) for value in sweep[name]]
                                                    for name in ("delay", "spacing", "high", "converter")}})
     (folder / "blocks.json").write_text(json.dumps(results))
-    return results, common["report"], common["hold"], (delays, sweep), dict(common["cpu"]), shared
+    return results, common["report"], common["hold"], (delays, sweep), dict(common["cpu"])
 
 
 def common_runs(vdd, folder, pool, niceness=0):
@@ -398,61 +402,6 @@ def common_runs(vdd, folder, pool, niceness=0):
             "wck_flight": flight, "trim": [run for run, _ in trim_runs], "cpu": cpu}
 
 
-# SHARED RUNS
-# Bench lane and bench model make the same lock, block, aperture and trim runs at a corner, on the same
-# header and cells. The first of them to reach the runs makes them and keeps the results in the store,
-# and the other waits on the same key and reads them. The key
-# covers everything the runs read: signoff's header, netlist and start-up file, the corner's settings,
-# the project's circuits and channel, and the code that writes the decks.
-STORE = ROOT / "build" / "block_runs"
-KEYED_SETTINGS = ("SIGNOFF_CORNER", "SIGNOFF_PROCESS", "SIGNOFF_VDD", "SIGNOFF_TEMP", "SIGNOFF_SEED")
-
-
-def uncommented(text):
-    """The deck lines of a netlist, since signoff names the bench in a comment line of its cells."""
-    return "\n".join(line for line in text.splitlines() if not line.lstrip().startswith("*"))
-
-
-def store_key(vdd, root=ROOT):
-    digest = hashlib.sha256()
-    parts = [uncommented(ngspice.header()), uncommented(ngspice.netlist()), repr(vdd),
-             *(os.environ.get(name, "") for name in KEYED_SETTINGS)]
-    files = [*sorted((root / "koltap").glob("*.py")), *sorted((root / "circuits").rglob("*.sp")),
-             *sorted((root / "build" / "channel").glob("*.sp"))]
-    # signoff's own start-up file, where it gives one, sets options that no deck line shows
-    start_up = Path(os.environ.get("SPICE_USERINIT_DIR", "")) / ".spiceinit"
-    if os.environ.get("SPICE_USERINIT_DIR") and start_up.is_file():
-        files.append(start_up)
-    for part in [*parts, *(path.read_text() for path in files)]:
-        digest.update(part.encode())
-        digest.update(b"\0")
-    return digest.hexdigest()[:32]
-
-
-def shared_runs(vdd, folder, pool, store, niceness=0):
-    """common_runs made once a corner for both benches."""
-    store.mkdir(parents=True, exist_ok=True)
-    key = store_key(vdd)
-    with open(store / f"{key}.lock", "w") as lock:
-        fcntl.flock(lock, fcntl.LOCK_EX)
-        kept = store / f"{key}.pickle"
-        if kept.is_file():
-            return pickle.loads(kept.read_bytes()), True
-        common = common_runs(vdd, folder, pool, niceness)
-        partial = kept.with_suffix(".partial")
-        partial.write_bytes(pickle.dumps(common))
-        partial.replace(kept)
-        return common, False
-
-
-def shared_note(shared):
-    if shared:
-        return ("lock, block, aperture and trim runs read from the store, where the other of benches lane and model "
-                "made them at this corner")
-    return ("lock, block, aperture and trim runs made by this bench and kept in the store for the other of benches "
-            "lane and model")
-
-
 def receive(vdd, vctrl, folder, niceness=0):
     report = {}
     return blocks.receive_runs(vdd, vctrl, folder, report, niceness), report
@@ -460,8 +409,9 @@ def receive(vdd, vctrl, folder, niceness=0):
 
 # LOGIC ON THE MODEL
 def train(results, folder, raw):
-    """The logic from reset on this corner's model for TRAIN_WORDS words, its trace and the codes it reached."""
-    return logic.train_on_model(results, words=TRAIN_WORDS, raw=raw, seed=TRAIN_SEED,
+    """The logic from reset on this corner's model until AFTER_DONE words after done or fail, at most
+    TRAIN_WORDS words; its trace and the codes it reached."""
+    return logic.train_on_model(results, words=TRAIN_WORDS, raw=raw, seed=TRAIN_SEED, after_done=AFTER_DONE,
                                 out_json=folder / "logic" / "trace.json", run_folder=folder / "logic")
 
 
@@ -532,7 +482,7 @@ def print_figures(notes, figures):
 def model_bench(vdd, folder, jobs):
     """Block runs with the whole trim sweep, then the logic on the model and the model's figures."""
     with ProcessPoolExecutor(jobs) as pool:
-        results, report, _, (delays, sweep), cpu, shared = block_runs(vdd, folder, pool, niceness=MODEL_NICENESS)
+        results, report, _, (delays, sweep), cpu = block_runs(vdd, folder, pool, niceness=MODEL_NICENESS)
     corner = model.Corner(results)
     trained = train(results, folder, "seeded")
     codes = lane_codes(trained["final"])
@@ -543,7 +493,7 @@ def model_bench(vdd, folder, jobs):
     figures.update(trim.sweep_figures(delays, sweep))
     figures.update({f"{name}_cpu_s": seconds for name, seconds in cpu.items()}, cpu_s=ngspice.cpu_seconds())
     worst = evaluated["figures"]
-    print_figures([CODE_SOURCE, training_note(trained), ASSUMPTIONS, shared_note(shared),
+    print_figures([CODE_SOURCE, training_note(trained), ASSUMPTIONS, RUNS_NOTE,
                    f"codes of bit {LANE_BIT} printed, with the least and greatest over the eight bits",
                    f"narrowest eye: bit {worst['narrowest'][0]}, {worst['narrowest'][1]} sampler; "
                    f"least margin: bit {worst['closest'][0]}, {worst['closest'][1]} sampler"], figures)
@@ -558,7 +508,7 @@ def lane_bench(vdd, folder, jobs):
     with ProcessPoolExecutor(jobs) as pool:
         # The ZQ search runs beside the block runs, and the write, which needs its codes, beside the read decks
         zq_job = pool.submit(ngspice.timed, impedance.logic_codes, folder / "zq", header, netlist, vdd)
-        results, _, hold, (delays, _), block_cpu, shared = block_runs(vdd, folder, pool)
+        results, _, hold, (delays, _), block_cpu = block_runs(vdd, folder, pool)
         cpu.update(block_cpu)
         zq, cpu["zq"] = zq_job.result()
         driver = {"pd": int(zq["pd"]), "pu": int(zq["pu"])}
@@ -624,7 +574,7 @@ def lane_bench(vdd, folder, jobs):
         **{f"{name}_cpu_s": seconds for name, seconds in cpu.items()},
         "cpu_s": ngspice.cpu_seconds(),
     }
-    print_figures([CODE_SOURCE, training_note(trained), DRIVER_SOURCE, shared_note(shared), f"the read decks simulate bit {LANE_BIT} at its own codes",
+    print_figures([CODE_SOURCE, training_note(trained), DRIVER_SOURCE, RUNS_NOTE, f"the read decks simulate bit {LANE_BIT} at its own codes",
                    "model figures here are noise-free, on the same 127-bit PRBS7, codes and trim code"],
                   figures)
 

@@ -466,15 +466,18 @@ def read_cases(path):
     return records
 
 
-def train_on_model(source, words=BENCH_WORDS, raw="seeded", seed=0, out_json=None, run_folder=None):
+def train_on_model(source, words=BENCH_WORDS, raw="seeded", seed=0, out_json=None, run_folder=None, after_done=None):
     """Run the logic from reset on a LaneStream for 'words' word clocks, the DRAM sending PRBS7, dll_lock
-    rising 16 words after release and the ZQ comparator on a replica with fixed flip codes.
+    rising 16 words after release and the ZQ comparator on a replica with fixed flip codes. With
+    'after_done', the run ends that many words after the sequence first reports done or fail, within 'words'.
 
     source      block results or a compact model table: a JSON path or a dict
     raw         'seeded', 'zero' or (8, 3) raw sampler offsets in volts, as LaneStream takes them
     Returns the trace of every code, the final codes, adapt_word_clocks, the word of done or fail and the
     CPU seconds of the call, and writes them to 'out_json' when given."""
     started = cpu_seconds()
+    if after_done is not None and not (isinstance(after_done, int) and after_done > 0):
+        raise ValueError(f"after_done must be a whole number of words above 0, not {after_done!r}")
     if run_folder is None:
         run_folder = Path(out_json).parent if out_json is not None else ROOT / "build" / "logic"
     folder = Path(run_folder).resolve()
@@ -490,7 +493,8 @@ def train_on_model(source, words=BENCH_WORDS, raw="seeded", seed=0, out_json=Non
     raw = raw.tolist() if isinstance(raw, numpy.ndarray) else raw
     runner = build(folder)
     outcomes, _ = simulate(runner, folder, "lane_train", {"source": str(Path(source).resolve()), "words": int(words),
-                                                          "raw": raw, "seed": int(seed), "out": str(result_file)})
+                                                          "raw": raw, "seed": int(seed), "out": str(result_file),
+                                                          "after_done": after_done})
     if outcomes.get("train") != "pass":
         raise RuntimeError(f"the training run failed, see {folder / 'lane_train.log'}")
     try:

@@ -237,3 +237,38 @@ def test_bench_temperature_follows_the_corner_temperature(tmp_path, monkeypatch)
     temperatures = [line for line in lines if line.startswith(".temp")]
     assert temperatures == [".temp -40", ".temp 125"]
     assert lines[-1] == ".temp 125"
+
+
+# RECORD
+def _log(folder, corner, text):
+    path = folder / "spec" / "drift" / corner / "command.log"
+    path.parent.mkdir(parents=True)
+    path.write_text(text)
+
+
+def _figures(drift_ui):
+    return "".join(f"{name} = {drift_ui if name == 'drift_ui' else 1.5}\n" for name in drift.RECORDED)
+
+
+def test_record_keeps_each_corner_in_its_column(tmp_path):
+    _log(tmp_path, "tt", "note: x\n" + _figures(0.031))
+    _log(tmp_path, "ss_cold", _figures(-0.052))
+    text, failed = drift.record(tmp_path, ["tt", "ss_cold"], "abc1234")
+    assert not failed and "commit abc1234" in text
+    rows = text.splitlines()
+    at = rows.index("   * - ``drift_ui``")
+    assert rows[at + 1:at + 3] == ["     - 0.031", "     - -0.052"]
+
+
+@pytest.mark.parametrize("text, reason", [
+    (None, "did not start"),
+    ("Traceback (most recent call last):\nValueError: CK has not settled\n", "CK has not settled"),
+    ("drift_ui = nan0x\n", "garbled"),
+    ("drift_ui = nan\n", "garbled"),
+])
+def test_record_writes_failed_runs_down(tmp_path, text, reason):
+    _log(tmp_path, "tt", _figures(0.02))
+    if text is not None:
+        _log(tmp_path, "ff_cold", text)
+    written, failed = drift.record(tmp_path, ["tt", "ff_cold"], "abc1234")
+    assert failed and reason in written and "     - failed" in written

@@ -254,94 +254,11 @@ def test_model_error_refuses_a_figure_it_cannot_compare(modelled, measured):
         lane.percent_error(modelled, measured)
 
 
-# SHARED BLOCK RUNS
-def _signoff_files(tmp_path, monkeypatch, netlist="* cells\n"):
-    (tmp_path / "header.spice").write_text("* tt\n.temp 27\n")
-    (tmp_path / "cells.spice").write_text(netlist)
-    monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "header.spice"))
-    monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "cells.spice"))
-    monkeypatch.setenv("SIGNOFF_CORNER", "tt")
-    monkeypatch.delenv("SPICE_USERINIT_DIR", raising=False)
-
-
-def test_store_key_follows_netlist_circuits_and_corner(tmp_path, monkeypatch):
-    root = tmp_path / "project"
-    (root / "koltap").mkdir(parents=True)
-    (root / "circuits" / "top").mkdir(parents=True)
-    (root / "koltap" / "deck.py").write_text("UI = 500e-12\n")
-    (root / "circuits" / "top" / "rx_bit.sp").write_text(".subckt rx_bit a\n.ends\n")
-    _signoff_files(tmp_path, monkeypatch)
-    first = lane.store_key(1.8, root)
-    assert lane.store_key(1.8, root) == first
-    assert lane.store_key(1.71, root) != first
-    (root / "circuits" / "top" / "rx_bit.sp").write_text(".subckt rx_bit a b\n.ends\n")
-    second = lane.store_key(1.8, root)
-    assert second != first
-    (root / "koltap" / "deck.py").write_text("UI = 250e-12\n")
-    assert lane.store_key(1.8, root) != second
-    third = lane.store_key(1.8, root)
-    monkeypatch.setenv("SIGNOFF_CORNER", "ss_hot")
-    assert lane.store_key(1.8, root) != third
-    monkeypatch.setenv("SIGNOFF_CORNER", "tt")
-    (tmp_path / "cells.spice").write_text("* The cells of bench model\n")
-    assert lane.store_key(1.8, root) == third
-    (tmp_path / "cells.spice").write_text("* The cells of bench model\nr1 a b 1k\n")
-    fourth = lane.store_key(1.8, root)
-    assert fourth != third
-    (tmp_path / "empty").mkdir()
-    monkeypatch.setenv("SPICE_USERINIT_DIR", str(tmp_path / "empty"))
-    assert lane.store_key(1.8, root) == fourth
-    (tmp_path / ".spiceinit").write_text("set num_threads=1\n")
-    monkeypatch.setenv("SPICE_USERINIT_DIR", str(tmp_path))
-    fifth = lane.store_key(1.8, root)
-    assert fifth != fourth
-    (tmp_path / ".spiceinit").write_text("set num_threads=1\noption reltol=1e-4\n")
-    assert lane.store_key(1.8, root) != fifth
-
-
-def test_shared_runs_made_once_then_read(tmp_path, monkeypatch):
-    _signoff_files(tmp_path, monkeypatch)
-    made, niceness = [], []
-
-    def common_runs(vdd, folder, pool, nice):
-        made.append(folder)
-        niceness.append(nice)
-        return {"vctrl": 1.25, "hold": "hold", "measured": {"gain": numpy.array([0.5, 0.25])}, "report": {},
-                "aperture": 3e-12, "wck_flight": 7.9e-9, "trim": [({0: 1.0e-10, 1: 1.1e-10}, {}),
-                                                                 ({1: 1.1e-10, 2: 1.25e-10}, {})],
-                "cpu": {"lock": 5.0, "trim": 9.0}}
-
-    monkeypatch.setattr(lane, "common_runs", common_runs)
-    store = tmp_path / "store"
-    first, shared_first = lane.shared_runs(1.8, tmp_path / "a", None, store, 5)
-    second, shared_second = lane.shared_runs(1.8, tmp_path / "b", None, store)
-    assert (shared_first, shared_second) == (False, True)
-    assert made == [tmp_path / "a"] and niceness == [5]
-    assert second["hold"] == "hold" and second["aperture"] == first["aperture"]
-    assert second["trim"] == first["trim"] and second["wck_flight"] == 7.9e-9
-    assert numpy.array_equal(second["measured"]["gain"], first["measured"]["gain"])
-    _signoff_files(tmp_path, monkeypatch, netlist="* cells\nr2 a b 2k\n")
-    _, shared_other = lane.shared_runs(1.8, tmp_path / "c", None, store)
-    assert not shared_other and made[-1] == tmp_path / "c"
-
-
-def test_shared_runs_keep_nothing_when_the_runs_fail(tmp_path, monkeypatch):
-    _signoff_files(tmp_path, monkeypatch)
-
-    def common_runs(vdd, folder, pool, nice):
-        raise RuntimeError("ngspice run lock.sp: Timestep too small")
-
-    monkeypatch.setattr(lane, "common_runs", common_runs)
-    store = tmp_path / "store"
-    with pytest.raises(RuntimeError):
-        lane.shared_runs(1.8, tmp_path / "a", None, store)
-    assert not list(store.glob("*.pickle")) and not list(store.glob("*.partial"))
-
-
+# BLOCK RUNS
 def test_model_bench_block_runs_yield_the_cpu(tmp_path, monkeypatch):
     asked = []
 
-    def block_runs(vdd, folder, pool, store=None, niceness=0):
+    def block_runs(vdd, folder, pool, niceness=0):
         asked.append(niceness)
         raise RuntimeError("stop after the call")
 

@@ -351,3 +351,9 @@ def test_garbled_votes_fail(words):
     data = numpy.zeros((words, logic.BITS, 16), dtype=numpy.int8)
     with pytest.raises(ValueError):
         logic.vote_balance(data, numpy.zeros((words, logic.BITS, 8), dtype=numpy.int8))
+
+
+@pytest.mark.parametrize("after_done", [0, -8, 2.5, "8192"])
+def test_training_refuses_a_bad_count_after_done(tmp_path, after_done):
+    with pytest.raises(ValueError, match="after_done"):
+        logic.train_on_model(tmp_path / "none.json", after_done=after_done, run_folder=tmp_path)

@@ -226,10 +226,10 @@ Read training sets the trim code once, and the code is then held while the junct
 moves. Vctrl keeps the cells of both paths on the main tap, but the clock receiver, the converter and
 inverter, the preamp, the combiner and the samplers are not tracked. Bench ``drift`` measures how far
 the sampling instant moves against the eye centre between -40 and 125 C at one trim code, at the
-process and supply of the corner it runs at. It has no bound: the stretch row ``instant_drift`` makes
-the whole run measure and print it and gates nothing. It runs at tt, ss_cold and ff_cold, because
-ss_hot has the process and supply of ss_cold and the bench sets both temperatures itself. Its figure sets the interval at
-which the sequencer retrains the read phase.
+process and supply of the corner it runs at. It has no bound and gates nothing, so it is not part of
+the whole run: ``make drift`` runs it at tt, ss_cold and ff_cold, because ss_hot has the process and
+supply of ss_cold and the bench sets both temperatures itself, and writes the table below from those
+runs, failed ones too. Its figure sets the interval at which the sequencer retrains the read phase.
 
 At each of the two temperatures the bench runs:
 
@@ -250,8 +250,7 @@ the same WCK crossings, plus half a UI. On the tt waveforms the centre of the wi
 0.5 ps of it at both temperatures. ``drift_ui`` is the instant less the eye centre at 125 C, less the
 same at -40 C.
 
-Every figure that the bench printed at each corner is in the results table, section "Figures of
-bench drift" (schematic). Its ``drift_ui`` sets the read phase's retraining interval.
+.. include:: drift.rst
 
 Word hand-off
 -------------

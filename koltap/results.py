@@ -13,7 +13,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 COMMAND = "python -m koltap.results"
 AIM_CPU_MINUTES = 240  # 30 minutes on 8 cores
-FIGURE_BENCHES = ["lane", "model", "drift", "deser_handoff"]  # benches whose every printed figure is tabled, at their rows' corners
+FIGURE_BENCHES = ["lane", "model"]  # benches whose every printed figure is tabled, at their rows' corners
 # The NumPy model's own estimates. Bench model's other figures come from its transistor block runs.
 MODEL_FIGURES = {"model.read_eye_width_ui", "model.sampling_margin_ui", "model.adapt_word_clocks",
                  "model.eye_estimate_mvppd"}
@@ -277,6 +277,102 @@ def times_table(runs, corners):
     return "\n".join(lines) + "\n"
 
 
+# BUDGETS
+# The budgets are CPU minutes of the machine that ran the whole run on commit ae3be04. CPU seconds differ
+# between machines of this kind, so a run is scaled by the ratio of the CPU seconds that the benches left
+# alone since then cost there (results table of that run, section Run times) to what they cost in the run.
+# Cells that printed no CPU time there are left out.
+REFERENCE_COMMIT = "ae3be04"
+REFERENCE_CPU = {("delay_loop", "ss_hot"): 389, ("delay_loop", "ss_cold"): 451, ("delay_loop", "ff_cold"): 452,
+                 ("delay_loop_stopped", "ss_hot"): 252, ("delay_loop_stopped", "ff_cold"): 283,
+                 ("fir", "tt"): 401, ("fir", "ss_hot"): 371, ("fir", "ss_cold"): 369,
+                 ("section", "tt"): 35, ("section", "ss_hot"): 25, ("section", "ss_cold"): 141, ("section", "ff_cold"): 159}
+BLOCK_RUNS = ("lock_cpu_s", "blocks_cpu_s", "aperture_cpu_s", "trim_cpu_s")
+BUDGETS = [  # name, what, CPU minutes of the reference machine
+    ("lane_corner", "bench lane, its dearest corner", 45),
+    ("model_corner", "bench model, its dearest corner", 15),
+    ("block_runs", "lock, block, aperture and trim runs of bench lane or model, the dearest corner", 15),
+    ("other_benches", "every bench but lane and model, together", 180),
+    ("loop_sample", "a mismatch sample of bench delay_loop, the dearest", 3),
+    ("whole_run", "every bench, corner and sample", 420),
+]
+
+
+def machine_ratio(runs, reference=REFERENCE_CPU):
+    """Reference CPU seconds over this run's, summed over the reference cells; each must have printed its CPU time."""
+    found = {(bench, place): cpu for bench, place, cpu, _ in runs}
+    missing = [f"{bench} at {place}" for bench, place in reference if found.get((bench, place)) is None]
+    if missing:
+        raise RuntimeError(f"no CPU time in this run for {', '.join(missing)}, so no machine ratio")
+    here = sum(found[key] for key in reference)
+    if here <= 0:
+        raise RuntimeError("the reference benches cost no CPU time in this run")
+    return sum(reference.values()) / here
+
+
+def budget_seconds(runs, block_seconds):
+    """Seconds of this run against each budget: the dearest corner or sample, or a sum."""
+    def cost(cpu, wall):
+        return wall if cpu is None else cpu
+
+    def dearest(bench, samples=False):
+        chosen = [cost(cpu, wall) for name, place, cpu, wall in runs
+                  if name == bench and ("_sample_" in place) == samples]
+        if not chosen:
+            raise RuntimeError(f"no run of bench {bench}{' sample' if samples else ''} to hold against its budget")
+        return max(chosen)
+
+    if not block_seconds:
+        raise RuntimeError("no block runs' CPU time printed by bench lane or model")
+    return {"lane_corner": dearest("lane"), "model_corner": dearest("model"), "block_runs": max(block_seconds),
+            "other_benches": sum(cost(cpu, wall) for name, _, cpu, wall in runs if name not in ("lane", "model")),
+            "loop_sample": dearest("delay_loop", samples=True),
+            "whole_run": sum(cost(cpu, wall) for _, _, cpu, wall in runs)}
+
+
+def block_seconds(folder, corners):
+    """CPU seconds of the lock, block, aperture and trim runs that benches lane and model printed, a corner each."""
+    found = []
+    for bench in ("lane", "model"):
+        for corner, figures in printed_figures(folder, bench, corners).items():
+            missing = [name for name in BLOCK_RUNS if name not in figures]
+            if missing:
+                raise RuntimeError(f"bench {bench} at {corner} printed no {', '.join(missing)}")
+            found.append(sum(figures[name] for name in BLOCK_RUNS))
+    return found
+
+
+def budgets(seconds, ratio):
+    """Rows of name, what, budget, minutes here, minutes scaled to the reference machine and status."""
+    rows = []
+    for name, what, minutes in BUDGETS:
+        here = seconds[name] / 60
+        scaled = here * ratio
+        rows.append((name, what, minutes, here, scaled, "met" if scaled <= minutes else "missed"))
+    return rows
+
+
+def budget_table(rows, ratio):
+    lines = ["CPU budgets", "-----------", "",
+             f"Budgets in CPU minutes of the machine that made the whole run on commit {REFERENCE_COMMIT}. This run's "
+             f"minutes are scaled by {ratio:.2f}, the ratio of what the benches delay_loop, delay_loop_stopped, fir "
+             "and section cost there to what they cost here. Wall time stands in where a bench prints no CPU time.", "",
+             ".. list-table::", "   :header-rows: 1", "",
+             "   * - Budget", "     - What", "     - Limit", "     - This run", "     - Scaled", "     - Status"]
+    for name, what, minutes, here, scaled, state in rows:
+        lines += [f"   * - {name}", f"     - {what}", f"     - {minutes:g}", f"     - {here:.1f}", f"     - {scaled:.1f}",
+                  f"     - {state}"]
+    return "\n".join(lines) + "\n"
+
+
+def budget_summary(rows, ratio):
+    lines = [f"CPU budgets, in CPU minutes of the machine of the run on commit {REFERENCE_COMMIT}; this run's minutes "
+             f"are scaled by {ratio:.2f} (the ratio of the benches that were left alone).", "",
+             "| Budget | Limit | This run | Scaled | Status |", "|---|---|---|---|---|"]
+    lines += [f"| {what} | {minutes:g} | {here:.1f} | {scaled:.1f} | {state} |" for _, what, minutes, here, scaled, state in rows]
+    return "\n".join(lines) + "\n"
+
+
 # BENCH FIGURES
 
 PRINTED = re.compile(r"^([A-Za-z_]\w*) = (.*)$", re.M)
@@ -351,13 +447,18 @@ def main(arguments):
     corners, rows = load_config(options.config, ROOT)
     commit = git_commit(ROOT, report.get("inputs", {}))
     text = render(report, values, corners, rows, commit)
-    text += "\n" + times_table(run_times(report_path.parent / "spec"), corners)
+    runs = run_times(report_path.parent / "spec")
+    text += "\n" + times_table(runs, corners)
+    ratio = machine_ratio(runs)
+    budget_rows = budgets(budget_seconds(runs, block_seconds(report_path.parent / "spec", corners)), ratio)
+    text += "\n" + budget_table(budget_rows, ratio)
     for bench in FIGURE_BENCHES:
         held = bench_corners(bench, rows, corners)
         text += "\n" + figures_table(bench, printed_figures(report_path.parent / "spec", bench, held), held)
     (ROOT / options.out).write_text(text)
     readme = ROOT / options.readme
     table = summary(report, values, corners, rows, included_rows(options.config, ROOT), commit)
+    table += "\n" + budget_summary(budget_rows, ratio)
     readme.write_text(place_summary(readme.read_text(), table))
 
 

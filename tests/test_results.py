@@ -222,3 +222,64 @@ def test_readme_summary_replaces_only_its_part():
 def test_readme_without_one_of_each_marker_fails(text):
     with pytest.raises(RuntimeError, match="marker"):
         results.place_summary(text, "| new |\n")
+
+
+# BUDGETS
+REFERENCE = {("fir", "tt"): 300, ("section", "tt"): 30}
+
+
+def _runs(lane=(600, 900), model=(200, 100), samples=(60, 90)):
+    runs = [("fir", "tt", 100.0, 5.0), ("section", "tt", 10.0, 1.0), ("vref", "tt", None, 2.0)]
+    runs += [("lane", corner, cpu, 1.0) for corner, cpu in zip(("tt", "ss_hot"), lane)]
+    runs += [("model", corner, cpu, 1.0) for corner, cpu in zip(("tt", "ss_hot"), model)]
+    runs += [("delay_loop", f"tt_sample_{index}", cpu, 1.0) for index, cpu in enumerate(samples, start=1)]
+    return runs
+
+
+def test_machine_ratio_known():
+    assert results.machine_ratio(_runs(), REFERENCE) == pytest.approx(3.0)
+
+
+def test_machine_ratio_fails_without_printed_cpu():
+    runs = [("fir", "tt", None, 50.0), ("section", "tt", 10.0, 1.0)]
+    with pytest.raises(RuntimeError, match="fir at tt"):
+        results.machine_ratio(runs, REFERENCE)
+    with pytest.raises(RuntimeError, match="section at tt"):
+        results.machine_ratio(runs[:1] + [("fir", "tt", 100.0, 1.0)], REFERENCE)
+
+
+@pytest.mark.parametrize("lane, model, samples", [((600, 900), (200, 100), (60, 90)), ((900, 600), (100, 200), (90, 60))])
+def test_budgets_take_the_dearest_in_either_order(lane, model, samples):
+    seconds = results.budget_seconds(_runs(lane, model, samples), [300, 420])
+    assert seconds["lane_corner"] == 900 and seconds["model_corner"] == 200 and seconds["loop_sample"] == 90
+    assert seconds["block_runs"] == 420
+    assert seconds["other_benches"] == 100 + 10 + 2 + 60 + 90
+    assert seconds["whole_run"] == 100 + 10 + 2 + 1500 + 300 + 150
+
+
+def test_budget_status_uses_the_scaled_minutes():
+    seconds = {"lane_corner": 900, "model_corner": 300, "block_runs": 301, "other_benches": 3600, "loop_sample": 60,
+               "whole_run": 8400}
+    rows = {name: tuple(row) for name, *row in results.budgets(seconds, 3.0)}
+    assert rows["lane_corner"][2:] == (15.0, 45.0, "met")
+    assert rows["model_corner"][4] == "met" and rows["block_runs"][3] == pytest.approx(15.05)
+    assert rows["block_runs"][4] == "missed"
+    assert rows["whole_run"][4] == "met" and rows["other_benches"][4] == "met"
+
+
+def test_budgets_fail_without_runs_or_block_times():
+    with pytest.raises(RuntimeError, match="lane"):
+        results.budget_seconds([r for r in _runs() if r[0] != "lane"], [300])
+    with pytest.raises(RuntimeError, match="block runs"):
+        results.budget_seconds(_runs(), [])
+
+
+def test_block_seconds_need_every_run(tmp_path):
+    for bench in ("lane", "model"):
+        (tmp_path / bench / "tt").mkdir(parents=True)
+        (tmp_path / bench / "tt" / "command.log").write_text(
+            "lock_cpu_s = 60\nblocks_cpu_s = 100\naperture_cpu_s = 4\ntrim_cpu_s = 200\ncpu_s = 900\n")
+    assert results.block_seconds(tmp_path, ["tt"]) == [364, 364]
+    (tmp_path / "model" / "tt" / "command.log").write_text("lock_cpu_s = 60\nblocks_cpu_s = 100\ncpu_s = 900\n")
+    with pytest.raises(RuntimeError, match="aperture_cpu_s"):
+        results.block_seconds(tmp_path, ["tt"])

@@ -97,7 +97,8 @@ after changes to documents and the results script only, gave the same figures in
 ## Status
 
 The byte-lane logic (`rtl/`) is built and trained on the model. Benches `model` and `lane` run it from
-reset on their own model at their corner for 60,000 words and take every bit's tap, swing and offset
+reset on their own model at their corner until two adaptation windows after training ends (at most
+60,000 words) and take every bit's tap, swing and offset
 codes and the shared trim code from it. Bench `model` gives the model the samplers' seeded raw offsets;
 bench `lane` gives it the offsets of the transistor bit that it simulates, which has no random
 mismatch, and simulates bit 0 at its own codes. The driver and termination codes of benches `impedance`
@@ -106,10 +107,10 @@ decisions at their corner. Bench `logic` is the logic's self-checking cocotb ben
 loops closed around the model's tables of tt and ss_cold (`tests/cases/`), and its reset test. The
 sampling-phase trim has 6 bits over five taps of the 29-cell clock section and needs no wrap. Each
 deserialiser holds its word 4 ns in a register on CK, so the bench's 250 MHz capture keeps its margins at
-both ends of the trim. Bench `drift` gives the sampling instant's move between -40 and 125 C at a fixed
-code, which sets the read phase's retraining interval. Benches `lane` and `model` make their common
-lock, block and aperture runs once a corner and keep them in `build/block_runs`, keyed by the netlists,
-circuits and code that they read. The lane's channels are modal lossless T lines with lumped loss, and
+both ends of the trim. `make drift` gives the sampling instant's move between -40 and 125 C at a fixed
+code outside CI, which sets the read phase's retraining interval, and writes it into the datasheet.
+Benches `lane` and `model` each make their own lock, block, aperture and trim runs at their corner, and
+no bench keeps anything between runs or reads another's. The lane's channels are modal lossless T lines with lumped loss, and
 the RLGC ladder stays the reference of bench `channel`. Every row that is not met, and every part of the
 specification not built yet (the logic's OpenROAD flow, the drawn delay line, the write-side FFE), is
 listed with its reason in `signoff/pending`, which CI prints.
@@ -129,7 +130,7 @@ Icarus, Yosys, OpenROAD, Magic, netgen and the SKY130 PDK under `PDK_ROOT`):
 |---|---|
 | `make lane` | builds the channel and runs the lane at the typical corner (`signoff sim ... lane --corner tt`) |
 | `make check` | the test command: the Python tests beside `signoff run` whole on every configuration in `signoff/`, then prints `signoff/pending`; it fails if either fails |
-| `make drift` | runs bench `drift` (the sampling instant against the eye centre at -40 and 125 C, one trim code) at tt, ss_cold and ff_cold |
+| `make drift` | runs bench `drift` (the sampling instant against the eye centre at -40 and 125 C, one trim code) at tt, ss_cold and ff_cold outside CI (`tests/drift/koltap_drift.toml`) and writes its table in the datasheet (`doc/drift.rst`) |
 | `make logic` | runs the logic's cocotb bench and reset test on the model's tables, as bench `logic` does |
 | `make results` | writes `doc/results.rst` and the results table of this page from the report of the last whole run |
 | `make plots` | writes the model's statistical eye and bathtub and the logic's training trace at ss_cold from the same run to `doc/plots` |

@@ -59,7 +59,7 @@ plots: | venv
 	$(PYTHON) -m koltap.training_plot build/signoff/koltap/spec/model/ss_cold/logic/trace.json doc/plots/training_ss_cold.png --bit 0
 
 # Crossed corners, outside CI. Each bench runs once a corner, and every run is kept even when one fails.
-CROSSED_BENCHES ?= vref slicer sampler_res deser_handoff serialiser zq_range impedance swing_ref_dc
+CROSSED_BENCHES ?= vref slicer sampler_res serialiser zq_range impedance swing_ref_dc
 CROSSED_CORNERS ?= ss_cold_high ff_hot_low ss_hot_lowrc ff_cold_highrc
 CROSSED_FLAGS ?=
 crossed: all | venv

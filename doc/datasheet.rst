@@ -76,17 +76,21 @@ Bench ``model`` runs the lane's own lock of the delay loop from the preset and t
 that Vctrl, the block runs below. The results go to ``blocks.json`` in the run folder, and
 ``koltap/model.py`` builds the lane's statistical eye from them.
 
-The lane and the model make the same lock, block, aperture and trim runs at a corner on the same
-header and cells, so the first of the two benches to reach them keeps their results in
-``build/block_runs``, and the other waits for them and reads them. Both take the trim sweep of all 64
-codes, so the lane picks its code from the same choice as the model. Where bench ``model`` makes
-the runs itself, its block runs have a lower scheduling priority than the trim sweep, which is the
-longest run after the lock; that changes no result. The key
-covers signoff's header, netlist and ngspice start-up file, the corner's settings, the project's
-circuits and channel, and the Python that writes the decks, so a changed cell or a planted fault makes its own runs. Each bench
-prints a note that says whether it made the runs or read them, and the CPU times of the lock, the
-aperture, the block and the trim runs are those of the bench that made them. A bench's ``cpu_s`` counts only
-its own processes.
+Each of benches ``lane`` and ``model`` makes its own lock, block, aperture and trim runs at its corner,
+and no bench reads what another wrote or keeps anything between runs. Both take the trim sweep of all
+64 codes, so the lane picks its code from the same choice as the model. In bench ``model`` the block
+runs have a lower scheduling priority than the trim parts, which are the longest runs after the lock;
+that changes no result. Each bench prints the CPU seconds of its lock, aperture, block and trim runs,
+and of its longest trim part.
+
+The trim sweep runs in four transients side by side. A code's delay depends on the history of the
+interpolator's unit pairs that the code leaves without current, whose sources float, so each part after
+the first starts on code 0, steps through the segment change before its first code and the code before
+it, and only then measures. The code that two parts share must read alike within 2 ps. The first and
+last parts carry the three deserialisers and their load cell, with PRBS7 at the samplers and the bench's
+250 MHz capture clock, and measure the hand-off at codes 0 and 63 (section Word hand-off). The two
+middle parts carry each deserialiser and the load cell as its CKB input inverter, which moves no code's
+figures by more than 0.02 ps for 85 % less CPU a step in those cells.
 
 .. list-table::
    :header-rows: 1
@@ -264,18 +268,22 @@ high sample, so the words change near the middle of the 4 ns between capture edg
 
 The word boundary follows ck250, so the bench's ck250 must keep its edges away from the strobe flops'
 sampling instants at every corner and code. It rises ``WORD_PHASE`` (``koltap.deck``) after a rising
-WCK crossing at the pad, modulo one WCK period, in the hand-off bench and in the lane. The value holds
+WCK crossing at the pad, modulo one WCK period, in the trim sweep and in the lane. The value holds
 for the trim's present reach and must be set again when the reach changes, from the strobe margins
-that the hand-off bench prints.
+that bench ``model`` prints.
 
-Bench ``deser_handoff`` locks the delay loop at the corner, holds Vctrl on the loop filter and runs
-the clock path from a WCK bench source with the samplers, the retime latch, the load cell and the three
-deserialisers on PRBS7 at the combiner output. It checks every captured word at the trim's first and
-last codes and measures the strobe alone at the two codes either side of the top bit's change. The
-figures are in the results table: rows ``deser_setup_first`` to ``deser_hold_last`` and section
-"Figures of bench deser_handoff", which also holds the strobe's margins at the two codes either side
-of the top bit's change (schematic). The flop after the strobe flop and the load enable are paths on
-one clock, whose hold is the clock to output of the flop before them.
+Bench ``model`` measures the hand-off in the first and last parts of its trim sweep, at Vctrl held on
+the loop filter at its own lock, with the clock path driven from the WCK bench source through the
+channel, and the samplers, the retime latch, the load cell and the three deserialisers on PRBS7 at the
+combiner output. The capture clock is placed before the run from the WCK source and the channel's
+flight, and the run checks that it rises ``WORD_PHASE`` after the WCK pad crossing within 5 ps. The
+data's bit centres sit in the middle of CK's phase at codes 0 and 63 over the four corners, about
+150 ps from any bit boundary, and the bench checks every captured word whose bits were sampled clear
+of a data edge and prints how many were not (``bits_unclear``). The figures are in the results table:
+rows ``deser_setup_first`` to ``deser_hold_last`` and section "Figures of bench model" (schematic). The
+flop after the strobe flop and the load enable are paths on one clock, whose hold is the clock to
+output of the flop before them. The strobe alone at the two codes either side of the top bit's change
+is no longer measured apart; the sweep's parts cross that change with the stand-in loads.
 
 Blocks
 ------

@@ -1,134 +1,91 @@
-"""Hand-off margins and word check of the receive deserialisers at the trim's first and last codes."""
-
-import os
-import sys
-from concurrent.futures import ProcessPoolExecutor
-from pathlib import Path
+"""Hand-off margins and word check of the receive deserialisers, with their deck lines for the trim sweep."""
 
 import numpy
 
-from koltap import deck, lane, ngspice, prbs, trim
+from koltap import deck, prbs
 
 STREAMS = {"even": ("xdeven", "ev", "qe"), "odd": ("xdodd", "od", "qor"), "error": ("xderror", "er", "qx")}
+COLUMNS = ["v(vdd)", "v(wckp)", "v(wckn)", "v(inp)", "v(inn)", "v(ck)", "v(ckb)", "v(ck250)", "v(xload.lclk)",
+           "v(xload.lclkb)", "v(xload.s1)", "v(xload.enb)", "v(wclk)", *[f"v({node})" for _, _, node in STREAMS.values()],
+           *[f"v({instance}.{node})" for instance, _, _ in STREAMS.values() for node in ("bitclk", "sh0", "sh1", "sh2", "sh3")],
+           *[f"v({outputs}{bit})" for _, outputs, _ in STREAMS.values() for bit in range(4)]]
+MARGINS = ("setup", "hold", "strobe_setup", "strobe_hold", "select_setup", "select_hold", "gate_setup", "gate_hold",
+           "load_setup", "load_hold", "shift_setup", "shift_hold")
 WAVES = "handoff.txt"
 PERIOD = 1e-9
 WORD = 4e-9
 SETTLE = 8e-9  # clock path, strobe and registers are settled by then
-WORDS = 6  # words compared in each stream at each code
 VSW = 0.02  # error sampler threshold in the bench
+SWING = 0.025  # each data input about the common mode
 GUARD = 0.005  # least distance of a sampled input from its threshold
-WCK_AT = 0.33e-9
-WCK_EDGE = 80e-12
+APERTURE = 50e-12  # either side of a sampling instant, over which the input must keep clear of the threshold
 DATA_EDGE = 60e-12
 # The 520 ohm source and the node's 40 fF and three sampler inputs delay the data about 30 ps
 DATA_LEAD = 30e-12
-PROBE_STOP = 6e-9
-STEP = "5p"
+DATA_SEED = 0x5A  # the usual seed starts with seven ones, which the held level would hide
+# Least share of the sampled bits clear of their threshold, because at a sampling instant on a data
+# edge only the bits equal to the one before are clear, about half of them.
+LEAST_CLEAR = 0.25
 
 
 # DECK
-def trim_bits():
-    bits = trim.CODES.bit_length() - 1
-    if 2 ** bits != trim.CODES:
-        raise ValueError(f"the trim's {trim.CODES} codes are not a power of two")
-    return bits
-
-
 def common_mode(vdd):
     """The combiner's output common mode, vdd - 0.40 at ff_cold to vdd - 0.55 at ss_hot."""
     return vdd - 0.40 - (1.89 - vdd) * 0.15 / 0.18
 
 
-def data_sources(vdd, bits, delay):
-    vcm = common_mode(vdd)
-    if bits is None:
-        return [f"vip datap 0 {vcm + 0.025:.4f}", f"vin datan 0 {vcm - 0.025:.4f}"]
-    high, low = vcm + 0.025, vcm - 0.025
-    return [f"vip datap 0 {prbs.pwl(bits, deck.UI, DATA_EDGE, low, high, delay)}",
-            f"vin datan 0 {prbs.pwl(bits, deck.UI, DATA_EDGE, high, low, delay)}"]
+def data_wave(windows, stop):
+    """Time and level (+1 or -1) of NRZ data that holds a one except in the windows, each given as
+    (start, end, centre): PRBS7 bits from the first bit boundary after 'start' to the last before
+    'end', with bit centres at 'centre' modulo a UI. Edges are straight ramps of DATA_EDGE."""
+    points, level = [(0.0, 1.0)], 1.0
+    for start, end, centre in sorted(windows):
+        first = centre + deck.UI / 2 + deck.UI * numpy.ceil((start - centre - deck.UI / 2) / deck.UI)
+        count = int((end - first) // deck.UI)
+        if first < points[-1][0] + deck.UI or count < 1 or end > stop:
+            raise ValueError(f"data window {start:.4e} to {end:.4e} s does not fit")
+        bits = prbs.prbs7(count, DATA_SEED) + [1]
+        for index, bit in enumerate(bits):
+            new = 1.0 if bit else -1.0
+            if new != level:
+                boundary = first + index * deck.UI
+                points += [(boundary - DATA_EDGE / 2, level), (boundary + DATA_EDGE / 2, new)]
+                level = new
+    points.append((stop, level))
+    return points
 
 
-def deck_text(vdd, code, hold, stop, word_delay, bits=None, data_delay=0.0):
-    """The clock path, samplers, retime latch and deserialisers, with PRBS bits at the combiner output,
-    or with the data held when 'bits' is None."""
-    count = trim_bits()
+def data_lines(vdd, windows, stop):
+    """The data pair at the combiner output behind its 520 ohm load, and the sampler thresholds."""
     vcm = common_mode(vdd)
-    columns = ["v(vdd)", "v(wckp)", "v(wckn)", "v(inp)", "v(inn)", "v(ck)", "v(ckb)", "v(ck250)", "v(xload.lclk)",
-               "v(xload.lclkb)", "v(xload.s1)", "v(xload.enb)", "v(wclk)", *[f"v({node})" for _, _, node in STREAMS.values()],
-               *[f"v({instance}.{node})" for instance, _, _ in STREAMS.values()
-                 for node in ("bitclk", "sh0", "sh1", "sh2", "sh3")],
-               *[f"v({outputs}{bit})" for _, outputs, _ in STREAMS.values() for bit in range(4)]]
-    lines = [
-        "koltap deserialiser hand-off",
-        f'.include "{os.environ["SIGNOFF_HEADER"]}"',
-        f'.include "{os.environ["SIGNOFF_NETLIST"]}"',
-        f'.include "{deck.ROOT / "circuits" / "top" / "clock_section.sp"}"',
-        ".option klu",
-        "",
-        "* SUPPLIES AND BIAS",
-        "* The two 20 uA references, the trim code and the sampler thresholds are ideal sources. Vctrl",
-        "* sits on the loop filter's own capacitor at the delay loop's lock at this corner.",
-        f"vdd vdd 0 {vdd:.4f}",
-        "ibias_dly vdd ibias_dly 20u",
-        "ibias_crx vdd ibias_crx 20u",
-        "xbias nbias ibias_dly vdd 0 cgm_bias",
-        *hold.splitlines(),
-        *deck.code_lines("ph", code, bits=count),
-        "",
-        "* WCK",
-        "* From the bench driver through 40 ohm onto the pad's 200 fF",
-        f"vwckt wckt_src 0 PULSE(0 {vdd:.4f} {WCK_AT:.4e} {WCK_EDGE:.3e} {WCK_EDGE:.3e} {PERIOD / 2 - WCK_EDGE:.4e} {PERIOD:.4e})",
-        f"vwckc wckc_src 0 PULSE({vdd:.4f} 0 {WCK_AT:.4e} {WCK_EDGE:.3e} {WCK_EDGE:.3e} {PERIOD / 2 - WCK_EDGE:.4e} {PERIOD:.4e})",
-        "rwckt wckt_src wckp 40",
-        "rwckc wckc_src wckn 40",
-        "",
-        "* CLOCK PATH AS IN THE RECEIVE BIT",
-        *deck.clock_path(count),
-        "",
-        "* WORD CLOCK",
-        *deck.bench_clock("ck250", WORD, word_delay),
-        "",
-        "* DATA",
-        "* PRBS7 at 2 Gb/s, 100 mVppd with 60 ps edges, bit centres on the sampling edges, through the",
-        "* combiner's 520 ohm load and the 40 fF of its drains and wire",
-        *data_sources(vdd, bits, data_delay),
-        f"vrefcm thref 0 {vcm:.4f}",
-        f"vrefp swp 0 {vcm + VSW / 2:.4f}",
-        f"vrefn swn 0 {vcm - VSW / 2:.4f}",
-        "rip datap inp 520",
-        "rin datan inn 520",
-        "rth thref refcm 445",
-        "rsw1 swp refp 445",
-        "rsw2 swn refn 445",
-        "csrcp inp 0 40f",
-        "csrcn inn 0 40f",
-        "",
-        "* RECEIVE BIT BACK END",
-        "xeven inp inn refcm refcm ck qe qeb vdd 0 sampler",
-        "xodd inp inn refcm refcm ckb qo qob vdd 0 sampler",
-        "xerror inp inn refp refn ck qx qxb vdd 0 sampler",
-        "xretime qo ck qor vdd 0 retime_latch",
-        f"xload ckb ck250 ph{count - 1} wclk wclkb vdd 0 deser_load",
-        "xdeven qe ckb wclk wclkb ev0 ev1 ev2 ev3 vdd 0 deser4",
-        "xdodd qor ckb wclk wclkb od0 od1 od2 od3 vdd 0 deser4",
-        "xderror qx ckb wclk wclkb er0 er1 er2 er3 vdd 0 deser4",
-        "",
-        "* The varactor model overflows in the first Newton steps from zero, so the CML nodes start at",
-        "* their common mode.",
-        deck.cml_nodeset("xcsec", "clock_section", vdd),
-        ".nodeset " + " ".join(f"v({node})={vdd - 0.4:.3f}" for node in ("crxp", "crxn", "csecp", "csecn")),
-        "",
-        ".save " + " ".join(columns),
-        ".control",
-        "set wr_singlescale",
-        "set wr_vecnames",
-        f"tran {STEP} {stop:.4e}",
-        "rusage totcputime",
-        f"wrdata {WAVES} {' '.join(columns)}",
-        ".endc",
-        ".end",
-    ]
-    return "\n".join(lines) + "\n"
+    wave = data_wave(windows, stop)
+    sources = []
+    for name, sign in (("vip datap", 1), ("vin datan", -1)):
+        points = " ".join(f"{time:.5e} {vcm + sign * SWING * level:.4f}" for time, level in wave)
+        sources.append(f"{name} 0 PWL({points})")
+    return [*sources,
+            f"vrefcm thref 0 {vcm:.4f}",
+            f"vrefp swp 0 {vcm + VSW / 2:.4f}",
+            f"vrefn swn 0 {vcm - VSW / 2:.4f}",
+            "rip datap inp 520",
+            "rin datan inn 520",
+            "rth thref refcm 445",
+            "rsw1 swp refp 445",
+            "rsw2 swn refn 445",
+            "csrcp inp 0 40f",
+            "csrcn inn 0 40f"]
+
+
+def back_end(msb):
+    """Samplers, retime latch, deserialisers and their load cell on CK and CKB as in the receive bit."""
+    return ["xeven inp inn refcm refcm ck qe qeb vdd 0 sampler",
+            "xodd inp inn refcm refcm ckb qo qob vdd 0 sampler",
+            "xerror inp inn refp refn ck qx qxb vdd 0 sampler",
+            "xretime qo ck qor vdd 0 retime_latch",
+            f"xload ckb ck250 {msb} wclk wclkb vdd 0 deser_load",
+            "xdeven qe ckb wclk wclkb ev0 ev1 ev2 ev3 vdd 0 deser4",
+            "xdodd qor ckb wclk wclkb od0 od1 od2 od3 vdd 0 deser4",
+            "xderror qx ckb wclk wclkb er0 er1 er2 er3 vdd 0 deser4"]
 
 
 # TIMING
@@ -147,15 +104,6 @@ def clock_phase(waves, vdd, period=PERIOD):
     return float(pad[0]), float(delays.mean() % period)
 
 
-def timing(pad, ck_delay, stop):
-    """Delays of the ck250 and data sources that put ck250 at deck.WORD_PHASE after a WCK pad
-    crossing and the bit boundaries half way between the sampling edges."""
-    word = pad + deck.WORD_PHASE - deck.BENCH_CLOCK_EDGE / 2
-    data = (pad + ck_delay + deck.UI / 2 - DATA_LEAD) % deck.UI
-    bits = prbs.prbs7(int(stop / deck.UI) + 2)
-    return word % WORD + WORD, data, bits
-
-
 def strobe_margins(waves, vdd, upper, phase=deck.WORD_PHASE, period=PERIOD):
     """Least setup and hold of ck250's edges, at 'phase' after the WCK pad crossings, about the selected
     strobe flop's clock in the run's last half. The flop on CK is taken in the upper half of the codes."""
@@ -169,24 +117,20 @@ def strobe_margins(waves, vdd, upper, phase=deck.WORD_PHASE, period=PERIOD):
     return float(offsets.min()), float((period - offsets).min())
 
 
-def probe(vdd, code, hold, folder):
-    """CK's phase and the strobe margins of one code from a short run with the data held."""
-    folder = Path(folder)
-    ngspice.run(deck_text(vdd, code, hold, PROBE_STOP, WORD), folder, "probe")
-    waves = ngspice.read_wrdata(folder / WAVES)
-    return clock_phase(waves, vdd), strobe_margins(waves, vdd, code >= trim.CODES // 2)
-
-
-def run_code(vdd, code, hold, folder):
-    """A short run with the data held finds CK's phase, then the full run with data on it."""
-    folder = Path(folder)
-    (pad, ck_delay), _ = probe(vdd, code, hold, folder / "probe")
-    stop = SETTLE + (WORDS + 2) * WORD
-    word_delay, data_delay, bits = timing(pad, ck_delay, stop)
-    ngspice.run(deck_text(vdd, code, hold, stop, word_delay, bits, data_delay), folder, "handoff")
-    figures = analyse(ngspice.read_wrdata(folder / WAVES), upper=code >= trim.CODES // 2)
-    figures["ck_delay_ps"] = 1e12 * ck_delay
-    return figures
+def word_phase(waves, start, stop, period=PERIOD):
+    """Mean delay of ck250's rising crossings from the WCK pad's rising crossing before each, between
+    'start' and 'stop'."""
+    time = waves["time"]
+    half = 0.5 * float(numpy.median(waves["v(vdd)"]))
+    pad = crossings(time, waves["v(wckp)"] - waves["v(wckn)"], 0.0, True)
+    capture = crossings(time, waves["v(ck250)"], half, True)
+    capture = capture[(capture > start) & (capture < stop)]
+    if capture.size == 0:
+        raise ValueError("no ck250 edge in the window")
+    delays = capture - last_before(pad, capture)
+    if numpy.ptp(delays) > 2e-12 or delays.max() >= period:
+        raise ValueError("ck250 does not keep one phase to the WCK pad")
+    return float(delays.mean())
 
 
 # ANALYSIS
@@ -241,10 +185,21 @@ def last_before(times, instants):
 
 def decisions(time, signal, instants, threshold):
     """Bits of the input at the sampling instants, refusing any instant too near the threshold."""
-    level = numpy.interp(instants, time, signal) - threshold
-    if numpy.abs(level).min() < GUARD:
+    bits, clear = clear_decisions(time, signal, instants, threshold)
+    if not clear.all():
         raise ValueError("an input sample lies within the guard of its threshold: the data phase is wrong")
-    return (level > 0).astype(int)
+    return bits
+
+
+def clear_decisions(time, signal, instants, threshold):
+    """Bits of the input at the sampling instants, and which of them keep outside the guard of the
+    threshold, on the same side, over the aperture about the instant."""
+    instants = numpy.asarray(instants, float)
+    offsets = numpy.linspace(-APERTURE, APERTURE, 11)
+    level = numpy.interp(instants[:, None] + offsets, time, signal) - threshold
+    bits = level[:, offsets.size // 2] > 0
+    clear = numpy.all(numpy.where(bits[:, None], level, -level) >= GUARD, axis=1)
+    return bits.astype(int), clear
 
 
 def shifts(word_edges, bit_edges):
@@ -263,26 +218,33 @@ def changes_of(time, waves, names, level):
     return numpy.concatenate([crossings(time, waves[name], level, rising) for name in names for rising in (True, False)])
 
 
-def analyse(waves, upper, settle=SETTLE):
-    """Margins of every register on the word path and the words captured by ck250, from the bench's columns.
+def analyse(waves, upper, settle=SETTLE, stop=None):
+    """Margins of every register on the word path and the words captured by ck250, from the bench's
+    columns, over the clock edges between 'settle' and 'stop' (the run's end by default).
 
     The strobe margin is that of the flop on CK in the upper half of the trim codes ('upper') and of
     the flop on CKB in the lower half.
 
-    The captured words are those at ck250's rising edges between the first word load after 'settle'
-    and the last load. The even and error bits shifted in at a bit-clock edge were sampled at the CK edge
+    The captured words are those at ck250's rising edges between the first and the last word load of
+    that span. The even and error bits shifted in at a bit-clock edge were sampled at the CK edge
     before it. The odd bit was sampled at the CKB edge before that CK edge, because the retime
-    latch holds it for half a cycle, so each word pairs even bit k with odd bit k-1.
+    latch holds it for half a cycle, so each word pairs even bit k with odd bit k-1. A bit whose
+    input lay within GUARD of its threshold at the sampling instant is left out of the word check
+    and counted in bits_unclear; fewer than LEAST_CLEAR of the bits clear raises.
     """
     time = waves["time"]
+    stop = time[-1] if stop is None else stop
     half = 0.5 * float(numpy.median(waves["v(vdd)"]))
+
+    def within(edges):
+        return edges[(edges > settle) & (edges < stop)]
+
     signal = waves["v(inp)"] - waves["v(inn)"]
     ck = crossings(time, waves["v(ck)"], half, True)
     ckb = crossings(time, waves["v(ckb)"], half, True)
-    load = crossings(time, waves["v(wclk)"], half, True)
-    load = load[load > settle]
+    load = within(crossings(time, waves["v(wclk)"], half, True))
     if load.size < 2:
-        raise ValueError("fewer than two word loads after the start")
+        raise ValueError("fewer than two word loads in the span")
     capture = crossings(time, waves["v(ck250)"], half, True)
     capture = capture[(capture > load[0]) & (capture < load[-1])]
     if capture.size == 0:
@@ -293,26 +255,23 @@ def analyse(waves, upper, settle=SETTLE):
 
     # strobe: ck250 at the selected sampling flop, its output at the next flop, and the load enable
     # against the clock that it gates
-    strobe = crossings(time, waves["v(xload.lclkb)" if upper else "v(xload.lclk)"], half, True)
-    figures = dict(zip(("strobe_setup", "strobe_hold"),
-                       inner_margins(strobe[strobe > settle], changes_of(time, waves, ["v(ck250)"], half))))
-    rising = crossings(time, waves["v(xload.lclk)"], half, True)
-    rising = rising[rising > settle]
-    figures.update(zip(("select_setup", "select_hold"),
-                       inner_margins(rising, changes_of(time, waves, ["v(xload.s1)"], half))))
+    strobe = within(crossings(time, waves["v(xload.lclkb)" if upper else "v(xload.lclk)"], half, True))
+    figures = dict(zip(("strobe_setup", "strobe_hold"), inner_margins(strobe, changes_of(time, waves, ["v(ck250)"], half))))
+    rising = within(crossings(time, waves["v(xload.lclk)"], half, True))
+    figures.update(zip(("select_setup", "select_hold"), inner_margins(rising, changes_of(time, waves, ["v(xload.s1)"], half))))
     enable = changes_of(time, waves, ["v(xload.enb)"], half)
-    falling = crossings(time, waves["v(xload.lclk)"], half, False)
-    figures["gate_setup"] = inner_margins(falling[falling > settle], enable)[0]
+    falling = within(crossings(time, waves["v(xload.lclk)"], half, False))
+    figures["gate_setup"] = inner_margins(falling, enable)[0]
     figures["gate_hold"] = inner_margins(rising, enable)[1]
 
     found = {name: [] for name in ("setup", "hold", "load_setup", "load_hold", "shift_setup", "shift_hold")}
-    errors, compared = 0, 0
+    errors, compared, unclear = 0, 0, 0
     for stream, (instance, outputs, source) in STREAMS.items():
         bit_clock = crossings(time, waves[f"v({instance}.bitclk)"], half, True)
         output_names = [f"v({outputs}{k})" for k in range(4)]
 
         # margins at the shift register, the word register and the capture
-        pairs = [(bit_clock[bit_clock > settle], [f"v({source})"], "shift"),
+        pairs = [(within(bit_clock), [f"v({source})"], "shift"),
                  (load, [f"v({instance}.sh{k})" for k in range(4)], "load"),
                  (capture, output_names, "")]
         for edges, names, prefix in pairs:
@@ -322,64 +281,16 @@ def analyse(waves, upper, settle=SETTLE):
 
         # captured words against the input
         instants, threshold = sampled[stream]
-        loaded = last_before(load, capture)
-        expected = numpy.array([decisions(time, signal, instants(row), threshold) for row in shifts(loaded, bit_clock)])
+        rows = shifts(last_before(load, capture), bit_clock)
+        expected, clear = zip(*[clear_decisions(time, signal, instants(row), threshold) for row in rows])
+        expected, clear = numpy.array(expected), numpy.array(clear)
         got = numpy.array([numpy.interp(capture, time, waves[name]) > half for name in output_names]).T.astype(int)
-        errors += int((got != expected).sum())
-        compared += got.size
+        errors += int((got != expected)[clear].sum())
+        compared += int(clear.sum())
+        unclear += int((~clear).sum())
 
+    if compared < LEAST_CLEAR * (compared + unclear):
+        raise ValueError(f"only {compared} of {compared + unclear} sampled bits lie clear of their threshold")
     figures.update({name: min(values) for name, values in found.items()})
     result = {f"{name}_ps": 1e12 * value for name, value in figures.items()}
-    return dict(result, word_errors=errors, bits_compared=compared)
-
-
-# BENCH
-def end_codes():
-    return {"first": 0, "last": trim.CODES - 1}
-
-
-def switch_codes():
-    """The codes either side of the top bit's change, where the strobe flops sample nearest ck250's edges."""
-    return {"below": trim.CODES // 2 - 1, "above": trim.CODES // 2}
-
-
-def main():
-    folder = os.environ.get("SIGNOFF_DIR")
-    if not folder:
-        raise RuntimeError("$SIGNOFF_DIR is not set: run this under signoff")
-    folder = Path(folder).resolve()
-    vdd = float(os.environ.get("SIGNOFF_VDD", "nan"))
-    if not numpy.isfinite(vdd):
-        raise RuntimeError("$SIGNOFF_VDD is not set: run this under signoff")
-    ngspice.header(), ngspice.netlist()
-
-    (vctrl, hold), lock_cpu = ngspice.timed(lane.own_lock, vdd, folder / "lock")
-    with ProcessPoolExecutor(2) as pool:
-        jobs = {name: pool.submit(ngspice.timed, run_code, vdd, code, hold, folder / name)
-                for name, code in end_codes().items()}
-        probes = {name: pool.submit(ngspice.timed, probe, vdd, code, hold, folder / name)
-                  for name, code in switch_codes().items()}
-        results = {name: job.result() for name, job in jobs.items()}
-        switched = {name: job.result() for name, job in probes.items()}
-
-    figures = {}
-    for name, (((_, ck_delay), (setup, hold_margin)), cpu) in switched.items():
-        figures.update({f"strobe_setup_{name}_ps": 1e12 * setup, f"strobe_hold_{name}_ps": 1e12 * hold_margin,
-                        f"ck_delay_{name}_ps": 1e12 * ck_delay, f"{name}_cpu_s": cpu})
-    for name, (result, cpu) in results.items():
-        for key in ("setup", "hold", "strobe_setup", "strobe_hold", "select_setup", "select_hold", "gate_setup",
-                    "gate_hold", "load_setup", "load_hold", "shift_setup", "shift_hold", "ck_delay"):
-            figures[f"{key}_{name}_ps"] = result[f"{key}_ps"]
-        figures[f"{name}_cpu_s"] = cpu
-    figures["word_errors"] = sum(result["word_errors"] for result, _ in results.values())
-    figures["bits_compared"] = sum(result["bits_compared"] for result, _ in results.values())
-    figures.update(vctrl_v=vctrl, lock_cpu_s=lock_cpu, cpu_s=ngspice.cpu_seconds())
-    print(f"note: words checked at trim codes {', '.join(str(code) for code in end_codes().values())} of {trim.CODES}; "
-          f"strobe alone at codes {', '.join(str(code) for code in switch_codes().values())}, against ck250's "
-          f"source phase")
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
-
-
-if __name__ == "__main__":
-    sys.exit(main())
+    return dict(result, word_errors=errors, bits_compared=compared, bits_unclear=unclear)

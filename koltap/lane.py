@@ -26,7 +26,7 @@ AGGRESSOR_SHIFTS = (42, 85)    # the neighbours carry the same PRBS7 on other ph
 DRAM_START = 0.3e-9            # first DQ edge at the DRAM bench
 READ_LEVELS = ["delay_section", "clock_section", "rx_bit", "tx_bit"]
 OPTIONS = ".option klu"
-JOBS = 4                       # the lock, then block, aperture and trim runs; in the lane one waits for the write
+JOBS = 6                       # the lock, then the four trim parts beside the block and aperture runs or the ZQ search
 # In bench model the trim parts are the longest runs after the lock, so its block runs yield the CPU to
 # them. The lane's read decks wait for the block runs, so the lane keeps them at full priority.
 MODEL_NICENESS = 5
@@ -371,24 +371,26 @@ def block_runs(vdd, folder, pool, niceness=0):
     the block runs at the given niceness (blocks.receive_runs).
 
     Returns the block results that the model reads, the lines that hold vctrl in a read deck,
-    the clock path's sweep and the CPU seconds of each run."""
+    the clock path's sweep, the deserialisers' hand-off figures at the trim's end codes and the CPU
+    seconds of each run."""
     common = common_runs(vdd, folder, pool, niceness)
     delays, sweep = trim.join(common["trim"])
+    handed = trim.handoff_figures(common["trim"])
     results = dict(common["measured"], vdd=vdd, vctrl=common["vctrl"], step=blocks.STEP, aperture=common["aperture"],
                    wck_flight=common["wck_flight"],
                    trim={"codes": list(delays), **{name: [float(value) for value in sweep[name]]
                                                    for name in ("delay", "spacing", "high", "converter")}})
     (folder / "blocks.json").write_text(json.dumps(results))
-    return results, common["report"], common["hold"], (delays, sweep), dict(common["cpu"])
+    return results, common["report"], common["hold"], (delays, sweep), handed, dict(common["cpu"])
 
 
 def common_runs(vdd, folder, pool, niceness=0):
     """The lock, then the block, aperture and trim runs at its vctrl, side by side. The trim sweep
-    takes every code in trim.PARTS transients."""
+    takes every code in trim.PARTS transients, the first and last with the deserialisers' hand-off."""
     cpu = {}
     (vctrl, hold), cpu["lock"] = pool.submit(ngspice.timed, own_lock, vdd, folder / "lock").result()
-    trim_jobs = [pool.submit(ngspice.timed, trim.measure_delays, vdd, vctrl, folder / f"trim{index}", part)
-                 for index, part in enumerate(trim.split(range(trim.CODES)))]
+    trim_jobs = [pool.submit(ngspice.timed, trim.measure_part, vdd, vctrl, folder / f"trim{index}", part)
+                 for index, part in enumerate(trim.parts())]
     receive_job = pool.submit(ngspice.timed, receive, vdd, vctrl, folder / "blocks", niceness)
     aperture_text = write.deck_head("koltap sampler aperture") + aperture_deck(vdd)
     aperture_job = pool.submit(ngspice.timed, ngspice.run, aperture_text, folder / "aperture", "aperture")
@@ -396,6 +398,7 @@ def common_runs(vdd, folder, pool, niceness=0):
     (measured, report), cpu["blocks"] = receive_job.result()
     trim_runs = [job.result() for job in trim_jobs]
     cpu["trim"] = sum(seconds for _, seconds in trim_runs)
+    cpu["trim_part_max"] = max(seconds for _, seconds in trim_runs)
     aperture = aperture_from(ngspice.read_wrdata(folder / "aperture" / "aperture.txt"), vdd)
     flight = wck_flight(ngspice.read_wrdata(folder / "trim0" / "trim.txt"), vdd)
     return {"vctrl": vctrl, "hold": hold, "measured": measured, "report": report, "aperture": aperture,
@@ -482,7 +485,7 @@ def print_figures(notes, figures):
 def model_bench(vdd, folder, jobs):
     """Block runs with the whole trim sweep, then the logic on the model and the model's figures."""
     with ProcessPoolExecutor(jobs) as pool:
-        results, report, _, (delays, sweep), cpu = block_runs(vdd, folder, pool, niceness=MODEL_NICENESS)
+        results, report, _, (delays, sweep), handed, cpu = block_runs(vdd, folder, pool, niceness=MODEL_NICENESS)
     corner = model.Corner(results)
     trained = train(results, folder, "seeded")
     codes = lane_codes(trained["final"])
@@ -491,6 +494,7 @@ def model_bench(vdd, folder, jobs):
     figures["stream_cpu_s_per_kword"] = model.stream_cpu_s_per_kword(corner)
     figures.update(blocks.figures(results, report))
     figures.update(trim.sweep_figures(delays, sweep))
+    figures.update(handed)
     figures.update({f"{name}_cpu_s": seconds for name, seconds in cpu.items()}, cpu_s=ngspice.cpu_seconds())
     worst = evaluated["figures"]
     print_figures([CODE_SOURCE, training_note(trained), ASSUMPTIONS, RUNS_NOTE,
@@ -508,7 +512,7 @@ def lane_bench(vdd, folder, jobs):
     with ProcessPoolExecutor(jobs) as pool:
         # The ZQ search runs beside the block runs, and the write, which needs its codes, beside the read decks
         zq_job = pool.submit(ngspice.timed, impedance.logic_codes, folder / "zq", header, netlist, vdd)
-        results, _, hold, (delays, _), block_cpu = block_runs(vdd, folder, pool)
+        results, _, hold, (delays, _), _, block_cpu = block_runs(vdd, folder, pool)
         cpu.update(block_cpu)
         zq, cpu["zq"] = zq_job.result()
         driver = {"pd": int(zq["pd"]), "pu": int(zq["pu"])}

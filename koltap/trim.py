@@ -1,12 +1,13 @@
 """Sampling-phase trim: the clock path's delay at each code, and the code for a target instant."""
 
 import os
+from dataclasses import dataclass
 from pathlib import Path
 
 import numpy
 
-from koltap import delay_loop, ngspice
-from koltap.deck import ckb_loads, clock_path
+from koltap import delay_loop, handoff, ngspice
+from koltap.deck import BENCH_CLOCK_EDGE, WORD_PHASE, bench_clock, ckb_loads, clock_path
 
 ROOT = Path(__file__).resolve().parent.parent
 CHANNEL = ROOT / "build" / "channel" / "channel.sp"
@@ -20,46 +21,158 @@ BITS = 6
 # after three or four bits that of 3 ns within 0.5 ps. Five or six bits (codes 16, 32 and 48 in a
 # sweep) upset the trim output for about 2.5 ns, with a lost CK pulse and then edges 10 ps off.
 HOLDS = (2.75e-9, 2.75e-9, 2.75e-9, 3e-9, 3e-9, 4e-9, 4e-9)
-START = 13e-9              # channel, bias and cells settle to 1 ps before the first code
+START = 13e-9              # the first code reads within 0.7 ps of its value 30 ns later
 # The trim output's crossing of the measured cycle leads the next code by this much, so the whole
 # cycle has left the interpolator before the code changes.
 GUARD = UI + 50e-12
-# One transient. Two side by side that share code 31 read it 2.49 ps apart at ss_cold (693.23 ps after
-# the sweep's 31 code changes, 690.74 ps as the first code of the second run), over OVERLAP_TOLERANCE,
-# and a first code held after 33 or 53 ns of settling read 689.68 and 690.03 ps, so the difference is
-# the sweep's history, not the second run's start.
-PARTS = 1
+SEGMENT = 16               # codes between two taps of the interpolator
+# The sweep runs in parts that share the first code of a segment. A code's delay depends on the
+# history of the unit pairs that it leaves without current, whose sources float, so every part after
+# the first starts like the sweep on its first code, then steps through the segment change before the
+# shared code and into the code before it. At ss_cold the shared codes 16, 32 and 48 then read 0.74,
+# 0.06 and 0.30 ps apart. Replaying only the code before left 1.2 to 2.3 ps (1.6 ps with a start
+# 15 ns longer), and inside a segment 3.3 ps at code 31 (1.5 ps after eight replayed codes).
+PARTS = 4
 OVERLAP_TOLERANCE = 2e-12  # a code measured in two transients
 EDGE = 80e-12
 CODE_EDGE = 50e-12
-STEP = "5p"
+# Against 5 ps, a largest step of 10 ps reads codes 16 to 32 0.26 to 0.40 ps later, their steps
+# within 0.09 ps and the converter delay, high time and CKB spacing within 0.1 ps, for 27 % less CPU
+# (15 ps: 0.8 ps later for 35 % less).
+STEP = "10p"
+
+# WCK
+WCK_RISE = 0.3e-9 + EDGE / 2  # middle of the first rising WCK_T edge at the bench driver
+# Source to pad through the WCK channel, 7.8170 to 7.8173 ns over the four corners. The word clock
+# and the data are placed from it before the run, and the run checks the word clock's phase.
+WCK_FLIGHT = 7.817e-9
+WORD_PHASE_TOLERANCE = 5e-12
+
+# HAND-OFF
+# The deserialisers' word outputs are checked about ck250 at the trim's first and last code, each held
+# for HANDOFF_SPAN beyond the clock's settling, so that at least four word loads fall into the span.
+HANDOFF_CODES = {"first": 0, "last": CODES - 1}
+HANDOFF_SPAN = 4 * handoff.WORD + 1e-9
+# At the first code the strobe flops start from the operating point and may load once out of turn
+# while CK starts, so the span starts one word after the WCK reaches the pad.
+FIRST_SETTLE = handoff.WORD
+# CK's delay from the WCK pad crossing at the first and last code over the four corners in the one-run
+# sweeps. The data's bit centres sit in the middle, so every corner samples them about 150 ps from a
+# bit boundary. Data toggles only in the hand-off spans and holds a one elsewhere; at ss_cold the
+# toggling moves codes 0 and 63 by -0.27 and +0.38 ps against held data.
+CK_DELAY_SPAN = {"first": (171e-12, 373e-12), "last": (871e-12, 1070e-12)}
 
 
-# DECK
-def code_ends(codes, start=START, holds=HOLDS):
-    """The time at which each code gives way to the next. The first code is held from time zero."""
+# PARTS
+@dataclass(frozen=True)
+class Part:
+    """Codes that one transient steps through. The leading 'replayed' codes only repeat the history
+    of the first measured code, which the part before measures too."""
+    codes: tuple
+    replayed: int = 0
+    handoff: tuple = ()
+
+    @property
+    def measured(self):
+        return self.codes[self.replayed:]
+
+
+def split(codes, parts=PARTS):
+    """Codes in runs of nearly equal length, each run starting on the last code of the one before, so
+    that every step between adjacent codes lies inside one run. A shared code is moved to the
+    nearest code in reach that starts a segment of the trim."""
+    codes = list(codes)
+    if parts < 1 or len(codes) < 3 * parts:
+        raise ValueError(f"{len(codes)} codes cannot make {parts} overlapping runs")
+    bounds = list(numpy.linspace(0, len(codes) - 1, parts + 1).round().astype(int))
+    reach = len(codes) // (2 * parts)
+    for place in range(1, parts):
+        nearby = range(max(bounds[place] - reach, bounds[place - 1] + 2), min(bounds[place] + reach + 1, len(codes) - 2))
+        starts = [index for index in nearby if codes[index] // SEGMENT != codes[index - 1] // SEGMENT]
+        if starts:
+            bounds[place] = min(starts, key=lambda index: abs(index - bounds[place]))
+    return [codes[bounds[index]:bounds[index + 1] + 1] for index in range(parts)]
+
+
+def parts(codes=range(CODES), parts=PARTS):
+    """The sweep's transients. Every part after the first measures first the code that the part
+    before ends on, after replaying the sweep's first code, the two codes about the last segment
+    change before the shared code and the code before it. The part that starts the sweep on code 0
+    carries the first hand-off span, and the part that ends it on the last code the last span."""
+    codes = list(codes)
+    if len(set(codes)) != len(codes):
+        raise ValueError("the codes must be distinct")
+    runs = split(codes, parts)
+    found = []
+    for index, run in enumerate(runs):
+        lead = []
+        if index:
+            place = codes.index(run[0])
+            changes = [at for at in range(1, place) if codes[at] // SEGMENT != codes[at - 1] // SEGMENT]
+            for code in [codes[0], *(codes[changes[-1] - 1:changes[-1] + 1] if changes else []), codes[place - 1]]:
+                if code not in lead:
+                    lead.append(code)
+        spans = []
+        if index == 0 and run[0] == HANDOFF_CODES["first"]:
+            spans.append("first")
+        if index == len(runs) - 1 and run[-1] == HANDOFF_CODES["last"]:
+            spans.append("last")
+        found.append(Part(tuple(lead + run), len(lead), tuple(spans)))
+    return found
+
+
+# SCHEDULE
+def code_ends(codes, start=START, holds=HOLDS, tail=0.0):
+    """The time at which each code gives way to the next. The first code is held from time zero, and
+    the last one 'tail' longer than its change needs."""
     ends, time = [], start
     for index, code in enumerate(codes):
         time += holds[bin(code ^ codes[index - 1]).count("1") if index else 0]
         ends.append(time)
+    ends[-1] += tail
     return ends
 
 
-def _code_source(bit, codes, vdd):
-    """A code bit as a PWL source stepping through 'codes' at the times of code_ends."""
+def schedule(part):
+    """Code ends of a part, with the hand-off spans added to its first and last code."""
+    start = START
+    if "first" in part.handoff:
+        start = max(START, WCK_RISE + WCK_FLIGHT + FIRST_SETTLE + HANDOFF_SPAN - HOLDS[0])
+    return code_ends(list(part.codes), start, HOLDS, HANDOFF_SPAN if "last" in part.handoff else 0.0)
+
+
+def spans(part):
+    """(name, start, end) of each hand-off span of a part: the words are checked between start and end."""
+    ends = schedule(part)
+    found = []
+    for name in part.handoff:
+        if name == "first":
+            found.append((name, WCK_RISE + WCK_FLIGHT + FIRST_SETTLE, ends[0]))
+        else:
+            found.append((name, ends[-1] - HANDOFF_SPAN, ends[-1]))
+    return found
+
+
+# DECK
+def _code_source(bit, codes, ends, vdd):
+    """A code bit as a PWL source stepping through 'codes' at the times 'ends'."""
     points = [(0.0, codes[0] >> bit & 1)]
-    for change, code in zip(code_ends(codes)[:-1], codes[1:]):
+    for change, code in zip(ends[:-1], codes[1:]):
         points += [(change, points[-1][1]), (change + CODE_EDGE, code >> bit & 1)]
     text = " ".join(f"{time:.4e} {level * vdd:.4f}" for time, level in points)
     return f"vph{bit} ph{bit} 0 PWL({text})"
 
 
 def _wck(vdd, stop):
-    """WCK_T and WCK_C from the bench driver. Both start at mid level, because a start at 0 and VDD
-    leaves the pair unbalanced for many nanoseconds behind the channel's slow tail."""
+    """WCK_T and WCK_C from the bench driver. Both start at mid level and take their low half a
+    quarter period before the first rising edge, so that the start leaves no net charge in the
+    channel's slow tail. Started at mid level straight into the first edge, the pair held CK 2.3 ps
+    (ss_cold) and 3.6 ps (ff_cold) late at 13.5 ns."""
     true, complement = [(0.0, 0.5)], [(0.0, 0.5)]
-    time = 0.3e-9
-    level = 1
+    first = WCK_RISE - EDGE / 2
+    for wave, value in ((true, 0), (complement, 1)):
+        wave += [(first - PERIOD / 4, 0.5), (first - PERIOD / 4 + EDGE, value)]
+    time, level = first, 1
     while time < stop:
         for wave, value in ((true, level), (complement, 1 - level)):
             wave += [(time, wave[-1][1]), (time + EDGE, value)]
@@ -68,15 +181,65 @@ def _wck(vdd, stop):
     return tuple(" ".join(f"{point:.4e} {value * vdd:.4f}" for point, value in wave) for wave in (true, complement))
 
 
-def deck(vdd, vctrl, codes, folder):
-    """The clock path from the WCK bench driver through the channel to CK and CKB, with the
-    receive bit's clock loads, the code stepped through 'codes'."""
+def _word_clock_delay():
+    """ck250's source delay that puts its rising crossing WORD_PHASE after a WCK pad crossing."""
+    return (WCK_RISE + WCK_FLIGHT + WORD_PHASE - BENCH_CLOCK_EDGE / 2) % handoff.WORD
+
+
+def _data_windows(part):
+    """(start, end, source bit centre) of the data in each hand-off span. The data toggles from the
+    WCK's arrival at the pad for the first code and from the code change for the last code."""
+    ends = schedule(part)
+    pad = WCK_RISE + WCK_FLIGHT
+    windows = []
+    for name, _, end in spans(part):
+        start = pad if name == "first" else ends[-2] if len(ends) > 1 else pad
+        centre = pad + sum(CK_DELAY_SPAN[name]) / 2 - handoff.DATA_LEAD
+        windows.append((start, end, centre))
+    return windows
+
+
+def _back_end(vdd, part, stop):
+    return ["* WORD CLOCK",
+            "* Placed before the run from the WCK source and the channel's flight",
+            *[line.replace("{vdd}", f"{vdd:.4f}") for line in bench_clock("ck250", handoff.WORD, _word_clock_delay())],
+            "",
+            "* DATA",
+            "* PRBS7 at 2 Gb/s in the hand-off spans, a one elsewhere, 100 mVppd with 60 ps edges through the",
+            "* combiner's 520 ohm load and the 40 fF of its drains and wire",
+            *handoff.data_lines(vdd, _data_windows(part), stop),
+            "",
+            "* RECEIVE BIT BACK END",
+            *handoff.back_end(f"ph{BITS - 1}")]
+
+
+def _clock_loads(vdd, stop):
+    """The samplers and retime latch, and each deserialiser and the load cell as its CKB input inverter.
+    In a part with no hand-off span the whole cells cost 85 % more CPU a step and move no code's delay,
+    converter delay, high time or CKB spacing by more than 0.02 ps (ss_cold, codes 16 to 32)."""
+    return ["* CLOCK LOADS",
+            "* The data holds a one. The deserialisers and their load cell are each one CKB input inverter and",
+            "* its load, which leaves out about 300 devices that load neither CK nor CKB.",
+            *handoff.data_lines(vdd, [], stop),
+            *handoff.back_end(f"ph{BITS - 1}")[:4],
+            *ckb_loads()]
+
+
+def deck(vdd, vctrl, part, folder):
+    """The clock path from the WCK bench driver through the channel to CK and CKB, with the receive
+    bit's samplers, deserialisers and load cell on them, the code stepped through the part's codes."""
+    codes = list(part.codes)
+    if not codes or len(set(codes)) != len(codes):
+        raise ValueError("the codes must be distinct and at least one")
     for code in codes:
         if not 0 <= code < CODES:
             raise ValueError(f"trim code {code} is outside 0..{CODES - 1}")
-    stop = code_ends(codes)[-1] + PERIOD / 2
+    ends = schedule(part)
+    stop = ends[-1] + PERIOD / 2
     wck, wckc = _wck(vdd, stop)
-    lines = [
+    columns = ["v(wckp)", "v(wckn)", "v(csecp)", "v(csecn)", "v(ck)", "v(ckb)"]
+    saved = columns + [name for name in handoff.COLUMNS if name not in columns] if part.handoff else columns
+    text = [
         "koltap clock path and phase trim",
         f'.include "{os.environ["SIGNOFF_HEADER"]}"',
         f'.include "{os.environ["SIGNOFF_NETLIST"]}"',
@@ -92,7 +255,7 @@ def deck(vdd, vctrl, codes, folder):
         "ibias_dly vdd ibias_dly 20u",
         "ibias_crx vdd ibias_crx 20u",
         "xbias nbias ibias_dly vdd 0 cgm_bias",
-        *[_code_source(bit, list(codes), vdd) for bit in range(BITS)],
+        *[_code_source(bit, codes, ends, vdd) for bit in range(BITS)],
         "",
         "* WCK FROM THE DRAM BENCH",
         f"vwckt wckt_src 0 PWL({wck})",
@@ -106,18 +269,7 @@ def deck(vdd, vctrl, codes, folder):
         "* CLOCK PATH AS IN THE RECEIVE BIT",
         *clock_path(BITS),
         "",
-        "* CLOCK LOADS",
-        "* Even and error samplers and the retime latch on CK, the odd sampler and the deserialisers",
-        "* on CKB. Their data inputs sit 10 mV apart at the combiner's common mode.",
-        f"vdata datap 0 {vdd - 0.39:.4f}",
-        f"vrefcm refcm 0 {vdd - 0.4:.4f}",
-        "xeven datap refcm refcm refcm ck evenq evenqb vdd 0 sampler",
-        "xerror datap refcm refcm refcm ck errq errqb vdd 0 sampler",
-        "xodd datap refcm refcm refcm ckb oddq oddqb vdd 0 sampler",
-        "xretime oddq ck oddrt vdd 0 retime_latch",
-        "* The deserialisers and their load cell are each one CKB input inverter and its load, which",
-        "* leaves out about 300 devices that load neither CK nor CKB.",
-        *ckb_loads(),
+        *(_back_end(vdd, part, stop) if part.handoff else _clock_loads(vdd, stop)),
         "",
         "* The varactor model overflows in the first Newton steps from zero, so the CML nodes start at",
         "* their common mode.",
@@ -125,17 +277,18 @@ def deck(vdd, vctrl, codes, folder):
                                for side in "ab")
         + f" v(crxp)={vdd - 0.4:.3f} v(crxn)={vdd - 0.4:.3f} v(csecp)={vdd - 0.4:.3f} v(csecn)={vdd - 0.4:.3f}",
         "",
-        ".save v(wckp) v(wckn) v(csecp) v(csecn) v(ck) v(ckb)",
+        ".save " + " ".join(saved),
         ".control",
         "set wr_singlescale",
         "set wr_vecnames",
         f"tran {STEP} {stop:.4e}",
         "rusage totcputime",
-        f"wrdata {Path(folder) / 'trim.txt'} v(wckp) v(wckn) v(csecp) v(csecn) v(ck) v(ckb)",
+        f"wrdata {Path(folder) / 'trim.txt'} {' '.join(columns)}",
+        *([f"wrdata {Path(folder) / handoff.WAVES} {' '.join(handoff.COLUMNS)}"] if part.handoff else []),
         ".endc",
         ".end",
     ]
-    return "\n".join(lines) + "\n"
+    return "\n".join(text) + "\n"
 
 
 # ANALYSIS
@@ -232,65 +385,61 @@ def trim_figures(delays):
             "step_min": float(steps.min()), "monotonic": bool(numpy.all(steps > 0))}
 
 
-def measure_delays(vdd, vctrl, folder, codes=range(CODES)):
-    """Delay from the WCK pad's rising crossing to CK's rising crossing for each code, by one
-    transient with the code stepped, under signoff's header and netlist at its corner.
+def measure_part(vdd, vctrl, folder, part):
+    """Delay from the WCK pad's rising crossing to CK's rising crossing at each of a part's codes, by
+    one transient under signoff's header and netlist at its corner, with the hand-off figures of the
+    spans that the part carries.
 
-    Returns a dict of code to delay in seconds, with the run's full analysis under 'analysis'."""
-    codes = list(codes)
-    if not codes or len(set(codes)) != len(codes):
-        raise ValueError("the codes must be distinct and at least one")
+    Returns a dict with the part, its measured codes' delays by code, their analysis ('sweep'), the
+    replayed codes' delays and the hand-off figures by span name."""
     if not CHANNEL.is_file():
         raise RuntimeError(f"no channel netlist {CHANNEL}: run make channel")
     ngspice.header(), ngspice.netlist()
     folder = Path(folder)
-    ngspice.run(deck(vdd, vctrl, codes, folder), folder, "trim")
-    result = analyse(ngspice.read_wrdata(folder / "trim.txt"), codes, vdd)
-    delays = {code: float(delay) for code, delay in zip(codes, result["delay"])}
-    return delays, result
-
-
-def split(codes, parts=PARTS):
-    """Codes in runs of nearly equal length, each run starting on the last code of the one before, so
-    that every step between adjacent codes lies inside one run.
-
-    A shared code is moved by up to two places to one that differs from the code before it in the
-    fewest bits, because its first run measures it after that change and the next run as its first
-    code, and the two must agree."""
-    codes = list(codes)
-    if parts < 1 or len(codes) < 3 * parts:
-        raise ValueError(f"{len(codes)} codes cannot make {parts} overlapping runs")
-    bounds = list(numpy.linspace(0, len(codes) - 1, parts + 1).round().astype(int))
-    for place in range(1, parts):
-        nearby = range(max(bounds[place] - 2, bounds[place - 1] + 2), min(bounds[place] + 3, len(codes) - 2))
-        bounds[place] = min(nearby, key=lambda index: (bin(codes[index] ^ codes[index - 1]).count("1"),
-                                                       abs(index - bounds[place])))
-    return [codes[bounds[index]:bounds[index + 1] + 1] for index in range(parts)]
+    ngspice.run(deck(vdd, vctrl, part, folder), folder, "trim")
+    result = analyse(ngspice.read_wrdata(folder / "trim.txt"), part.codes, vdd, ends=schedule(part))
+    kept = slice(part.replayed, None)
+    found = {"part": part,
+             "delays": {code: float(delay) for code, delay in zip(part.measured, result["delay"][kept])},
+             "sweep": {name: [float(value) for value in values[kept]] for name, values in result.items()},
+             "replayed": {code: float(delay) for code, delay in zip(part.codes[:part.replayed], result["delay"])},
+             "handoff": {}}
+    if part.handoff:
+        waves = ngspice.read_wrdata(folder / handoff.WAVES)
+        for name, start, end in spans(part):
+            figures = handoff.analyse(waves, HANDOFF_CODES[name] >= CODES // 2, settle=start, stop=end)
+            figures["word_phase_ps"] = 1e12 * handoff.word_phase(waves, start, end)
+            if abs(figures["word_phase_ps"] * 1e-12 - WORD_PHASE) > WORD_PHASE_TOLERANCE:
+                raise ValueError(f"ck250 rises {figures['word_phase_ps']:.1f} ps after the WCK pad crossing, "
+                                 f"not {WORD_PHASE * 1e12:.0f} ps: the WCK flight has moved")
+            found["handoff"][name] = figures
+    return found
 
 
 def join(runs, period=PERIOD, tolerance=OVERLAP_TOLERANCE):
-    """One sweep from the (delays, analysis) of runs made by split, in their order.
+    """One sweep (delays by code, and the analysis of every code) from the results of measure_part in
+    the order of their parts.
 
-    Each run's delays are unwrapped on their own, so a later run is moved by whole periods onto the
-    code that it shares with the run before, which must agree within 'tolerance'."""
+    Each part's delays are unwrapped on their own, so a later part is moved by whole periods onto the
+    code that it shares with the part before, which must agree within 'tolerance'."""
     if not runs:
         raise ValueError("no trim runs to join")
-    delays = dict(runs[0][0])
-    result = {name: list(values) for name, values in runs[0][1].items()}
-    for run_delays, run_result in runs[1:]:
-        codes = list(run_delays)
+    delays = dict(runs[0]["delays"])
+    result = {name: list(values) for name, values in runs[0]["sweep"].items()}
+    for run in runs[1:]:
+        codes = list(run["delays"])
         shared = codes[0]
         if shared != list(delays)[-1]:
             raise ValueError(f"the run from code {shared} does not start on the last code of the run before")
-        shift = period * round((delays[shared] - run_delays[shared]) / period)
-        if abs(run_delays[shared] + shift - delays[shared]) > tolerance:
+        shift = period * round((delays[shared] - run["delays"][shared]) / period)
+        if abs(run["delays"][shared] + shift - delays[shared]) > tolerance:
             raise ValueError(f"code {shared} reads {delays[shared] * 1e12:.2f} ps and "
-                             f"{(run_delays[shared] + shift) * 1e12:.2f} ps in two runs")
+                             f"{(run['delays'][shared] + shift) * 1e12:.2f} ps in two runs")
         for index, code in enumerate(codes[1:], start=1):
-            delays[code] = run_delays[code] + shift
-            result["delay"].append(run_result["delay"][index] + shift)
+            delays[code] = run["delays"][code] + shift
+            result["delay"].append(run["sweep"]["delay"][index] + shift)
             for name in ("converter", "high", "spacing"):
-                result[name].append(run_result[name][index])
+                result[name].append(run["sweep"][name][index])
     return delays, {name: numpy.array(values) for name, values in result.items()}
 
 
@@ -317,3 +466,24 @@ def sweep_figures(delays, result):
     for code in codes:
         figures[f"delay_code{code}_ps"] = delays[code] * 1e12
     return figures
+
+
+def handoff_figures(runs):
+    """The hand-off figures at the trim's first and last code from the parts that carry their spans:
+    every margin and the word phase with _first or _last, and the word check summed over both."""
+    found = {}
+    for run in runs:
+        for name, figures in run["handoff"].items():
+            if name in found:
+                raise ValueError(f"two parts carry the {name} hand-off span")
+            found[name] = figures
+    missing = [name for name in HANDOFF_CODES if name not in found]
+    if missing:
+        raise ValueError(f"no part carries the {' or '.join(missing)} hand-off span")
+    result = {}
+    for name in HANDOFF_CODES:
+        for key in (*handoff.MARGINS, "word_phase"):
+            result[f"{key}_{name}_ps"] = found[name][f"{key}_ps"]
+    for key in ("word_errors", "bits_compared", "bits_unclear"):
+        result[key] = sum(found[name][key] for name in HANDOFF_CODES)
+    return result

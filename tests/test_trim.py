@@ -3,7 +3,7 @@ from pathlib import Path
 import numpy
 import pytest
 
-from koltap import ngspice, trim
+from koltap import deck, handoff, ngspice, trim
 
 VDD = 1.8
 CASES = Path(__file__).parent / "cases"
@@ -94,12 +94,78 @@ def test_hold_follows_the_bits_changed():
 
 
 def test_deck_steps_the_codes_at_their_ends():
-    text = trim._code_source(2, [15, 16, 20], VDD)
     ends = trim.code_ends([15, 16, 20])
     assert ends == pytest.approx([trim.START + trim.HOLDS[0], trim.START + trim.HOLDS[0] + trim.HOLDS[5],
                                   trim.START + trim.HOLDS[0] + trim.HOLDS[5] + trim.HOLDS[1]])
+    text = trim._code_source(2, [15, 16, 20], ends, VDD)
     assert f"{ends[0]:.4e} {VDD:.4f} {ends[0] + trim.CODE_EDGE:.4e} 0.0000" in text
     assert f"{ends[1]:.4e} 0.0000 {ends[1] + trim.CODE_EDGE:.4e} {VDD:.4f}" in text
+
+
+def test_last_code_is_held_for_its_tail():
+    ends = trim.code_ends([0, 1, 3], start=10e-9, holds=(1e-9, 2e-9, 3e-9) + (4e-9,) * 4, tail=5e-9)
+    assert ends == pytest.approx([11e-9, 13e-9, 20e-9])
+
+
+def test_handoff_spans_lengthen_the_end_codes():
+    found = trim.parts(range(trim.CODES), parts=4)
+    first, last = found[0], found[-1]
+    pad = trim.WCK_RISE + trim.WCK_FLIGHT
+    ends = trim.schedule(first)
+    assert ends[0] == pytest.approx(pad + trim.FIRST_SETTLE + trim.HANDOFF_SPAN)
+    assert ends[1] - ends[0] == pytest.approx(trim.HOLDS[1])
+    assert trim.spans(first) == [("first", pytest.approx(pad + trim.FIRST_SETTLE), pytest.approx(ends[0]))]
+    ends = trim.schedule(last)
+    plain = trim.code_ends(list(last.codes))
+    assert ends[:-1] == pytest.approx(plain[:-1])
+    assert ends[-1] == pytest.approx(plain[-1] + trim.HANDOFF_SPAN)
+    assert trim.spans(last) == [("last", pytest.approx(plain[-1]), pytest.approx(ends[-1]))]
+
+
+def test_word_clock_follows_the_wck_pad_by_the_word_phase():
+    rise = trim._word_clock_delay() + deck.BENCH_CLOCK_EDGE / 2
+    pad = trim.WCK_RISE + trim.WCK_FLIGHT
+    assert (rise - pad - deck.WORD_PHASE) / trim.PERIOD == pytest.approx(round((rise - pad - deck.WORD_PHASE) / trim.PERIOD))
+    assert 0 < trim._word_clock_delay() < 4e-9
+
+
+def test_data_centres_sit_in_the_middle_of_ck_at_the_corners():
+    found = trim.parts(range(trim.CODES), parts=4)
+    first, last = found[0], found[-1]
+    pad = trim.WCK_RISE + trim.WCK_FLIGHT
+    for part, name in ((first, "first"), (last, "last")):
+        (start, end, centre), = trim._data_windows(part)
+        for delay in trim.CK_DELAY_SPAN[name]:
+            offset = (pad + delay - handoff.DATA_LEAD - centre) % trim.UI
+            assert min(offset, trim.UI - offset) < 0.21 * trim.UI
+    assert trim._data_windows(first)[0][0] == pytest.approx(pad)
+    assert trim._data_windows(last)[0][0] == pytest.approx(trim.schedule(last)[-2])
+
+
+def wck_waves(stop=6e-9):
+    true, complement = trim._wck(VDD, stop)
+    time = numpy.arange(0.0, stop, STEP)
+    waves = []
+    for text in (true, complement):
+        values = numpy.array(text.split(), float)
+        waves.append(numpy.interp(time, values[0::2], values[1::2]))
+    return time, waves[0] - waves[1]
+
+
+def test_wck_rises_on_its_grid():
+    time, difference = wck_waves()
+    rises = trim._rising(time, difference, 0.0)
+    assert rises == pytest.approx(trim.WCK_RISE + trim.PERIOD * numpy.arange(rises.size), abs=0.5e-12)
+    assert rises.size == 6
+
+
+def test_wck_starts_without_net_charge():
+    # the running integral of the pair swings evenly about zero from the first edge on
+    time, difference = wck_waves()
+    charge = numpy.cumsum(difference) * STEP
+    settled = charge[time > trim.WCK_RISE - trim.PERIOD / 2]
+    assert abs(settled.mean()) < 0.01 * VDD * trim.PERIOD
+    assert settled.max() == pytest.approx(-settled.min(), rel=0.05)
 
 
 # SWEEP FIGURES
@@ -184,9 +250,11 @@ def test_sweep_with_one_code_or_nan_fails():
 
 def test_codes_out_of_range_are_refused():
     with pytest.raises(ValueError):
-        trim.deck(VDD, 1.1, [0, 64], ".")
+        trim.deck(VDD, 1.1, trim.Part((0, 64)), ".")
     with pytest.raises(ValueError):
-        trim.deck(VDD, 1.1, [-1, 0], ".")
+        trim.deck(VDD, 1.1, trim.Part((-1, 0)), ".")
+    with pytest.raises(ValueError):
+        trim.deck(VDD, 1.1, trim.Part((3, 4, 3)), ".")
 
 
 def test_cycle_running_into_the_next_code_fails():
@@ -240,13 +308,19 @@ def test_figures_need_every_code():
 
 
 # SPLIT SWEEP
-def test_split_runs_share_their_end_codes():
-    # code 31 follows a change of one bit, code 32 a change of all six
-    parts = trim.split(range(64), parts=2)
-    assert parts == [list(range(32)), list(range(31, 64))]
-    parts = trim.split([0, 2, 4, 6, 8, 9, 10, 12, 14, 16], parts=3)
-    assert [part[0] for part in parts[1:]] == [part[-1] for part in parts[:-1]]
-    assert sorted({code for part in parts for code in part}) == [0, 2, 4, 6, 8, 9, 10, 12, 14, 16]
+def test_split_runs_share_segment_starts():
+    parts = trim.split(range(64), parts=4)
+    assert parts == [list(range(17)), list(range(16, 33)), list(range(32, 49)), list(range(48, 64))]
+    # the equal cut at 31 or 32 moves to the segment start 32, and that at 21 and 42 to 16 and 48
+    assert trim.split(range(64), parts=2) == [list(range(33)), list(range(32, 64))]
+    assert [part[0] for part in trim.split(range(64), parts=3)[1:]] == [16, 48]
+
+
+def test_split_without_a_segment_start_in_reach_cuts_evenly():
+    parts = trim.split([0, 2, 4, 6, 8, 9, 10, 12, 14, 17], parts=3)
+    assert parts == [[0, 2, 4, 6], [6, 8, 9, 10], [10, 12, 14, 17]]
+    parts = trim.split(range(20, 40), parts=2)
+    assert parts == [list(range(20, 33)), list(range(32, 40))]
 
 
 def test_split_refuses_too_few_codes():
@@ -254,11 +328,52 @@ def test_split_refuses_too_few_codes():
         trim.split([3, 4, 5, 6, 7], parts=2)
 
 
-def run_of(codes, delays):
+def test_parts_replay_the_sweep_start_and_the_segment_change_before_the_shared_code():
+    found = trim.parts(range(64), parts=4)
+    assert found[0] == trim.Part(tuple(range(17)), 0, ("first",))
+    assert found[1] == trim.Part((0, 15, *range(16, 33)), 2, ())
+    assert found[2] == trim.Part((0, 15, 16, 31, *range(32, 49)), 4, ())
+    assert found[3] == trim.Part((0, 31, 32, 47, *range(48, 64)), 4, ("last",))
+    assert found[3].measured == tuple(range(48, 64))
+
+
+def test_parts_of_another_code_list():
+    # segments change between 14 and 16 and between 30 and 33
+    codes = [0, 2, 4, 6, 8, 10, 12, 14, 16, 18, 20, 22, 24, 26, 28, 30, 33, 35, 37, 39, 41]
+    found = trim.parts(codes, parts=3)
+    assert [part.measured[0] for part in found[1:]] == [part.codes[-1] for part in found[:-1]] == [16, 33]
+    assert found[1].codes[:found[1].replayed] == (0, 14)
+    assert found[2].codes[:found[2].replayed] == (0, 14, 16, 30)
+    assert [part.handoff for part in found] == [("first",), (), ()]
+    assert sorted({code for part in found for code in part.measured}) == codes
+
+
+def test_a_replayed_code_is_not_repeated():
+    found = trim.parts(range(24), parts=2)
+    assert found[1] == trim.Part((0, 15, *range(16, 24)), 2, ())
+    # the segment change is from 0 to 16, and 16 is also the code before the shared 17
+    found = trim.parts([0, 16, 17, 18, 19, 20], parts=2)
+    assert found[1] == trim.Part((0, 16, 17, 18, 19, 20), 2, ())
+
+
+def test_one_part_carries_both_handoff_spans():
+    part, = trim.parts(range(64), parts=1)
+    assert part == trim.Part(tuple(range(64)), 0, ("first", "last"))
+    assert [part.handoff for part in trim.parts(range(1, 63), parts=2)] == [(), ()]
+
+
+def test_parts_refuse_repeated_codes():
+    with pytest.raises(ValueError):
+        trim.parts([0, 1, 2, 3, 4, 5, 1], parts=2)
+
+
+def run_of(codes, delays, replayed=(), spans=None):
     count = len(codes)
-    return ({code: delay for code, delay in zip(codes, delays)},
-            {"delay": numpy.array(delays), "converter": numpy.full(count, 280e-12) + numpy.arange(count) * 1e-12,
-             "high": numpy.full(count, UI_HIGH), "spacing": numpy.full(count, UI_HIGH)})
+    part = trim.Part((*replayed, *codes), len(replayed), tuple(spans or ()))
+    return {"part": part, "delays": {code: delay for code, delay in zip(codes, delays)},
+            "sweep": {"delay": list(delays), "converter": list(numpy.full(count, 280e-12) + numpy.arange(count) * 1e-12),
+                      "high": [UI_HIGH] * count, "spacing": [UI_HIGH] * count},
+            "replayed": {code: 0.0 for code in replayed}, "handoff": spans or {}}
 
 
 UI_HIGH = 500e-12
@@ -266,7 +381,7 @@ UI_HIGH = 500e-12
 
 def test_join_moves_a_later_run_by_whole_periods():
     first = run_of([0, 1, 2], [900e-12, 950e-12, 990e-12])
-    second = run_of([2, 3, 4], [-10e-12 + 0.4e-12, 30e-12, 45e-12])
+    second = run_of([2, 3, 4], [-10e-12 + 0.4e-12, 30e-12, 45e-12], replayed=(1,))
     delays, result = trim.join([first, second])
     assert list(delays) == [0, 1, 2, 3, 4]
     assert [delays[code] for code in range(5)] == pytest.approx([900e-12, 950e-12, 990e-12, 1030e-12, 1045e-12])
@@ -274,7 +389,14 @@ def test_join_moves_a_later_run_by_whole_periods():
     assert result["converter"] == pytest.approx([280e-12, 281e-12, 282e-12, 281e-12, 282e-12])
 
 
-@pytest.mark.parametrize("shared", [985e-12, 995e-12])
+def test_join_moves_an_earlier_reading_up_by_two_periods():
+    first = run_of([0, 1, 2], [400e-12, 450e-12, 2490e-12])
+    second = run_of([2, 3], [491e-12, 530e-12])
+    delays, _ = trim.join([first, second])
+    assert delays[3] == pytest.approx(2530e-12)
+
+
+@pytest.mark.parametrize("shared", [985e-12, 995e-12, 1990e-12 - 2.2e-12, -10e-12 + 2.2e-12])
 def test_join_refuses_runs_that_disagree_on_their_shared_code(shared):
     first = run_of([0, 1, 2], [900e-12, 950e-12, 990e-12])
     second = run_of([2, 3, 4], [shared, 1030e-12, 1045e-12])
@@ -287,3 +409,31 @@ def test_join_refuses_runs_that_do_not_overlap():
         trim.join([run_of([0, 1, 2], [0.0, 1e-11, 2e-11]), run_of([3, 4], [3e-11, 4e-11])])
     with pytest.raises(ValueError):
         trim.join([])
+
+
+# HAND-OFF FIGURES
+def span_figures(setup, errors=0, compared=36):
+    figures = {f"{name}_ps": 100.0 + index for index, name in enumerate(handoff.MARGINS)}
+    return dict(figures, setup_ps=setup, word_phase_ps=470.0, word_errors=errors, bits_compared=compared, bits_unclear=0)
+
+
+def test_handoff_figures_name_each_span():
+    runs = [run_of([0, 1, 2], [0.0] * 3, spans={"first": span_figures(1500.0, errors=1)}),
+            run_of([2, 3], [0.0] * 2, spans={"last": span_figures(1700.0, compared=24)})]
+    figures = trim.handoff_figures(runs)
+    assert figures["setup_first_ps"] == 1500.0
+    assert figures["setup_last_ps"] == 1700.0
+    assert figures["hold_first_ps"] == figures["hold_last_ps"] == 101.0
+    assert figures["shift_hold_last_ps"] == 111.0
+    assert figures["word_phase_last_ps"] == 470.0
+    assert figures["word_errors"] == 1
+    assert figures["bits_compared"] == 60
+    assert {f"{name}_{span}_ps" for name in handoff.MARGINS for span in ("first", "last")} <= set(figures)
+
+
+def test_handoff_figures_need_both_spans_once():
+    first = run_of([0, 1, 2], [0.0] * 3, spans={"first": span_figures(1500.0)})
+    with pytest.raises(ValueError, match="last"):
+        trim.handoff_figures([first, run_of([2, 3], [0.0] * 2)])
+    with pytest.raises(ValueError, match="two parts"):
+        trim.handoff_figures([first, first])

@@ -1,7 +1,7 @@
 import numpy
 import pytest
 
-from koltap import handoff
+from koltap import handoff, prbs
 
 NS = 1e-9
 PS = 1e-12
@@ -41,15 +41,16 @@ def register(time, bits, shift_edges, delay):
     return columns
 
 
-def synthetic(capture_rise=1.1 * NS, order=(0, 1, 2, 3)):
+def synthetic(capture_rise=1.1 * NS, order=(0, 1, 2, 3), data_shift=0.0, capture_period=4 * NS):
     """Bench columns of an ideal back end: CK rises at 0.25 ns + k, CKB half a cycle later, the bit
-    clocks 40 ps after CKB, the word clock 80 ps after CK on one cycle in four."""
+    clocks 40 ps after CKB, the word clock 80 ps after CK on one cycle in four. The data's bit
+    boundaries lie at 0.5 ns * k + data_shift."""
     time = numpy.arange(0.0, STOP, STEP)
     rng = numpy.random.default_rng(7)
     bits = rng.integers(0, 2, 2 * int(STOP / NS))
     bits[:6] = [1, 0, 0, 1, 1, 0]
     level = numpy.where(bits == 1, 0.03, -0.03)
-    boundaries = 0.5 * NS * numpy.arange(1, bits.size)
+    boundaries = 0.5 * NS * numpy.arange(1, bits.size) + data_shift
     half_signal = waveform(time, list(zip(boundaries, level[1:])), level[0])
 
     even, odd = bits[0::2], bits[1::2]
@@ -60,7 +61,7 @@ def synthetic(capture_rise=1.1 * NS, order=(0, 1, 2, 3)):
              "v(inp)": VDD - 0.4 + half_signal, "v(inn)": VDD - 0.4 - half_signal,
              "v(ck)": clock(time, 0.25 * NS), "v(ckb)": clock(time, 0.75 * NS),
              "v(xload.lclk)": clock(time, 0.79 * NS), "v(xload.lclkb)": clock(time, 0.29 * NS),
-             "v(ck250)": clock(time, capture_rise, 4 * NS)}
+             "v(ck250)": clock(time, capture_rise, capture_period)}
 
     # strobe: ck250 sampled by lclk, then one and two cycles later, and the load one cycle after
     sampled = (((shift_edges - capture_rise) % (4 * NS)) < 2 * NS).astype(int)
@@ -225,12 +226,6 @@ def test_clock_phase_of_known_edges():
     assert handoff.clock_phase(waves, VDD)[1] == pytest.approx(0.9 * NS, abs=2 * PS)
 
 
-def test_main_needs_its_folder(monkeypatch):
-    monkeypatch.delenv("SIGNOFF_DIR", raising=False)
-    with pytest.raises(RuntimeError):
-        handoff.main()
-
-
 def test_strobe_margins_against_the_source_phase():
     time = numpy.arange(0.0, 8 * NS, STEP)
     wave = clock(time, 0.4 * NS)
@@ -242,3 +237,119 @@ def test_strobe_margins_against_the_source_phase():
     del waves["v(xload.lclkb)"]
     with pytest.raises(KeyError):
         handoff.strobe_margins(waves, VDD, True)
+
+
+def test_word_check_leaves_out_bits_sampled_on_their_edges():
+    figures = handoff.analyse(synthetic(data_shift=0.25 * NS), upper=False)
+    assert figures["word_errors"] == 0
+    assert 0 < figures["bits_unclear"] < 3 * 4 * 4
+    assert figures["bits_compared"] + figures["bits_unclear"] == 3 * 4 * 4
+    assert handoff.analyse(synthetic(), upper=False)["bits_unclear"] == 0
+
+
+def test_word_check_with_no_clear_bit_fails():
+    waves = synthetic()
+    ripple = 0.06 * numpy.sin(2 * numpy.pi * waves["time"] / (40 * PS))
+    waves["v(inp)"], waves["v(inn)"] = VDD - 0.4 + ripple / 2, VDD - 0.4 - ripple / 2
+    with pytest.raises(ValueError, match="clear of their threshold"):
+        handoff.analyse(waves, upper=False)
+
+
+def test_span_limits_the_words_and_edges():
+    # loads at 11.33, 15.33 and 19.33 ns before 20 ns, captures at 13.1 and 17.1 ns between them
+    figures = handoff.analyse(synthetic(), upper=False, settle=8 * NS, stop=20 * NS)
+    assert figures["bits_compared"] == 2 * 3 * 4
+    assert figures["setup_ps"] == pytest.approx(1570, abs=2)
+    assert figures["hold_ps"] == pytest.approx(2430, abs=2)
+    with pytest.raises(ValueError, match="word loads"):
+        handoff.analyse(synthetic(), upper=False, settle=8 * NS, stop=12 * NS)
+
+
+def test_swapped_capture_edge_is_seen():
+    waves = synthetic()
+    waves["v(ck250)"] = VDD - waves["v(ck250)"]
+    figures = handoff.analyse(waves, upper=False)
+    # ck250 now rises at 3.1 ns + 4k, 430 ps before the words change at 3.53 ns + 4k
+    assert figures["setup_ps"] == pytest.approx(3570, abs=2)
+    assert figures["hold_ps"] == pytest.approx(430, abs=2)
+
+
+def test_capture_at_half_the_word_rate_compares_half_the_words():
+    figures = handoff.analyse(synthetic(capture_period=8 * NS), upper=False)
+    assert figures["bits_compared"] == 2 * 3 * 4
+    assert figures["word_errors"] == 0
+    assert figures["setup_ps"] == pytest.approx(1570, abs=2)
+
+
+# WORD CLOCK PHASE
+def pad_and_word(word_rises):
+    time = numpy.arange(0.0, 12 * NS, STEP)
+    wave = clock(time, 0.4 * NS)
+    word = numpy.zeros_like(time)
+    for rise in word_rises:
+        word = numpy.maximum(word, waveform(time, [(rise, VDD), (rise + 2 * NS, 0.0)], 0.0))
+    return {"time": time, "v(vdd)": numpy.full(time.size, VDD), "v(wckp)": wave, "v(wckn)": VDD - wave, "v(ck250)": word}
+
+
+def test_word_phase_of_known_edges():
+    waves = pad_and_word([0.87 * NS, 4.87 * NS, 8.87 * NS])
+    assert handoff.word_phase(waves, 0.0, 12 * NS) == pytest.approx(0.47 * NS, abs=1 * PS)
+    waves = pad_and_word([1.27 * NS, 5.27 * NS, 9.27 * NS])
+    assert handoff.word_phase(waves, 0.0, 12 * NS) == pytest.approx(0.87 * NS, abs=1 * PS)
+
+
+def test_word_phase_that_wanders_or_is_missing_fails():
+    with pytest.raises(ValueError, match="one phase"):
+        handoff.word_phase(pad_and_word([0.87 * NS, 4.90 * NS]), 0.0, 12 * NS)
+    with pytest.raises(ValueError, match="no ck250"):
+        handoff.word_phase(pad_and_word([0.87 * NS]), 2 * NS, 12 * NS)
+    waves = pad_and_word([0.87 * NS])
+    del waves["v(ck250)"]
+    with pytest.raises(KeyError):
+        handoff.word_phase(waves, 0.0, 12 * NS)
+
+
+# DATA
+def test_data_toggles_only_in_its_windows_on_the_bit_grid():
+    windows = [(10 * NS, 20 * NS, 0.3 * NS), (40 * NS, 45 * NS, 0.1 * NS)]
+    points = handoff.data_wave(windows, 50 * NS)
+    assert points[0] == (0.0, 1.0) and points[-1] == (50 * NS, 1.0)
+    changes = [(time + handoff.DATA_EDGE / 2, level) for (time, _), (_, level) in zip(points[1:-1:2], points[2::2])]
+    first = [time for time, _ in changes if time < 30 * NS]
+    second = [time for time, _ in changes if time > 30 * NS]
+    assert 10 * NS <= min(first) and max(first) <= 20 * NS
+    assert 40 * NS <= min(second) and max(second) <= 45 * NS
+    # boundaries half a UI from the centres
+    for boundaries, centre in ((first, 0.3 * NS), (second, 0.1 * NS)):
+        places = (numpy.array(boundaries) - centre - 0.25 * NS) / (0.5 * NS)
+        assert places == pytest.approx(numpy.round(places), abs=1e-6)
+    assert {level for _, level in changes} == {1.0, -1.0}
+
+
+def test_data_bits_are_the_seeded_prbs7():
+    points = handoff.data_wave([(10 * NS, 30 * NS, 0.0)], 40 * NS)
+    time = numpy.array([point[0] for point in points])
+    level = numpy.array([point[1] for point in points])
+    # the first boundary after 10 ns lies at 10.25 ns
+    centres = 10.5 * NS + 0.5 * NS * numpy.arange(39)
+    bits = (numpy.interp(centres, time, level) > 0).astype(int).tolist()
+    assert bits == prbs.prbs7(39, handoff.DATA_SEED)
+
+
+def test_data_windows_that_overlap_or_overrun_fail():
+    with pytest.raises(ValueError):
+        handoff.data_wave([(10 * NS, 20 * NS, 0.0), (19 * NS, 25 * NS, 0.0)], 50 * NS)
+    with pytest.raises(ValueError):
+        handoff.data_wave([(10 * NS, 60 * NS, 0.0)], 50 * NS)
+    with pytest.raises(ValueError):
+        handoff.data_wave([(10 * NS, 10.2 * NS, 0.0)], 50 * NS)
+
+
+def test_data_and_thresholds_sit_at_the_common_mode():
+    lines = handoff.data_lines(1.8, [(10 * NS, 20 * NS, 0.0)], 30 * NS)
+    assert handoff.common_mode(1.8) == pytest.approx(1.325)
+    positive = lines[0].split("PWL(")[1].rstrip(")").split()[1::2]
+    negative = lines[1].split("PWL(")[1].rstrip(")").split()[1::2]
+    assert sorted({float(value) for value in positive}) == pytest.approx([1.30, 1.35])
+    assert float(positive[0]) == pytest.approx(1.35) and float(negative[0]) == pytest.approx(1.30)
+    assert "vrefp swp 0 1.3350" in lines and "vrefn swn 0 1.3150" in lines

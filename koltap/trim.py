@@ -52,6 +52,9 @@ WORD_PHASE_TOLERANCE = 5e-12
 # The deserialisers' word outputs are checked about ck250 at the trim's first and last code, each held
 # for HANDOFF_SPAN beyond the clock's settling, so that at least four word loads fall into the span.
 HANDOFF_CODES = {"first": 0, "last": CODES - 1}
+# The load cell's strobe flop changes from CKB to CK at the top bit, where ck250's edges come nearest it
+SWITCH_CODES = {"below": CODES // 2 - 1, "above": CODES // 2}
+STROBE_COLUMNS = ["v(ck250)", "v(xload.lclk)", "v(xload.lclkb)"]
 HANDOFF_SPAN = 4 * handoff.WORD + 1e-9
 # At the first code the strobe flops start from the operating point and may load once out of turn
 # while CK starts, so the span starts one word after the WCK reaches the pad.
@@ -214,15 +217,19 @@ def _back_end(vdd, part, stop):
 
 
 def _clock_loads(vdd, stop):
-    """The samplers and retime latch, and each deserialiser and the load cell as its CKB input inverter.
-    In a part with no hand-off span the whole cells cost 85 % more CPU a step and move no code's delay,
-    converter delay, high time or CKB spacing by more than 0.02 ps (ss_cold, codes 16 to 32)."""
-    return ["* CLOCK LOADS",
-            "* The data holds a one. The deserialisers and their load cell are each one CKB input inverter and",
-            "* its load, which leaves out about 300 devices that load neither CK nor CKB.",
+    """The samplers, retime latch and load cell, and each deserialiser as its CKB input inverter. In a
+    part with no hand-off span the whole deserialisers and load cell cost 85 % more CPU a step and move
+    no code's delay, converter delay, high time or CKB spacing by more than 0.02 ps (ss_cold, codes 16
+    to 32). The load cell stays whole for the strobe's margins at the top bit's change."""
+    return ["* WORD CLOCK",
+            *[line.replace("{vdd}", f"{vdd:.4f}") for line in bench_clock("ck250", handoff.WORD, _word_clock_delay())],
+            "",
+            "* CLOCK LOADS",
+            "* The data holds a one. The deserialisers are each one CKB input inverter and its load, which",
+            "* leaves out about 100 devices each that load neither CK nor CKB, and the word clock drives none.",
             *handoff.data_lines(vdd, [], stop),
-            *handoff.back_end(f"ph{BITS - 1}")[:4],
-            *ckb_loads()]
+            *handoff.back_end(f"ph{BITS - 1}")[:5],
+            *[line for line in ckb_loads() if not line.split()[0].endswith(("load", "loadp", "loadn"))]]
 
 
 def deck(vdd, vctrl, part, folder):
@@ -238,6 +245,8 @@ def deck(vdd, vctrl, part, folder):
     stop = ends[-1] + PERIOD / 2
     wck, wckc = _wck(vdd, stop)
     columns = ["v(wckp)", "v(wckn)", "v(csecp)", "v(csecn)", "v(ck)", "v(ckb)"]
+    if not part.handoff:
+        columns += STROBE_COLUMNS
     saved = columns + [name for name in handoff.COLUMNS if name not in columns] if part.handoff else columns
     text = [
         "koltap clock path and phase trim",
@@ -403,7 +412,14 @@ def measure_part(vdd, vctrl, folder, part):
              "delays": {code: float(delay) for code, delay in zip(part.measured, result["delay"][kept])},
              "sweep": {name: [float(value) for value in values[kept]] for name, values in result.items()},
              "replayed": {code: float(delay) for code, delay in zip(part.codes[:part.replayed], result["delay"])},
-             "handoff": {}}
+             "handoff": {}, "strobe": {}}
+    if not part.handoff:
+        waves = ngspice.read_wrdata(folder / "trim.txt")
+        ends = schedule(part)
+        for name, code in SWITCH_CODES.items():
+            if code in part.measured:
+                end = ends[part.codes.index(code)]
+                found["strobe"][name] = strobe_margins(waves, vdd, code >= CODES // 2, end - GUARD - PERIOD, end)
     if part.handoff:
         waves = ngspice.read_wrdata(folder / handoff.WAVES)
         for name, start, end in spans(part):
@@ -468,9 +484,32 @@ def sweep_figures(delays, result):
     return figures
 
 
+def strobe_margins(waves, vdd, upper, start, end, period=PERIOD):
+    """Least setup and hold of ck250's changes about the rising edges of the selected strobe flop's
+    clock between start and end: the flop on CK ('upper') or on CKB. ck250 changes every two CK periods,
+    and the flop samples it every period, so the margins are taken modulo one period: a code's window
+    holds only one or two of the flop's edges."""
+    for name in ("time", *STROBE_COLUMNS):
+        if name not in waves:
+            raise ValueError(f"the waveform lacks {name}")
+    time = numpy.asarray(waves["time"], float)
+    clock = handoff.crossings(time, waves["v(xload.lclkb)" if upper else "v(xload.lclk)"], vdd / 2, True)
+    clock = clock[(clock >= start) & (clock < end)]
+    if clock.size == 0:
+        raise ValueError(f"no strobe clock edge between {start:.4e} and {end:.4e} s")
+    changes = numpy.sort(handoff.changes_of(time, waves, ["v(ck250)"], vdd / 2))
+    before = changes[numpy.searchsorted(changes, clock, side="right") - 1] if changes.size else changes
+    if not changes.size or numpy.any(before > clock):
+        raise ValueError("a strobe clock edge has no ck250 change before it")
+    offsets = (clock - before) % period
+    return float(offsets.min()), float((period - offsets).min())
+
+
 def handoff_figures(runs):
     """The hand-off figures at the trim's first and last code from the parts that carry their spans:
-    every margin and the word phase with _first or _last, and the word check summed over both."""
+    every margin and the word phase with _first or _last, the word check summed over both, and the
+    strobe's margins either side of the top bit's change (_below and _above) from the part that
+    measured each first."""
     found = {}
     for run in runs:
         for name, figures in run["handoff"].items():
@@ -486,4 +525,10 @@ def handoff_figures(runs):
             result[f"{key}_{name}_ps"] = found[name][f"{key}_ps"]
     for key in ("word_errors", "bits_compared", "bits_unclear"):
         result[key] = sum(found[name][key] for name in HANDOFF_CODES)
+    for name in SWITCH_CODES:
+        measured = [run["strobe"][name] for run in runs if name in run.get("strobe", {})]
+        if not measured:
+            raise ValueError(f"no part measured the strobe at code {SWITCH_CODES[name]}")
+        setup, hold = measured[0]
+        result[f"strobe_setup_{name}_ps"], result[f"strobe_hold_{name}_ps"] = 1e12 * setup, 1e12 * hold
     return result

@@ -367,13 +367,13 @@ def test_parts_refuse_repeated_codes():
         trim.parts([0, 1, 2, 3, 4, 5, 1], parts=2)
 
 
-def run_of(codes, delays, replayed=(), spans=None):
+def run_of(codes, delays, replayed=(), spans=None, strobe=None):
     count = len(codes)
     part = trim.Part((*replayed, *codes), len(replayed), tuple(spans or ()))
     return {"part": part, "delays": {code: delay for code, delay in zip(codes, delays)},
             "sweep": {"delay": list(delays), "converter": list(numpy.full(count, 280e-12) + numpy.arange(count) * 1e-12),
                       "high": [UI_HIGH] * count, "spacing": [UI_HIGH] * count},
-            "replayed": {code: 0.0 for code in replayed}, "handoff": spans or {}}
+            "replayed": {code: 0.0 for code in replayed}, "handoff": spans or {}, "strobe": strobe or {}}
 
 
 UI_HIGH = 500e-12
@@ -419,8 +419,12 @@ def span_figures(setup, errors=0, compared=36):
 
 def test_handoff_figures_name_each_span():
     runs = [run_of([0, 1, 2], [0.0] * 3, spans={"first": span_figures(1500.0, errors=1)}),
-            run_of([2, 3], [0.0] * 2, spans={"last": span_figures(1700.0, compared=24)})]
+            run_of([2, 3], [0.0] * 2, strobe={"below": (300e-12, 700e-12), "above": (210e-12, 790e-12)}),
+            run_of([3, 4], [0.0] * 2, strobe={"above": (600e-12, 400e-12)}),
+            run_of([4, 5], [0.0] * 2, spans={"last": span_figures(1700.0, compared=24)})]
     figures = trim.handoff_figures(runs)
+    assert (figures["strobe_setup_below_ps"], figures["strobe_hold_below_ps"]) == pytest.approx((300, 700))
+    assert (figures["strobe_setup_above_ps"], figures["strobe_hold_above_ps"]) == pytest.approx((210, 790))
     assert figures["setup_first_ps"] == 1500.0
     assert figures["setup_last_ps"] == 1700.0
     assert figures["hold_first_ps"] == figures["hold_last_ps"] == 101.0
@@ -432,8 +436,50 @@ def test_handoff_figures_name_each_span():
 
 
 def test_handoff_figures_need_both_spans_once():
-    first = run_of([0, 1, 2], [0.0] * 3, spans={"first": span_figures(1500.0)})
+    first = run_of([0, 1, 2], [0.0] * 3, spans={"first": span_figures(1500.0)},
+                   strobe={"below": (3e-10, 7e-10), "above": (3e-10, 7e-10)})
     with pytest.raises(ValueError, match="last"):
         trim.handoff_figures([first, run_of([2, 3], [0.0] * 2)])
+    last = run_of([2, 3], [0.0] * 2, spans={"last": span_figures(1700.0)})
+    with pytest.raises(ValueError, match="strobe at code 32"):
+        trim.handoff_figures([run_of([0, 1, 2], [0.0] * 3, spans={"first": span_figures(1500.0)},
+                                     strobe={"below": (3e-10, 7e-10)}), last])
     with pytest.raises(ValueError, match="two parts"):
         trim.handoff_figures([first, first])
+
+
+# STROBE AT THE TOP BIT
+def strobe_waves(lclk_rises, lclkb_rises, ck250_rise, stop=12e-9, step=1e-12):
+    time = numpy.arange(0, stop, step)
+
+    def pulses(rises, width=0.5e-9):
+        wave = numpy.zeros_like(time)
+        for rise in rises:
+            wave[(time >= rise) & (time < rise + width)] = 1.8
+        return wave
+
+    ck250 = pulses([ck250_rise + 4e-9 * index for index in range(-1, 4)], width=2e-9)
+    return {"time": time, "v(ck250)": ck250, "v(xload.lclk)": pulses(lclk_rises), "v(xload.lclkb)": pulses(lclkb_rises)}
+
+
+def test_strobe_margins_of_the_selected_flop():
+    waves = strobe_waves(lclk_rises=[5.3e-9, 6.3e-9], lclkb_rises=[5.8e-9, 6.8e-9], ck250_rise=5.0e-9)
+    # ck250 changes every 2 ns from 1 ns, and the margins are modulo the 1 ns period
+    setup, hold = trim.strobe_margins(waves, 1.8, False, 5.0e-9, 6.5e-9)
+    assert setup == pytest.approx(0.3e-9, abs=2e-12) and hold == pytest.approx(0.7e-9, abs=2e-12)
+    setup, hold = trim.strobe_margins(waves, 1.8, True, 5.0e-9, 7.0e-9)
+    assert setup == pytest.approx(0.8e-9, abs=2e-12) and hold == pytest.approx(0.2e-9, abs=2e-12)
+    # one edge 1.2 ns after a change still reads 0.2 ns of setup
+    setup, hold = trim.strobe_margins(strobe_waves([6.2e-9], [6.7e-9], 5.0e-9), 1.8, False, 6.0e-9, 6.5e-9)
+    assert setup == pytest.approx(0.2e-9, abs=2e-12) and hold == pytest.approx(0.8e-9, abs=2e-12)
+
+
+def test_strobe_margins_need_edges_and_columns():
+    waves = strobe_waves(lclk_rises=[5.3e-9], lclkb_rises=[5.8e-9], ck250_rise=5.0e-9)
+    with pytest.raises(ValueError, match="no strobe clock edge"):
+        trim.strobe_margins(waves, 1.8, False, 8e-9, 9e-9)
+    with pytest.raises(ValueError, match="no ck250 change before"):
+        trim.strobe_margins(strobe_waves([0.5e-9], [0.9e-9], 5.0e-9), 1.8, False, 0.2e-9, 0.8e-9)
+    del waves["v(ck250)"]
+    with pytest.raises(ValueError, match="ck250"):
+        trim.strobe_margins(waves, 1.8, False, 5e-9, 6e-9)

@@ -1,5 +1,4 @@
 import os
-import re
 from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
 
@@ -230,37 +229,61 @@ def _differences():
     return [f"let {tap} = v(xrx.{tap}p) - v(xrx.{tap}n)" for tap in ("pre", "main", "post", "comb")]
 
 
+def _klu(lines):
+    """The deck's lines for the KLU solver, with no nodeset on a node that a source ties to ground.
+
+    KLU cannot place a nodeset on such a node and stops. At tt and ff_cold it gave the PRBS record of
+    Sparse within 0.3 nV and the code tables within 1e-9, and the PRBS run fell from 83 to 54 CPU s at tt."""
+    driven = {words[1].lower() for element in lines for words in map(str.split, element.split("\n"))
+              if len(words) > 2 and words[0][0].lower() in "vb" and words[2] == "0"}
+    kept = []
+    for line in lines:
+        if line.startswith(".nodeset"):
+            words = line.split()
+            line = " ".join([words[0], *[word for word in words[1:] if word[2:word.index(")")].lower() not in driven]])
+        kept.append(line)
+    return [*kept, ".options klu"]
+
+
 def levels_deck(vdd, vctrl, start):
-    """Load admittance at the pad at its mid level, VREF, and the pad with the DQ source at 0 and at VDD."""
+    """Load admittance at the pad at its mid level, VREF, and the pad with the DQ source at 0 and at VDD.
+
+    VREF is read at the AC analysis's own operating point (keepopinfo), which spares an operating point.
+    With KLU as well, the levels and the pad load matched the old run within 5e-11 of each value at tt,
+    ff_cold and ss_cold, and the run fell from 13.5 to 9.1 CPU s at tt."""
     control = [
-        "op", "let vref_level = v(vref)", "print vref_level",
+        "option keepopinfo",
         f"ac lin {AC_POINTS} {AC_TOP / AC_POINTS:.6g} {AC_TOP:.6g}",
         "let load = i(vsense) / v(pad)", "let load_re = real(load)", "let load_im = imag(load)",
         "wrdata load.txt load_re load_im",
+        "setplot previous", "let vref_level = v(vref)", "print vref_level",
         "alter vdq dc = 0", "op", "let pad_low = v(pad)", "print pad_low",
         f"alter vdq dc = {vdd:.4f}", "op", "let pad_high = v(pad)", "print pad_high",
     ]
-    return _deck("block runs: pad load and levels", eye.bench_lines(vdd, vctrl, start), control)
+    return _deck("block runs: pad load and levels", _klu(eye.bench_lines(vdd, vctrl, start)), control)
 
 
 def code_settings():
-    """Every tap code to measure with the others at zero, then the swing and offset codes.
+    """Every setting of the code run: the taps at zero with each pair of swing and offset codes, then
+    each tap code alone.
 
-    The swing reference does not touch the combiner, so the offset codes share its operating
-    points."""
-    settings = [{"kind": "gain", "tap": None, "code": 0}]
-    settings += [{"kind": "gain", "tap": tap, "code": code} for tap in TAPS for code in GAIN_CODES[tap]]
-    offsets = dict(zip(SWING_CODES[1:], OFFSET_CODES))
-    settings += [{"kind": "level", "swing": code, "offset": offsets.get(code, 0)} for code in SWING_CODES]
-    return settings
+    Every setting costs an operating point, so the levels ride on settings that the gains need anyway.
+    The gains at code 0 share the taps-at-zero setting of swing code 63, and swing code 0 is read at the
+    first tap code, whose swing and offset codes are at zero as in every gain setting."""
+    zero = {tap: 0 for tap in TAPS}
+    levels = [{"taps": zero, "swing": SWING_CODES[-1], "offset": 0, "gains": list(TAPS), "levels": ["swing"]}]
+    levels += [{"taps": zero, "swing": swing, "offset": offset, "gains": [], "levels": ["swing", "offset"]}
+               for swing, offset in zip(SWING_CODES[1:-1], OFFSET_CODES)]
+    gains = [{"taps": {**zero, tap: code}, "swing": SWING_CODES[0], "offset": 0, "gains": [tap], "levels": []}
+             for tap in TAPS for code in GAIN_CODES[tap]]
+    gains[0]["levels"] = ["swing"]
+    return levels + gains
 
 
 def _code_values(setting):
-    codes = {f"c{tap}": 0 for tap in TAPS}
-    if setting.get("tap"):
-        codes[f"c{setting['tap']}"] = setting["code"]
-    codes["coff"] = setting.get("offset", 0) & 63
-    codes["csw"] = setting.get("swing", 0)
+    codes = {f"c{tap}": code for tap, code in setting["taps"].items()}
+    codes["coff"] = setting["offset"] & 63
+    codes["csw"] = setting["swing"]
     return codes
 
 
@@ -268,16 +291,23 @@ def _name(value):
     return f"m{-value}" if value < 0 else str(value)
 
 
-CODE_NODE = re.compile(r"^v\(c(pre|main|post|off|sw)\d\)=")
+def setting_figures(setting):
+    """Names of the gains and of the levels that a setting of the code run prints."""
+    gains = [f"gain_{tap}_{setting['taps'][tap]}" for tap in setting["gains"]]
+    levels = [f"swing_{setting['swing']}" if level == "swing" else f"offset_{_name(setting['offset'])}"
+              for level in setting["levels"]]
+    return gains, levels
 
 
-def codes_deck(vdd, vctrl, start, settings):
-    """Small-signal gain from each tap to the combiner output at 1 MHz, for each tap code alone,
-    and the DC swing and offset at the swing codes.
+def code_control(vdd, settings):
+    """The code run's control lines: the code sources altered bit by bit between settings, an AC
+    analysis for each setting with gains and an operating point for the others, and each figure printed.
 
-    Each setting costs an operating point, and with segments of the DACs switched off Newton
-    often falls back to gmin stepping, several seconds each, so the settings are few."""
-    control = []
+    An AC analysis keeps its operating point (keepopinfo), where the levels of its setting are read."""
+    names = [name for setting in settings for group in setting_figures(setting) for name in group]
+    if len(set(names)) != len(names):
+        raise ValueError("two settings of the code run print the same figure")
+    control = ["option keepopinfo", "option noopiter"]
     previous = _code_values(settings[0])
     for setting in settings:
         codes = _code_values(setting)
@@ -286,20 +316,41 @@ def codes_deck(vdd, vctrl, start, settings):
                 if (previous[name] >> bit & 1) != (value >> bit & 1):
                     control.append(f"alter v{name}{bit} dc = {vdd if value >> bit & 1 else 0}")
         previous = codes
-        if setting["kind"] == "gain":
-            taps = [setting["tap"]] if setting["tap"] else list(TAPS)
+        gains, levels = setting_figures(setting)
+        if gains:
             control += [f"ac lin 1 {GAIN_FREQUENCY:g} {GAIN_FREQUENCY:g}", *_differences()]
-            for tap in taps:
-                name = f"gain_{tap}_{setting['code']}"
-                control += [f"let {name} = real(comb / {tap})", f"print {name}"]
+            control += [f"let {name} = real(comb / {tap})" for name, tap in zip(gains, setting["gains"])]
+            control.append(f"print {' '.join(gains)}")
+            if levels:
+                control.append("setplot previous")
         else:
-            swing, offset = f"swing_{setting['swing']}", f"offset_{_name(setting['offset'])}"
-            control += ["op", *_differences(), f"let {swing} = v(xrx.refp) - v(xrx.refn)", f"let {offset} = comb",
-                        f"print {swing} {offset}"]
-    # The operating point's code nodes would fight the first setting's sources
-    start = " ".join(word for word in start.split() if not CODE_NODE.match(word))
-    lines = eye.bench_lines(vdd, vctrl, start, _code_values(settings[0]))
-    return _deck("block runs: combiner, offset and swing codes", lines, control)
+            control.append("op")
+        if levels:
+            control += _differences()
+            control += [f"let {name} = " + ("v(xrx.refp) - v(xrx.refn)" if name.startswith("swing") else "comb")
+                        for name in levels]
+            control.append(f"print {' '.join(levels)}")
+    return control
+
+
+def codes_deck(vdd, vctrl, settings):
+    """Small-signal gain from each tap to the combiner output at 1 MHz, for each tap code alone,
+    and the DC swing and offset at the swing and offset codes.
+
+    Every operating point starts from scratch, with no nodeset. While a nodeset holds, ngspice spends a
+    pass over every node for each set node in each Newton step, about 0.3 s a step with the start's
+    1,150 nodes, and after a code change the start's values are wrong anyway, so each operating point
+    took tens of such steps and then stepped gmin all the same. From scratch, gmin stepping takes 300 to
+    850 steps of a few ms. The first plain Newton attempt from zero never converged, so it is skipped.
+    A DC sweep through the codes, each setting starting from the last one's solution, did not hold: a
+    setting that turns segments off did not converge from the last solution, and after the first fall
+    back to gmin stepping no later point converged either.
+
+    On the circuits of commit fa9ba72 the tables matched those of the old run (the start's nodeset, an
+    operating point for each of 18 settings) within 1.7e-9 of a gain, 1.8e-10 V of swing and 3.2e-14 V
+    of offset step at all four corners, and the run fell from 146 to 28 CPU s at tt, side by side."""
+    lines = eye.bench_lines(vdd, vctrl, "* every operating point from scratch", _code_values(settings[0]))
+    return _deck("block runs: combiner, offset and swing codes", _klu(lines), code_control(vdd, settings))
 
 
 def _pwl(time, volts):
@@ -323,7 +374,7 @@ def prbs_deck(vdd, vctrl, start, source):
     probes = ["v(pad)", "v(vref)", *[f"v(xrx.{tap}{side})" for tap in ("pre", "main", "post", "comb") for side in "pn"]]
     control = [f"tran {STEP:.3g} {time[-1]:.6e} 0 {MAX_STEP:.3g}", *_differences(), "let padv = v(pad)",
                "let vrefv = v(vref)", "wrdata prbs.txt padv vrefv pre main post comb"]
-    return _deck("block runs: PRBS at the pad", [*lines, f".save {' '.join(probes)}"], control)
+    return _deck("block runs: PRBS at the pad", _klu([*lines, f".save {' '.join(probes)}"]), control)
 
 
 # CHANNEL AND STIMULUS
@@ -385,15 +436,18 @@ def code_tables(settings, log):
             raise RuntimeError(f"the code run printed no {name}")
         return values[name]
 
-    gains = {tap: {0: value(f"gain_{tap}_0")} for tap in TAPS}
+    gains = {tap: {} for tap in TAPS}
     swing, offset = {}, {}
     for setting in settings:
-        if setting["kind"] == "gain" and setting["tap"]:
-            gains[setting["tap"]][setting["code"]] = value(f"gain_{setting['tap']}_{setting['code']}")
-        elif setting["kind"] == "level":
+        for tap in setting["gains"]:
+            gains[tap][setting["taps"][tap]] = value(f"gain_{tap}_{setting['taps'][tap]}")
+        if "swing" in setting["levels"]:
             swing[setting["swing"]] = value(f"swing_{setting['swing']}")
+        if "offset" in setting["levels"]:
             offset[setting["offset"]] = value(f"offset_{_name(setting['offset'])}")
     low, high = OFFSET_CODES
+    if low not in offset or high not in offset:
+        raise RuntimeError(f"the code run read the offset at codes {sorted(offset)}, not {low} and {high}")
     return {
         "gain": {tap: code_table(gains[tap]) for tap in TAPS},
         "offset_lsb": (offset[low] - offset[high]) / (low - high),
@@ -462,10 +516,10 @@ def receive_runs(vdd, vctrl, folder, report=None, niceness=0):
     settings = code_settings()
 
     with ProcessPoolExecutor(JOBS, initializer=os.nice, initargs=(niceness,)) as pool:
+        codes_job = pool.submit(ngspice.timed, ngspice.run, codes_deck(vdd, vctrl, settings), folder / "codes", "codes")
         start, report["cpu_start_s"] = pool.submit(ngspice.timed, eye.starting_point, vdd, vctrl,
                                                    folder / "start").result()
         levels_job = pool.submit(ngspice.timed, ngspice.run, levels_deck(vdd, vctrl, start), folder / "levels", "levels")
-        codes_job = pool.submit(ngspice.timed, ngspice.run, codes_deck(vdd, vctrl, start, settings), folder / "codes", "codes")
 
         log, report["cpu_levels_s"] = levels_job.result()
         levels = _levels(log)

@@ -1,3 +1,5 @@
+from pathlib import Path
+
 import numpy
 import pytest
 
@@ -197,18 +199,19 @@ def test_a_code_table_needs_both_ends_and_finite_values():
 
 
 def code_log(gains, offset_step=1.6e-3, swing_step=6.4e-3, skip=None):
+    # Gains proportional to code, a linear swing DAC and an offset DAC with 2 mV of its own
     lines = []
     for setting in blocks.code_settings():
-        if setting["kind"] == "gain":
-            for tap in ([setting["tap"]] if setting["tap"] else blocks.TAPS):
-                name = f"gain_{tap}_{setting['code']}"
-                if name != skip:
-                    lines.append(f"{name} = {gains[tap] * setting['code'] / 63:.8e}")
-        else:
+        for tap in setting["gains"]:
+            code = setting["taps"][tap]
+            lines.append(f"gain_{tap}_{code} = {gains[tap] * code / 63:.8e}")
+        if "swing" in setting["levels"]:
             lines.append(f"swing_{setting['swing']} = {swing_step * setting['swing']:.8e}")
+        if "offset" in setting["levels"]:
             offset = setting["offset"]
-            lines.append(f"offset_{blocks._name(offset)} = {offset_step * offset + 0.002:.8e}")
-    return "\n".join(lines) + "\n"
+            name = f"m{-offset}" if offset < 0 else str(offset)
+            lines.append(f"offset_{name} = {offset_step * offset + 0.002:.8e}")
+    return "\n".join(line for line in lines if not line.startswith(f"{skip} ")) + "\n"
 
 
 def test_code_tables_keep_signs_and_read_the_offset_step():
@@ -219,13 +222,81 @@ def test_code_tables_keep_signs_and_read_the_offset_step():
     assert tables["offset_lsb"] == pytest.approx(1.6e-3)
     numpy.testing.assert_allclose(tables["swing"], 6.4e-3 * numpy.arange(64), atol=1e-9)
     assert tables["simulated"]["post"] == [0, 16, 32, 40, 48, 63]
+    assert tables["simulated"]["swing"] == [0, 21, 42, 63]
 
 
-def test_code_tables_fail_on_a_missing_figure():
+def test_code_tables_fail_on_a_missing_or_garbled_figure():
     with pytest.raises(RuntimeError):
         blocks.code_tables(blocks.code_settings(), code_log({"pre": -1, "main": 2, "post": -1}, skip="gain_main_48"))
     with pytest.raises(RuntimeError):
+        blocks.code_tables(blocks.code_settings(), code_log({"pre": -1, "main": 2, "post": -1}, skip="offset_m16"))
+    with pytest.raises(RuntimeError):
         blocks.code_tables(blocks.code_settings(), "nothing printed\n")
+    garbled = code_log({"pre": -1, "main": 2, "post": -1}).replace("gain_post_40 = ", "gain_post_40 = nan ")
+    with pytest.raises(RuntimeError):
+        blocks.code_tables(blocks.code_settings(), garbled)
+    overflowed = code_log({"pre": -1, "main": 2, "post": -1}).replace("swing_42 = 2.68800000e-01", "swing_42 = 1e999")
+    with pytest.raises(ValueError):
+        blocks.code_tables(blocks.code_settings(), overflowed)
+
+
+def test_code_tables_of_a_code_run_at_tt():
+    log = (Path(__file__).parent / "cases" / "codes_tt.txt").read_text()
+    tables = blocks.code_tables(blocks.code_settings(), log)
+    assert tables["gain"]["main"][63] == pytest.approx(2.164122018, rel=1e-9)
+    assert tables["gain"]["pre"][16] == pytest.approx(-0.2351010986, rel=1e-9)
+    assert tables["gain"]["post"][40] == pytest.approx(-0.5821162292, rel=1e-9)
+    assert tables["gain"]["pre"][8] == pytest.approx(-0.2351010986 / 2, rel=1e-4)
+    assert tables["offset_lsb"] == pytest.approx((2.6021852396e-2 + 2.602185024e-2) / 31, rel=1e-9)
+    assert tables["swing"][42] == pytest.approx(0.266264098, rel=1e-9)
+    assert tables["swing"][63] == pytest.approx(0.40021605917, rel=1e-9)
+
+
+# CODE RUN
+def test_every_code_setting_prints_its_own_figures_once():
+    settings = blocks.code_settings()
+    names = [name for setting in settings for group in blocks.setting_figures(setting) for name in group]
+    assert len(names) == len(set(names)) == 3 + 13 + 4 + 2
+    assert sum(len(setting["gains"]) > 0 for setting in settings) == 14
+    control = blocks.code_control(1.8, settings)
+    assert sum(line.startswith("ac lin 1 1e+06 1e+06") for line in control) == 14
+    assert control.count("op") == 2
+    for name in names:
+        assert sum(line.startswith("print") and name in line.split() for line in control) == 1
+
+
+def test_the_code_run_alters_exactly_the_changed_bits():
+    # Swing 63 to 21 (111111 to 010101) and offset 0 to 15 (000000 to 001111), then pre 32 to 48
+    control = blocks.code_control(1.8, blocks.code_settings())
+    first, second = [index for index, line in enumerate(control) if line == "op" or line.startswith("ac ")][:2]
+    changes = sorted(line for line in control[first:second] if line.startswith("alter"))
+    assert changes == sorted([f"alter vcoff{bit} dc = 1.8" for bit in range(4)] +
+                             [f"alter vcsw{bit} dc = 0" for bit in (1, 3, 5)])
+    start = control.index("print gain_pre_32")
+    end = next(index for index in range(start, len(control)) if control[index].startswith("ac "))
+    assert [line for line in control[start:end] if line.startswith("alter")] == ["alter vcpre4 dc = 1.8"]
+
+
+def test_levels_of_a_gain_setting_are_read_at_its_operating_point():
+    control = blocks.code_control(1.8, blocks.code_settings())
+    index = control.index("print gain_pre_16")
+    assert control[index + 1] == "setplot previous"
+    assert control[index + 2:].index("print swing_0") < control[index + 2:].index("ac lin 1 1e+06 1e+06")
+
+
+def test_a_repeated_code_setting_fails():
+    settings = blocks.code_settings()
+    with pytest.raises(ValueError):
+        blocks.code_control(1.8, settings + settings[-1:])
+
+
+def test_the_klu_deck_sets_no_node_that_a_source_drives():
+    lines = ["vsup vdd 0 1.8", "bdq dq_src 0 v = 0.9", "rdq dq_src pad 40", "vsense dq_sense pad 0",
+             ".nodeset v(vdd)=1.8 v(pad)=1.26 v(dq_src)=0.9 v(xrx.prep)=1.41"]
+    deck = blocks._klu(lines)
+    assert deck[-1] == ".options klu"
+    assert deck[4] == ".nodeset v(pad)=1.26 v(xrx.prep)=1.41"
+    assert deck[:4] == lines[:4]
 
 
 def test_the_levels_need_every_figure():

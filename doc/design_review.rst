@@ -380,8 +380,9 @@ clocks. The fixes below were built and each is covered by the run that it names.
        CK in the upper half. Flops are defined once, with static keepers only where a latch holds
        longer than half a cycle, so the three deserialisers and the load cell have 304 devices
        where the three deserialisers had 408.
-     - Bench ``deser_handoff`` at every corner: rows ``deser_setup_first``, ``deser_hold_first``,
-       ``deser_setup_last`` and ``deser_hold_last``, and the strobe's own margins as figures.
+     - Bench ``model`` at every corner, in its trim sweep's first and last parts: rows
+       ``deser_setup_first``, ``deser_hold_first``, ``deser_setup_last`` and ``deser_hold_last``, and
+       the strobe's own margins as figures (bench ``deser_handoff`` until U3).
        ``lane``: ``lane_handoff_setup`` and ``lane_handoff_hold``. Tests of the margins on known
        waveforms.
    * - T4
@@ -391,8 +392,8 @@ clocks. The fixes below were built and each is covered by the run that it names.
      - Bench ``drift`` relocks the loop at -40 and 125 C at the corner's process and supply and
        measures the instant against the eye centre at a fixed trim code. The figure sets the
        sequencer's retraining interval. A tracked converter or a drift monitor is later work.
-     - ``drift`` at tt, ss_cold and ff_cold (ss_hot has ss_cold's process and supply), a stretch row
-       with no bound (results table, section "Figures of bench drift"). Tests of the drift figure
+     - ``make drift`` at tt, ss_cold and ff_cold (ss_hot has ss_cold's process and supply), with no
+       bound (datasheet, Sampling instant against temperature; a stretch row until U7). Tests of the drift figure
        on known delays at two temperatures. The retraining interval is a register, and bench
        ``logic``: case ``retraining_granted_drift``.
    * - T5
@@ -412,8 +413,8 @@ Review of the model and clock path as built, and of the logic's plan
 The model, the 6-bit trim, the word hand-off and the modal channel were read against the specification
 and the plan, and the logic's sequences were worked through the model and circuits as built (U1 to U5).
 U6 to U9 come from reading the benches, configuration, pending list and README against the whole run
-on commit ae3be04. U3, U6 and U7, the benches' CPU budgets, shared store and drift bench, are taken up
-separately and are not in this table yet.
+on commit ae3be04. U3, U6 and U7, the benches' CPU budgets, shared store and drift bench, were taken up
+after the logic.
 
 .. list-table::
    :header-rows: 1
@@ -445,6 +446,21 @@ separately and are not in this table yet.
        against a hand-computed stream catches a factor of 2, a swapped even and odd, the offset code's
        sign and a wrong latency. Bench ``model`` prints ``stream_cpu_s_per_kword`` and
        ``logic_cpu_s`` (results table, section "Figures of bench model").
+   * - U3
+     - The block runs' budget of 15 CPU minutes and the 12-minute cap on one run could not hold: the
+       lock took 3.4 minutes and the 64-code trim sweep, which needs its Vctrl, 12.7 to 13.4 minutes
+       in one transient, and the hand-off bench made a lock of its own for 56 CPU minutes a run.
+     - serious
+     - The trim sweep runs in four parts side by side, each after the first replaying code 0, the
+       segment change before its shared code and the code before it, so that shared codes agree
+       within 2 ps. The sweep's first and last parts carry the deserialisers and their load cell and
+       measure the hand-off at codes 0 and 63, and the middle parts the strobe at the top bit's change,
+       so bench ``deser_handoff`` is gone. The code run takes fewer operating points, and the logic's
+       training on the model ends two adaptation windows after done.
+     - Rows ``deser_setup_first`` to ``deser_hold_last`` read from bench ``model``. Each bench prints
+       the CPU seconds of every run and of its longest trim part; the results table states every
+       budget against the run, scaled by the ratio of the benches left alone (section CPU budgets),
+       and the README the CI wall time and CPU sum. Budgets still missed are in ``signoff/pending``.
    * - U4
      - A timed retraining sweeps the trim that eight bits share, so during user reads every bit reads
        wrong for most of the sweep, and the checker sees user data, not PRBS7.
@@ -465,6 +481,22 @@ separately and are not in this table yet.
        Bench ``model`` keeps the seeded offsets for its eye rows.
      - ``lane`` at every corner on the logic's codes: ``read_errors``, ``combiner_eye_height`` and the
        ``offset_code`` it used (results table, section "Figures of bench lane").
+   * - U6
+     - Benches ``lane`` and ``model`` shared their lock, block, aperture and trim runs through a keyed
+       store in ``build/block_runs``, so a row could pass on runs that its own bench never made.
+     - serious
+     - The store is removed. Each bench makes its own lock, block, aperture and trim runs at its corner,
+       and nothing is kept between runs.
+     - Each bench's log notes that it made its runs and prints their CPU seconds (results table,
+       sections "Figures of bench lane" and "Figures of bench model").
+   * - U7
+     - Bench ``drift`` held only a row with no bound and cost 41 CPU minutes of every whole run.
+     - minor
+     - The bench and its stretch row leave the whole run. ``make drift`` runs it at tt, ss_cold and
+       ff_cold from ``tests/drift/koltap_drift.toml`` and writes its figures, failed runs too, with the
+       commit that made them into the datasheet.
+     - ``make drift`` (datasheet, Sampling instant against temperature). Tests of the record on known
+       logs, in either column order, and on a missing, failed or garbled log.
    * - U8
      - The README pointed to the results table and gave no figure.
      - minor

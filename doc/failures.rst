@@ -757,3 +757,60 @@ Run time
   the transistor comparator (93 to 188 CPU s) and the logic on its model (99 to 104 s), and bench
   ``model`` runs the logic too (about 100 s a corner). At the ratio of 2.94 the lane comes to 81 to 92
   minutes of the earlier machine against its 45 (``lane_cpu``).
+- Benches that share no results. With the keyed store removed, bench ``model`` makes its own lock,
+  block, aperture and trim runs at each corner, as the lane does, which adds about 700 CPU s a corner
+  of this machine to the whole run at the costs of the run on commit dfdb837. Four cuts pay for it, each
+  with a measured check:
+
+  - The code run (combiner gain per code, swing and offset) took 124 to 196 CPU s a corner, because
+    every operating point after a code change started from the start's nodeset of about 1,150 nodes,
+    where each Newton step costs about 0.3 s, and then fell back to gmin stepping anyway. A DC sweep
+    of a selector voltage through the codes, each setting starting from the last one's solution, did
+    not hold: any setting that turns off the main tap's top segments failed to converge from the last
+    solution, and after the first fall-back to gmin stepping no later point converged, with a plain
+    source sweep, without the samplers and with KLU alike. Partial nodesets of 282 to 703 nodes still
+    needed gmin stepping and cost more. Each operating point now starts from scratch with the first
+    plain Newton attempt skipped and KLU, and 16 operating points replace 18: 23 to 44 CPU s, every
+    table value within 2e-9 of the old deck at all four corners and the model's figures within
+    2e-9 UI. A largest step of 20 ps in the PRBS run would halve its cost but moved the searched
+    codes (pre 7 to 5 at ff_cold), so it was not taken.
+  - The logic's training on the model ends two adaptation windows (8,192 words) after done in place of
+    running to 60,000 words: 44 to 50 CPU s a corner against 94 to 104. Done came at words 15,377 to
+    15,713 in the run on dfdb837, and no code moved by more than one after it.
+  - Bench ``deser_handoff`` and its own lock (269 to 293 CPU s a corner) are gone: the trim sweep's
+    deck measures the hand-off (below).
+  - Bench ``drift`` (213 to 279 CPU s at each of three corners) left the whole run for ``make drift``.
+
+- Trim sweep in parts (U3). The one-run sweep cost 303 to 331 CPU s a corner, about 15 to 16 minutes
+  of the machine of the run on ae3be04 against the 12-minute cap on one run. Attempts at ss_cold:
+
+  1. Two parts replaying the one code before the shared code 31 read it 693.67 and 690.40 ps, 3.27 ps
+     apart, and eight replayed codes left 1.47 ps. The interpolator's unit pairs that a code leaves
+     without current float and remember earlier codes, so what matters is the history across segment
+     changes: replaying 16 codes from 15 came within 0.24 ps, from 16 still 1.12 ps.
+  2. Four parts that share the first code of a segment (16, 32 and 48) with one replayed code passed
+     every join, worst 1.69 ps at ff_cold, where the WCK pair entered the channel unbalanced and held
+     CK 2.3 to 3.6 ps late at 13.5 ns. The WCK source now takes its low half a quarter period before
+     its first rise, which also removes a 1.6 to 2.5 ps lag of code 0 in the one-run sweep.
+  3. With the balanced start and one replayed code the joins read 1.23, 2.07 and 2.26 ps, and with four
+     replayed codes 0.95, 1.95 and 1.87 ps: the bias cell drifts by about 1.9 ps over 90 ns of running
+     clock, besides the floating sources. Replaying code 0, the codes either side of the last segment
+     change before the shared code and the code before it gives 0.01 to 1.03 ps over the four corners,
+     and is kept.
+  4. A largest step of 10 ps reads codes 0.26 to 0.40 ps later than 5 ps, steps within 0.09 ps, for
+     27 % less CPU a step; 15 ps read 0.8 ps later and was not taken.
+
+  The deserialisers and their load cell in the sweep's deck cost 85 % more CPU a step, so only the
+  first and last parts carry them, with PRBS7 at the samplers in the hand-off spans; the middle parts
+  carry the load cell and each deserialiser's CKB input inverter, which moves no code's figures by more
+  than 0.02 ps, and measure the strobe either side of the top bit's change, as the hand-off bench did
+  (tt: 736 and 257 ps below, 202 and 798 ps above, against 745, 255, 205 and 792). The hand-off
+  figures at ss_cold are within 1 to 17 ps of the old bench's, the rest of the difference being CK now
+  arriving through the channel. The four parts hold 311 ns of transient against 203 ns in one run, and
+  with the whole cells in two of them the sweep costs 375 to 416 CPU s a corner, more than the one run
+  did: the longest part stays under the cap, the block runs' budget does not.
+- A code held from the start reads differently from the same code reached in a sweep: at ss_cold code
+  48 held from time zero reads 857.9 to 859.8 ps, against 866.7 to 868.3 ps in sweeps. The lane's read
+  decks hold their code from the start, so the model's instant, taken from the sweep, may sit up to
+  about 9 ps from the read's. The floating sources of the trim's idle unit pairs are the cause, and
+  holding them while their pairs are off is the next step for the trim.

@@ -36,7 +36,7 @@ CMOS by one stage on the cells' constant-gm bias.
 ## Results
 
 <!-- results: written by python -m koltap.results from the run it names, not edited by hand -->
-Figures of the whole `signoff run` of koltap at commit dfdb83713039 (verdict OPEN), one column a corner, with the range over the mismatch samples where a row has them. The source column says whether a figure comes from the model or the schematic.
+Figures of the whole `signoff run` of koltap at commit b5081eb19780 (verdict OPEN), one column a corner, with the range over the mismatch samples where a row has them. The source column says whether a figure comes from the model or the schematic.
 
 | Row | Limit | tt | ss_hot | ss_cold | ff_cold | Status | Source |
 |---|---|---|---|---|---|---|---|
@@ -47,8 +47,8 @@ Figures of the whole `signoff run` of koltap at commit dfdb83713039 (verdict OPE
 | prbs_bits | at least 254 bits | 254 | 254 | 254 | 254 | met | schematic |
 | combiner_eye_height | at least 120 mVppd |   | 146.1 | 154.8 |   | met | schematic |
 | write_eye_height | at least 100 mV |   | 47.67 | 54.86 |   | pending | schematic |
-| model_eye_agreement | at most 20 % | 21.25 | 12.79 | 15.33 | 66.61 | pending | schematic |
-| model_margin_agreement | at most 20 % | 9.336 | 0.433 | 2.989 | 22.58 | pending | schematic |
+| model_eye_agreement | at most 20 % | 21.76 | 12.56 | 15.14 | 69.59 | pending | schematic |
+| model_margin_agreement | at most 20 % | 9.558 | 0.5882 | 2.89 | 22.62 | pending | schematic |
 | tap_spacing_pre_main | 475 to 525 ps | 502.7 | 517.2 | 494.6 | 505.6 | met | schematic |
 | tap_spacing_main_post | 475 to 525 ps | 495.3 | 507.4 | 459 | 514 | pending | schematic |
 | tap_spacing_pre_main_mismatch | 475 to 525 ps |   |   |   |   | pending | none |
@@ -59,11 +59,11 @@ Figures of the whole `signoff run` of koltap at commit dfdb83713039 (verdict OPE
 | termination_low | at least 54 ohm | 58.28 | 59.24 | 58.37 | 56.81 | met | schematic |
 | termination_high | at most 66 ohm | 60.25 | 59.77 | 59.69 | 61.31 | met | schematic |
 | slicer_offset | 3sigma, at most 20 mV | -13.87 to 11.77 (3sigma of 20 samples) |   |   |   | met | schematic |
-| read_eye_width | at least 0.25 UI | 0.5305 | 0.4223 | 0.4818 | 0.4318 | met | model |
-| sampling_margin | at least 0.08 UI | 0.2603 | 0.2078 | 0.2345 | 0.1942 | met | model |
+| read_eye_width | at least 0.25 UI | 0.533 | 0.4218 | 0.4818 | 0.4318 | met | model |
+| sampling_margin | at least 0.08 UI | 0.2537 | 0.2084 | 0.2349 | 0.1955 | met | model |
 | adaptation_time | at most 40000 word clocks | 1.569e+04 | 1.567e+04 | 1.567e+04 | 1.571e+04 | met | model |
 | read_energy | at most 10 pJ/bit | 29.12 | 25.52 | 23.09 | 34.67 | stretch, missed | schematic |
-| read_eye_width_stretch | at least 0.35 UI | 0.5305 | 0.4223 | 0.4818 | 0.4318 | stretch, met | model |
+| read_eye_width_stretch | at least 0.35 UI | 0.533 | 0.4218 | 0.4818 | 0.4318 | stretch, met | model |
 | channel_loss | 10 to 10.5 dB | 10.25 |   |   |   | met | channel model in ngspice |
 | logic_bench | at most 0 tests | 0 |   |   |   | met | RTL in Icarus, on the model |
 | logic_reset | at most 0 outputs | 0 |   |   |   | met | RTL in Icarus, on the model |
@@ -72,6 +72,17 @@ Figures of the whole `signoff run` of koltap at commit dfdb83713039 (verdict OPE
 | flow_setup_slack_fast | at least 0 ns |   |   |   |   | pending | none |
 | flow_hold_slack_fast | at least 0 ns |   |   |   |   | pending | none |
 | flow_route_violations | at most 0 violations |   |   |   |   | pending | none |
+
+CPU budgets, in CPU minutes of the machine of the run on commit ae3be04; this run's minutes are scaled by 2.72 (the ratio of the benches that were left alone).
+
+| Budget | Limit | This run | Scaled | Status |
+|---|---|---|---|---|
+| bench lane, its dearest corner | 45 | 36.7 | 99.8 | missed |
+| bench model, its dearest corner | 15 | 15.4 | 41.8 | missed |
+| lock, block, aperture and trim runs of bench lane or model, the dearest corner | 15 | 15.3 | 41.6 | missed |
+| every bench but lane and model, together | 180 | 83.0 | 225.9 | missed |
+| a mismatch sample of bench delay_loop, the dearest | 3 | 4.2 | 11.5 | missed |
+| every bench, corner and sample | 420 | 276.4 | 752.4 | missed |
 <!-- end of results -->
 
 The table above and the full results table, `doc/results.rst`, are written by `python -m koltap.results`

@@ -1,6 +1,6 @@
 .. Written by python -m koltap.drift record (make drift) from the runs in build/drift; not edited by hand.
 
-Bench ``drift`` ran on commit 8dc4ad8 with uncommitted changes at tt, ss_cold, ff_cold, on the schematic, outside CI.
+Bench ``drift`` ran on commit a685dfb at tt, ss_cold, ff_cold, on the schematic, outside CI.
 
 .. list-table::
    :header-rows: 1
@@ -62,8 +62,8 @@ Bench ``drift`` ran on commit 8dc4ad8 with uncommitted changes at tt, ss_cold, f
      - 1.011
      - 0.9719
    * - ``cpu_s``
-     - 218.9
-     - 220
-     - 213.9
+     - 192
+     - 217.7
+     - 214.4
 
 Every run gave its figures.

@@ -814,3 +814,14 @@ Run time
   decks hold their code from the start, so the model's instant, taken from the sweep, may sit up to
   about 9 ps from the read's. The floating sources of the trim's idle unit pairs are the cause, and
   holding them while their pairs are off is the next step for the trim.
+- The whole run on commit b5081eb, the first with benches that share no results, passed in 43.8
+  minutes of wall time (README) and cost 276 CPU minutes here against 229 on dfdb837. The benches
+  left alone cost 14 % more CPU seconds than on dfdb837 under this run's heavier load, at a ratio of
+  2.72 to the run on ae3be04. Bench ``model`` now pays for its own block runs (773 to 863 CPU s a
+  corner), and in both benches the trim sweep in four parts costs 505 to 615 s, against 303 to 331 s
+  for the one run, because of the 108 ns that the replays and the hand-off spans add and the whole
+  deserialisers in two parts. The code run, the shorter training and the two benches that left the
+  run took back less than that. Every budget is missed (results table, CPU budgets): the lane 99.8
+  minutes against 45, bench model 41.8 against 15, the block runs 41.6 against 15, the other benches
+  225.9 against 180 and the whole run 752 against 420. The next step is to keep the whole
+  deserialisers out of the sweep's long parts, in short parts that hold only the end codes' spans.

@@ -94,16 +94,14 @@ offset in the worse direction. A short transistor run proves no low error rate: 
 bits each way at each corner. The datasheet (`doc/datasheet.rst`) describes the blocks and cites the same
 table.
 
-The last whole `.ci/run` on a clean clone of commit dfdb837, with `../shared` beside it and an empty HOME,
-passed in 40.9 minutes of wall time on 8 cores (2452 s, SIGNOFF OPEN: 1699 s of spec and 719 s of faults,
+The last whole `.ci/run` on a clean clone of commit b5081eb, with `../shared` beside it and an empty HOME,
+passed in 43.8 minutes of wall time on 8 cores (2628 s, SIGNOFF OPEN: 2030 s of spec and 562 s of faults,
 with the Python tests beside them), against the 30 minutes that the specification aims at and under the
-90 that leave room for the parts still to come. Its benches cost 229 CPU minutes summed over every bench,
-corner and sample (results table, section Run times). CPU seconds differ between machines of this kind:
-the benches that the logic left alone cost 2.94 times as much on the machine of the run on commit
-ae3be04 (525 CPU minutes and 79.8 minutes of wall time there), so this run would cost about 670 CPU
-minutes there (the design failures, Run time). A second whole `.ci/run` on a clean clone of commit 4b5568b,
-after changes to documents and the results script only, gave the same figures in every row and passed in
-46.2 minutes (2770 s, 1883 s of spec and 851 s of faults).
+90 that leave room for the parts still to come. Its benches cost 276 CPU minutes summed over every bench,
+corner and sample (results table, sections Run times and CPU budgets). The budgets are minutes of the
+machine of the run on commit ae3be04, and this run is scaled to it by 2.72, the ratio of the benches
+that the change left alone; every budget is still missed and stands in `signoff/pending` with its
+figure (the design failures, Run time).
 
 ## Status
 

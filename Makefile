@@ -2,9 +2,9 @@ PYTHON ?= .venv/bin/python
 JOBS ?= $(shell nproc)
 CONFIGS = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all venv channel tables test signoff check lane drift logic results plots crossed clean
+.PHONY: all venv channel layout tables test signoff check lane drift logic results plots crossed clean
 
-all: channel
+all: channel layout
 
 venv: .venv/.done
 .venv/.done: requirements.txt
@@ -15,6 +15,11 @@ venv: .venv/.done
 channel: build/channel/channel.sp build/channel/ladder.sp
 build/channel/channel.sp build/channel/ladder.sp &: koltap/channel.py | venv
 	$(PYTHON) -m koltap.channel --out build/channel --plot doc/plots/channel_loss.png
+
+layout: build/layout/delay_section.gds
+build/layout/delay_section.gds: layout/delay_section.py | venv
+	@mkdir -p $(@D)
+	$(PYTHON) layout/delay_section.py $@
 
 tables: | venv
 	PATH="$(CURDIR)/.venv/bin:$$PATH" signoff sim tables/sizing.toml sizing

@@ -1,5 +1,4 @@
 delay section range over the whole control voltage
-.include $ROOT/circuits/top/delay_section.sp
 
 * The kit varactor's charge overflows cosh when gmin stepping swings a node by kilovolts, so
 * the operating point gets more Newton steps and falls back on source stepping instead.

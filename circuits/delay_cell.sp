@@ -7,7 +7,6 @@
 xrcm vdd top vss sky130_fd_pr__res_high_po w=2 l=7  $ 1.3 kohm
 xrlp top outp vss sky130_fd_pr__res_high_po w=1 l=5.05  $ 2.0 kohm, 0.29 V of full swing at 145 uA
 xrln top outn vss sky130_fd_pr__res_high_po w=1 l=5.05
-cw_top top vss 2f  $ wire
 
 * PAIR
 xm1 outn inp sp vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58  $ small gate, the next cell's load is mostly varactor
@@ -16,8 +15,6 @@ xm2 outp inn sn vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 ad=0.87 as=0.87 pd=6.
 * SPLIT TAIL
 xtp sp nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 m=4 mult=4 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ four bias units a side
 xtn sn nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 m=4 mult=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-cw_sp sp vss 1f  $ wire
-cw_sn sn vss 1f  $ wire
 
 * DEGENERATION
 * The resistor lowers the DC gain by about 30 % and the capacitor returns it above the zero
@@ -37,6 +34,4 @@ xcs sp sn sky130_fd_pr__cap_mim_m3_1 w=6.5 l=6.5  $ 85 fF
 * lane's Newton steps and voids the run, so a plain pfet serves as the MOS varactor.
 xvp vctrl outp vctrl vctrl sky130_fd_pr__pfet_01v8 w=9.2 l=0.5 ad=2.67 as=2.67 pd=18.98 ps=18.98  $ section 774 to 279 ps at tt, 663 ps slow end at ff_cold
 xvn vctrl outn vctrl vctrl sky130_fd_pr__pfet_01v8 w=9.2 l=0.5 ad=2.67 as=2.67 pd=18.98 ps=18.98
-cw_outp outp vss 3f  $ wire
-cw_outn outn vss 3f  $ wire
 .ends

@@ -321,6 +321,10 @@ Blocks
      - lvt pair W 3 L 0.15, 2 kohm loads, split tail of four bias units a side with 1.2 kohm and
        85 fF between the sources (zero near 1.56 GHz), pfet varactors W 9.2 L 0.5 on Vctrl; twelve
        cells a section
+   * - ``delay_section``
+     - inp inn outp outn vctrl nbias vdd vss
+     - twelve ``delay_cell`` in a row with no wire estimates, since its wiring will come from the
+       extracted layout
    * - ``cgm_bias``
      - nbias ibias vdd vss
      - a replica cell with the same degeneration, servoed to unity gain on the load's poly type
@@ -361,9 +365,9 @@ Blocks
 
 Bias inputs named ``ibias`` take 20 uA from the chip's reference, which the benches supply as an ideal
 current source. It is the only ideal source at the IP's boundary. The levels above the leaves are
-``delay_section`` (twelve cells), ``delay_line`` (two sections and an 84 fF pad on the post output),
-``clock_section`` (twenty-nine cells, the first fed crossed, and the trim), ``dll_replica``, ``rx_bit``, ``tx_driver`` and
-``tx_bit`` in ``circuits/top``. The lane and the block runs write merged copies of the driver leg
+``delay_line`` (two sections and an 84 fF pad on the post output), ``clock_section`` (twenty-nine
+cells with 3 fF of estimated wire on each output, the first fed crossed, and the trim), ``dll_replica``,
+``rx_bit``, ``tx_driver`` and ``tx_bit`` in ``circuits/top``. The lane and the block runs write merged copies of the driver leg
 cells (every element at m=6 or m=4), because ngspice drops an instance m= on a kit subcircuit.
 
 Delay loop

@@ -1,10 +1,7 @@
 """Deck lines shared by the lane, the block runs and the model's benches."""
 
-from pathlib import Path
+from koltap import delay_loop, prbs
 
-from koltap import prbs
-
-ROOT = Path(__file__).resolve().parent.parent
 UI = 500e-12
 EDGE = 80e-12  # DRAM bench driver
 BENCH_CLOCK_EDGE = 50e-12
@@ -64,11 +61,8 @@ def bench_clock(name, period, delay, edge=BENCH_CLOCK_EDGE):
 
 
 def cml_nodeset(instance, level, vdd):
-    text = (ROOT / "circuits" / "top" / f"{level}.sp").read_text()
-    nodes = sorted({word for line in text.splitlines() if line.split() and line.split()[-1] == "delay_cell"
-                    for word in line.split()[1:5] if word not in ("inp", "inn", "outp", "outn")})
-    if not nodes:
-        raise RuntimeError(f"{level} holds no delay_cell")
+    nodes = sorted({word for words in delay_loop.cell_instances(level)
+                    for word in words[1:5] if word not in ("inp", "inn", "outp", "outn")})
     return ".nodeset " + " ".join(f"v({instance}.{node})={vdd - 0.4:.3f}" for node in nodes)
 
 

@@ -7,7 +7,8 @@ from pathlib import Path
 from koltap import measure_delay, ngspice, prbs
 
 ROOT = Path(__file__).resolve().parents[1]
-LEVELS = [ROOT / "circuits/top/delay_section.sp", ROOT / "circuits/top/delay_loop.sp"]
+SECTION = ROOT / "circuits/delay_section.sp"
+LEVELS = [ROOT / "circuits/top/delay_line.sp", ROOT / "circuits/top/delay_loop.sp"]
 
 UI = 500e-12
 PERIOD = 2e-9
@@ -57,17 +58,39 @@ STATE_NODES = ["xloop.xpd.op", "xloop.xpd.on", "xloop.xpd.da", "xloop.xpd.db", "
                "xloop.xfilter.vz"]
 
 
+def cell_instances(level):
+    """Instance lines, split into words, of the delay cells that a netlist level places. A cell may be
+    placed through a subcircuit of the same file that holds exactly one delay_cell, as the clock
+    section's clock_cell does."""
+    bodies = {}
+    name = None
+    for line in Path(level).read_text().splitlines():
+        words = line.split()
+        if not words or words[0].startswith(("*", "+")):
+            continue
+        if words[0].lower() == ".subckt":
+            name = words[1]
+            bodies[name] = []
+        elif words[0].lower() == ".ends":
+            name = None
+        elif name is not None and words[0][0].lower() == "x":
+            bodies[name].append(words)
+    wrappers = {block for block, body in bodies.items() if [words[-1] for words in body].count("delay_cell") == 1}
+    placed = {words[-1] for body in bodies.values() for words in body}
+    instances = [words for block, body in bodies.items() if block not in placed for words in body
+                 if words[-1] == "delay_cell" or words[-1] in wrappers]
+    if not instances:
+        raise RuntimeError(f"{level} holds no delay_cell")
+    return instances
+
+
 def cells_in(level):
     """The delay cells that a netlist level places."""
-    text = Path(level).read_text()
-    count = sum(1 for line in text.splitlines() if line.split() and line.split()[-1] == "delay_cell")
-    if not count:
-        raise RuntimeError(f"{level} holds no delay_cell")
-    return count
+    return len(cell_instances(level))
 
 
 def _cells_per_section():
-    return cells_in(LEVELS[0])
+    return cells_in(SECTION)
 
 
 def _nodeset(section, outputs, level):

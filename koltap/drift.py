@@ -13,7 +13,7 @@ from koltap.deck import CODES, UI, ckb_loads, clock_path, cml_nodeset, code_line
 
 ROOT = Path(__file__).resolve().parent.parent
 TEMPERATURES = {"cold": -40.0, "hot": 125.0}
-LEVELS = ["delay_section", "clock_section", "tx_bit"]
+LEVELS = ["delay_line", "clock_section", "tx_bit"]
 OPTIONS = ".option klu"
 JOBS = 2                     # one worker for each temperature
 PERIOD = 2 * UI              # WCK
@@ -97,7 +97,7 @@ def deck(vdd, header, hold, folder):
 
     # The varactor model overflows in the first Newton steps from zero, so the CML nodes start at their common mode
     lines += [cml_nodeset(instance, level, vdd) for instance, level in
-              (("xline.xsec1", "delay_section"), ("xline.xsec2", "delay_section"), ("xcsec", "clock_section"))]
+              (("xline.xsec1", delay_loop.SECTION), ("xline.xsec2", delay_loop.SECTION), ("xcsec", delay_loop.CLOCK_SECTION))]
     lines += [".nodeset " + " ".join(f"v({node})={vdd - 0.4:.3f}" for node in
                                      ("prep", "pren", "mainp", "mainn", "postp", "postn", "crxp", "crxn", "csecp", "csecn"))]
 

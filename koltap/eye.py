@@ -5,7 +5,7 @@ import numpy
 from koltap import channel, deck, fir, ngspice, write
 
 ROOT = Path(__file__).resolve().parents[1]
-LEVELS = ["delay_section", "clock_section", "rx_bit", "tx_bit"]
+LEVELS = ["delay_line", "clock_section", "rx_bit", "tx_bit"]
 UI = deck.UI
 EDGE = deck.EDGE
 DRIVER_OHM = 40.0

@@ -8,7 +8,7 @@ import numpy
 from koltap import delay_loop, measure_delay, ngspice
 
 ROOT = Path(__file__).resolve().parents[1]
-LEVELS = [ROOT / "circuits/top/delay_section.sp", ROOT / "circuits/top/clock_section.sp",
+LEVELS = [ROOT / "circuits/top/delay_line.sp", ROOT / "circuits/top/clock_section.sp",
           ROOT / "circuits/top/rx_bit.sp"]
 PERIOD = 2e-9  # bench clock of the delay loop
 SETTLE = 4e-9
@@ -57,11 +57,8 @@ def read_table(path, names):
 
 
 def _inner_nodes(level, instance):
-    nodes = []
-    for line in level.read_text().splitlines():
-        words = line.split()
-        if len(words) > 4 and words[-1] == "delay_cell":
-            nodes += [f"{instance}.{node}" for node in words[3:5] if node not in ("outp", "outn")]
+    nodes = [f"{instance}.{node}" for words in delay_loop.cell_instances(level) for node in words[3:5]
+             if node not in ("outp", "outn")]
     if not nodes:
         raise RuntimeError(f"{level} holds no delay_cell between its ports")
     return nodes
@@ -70,7 +67,7 @@ def _inner_nodes(level, instance):
 def receive_bit(vdd, vctrl, codes, pad, start=None):
     """The receive bit with its bias, static inputs and codes, its DQ input on 'pad' and vctrl held."""
     common_mode = vdd - 0.4
-    sections = _inner_nodes(LEVELS[0], "xrx.xline.xsec1") + _inner_nodes(LEVELS[0], "xrx.xline.xsec2")
+    sections = _inner_nodes(delay_loop.SECTION, "xrx.xline.xsec1") + _inner_nodes(delay_loop.SECTION, "xrx.xline.xsec2")
     sections += _inner_nodes(LEVELS[1], "xrx.xcsec")
     sections += ["xrx.prep", "xrx.pren", "xrx.mainp", "xrx.mainn", "xrx.postp", "xrx.postn"]
     sources = []

@@ -24,7 +24,7 @@ WCK_SOURCE_RISE = trim.WCK_RISE  # middle of the first rising WCK_T edge in the 
 CHAIN = 8.5e-9                 # end of a bit at the DQ pad to the word clock edge that takes it, slowest corner
 AGGRESSOR_SHIFTS = (42, 85)    # the neighbours carry the same PRBS7 on other phases
 DRAM_START = 0.3e-9            # first DQ edge at the DRAM bench
-READ_LEVELS = ["delay_section", "clock_section", "rx_bit", "tx_bit"]
+READ_LEVELS = ["delay_line", "clock_section", "rx_bit", "tx_bit"]
 OPTIONS = ".option klu"
 JOBS = 6                       # the lock, then the four trim parts beside the block and aperture runs or the ZQ search
 # In bench model the trim parts are the longest runs after the lock, so its block runs yield the CPU to
@@ -163,7 +163,8 @@ def read_deck(part, codes, hold, folder, vdd, flight):
 
     # The varactor model overflows in the first Newton steps from zero, so the CML nodes start at their common mode
     deck += [cml_nodeset(instance, level, vdd) for instance, level in
-             (("xrx.xline.xsec1", "delay_section"), ("xrx.xline.xsec2", "delay_section"), ("xrx.xcsec", "clock_section"))]
+             (("xrx.xline.xsec1", delay_loop.SECTION), ("xrx.xline.xsec2", delay_loop.SECTION),
+              ("xrx.xcsec", delay_loop.CLOCK_SECTION))]
     deck += [".nodeset " + " ".join(f"v(xrx.{node})=" + "{vdd-0.4}" for node in
                                     ("prep", "pren", "mainp", "mainn", "postp", "postn", "crxp", "crxn", "csecp", "csecn"))]
 

@@ -419,6 +419,44 @@ def figures_table(bench, figures, corners):
     return "\n".join(lines) + "\n"
 
 
+# DRAWN SECTION
+
+DRAWN_CHECKS = ["drc", "lvs", "pex", "faults"]
+DRAWN_FIGURES = ["delay_section.area_um2", "delay_section.wiring_fF"]
+
+
+def drawn_table(report, values, corners, rows, commit):
+    """The drawn section's checks, layout figures and rows, from the whole run of its own configuration."""
+    items = {item["name"]: item for item in report["checks"]["spec"]["items"]}
+    notes = report["checks"]["spec"]["notes"]
+    lines = ["Drawn delay section", "-------------------", "",
+             f"From the report of one whole ``signoff run`` of {report['name']} at commit {commit}, with the "
+             f"verdict {report['verdict']}. Its figures are from the extracted layout.", "",
+             ".. list-table::", "   :header-rows: 1", "", "   * - Check", "     - Status", "     - Result"]
+    for name in DRAWN_CHECKS:
+        check = report["checks"].get(name)
+        if not check or not check.get("items"):
+            raise RuntimeError(f"the report of {report['name']} has no {name} check with items")
+        text = "; ".join(f"{item['name']}: {item.get('text', '')}" for item in check["items"])
+        lines += [f"   * - {name}", f"     - {check['status']}", f"     - {text}".rstrip()]
+    measured = {}
+    for check in report["checks"].values():
+        measured.update(check.get("figures", {}))
+    lines += ["", ".. list-table::", "   :header-rows: 1", "", "   * - Figure", "     - Value"]
+    for name in DRAWN_FIGURES:
+        if name not in measured:
+            raise RuntimeError(f"the report of {report['name']} has no figure {name}")
+        lines += [f"   * - {name}", f"     - {measured[name]['value']:.4g}"]
+    lines += ["", ".. list-table::", "   :header-rows: 1", "",
+              *[f"   {'*' if i == 0 else ' '} - {cell}" for i, cell in
+                enumerate(["Row", "Limit", "Unit", *corners, "Status"])]]
+    for row in rows:
+        cells = [row["name"], limit(row), row.get("unit", ""), *figures(values.get(row["name"], []), corners),
+                 status(row, items, notes)]
+        lines += [f"   * - {cells[0]}", *[f"     - {cell}".rstrip() for cell in cells[1:]]]
+    return "\n".join(lines) + "\n"
+
+
 def git_commit(root, inputs):
     def git(*arguments):
         return subprocess.run(["git", *arguments], cwd=root, capture_output=True, text=True)
@@ -438,6 +476,8 @@ def main(arguments):
     parser.add_argument("--config", default="signoff/koltap.toml")
     parser.add_argument("--out", default="doc/results.rst")
     parser.add_argument("--readme", default="README.md")
+    parser.add_argument("--drawn-report", default="build/signoff/delay_section/report.json")
+    parser.add_argument("--drawn-config", default="signoff/delay_section.toml")
     options = parser.parse_args(arguments)
 
     report_path = ROOT / options.report
@@ -455,6 +495,12 @@ def main(arguments):
     for bench in FIGURE_BENCHES:
         held = bench_corners(bench, rows, corners)
         text += "\n" + figures_table(bench, printed_figures(report_path.parent / "spec", bench, held), held)
+    drawn_path = ROOT / options.drawn_report
+    drawn = read_report(drawn_path)
+    check_inputs(drawn.get("inputs", {}), ROOT)
+    drawn_corners, drawn_rows = load_config(options.drawn_config, ROOT)
+    text += "\n" + drawn_table(drawn, read_values(drawn_path.parent / "spec" / "values.csv"), drawn_corners,
+                               drawn_rows, git_commit(ROOT, drawn.get("inputs", {})))
     (ROOT / options.out).write_text(text)
     readme = ROOT / options.readme
     table = summary(report, values, corners, rows, included_rows(options.config, ROOT), commit)

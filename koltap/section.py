@@ -7,7 +7,7 @@ import numpy
 from koltap import delay_loop, measure_delay, ngspice
 
 ROOT = Path(__file__).resolve().parents[1]
-LEVEL = ROOT / "circuits/top/delay_section.sp"
+LEVEL = ROOT / "circuits/top/delay_line.sp"
 
 TARGET = 500e-12  # section phase delay at lock
 F_CLOCK = 500e6  # the loop's bench clock
@@ -103,7 +103,7 @@ def _bus(name, code, vdd):
 
 
 def _cells():
-    return delay_loop.cells_in(LEVEL)
+    return delay_loop.cells_in(delay_loop.SECTION)
 
 
 def deck(vdd, vctrls, full):

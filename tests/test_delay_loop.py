@@ -219,7 +219,16 @@ def test_cells_in_counts_delay_cell_instances(tmp_path):
     level.write_text(".subckt two a b\nx1 a b c d v n vdd vss delay_cell\nx2 c d e f v n vdd vss delay_cell\n"
                      "xd vdd e t vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15\n.ends\n")
     assert delay_loop.cells_in(level) == 2
+    assert delay_loop.cells_in(delay_loop.SECTION) == 12
     assert delay_loop.cells_in(delay_loop.CLOCK_SECTION) == 29
+
+
+def test_cells_in_counts_cells_placed_through_a_local_subcircuit(tmp_path):
+    level = tmp_path / "wrapped.sp"
+    level.write_text(".subckt wired a b c d v n vdd vss\nxcell a b c d v n vdd vss delay_cell\ncw c vss 3f\n.ends\n"
+                     ".subckt two a b\nx1 a b c d v n vdd vss wired\nx2 c d e f v n vdd vss wired\n.ends\n")
+    assert delay_loop.cells_in(level) == 2
+    assert [words[0] for words in delay_loop.cell_instances(level)] == ["x1", "x2"]
 
 
 def test_cells_in_fails_on_a_level_without_cells(tmp_path):

@@ -283,3 +283,37 @@ def test_block_seconds_need_every_run(tmp_path):
     (tmp_path / "model" / "tt" / "command.log").write_text("lock_cpu_s = 60\nblocks_cpu_s = 100\ncpu_s = 900\n")
     with pytest.raises(RuntimeError, match="aperture_cpu_s"):
         results.block_seconds(tmp_path, ["tt"])
+
+
+def drawn_report(lvs="pass", figures=True):
+    spec = {"status": "pass", "notes": [], "items": [{"name": "section_lock_margin", "status": "pass"}]}
+    checks = {name: {"status": "pass", "items": [{"name": "delay_section", "status": "pass", "text": "no violation"}],
+                     "figures": {}} for name in results.DRAWN_CHECKS}
+    checks["lvs"]["status"] = lvs
+    if figures:
+        checks["lvs"]["figures"] = {"delay_section.area_um2": {"value": 6051.3}}
+        checks["pex"]["figures"] = {"delay_section.wiring_fF": {"value": 482.4}}
+    checks["spec"] = spec
+    return {"name": "delay_section", "verdict": "PASS", "not_run": [], "checks": checks}
+
+
+DRAWN_ROWS = [{"name": "section_lock_margin", "figure": "section_drawn.lock_margin_ps", "min": 100, "unit": "ps"}]
+
+
+def test_drawn_table_holds_checks_figures_and_rows_by_corner():
+    values = {"section_lock_margin": [("ss_hot", 180.5, "layout"), ("tt", 243.1, "layout")]}
+    text = results.drawn_table(drawn_report(lvs="fail"), values, ["tt", "ss_hot"], DRAWN_ROWS, "0123456789ab")
+    assert "   * - lvs\n     - fail\n" in text
+    assert "   * - delay_section.area_um2\n     - 6051\n" in text
+    assert "   * - delay_section.wiring_fF\n     - 482.4\n" in text
+    assert text.endswith("   * - section_lock_margin\n     - at least 100\n     - ps\n     - 243.1\n     - 180.5\n"
+                         "     - met\n")
+
+
+def test_drawn_table_fails_without_a_figure_or_a_check():
+    with pytest.raises(RuntimeError, match="wiring_fF|area_um2"):
+        results.drawn_table(drawn_report(figures=False), {}, ["tt"], DRAWN_ROWS, "0123456789ab")
+    report = drawn_report()
+    del report["checks"]["drc"]
+    with pytest.raises(RuntimeError, match="drc"):
+        results.drawn_table(report, {}, ["tt"], DRAWN_ROWS, "0123456789ab")

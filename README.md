@@ -154,7 +154,7 @@ tables.
 | folder | content |
 |---|---|
 | `circuits/` | one leaf block a file, kit devices only |
-| `circuits/top/` | levels above the leaves: delay and clock sections, the replica loop, the receive and transmit bits |
+| `circuits/top/` | levels above the leaves: delay line, clock section, the replica loop, the receive and transmit bits |
 | `rtl/` | the byte-lane logic, one SystemVerilog module a file |
 | `benches/` | ngspice decks run by `signoff` |
 | `koltap/` | Python: sizing sweep, channel model, lane and bench scripts, measurement code |

@@ -58,10 +58,13 @@ logic: | venv
 results: | venv
 	$(PYTHON) -m koltap.results --report build/signoff/koltap/report.json --out doc/results.rst
 
-# The model's statistical eye and bathtub, and the logic's training trace on the model, at ss_cold from the same whole run
-plots: | venv
+# The model's statistical eye and bathtub, and the logic's training trace on the model, at ss_cold from the same whole run,
+# and the drawn section through the Python that has KLayout's module, named by PYTHON_EXE
+plots: layout | venv
 	$(PYTHON) -m koltap.model_plots build/signoff/koltap/spec/model/ss_cold/blocks.json doc/plots model_ss_cold_
 	$(PYTHON) -m koltap.training_plot build/signoff/koltap/spec/model/ss_cold/logic/trace.json doc/plots/training_ss_cold.png --bit 0
+	@test -n "$(PYTHON_EXE)" || { echo "PYTHON_EXE must name a Python with the klayout module" >&2; exit 1; }
+	$(PYTHON_EXE) layout/plot.py build/layout/delay_section.gds doc/plots/layout_delay_section.png
 
 # Crossed corners, outside CI. Each bench runs once a corner, and every run is kept even when one fails.
 CROSSED_BENCHES ?= vref slicer sampler_res serialiser zq_range impedance swing_ref_dc

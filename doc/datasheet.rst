@@ -9,8 +9,9 @@ writes through calibrated 240 ohm legs.
 Every figure of the specification's rows and of our own rows is in the generated results table
 ("Results", ``doc/results.rst``), written by ``python -m koltap.results`` from the report of one whole
 ``signoff run`` and naming its commit. This page describes the design and cites that table by row
-name. Figures that appear here and not there name their own run. Every figure is from the schematic
-with junction areas and estimated wire loads, since nothing is drawn or extracted yet. Corners are
+name. Figures that appear here and not there name their own run. The delay section, both in the
+tapped line and in the loop's replica, is simulated as extracted from its layout. Every other block is
+the schematic with junction areas and estimated wire loads. Corners are
 those of the specification: tt (1.80 V, 27 C), ss_hot (1.71 V, 125 C), ss_cold (1.71 V, -40 C) and
 ff_cold (1.89 V, -40 C), with poly and MIM at their high corner for ss and low corner for ff.
 
@@ -323,8 +324,8 @@ Blocks
        cells a section
    * - ``delay_section``
      - inp inn outp outn vctrl nbias vdd vss
-     - twelve ``delay_cell`` in a row with no wire estimates, since its wiring will come from the
-       extracted layout
+     - twelve ``delay_cell`` in a row, drawn (see Drawn delay section), with no wire estimates in its
+       schematic
    * - ``cgm_bias``
      - nbias ibias vdd vss
      - a replica cell with the same degeneration, servoed to unity gain on the load's poly type
@@ -369,6 +370,40 @@ current source. It is the only ideal source at the IP's boundary. The levels abo
 cells with 3 fF of estimated wire on each output, the first fed crossed, and the trim), ``dll_replica``,
 ``rx_bit``, ``tx_driver`` and ``tx_bit`` in ``circuits/top``. The lane and the block runs write merged copies of the driver leg
 cells (every element at m=6 or m=4), because ngspice drops an instance m= on a kit subcircuit.
+
+Drawn delay section
+-------------------
+
+``layout/delay_section.py`` draws the section with gdstk, and ``make layout`` writes
+``build/layout/delay_section.gds``. The twelve cells sit side by side at a 9.4 um pitch, each mirrored
+about its own centre, with the signal running left to right. From the vss rail up, every cell holds its
+two tails (four W 2 um diffusions a side under one gate), the degeneration resistor lying across the
+cell between the two sources, the input pair, four met2 tracks, the varactors in an n-well strip on
+Vctrl, the vdd rail and the three load resistors, whose upper heads are strapped together. The 85 fF
+MIM sits over the tails on met3 and met4, with its top plate on sp.
+
+- Matching. The two halves of every device are mirror images about the cell centre, so the pair, the
+  tails, the loads and the varactors match by symmetry. Odd cells take their positive input on the right
+  half, so a cell's outputs run to the next cell's inputs on two tracks of equal length (within 1.8 um),
+  and the MIM's top plate alternates sides.
+- Wiring. A cell's outputs leave on the tracks of its own parity and the next cell's inputs arrive on
+  the other pair, so that no two tracks of one height overlap. The drain line climbs from the pair to
+  its load on met1, beside the varactor and not between its contacts on Vctrl.
+- Taps. A p-tap strip lies under the vss rail, with p-taps beside every pair on met1 straps between the
+  cells, and an n-tap strip ties the varactor well to Vctrl.
+- Room for the replica gain loop. The drawn outline keeps a 12 um strip free above the loads, across the
+  section's width, for the amplitude detectors that the gain loop around the replica section will need.
+
+``signoff/delay_section.toml`` judges the section alone: Magic's full rules and the kit's KLayout deck,
+netgen LVS against ``circuits/delay_section.sp`` and ``circuits/delay_cell.sp``, extraction of the
+capacitance, and row ``section_lock_margin`` on bench ``section_drawn`` at the four corners. That bench
+chains two extracted sections, biases the tails from an ideal 72.5 uA reference through a diode of
+one side's size, and measures from the first cell's output of section 1 to that of section 2. The
+checks, the block's area (``delay_section.area_um2``), its wiring capacitance
+(``delay_section.wiring_fF``) and the row are in the results table, section "Drawn delay section". Its
+layout fault draws the varactor gates without their mcon, and LVS finds the open gates.
+
+.. image:: plots/layout_delay_section.png
 
 Delay loop
 ----------

@@ -709,6 +709,34 @@ Lane
   closes at tt, ss_hot and ff_cold (0.188, 0.184 and 0 UI against 0.25), so row ``read_eye_width``
   catches it.
 
+Drawn delay section
+-------------------
+
+These notes are from single-corner runs while drawing, on the layout as it then stood, before the
+whole run that the results table names.
+
+- The first drawing put each side's four bias units into one diffusion of W 8 um. Extracted, the
+  section's DC gain read 1.71 at tt (bench ``section``) against 0.85 to 1.15, about 1.046 a cell. The
+  kit bins a W 8 um device apart from a W 2 um one, and at the same gate voltage it carried more
+  current than the four W 2 um units that the constant-gm bias copies in its replica cell. Each side
+  is now four W 2 um diffusions under one gate, as in the schematic, and the gain reads 1.025 at tt.
+  The extracted line has 72 more MOSFETs a section than with one diffusion, since Magic gives each
+  diffusion its own device.
+- With the varactor gate on the drain line, the line ran 9.2 um between the varactor's source and
+  drain contacts, which are on Vctrl. Each cell output carried 7.2 to 7.4 fF of wiring, 3.2 to 3.3 fF of
+  it to Vctrl, against the 3 fF that the schematic estimated. The section range bench gave 827 ps at
+  Vctrl = 0 and 344 ps at Vctrl = VDD at tt (776 and 279 ps on the schematic with its estimates). The
+  varactor now sits 1.36 um beside the drain line, which reaches its gate through a short met1 jog.
+  The outputs carry 6.2 to 6.4 fF and the bench gives 803 and 326 ps.
+- The first row of the section's own configuration held its delay at Vctrl = 0 to at least 650 ps, the
+  slow end of the specification's tuning range. Alone, the section is biased from a fixed 72.5 uA
+  reference through a diode, because the constant-gm bias is still a schematic and a row of that
+  configuration must run on drawn blocks only. With that bias the delay read 636 ps at ff_cold, where
+  the constant-gm bias lowers the current and slows the cells. The configuration's row now holds the
+  500 ps lock at least 100 ps inside the range from Vctrl = 0 to VDD. The specification's range rows
+  stay in the bit's configuration, on bench ``delay_loop_range`` with the constant-gm bias and the
+  extracted section.
+
 Run time
 --------
 

@@ -153,7 +153,29 @@ def figures(records, corners):
     return cells
 
 
-def source(row, records):
+def drawn_benches(path, root):
+    """Benches whose netlist holds a drawn cell: a command bench that lists one, or a deck that places one.
+    signoff calls such a netlist the schematic while any of its other cells is one."""
+    data = tomllib.loads((Path(root) / path).read_text())
+    drawn = {cell["name"] for cell in data.get("cell", []) if cell.get("layout")}
+    benches = set()
+    for bench in data.get("bench", []):
+        if "cell" in bench:
+            placed = set(bench["cell"])
+        elif "deck" in bench:
+            deck = Path(root) / bench["deck"]
+            if not deck.is_file():
+                raise RuntimeError(f"no deck {deck} for bench {bench['name']}")
+            placed = {line.split()[-1] for line in deck.read_text().splitlines()
+                      if line.split() and line.split()[0][0].lower() == "x"}
+        else:
+            placed = set()
+        if placed & drawn:
+            benches.add(bench["name"])
+    return benches
+
+
+def source(row, records, drawn=frozenset()):
     if row["figure"] in MODEL_FIGURES:
         return "model"
     bench = row["figure"].split(".")[0]
@@ -161,10 +183,12 @@ def source(row, records):
     # Benches with no cell of the bit report their netlist as configured
     if netlists == {"configured"} and bench in CONFIGURED_SOURCES:
         return CONFIGURED_SOURCES[bench]
+    if netlists == {"schematic"} and bench in drawn:
+        return "schematic, delay sections extracted"
     return ", ".join(sorted(netlists))
 
 
-def render(report, values, corners, rows, commit):
+def render(report, values, corners, rows, commit, drawn=frozenset()):
     items = {item["name"]: item for item in report["checks"]["spec"]["items"]}
     notes = report["checks"]["spec"]["notes"]
     seconds = sum(check.get("seconds", 0) for check in report["checks"].values())
@@ -180,7 +204,7 @@ def render(report, values, corners, rows, commit):
     for row in rows:
         records = values.get(row["name"], [])
         table.append([row["name"], limit(row), row.get("unit", ""), *figures(records, corners),
-                      status(row, items, notes), source(row, records)])
+                      status(row, items, notes), source(row, records, drawn)])
     for cells in table:
         lines.append(f"   * - {cells[0]}")
         lines += [f"     - {cell}".rstrip() for cell in cells[1:]]
@@ -193,13 +217,13 @@ README_START = "<!-- results: written by python -m koltap.results from the run i
 README_END = "<!-- end of results -->"
 
 
-def summary(report, values, corners, rows, names, commit):
+def summary(report, values, corners, rows, names, commit, drawn=frozenset()):
     """The specification's rows by corner as a Markdown table, for the README."""
     items = {item["name"]: item for item in report["checks"]["spec"]["items"]}
     notes = report["checks"]["spec"]["notes"]
     lines = [f"Figures of the whole `signoff run` of {report['name']} at commit {commit} (verdict {report['verdict']}), "
              "one column a corner, with the range over the mismatch samples where a row has them. "
-             "The source column says whether a figure comes from the model or the schematic.", "",
+             "The source column says whether a figure comes from the model, the schematic or the extracted layout.", "",
              "| Row | Limit | " + " | ".join(corners) + " | Status | Source |",
              "|---|---|" + "---|" * len(corners) + "---|---|"]
     chosen = [row for row in rows if row["name"] in names]
@@ -209,7 +233,7 @@ def summary(report, values, corners, rows, names, commit):
         records = values.get(row["name"], [])
         unit = f" {row['unit']}" if row.get("unit") else ""
         cells = [row["name"], limit(row) + unit, *figures(records, corners), status(row, items, notes),
-                 source(row, records) or "none"]
+                 source(row, records, drawn) or "none"]
         lines.append("| " + " | ".join(cell or " " for cell in cells) + " |")
     return "\n".join(lines) + "\n"
 
@@ -486,7 +510,8 @@ def main(arguments):
     check_inputs(report.get("inputs", {}), ROOT)
     corners, rows = load_config(options.config, ROOT)
     commit = git_commit(ROOT, report.get("inputs", {}))
-    text = render(report, values, corners, rows, commit)
+    drawn = drawn_benches(options.config, ROOT)
+    text = render(report, values, corners, rows, commit, drawn)
     runs = run_times(report_path.parent / "spec")
     text += "\n" + times_table(runs, corners)
     ratio = machine_ratio(runs)
@@ -503,7 +528,7 @@ def main(arguments):
                                drawn_rows, git_commit(ROOT, drawn.get("inputs", {})))
     (ROOT / options.out).write_text(text)
     readme = ROOT / options.readme
-    table = summary(report, values, corners, rows, included_rows(options.config, ROOT), commit)
+    table = summary(report, values, corners, rows, included_rows(options.config, ROOT), commit, drawn)
     table += "\n" + budget_summary(budget_rows, ratio)
     readme.write_text(place_summary(readme.read_text(), table))
 

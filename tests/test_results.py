@@ -317,3 +317,30 @@ def test_drawn_table_fails_without_a_figure_or_a_check():
     del report["checks"]["drc"]
     with pytest.raises(RuntimeError, match="drc"):
         results.drawn_table(report, {}, ["tt"], DRAWN_ROWS, "0123456789ab")
+
+
+def test_benches_with_a_drawn_cell_are_labelled(tmp_path):
+    (tmp_path / "signoff").mkdir()
+    (tmp_path / "benches").mkdir()
+    (tmp_path / "benches" / "range.sp").write_text("range\nxsec a b c d v n vdd 0 delay_section\n.end\n")
+    (tmp_path / "benches" / "vref.sp").write_text("vref\nxvref vref vdd 0 vref_gen\n* delay_section\n.end\n")
+    (tmp_path / "signoff" / "bit.toml").write_text(
+        '[[cell]]\nname = "delay_section"\nlayout = "build/layout/delay_section.gds"\n'
+        '[[cell]]\nname = "delay_cell"\nlayout = ""\n'
+        '[[bench]]\nname = "fir"\ncommand = "x"\ncell = ["preamp", "delay_section"]\n'
+        '[[bench]]\nname = "slicer"\ncommand = "x"\ncell = ["delay_cell"]\n'
+        '[[bench]]\nname = "range"\ndeck = "benches/range.sp"\n'
+        '[[bench]]\nname = "vref"\ndeck = "benches/vref.sp"\n')
+    drawn = results.drawn_benches("signoff/bit.toml", tmp_path)
+    assert drawn == {"fir", "range"}
+    records = [("tt", 1.0, "schematic")]
+    assert results.source({"figure": "fir.boost_db"}, records, drawn) == "schematic, delay sections extracted"
+    assert results.source({"figure": "slicer.offset"}, records, drawn) == "schematic"
+    assert results.source({"figure": "model.read_eye_width_ui"}, records, drawn) == "model"
+
+
+def test_drawn_benches_fail_without_their_deck(tmp_path):
+    (tmp_path / "signoff").mkdir()
+    (tmp_path / "signoff" / "bit.toml").write_text('[[bench]]\nname = "range"\ndeck = "benches/range.sp"\n')
+    with pytest.raises(RuntimeError, match="no deck"):
+        results.drawn_benches("signoff/bit.toml", tmp_path)

@@ -29,7 +29,9 @@ to the deserialiser outputs, with every bit compared with those sent.
         + ZQ search, offset search, read training of the shared trim, sequencer, registers -> codes to every bit
 ```
 
-A section is twelve CML cells with capacitive source degeneration and pfet varactors on Vctrl. The
+A section is twelve CML cells with capacitive source degeneration and pfet varactors on Vctrl. It is
+drawn by a gdstk script (`layout/delay_section.py`), checked in Magic, KLayout and netgen, and
+simulated as extracted in the line and in the loop's replica. The
 clock stays CML through a section of the same cells and a tap-select interpolator, and is converted to
 CMOS by one stage on the cells' constant-gm bias.
 
@@ -86,8 +88,11 @@ CPU budgets, in CPU minutes of the machine of the run on commit ae3be04; this ru
 <!-- end of results -->
 
 The table above and the full results table, `doc/results.rst`, are written by `python -m koltap.results`
-from the report of one whole `signoff run signoff/koltap.toml` and name the commit it ran on. Nothing is
-drawn yet, so every transistor figure is from the schematic with junction areas and estimated wire loads.
+from the report of one whole `signoff run signoff/koltap.toml` and name the commit it ran on. The two
+delay sections of the line and the loop's replica section are the netlist extracted from the drawn
+section. Every other block is the schematic with junction areas and estimated wire loads. The drawn
+section's own checks, area and wiring capacitance come from the whole run of
+`signoff/delay_section.toml` on the same commit (results table, section Drawn delay section).
 The rows of bench `model` are estimates of the NumPy model, built from block runs on the schematic at
 the lane's own lock, with 4 ps rms clock jitter, 2 mV rms input noise and the 20 mV 3-sigma raw slicer
 offset in the worse direction. A short transistor run proves no low error rate: the lane compares 127
@@ -121,7 +126,7 @@ code outside CI, which sets the read phase's retraining interval, and writes it 
 Benches `lane` and `model` each make their own lock, block, aperture and trim runs at their corner, and
 no bench keeps anything between runs or reads another's. The lane's channels are modal lossless T lines with lumped loss, and
 the RLGC ladder stays the reference of bench `channel`. Every row that is not met, and every part of the
-specification not built yet (the logic's OpenROAD flow, the drawn delay line, the write-side FFE), is
+specification not built yet (the logic's OpenROAD flow, the write-side FFE), is
 listed with its reason in `signoff/pending`, which CI prints.
 
 ## Sign-off
@@ -133,16 +138,17 @@ SIGNOFF OPEN, with every open item on the pending list.
 ## Use
 
 Two commands do all the set-up on a fresh machine with the tools of the `chip` machine kind (ngspice,
-Icarus, Yosys, OpenROAD, Magic, netgen and the SKY130 PDK under `PDK_ROOT`):
+Icarus, Yosys, OpenROAD, Magic, netgen, KLayout and the SKY130 PDK under `PDK_ROOT`):
 
 | command | what it does |
 |---|---|
 | `make lane` | builds the channel and runs the lane at the typical corner (`signoff sim ... lane --corner tt`) |
+| `make layout` | draws the delay section into `build/layout/delay_section.gds` (`make check` does it first) |
 | `make check` | the test command: the Python tests beside `signoff run` whole on every configuration in `signoff/`, then prints `signoff/pending`; it fails if either fails |
 | `make drift` | runs bench `drift` (the sampling instant against the eye centre at -40 and 125 C, one trim code) at tt, ss_cold and ff_cold outside CI (`tests/drift/koltap_drift.toml`) and writes its table in the datasheet (`doc/drift.rst`) |
 | `make logic` | runs the logic's cocotb bench and reset test on the model's tables, as bench `logic` does |
 | `make results` | writes `doc/results.rst` and the results table of this page from the report of the last whole run |
-| `make plots` | writes the model's statistical eye and bathtub and the logic's training trace at ss_cold from the same run to `doc/plots` |
+| `make plots` | writes the model's statistical eye and bathtub and the logic's training trace at ss_cold from the same run, and the drawn section through KLayout's Python (`PYTHON_EXE`), to `doc/plots` |
 | `make crossed` | runs chosen benches at crossed corners outside CI (`tests/crossed/koltap_crossed.toml`) |
 
 `.ci/run` creates the Python environment (numpy, scipy, scikit-rf, matplotlib, cocotb, gdstk and pytest
@@ -157,8 +163,9 @@ tables.
 | `circuits/top/` | levels above the leaves: delay line, clock section, the replica loop, the receive and transmit bits |
 | `rtl/` | the byte-lane logic, one SystemVerilog module a file |
 | `benches/` | ngspice decks run by `signoff` |
+| `layout/` | the delay section's gdstk script and the layout plot script |
 | `koltap/` | Python: sizing sweep, channel model, lane and bench scripts, measurement code |
 | `tables/` | generated gm/ID and varactor tables, with the configuration that makes them |
 | `tests/` | pytest tests of the measurement code and models; `tests/logic/` holds the logic's cocotb bench and its wrapper, `tests/cases/` the test inputs, including the model's tables of tt and ss_cold |
 | `doc/` | datasheet, register map, design review, design failures, sizing notes and plots |
-| `signoff/` | the sign-off configuration, the locked limits and the pending list |
+| `signoff/` | the sign-off configurations (the bit, and the drawn section alone), the locked limits and the pending list |

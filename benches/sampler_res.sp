@@ -26,11 +26,11 @@ cwck_pad_n wckn 0 200f
 xcrx wckp wckn crxp crxn ibias_crx vdd 0 clock_rx
 xcell1 crxp crxn a1 b1 vctrl nbias vdd 0 delay_cell
 xcell2 a1 b1 a2 b2 vctrl nbias vdd 0 delay_cell
-* The cells stand in for clock-section cells, so they carry its 3 fF output wire estimates.
-cw_a1 a1 0 3f  $ wire
-cw_b1 b1 0 3f
-cw_a2 a2 0 3f
-cw_b2 b2 0 3f
+* The cells stand in for clock-section cells, so they carry its 5 fF output wire estimates.
+cw_a1 a1 0 5f  $ wire
+cw_b1 b1 0 5f
+cw_a2 a2 0 5f
+cw_b2 b2 0 5f
 xbuf a2 b2 ck ckb nbias vdd 0 clock_buffer
 * The varactor model overflows in the first Newton steps from zero, so the CML nodes start at
 * their common mode.

@@ -52,6 +52,7 @@ meas tran fout1 when dout=0 fall=1 td=$&start_f1
 let delay_slow_ps = ((rout0-rin0)+(fout0-fin0))*0.5e12
 let delay_fast_ps = ((rout1-rin1)+(fout1-fin1))*0.5e12
 let lock_margin_ps = min(delay_slow_ps-500, 500-delay_fast_ps)
-print delay_slow_ps delay_fast_ps lock_margin_ps
+let tuning_ratio = delay_slow_ps/delay_fast_ps
+print delay_slow_ps delay_fast_ps lock_margin_ps tuning_ratio
 .endc
 .end

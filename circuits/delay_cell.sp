@@ -32,6 +32,6 @@ xcs sp sn sky130_fd_pr__cap_mim_m3_1 w=6.5 l=6.5  $ 85 fF
 * Accumulation-mode pfet: gate on the output, drain, source and well on vctrl, so a lower vctrl
 * accumulates the well and the cell gets slower. The kit's cap_var model overflows a cosh in the
 * lane's Newton steps and voids the run, so a plain pfet serves as the MOS varactor.
-xvp vctrl outp vctrl vctrl sky130_fd_pr__pfet_01v8 w=9.2 l=0.5 ad=2.67 as=2.67 pd=18.98 ps=18.98  $ section 774 to 279 ps at tt, 663 ps slow end at ff_cold
-xvn vctrl outn vctrl vctrl sky130_fd_pr__pfet_01v8 w=9.2 l=0.5 ad=2.67 as=2.67 pd=18.98 ps=18.98
+xvp vctrl outp vctrl vctrl sky130_fd_pr__pfet_01v8 w=8.9 l=0.5 ad=2.58 as=2.58 pd=18.38 ps=18.38  $ extracted section 781 to 312 ps at tt, 665 ps slow end at ff_cold, 889 ps at ss_hot
+xvn vctrl outn vctrl vctrl sky130_fd_pr__pfet_01v8 w=8.9 l=0.5 ad=2.58 as=2.58 pd=18.38 ps=18.38
 .ends

@@ -25,8 +25,8 @@ xcb tbias vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22  $ about 1 pF, 11 ns with the
 xrcm vdd top vss sky130_fd_pr__res_high_po w=2 l=7  $ the delay cell's load, so the output sits at the cells' common mode and swing
 xrlp top outp vss sky130_fd_pr__res_high_po w=1 l=5.05
 xrln top outn vss sky130_fd_pr__res_high_po w=1 l=5.05
-xvp vctrl outp vctrl vctrl sky130_fd_pr__pfet_01v8 w=9.2 l=0.5 ad=2.67 as=2.67 pd=18.98 ps=18.98  $ the cell's varactor, so the interpolator's own delay follows vctrl
-xvn vctrl outn vctrl vctrl sky130_fd_pr__pfet_01v8 w=9.2 l=0.5 ad=2.67 as=2.67 pd=18.98 ps=18.98
+xvp vctrl outp vctrl vctrl sky130_fd_pr__pfet_01v8 w=8.9 l=0.5 ad=2.58 as=2.58 pd=18.38 ps=18.38  $ the cell's varactor, so the interpolator's own delay follows vctrl
+xvn vctrl outn vctrl vctrl sky130_fd_pr__pfet_01v8 w=8.9 l=0.5 ad=2.58 as=2.58 pd=18.38 ps=18.38
 cw_top top vss 2f  $ wire
 cw_outp outp vss 6f  $ wire
 cw_outn outn vss 6f  $ wire

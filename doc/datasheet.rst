@@ -367,7 +367,7 @@ Blocks
 Bias inputs named ``ibias`` take 20 uA from the chip's reference, which the benches supply as an ideal
 current source. It is the only ideal source at the IP's boundary. The levels above the leaves are
 ``delay_line`` (two sections and an 84 fF pad on the post output), ``clock_section`` (twenty-nine
-cells with 3 fF of estimated wire on each output, the first fed crossed, and the trim), ``dll_replica``,
+cells with 5 fF of estimated wire on each output, as extracted on the drawn cell, the first fed crossed, and the trim), ``dll_replica``,
 ``rx_bit``, ``tx_driver`` and ``tx_bit`` in ``circuits/top``. The lane and the block runs write merged copies of the driver leg
 cells (every element at m=6 or m=4), because ngspice drops an instance m= on a kit subcircuit.
 
@@ -378,28 +378,31 @@ Drawn delay section
 ``build/layout/delay_section.gds``. The twelve cells sit side by side at a 9.4 um pitch, each mirrored
 about its own centre, with the signal running left to right. From the vss rail up, every cell holds its
 two tails (four W 2 um diffusions a side under one gate), the degeneration resistor lying across the
-cell between the two sources, the input pair, four met2 tracks, the varactors in an n-well strip on
-Vctrl, the vdd rail and the three load resistors, whose upper heads are strapped together. The 85 fF
-MIM sits over the tails on met3 and met4, with its top plate on sp.
+cell between the two sources, the input pair, four met2 tracks, the vdd rail, and a row with the three
+load resistors in the middle, whose upper heads are strapped together, and a varactor at each side. The
+85 fF MIM sits over the tails on met3 and met4, with its top plate on sp.
 
 - Matching. The two halves of every device are mirror images about the cell centre, so the pair, the
   tails, the loads and the varactors match by symmetry. Odd cells take their positive input on the right
   half, so a cell's outputs run to the next cell's inputs on two tracks of equal length (within 1.8 um),
   and the MIM's top plate alternates sides.
 - Wiring. A cell's outputs leave on the tracks of its own parity and the next cell's inputs arrive on
-  the other pair, so that no two tracks of one height overlap. The drain line climbs from the pair to
-  its load on met1, beside the varactor and not between its contacts on Vctrl.
+  the other pair, so that no two tracks of one height overlap. The drain line climbs 3.5 um on met1
+  from the pair to its load's lower head, where a met1 jog reaches the varactor gate beside it.
 - Taps. A p-tap strip lies under the vss rail, with p-taps beside every pair on met1 straps between the
-  cells, and an n-tap strip ties the varactor well to Vctrl.
-- Room for the replica gain loop. The drawn outline keeps a 12 um strip free above the loads, across the
-  section's width, for the amplitude detectors that the gain loop around the replica section will need.
+  cells. The varactors of neighbouring cells share an n-well across their cell boundary, tied to Vctrl
+  by an n-tap on the boundary.
+- Room for the replica gain loop. The drawn outline keeps a 12 um strip free above the load row, across
+  the section's width, for the amplitude detectors that the gain loop around the replica section will need.
 
 ``signoff/delay_section.toml`` judges the section alone: Magic's full rules and the kit's KLayout deck,
 netgen LVS against ``circuits/delay_section.sp`` and ``circuits/delay_cell.sp``, extraction of the
-capacitance, and row ``section_lock_margin`` on bench ``section_drawn`` at the four corners. That bench
+capacitance, and rows ``section_tuning_ratio`` and ``section_lock_margin`` on bench ``section_drawn`` at
+the four corners. That bench
 chains two extracted sections, biases the tails from an ideal 72.5 uA reference through a diode of
-one side's size, and measures from the first cell's output of section 1 to that of section 2. The
-checks, the block's area (``delay_section.area_um2``), its wiring capacitance
+one side's size, and measures from the first cell's output of section 1 to that of section 2. That
+fixed reference runs the cells faster at ff_cold than the lane's constant-gm bias, so the lock margin
+there is a bench figure, and the tuning ratio is the block's own. The checks, the block's area (``delay_section.area_um2``), its wiring capacitance
 (``delay_section.wiring_fF``) and the row are in the results table, section "Drawn delay section". Its
 layout fault draws the varactor gates without their mcon, and LVS finds the open gates.
 

@@ -736,6 +736,25 @@ whole run that the results table names.
   500 ps lock at least 100 ps inside the range from Vctrl = 0 to VDD. The specification's range rows
   stay in the bit's configuration, on bench ``delay_loop_range`` with the constant-gm bias and the
   extracted section.
+- The first whole run with the extracted section (clean-clone CI on commit 4068a08, rc 2, SIGNOFF FAIL)
+  moved three rows that had been met out of their limits: the section's slow end read 943 ps at ss_hot
+  against 900 (``section_delay_long``), pre to main tap spacing 530.9 ps at ss_hot against 525
+  (``tap_spacing_pre_main``), and the trim's range 557.6 ps at ss_cold against 600 (``trim_range``).
+  The drawn outputs carried twice the schematic's wire estimate, so the replica locked at a higher
+  Vctrl (0.827 VDD at ss_cold), where the clock section's schematic cells, still with 3 fF, ran faster.
+  Three changes followed. The varactors moved into the load row beside the loads, so the drain line
+  ends at the load's lower head 3.5 um above the pair instead of climbing past the varactor row; each
+  output now carries 5.0 fF and the section is 21 % smaller. The varactor went from W 9.2 to 8.9 um in
+  the cell, the trim's interpolator and the drawing, which brings the slow end at ss_hot to 889 ps and
+  leaves 665 ps at ff_cold for ``section_slow_side`` (bench ``delay_loop_range``, single-corner runs).
+  The clock section's cells now carry 5 fF on each output, the extracted figure, in place of 3 fF, and
+  the trim's range reads 651 ps at ss_cold (bench ``model``, single corner). Pre to main spacing read
+  528.1 ps at ss_hot after the first change, with the varactor at W 9.2 um.
+- The section's own configuration held the 500 ps lock at least 100 ps inside the range
+  (``section_lock_margin``). With the smaller varactor the fixed bias reference of that bench puts the
+  slow end at 593 ps at ff_cold, a margin of 93 ps. The row stays, listed in ``signoff/pending``, and
+  ``section_tuning_ratio`` (the slow end over the fast end, at least the 650 over 350 ps of the tuning
+  range) holds the block's own share of the range, 2.49 to 2.77 at the four corners.
 
 Run time
 --------

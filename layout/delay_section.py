@@ -42,7 +42,7 @@ RESERVE = 12.0       # free strip above the section for the replica gain loop
 # DEVICES
 TAIL_W, TAIL_L, TAIL_UNITS = 2.0, 0.5, 4   # four bias units a side under one gate, as in cgm_bias
 PAIR_W, PAIR_L = 3.0, 0.15
-VAR_W, VAR_L = 9.2, 0.5
+VAR_W, VAR_L = 8.9, 0.5
 LOAD_W, LOAD_L = 1.0, 5.05
 COMMON_W, COMMON_L = 2.0, 7.0
 DEGEN_W, DEGEN_L = 1.0, 2.6
@@ -53,7 +53,7 @@ CENTRE = PITCH / 2
 DRAIN_X = 2.96       # pair drain up to its load, one vertical met1 line
 SOURCE_X = 3.4       # pair source and tail drain
 STUB_X = 3.85        # pair gate up to its input track
-VAR_X = 1.6          # varactor gate, off the drain line so that vctrl does not run beside it
+VAR_X = 1.3          # varactor beside the loads, so that the drain line ends at the load
 VAR_SD = 0.42        # varactor contacts a little wider apart than the other devices
 
 # ROWS
@@ -64,12 +64,12 @@ PAIR_Y = DEGEN_Y + DEGEN_W + 0.65
 TRACK = PAIR_Y + PAIR_W + 0.8
 TRACK_Y = {("even", "left"): TRACK, ("odd", "left"): TRACK + 0.6, ("even", "right"): TRACK + 1.2,
            ("odd", "right"): TRACK + 1.8}
-VAR_Y = PAIR_Y + PAIR_W + 3.3
-VCTRL_Y = VAR_Y + 4.5
-NTAP_Y = VAR_Y + VAR_W + 0.5
-NWELL_Y = (VAR_Y - 0.6, NTAP_Y + 0.65)
-COMMON_Y = NTAP_Y + 1.0
+COMMON_Y = TRACK + 2.4
 VDD_Y = (COMMON_Y, COMMON_Y + 1.0)
+LOAD_Y0 = COMMON_Y + COMMON_L - LOAD_L   # loads end level with the common resistor
+VAR_Y = LOAD_Y0 + 1.33                   # varactor gate contact beside the load's lower head
+VCTRL_Y = VAR_Y + 4.5
+WELL = 2.045         # varactor well either side of a cell boundary
 ISLAND_Y = 10.4      # top plate's way down, 1.34 um clear of the MIM
 BOTTOM_Y = 9.55      # bottom plate's way down
 NBIAS_Y = (1.42, 1.78)
@@ -212,12 +212,15 @@ def rails():
         rect(PSDM, x - 0.325, PAIR_Y - 0.125, x + 0.325, PAIR_Y + PAIR_W + 0.125)
         strip(x, PAIR_Y, PAIR_Y + PAIR_W)
 
-    # Varactor well, tied to vctrl by a tap strip along its top
-    rect(NWELL, -0.08, NWELL_Y[0], WIDTH + 0.08, NWELL_Y[1])
-    rect(TAP, 0.1, NTAP_Y, WIDTH - 0.1, NTAP_Y + 0.41)
-    rect(NSDM, -0.025, NTAP_Y - 0.125, WIDTH + 0.025, NTAP_Y + 0.535)
-    rect(LI, 0.1, NTAP_Y, WIDTH - 0.1, NTAP_Y + 0.41)
-    cuts(LICON, 0.1, NTAP_Y, WIDTH - 0.1, NTAP_Y + 0.41, 0.17, 0.17, 0.12)
+    # Varactor wells across the cell boundaries, each tied to vctrl by a tap on the boundary
+    for index in range(CELLS + 1):
+        x = min(max(index * PITCH, 0.26), WIDTH - 0.26)
+        rect(NWELL, max(index * PITCH - WELL, -0.13), VAR_Y - 0.6, min(index * PITCH + WELL, WIDTH + 0.13),
+             VAR_Y + VAR_W + 0.6)
+        rect(TAP, x - 0.205, VAR_Y, x + 0.205, VAR_Y + VAR_W)
+        rect(NSDM, x - 0.33, VAR_Y - 0.125, x + 0.33, VAR_Y + VAR_W + 0.125)
+        strip(x, VAR_Y, VAR_Y + VAR_W)
+        via1(x, VCTRL_Y)
 
 
 # ONE CELL
@@ -252,17 +255,13 @@ def half_cell(mirror_x):
     mosfet(X(VAR_X), VAR_Y, VAR_W, VAR_L, X(VAR_X - VAR_SD), X(VAR_X + VAR_SD), VAR_Y - 0.33)
     var_x = sorted((X(VAR_X - VAR_SD - 0.145), X(VAR_X + VAR_SD + 0.145)))
     rect(MET1, X(VAR_X), VAR_Y - 0.46, X(DRAIN_X), VAR_Y - 0.2)
-    rect(PSDM, var_x[0] - 0.125, VAR_Y - 0.125, var_x[1] + 0.125, VAR_Y + VAR_W + 0.125)
+    implant = sorted((*var_x, X(DRAIN_X - LOAD_W / 2 - 0.11)))   # joins the loads' psdm
+    rect(PSDM, implant[0] - 0.125, VAR_Y - 0.125, implant[2] + 0.125, VAR_Y + VAR_W + 0.125)
     for x in (VAR_X - VAR_SD, VAR_X + VAR_SD):
-        rect(MET1, X(x) - 0.13, VAR_Y, X(x) + 0.13, NTAP_Y + 0.41)
-        box(MCON, X(x), NTAP_Y + 0.205, 0.085, 0.085)
         via1(X(x), VCTRL_Y)
 
     # Drain line from the pair to the load
     rect(MET1, X(DRAIN_X) - 0.13, PAIR_Y, X(DRAIN_X) + 0.13, LOAD_Y0 + 1.0)
-
-
-LOAD_Y0 = COMMON_Y + COMMON_L - LOAD_L
 
 
 def delay_cell(index):
@@ -339,7 +338,7 @@ def main(path):
     for index in range(CELLS):
         delay_cell(index)
     labels()
-    rect(BOUNDARY, 0.0, 0.0, WIDTH, COMMON_Y + COMMON_L + 2 * 2.08 + 0.3 + RESERVE)
+    rect(BOUNDARY, 0.0, 0.0, WIDTH, VAR_Y + VAR_W + 0.6 + RESERVE)
     library = gdstk.Library("koltap", unit=1e-6, precision=1e-9)
     library.add(cell)
     library.write_gds(path)

@@ -1,10 +1,10 @@
 .subckt clock_cell inp inn outp outn vctrl nbias vdd vss
-* The clock section stays a schematic, so its cells carry their output wire estimates here. The
-* cell's inner estimates (2 fF on the load's top node, 1 fF on each tail node) are left out, because
-* they are small against the device capacitance on those nodes.
+* The clock section stays a schematic, so its cells carry their output wire estimates here: 5 fF, the
+* wiring that extraction gives each output of the drawn section's cells, so that the clock path tracks
+* the line. The cell's inner nodes get no estimate, because a wrapper cannot reach them.
 xcell inp inn outp outn vctrl nbias vdd vss delay_cell
-cw_outp outp vss 3f  $ wire
-cw_outn outn vss 3f  $ wire
+cw_outp outp vss 5f  $ wire
+cw_outn outn vss 5f  $ wire
 .ends
 
 .subckt clock_section inp inn outp outn ph0 ph1 ph2 ph3 ph4 ph5 vctrl nbias vdd vss

@@ -872,3 +872,9 @@ Run time
   minutes against 45, bench model 41.8 against 15, the block runs 41.6 against 15, the other benches
   225.9 against 180 and the whole run 752 against 420. The next step is to keep the whole
   deserialisers out of the sweep's long parts, in short parts that hold only the end codes' spans.
+- The extracted sections, in the whole run on commit 1274efa, cost the line's benches more: bench
+  section 34 to 123 CPU s a corner against 11 to 78 on commit b5081eb, bench delay_loop 190 to 222
+  against 159 to 166 at the slow and fast corners, the lane 1930 to 2218 against 1910 to 2199. Each
+  section's four tail diffusions a side are four devices in the extracted netlist, 72 more MOSFETs a
+  section than the schematic's m=4 instances, and the wiring adds about 380 capacitors a section. The
+  whole run took 46.6 minutes of wall time on 8 cores.

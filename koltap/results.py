@@ -391,7 +391,8 @@ def budget_table(rows, ratio):
 
 def budget_summary(rows, ratio):
     lines = [f"CPU budgets, in CPU minutes of the machine of the run on commit {REFERENCE_COMMIT}; this run's minutes "
-             f"are scaled by {ratio:.2f} (the ratio of the benches that were left alone).", "",
+             f"are scaled by {ratio:.2f}, the ratio of what benches delay_loop, delay_loop_stopped, fir and section cost "
+             "there to what they cost here.", "",
              "| Budget | Limit | This run | Scaled | Status |", "|---|---|---|---|---|"]
     lines += [f"| {what} | {minutes:g} | {here:.1f} | {scaled:.1f} | {state} |" for _, what, minutes, here, scaled, state in rows]
     return "\n".join(lines) + "\n"

@@ -522,11 +522,11 @@ def main(arguments):
         held = bench_corners(bench, rows, corners)
         text += "\n" + figures_table(bench, printed_figures(report_path.parent / "spec", bench, held), held)
     drawn_path = ROOT / options.drawn_report
-    drawn = read_report(drawn_path)
-    check_inputs(drawn.get("inputs", {}), ROOT)
+    drawn_run = read_report(drawn_path)
+    check_inputs(drawn_run.get("inputs", {}), ROOT)
     drawn_corners, drawn_rows = load_config(options.drawn_config, ROOT)
-    text += "\n" + drawn_table(drawn, read_values(drawn_path.parent / "spec" / "values.csv"), drawn_corners,
-                               drawn_rows, git_commit(ROOT, drawn.get("inputs", {})))
+    text += "\n" + drawn_table(drawn_run, read_values(drawn_path.parent / "spec" / "values.csv"), drawn_corners,
+                               drawn_rows, git_commit(ROOT, drawn_run.get("inputs", {})))
     (ROOT / options.out).write_text(text)
     readme = ROOT / options.readme
     table = summary(report, values, corners, rows, included_rows(options.config, ROOT), commit, drawn)

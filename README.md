@@ -38,24 +38,24 @@ CMOS by one stage on the cells' constant-gm bias.
 ## Results
 
 <!-- results: written by python -m koltap.results from the run it names, not edited by hand -->
-Figures of the whole `signoff run` of koltap at commit 1274efa8de15 (verdict OPEN), one column a corner, with the range over the mismatch samples where a row has them. The source column says whether a figure comes from the model, the schematic or the extracted layout.
+Figures of the whole `signoff run` of koltap at commit ccf39eb10d14 (verdict OPEN), one column a corner, with the range over the mismatch samples where a row has them. The source column says whether a figure comes from the model, the schematic or the extracted layout.
 
 | Row | Limit | tt | ss_hot | ss_cold | ff_cold | Status | Source |
 |---|---|---|---|---|---|---|---|
-| prbs_errors_typical | at most 0 bits | 0 |   |   |   | met | schematic |
-| prbs_bits_typical | at least 254 bits | 254 |   |   |   | met | schematic |
-| write_prbs_errors | at most 0 bits | 0 | 0 | 0 | 0 | met | schematic |
-| read_prbs_errors | at most 0 bits | 0 | 0 | 0 | 0 | met | schematic |
-| prbs_bits | at least 254 bits | 254 | 254 | 254 | 254 | met | schematic |
-| combiner_eye_height | at least 120 mVppd |   | 138.2 | 162.8 |   | met | schematic |
-| write_eye_height | at least 100 mV |   | 47.67 | 54.86 |   | pending | schematic |
-| model_eye_agreement | at most 20 % | 18.18 | 15.84 | 6.565 | 55.82 | pending | schematic |
-| model_margin_agreement | at most 20 % | 9.506 | 3.03 | 4.475 | 20.74 | pending | schematic |
-| tap_spacing_pre_main | 475 to 525 ps | 508.9 | 527 | 501.8 | 509.8 | pending | schematic |
-| tap_spacing_main_post | 475 to 525 ps | 496.6 | 514.2 | 464.1 | 512.4 | pending | schematic |
+| prbs_errors_typical | at most 0 bits | 0 |   |   |   | met | schematic, delay sections extracted |
+| prbs_bits_typical | at least 254 bits | 254 |   |   |   | met | schematic, delay sections extracted |
+| write_prbs_errors | at most 0 bits | 0 | 0 | 0 | 0 | met | schematic, delay sections extracted |
+| read_prbs_errors | at most 0 bits | 0 | 0 | 0 | 0 | met | schematic, delay sections extracted |
+| prbs_bits | at least 254 bits | 254 | 254 | 254 | 254 | met | schematic, delay sections extracted |
+| combiner_eye_height | at least 120 mVppd |   | 138.2 | 162.8 |   | met | schematic, delay sections extracted |
+| write_eye_height | at least 100 mV |   | 47.67 | 54.86 |   | pending | schematic, delay sections extracted |
+| model_eye_agreement | at most 20 % | 18.18 | 15.84 | 6.565 | 55.82 | pending | schematic, delay sections extracted |
+| model_margin_agreement | at most 20 % | 9.506 | 3.03 | 4.475 | 20.74 | pending | schematic, delay sections extracted |
+| tap_spacing_pre_main | 475 to 525 ps | 508.9 | 527 | 501.8 | 509.8 | pending | schematic, delay sections extracted |
+| tap_spacing_main_post | 475 to 525 ps | 496.6 | 514.2 | 464.1 | 512.4 | pending | schematic, delay sections extracted |
 | tap_spacing_pre_main_mismatch | 475 to 525 ps |   |   |   |   | pending | none |
 | tap_spacing_main_post_mismatch | 475 to 525 ps |   |   |   |   | pending | none |
-| fir_boost | at least 12 dB |   | 20.78 | 22.04 |   | met | schematic |
+| fir_boost | at least 12 dB |   | 20.78 | 22.04 |   | met | schematic, delay sections extracted |
 | driver_pulldown_low | at least 36 ohm | 39.21 | 39.84 | 39.55 | 37.41 | met | schematic |
 | driver_pulldown_high | at most 44 ohm | 40.17 | 39.99 | 40.06 | 39.68 | met | schematic |
 | termination_low | at least 54 ohm | 58.28 | 59.24 | 58.37 | 56.81 | met | schematic |
@@ -64,7 +64,7 @@ Figures of the whole `signoff run` of koltap at commit 1274efa8de15 (verdict OPE
 | read_eye_width | at least 0.25 UI | 0.5215 | 0.4322 | 0.4928 | 0.4592 | met | model |
 | sampling_margin | at least 0.08 UI | 0.2562 | 0.1912 | 0.2459 | 0.2071 | met | model |
 | adaptation_time | at most 40000 word clocks | 1.569e+04 | 1.567e+04 | 1.567e+04 | 1.571e+04 | met | model |
-| read_energy | at most 10 pJ/bit | 29.12 | 25.52 | 23.09 | 34.68 | stretch, missed | schematic |
+| read_energy | at most 10 pJ/bit | 29.12 | 25.52 | 23.09 | 34.68 | stretch, missed | schematic, delay sections extracted |
 | read_eye_width_stretch | at least 0.35 UI | 0.5215 | 0.4322 | 0.4928 | 0.4592 | stretch, met | model |
 | channel_loss | 10 to 10.5 dB | 10.25 |   |   |   | met | channel model in ngspice |
 | logic_bench | at most 0 tests | 0 |   |   |   | met | RTL in Icarus, on the model |

@@ -157,15 +157,12 @@ def held_vctrl_lines(vctrl, instance="xhold"):
 def replica_text(vdd, instance="xloop"):
     """Instance lines of the replica loop for a deck that already holds vref, nbias, vdd, the bench
     clock at node ck500, the chop clock at node chop and the preset at node preset."""
-    nets = {name: f"{instance}_{name}" for name in ("refp", "refn", "dlyp", "dlyn", "tapp", "tapn")}
-    ibias = {name: f"{instance}_ibias_{name}" for name in ("pre", "pd", "tap")}
+    nets = {name: f"{instance}_{name}" for name in ("refp", "refn", "dlyp", "dlyn")}
+    ibias = {name: f"{instance}_ibias_{name}" for name in ("pre", "pd")}
     lines = [f"i{instance}_{name} vdd {node} 20u" for name, node in ibias.items()]
     lines += [
         f"{instance} ck500 vref chop preset {nets['refp']} {nets['refn']} {nets['dlyp']} {nets['dlyn']} vctrl dll_lock "
         f"nbias {ibias['pre']} {ibias['pd']} vdd 0 dll_replica",
-        # A copy of the combiner carries the main-tap load on the replica output
-        f"{instance}_tap {nets['refp']} {nets['refn']} {nets['dlyp']} {nets['dlyn']} {nets['refp']} {nets['refn']} "
-        f"{_bus('cpre')} {_bus('cmain')} {_bus('cpost')} {_bus('coff')} {nets['tapp']} {nets['tapn']} {ibias['tap']} vdd 0 combiner",
         _nodeset(f"{instance}.xsec", [nets[name] for name in ("refp", "refn", "dlyp", "dlyn")], vdd - 0.4),
     ]
     return "\n".join(lines)

@@ -236,3 +236,13 @@ def test_cells_in_fails_on_a_level_without_cells(tmp_path):
     level.write_text(".subckt none a b\n.ends\n")
     with pytest.raises(RuntimeError):
         delay_loop.cells_in(level)
+
+
+# REPLICA LOOP
+
+def test_replica_nets_carry_the_loop_as_it_ships():
+    text = delay_loop.replica_text(1.8)
+    nets = {f"xloop_{name}" for name in ("refp", "refn", "dlyp", "dlyn")}
+    placed = [line.split() for line in text.splitlines() if line and not line.startswith(".")]
+    touching = [words for words in placed if nets & set(words)]
+    assert [words[-1] for words in touching] == ["dll_replica"]

@@ -513,3 +513,9 @@ after the logic.
        of the drop and the channel model for 0.7 to 6.5 mV.
      - The lane's write deck at ss_hot with the ladder and with the modal lines, each with the latch's
        start found by ngspice and forced to the other level (design failures, Write path).
+   * - U10
+     - Benches locked the replica under a combiner copy that no netlist placed. As placed, spacings
+       read 595 to 637 ps (commit f9c6908).
+     - serious
+     - ``dll_replica`` carries copies of both tap inputs.
+     - Bench ``delay_loop`` at every corner, and a test of the benches' replica lines.

@@ -756,6 +756,35 @@ whole run that the results table names.
   ``section_tuning_ratio`` (the slow end over the fast end, at least the 650 over 350 ps of the tuning
   range) holds the block's own share of the range, 2.49 to 2.77 at the four corners.
 
+Replica loads
+-------------
+
+These notes are from single-corner runs of bench ``delay_loop`` while designing. The figures of the
+kept design are in the results table.
+
+- The benches hung a whole combiner of their own on the replica (pre and post tap inputs on its input,
+  the main tap's on its output, codes 8, 63 and 24) that no level of the netlist placed, so the
+  documented lock and the spacing, boost and trim figures described a circuit that did not ship.
+  Locked as it shipped, the replica set Vctrl to 1.158, 0.919, 1.363 and 1.094 V at tt, ss_hot,
+  ss_cold and ff_cold, and the line read 611.3, 634.8, 615.0 and 595.3 ps pre to main and 617.0,
+  636.5, 593.0 and 601.1 ps main to post (commit f9c6908, which took the copy out of the benches).
+- First attempt at the fix: copies of the combiner's main tap input at full code on the replica output
+  and of its pre tap input on the replica input, in ``dll_replica``, with the line's full tap wires
+  (30 and 15 fF). Under one 500 MHz clock on both, the replica then ran 6.1 ps slower than section 1
+  at tt and 8.2 ps at ss_cold, because the detector's two buffers also load its input and output. Main
+  to post fell to 468.3 ps at tt and pre to main to 474.3 ps at ss_cold, where both had held, and
+  main to post at ss_cold to 433.5 ps. It was not kept.
+- The tap copies sit beside the replica, so their wires are now a third of the line's (10 and 5 fF).
+  The replica then runs 3.5 ps faster than section 1 at tt and 0.2 ps at ss_cold under the same clock
+  (half the wires gave 1.1 ps faster and 2.0 ps slower, but main to post only 475.2 ps at tt, and no
+  wires 8.4 and 4.6 ps faster). Pre to main reads 493.0, 509.4, 481.6 and 497.9 ps and main to post
+  477.6, 494.4, 441.6 and 498.1 ps at tt, ss_hot, ss_cold and ff_cold.
+- Locked, the replica's own edges are 490.6 ps apart at tt and 476.2 ps at ss_cold, not 500, because
+  the detector holds the fundamental at 90 degrees and the section's group delay is not flat (row
+  ``section_group_delay``). The combiner copy, lighter than the line's loads, had hidden this part of
+  the spacing error, and it now shortens every spacing. Main to post at ss_cold, where section 2 also
+  runs faster than section 1 (Chopped delay loop), is 22.5 ps further from its limit than with the copy.
+
 Run time
 --------
 

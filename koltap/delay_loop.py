@@ -158,11 +158,11 @@ def replica_text(vdd, instance="xloop"):
     """Instance lines of the replica loop for a deck that already holds vref, nbias, vdd, the bench
     clock at node ck500, the chop clock at node chop and the preset at node preset."""
     nets = {name: f"{instance}_{name}" for name in ("refp", "refn", "dlyp", "dlyn")}
-    ibias = {name: f"{instance}_ibias_{name}" for name in ("pre", "pd")}
+    ibias = {name: f"{instance}_ibias_{name}" for name in ("pre", "pd", "tap")}
     lines = [f"i{instance}_{name} vdd {node} 20u" for name, node in ibias.items()]
     lines += [
         f"{instance} ck500 vref chop preset {nets['refp']} {nets['refn']} {nets['dlyp']} {nets['dlyn']} vctrl dll_lock "
-        f"nbias {ibias['pre']} {ibias['pd']} vdd 0 dll_replica",
+        f"nbias {ibias['pre']} {ibias['pd']} {ibias['tap']} vdd 0 dll_replica",
         _nodeset(f"{instance}.xsec", [nets[name] for name in ("refp", "refn", "dlyp", "dlyn")], vdd - 0.4),
     ]
     return "\n".join(lines)

@@ -13,7 +13,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 COMMAND = "python -m koltap.results"
 AIM_CPU_MINUTES = 240  # 30 minutes on 8 cores
-FIGURE_BENCHES = ["lane", "model"]  # benches whose every printed figure is tabled, at their rows' corners
+FIGURE_BENCHES = ["lane", "model", "delay_loop", "fir"]  # benches whose every printed figure is tabled, at their rows' corners
 # The NumPy model's own estimates. Bench model's other figures come from its transistor block runs.
 MODEL_FIGURES = {"model.read_eye_width_ui", "model.sampling_margin_ui", "model.adapt_word_clocks",
                  "model.eye_estimate_mvppd"}

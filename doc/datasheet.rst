@@ -367,10 +367,11 @@ Blocks
 Bias inputs named ``ibias`` take 20 uA from the chip's reference, which the benches supply as an ideal
 current source. It is the only ideal source at the IP's boundary. The levels above the leaves are
 ``delay_line`` (two sections and an 84 fF pad on the post output), ``clock_section`` (twenty-nine
-cells with 5 fF of estimated wire on each output, as extracted on the drawn cell, the first fed crossed, and the trim), ``dll_replica``,
-``rx_bit``, ``tx_driver`` and ``tx_bit`` in ``circuits/top``. ``dll_replica`` holds the bench clock's preamp copy, the
-replica section with copies of the combiner's tap inputs, the phase detector and the loop filter. The lane and the block runs write merged copies of the driver leg
-cells (every element at m=6 or m=4), because ngspice drops an instance m= on a kit subcircuit.
+cells with 5 fF of estimated wire on each output, as extracted on the drawn cell, the first fed crossed,
+and the trim), ``dll_replica`` (the bench clock's preamp copy, the replica section with copies of the
+combiner's tap inputs, the phase detector and the loop filter), ``rx_bit``, ``tx_driver`` and ``tx_bit``
+in ``circuits/top``. The lane and the block runs write merged copies of the driver leg cells (every
+element at m=6 or m=4), because ngspice drops an instance m= on a kit subcircuit.
 
 Drawn delay section
 -------------------
@@ -423,11 +424,12 @@ through 100 ohm, standing in for the logic.
 The replica section carries the loads of line section 1. A copy of the combiner's main tap input at
 full code (157.5 side units) sits on its output, and a copy of the pre tap input with 14 of its 63
 units on, the middle of the trained pre codes, on its input. Both are biased as the combiner biases its
-taps, from their own 20 uA input ``ibias_tap`` (516 tail units of 2 uA, 1.03 mA by design), and drive one
-copy of the combiner's 520 ohm load. The copies sit beside the replica, so its input and output carry 10 and 5 fF of wire
-where line section 1 carries 30 and 15 fF, because the detector's input buffers also load both nodes.
-The benches lock ``dll_replica`` exactly as it is placed and hang no load of their own on its nodes.
-The replica's lock Vctrl, the tap spacing, the FIR boost and the trim range are in the results table.
+taps, from their own 20 uA input ``ibias_tap`` (516 tail units of 2 uA, 1.03 mA by design), and drive
+one copy of the combiner's 520 ohm load. The copies sit beside the replica, so its input and output
+carry 10 and 5 fF of wire where line section 1 carries 30 and 15 fF. The detector's input buffers also
+load both nodes. The benches lock ``dll_replica`` exactly as it is placed and hang no load of their own
+on its nodes. The lock Vctrl, the tap spacing, the FIR boost and the trim range are in the results
+table (sections "Figures of bench delay_loop", "Figures of bench fir" and "Figures of bench model").
 
 Crossed corners
 ---------------

@@ -23,7 +23,7 @@ to the deserialiser outputs, with every bit compared with those sent.
                                                         combiner (3 x 6-bit tap DACs, offset DAC) -> even, odd and error samplers
                                                         -> odd stream retimed onto CK -> 3 x deser4, words held 4 ns on CK
         WCK pair -> channel -> clock_rx -> 29-cell clock section (Vctrl) -> phase_trim (6 bits) -> clock_buffer -> CK, CKB
-        500 MHz bench clock -> preamp copy -> replica section -> phase_detector (chopped) -> loop_filter -> Vctrl
+        500 MHz bench clock -> preamp copy -> replica section with tap copies -> phase_detector (chopped) -> loop_filter -> Vctrl
 
  LOGIC  8 x (gearbox 12 bits at 250 MHz -> 16-bit word and 8 error samples at 125 MHz, PRBS7, adaptation)
         + ZQ search, offset search, read training of the shared trim, sequencer, registers -> codes to every bit

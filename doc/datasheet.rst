@@ -45,7 +45,9 @@ moves to its first level with its first edge, and the WCK pads carry their 200 f
 a rail holds this lossy, DC-coupled channel out of balance for tens of ns. The lane prints
 ``ck_settle_ui``, the largest distance of a compared sampling instant from its read deck's settled
 phase (the mean phase of the deck's last 16 instants of the same clock edge), which row ``ck_settle``
-holds at 0.02 UI.
+holds at 0.02 UI. The DRAM bench launches WCK with its edges at the centre of DQ's bits. Read training
+is verified for that phase only. With DQ's edges on WCK's, the passing trim codes at ff_cold run past
+code 63 and training fails.
 
 The codes come from the logic. The lane runs the byte-lane logic from reset on its own model at its
 corner (section Logic below) and takes bit 0's tap, swing and offset codes and the shared trim code
@@ -268,8 +270,9 @@ moved by about half the trim's reach. Two more flops then place the load 1.5 cyc
 high sample, so the words change near the middle of the 4 ns between capture edges.
 
 The word boundary follows ck250, so the bench's ck250 must keep its edges away from the strobe flops'
-sampling instants at every corner and code. It rises ``WORD_PHASE`` (``koltap.deck``) after a rising
-WCK crossing at the pad, modulo one WCK period, in the trim sweep and in the lane. The value holds
+sampling instants at every corner and code. It rises ``WORD_PHASE`` (``koltap.deck``), 0.47 ns, after a
+rising WCK crossing at the pad, modulo one WCK period, in the trim sweep and in the lane. That puts it in
+the middle of a gap of about 230 ps that the strobe instants leave over the four corners. The value holds
 for the trim's present reach and must be set again when the reach changes, from the strobe margins
 that bench ``model`` prints.
 
@@ -415,7 +418,8 @@ Delay loop
 
 At power-up the logic holds ``preset`` high, which connects the loop filter to a kit divider at
 0.65 VDD and parts the amplifier from Vctrl. By our estimate, not simulated, about 11 pF sit on Vctrl, so the
-divider needs about 100 ns to settle and the logic must hold the preset for at least 0.5 us. At release the boost latch
+divider needs about 100 ns to settle. The sequencer releases the preset two word clocks after reset unless
+``hold`` is set, so the loop starts from wherever the divider has brought Vctrl by then. At release the boost latch
 speeds the first approach until the phase-error flag first reads a small error. ``dll_lock`` is high
 only while Vctrl is inside its window and the filtered flag reads a small error. The chop clock is a
 divide-by-8 of the 500 MHz bench clock; the benches supply it, and the preset release, from sources

@@ -491,8 +491,9 @@ time-out, the block's failure or the loss of lock happened.
 
 Each time-out's reset value is at least twice the longest time of its step with the reset word counts.
 ZQ runs four walks of at most 64 comparisons, 2,048 words at 8 words a comparison and 3,840 at the most
-that ``compare_words`` allows, against 8,192. The lock wait takes at most about 250 words for the loop to
-lock from the preset (2 us) plus ``lock_count``, 506 in all, against 2,048. An offset search takes at
+that ``compare_words`` allows, against 8,192. The lock wait takes at most about 250 words (2 us) for the
+loop to lock from wherever the divider has brought Vctrl when the sequencer releases the preset, two word
+clocks after reset unless ``hold`` is set, plus ``lock_count``, 506 in all, against 2,048. An offset search takes at
 most 64 votes for each sampler of ``settle_words`` plus ``vote_words`` words, 3,072 words, against 8,192.
 An adaptation step takes exactly ``adapt_words``, 4,096, against 32,768. A full training takes 64 codes
 at two thresholds of ``settle_words``, ``check_words`` and 2 tail words, plus the longer hold at the two

@@ -778,12 +778,25 @@ kept design are in the results table.
   The replica then runs 3.5 ps faster than section 1 at tt and 0.2 ps at ss_cold under the same clock
   (half the wires gave 1.1 ps faster and 2.0 ps slower, but main to post only 475.2 ps at tt, and no
   wires 8.4 and 4.6 ps faster). Pre to main reads 493.0, 509.4, 481.6 and 497.9 ps and main to post
-  477.6, 494.4, 441.6 and 498.1 ps at tt, ss_hot, ss_cold and ff_cold.
+  477.6, 494.4, 441.6 and 498.0 ps at tt, ss_hot, ss_cold and ff_cold.
 - Locked, the replica's own edges are 490.6 ps apart at tt and 476.2 ps at ss_cold, not 500, because
   the detector holds the fundamental at 90 degrees and the section's group delay is not flat (row
   ``section_group_delay``). The combiner copy, lighter than the line's loads, had hidden this part of
   the spacing error, and it now shortens every spacing. Main to post at ss_cold, where section 2 also
   runs faster than section 1 (Chopped delay loop), is 22.5 ps further from its limit than with the copy.
+- Bench ``lane`` at ff_cold, where rows ``model_eye_agreement`` and ``model_margin_agreement`` are
+  missed, gave a transistor eye of 24.7 mVppd and errors of 76.7 and 18.6 % with the replica as it
+  shipped, 50.8 mVppd, 69.8 and 23.0 % with the kept tap copies, and 53.6 mVppd, 63.1 and 22.2 % with no
+  wires on the replica, against 55.1 mVppd, 55.8 and 20.7 % with the benches' copy in the whole run on
+  commit 1274efa. The model's eye stays at 86 to 87 mVppd, so the eye error follows the transistor eye,
+  which grows with the spacing at ff_cold, where the post code is already at 63. The margin error follows
+  the trim code that the logic trains there (36 as shipped, 40 with the copies). The whole run on commit
+  8e2dc43 also puts the eye error at tt at 20.07 %, against 18.2 % with the copy.
+- The replica as it shipped cannot stay. Bench ``model`` on commit f9c6908 gave trim steps of 17.5 and
+  19.5 ps at ff_cold and ss_hot against 15.625 (``trim_step``) and an eye estimate of 132.1 mVppd at
+  ss_hot against 150 (``eye_estimate``), both rows met before, because the slow lock stretches the clock
+  section's cells. So the tap copies are kept although they worsen the two agreement rows by more than a
+  tenth against the copy's figures, and every other row holds where it held.
 
 Run time
 --------

@@ -95,7 +95,9 @@ section's own checks, area and wiring capacitance come from the whole run of
 `signoff/delay_section.toml` on the same commit (results table, section Drawn delay section).
 The rows of bench `model` are estimates of the NumPy model, built from block runs on the schematic at
 the lane's own lock, with 4 ps rms clock jitter, 2 mV rms input noise and the 20 mV 3-sigma raw slicer
-offset in the worse direction. A short transistor run proves no low error rate: the lane compares 127
+offset in the worse direction. At ff_cold the model's eye is far above the transistors' (row
+`model_eye_agreement` in the table above), so its `read_eye_width` and `sampling_margin` there are not
+backed by the transistor eye. A short transistor run proves no low error rate: the lane compares 127
 bits each way at each corner. The datasheet (`doc/datasheet.rst`) describes the blocks and cites the same
 table.
 

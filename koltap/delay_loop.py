@@ -163,7 +163,7 @@ def replica_text(vdd, instance="xloop"):
     lines += [
         f"{instance} ck500 vref chop preset {nets['refp']} {nets['refn']} {nets['dlyp']} {nets['dlyn']} vctrl dll_lock "
         f"nbias {ibias['pre']} {ibias['pd']} {ibias['tap']} vdd 0 dll_replica",
-        _nodeset(f"{instance}.xsec", [nets[name] for name in ("refp", "refn", "dlyp", "dlyn")], vdd - 0.4),
+        _nodeset(f"{instance}.xsec", list(nets.values()), vdd - 0.4),
     ]
     return "\n".join(lines)
 
@@ -185,7 +185,6 @@ def _deck(vdd, ck, chop_wave, preset_wave, stop, main_line=None, start=None, ste
         "xvref vref vdd 0 vref_gen",
         "ibias vdd ibias_bias 20u",
         "xbias nbias ibias_bias vdd 0 cgm_bias",
-        _codes(vdd),
         "",
         "* CLOCKS AND PRESET",
         _pod_source("ck", "ck500", ck),
@@ -208,6 +207,7 @@ def _deck(vdd, ck, chop_wave, preset_wave, stop, main_line=None, start=None, ste
         lines += [
             "",
             "* MAIN LINE",
+            _codes(vdd),
             _pod_source("dq", "dq", main_line),
             "ipre vdd ibias_pre 20u",
             "icomb vdd ibias_comb 20u",

@@ -798,6 +798,25 @@ kept design are in the results table.
   section's cells. So the tap copies are kept although they worsen the two agreement rows by more than a
   tenth against the copy's figures, and every other row holds where it held.
 
+Code run at a nudged corner
+---------------------------
+
+- Clean-clone CI on commit f7ca689 failed on another machine: row ``read_eye_width`` failed without
+  the planted combiner fault, so the fault could catch nothing. The same commit passed whole here, and
+  the printed part of that run did not say which corner or run failed. Bench ``model`` with the
+  temperature 0.01 degC from each corner (single-corner runs while designing) stopped in the block
+  runs at ss_hot (+0.01) and ff_cold (-0.01), in the code run, and gave the usual figures at the other
+  six. Cause: the code run takes each of its 18 operating points from scratch by gmin stepping. With
+  the clocks at rest, the samplers' latch nodes and some swing-reference nodes float at DC, the
+  dynamic gmin stepping met singular matrices, and on its way an iterate sent the swing reference's
+  xhigh_po resistor out of range. ngspice printed "Error: ... out of range for ^", recovered by true
+  gmin stepping, and the bench stopped on the error line, as it must. The lock had moved every corner's
+  operating points, which is how the change of the replica's loads could bring the path there.
+- Fix: the code run alone shunts every node to ground with 1e12 ohm (ngspice's rshunt). Its 20 decks
+  (four corners from benches lane and model, the lock's step at 19 ps, and both nudges) printed no
+  error, and the tables moved by at most 9.2e-7 of a gain, 3.0e-8 V of swing and 9.3e-9 V of offset
+  step. Whether this was the fault of that CI run is not known.
+
 Run time
 --------
 

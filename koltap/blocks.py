@@ -299,6 +299,18 @@ def setting_figures(setting):
     return gains, levels
 
 
+# A conductance from every node to ground in the code run alone (ngspice's rshunt), 1 pA a volt. With
+# the clocks at rest the samplers' latch nodes and some swing-reference nodes float at DC, so dynamic
+# gmin stepping met singular matrices, and on its way back an iterate sent the swing reference's
+# xhigh_po resistor out of range ("Error: ... out of range for ^"), which ends the run. That happened
+# at ss_hot with the corner's temperature 0.01 degC up and at ff_cold with it 0.01 degC down. With the
+# shunt, 20 code-run decks (the four corners from benches lane and model as in a whole run, with the
+# lock's step at 19 ps, and with the temperature nudged both ways) printed no error, and their tables
+# moved by at most 9.2e-7 of a gain, 3.0e-8 V of swing and 9.3e-9 V of offset step against the same
+# decks without it.
+CODE_RSHUNT = 1e12
+
+
 def code_control(vdd, settings):
     """The code run's control lines: the code sources altered bit by bit between settings, an AC
     analysis for each setting with gains and an operating point for the others, and each figure printed.
@@ -307,7 +319,7 @@ def code_control(vdd, settings):
     names = [name for setting in settings for group in setting_figures(setting) for name in group]
     if len(set(names)) != len(names):
         raise ValueError("two settings of the code run print the same figure")
-    control = ["option keepopinfo", "option noopiter"]
+    control = ["option keepopinfo", "option noopiter", f"option rshunt={CODE_RSHUNT:g}"]
     previous = _code_values(settings[0])
     for setting in settings:
         codes = _code_values(setting)

@@ -265,6 +265,13 @@ def test_every_code_setting_prints_its_own_figures_once():
         assert sum(line.startswith("print") and name in line.split() for line in control) == 1
 
 
+def test_the_code_run_shunts_every_node_before_its_first_analysis():
+    control = blocks.code_control(1.8, blocks.code_settings())
+    first = next(index for index, line in enumerate(control) if line == "op" or line.startswith("ac "))
+    assert control.index("option rshunt=1e+12") < first
+    assert sum(line.startswith("option rshunt") for line in control) == 1
+
+
 def test_the_code_run_alters_exactly_the_changed_bits():
     # Swing 63 to 21 (111111 to 010101) and offset 0 to 15 (000000 to 001111), then pre 32 to 48
     control = blocks.code_control(1.8, blocks.code_settings())

@@ -300,14 +300,11 @@ def setting_figures(setting):
 
 
 # A conductance from every node to ground in the code run alone (ngspice's rshunt), 1 pA a volt. With
-# the clocks at rest the samplers' latch nodes and some swing-reference nodes float at DC, so dynamic
-# gmin stepping met singular matrices, and on its way back an iterate sent the swing reference's
-# xhigh_po resistor out of range ("Error: ... out of range for ^"), which ends the run. That happened
-# at ss_hot with the corner's temperature 0.01 degC up and at ff_cold with it 0.01 degC down. With the
-# shunt, 20 code-run decks (the four corners from benches lane and model as in a whole run, with the
-# lock's step at 19 ps, and with the temperature nudged both ways) printed no error, and their tables
-# moved by at most 9.2e-7 of a gain, 3.0e-8 V of swing and 9.3e-9 V of offset step against the same
-# decks without it.
+# the clocks at rest the samplers' latch nodes and some swing-reference nodes float at DC, and without
+# it gmin stepping can leave a singular matrix for an iterate that sends the swing reference's xhigh_po
+# resistor out of range, an error line that ends the run (the design failures, Code run at a nudged
+# corner). Against the same 20 decks without it, the tables move by at most 9.2e-7 of a gain, 3.0e-8 V
+# of swing and 9.3e-9 V of offset step.
 CODE_RSHUNT = 1e12
 
 

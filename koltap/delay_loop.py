@@ -4,11 +4,12 @@ import sys
 from dataclasses import dataclass
 from pathlib import Path
 
-from koltap import measure_delay, ngspice, prbs
+from koltap import deck, measure_delay, ngspice, prbs
 
 ROOT = Path(__file__).resolve().parents[1]
 SECTION = ROOT / "circuits/delay_section.sp"
 LEVELS = [ROOT / "circuits/top/delay_line.sp", ROOT / "circuits/top/delay_loop.sp"]
+CHANNEL = ROOT / "build" / "channel" / "channel.sp"
 
 UI = 500e-12
 PERIOD = 2e-9
@@ -47,6 +48,13 @@ class Schedule:
 FULL = Schedule(LOCK_STOP, FINAL_WINDOW, SETTLE, BITS, STEP, BENCH_LOCK_STEP)
 SAMPLE = Schedule(200e-9, 20e-9, 5e-9, 47, STEP, LOCK_STEP)
 CODES = {"cpre": 8, "cmain": 63, "cpost": 24, "coff": 0}  # tap loads as in a trained read
+
+# READ DRIVE
+# The main line takes its PRBS as a read delivers it, from the DRAM bench driver through the DQ
+# channel with both aggressors, because the sections' delay follows the swing that they carry.
+FLIGHT = 7.4e-9  # DRAM pad to DQ pad
+LEAD = 10  # bits sent ahead of the measured ones, for their ISI history
+AGGRESSOR_SHIFTS = (42, 85)
 
 # VCTRL LOAD
 # The lane carries two main-line sections, the replica and the clock path on vctrl.
@@ -208,7 +216,7 @@ def _deck(vdd, ck, chop_wave, preset_wave, stop, main_line=None, start=None, ste
             "",
             "* MAIN LINE",
             _codes(vdd),
-            _pod_source("dq", "dq", main_line),
+            *main_line,
             "ipre vdd ibias_pre 20u",
             "icomb vdd ibias_comb 20u",
             "xpre dq vref prep pren ibias_pre 0 vdd 0 preamp",
@@ -260,20 +268,41 @@ def lane_lock(folder):
     return vctrl, "\n".join(held_vctrl_lines(vctrl))
 
 
+def read_drive(bits, arrival):
+    """DRAM sources, channel and pads that put 'bits' on the DQ pad from about 'arrival', with
+    the last LEAD bits of the pattern sent ahead of them. The termination stands in for the
+    bit's calibrated pull-up legs, and the neighbours' pads are terminated as in a read."""
+    sent = bits[-LEAD:] + bits
+    start = arrival - FLIGHT - LEAD * UI
+    lines = [f'.include "{CHANNEL}"']
+    lines += deck.pod_source("dq", "dram_v", sent, start)
+    for name, shift in zip(("a", "b"), AGGRESSOR_SHIFTS):
+        shift %= len(sent)
+        lines += deck.pod_source(f"agg{name}", f"dram_{name}", sent[shift:] + sent[:shift], start)
+    lines += ["xdq agg_a dq agg_b dram_a dram_v dram_b channel_dq",
+              "rterm_dq dq vdd 60", "cpad_dq dq 0 200f",
+              "rterm_a agg_a vdd 60", "cpad_a agg_a 0 200f", "rterm_b agg_b vdd 60", "cpad_b agg_b 0 200f"]
+    return lines
+
+
 def spacing(vdd, folder, state, schedule=FULL):
-    """PRBS7 through the main line with the loop running on from its locked state."""
+    """PRBS7 read through the DQ channel into the main line, with the loop running on from its
+    locked state."""
+    if not CHANNEL.is_file():
+        raise RuntimeError(f"no channel netlist {CHANNEL}: run make channel")
     bits = prbs.prbs7(schedule.bits)
-    wave = prbs.pwl(bits, UI, 80e-12, 0.0, vdd, delay=schedule.settle)
-    stop = schedule.settle + (schedule.bits + 3) * UI
+    arrival = max(schedule.settle, FLIGHT + LEAD * UI + deck.EDGE)
+    main_line = read_drive(bits, arrival)
+    stop = arrival + (schedule.bits + 3) * UI
     # The boost latch has no preset in this run, so it starts cleared as the lock left it
     start = dict(state, **{"xloop.xpd.boost": 0.0, "xloop.xpd.boostb": vdd})
-    data = _run(_deck(vdd, clock(vdd), chop(vdd), preset(vdd, 0.0), stop, main_line=wave, start=start,
+    data = _run(_deck(vdd, clock(vdd), chop(vdd), preset(vdd, 0.0), stop, main_line=main_line, start=start,
                       step=schedule.step), folder, "spacing")
     t = data["time"]
     pre = data["v(prep)"] - data["v(pren)"]
     main = data["v(mainp)"] - data["v(mainn)"]
     post = data["v(postp)"] - data["v(postn)"]
-    start, end = schedule.settle + 2 * UI, schedule.settle + schedule.bits * UI
+    start, end = arrival + 2 * UI, arrival + schedule.bits * UI
     pre_main = measure_delay.tap_spacing(t, pre, main, start, end, 0.95e-9)
     main_post = measure_delay.tap_spacing(t, main, post, start + 1e-9, end + 1e-9, 0.95e-9)
     window = (t >= start) & (t <= end)

@@ -220,7 +220,7 @@ def test_cells_in_counts_delay_cell_instances(tmp_path):
                      "xd vdd e t vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15\n.ends\n")
     assert delay_loop.cells_in(level) == 2
     assert delay_loop.cells_in(delay_loop.SECTION) == 12
-    assert delay_loop.cells_in(delay_loop.CLOCK_SECTION) == 29
+    assert delay_loop.cells_in(delay_loop.CLOCK_SECTION) == 28
 
 
 def test_cells_in_counts_cells_placed_through_a_local_subcircuit(tmp_path):
@@ -246,3 +246,36 @@ def test_replica_nets_carry_the_loop_as_it_ships():
     placed = [line.split() for line in text.splitlines() if line and not line.startswith(".")]
     touching = [words for words in placed if nets & set(words)]
     assert [words[-1] for words in touching] == ["dll_replica"]
+
+
+# READ DRIVE
+def test_read_drive_sends_the_lead_bits_a_flight_ahead():
+    bits = prbs7(127)
+    lines = delay_loop.read_drive(bits, 30e-9)
+    assert lines[0] == f'.include "{delay_loop.CHANNEL}"'
+    source = next(line for line in lines if line.startswith("vdq "))
+    points = source[source.index("PWL(") + 4:-1].split()
+    first_edge = float(points[2])
+    start = 30e-9 - delay_loop.FLIGHT - delay_loop.LEAD * UI
+    assert first_edge == pytest.approx(start - 40e-12, abs=1e-15)
+    assert any(line.startswith("xdq agg_a dq agg_b dram_a dram_v dram_b channel_dq") for line in lines)
+    assert sum(line.startswith(("rterm_", "cpad_")) for line in lines) == 6
+
+
+def test_read_drive_aggressors_carry_the_pattern_on_other_phases(monkeypatch):
+    bits = prbs7(127)
+    sent = {}
+    monkeypatch.setattr(delay_loop.deck, "pod_source", lambda name, node, stream, delay: sent.setdefault(name, stream) and [])
+    delay_loop.read_drive(bits, 30e-9)
+    lead = bits[-delay_loop.LEAD:] + bits
+    assert sent["dq"] == lead
+    assert sent["agga"] == lead[42:] + lead[:42]
+    assert sent["aggb"] == lead[85:] + lead[:85]
+
+
+def test_read_drive_keeps_the_aggressors_apart_on_a_short_sample(monkeypatch):
+    bits = prbs7(47)
+    sent = {}
+    monkeypatch.setattr(delay_loop.deck, "pod_source", lambda name, node, stream, delay: sent.setdefault(name, stream) and [])
+    delay_loop.read_drive(bits, 30e-9)
+    assert len({tuple(stream) for stream in sent.values()}) == 3

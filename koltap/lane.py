@@ -7,7 +7,7 @@ from pathlib import Path
 
 import numpy
 
-from koltap import blocks, delay_loop, impedance, logic, measure, model, ngspice, prbs, trim, write
+from koltap import blocks, delay_loop, impedance, logic, measure, measure_delay, model, ngspice, prbs, trim, window, write
 from koltap.deck import (BENCH_CLOCK_EDGE, UI, WORD_PHASE, bench_clock, cml_nodeset, code_lines, offset_code,
                          pod_source, ports)
 
@@ -48,7 +48,7 @@ LANE_BIT = 0  # the bit of the byte lane that the read decks simulate
 ASSUMPTIONS = (f"model estimates at BER {model.TARGET_BER:g} with {model.JITTER_RMS * 1e12:g} ps rms clock jitter, "
                f"{model.NOISE_RMS * 1e3:g} mV rms noise at DQ against VREF, the {model.SLICER_OFFSET * 1e3:g} mV raw 3 sigma "
                f"slicer offset in the worse direction and offsets drawn with seed {model.OFFSET_SEED}")
-TT_TRIM_CODE = 31  # the code that the model trained at tt
+TT_TRIM_CODE = 35  # the code that the model trained at tt
 
 # DIVIDED CLOCKS
 WCK_RISE = DRAM_START + 1.5 * UI  # middle of the first rising WCK_T edge at the DRAM bench
@@ -168,7 +168,7 @@ def read_deck(part, codes, hold, folder, vdd, flight):
     deck += [".nodeset " + " ".join(f"v(xrx.{node})=" + "{vdd-0.4}" for node in
                                     ("prep", "pren", "mainp", "mainn", "postp", "postn", "crxp", "crxn", "csecp", "csecn"))]
 
-    saved = ["v(xrx.combp)", "v(xrx.combn)", "v(xrx.ck)", "v(xrx.ckb)", "v(dck250)", "v(vctrl)", "v(pad)",
+    saved = ["v(xrx.combp)", "v(xrx.combn)", "v(xrx.refcm)", "v(xrx.ck)", "v(xrx.ckb)", "v(dck250)", "v(vctrl)", "v(pad)",
              *[f"v({stream}{bit})" for stream in ("ev", "od", "er") for bit in range(4)],
              *[f"v(xrx.{tap}{side})" for tap in ("pre", "main", "post") for side in "pn"]]
     # Only these vectors are kept, since every node of this deck at every timepoint would need several GB
@@ -313,6 +313,20 @@ def eye_figures(sampled):
     return height, -measure.eye_centre(SCAN, opening) / UI, measure.sampling_margin(SCAN, opening) / UI
 
 
+def window_replay(folder, part, vdd, aperture, moves, margin):
+    """Errors at each of window.CODES of one read deck, its samplers replayed on its own recording with
+    CK moved by each code's delay and the threshold moved both ways."""
+    columns = ngspice.read_wrdata(Path(folder) / "read.txt")
+    instants, sent = decided_instants(columns, part, vdd, aperture)
+    edges = instants - aperture
+    rising = measure.crossings(columns["time"], columns["v(xrx.ck)"], vdd / 2)
+    phases = ["e" if numpy.abs(rising - edge).min() < 1e-13 else "o" for edge in edges]
+    replay = Path(folder) / "window"
+    cut, start = window.cropped(columns, edges, moves)
+    ngspice.run(window.replay_deck(cut, moves, margin, vdd, replay), replay, "replay")
+    return window.errors(ngspice.read_wrdata(replay / "replay.txt"), edges - start, phases, sent, moves, vdd)
+
+
 def handoff(columns, vdd, after=HANDOFF_AFTER):
     """Least setup and hold of every deserialiser's word outputs about the 250 MHz capture edges after 'after'."""
     names = ["time", "v(dck250)", *[f"v({stream}{bit})" for stream in ("ev", "od", "er") for bit in range(4)]]
@@ -348,7 +362,30 @@ def analyse_read(folders, plan, vdd, aperture):
     margins = [handoff(columns, vdd) for columns in runs]
     figures["handoff_setup_ps"] = 1e12 * min(setup for setup, _ in margins)
     figures["handoff_hold_ps"] = 1e12 * min(hold for _, hold in margins)
+
+    # tap spacing on the read's own data edges
+    figures.update(read_spacing(runs, plan))
     return figures
+
+
+def read_spacing(runs, plan):
+    """Mean delay of the compared bits' edges from pre to main and main to post tap, both decks pooled.
+    A spacing whose edges close before the next tap is left out with a note, since no row reads it."""
+    spacings = {}
+    for first, second, name in (("pre", "main", "read_pre_main_ps"), ("main", "post", "read_main_post_ps")):
+        total, edges = 0.0, 0
+        try:
+            for columns, part in zip(runs, plan):
+                start = DRAM_START + FLIGHT + part["lead"] * UI + (UI if first == "main" else 0.0)
+                taps = [columns[f"v(xrx.{tap}p)"] - columns[f"v(xrx.{tap}n)"] for tap in (first, second)]
+                mean, _, _, count = measure_delay.tap_spacing(columns["time"], *taps, start,
+                                                              start + part["count"] * UI, 0.95e-9)
+                total, edges = total + mean * count, edges + count
+        except ValueError as error:
+            print(f"note: no {name}: {error}")
+            continue
+        spacings[name] = 1e12 * total / edges
+    return spacings
 
 
 # LANE
@@ -535,6 +572,16 @@ def lane_bench(vdd, folder, jobs):
         for index, job in enumerate(read_jobs):
             log, cpu[f"read{index}"] = job.result()
             read_logs.append(log)
+
+        # The training's check at the trim's end codes, on each deck's own recording
+        moves = window.shifts(delays, chosen["trim"])
+        margin = window.MARGIN * abs(results["combiner"]["offset_lsb"])
+        window_jobs = [pool.submit(ngspice.timed, window_replay, path, part, vdd, results["aperture"], moves, margin)
+                       for part, path in zip(plan, read_folders)]
+        replayed = []
+        for index, job in enumerate(window_jobs):
+            found, cpu[f"window{index}"] = job.result()
+            replayed.append(found)
         _, cpu["write"] = write_job.result()
 
     aperture = results["aperture"]
@@ -566,6 +613,9 @@ def lane_bench(vdd, folder, jobs):
         "ck_settle_ui": read["ck_settle_ui"],
         "handoff_setup_ps": read["handoff_setup_ps"],
         "handoff_hold_ps": read["handoff_hold_ps"],
+        **{f"window_errors_{code}": sum(found[code] for found in replayed) for code in window.CODES},
+        "window_margin_mv": 1e3 * margin,
+        **{name: read[name] for name in ("read_pre_main_ps", "read_main_post_ps") if name in read},
         "model_eye_mvppd": model_eye_mvppd,
         "model_margin_ui": compared["margin_ui"],
         "model_eye_error_pct": percent_error(model_eye_mvppd, read["combiner_eye_mvppd"]),
@@ -580,7 +630,10 @@ def lane_bench(vdd, folder, jobs):
         "cpu_s": ngspice.cpu_seconds(),
     }
     print_figures([CODE_SOURCE, training_note(trained), DRIVER_SOURCE, RUNS_NOTE, f"the read decks simulate bit {LANE_BIT} at its own codes",
-                   "model figures here are noise-free, on the same 127-bit PRBS7, codes and trim code"],
+                   "model figures here are noise-free, on the same 127-bit PRBS7, codes and trim code",
+                   f"window errors: decisions of samplers replayed on each read deck's recorded combiner output, "
+                   f"clocked by its CK moved by the trim sweep's delay to each code, with the threshold moved by plus "
+                   f"and then minus {window.MARGIN} offset LSBs, wrong ones out of {2 * BITS}"],
                   figures)
 
 

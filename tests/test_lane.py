@@ -266,3 +266,51 @@ def test_model_bench_block_runs_yield_the_cpu(tmp_path, monkeypatch):
     with pytest.raises(RuntimeError, match="stop after the call"):
         lane.model_bench(1.8, tmp_path, 1)
     assert asked == [lane.MODEL_NICENESS] and lane.MODEL_NICENESS > 0
+
+
+# READ TAP SPACING
+def tap_deck(part, pre_main, main_post):
+    """Pre, main and post taps of one read deck carrying its whole stream, the main tap 'pre_main'
+    after the pre tap and the post tap 'main_post' after the main tap."""
+    stream = part["stream"]
+    start = lane.DRAM_START + lane.FLIGHT
+    time, wave = nrz(stream)
+    time = time + start
+    columns = {"time": numpy.concatenate([[0.0], time])}
+    for tap, delay in (("pre", 0.0), ("main", pre_main), ("post", pre_main + main_post)):
+        shifted = numpy.interp(time - delay, time, wave)
+        columns[f"v(xrx.{tap}p)"] = numpy.concatenate([[shifted[0]], shifted]) / 2
+        columns[f"v(xrx.{tap}n)"] = -columns[f"v(xrx.{tap}p)"]
+    return columns
+
+
+@pytest.mark.parametrize("pre_main, main_post", [(480e-12, 515e-12), (515e-12, 480e-12)])
+def test_read_spacing_known_delays(pre_main, main_post):
+    plan = lane.read_plan()
+    runs = [tap_deck(part, pre_main, main_post) for part in plan]
+    found = lane.read_spacing(runs, plan)
+    assert found["read_pre_main_ps"] == pytest.approx(pre_main * 1e12, abs=0.5)
+    assert found["read_main_post_ps"] == pytest.approx(main_post * 1e12, abs=0.5)
+
+
+def test_read_spacing_pools_both_decks():
+    plan = lane.read_plan()
+    runs = [tap_deck(plan[0], 480e-12, 500e-12), tap_deck(plan[1], 520e-12, 500e-12)]
+    pooled = lane.read_spacing(runs, plan)["read_pre_main_ps"]
+    assert 485 < pooled < 515
+    swapped = lane.read_spacing([tap_deck(plan[0], 520e-12, 500e-12), tap_deck(plan[1], 480e-12, 500e-12)], plan)
+    assert 485 < swapped["read_pre_main_ps"] < 515
+
+
+def test_read_spacing_refuses_a_missing_tap_and_leaves_out_a_flat_one():
+    plan = lane.read_plan()
+    runs = [tap_deck(part, 500e-12, 500e-12) for part in plan]
+    del runs[1]["v(xrx.postn)"]
+    with pytest.raises(KeyError):
+        lane.read_spacing(runs, plan)
+    runs = [tap_deck(part, 500e-12, 500e-12) for part in plan]
+    runs[0]["v(xrx.postp)"] = numpy.zeros_like(runs[0]["time"])
+    runs[0]["v(xrx.postn)"] = numpy.zeros_like(runs[0]["time"])
+    found = lane.read_spacing(runs, plan)
+    assert "read_main_post_ps" not in found
+    assert found["read_pre_main_ps"] == pytest.approx(500, abs=0.5)

@@ -353,8 +353,8 @@ clocks. The fixes below were built and each is covered by the run that it names.
      - A 5-bit trim in steps of at most UI/32 spans at most 484 ps, under one UI, and its largest
        steps were 1.28 to 1.35 times the mean.
      - blocking
-     - The clock section has 29 cells and the trim takes five taps five cells apart (cells 8, 13,
-       18, 23 and 28). Two bits select the segment and four bits interpolate in it, so every code
+     - The clock section has 28 cells and the trim takes five taps five cells apart (cells 7, 12,
+       17, 22 and 27). Two bits select the segment and four bits interpolate in it, so every code
        moves one sixteenth of the current and a segment's end needs no special step. The section
        takes the receiver's output crossed, so CK follows the WCK edge one UI earlier and the
        trained codes fall inside 0 to 63 at every corner. The interpolator's tails take nbias
@@ -519,3 +519,13 @@ after the logic.
      - serious
      - ``dll_replica`` carries copies of both tap inputs.
      - Bench ``delay_loop`` at every corner, and a test of the benches' replica lines.
+   * - U11
+     - Spacing was measured on a clean drive. Through the channel the line runs 40 to 77 ps short.
+     - serious
+     - Bench ``delay_loop`` reads its PRBS through the DQ channel.
+     - Bench ``delay_loop`` at every corner.
+   * - U12
+     - At ss_cold trim code 0 passed the training's check on transistors.
+     - serious
+     - The first trim tap is one cell earlier, and the lane replays its samplers at the trim's ends.
+     - Rows ``read_window_low_end`` and ``read_window_high_end``.

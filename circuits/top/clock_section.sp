@@ -8,14 +8,15 @@ cw_outn outn vss 5f  $ wire
 .ends
 
 .subckt clock_section inp inn outp outn ph0 ph1 ph2 ph3 ph4 ph5 vctrl nbias vdd vss
-* Twenty-nine cells of the main line. The trim interpolates between the outputs of cells 8, 13, 18,
-* 23 and 28, five cells apart because a cell without the main line's tap load is near 35 ps at
+* Twenty-eight cells of the main line. The trim interpolates between the outputs of cells 7, 12, 17,
+* 22 and 27, five cells apart because a cell without the main line's tap load is near 35 ps at
 * lock, so a segment of 16 steps stays under UI/32 a step.
 
 * HALF PERIOD SWAP
 * The first cell takes the receiver's output crossed, so CK follows the WCK edge one UI earlier
-* than the one it would follow uncrossed. The eight cells ahead of the first tap then place code 0
-* before the slow cold eye centre and keep the rising edge of CK on the even bits.
+* than the one it would follow uncrossed. The seven cells ahead of the first tap then keep the
+* rising edge of CK on the even bits and place the transistor eye's passing codes inside 1 to 62 at
+* every corner with the threshold moved for read training.
 x1 inn inp a1 b1 vctrl nbias vdd vss clock_cell
 x2 a1 b1 a2 b2 vctrl nbias vdd vss clock_cell
 x3 a2 b2 a3 b3 vctrl nbias vdd vss clock_cell
@@ -44,17 +45,16 @@ x25 a24 b24 a25 b25 vctrl nbias vdd vss clock_cell
 x26 a25 b25 a26 b26 vctrl nbias vdd vss clock_cell
 x27 a26 b26 a27 b27 vctrl nbias vdd vss clock_cell
 x28 a27 b27 a28 b28 vctrl nbias vdd vss clock_cell
-x29 a28 b28 a29 b29 vctrl nbias vdd vss clock_cell
 
 * PHASE TRIM
-xtrim a8 b8 a13 b13 a18 b18 a23 b23 a28 b28 outp outn ph0 ph1 ph2 ph3 ph4 ph5 vctrl nbias vdd vss phase_trim
+xtrim a7 b7 a12 b12 a17 b17 a22 b22 a27 b27 outp outn ph0 ph1 ph2 ph3 ph4 ph5 vctrl nbias vdd vss phase_trim
 
 * LAST CELL DUMMY
-* Cell 29 only gives cell 28 the same load as the other tap cells. It drives a pair's gates in
+* Cell 28 only gives cell 27 the same load as the other tap cells. It drives a pair's gates in
 * place of a next cell.
-xd1 vdd a29 dtail vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58  $ as the cell's pair
-xd2 vdd b29 dtail vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xd1 vdd a28 dtail vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58  $ as the cell's pair
+xd2 vdd b28 dtail vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 xdt dtail nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 m=2 mult=2 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ two bias units keep the pair in saturation
-cw_vctrl vctrl vss 60f  $ wire along 29 cells
-cw_nbias nbias vss 60f  $ wire along 29 cells
+cw_vctrl vctrl vss 60f  $ wire along 28 cells
+cw_nbias nbias vss 60f  $ wire along 28 cells
 .ends

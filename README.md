@@ -22,7 +22,7 @@ to the deserialiser outputs, with every bit compared with those sent.
                                                             pre tap --^          main tap --^      post tap --^
                                                         combiner (3 x 6-bit tap DACs, offset DAC) -> even, odd and error samplers
                                                         -> odd stream retimed onto CK -> 3 x deser4, words held 4 ns on CK
-        WCK pair -> channel -> clock_rx -> 29-cell clock section (Vctrl) -> phase_trim (6 bits) -> clock_buffer -> CK, CKB
+        WCK pair -> channel -> clock_rx -> 28-cell clock section (Vctrl) -> phase_trim (6 bits) -> clock_buffer -> CK, CKB
         500 MHz bench clock -> preamp copy -> replica section with tap copies -> phase_detector (chopped) -> loop_filter -> Vctrl
 
  LOGIC  8 x (gearbox 12 bits at 250 MHz -> 16-bit word and 8 error samples at 125 MHz, PRBS7, adaptation)
@@ -125,7 +125,7 @@ mismatch, and simulates bit 0 at its own codes. The driver and termination codes
 and `lane` come from the logic's ZQ search, stepped in Icarus against the transistor comparator's
 decisions at their corner. Bench `logic` is the logic's self-checking cocotb bench on Icarus, with its
 loops closed around the model's tables of tt and ss_cold (`tests/cases/`), and its reset test. The
-sampling-phase trim has 6 bits over five taps of the 29-cell clock section and needs no wrap. Each
+sampling-phase trim has 6 bits over five taps of the 28-cell clock section and needs no wrap. Each
 deserialiser holds its word 4 ns in a register on CK, so the bench's 250 MHz capture keeps its margins at
 both ends of the trim. `make drift` gives the sampling instant's move between -40 and 125 C at a fixed
 code outside CI, which sets the read phase's retraining interval, and writes it into the datasheet.

@@ -64,6 +64,22 @@ the CPU time of each of its runs. It then runs the model on the same 127-bit PRB
 the trim code, noise-free, and prints the model's eye height and margin against the transistors'
 (``model_eye_error_pct`` and ``model_margin_error_pct``).
 
+Read training fails when its longest passing run touches code 0 or 63, so the lane checks the
+transistor eye at the trim's ends. For each read deck it replays the receive bit's sampler on the
+deck's own recorded combiner output and reference common mode, clocked by the deck's own CK and CKB
+moved by the trim sweep's delay from the trained code to codes 0, 1, 62 and 63, with the input moved
+by plus and then minus ``MARGIN`` (8 offset LSBs, its reset value) as the offset DAC moves it in
+training. ``window_errors_0`` to ``window_errors_63`` count the wrong decisions at each code over both
+decks and both moves (254 decisions), and rows ``read_window_low_end`` and ``read_window_high_end``
+require at least one at codes 0 and 63. The recorded node voltages are ideal sources, since they
+already carry the combiner's output impedance and the samplers' load. We checked the replay against
+full read decks at ss_cold at codes 0, 2, 38 and 41 on commit 2e39ea7: both passed at 0, 2 and 38 and
+both failed at 41 (19 wrong decisions replayed, 14 read). The sweep's delay differences were within
+5.6 ps of those read runs' CK moves.
+
+The lane also prints the tap spacing of its own read (``read_pre_main_ps`` and ``read_main_post_ps``,
+the mean delay of the compared bits' edges from one tap to the next over both decks).
+
 Every figure the lane printed at each corner is in the results table, section "Figures of bench lane",
 from the same whole run as the rows.
 
@@ -435,7 +451,17 @@ taps, from their own 20 uA input ``ibias_tap`` (516 tail units of 2 uA, 1.03 mA 
 one copy of the combiner's 520 ohm load. The copies sit beside the replica, so its input and output
 carry 10 and 5 fF of wire where line section 1 carries 30 and 15 fF. The detector's input buffers also
 load both nodes. The benches lock ``dll_replica`` exactly as it is placed and hang no load of their own
-on its nodes. The lock Vctrl, the tap spacing, the FIR boost and the trim range are in the results
+on its nodes.
+
+Bench ``delay_loop`` measures the tap spacing on data as a read delivers it. After the lock, a 127-bit
+PRBS7 leaves the DRAM bench driver (40 ohm, 80 ps edges, 250 fF), crosses the DQ channel with both
+aggressors on other phases of the same pattern, and reaches a pad with 60 ohm to VDD and 200 fF,
+where the bit's pull-up legs and pad would be. Ten bits of the pattern go ahead of the measured ones
+for their ISI history. Spacing is the mean delay of the same data edges from one tap to the next, with
+the taps at codes 8, 63 and 24. An edge that closes before the next tap is left out, and the bench
+gives no figure when more than a tenth of them close. The sections' delay follows the swing that they
+carry, and a read leaves the preamp output near 300 mV pp where the replica's clock gives it 430 to
+490 mV pp, so the line runs faster in a read than the replica locks it. The lock Vctrl, the tap spacing, the FIR boost and the trim range are in the results
 table (sections "Figures of bench delay_loop", "Figures of bench fir" and "Figures of bench model").
 
 Crossed corners

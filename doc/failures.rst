@@ -798,6 +798,77 @@ kept design are in the results table.
   section's cells. So the tap copies are kept although they worsen the two agreement rows by more than a
   tenth against the copy's figures, and every other row holds where it held.
 
+Spacing in a read
+-----------------
+
+These notes are from single-corner runs of benches ``delay_loop``, ``delay_loop_stopped`` and ``model``
+on commit 2e39ea7 and changes on it, while designing.
+
+- The spacing rows were measured on a clean full-swing PRBS from a 40 ohm source straight at the DQ
+  pad, which leaves the preamp output near 430 to 490 mV pp, as the replica's 500 MHz clock does. A
+  read through the 10 dB channel leaves it near 300 mV pp, and the sections, whose delay follows the
+  swing that they carry, then run faster. The lane printed no spacing, so no run had seen it. The
+  bench's main line now takes its PRBS through the DQ channel with both aggressors. At codes 8, 63 and
+  24 it reads 474.0, 476.7, 434.9 and 509.5 ps pre to main and 468.2, 482.2 and 434.7 ps main to post at
+  tt, ss_hot, ss_cold and ff_cold, where the clean drive had given 493.0, 509.4, 481.6 and 497.9 ps and
+  477.6, 494.4, 441.6 and 498.0 ps (whole run on commit 8e2dc43). At ff_cold 16 of the main tap's 63
+  edges close before the post tap, because section 2 loses 4.1 dB at 1 GHz there (``section_loss``),
+  so the bench gives no main-to-post figure at that corner.
+- First recorded attempt: the replica's clock through a kit poly divider toward 0.7 VDD ahead of its
+  preamp, so that the replica carries the read's swing. At a ratio of 0.75 pre to main read 516.7,
+  531.8, 488.8 and 526.6 ps and main to post 511.1, 536.3 and 487.6 ps. Ratios of 0.45, 0.6 and 0.7
+  moved the spacings further the same way. The corners move apart as well as up (ff_cold by 17 ps,
+  tt by 43 ps, ss_cold and ss_hot by 54 and 55 ps), and they stay 48 ps apart against a window of 50.
+  Vctrl fell by 63 mV at ss_hot, so the clock section's cells slowed, and bench ``model`` there gave a
+  largest trim step of 16.29 ps against 15.625 (``trim_step``, met), an eye estimate of 151.7 mVppd
+  against 150 and a read eye width of 0.405 UI. It was not kept.
+- Second recorded attempt: ratio 0.9, the least divider that keeps tt inside the window. Pre to main
+  read 497.1, 507.8, 463.3 and 518.5 ps and main to post 491.3, 512.6 and 462.5 ps, so only ss_cold
+  missed (and ff_cold's main to post gave no figure). ``delay_loop_stopped`` held both of its rows.
+  But bench ``model`` at ss_hot gave a largest trim step of 15.607 ps, 0.02 ps from the limit, and with
+  the clock section's first tap one cell earlier (Read training at the trim's ends) and ratio 0.925,
+  15.635 ps. It was not kept.
+- Third recorded attempt: ratio 0.96, so that the trim step keeps some room, with the clock section's
+  first tap one cell earlier. Pre to main read 494.6 and 504.9 ps and main to post 488.9 and 509.8 ps at
+  tt and ss_hot, about what 0.9 gave, and bench ``model`` at ss_hot gave a largest trim step of 15.611
+  ps. The divider's 0.7 kohm series arm alone, with no shunt, read 489.7 and 498.7 ps pre to main at
+  tt and ss_hot, so most of the move comes from the series arm and the preamp's input capacitance,
+  which soften the clock's edges as the channel softens the data's, and little from the ratio. It was
+  not kept, and the replica is driven as before.
+- Through the channel the corners spread 75 ps at one replica drive (434.9 ps at ss_cold to 509.5 ps
+  at ff_cold), more than the 50 ps window, and a divider only moves them together, while Vctrl, and
+  with it the trim's steps, moves more at ss_hot than anywhere. The spread comes from the cells, which
+  compress by different amounts at each corner, so the fix belongs to the cells' gain at the data's
+  swing (the gain loop around the replica section of the plan) and then to the trim's largest step.
+
+Read training at the trim's ends
+--------------------------------
+
+These notes are from single-corner runs of bench ``lane`` and from read decks of that bench re-run
+by hand at other trim codes, while designing.
+
+- At ss_cold (lane codes pre 11, main 63, post 11, swing 22, offset -3, trim 23, commit 2e39ea7) the
+  read decks re-run at trim codes 0 and 2 with the offset code moved by +8 and -8 read no error in
+  127 bits, so code 0 passed the training's check and the longest passing run touched it. The logic
+  had trained on the model, whose run started above code 0, and no bench checked the transistor eye
+  against the ends of the trim. The same decks at code 38 passed and at 41 failed both ways (8 and 6
+  errors).
+- A fold of the trained read, its combiner output sampled at the tracked instants moved by the trim
+  sweep's delay to each code, put the passing run at codes 4 to 42, so it missed both ends of what the
+  read decks found. The tracked instant (CK at VDD/2 plus the sampler's aperture from its block run)
+  sits early at the eye's edges. The aperture run drives CK with 24 ps from 20 to 80 % where the
+  clock buffer gives 89 ps, and the same run with the buffer's edge gives 27.3 ps of aperture against
+  12.3 ps. The model takes its instant from the same aperture run, so it too samples about 15 ps early.
+  The fold was not kept. The lane now replays the sampler itself on each deck's recording with CK moved
+  to each end code, which agreed with the read decks at all four codes (datasheet, Lane).
+- Fix: the clock section's first trim tap moves from cell 8 to cell 7, and the section has 28 cells, so
+  CK comes one cell earlier at every code and the logic trains about three codes higher. At ss_cold
+  the lane then trained code 26 and the replay read 9, 2 and 1 wrong decisions of 254 at codes 0, 1 and
+  2 and 128 at codes 60 to 63, so its passing run starts at code 3. The lane trained codes 35, 32 and
+  43 at tt, ss_hot and ff_cold, with 125 to 128 wrong decisions at codes 0, 1, 62 and 63 at tt and
+  ss_hot, and 128, 128, 33 and 46 at ff_cold. The same runs moved the model's eye error to 19.7 % at tt
+  and 60.9 % at ff_cold and its margin error at ff_cold to 22.1 %, and read no bit error.
+
 Code run at a nudged corner
 ---------------------------
 

@@ -303,18 +303,23 @@ def spacing(vdd, folder, state, schedule=FULL):
     main = data["v(mainp)"] - data["v(mainn)"]
     post = data["v(postp)"] - data["v(postn)"]
     start, end = arrival + 2 * UI, arrival + schedule.bits * UI
-    pre_main = measure_delay.tap_spacing(t, pre, main, start, end, 0.95e-9)
-    main_post = measure_delay.tap_spacing(t, main, post, start + 1e-9, end + 1e-9, 0.95e-9)
     window = (t >= start) & (t <= end)
-    return {
-        "pre_main_ps": pre_main[0] * 1e12,
-        "main_post_ps": main_post[0] * 1e12,
-        "pre_main_rise_fall_ps": (pre_main[1] - pre_main[2]) * 1e12,
-        "edges": pre_main[3],
-        "vctrl_v": float(data["v(vctrl)"][window].mean()),
-        "vctrl_ripple_mv": measure_delay.ripple_pp(t, data["v(vctrl)"], start, end) * 1e3,
-        "dll_lock_min_v": float(data["v(dll_lock)"][window].min()),
-    }
+    figures = {}
+
+    # A spacing whose edges close before the next tap prints no figure, so its row fails
+    for name, first, second, shift in (("pre_main", pre, main, 0.0), ("main_post", main, post, 1e-9)):
+        try:
+            found = measure_delay.tap_spacing(t, first, second, start + shift, end + shift, 0.95e-9)
+        except ValueError as error:
+            print(f"note: no {name}_ps: {error}")
+            continue
+        figures[f"{name}_ps"] = found[0] * 1e12
+        if name == "pre_main":
+            figures["pre_main_rise_fall_ps"], figures["edges"] = (found[1] - found[2]) * 1e12, found[3]
+    figures["vctrl_v"] = float(data["v(vctrl)"][window].mean())
+    figures["vctrl_ripple_mv"] = measure_delay.ripple_pp(t, data["v(vctrl)"], start, end) * 1e3
+    figures["dll_lock_min_v"] = float(data["v(dll_lock)"][window].min())
+    return figures
 
 
 

@@ -279,3 +279,23 @@ def test_read_drive_keeps_the_aggressors_apart_on_a_short_sample(monkeypatch):
     monkeypatch.setattr(delay_loop.deck, "pod_source", lambda name, node, stream, delay: sent.setdefault(name, stream) and [])
     delay_loop.read_drive(bits, 30e-9)
     assert len({tuple(stream) for stream in sent.values()}) == 3
+
+
+def test_spacing_leaves_out_a_tap_whose_edges_close(monkeypatch, tmp_path):
+    channel = tmp_path / "channel.sp"
+    channel.write_text("* channel\n")
+    monkeypatch.setattr(delay_loop, "CHANNEL", channel)
+    monkeypatch.setattr(delay_loop, "_deck", lambda *arguments, **options: "")
+    schedule = delay_loop.FULL
+    bits = prbs7(schedule.bits)
+    arrival = max(schedule.settle, delay_loop.FLIGHT + delay_loop.LEAD * UI + 80e-12)
+    t, pre = nrz([0] * int(arrival / UI) + bits + [0] * 8, 0.0)
+    _, main = nrz([0] * int(arrival / UI) + bits + [0] * 8, 490e-12)
+    flat = numpy.zeros_like(t)
+    data = {"time": t, "v(prep)": pre / 2, "v(pren)": -pre / 2, "v(mainp)": main / 2, "v(mainn)": -main / 2,
+            "v(postp)": flat, "v(postn)": flat, "v(vctrl)": 1.2 + 1e-3 * numpy.sin(t / 1e-9), "v(dll_lock)": flat + 1.8}
+    monkeypatch.setattr(delay_loop, "_run", lambda deck, folder, name: data)
+    figures = delay_loop.spacing(1.8, tmp_path, {"xloop.xpd.boost": 0.0}, schedule)
+    assert figures["pre_main_ps"] == pytest.approx(490, abs=0.5)
+    assert "main_post_ps" not in figures
+    assert figures["dll_lock_min_v"] == pytest.approx(1.8)

@@ -305,12 +305,12 @@ def times_table(runs, corners):
 # The budgets are CPU minutes of the machine that ran the whole run on commit ae3be04. CPU seconds differ
 # between machines of this kind, so a run is scaled by the ratio of the CPU seconds that the benches left
 # alone since then cost there (results table of that run, section Run times) to what they cost in the run.
-# Cells that printed no CPU time there are left out.
+# Cells that printed no CPU time there are left out. Benches delay_loop and fir left the set when the
+# spacing bench took the channel and the clock section lost a cell.
 REFERENCE_COMMIT = "ae3be04"
-REFERENCE_CPU = {("delay_loop", "ss_hot"): 389, ("delay_loop", "ss_cold"): 451, ("delay_loop", "ff_cold"): 452,
-                 ("delay_loop_stopped", "ss_hot"): 252, ("delay_loop_stopped", "ff_cold"): 283,
-                 ("fir", "tt"): 401, ("fir", "ss_hot"): 371, ("fir", "ss_cold"): 369,
+REFERENCE_CPU = {("delay_loop_stopped", "ss_hot"): 252, ("delay_loop_stopped", "ff_cold"): 283,
                  ("section", "tt"): 35, ("section", "ss_hot"): 25, ("section", "ss_cold"): 141, ("section", "ff_cold"): 159}
+REFERENCE_BENCHES = "delay_loop_stopped and section"
 BLOCK_RUNS = ("lock_cpu_s", "blocks_cpu_s", "aperture_cpu_s", "trim_cpu_s")
 BUDGETS = [  # name, what, CPU minutes of the reference machine
     ("lane_corner", "bench lane, its dearest corner", 45),
@@ -379,8 +379,8 @@ def budgets(seconds, ratio):
 def budget_table(rows, ratio):
     lines = ["CPU budgets", "-----------", "",
              f"Budgets in CPU minutes of the machine that made the whole run on commit {REFERENCE_COMMIT}. This run's "
-             f"minutes are scaled by {ratio:.2f}, the ratio of what the benches delay_loop, delay_loop_stopped, fir "
-             "and section cost there to what they cost here. Wall time stands in where a bench prints no CPU time.", "",
+             f"minutes are scaled by {ratio:.2f}, the ratio of what the benches {REFERENCE_BENCHES} cost there to "
+             "what they cost here. Wall time stands in where a bench prints no CPU time.", "",
              ".. list-table::", "   :header-rows: 1", "",
              "   * - Budget", "     - What", "     - Limit", "     - This run", "     - Scaled", "     - Status"]
     for name, what, minutes, here, scaled, state in rows:
@@ -391,8 +391,8 @@ def budget_table(rows, ratio):
 
 def budget_summary(rows, ratio):
     lines = [f"CPU budgets, in CPU minutes of the machine of the run on commit {REFERENCE_COMMIT}; this run's minutes "
-             f"are scaled by {ratio:.2f}, the ratio of what benches delay_loop, delay_loop_stopped, fir and section cost "
-             "there to what they cost here.", "",
+             f"are scaled by {ratio:.2f}, the ratio of what benches {REFERENCE_BENCHES} cost there to what they "
+             "cost here.", "",
              "| Budget | Limit | This run | Scaled | Status |", "|---|---|---|---|---|"]
     lines += [f"| {what} | {minutes:g} | {here:.1f} | {scaled:.1f} | {state} |" for _, what, minutes, here, scaled, state in rows]
     return "\n".join(lines) + "\n"

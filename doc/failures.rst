@@ -1010,3 +1010,10 @@ Run time
   section's four tail diffusions a side are four devices in the extracted netlist, 72 more MOSFETs a
   section than the schematic's m=4 instances, and the wiring adds about 380 capacitors a section. The
   whole run took 46.6 minutes of wall time on 8 cores.
+- The first sampler replay at the trim's ends (eight codes, every recorded point as a PWL point, the
+  whole deck's length) cost 1043 and 1135 CPU s a deck at ss_cold on a loaded machine, because the
+  simulator stopped at every point of every moved clock. Points within 0.1 mV of a straight line (2 mV
+  on CK, under 0.2 ps of an edge) are now dropped, the recording is cut to the compared bits, and four
+  codes are replayed. The whole run on commit 0467c13 gives 576 to 616 CPU s a corner for both decks,
+  and bench delay_loop 256 to 287 CPU s a corner and 168 to 174 s a mismatch sample with the channel
+  of its read drive, against 101 to 122 and 70 to 78 s before.

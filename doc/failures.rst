@@ -822,12 +822,12 @@ on commit 2e39ea7 and changes on it, while designing.
   Vctrl fell by 63 mV at ss_hot, so the clock section's cells slowed, and bench ``model`` there gave a
   largest trim step of 16.29 ps against 15.625 (``trim_step``, met), an eye estimate of 151.7 mVppd
   against 150 and a read eye width of 0.405 UI. It was not kept.
-- Second recorded attempt: ratio 0.9, the least divider that keeps tt inside the window. Pre to main
-  read 497.1, 507.8, 463.3 and 518.5 ps and main to post 491.3, 512.6 and 462.5 ps, so only ss_cold
-  missed (and ff_cold's main to post gave no figure). ``delay_loop_stopped`` held both of its rows.
-  But bench ``model`` at ss_hot gave a largest trim step of 15.607 ps, 0.02 ps from the limit, and with
-  the clock section's first tap one cell earlier (Read training at the trim's ends) and ratio 0.925,
-  15.635 ps. It was not kept.
+- Second recorded attempt: ratio 0.9, a milder divider, so that Vctrl and the trim's steps move less.
+  Pre to main read 497.1, 507.8, 463.3 and 518.5 ps and main to post 491.3, 512.6 and 462.5 ps, so only
+  ss_cold missed (and ff_cold's main to post gave no figure). But bench ``model`` at ss_hot gave a
+  largest trim step of 15.607 ps, 0.02 ps from the limit, and with the clock section's first tap one
+  cell earlier (Read training at the trim's ends) and ratio 0.925, 15.635 ps, although
+  ``delay_loop_stopped`` held both of its rows there. It was not kept.
 - Third recorded attempt: ratio 0.96, so that the trim step keeps some room, with the clock section's
   first tap one cell earlier. Pre to main read 494.6 and 504.9 ps and main to post 488.9 and 509.8 ps at
   tt and ss_hot, about what 0.9 gave, and bench ``model`` at ss_hot gave a largest trim step of 15.611

@@ -4,6 +4,8 @@ from koltap import delay_loop, prbs
 
 UI = 500e-12
 EDGE = 80e-12  # DRAM bench driver
+FLIGHT = 7.4e-9  # DRAM pad to DQ pad
+AGGRESSOR_SHIFTS = (42, 85)  # the neighbours carry the same PRBS7 on other phases
 BENCH_CLOCK_EDGE = 50e-12
 
 # WORD CLOCK

@@ -52,9 +52,7 @@ CODES = {"cpre": 8, "cmain": 63, "cpost": 24, "coff": 0}  # tap loads as in a tr
 # READ DRIVE
 # The main line takes its PRBS as a read delivers it, from the DRAM bench driver through the DQ
 # channel with both aggressors, because the sections' delay follows the swing that they carry.
-FLIGHT = 7.4e-9  # DRAM pad to DQ pad
 LEAD = 10  # bits sent ahead of the measured ones, for their ISI history
-AGGRESSOR_SHIFTS = (42, 85)
 
 # VCTRL LOAD
 # The lane carries two main-line sections, the replica and the clock path on vctrl.
@@ -273,10 +271,10 @@ def read_drive(bits, arrival):
     the last LEAD bits of the pattern sent ahead of them. The termination stands in for the
     bit's calibrated pull-up legs, and the neighbours' pads are terminated as in a read."""
     sent = bits[-LEAD:] + bits
-    start = arrival - FLIGHT - LEAD * UI
+    start = arrival - deck.FLIGHT - LEAD * UI
     lines = [f'.include "{CHANNEL}"']
     lines += deck.pod_source("dq", "dram_v", sent, start)
-    for name, shift in zip(("a", "b"), AGGRESSOR_SHIFTS):
+    for name, shift in zip(("a", "b"), deck.AGGRESSOR_SHIFTS):
         shift %= len(sent)
         lines += deck.pod_source(f"agg{name}", f"dram_{name}", sent[shift:] + sent[:shift], start)
     lines += ["xdq agg_a dq agg_b dram_a dram_v dram_b channel_dq",
@@ -291,7 +289,7 @@ def spacing(vdd, folder, state, schedule=FULL):
     if not CHANNEL.is_file():
         raise RuntimeError(f"no channel netlist {CHANNEL}: run make channel")
     bits = prbs.prbs7(schedule.bits)
-    arrival = max(schedule.settle, FLIGHT + LEAD * UI + deck.EDGE)
+    arrival = max(schedule.settle, deck.FLIGHT + LEAD * UI + deck.EDGE)
     main_line = read_drive(bits, arrival)
     stop = arrival + (schedule.bits + 3) * UI
     # The boost latch has no preset in this run, so it starts cleared as the lock left it

@@ -8,8 +8,8 @@ from pathlib import Path
 import numpy
 
 from koltap import blocks, delay_loop, impedance, logic, measure, measure_delay, model, ngspice, prbs, trim, window, write
-from koltap.deck import (BENCH_CLOCK_EDGE, UI, WORD_PHASE, bench_clock, cml_nodeset, code_lines, offset_code,
-                         pod_source, ports)
+from koltap.deck import (AGGRESSOR_SHIFTS, BENCH_CLOCK_EDGE, FLIGHT, UI, WORD_PHASE, bench_clock, cml_nodeset,
+                         code_lines, offset_code, pod_source, ports)
 
 ROOT = Path(__file__).resolve().parent.parent
 CHANNEL = ROOT / "build" / "channel" / "channel.sp"
@@ -19,10 +19,8 @@ HALVES = ((0, 64), (64, BITS - 64))  # first compared bit and count of each read
 # together, and the word path lost the first compared bits of the second deck.
 LEAD = 10                      # bits ahead of a deck's compared bits, for their ISI history
 TAIL = 2                       # bits after them, for the pre-cursor of the last ones
-FLIGHT = 7.4e-9                # DRAM pad to DQ pad
 WCK_SOURCE_RISE = trim.WCK_RISE  # middle of the first rising WCK_T edge in the trim run
 CHAIN = 8.5e-9                 # end of a bit at the DQ pad to the word clock edge that takes it, slowest corner
-AGGRESSOR_SHIFTS = (42, 85)    # the neighbours carry the same PRBS7 on other phases
 DRAM_START = 0.3e-9            # first DQ edge at the DRAM bench
 READ_LEVELS = ["delay_line", "clock_section", "rx_bit", "tx_bit"]
 OPTIONS = ".option klu"

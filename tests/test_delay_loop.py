@@ -256,7 +256,7 @@ def test_read_drive_sends_the_lead_bits_a_flight_ahead():
     source = next(line for line in lines if line.startswith("vdq "))
     points = source[source.index("PWL(") + 4:-1].split()
     first_edge = float(points[2])
-    start = 30e-9 - delay_loop.FLIGHT - delay_loop.LEAD * UI
+    start = 30e-9 - delay_loop.deck.FLIGHT - delay_loop.LEAD * UI
     assert first_edge == pytest.approx(start - 40e-12, abs=1e-15)
     assert any(line.startswith("xdq agg_a dq agg_b dram_a dram_v dram_b channel_dq") for line in lines)
     assert sum(line.startswith(("rterm_", "cpad_")) for line in lines) == 6
@@ -288,7 +288,7 @@ def test_spacing_leaves_out_a_tap_whose_edges_close(monkeypatch, tmp_path):
     monkeypatch.setattr(delay_loop, "_deck", lambda *arguments, **options: "")
     schedule = delay_loop.FULL
     bits = prbs7(schedule.bits)
-    arrival = max(schedule.settle, delay_loop.FLIGHT + delay_loop.LEAD * UI + 80e-12)
+    arrival = max(schedule.settle, delay_loop.deck.FLIGHT + delay_loop.LEAD * UI + 80e-12)
     t, pre = nrz([0] * int(arrival / UI) + bits + [0] * 8, 0.0)
     _, main = nrz([0] * int(arrival / UI) + bits + [0] * 8, 490e-12)
     flat = numpy.zeros_like(t)

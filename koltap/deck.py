@@ -1,6 +1,10 @@
 """Deck lines shared by the lane, the block runs and the model's benches."""
 
+from pathlib import Path
+
 from koltap import delay_loop, prbs
+
+CHANNEL = Path(__file__).resolve().parents[1] / "build" / "channel" / "channel.sp"  # written by make channel
 
 UI = 500e-12
 EDGE = 80e-12  # DRAM bench driver

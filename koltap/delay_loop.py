@@ -9,7 +9,6 @@ from koltap import deck, measure_delay, ngspice, prbs
 ROOT = Path(__file__).resolve().parents[1]
 SECTION = ROOT / "circuits/delay_section.sp"
 LEVELS = [ROOT / "circuits/top/delay_line.sp", ROOT / "circuits/top/delay_loop.sp"]
-CHANNEL = ROOT / "build" / "channel" / "channel.sp"
 
 UI = 500e-12
 PERIOD = 2e-9
@@ -272,7 +271,7 @@ def read_drive(bits, arrival):
     bit's calibrated pull-up legs, and the neighbours' pads are terminated as in a read."""
     sent = bits[-LEAD:] + bits
     start = arrival - deck.FLIGHT - LEAD * UI
-    lines = [f'.include "{CHANNEL}"']
+    lines = [f'.include "{deck.CHANNEL}"']
     lines += deck.pod_source("dq", "dram_v", sent, start)
     for name, shift in zip(("a", "b"), deck.AGGRESSOR_SHIFTS):
         shift %= len(sent)
@@ -286,8 +285,8 @@ def read_drive(bits, arrival):
 def spacing(vdd, folder, state, schedule=FULL):
     """PRBS7 read through the DQ channel into the main line, with the loop running on from its
     locked state."""
-    if not CHANNEL.is_file():
-        raise RuntimeError(f"no channel netlist {CHANNEL}: run make channel")
+    if not deck.CHANNEL.is_file():
+        raise RuntimeError(f"no channel netlist {deck.CHANNEL}: run make channel")
     bits = prbs.prbs7(schedule.bits)
     arrival = max(schedule.settle, deck.FLIGHT + LEAD * UI + deck.EDGE)
     main_line = read_drive(bits, arrival)

@@ -8,11 +8,10 @@ from pathlib import Path
 import numpy
 
 from koltap import blocks, delay_loop, impedance, logic, measure, measure_delay, model, ngspice, prbs, trim, window, write
-from koltap.deck import (AGGRESSOR_SHIFTS, BENCH_CLOCK_EDGE, FLIGHT, UI, WORD_PHASE, bench_clock, cml_nodeset,
+from koltap.deck import (AGGRESSOR_SHIFTS, BENCH_CLOCK_EDGE, CHANNEL, FLIGHT, UI, WORD_PHASE, bench_clock, cml_nodeset,
                          code_lines, offset_code, pod_source, ports)
 
 ROOT = Path(__file__).resolve().parent.parent
-CHANNEL = ROOT / "build" / "channel" / "channel.sp"
 BITS = 127
 HALVES = ((0, 64), (64, BITS - 64))  # first compared bit and count of each read deck
 # Ten lead bits: at ss_hot with six the first CK edges and the first bits reached the deserialisers

@@ -7,10 +7,9 @@ from pathlib import Path
 import numpy
 
 from koltap import delay_loop, handoff, ngspice
-from koltap.deck import BENCH_CLOCK_EDGE, WORD_PHASE, bench_clock, ckb_loads, clock_path
+from koltap.deck import BENCH_CLOCK_EDGE, CHANNEL, WORD_PHASE, bench_clock, ckb_loads, clock_path
 
 ROOT = Path(__file__).resolve().parent.parent
-CHANNEL = ROOT / "build" / "channel" / "channel.sp"
 LEVELS = [ROOT / "circuits" / "top" / "clock_section.sp"]
 UI = 500e-12
 PERIOD = 1e-9              # WCK

@@ -8,6 +8,7 @@ from pathlib import Path
 import numpy
 
 from koltap import measure, ngspice, prbs
+from koltap.deck import CHANNEL
 
 ROOT = Path(__file__).resolve().parent.parent
 UI = 500e-12
@@ -272,7 +273,7 @@ def main(arguments):
         codes = impedance.calibrate(folder / "zq", os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], vdd)
         bits = pattern()
         chosen = {"pd": int(codes["pd_code"]), "pu": int(codes["pu_code"])}
-        body = build_deck(bits, chosen, vdd, ROOT / "build" / "channel" / "channel.sp")
+        body = build_deck(bits, chosen, vdd, CHANNEL)
         ngspice.run(deck_head("write path PRBS7 at 2 Gb/s", "tx_bit.sp") + body, folder, "write")
         figures = analyse(folder, bits, vdd=vdd) | {"write_pd_code": chosen["pd"], "write_pu_code": chosen["pu"]}
     for name, value in figures.items():

@@ -252,7 +252,7 @@ def test_replica_nets_carry_the_loop_as_it_ships():
 def test_read_drive_sends_the_lead_bits_a_flight_ahead():
     bits = prbs7(127)
     lines = delay_loop.read_drive(bits, 30e-9)
-    assert lines[0] == f'.include "{delay_loop.CHANNEL}"'
+    assert lines[0] == f'.include "{delay_loop.deck.CHANNEL}"'
     source = next(line for line in lines if line.startswith("vdq "))
     points = source[source.index("PWL(") + 4:-1].split()
     first_edge = float(points[2])
@@ -284,7 +284,7 @@ def test_read_drive_keeps_the_aggressors_apart_on_a_short_sample(monkeypatch):
 def test_spacing_leaves_out_a_tap_whose_edges_close(monkeypatch, tmp_path):
     channel = tmp_path / "channel.sp"
     channel.write_text("* channel\n")
-    monkeypatch.setattr(delay_loop, "CHANNEL", channel)
+    monkeypatch.setattr(delay_loop.deck, "CHANNEL", channel)
     monkeypatch.setattr(delay_loop, "_deck", lambda *arguments, **options: "")
     schedule = delay_loop.FULL
     bits = prbs7(schedule.bits)

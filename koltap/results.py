@@ -310,7 +310,7 @@ def times_table(runs, corners):
 REFERENCE_COMMIT = "ae3be04"
 REFERENCE_CPU = {("delay_loop_stopped", "ss_hot"): 252, ("delay_loop_stopped", "ff_cold"): 283,
                  ("section", "tt"): 35, ("section", "ss_hot"): 25, ("section", "ss_cold"): 141, ("section", "ff_cold"): 159}
-REFERENCE_BENCHES = "delay_loop_stopped and section"
+REFERENCE_BENCHES = " and ".join(sorted({bench for bench, _ in REFERENCE_CPU}))
 BLOCK_RUNS = ("lock_cpu_s", "blocks_cpu_s", "aperture_cpu_s", "trim_cpu_s")
 BUDGETS = [  # name, what, CPU minutes of the reference machine
     ("lane_corner", "bench lane, its dearest corner", 45),

@@ -122,7 +122,9 @@ figures by more than 0.02 ps for 85 % less CPU a step in those cells.
      - the victim's pulse and both aggressors' crosstalk pulses at the DQ pad
    * - small-signal runs at several codes of each tap, the offset DAC and the swing DAC
      - the combiner's gain per tap and code, the offset DAC's step and Vsw per swing code
-   * - a 62-bit PRBS transient whose pad waveform is the channel's, through 40 ohm
+   * - a 62-bit PRBS transient whose pad waveform is the channel's, through 40 ohm, with WCK running
+       at 1 GHz from an ideal bench driver through 40 ohm (WCK_T rising at the bits' centres at the
+       pad, trim code 32), so that the samplers load the combiner as they do in a read
      - FIRs fitted by least squares for the preamp (pad less VREF to the pre tap), each section and
        the combiner, at the data's own swing
    * - the clock path through the WCK channel, every trim code in one transient, each held 2.75 to

@@ -4,7 +4,7 @@ from pathlib import Path
 
 import numpy
 
-from koltap import channel, eye, ngspice, prbs
+from koltap import channel, deck, eye, ngspice, prbs
 
 UI = eye.UI
 STEP = 5e-12
@@ -29,6 +29,14 @@ GAIN_FREQUENCY = 1e6
 # PRBS TRANSIENT
 FIT_CODES = {"pre": 16, "main": 63, "post": 40}
 PRBS_BITS = 62
+# WCK runs through the PRBS transient as in a read, so the samplers load the combiner as they do there.
+# With WCK held the combiner's fit led the read's combiner output by 11 ps at tt (the design failures,
+# Model at the read's clocking). The trim code sits in the middle of the range where training lands
+# (26 to 43 over the corners); at tt, codes 26, 35 and 43 moved the model's eye by 7 mV.
+PRBS_TRIM_CODE = 32
+WCK_PERIOD = 1e-9
+WCK_EDGE = deck.EDGE  # the DRAM bench driver's edges
+WCK_PAD = 200e-15     # the WCK pads, as in a read
 PWL_SAMPLES = 5
 MAX_STEP = 10e-12
 FIR_TAPS = {"preamp": 80, "section1": 300, "section2": 300, "combiner": 40}
@@ -369,8 +377,23 @@ def _pwl(time, volts):
     return "\n".join(rows)
 
 
-def prbs_deck(vdd, vctrl, start, source):
-    """The PRBS source behind 40 ohm at the combiner codes of the fit, from a waveform sampled every STEP.
+def wck_lines(vdd, rise, trim_code=PRBS_TRIM_CODE):
+    """The WCK pair at 1 GHz behind 40 ohm onto the pads' 200 fF, WCK_T rising through mid level at
+    'rise' modulo the period, and the trim code's bits.
+
+    The sources are ideal bench drivers with the DRAM bench's edges. WCK_T starts high and WCK_C low,
+    as in the held operating point that the transient starts from."""
+    fall = (rise - WCK_PERIOD / 2 - WCK_EDGE / 2) % WCK_PERIOD
+    high = WCK_PERIOD / 2 - WCK_EDGE
+    timing = f"{fall:.5e} {WCK_EDGE:.3g} {WCK_EDGE:.3g} {high:.4g} {WCK_PERIOD:.3g}"
+    return [f"vwckp wckp_src 0 PULSE({vdd:.4f} 0 {timing})", f"vwckn wckn_src 0 PULSE(0 {vdd:.4f} {timing})",
+            f"cwckp wckp 0 {WCK_PAD:.3g}", f"cwckn wckn 0 {WCK_PAD:.3g}",
+            *[f"vph{bit} ph{bit} 0 {vdd if trim_code >> bit & 1 else 0}" for bit in range(6)]]
+
+
+def prbs_deck(vdd, vctrl, start, source, rise):
+    """The PRBS source behind 40 ohm at the combiner codes of the fit, from a waveform sampled every STEP,
+    with WCK running (wck_lines) and its rising WCK_T edges at 'rise' modulo the period.
 
     The source is a behavioural pwl of time, because a PWL source makes every point a breakpoint
     where ngspice cuts its step, which cost 2.7 times the CPU at 25 ps points. Against that run
@@ -378,7 +401,9 @@ def prbs_deck(vdd, vctrl, start, source):
     taps by under 0.15 mV."""
     time = numpy.arange(source.size) * STEP
     codes = {f"c{tap}": code for tap, code in FIT_CODES.items()}
-    lines = [line for line in eye.bench_lines(vdd, vctrl, start, codes) if not line.startswith("vdq ")]
+    held = ("vdq ", "vwckp ", "vwckn ", "vph")
+    lines = [line for line in eye.bench_lines(vdd, vctrl, start, codes) if not line.startswith(held)]
+    lines += wck_lines(vdd, rise)
     lines += ["bdq dq_src 0 v = pwl(time,", _pwl(time[::PWL_SAMPLES], source[::PWL_SAMPLES]), "+ )"]
     probes = ["v(pad)", "v(vref)", *[f"v(xrx.{tap}{side})" for tap in ("pre", "main", "post", "comb") for side in "pn"]]
     control = [f"tran {STEP:.3g} {time[-1]:.6e} 0 {MAX_STEP:.3g}", *_differences(), "let padv = v(pad)",
@@ -535,7 +560,10 @@ def receive_runs(vdd, vctrl, folder, report=None, niceness=0):
         load = eye.read_complex(folder / "levels" / "load.txt", ["load"])
         time, pulses, fine_load = channel_pulses(vdd, load["frequency"], load["load"])
         source = prbs_source(pulses["victim"], fine_load)
-        prbs_job = pool.submit(ngspice.timed, ngspice.run, prbs_deck(vdd, vctrl, start, source), folder / "prbs", "prbs")
+        # WCK and DQ lines are equally long, so WCK_T rises at the centres of the bits at the pad
+        rise = float(time[numpy.argmax(pulses["victim"])])
+        prbs_job = pool.submit(ngspice.timed, ngspice.run, prbs_deck(vdd, vctrl, start, source, rise),
+                               folder / "prbs", "prbs")
 
         code_log, report["cpu_codes_s"] = codes_job.result()
         _, report["cpu_prbs_s"] = prbs_job.result()

@@ -385,3 +385,35 @@ def test_a_short_or_missing_prbs_record_fails(tmp_path):
         blocks._prbs_record(tmp_path / "prbs.txt", 201)
     with pytest.raises(RuntimeError):
         blocks._prbs_record(tmp_path / "none.txt", 201)
+
+
+# WCK OF THE PRBS TRANSIENT
+def pulse_of(line):
+    words = line.split("PULSE(")[1].rstrip(")").split()
+    return [float(word) for word in words]
+
+
+def rising_mid(line):
+    """Mid-level crossing of the first rising edge of a PULSE line, and its first level."""
+    first, second, delay, rise, fall, width, period = pulse_of(line)
+    if first < second:
+        return delay + rise / 2, first
+    return delay + rise + width + fall / 2, first
+
+
+@pytest.mark.parametrize("rise", [0.165e-9, 8.165e-9, 7.9e-9])
+def test_wck_t_rises_at_the_given_phase_and_starts_high(rise):
+    lines = blocks.wck_lines(1.8, rise)
+    positive = next(line for line in lines if line.startswith("vwckp "))
+    negative = next(line for line in lines if line.startswith("vwckn "))
+    crossing, first = rising_mid(positive)
+    assert first == pytest.approx(1.8)
+    assert (crossing - rise) % 1e-9 == pytest.approx(0, abs=1e-15) or (crossing - rise) % 1e-9 == pytest.approx(1e-9)
+    # WCK_C is the complement: it falls where WCK_T rises
+    assert pulse_of(negative)[2:] == pulse_of(positive)[2:] and pulse_of(negative)[0] == 0
+
+
+def test_the_prbs_transient_sets_the_trim_code_bit_by_bit():
+    lines = blocks.wck_lines(1.8, 0.0, trim_code=0b100101)
+    levels = [float(line.split()[-1]) for line in lines if line.startswith("vph")]
+    assert levels == [1.8, 0, 1.8, 0, 0, 1.8]

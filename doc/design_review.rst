@@ -529,3 +529,8 @@ after the logic.
      - serious
      - The first trim tap is one cell earlier, and the lane replays its samplers at the trim's ends.
      - Rows ``read_window_low_end`` and ``read_window_high_end``.
+   * - U13
+     - The block runs held WCK, so the combiner was fitted with still samplers and led a read by 11 ps.
+     - serious
+     - WCK runs through the PRBS transient at trim code 32.
+     - Row ``model_eye_agreement`` at tt.

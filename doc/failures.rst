@@ -869,6 +869,31 @@ by hand at other trim codes, while designing.
   ss_hot, and 128, 128, 33 and 46 at ff_cold. The same runs moved the model's eye error to 19.7 % at tt
   and 60.9 % at ff_cold and its margin error at ff_cold to 22.1 %, and read no bit error.
 
+Model at the read's clocking
+----------------------------
+
+These notes are from a run of bench ``lane`` at tt on commit bbfe3e5 and from block PRBS transients
+re-run by hand from its folder, with diagnostic scripts that are not benches.
+
+- The lane run reproduced the whole run on commit 0467c13 at tt: the model's eye 128.4 mVppd against
+  107.3 on the transistors (19.7 %), codes pre 8, main 63, post 47 and trim 35. The combiner's FIRs
+  driven by the read's own recorded taps gave 125.5 mVppd and the whole fitted chain from the recorded
+  pad 130.4, so the gap sits in the combiner.
+- The swing was not the cause at tt. Refitted on block records with the source's swing 1.1 times
+  larger, with both aggressors' crosstalk at the read's pattern shifts, or at the read's codes, the
+  combiner replay gave 125.8, 125.4 and 123.3 mVppd, and the read's tap swings were within 4 % of the
+  block record's (pre tap 95.4 and 80.1 mV rms in the two decks against 91.6).
+- The read's combiner output lags the fit's prediction from the same taps by 11 ps at 0.97 times the
+  gain, and the residual peaks at about 12 mV 25 to 75 ps after each CK edge against 5 mV elsewhere.
+  The block runs held WCK, so the samplers loaded the combiner as still inputs; in a read they are
+  clocked.
+- Fix: WCK runs through the PRBS transient at 1 GHz from an ideal bench driver through 40 ohm onto the
+  pads' 200 fF, WCK_T rising at the bits' centres at the pad. With the trim at codes 26, 35 and 43 the
+  model's eye at tt came to 109.5, 114.4 and 116.7 mVppd and the combiner replay to 107.5, 111.7 and
+  112.5, and with WCK half a UI later to 113.6 and 108.1, against 107.3 on the transistors. The
+  transient's trim code is 32. It costs 106 CPU s against 83 with WCK held. This is the first recorded
+  attempt at the tt case; the model rows' figures at every corner come from the next whole run.
+
 Code run at a nudged corner
 ---------------------------
 

@@ -4,7 +4,7 @@ from pathlib import Path
 
 import numpy
 
-from koltap import channel, deck, eye, ngspice, prbs
+from koltap import channel, deck, eye, ngspice, prbs, trim
 
 UI = eye.UI
 STEP = 5e-12
@@ -34,7 +34,7 @@ PRBS_BITS = 62
 # Model at the read's clocking). The trim code sits in the middle of the range where training lands
 # (26 to 43 over the corners); at tt, codes 26, 35 and 43 moved the model's eye by 7 mV.
 PRBS_TRIM_CODE = 32
-WCK_PERIOD = 1e-9
+WCK_PERIOD = trim.PERIOD
 WCK_EDGE = deck.EDGE  # the DRAM bench driver's edges
 WCK_PAD = 200e-15     # the WCK pads, as in a read
 PWL_SAMPLES = 5

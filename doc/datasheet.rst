@@ -159,10 +159,10 @@ Two limits of the model are known, both from replaying the read waveforms of the
 fitted at one code setting and scaled to others by its small-signal gain per code, which puts its eye
 up to 20 % off where the searched codes lie far from the fitted ones. The pad levels come from a run
 that drives the pad without the channel, which sets the model's low level 63 to 69 mV under the
-lane's and so moves its eye against the sampler threshold. At ff_cold the model's eye is 60.9 % above
-the transistors' in the whole run on commit 0467c13 (row ``model_eye_agreement``), so its
+lane's and so moves its eye against the sampler threshold. At ff_cold the model's eye is 31.4 % above
+the transistors' in the whole run on commit de69a1d (row ``model_eye_agreement``), so its
 ``read_eye_width`` and ``sampling_margin`` there are not backed by the transistor eye, which is
-56.4 mVppd over 0.5 UI (results table, section "Figures of bench lane"). The model's sampling instant
+64.5 mVppd over 0.5 UI (results table, section "Figures of bench lane"). The model's sampling instant
 is also about 15 ps early, because the aperture run drives CK with a quarter of the clock buffer's
 edge time (design failures, Read training at the trim's ends).
 

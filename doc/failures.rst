@@ -892,7 +892,15 @@ re-run by hand from its folder, with diagnostic scripts that are not benches.
   model's eye at tt came to 109.5, 114.4 and 116.7 mVppd and the combiner replay to 107.5, 111.7 and
   112.5, and with WCK half a UI later to 113.6 and 108.1, against 107.3 on the transistors. The
   transient's trim code is 32. It costs 106 CPU s against 83 with WCK held. This is the first recorded
-  attempt at the tt case; the model rows' figures at every corner come from the next whole run.
+  attempt at the tt case.
+- The whole run on commit de69a1d (clean clone) gives the model's eye error as 7.8, 18.5, 0.4 and
+  31.4 % at tt, ss_hot, ss_cold and ff_cold and its margin error as 7.4, 1.7, 9.4 and 13.8 %, so the
+  margin row holds at every corner and the eye row misses at ff_cold only. The trained codes moved with
+  the fits: at tt pre 9, post 53 and trim 35, where the transistors' eye is 119.7 mVppd and the model's
+  129.0, so the closer figure at tt comes as much from the codes the logic chose as from the model's
+  eye. At ss_hot the model's eye is 18.5 % under the transistors' (136.4 against 167.4 mVppd at pre 14
+  and post 13), against 12.8 % before; that rise has not been taken apart. At ff_cold the model gives
+  84.8 mVppd against 64.5.
 
 Code run at a nudged corner
 ---------------------------

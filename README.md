@@ -38,7 +38,7 @@ CMOS by one stage on the cells' constant-gm bias.
 ## Results
 
 <!-- results: written by python -m koltap.results from the run it names, not edited by hand -->
-Figures of the whole `signoff run` of koltap at commit 0467c1386fcb (verdict OPEN), one column a corner, with the range over the mismatch samples where a row has them. The source column says whether a figure comes from the model, the schematic or the extracted layout.
+Figures of the whole `signoff run` of koltap at commit de69a1dc8cff (verdict OPEN), one column a corner, with the range over the mismatch samples where a row has them. The source column says whether a figure comes from the model, the schematic or the extracted layout.
 
 | Row | Limit | tt | ss_hot | ss_cold | ff_cold | Status | Source |
 |---|---|---|---|---|---|---|---|
@@ -47,10 +47,10 @@ Figures of the whole `signoff run` of koltap at commit 0467c1386fcb (verdict OPE
 | write_prbs_errors | at most 0 bits | 0 | 0 | 0 | 0 | met | schematic, delay sections extracted |
 | read_prbs_errors | at most 0 bits | 0 | 0 | 0 | 0 | met | schematic, delay sections extracted |
 | prbs_bits | at least 254 bits | 254 | 254 | 254 | 254 | met | schematic, delay sections extracted |
-| combiner_eye_height | at least 120 mVppd |   | 157.2 | 174.4 |   | met | schematic, delay sections extracted |
+| combiner_eye_height | at least 120 mVppd |   | 167.4 | 156.5 |   | met | schematic, delay sections extracted |
 | write_eye_height | at least 100 mV |   | 47.67 | 54.86 |   | pending | schematic, delay sections extracted |
-| model_eye_agreement | at most 20 % | 19.71 | 12.84 | 6.917 | 60.93 | pending | schematic, delay sections extracted |
-| model_margin_agreement | at most 20 % | 10.23 | 1.562 | 5.633 | 22.15 | pending | schematic, delay sections extracted |
+| model_eye_agreement | at most 20 % | 7.778 | 18.48 | 0.4478 | 31.37 | pending | schematic, delay sections extracted |
+| model_margin_agreement | at most 20 % | 7.356 | 1.746 | 9.404 | 13.83 | met | schematic, delay sections extracted |
 | tap_spacing_pre_main | 475 to 525 ps | 474 | 476.7 | 434.9 | 509.6 | pending | schematic, delay sections extracted |
 | tap_spacing_main_post | 475 to 525 ps |   |   |   |   | pending | none |
 | tap_spacing_pre_main_mismatch | 475 to 525 ps |   |   |   |   | pending | none |
@@ -61,11 +61,11 @@ Figures of the whole `signoff run` of koltap at commit 0467c1386fcb (verdict OPE
 | termination_low | at least 54 ohm | 58.28 | 59.24 | 58.37 | 56.81 | met | schematic |
 | termination_high | at most 66 ohm | 60.25 | 59.77 | 59.69 | 61.31 | met | schematic |
 | slicer_offset | 3sigma, at most 20 mV | -13.87 to 11.77 (3sigma of 20 samples) |   |   |   | met | schematic |
-| read_eye_width | at least 0.25 UI | 0.5328 | 0.4452 | 0.5026 | 0.4821 | met | model |
-| sampling_margin | at least 0.08 UI | 0.2501 | 0.2176 | 0.2416 | 0.2153 | met | model |
-| adaptation_time | at most 40000 word clocks | 1.574e+04 | 1.566e+04 | 1.567e+04 | 1.571e+04 | met | model |
-| read_energy | at most 10 pJ/bit | 29 | 25.37 | 23.01 | 34.51 | stretch, missed | schematic, delay sections extracted |
-| read_eye_width_stretch | at least 0.35 UI | 0.5328 | 0.4452 | 0.5026 | 0.4821 | stretch, met | model |
+| read_eye_width | at least 0.25 UI | 0.5371 | 0.4582 | 0.5003 | 0.4623 | met | model |
+| sampling_margin | at least 0.08 UI | 0.2561 | 0.2146 | 0.2296 | 0.206 | met | model |
+| adaptation_time | at most 40000 word clocks | 1.569e+04 | 1.566e+04 | 1.57e+04 | 1.571e+04 | met | model |
+| read_energy | at most 10 pJ/bit | 29 | 25.38 | 23.01 | 34.51 | stretch, missed | schematic, delay sections extracted |
+| read_eye_width_stretch | at least 0.35 UI | 0.5371 | 0.4582 | 0.5003 | 0.4623 | stretch, met | model |
 | channel_loss | 10 to 10.5 dB | 10.25 |   |   |   | met | channel model in ngspice |
 | logic_bench | at most 0 tests | 0 |   |   |   | met | RTL in Icarus, on the model |
 | logic_reset | at most 0 outputs | 0 |   |   |   | met | RTL in Icarus, on the model |
@@ -75,16 +75,16 @@ Figures of the whole `signoff run` of koltap at commit 0467c1386fcb (verdict OPE
 | flow_hold_slack_fast | at least 0 ns |   |   |   |   | pending | none |
 | flow_route_violations | at most 0 violations |   |   |   |   | pending | none |
 
-CPU budgets, in CPU minutes of the machine of the run on commit ae3be04; this run's minutes are scaled by 2.05, the ratio of what benches delay_loop_stopped and section cost there to what they cost here.
+CPU budgets, in CPU minutes of the machine of the run on commit ae3be04; this run's minutes are scaled by 0.73, the ratio of what benches delay_loop_stopped and section cost there to what they cost here.
 
 | Budget | Limit | This run | Scaled | Status |
 |---|---|---|---|---|
-| bench lane, its dearest corner | 45 | 40.8 | 83.7 | missed |
-| bench model, its dearest corner | 15 | 13.9 | 28.4 | missed |
-| lock, block, aperture and trim runs of bench lane or model, the dearest corner | 15 | 12.8 | 26.4 | missed |
-| every bench but lane and model, together | 180 | 89.1 | 182.9 | missed |
-| a mismatch sample of bench delay_loop, the dearest | 3 | 2.9 | 6.0 | missed |
-| every bench, corner and sample | 420 | 297.1 | 610.0 | missed |
+| bench lane, its dearest corner | 45 | 77.2 | 56.3 | missed |
+| bench model, its dearest corner | 15 | 25.7 | 18.7 | missed |
+| lock, block, aperture and trim runs of bench lane or model, the dearest corner | 15 | 23.3 | 17.0 | missed |
+| every bench but lane and model, together | 180 | 213.5 | 155.8 | met |
+| a mismatch sample of bench delay_loop, the dearest | 3 | 6.7 | 4.9 | missed |
+| every bench, corner and sample | 420 | 599.7 | 437.6 | missed |
 <!-- end of results -->
 
 The table above and the full results table, `doc/results.rst`, are written by `python -m koltap.results`
@@ -101,18 +101,20 @@ backed by the transistor eye. A short transistor run proves no low error rate: t
 bits each way at each corner. The datasheet (`doc/datasheet.rst`) describes the blocks and cites the same
 table.
 
-The whole `.ci/run` on a clean clone of commit 0467c13, with `../shared` beside it and an empty HOME,
-passed in 47.8 minutes of wall time on 8 cores (2869 s, SIGNOFF OPEN on both configurations), against the
-30 minutes that the specification aims at and the 120 that CI allows. Its benches cost 297 CPU minutes
-summed over every bench, corner and sample (results table, sections Run times and CPU budgets), and the
-lane 2230 to 2447 CPU s a corner, of which the replayed samplers at the trim's ends take 576 to 616 s. The
-table scales by 2.05 from benches delay_loop_stopped and section, which this change left alone. Benches
-impedance and logic, also left alone, cost 1229 CPU s here against 1147 s in the run on commit 1274efa,
-whose machine gave the same CPU times as that of the clean-clone run of commit 670cee1 within about 10 %.
-At that ratio of 0.93 the whole run is 277 CPU minutes against the 240 that the plan allows once the flow
-and the gain loop are in, the lane's dearest corner 37.9 minutes against 25 and the model's 12.9 against
-10. Those two budgets and the older ones of the results table stand in `signoff/pending` with their
-figures (the design failures, Run time).
+The whole `.ci/run` on a clean clone of commit de69a1d, with `../shared` beside it and an empty HOME,
+passed in 106.7 minutes of wall time on 8 cores (6400 s, SIGNOFF OPEN on both configurations), against the
+30 minutes that the specification aims at, the 90 that the plan allows and the 120 that CI allows. Its
+benches cost 600 CPU minutes summed over every bench, corner and sample (results table, sections Run
+times and CPU budgets), and the lane 4122 to 4630 CPU s a corner, of which the replayed samplers at the
+trim's ends take 1095 to 1212 s. The table scales by 0.73 from benches delay_loop_stopped and section.
+Benches impedance and logic cost 2365 CPU s here against 1229 s in the run on commit 0467c13, a ratio of
+1.92, against which the lane cost 1.87 and the model 1.81 times as much as there. At that
+ratio, and the ratio of 0.93 of the run on commit 0467c13 to the machine of the clean-clone run of commit
+670cee1, the whole run is 290 CPU minutes against the 240 that the plan allows once the flow and the gain
+loop are in, the lane's dearest corner 37.3 minutes against 25 and the model's 12.4 against 10. Benches
+that print no CPU time count with their wall time, which a load average of about 16 on 8 cores
+lengthened in this run. Those two budgets and the older ones of the results table stand in `signoff/pending` with
+their figures (the design failures, Run time).
 
 ## Status
 

@@ -113,8 +113,8 @@ ratio, and the ratio of 0.93 of the run on commit 0467c13 to the machine of the 
 670cee1, the whole run is 290 CPU minutes against the 240 that the plan allows once the flow and the gain
 loop are in, the lane's dearest corner 37.3 minutes against 25 and the model's 12.4 against 10. Benches
 that print no CPU time count with their wall time, which a load average of about 16 on 8 cores
-lengthened in this run. Those two budgets and the older ones of the results table stand in `signoff/pending` with
-their figures (the design failures, Run time).
+lengthened in this run. Those two budgets and the older ones of the results table stand in
+`signoff/pending` with their figures (the design failures, Run time).
 
 ## Status
 

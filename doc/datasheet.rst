@@ -67,9 +67,9 @@ the trim code, noise-free, and prints the model's eye height and margin against 
 Read training fails when its longest passing run touches code 0 or 63, so the lane checks the
 transistor eye at the trim's ends. For each read deck it replays the receive bit's sampler on the
 deck's own recorded combiner output and reference common mode, clocked by the deck's own CK and CKB
-moved by the trim sweep's delay from the trained code to codes 0, 1, 62 and 63, with the input moved
+moved by the trim sweep's delay from the trained code to codes 0 and 63, with the input moved
 by plus and then minus ``MARGIN`` (8 offset LSBs, its reset value) as the offset DAC moves it in
-training. ``window_errors_0`` to ``window_errors_63`` count the wrong decisions at each code over both
+training. ``window_errors_0`` and ``window_errors_63`` count the wrong decisions at each code over both
 decks and both moves (254 decisions), and rows ``read_window_low_end`` and ``read_window_high_end``
 require at least one at codes 0 and 63. The recorded node voltages are ideal sources, since they
 already carry the combiner's output impedance and the samplers' load. We checked the replay against

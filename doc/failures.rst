@@ -1050,3 +1050,17 @@ Run time
   codes are replayed. The whole run on commit 0467c13 gives 576 to 616 CPU s a corner for both decks,
   and bench delay_loop 256 to 287 CPU s a corner and 168 to 174 s a mismatch sample with the channel
   of its read drive, against 101 to 122 and 70 to 78 s before.
+- The whole run on commit de69a1d took 106.7 minutes here (spec about 76, faults 30.5), and the same
+  work on commit 5a0fa5c took 134.1 minutes under a heavier load, past the 120 that CI allows. Two
+  parts set it: the planted combiner fault reran bench ``model`` at all four corners of
+  ``read_eye_width``, two at a time (1820 s), and the lane's sampler replay at the trim's ends cost 576
+  to 616 CPU s a deck, as much as a read deck. Three cuts, each checked by a run:
+
+  - The combiner fault is judged on ``eye_estimate``, a model row at ss_hot and ss_cold, so the fault
+    reruns bench ``model`` at two corners side by side. With the fault in, that run on de69a1d gave
+    66.2 and 78.3 mVppd there against the row's 150.
+  - The replay takes the trim's end codes 0 and 63 only, which the rows judge. On the tt recording of
+    read deck 0 from the run on de69a1d, codes 0 and 63 alone cost 185 CPU s against 717 s with codes
+    1 and 62 as well, with the same counts of wrong decisions at 0 and 63 (56 and 53).
+  - Bench ``serialiser`` loads its output with the idle legs merged into one instance of each kind
+    (m=6 and m=4), as the write deck does: 117 CPU s against 244 s at tt, with every figure the same.

@@ -5,7 +5,9 @@ import os
 import numpy
 
 MARGIN = 8                      # reset value of the MARGIN register, in offset LSBs
-CODES = (0, 1, 62, 63)
+# The trim's end codes, which rows judge. Each code replayed adds four samplers and two clock sources,
+# and the clock sources' breakpoints set most of the replay's time steps.
+CODES = (0, 63)
 SETTLED = 0.45e-9               # sampler output read this long after its clock edge
 SIGNS = {"up": 1, "down": -1}   # threshold moved by plus and minus MARGIN
 CLOCK_TOLERANCE = 2e-3          # under 0.2 ps on a CK edge of about 11 mV/ps

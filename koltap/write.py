@@ -208,7 +208,8 @@ def analyse(folder, bits, skip=PREFIX, ui=UI, start=START + LATENCY, span=20e-9,
 
 
 def serialiser_deck(bits, vdd):
-    """ser8 on its own supply, loaded by the data inputs of six pull-down and four pull-up legs held idle."""
+    """ser8 on its own supply, loaded by the data inputs of six pull-down and four pull-up legs held idle,
+    each set of legs one merged instance (merged_legs), which deck_head places with legs=True."""
     bits = list(bits)
     if not bits or len(bits) % WORD or {*bits} - {0, 1}:
         raise ValueError("bits must be whole 8-bit words of 0 and 1")
@@ -222,8 +223,8 @@ def serialiser_deck(bits, vdd):
         deck.append(inverter(f"buf_d{lane}", f"src_d{lane}", f"d{lane}", wn=0.42, wp=0.84))
     deck += ["* SERIALISER AND LEG INPUTS", "xser d0 d1 d2 d3 d4 d5 d6 d7 ck1g ck1gb ck500 ck250 q vser 0 ser8",
              "cw_q q 0 30f"]
-    deck += [f"xpd{leg} idle q en 0 0 0 0 0 0 vdd 0 pod_leg_pd" for leg in range(6)]
-    deck += [f"xpu{leg} idle q en 0 0 0 0 0 0 0 vdd 0 pod_leg_pu" for leg in range(4)]
+    deck += [f"xpd idle q en 0 0 0 0 0 0 vdd 0 pod_leg_pd_m{LEG_COUNTS['pod_leg_pd']}",
+             f"xpu idle q en 0 0 0 0 0 0 0 vdd 0 pod_leg_pu_m{LEG_COUNTS['pod_leg_pu']}"]
     stop = START + LATENCY + len(bits) * UI + 2e-9
     deck += ["ridle idle 0 1k", "", ".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=7",
              f"tran 5p {stop:.4e} 0 5p", "wrdata serialiser.txt v(q) i(vser)", ".endc", ".end"]
@@ -245,11 +246,12 @@ def serialiser_figures(folder, bits, vdd, ui=UI):
             "serialiser_latency_ps": 1e12 * (first - START), "serialiser_power_mw": 1e3 * power}
 
 
-def deck_head(title, *levels):
-    """Title, kit header, cells, the merged driver legs where tx_bit is placed, and the levels above."""
+def deck_head(title, *levels, legs=False):
+    """Title, kit header, cells, the merged driver legs where tx_bit is placed or 'legs' asks for them,
+    and the levels above."""
     ngspice.header()
     lines = [f"* {title}", f".include {os.environ['SIGNOFF_HEADER']}", f".include {os.environ['SIGNOFF_NETLIST']}"]
-    if "tx_bit.sp" in levels:
+    if legs or "tx_bit.sp" in levels:
         lines.append("* driver legs merged by koltap.write.merged_legs from the cells above\n"
                      + merged_legs(ngspice.netlist()).rstrip())
     return "\n".join(lines + [f".include {ROOT / 'circuits' / 'top' / level}" for level in levels]) + "\n"
@@ -266,7 +268,7 @@ def main(arguments):
     if arguments[0] == "serialiser":
         # Ten words are enough to show every transition the final mux makes
         bits = pattern()[:80]
-        ngspice.run(deck_head("serialiser jitter and power") + serialiser_deck(bits, vdd), folder, "serialiser")
+        ngspice.run(deck_head("serialiser jitter and power", legs=True) + serialiser_deck(bits, vdd), folder, "serialiser")
         figures = serialiser_figures(folder, bits, vdd)
     else:
         from koltap import impedance

@@ -1064,3 +1064,10 @@ Run time
     1 and 62 as well, with the same counts of wrong decisions at 0 and 63 (56 and 53).
   - Bench ``serialiser`` loads its output with the idle legs merged into one instance of each kind
     (m=6 and m=4), as the write deck does: 117 CPU s against 244 s at tt, with every figure the same.
+
+  The whole run on commit 0e99b92 with these cuts took 90.4 minutes (4698 s of spec, 609 s of faults)
+  on a slot where benches impedance and logic cost 1.15 times as much as in the run on de69a1d. In it
+  bench section at ss_cold and ff_cold started last and ended four minutes after the model, so its rows
+  now come before the serialiser's. The whole run on commit c0301dd took 78.2 minutes (3992 s of spec,
+  597 s of faults, impedance and logic at 0.91 times their cost on de69a1d), with every row and corner
+  of values.csv the same in all three runs.

@@ -38,7 +38,7 @@ CMOS by one stage on the cells' constant-gm bias.
 ## Results
 
 <!-- results: written by python -m koltap.results from the run it names, not edited by hand -->
-Figures of the whole `signoff run` of koltap at commit de69a1dc8cff (verdict OPEN), one column a corner, with the range over the mismatch samples where a row has them. The source column says whether a figure comes from the model, the schematic or the extracted layout.
+Figures of the whole `signoff run` of koltap at commit c0301ddbcf87 (verdict OPEN), one column a corner, with the range over the mismatch samples where a row has them. The source column says whether a figure comes from the model, the schematic or the extracted layout.
 
 | Row | Limit | tt | ss_hot | ss_cold | ff_cold | Status | Source |
 |---|---|---|---|---|---|---|---|
@@ -75,16 +75,16 @@ Figures of the whole `signoff run` of koltap at commit de69a1dc8cff (verdict OPE
 | flow_hold_slack_fast | at least 0 ns |   |   |   |   | pending | none |
 | flow_route_violations | at most 0 violations |   |   |   |   | pending | none |
 
-CPU budgets, in CPU minutes of the machine of the run on commit ae3be04; this run's minutes are scaled by 0.73, the ratio of what benches delay_loop_stopped and section cost there to what they cost here.
+CPU budgets, in CPU minutes of the machine of the run on commit ae3be04; this run's minutes are scaled by 0.87, the ratio of what benches delay_loop_stopped and section cost there to what they cost here.
 
 | Budget | Limit | This run | Scaled | Status |
 |---|---|---|---|---|
-| bench lane, its dearest corner | 45 | 77.2 | 56.3 | missed |
-| bench model, its dearest corner | 15 | 25.7 | 18.7 | missed |
-| lock, block, aperture and trim runs of bench lane or model, the dearest corner | 15 | 23.3 | 17.0 | missed |
-| every bench but lane and model, together | 180 | 213.5 | 155.8 | met |
-| a mismatch sample of bench delay_loop, the dearest | 3 | 6.7 | 4.9 | missed |
-| every bench, corner and sample | 420 | 599.7 | 437.6 | missed |
+| bench lane, its dearest corner | 45 | 66.0 | 57.4 | missed |
+| bench model, its dearest corner | 15 | 25.8 | 22.4 | missed |
+| lock, block, aperture and trim runs of bench lane or model, the dearest corner | 15 | 24.8 | 21.6 | missed |
+| every bench but lane and model, together | 180 | 181.1 | 157.7 | met |
+| a mismatch sample of bench delay_loop, the dearest | 3 | 6.8 | 5.9 | missed |
+| every bench, corner and sample | 420 | 525.4 | 457.4 | missed |
 <!-- end of results -->
 
 The table above and the full results table, `doc/results.rst`, are written by `python -m koltap.results`
@@ -101,19 +101,18 @@ backed by the transistor eye. A short transistor run proves no low error rate: t
 bits each way at each corner. The datasheet (`doc/datasheet.rst`) describes the blocks and cites the same
 table.
 
-The whole `.ci/run` on a clean clone of commit de69a1d, with `../shared` beside it and an empty HOME,
-passed in 106.7 minutes of wall time on 8 cores (6400 s, SIGNOFF OPEN on both configurations), against the
-30 minutes that the specification aims at, the 90 that the plan allows and the 120 that CI allows. Its
-benches cost 600 CPU minutes summed over every bench, corner and sample (results table, sections Run
-times and CPU budgets), and the lane 4122 to 4630 CPU s a corner, of which the replayed samplers at the
-trim's ends take 1095 to 1212 s. The table scales by 0.73 from benches delay_loop_stopped and section.
-Benches impedance and logic cost 2365 CPU s here against 1229 s in the run on commit 0467c13, a ratio of
-1.92, against which the lane cost 1.87 and the model 1.81 times as much as there. At that
-ratio, and the ratio of 0.93 of the run on commit 0467c13 to the machine of the clean-clone run of commit
-670cee1, the whole run is 290 CPU minutes against the 240 that the plan allows once the flow and the gain
-loop are in, the lane's dearest corner 37.3 minutes against 25 and the model's 12.4 against 10. Benches
-that print no CPU time count with their wall time, which a load average of about 16 on 8 cores
-lengthened in this run. Those two budgets and the older ones of the results table stand in
+The whole `.ci/run` on a clean clone of commit c0301dd, with `../shared` beside it and an empty HOME,
+passed in 78.2 minutes of wall time on 8 cores (4691 s: 3992 s of spec, 597 s of faults, SIGNOFF OPEN on
+both configurations), against the 30 minutes that the specification aims at, the 90 that the plan allows
+and the 120 that CI allows. Its benches cost 525 CPU minutes summed over every bench, corner and sample
+(results table, sections Run times and CPU budgets), and the lane 3489 to 3959 CPU s a corner, of which
+the replayed samplers at the trim's ends take 265 to 291 s. The table scales by 0.87 from benches
+delay_loop_stopped and section. Benches impedance and logic cost 2163 CPU s here against 1229 s in the
+run on commit 0467c13, a ratio of 1.76. At that ratio, and the ratio of 0.93 of the run on commit 0467c13
+to the machine of the clean-clone run of commit 670cee1, the whole run is 278 CPU minutes against the 240
+that the plan allows once the flow and the gain loop are in, the lane's dearest corner 34.9 minutes
+against 25 and the model's 13.6 against 10. Benches that print no CPU time count with their wall time,
+which the load of the run lengthens. Those two budgets and the older ones of the results table stand in
 `signoff/pending` with their figures (the design failures, Run time).
 
 ## Status
